@@ -1,0 +1,22 @@
+//! Clock-to-Q tables, pin capacitance and the off-grid check.
+
+use anyhow::Result;
+
+#[derive(Debug, Clone, clap::Args)]
+pub struct CharArgs {
+    pub cell: String,
+    #[arg(long, default_value = "tt")]
+    pub corner: String,
+    /// full or crunched
+    #[arg(long, default_value = "crunched")]
+    pub netlist: String,
+    #[arg(long)]
+    pub workers: Option<usize>,
+    /// run points that the cache holds as failed
+    #[arg(long)]
+    pub retry_failed: bool,
+}
+
+pub fn run(_args: &CharArgs) -> Result<()> {
+    anyhow::bail!("char not built yet")
+}

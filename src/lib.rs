@@ -1,0 +1,10 @@
+pub mod cell;
+pub mod char;
+pub mod config;
+pub mod extract;
+pub mod kit;
+pub mod liberty;
+pub mod measure;
+pub mod netlist;
+pub mod rc;
+pub mod spice;

@@ -1,0 +1,31 @@
+use clap::{Parser, Subcommand};
+
+#[derive(Parser)]
+#[command(name = "necrun", version, about = "Extract, crunch and characterise sg13g2 flip-flops and latches")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Magic extraction with wire resistance
+    Extract(necrun::extract::ExtractArgs),
+    /// TICER and TICER+ on a netlist
+    Crunch(necrun::rc::CrunchArgs),
+    /// Clock-to-Q tables, pin capacitance and Liberty of one cell
+    Char(necrun::char::CharArgs),
+}
+
+fn main() {
+    let cli = Cli::parse();
+    let result = match &cli.command {
+        Command::Extract(args) => necrun::extract::run(args),
+        Command::Crunch(args) => necrun::rc::run(args),
+        Command::Char(args) => necrun::char::run(args),
+    };
+    if let Err(error) = result {
+        eprintln!("necrun: {error:#}");
+        std::process::exit(1);
+    }
+}

@@ -1,0 +1,1 @@
+//! Threshold crossings, delay, slew and charge on sampled waveforms.
