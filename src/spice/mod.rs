@@ -1,8 +1,24 @@
 //! libngspice through its shared API: one private library copy and run folder a worker.
 
+mod cache;
+mod deck;
+mod ngspice;
+
+use anyhow::{anyhow, bail, Context, Result};
+use cache::{Cache, KeyParts, Lookup};
+use deck::InitLine;
+use ngspice::Instance;
 use serde::{de::DeserializeOwned, Deserialize, Serialize};
-use std::collections::HashMap;
-use std::path::PathBuf;
+use std::collections::{BTreeSet, HashMap};
+use std::ffi::OsString;
+use std::io::Write;
+use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicU64, Ordering};
+use std::sync::Mutex;
+
+pub use deck::effective_iterations;
+
+// PUBLIC TYPES
 
 /// Solver options from necrun.toml, sent as `.options` and logged as set and as effective
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -69,25 +85,657 @@ pub enum Outcome<R> {
 
 pub struct Engine {
     pub config: EngineConfig,
+    pool: rayon::ThreadPool,
+    slots: Vec<Mutex<Option<Worker>>>,
+    cache: Cache,
+    version: String,
+    transients: AtomicU64,
+}
+
+// CONFIGURATION
+
+impl EngineConfig {
+    /// Paths of one job below the project root: run folders in build/run/JOB, the cache
+    /// in build/cache, the kit's .spiceinit from $PDK_ROOT and libngspice beside the
+    /// `ngspice` program on PATH, or from NGSPICE_LIBRARY.
+    pub fn for_job(root: &Path, job: &str, workers: usize, solver: SolverOptions) -> Result<EngineConfig> {
+        if job.is_empty() || job.contains(['/', '\\']) || job == "." || job == ".." {
+            bail!("job name {job:?} cannot name a run folder");
+        }
+        if workers == 0 {
+            bail!("the engine needs at least one worker");
+        }
+        let kit = crate::kit::Kit::from_env()?;
+        let spiceinit = kit.spiceinit();
+        if !spiceinit.is_file() {
+            bail!("the kit has no ngspice init file {}", spiceinit.display());
+        }
+        let libngspice = libngspice()?;
+        Ok(EngineConfig {
+            workers,
+            run_dir: root.join("build/run").join(job),
+            cache_dir: root.join("build/cache"),
+            retry_failed: false,
+            solver,
+            spiceinit,
+            libngspice,
+        })
+    }
+}
+
+/// libngspice named by NGSPICE_LIBRARY, else ../lib/libngspice.so of the first
+/// `ngspice` program on PATH
+pub fn libngspice() -> Result<PathBuf> {
+    find_libngspice(std::env::var_os("NGSPICE_LIBRARY"), std::env::var_os("PATH"))
+}
+
+fn find_libngspice(variable: Option<OsString>, path: Option<OsString>) -> Result<PathBuf> {
+    if let Some(named) = variable.filter(|value| !value.is_empty()) {
+        let library = PathBuf::from(named);
+        if !library.is_file() {
+            bail!("NGSPICE_LIBRARY names {}, which does not exist", library.display());
+        }
+        return Ok(library);
+    }
+    let program = path
+        .iter()
+        .flat_map(std::env::split_paths)
+        .map(|folder| folder.join("ngspice"))
+        .find(|candidate| candidate.is_file())
+        .ok_or_else(|| anyhow!("no ngspice program on PATH and NGSPICE_LIBRARY is not set, so libngspice cannot be found"))?;
+    let library = program
+        .parent()
+        .and_then(Path::parent)
+        .map(|prefix| prefix.join("lib/libngspice.so"))
+        .filter(|library| library.is_file())
+        .ok_or_else(|| {
+            anyhow!("{} has no ../lib/libngspice.so beside it; set NGSPICE_LIBRARY to the shared library", program.display())
+        })?;
+    Ok(library)
+}
+
+// ENGINE
+
+/// What every worker needs to bring up an instance
+#[derive(Clone)]
+struct Setup {
+    library: PathBuf,
+    spiceinit: PathBuf,
+    kit: Option<(PathBuf, String)>,
+    init: Vec<InitLine>,
+    solver: SolverOptions,
 }
 
 impl Engine {
-    pub fn new(config: EngineConfig) -> anyhow::Result<Engine> {
-        Ok(Engine { config })
+    pub fn new(config: EngineConfig) -> Result<Engine> {
+        if config.workers == 0 {
+            bail!("the engine needs at least one worker");
+        }
+        deck::check_solver(&config.solver)?;
+        if !config.libngspice.is_file() {
+            bail!("libngspice {} not found", config.libngspice.display());
+        }
+        let text = std::fs::read_to_string(&config.spiceinit)
+            .with_context(|| format!("cannot read ngspice init file {}", config.spiceinit.display()))?;
+        let kit = if text.contains("$PDK") || text.contains("${PDK") {
+            Some(deck::kit_folders(&config.spiceinit)?)
+        } else {
+            None
+        };
+        let init = match &kit {
+            Some((root, pdk)) => deck::init_lines(&text, root, pdk)?,
+            None => deck::init_lines(&text, Path::new(""), "")?,
+        };
+        if let Some(stray) = ngspice::stray_init_files().first() {
+            bail!(
+                "libngspice would read {} in every instance and so change results outside the cache key; \
+                 move it away (ngspice 45 cannot be told to skip it)",
+                stray.display()
+            );
+        }
+        std::fs::create_dir_all(&config.run_dir)
+            .with_context(|| format!("cannot create run folder {}", config.run_dir.display()))?;
+        std::fs::create_dir_all(&config.cache_dir)
+            .with_context(|| format!("cannot create cache folder {}", config.cache_dir.display()))?;
+
+        let setup = Setup { library: config.libngspice.clone(), spiceinit: config.spiceinit.clone(), kit, init, solver: config.solver.clone() };
+        let pool = rayon::ThreadPoolBuilder::new()
+            .num_threads(config.workers)
+            .thread_name(|index| format!("ngspice-w{index}"))
+            .build()
+            .context("cannot start the worker pool")?;
+        let slots: Vec<Mutex<Option<Worker>>> = (0..config.workers).map(|_| Mutex::new(None)).collect();
+
+        // every instance is brought up on the thread that will use it
+        let started = pool.broadcast(|context| {
+            let index = context.index();
+            let worker = Worker::start(index, &config.run_dir, &setup)?;
+            let version = worker.version.clone();
+            *lock(&slots[index]) = Some(worker);
+            Ok::<String, anyhow::Error>(version)
+        });
+        let versions: Vec<String> = started.into_iter().collect::<Result<_>>()?;
+        let version = versions[0].clone();
+        if let Some(other) = versions.iter().find(|found| **found != version) {
+            bail!("workers report different ngspice versions ({version} and {other})");
+        }
+
+        let cache = Cache::new(&config.cache_dir);
+        Ok(Engine { config, pool, slots, cache, version, transients: AtomicU64::new(0) })
     }
 
     /// Runs every point of a bench on the pool and measures each finished run.
-    /// `measurement` names the measure in the cache key.
-    pub fn run<R, M>(&self, _bench: &Bench, points: &[Point], _measurement: &str, _measure: M) -> Vec<Outcome<R>>
+    /// `measurement` names the measure in the cache key. Outcomes come back in the
+    /// order of `points`.
+    pub fn run<R, M>(&self, bench: &Bench, points: &[Point], measurement: &str, measure: M) -> Vec<Outcome<R>>
     where
         R: Serialize + DeserializeOwned + Send,
         M: Fn(&Point, &Waves) -> Result<R, MeasureError> + Sync,
     {
-        points.iter().map(|_| Outcome::Error("engine not built yet".into())).collect()
+        use rayon::prelude::*;
+
+        let deck = deck::prepare(&bench.deck, &self.config.solver);
+        let digest = match &deck {
+            Ok(lines) => cache::key(&KeyParts { deck: lines, alters: &[], tran: "", vectors: &[], corner: "", measurement: "", version: "" }),
+            Err(_) => String::new(),
+        };
+        self.pool.install(|| {
+            points
+                .par_iter()
+                .map(|point| self.point(bench, &deck, &digest, point, measurement, &measure))
+                .collect()
+        })
     }
 
     /// Transients run by this engine so far, cache hits not counted
     pub fn transient_count(&self) -> u64 {
-        0
+        self.transients.load(Ordering::SeqCst)
+    }
+
+    /// ngspice version of the loaded library, for example "ngspice-45"
+    pub fn version(&self) -> &str {
+        &self.version
+    }
+
+    pub fn worker_log(&self, index: usize) -> PathBuf {
+        self.config.run_dir.join(format!("w{index}")).join("worker.log")
+    }
+
+    fn point<R, M>(
+        &self,
+        bench: &Bench,
+        deck: &Result<Vec<String>, String>,
+        digest: &str,
+        point: &Point,
+        measurement: &str,
+        measure: &M,
+    ) -> Outcome<R>
+    where
+        R: Serialize + DeserializeOwned + Send,
+        M: Fn(&Point, &Waves) -> Result<R, MeasureError> + Sync,
+    {
+        let deck = match deck {
+            Ok(lines) => lines,
+            Err(reason) => return Outcome::Error(reason.clone()),
+        };
+        let tran = match deck::tran_line(point.tstep, point.tstop) {
+            Ok(line) => line,
+            Err(reason) => return Outcome::Error(reason),
+        };
+        if let Some(bad) = point.alters.iter().find(|alter| alter.contains(['\n', '\r'])) {
+            return Outcome::Error(format!("point command spans lines: {bad:?}"));
+        }
+
+        let key = cache::key(&KeyParts {
+            deck,
+            alters: &point.alters,
+            tran: &tran,
+            vectors: &point.vectors,
+            corner: &bench.corner,
+            measurement,
+            version: &self.version,
+        });
+        let index = rayon::current_thread_index().expect("points run on the engine pool");
+        let mut note = None;
+        match self.cache.get::<R>(&key) {
+            Lookup::Hit(outcome) if matches!(outcome, Outcome::Pass(_)) || !self.config.retry_failed => {
+                self.log(index, &format!("point {} {} cached {}", point.label, &key[..12], summary(&outcome)));
+                return outcome;
+            }
+            Lookup::Hit(_) => note = Some("cached failure run again".to_string()),
+            Lookup::Garbled(reason) => note = Some(format!("cache entry unreadable, run again: {reason}")),
+            Lookup::Miss => {}
+        }
+
+        let simulated = {
+            let mut slot = lock(&self.slots[index]);
+            match slot.as_mut() {
+                Some(worker) => {
+                    if let Some(note) = &note {
+                        worker.log(&format!("point {} {}", point.label, note));
+                    }
+                    worker.run_point(bench, deck, digest, point, &tran, &self.transients)
+                }
+                None => Err(Failure::passing(format!("worker {index} has no ngspice instance"))),
+            }
+        };
+
+        let (outcome, keep) = match simulated {
+            Ok(waves) => {
+                let outcome = match measure(point, &waves) {
+                    Ok(value) => Outcome::Pass(value),
+                    Err(MeasureError::Fail(reason)) => Outcome::Fail(reason),
+                    Err(MeasureError::Error(reason)) => Outcome::Error(reason),
+                };
+                (outcome, true)
+            }
+            Err(failure) => (Outcome::Error(failure.reason), failure.keep),
+        };
+
+        let mut line = format!("point {} {} {}", point.label, &key[..12], summary(&outcome));
+        if keep {
+            if let Err(error) = self.cache.put(&key, &outcome) {
+                line.push_str(&format!(" (not cached: {error:#})"));
+            }
+        } else {
+            line.push_str(" (not cached)");
+        }
+        self.log(index, &line);
+        outcome
+    }
+
+    fn log(&self, index: usize, line: &str) {
+        if let Some(worker) = lock(&self.slots[index]).as_mut() {
+            worker.log(line);
+        }
+    }
+}
+
+fn summary<R>(outcome: &Outcome<R>) -> String {
+    match outcome {
+        Outcome::Pass(_) => "pass".into(),
+        Outcome::Fail(reason) => format!("fail: {reason}"),
+        Outcome::Error(reason) => format!("error: {reason}"),
+    }
+}
+
+fn lock<T>(mutex: &Mutex<T>) -> std::sync::MutexGuard<'_, T> {
+    mutex.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
+}
+
+// WORKER
+
+/// Why a point has no waves. `keep` is false where the cause lies outside the deck
+/// and the point (a library that will not load, a file that cannot be written).
+struct Failure {
+    reason: String,
+    keep: bool,
+}
+
+impl Failure {
+    fn deck(reason: String) -> Failure {
+        Failure { reason, keep: true }
+    }
+
+    fn passing(reason: String) -> Failure {
+        Failure { reason, keep: false }
+    }
+}
+
+struct LoadedBench {
+    key: String,
+    digest: String,
+    /// everything the points' commands have changed since the load
+    touched: BTreeSet<String>,
+    /// set when the last point stopped half way; the next point loads the bench afresh
+    dirty: bool,
+    /// the load failed with this reason, and every point of the bench gets it
+    error: Option<String>,
+}
+
+struct Worker {
+    folder: PathBuf,
+    instance: Option<Instance>,
+    bench: Option<LoadedBench>,
+    log: std::fs::File,
+    version: String,
+    setup: Setup,
+}
+
+static GENERATION: AtomicU64 = AtomicU64::new(0);
+
+impl Worker {
+    fn start(index: usize, run_dir: &Path, setup: &Setup) -> Result<Worker> {
+        let folder = run_dir.join(format!("w{index}"));
+        std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+
+        // Library copies of earlier runs are unlinked only. A process that still has
+        // one mapped keeps it, because no file is ever written in place.
+        if let Ok(entries) = std::fs::read_dir(&folder) {
+            for entry in entries.flatten() {
+                if entry.file_name().to_string_lossy().starts_with("lib-") {
+                    let _ = std::fs::remove_dir_all(entry.path());
+                }
+            }
+        }
+        std::fs::copy(&setup.spiceinit, folder.join(".spiceinit"))
+            .with_context(|| format!("cannot copy {} to {}", setup.spiceinit.display(), folder.display()))?;
+        let log_path = folder.join("worker.log");
+        let log = std::fs::File::create(&log_path).with_context(|| format!("cannot write {}", log_path.display()))?;
+
+        let mut worker = Worker { folder, instance: None, bench: None, log, version: String::new(), setup: setup.clone() };
+        worker.log(&format!("worker {index}"));
+        worker.bring_up()?;
+        for line in deck::solver_report(&worker.version, &worker.setup.solver) {
+            worker.log(&line);
+        }
+        Ok(worker)
+    }
+
+    fn log(&mut self, line: &str) {
+        let _ = writeln!(self.log, "{line}");
+    }
+
+    /// Loads a fresh copy of libngspice and sends it the init commands
+    fn bring_up(&mut self) -> Result<()> {
+        self.instance = None;
+        self.bench = None;
+        let generation = GENERATION.fetch_add(1, Ordering::Relaxed);
+        let folder = self.folder.join(format!("lib-{}-{generation}", std::process::id()));
+        let mut instance = Instance::load(&self.setup.library, &folder)?;
+        let version = instance.version()?;
+        if !self.version.is_empty() && self.version != version {
+            bail!("reloaded libngspice reports {version}, not {}", self.version);
+        }
+
+        let mut commands = vec!["set num_threads=1".to_string(), "set noinit".to_string()];
+        if let Some((root, pdk)) = &self.setup.kit {
+            commands.push(format!("setcs PDK_ROOT = {}", root.display()));
+            commands.push(format!("setcs PDK = {pdk}"));
+        }
+        let osdi_folder = folder.join("osdi");
+        for line in &self.setup.init {
+            match line {
+                InitLine::Command(command) => commands.push(command.clone()),
+                InitLine::Osdi(path) => {
+                    // each instance writes its own callbacks into the model library's globals
+                    std::fs::create_dir_all(&osdi_folder)?;
+                    let name = path.file_name().ok_or_else(|| anyhow!("osdi line names no file: {}", path.display()))?;
+                    let copy = osdi_folder.join(name);
+                    std::fs::copy(path, &copy).with_context(|| format!("cannot copy OSDI model {}", path.display()))?;
+                    commands.push(format!("osdi '{}'", copy.display()));
+                }
+            }
+        }
+        for command in &commands {
+            let finished = instance.command(command)?;
+            let lines = instance.take_lines();
+            if !finished || instance.exit_notice().is_some() {
+                bail!("libngspice exited on init command `{command}`");
+            }
+            if let Some(reason) = deck::complaint(&lines) {
+                bail!("init command `{command}` failed: {reason}");
+            }
+        }
+        self.log(&format!("instance {} {version}", folder.display()));
+        self.version = version;
+        self.instance = Some(instance);
+        Ok(())
+    }
+
+    /// After a controlled exit the instance is unloaded and a fresh copy brought up.
+    fn exited(&mut self, during: &str) -> Failure {
+        let (notice, lines) = match self.instance.as_mut() {
+            Some(instance) => (instance.exit_notice(), instance.take_lines()),
+            None => (None, Vec::new()),
+        };
+        let kind = match notice {
+            Some(notice) if notice.quit => format!("quit, status {}", notice.status),
+            Some(notice) => format!("error, status {}", notice.status),
+            None => "no notice".to_string(),
+        };
+        let mut reason = format!("ngspice ControlledExit ({kind}) during {during}");
+        if let Some(complaint) = deck::complaint(&lines) {
+            reason.push_str(&format!(": {complaint}"));
+        }
+        self.log(&reason);
+        self.instance = None;
+        self.bench = None;
+        match self.bring_up() {
+            Ok(()) => self.log("instance reloaded"),
+            Err(error) => self.log(&format!("reload failed: {error:#}")),
+        }
+        Failure::deck(reason)
+    }
+
+    fn instance(&mut self) -> Result<&mut Instance, Failure> {
+        if self.instance.is_none() {
+            self.bring_up().map_err(|error| Failure::passing(format!("cannot bring up libngspice: {error:#}")))?;
+        }
+        Ok(self.instance.as_mut().expect("instance just brought up"))
+    }
+
+    /// Loads the bench unless it is loaded already in a state that this point's
+    /// commands fully set again
+    fn ensure_bench(&mut self, bench: &Bench, deck: &[String], digest: &str, targets: &BTreeSet<String>) -> Result<(), Failure> {
+        if let Some(loaded) = &self.bench {
+            if loaded.key == bench.key && loaded.digest == digest {
+                if let Some(reason) = &loaded.error {
+                    return Err(Failure::deck(reason.clone()));
+                }
+                if !loaded.dirty && deck::covers(targets, &loaded.touched) {
+                    return Ok(());
+                }
+            }
+        }
+
+        let had_bench = self.bench.take().is_some();
+        let instance = self.instance()?;
+        if had_bench {
+            instance.command("remcirc").map_err(|error| Failure::passing(format!("{error:#}")))?;
+            instance.take_lines();
+        }
+        let finished = instance.circuit(deck).map_err(|error| Failure::deck(format!("{error:#}")))?;
+        if !finished || instance.exit_notice().is_some() {
+            return Err(self.exited(&format!("loading bench {}", bench.key)));
+        }
+        let lines = instance.take_lines();
+        let error = deck::complaint(&lines).map(|reason| format!("bench {} does not load: {reason}", bench.key));
+
+        let file = self.folder.join(format!("{}.cir", file_name(&bench.key)));
+        if let Err(error) = std::fs::write(&file, deck.join("\n") + "\n") {
+            self.log(&format!("cannot write {}: {error}", file.display()));
+        }
+        match &error {
+            Some(reason) => self.log(reason),
+            None => self.log(&format!("bench {} loaded", bench.key)),
+        }
+        self.bench = Some(LoadedBench {
+            key: bench.key.clone(),
+            digest: digest.to_string(),
+            touched: BTreeSet::new(),
+            dirty: false,
+            error: error.clone(),
+        });
+        match error {
+            Some(reason) => Err(Failure::deck(reason)),
+            None => Ok(()),
+        }
+    }
+
+    fn run_point(
+        &mut self,
+        bench: &Bench,
+        deck: &[String],
+        digest: &str,
+        point: &Point,
+        tran: &str,
+        transients: &AtomicU64,
+    ) -> Result<Waves, Failure> {
+        let targets: BTreeSet<String> = point.alters.iter().map(|alter| deck::target(alter)).collect();
+        self.ensure_bench(bench, deck, digest, &targets)?;
+        let result = self.simulate(point, tran, &targets, transients);
+        if result.is_err() {
+            if let Some(loaded) = self.bench.as_mut() {
+                loaded.dirty = true;
+            }
+        }
+        result
+    }
+
+    fn simulate(&mut self, point: &Point, tran: &str, targets: &BTreeSet<String>, transients: &AtomicU64) -> Result<Waves, Failure> {
+        self.instance()?.take_lines();
+
+        for alter in &point.alters {
+            let instance = self.instance()?;
+            let finished = instance.command(alter).map_err(|error| Failure::deck(format!("{error:#}")))?;
+            if !finished || instance.exit_notice().is_some() {
+                return Err(self.exited(&format!("`{alter}`")));
+            }
+            let lines = instance.take_lines();
+            if let Some(reason) = deck::complaint(&lines) {
+                return Err(Failure::deck(format!("`{alter}`: {reason}")));
+            }
+        }
+        if let Some(loaded) = self.bench.as_mut() {
+            loaded.touched.extend(targets.iter().cloned());
+        }
+
+        let usage: Vec<&str> = point.vectors.iter().filter_map(|name| name.strip_prefix("rusage:")).collect();
+        let mut before = Vec::new();
+        for name in &usage {
+            before.push(self.rusage(name)?);
+        }
+
+        let instance = self.instance()?;
+        instance.take_progress();
+        transients.fetch_add(1, Ordering::SeqCst);
+        let finished = instance.command(tran).map_err(|error| Failure::deck(format!("{error:#}")))?;
+        let lines = instance.take_lines();
+        let progress = instance.take_progress();
+        self.log(&format!("point {} `{tran}` reached {:e} s in {} points", point.label, progress.scale, progress.points));
+        let instance = self.instance()?;
+        if deck::interrupted(&lines) {
+            ngspice::interrupt_process();
+        }
+        if !finished || instance.exit_notice().is_some() {
+            return Err(self.exited(&format!("`{tran}`")));
+        }
+        if let Some(reason) = deck::complaint(&lines) {
+            return Err(Failure::deck(reason));
+        }
+
+        let time = instance
+            .vector("time")
+            .map_err(|error| Failure::deck(format!("{error:#}")))?
+            .ok_or_else(|| Failure::deck(format!("`{tran}` left no time vector")))?;
+        let reached = time.last().copied().unwrap_or(f64::NEG_INFINITY);
+        if !(reached >= point.tstop * (1.0 - 1e-9)) {
+            return Err(Failure::deck(format!("run stopped at {reached:e} s before tstop {:e} s", point.tstop)));
+        }
+
+        let mut waves = Waves::new();
+        for name in &point.vectors {
+            if name.starts_with("rusage:") {
+                continue;
+            }
+            let values = if name == "time" {
+                Some(time.clone())
+            } else {
+                self.instance()?.vector(name).map_err(|error| Failure::deck(format!("{error:#}")))?
+            };
+            match values {
+                Some(values) => {
+                    waves.insert(name.clone(), values);
+                }
+                None => return Err(Failure::deck(format!("vector {name} missing after `{tran}`"))),
+            }
+        }
+        for (name, start) in usage.iter().zip(before) {
+            let end = self.rusage(name)?;
+            waves.insert(format!("rusage:{name}"), vec![end - start]);
+        }
+
+        let instance = self.instance()?;
+        instance.take_lines();
+        let finished = instance.command("destroy all").map_err(|error| Failure::deck(format!("{error:#}")))?;
+        if !finished || instance.exit_notice().is_some() {
+            return Err(self.exited("`destroy all`"));
+        }
+        instance.take_lines();
+        Ok(waves)
+    }
+
+    /// One counter of `rusage`; they add up over the runs of a circuit
+    fn rusage(&mut self, name: &str) -> Result<f64, Failure> {
+        let instance = self.instance()?;
+        instance.take_lines();
+        let command = format!("rusage {name}");
+        let finished = instance.command(&command).map_err(|error| Failure::deck(format!("{error:#}")))?;
+        if !finished || instance.exit_notice().is_some() {
+            return Err(self.exited(&format!("`{command}`")));
+        }
+        let lines = instance.take_lines();
+        deck::rusage_value(&lines).ok_or_else(|| {
+            let shown: Vec<&str> = lines.iter().map(|(_, line)| line.as_str()).collect();
+            Failure::deck(format!("`{command}` printed no single value: {}", shown.join(" | ")))
+        })
+    }
+}
+
+/// A bench key as a file name
+fn file_name(key: &str) -> String {
+    key.chars().map(|c| if c.is_ascii_alphanumeric() || matches!(c, '-' | '_' | '.') { c } else { '_' }).collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/test").join(name);
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    #[test]
+    fn library_from_variable_or_path() {
+        let base = scratch("find-libngspice");
+        let bin = base.join("prefix/bin");
+        let lib = base.join("prefix/lib");
+        std::fs::create_dir_all(&bin).unwrap();
+        std::fs::create_dir_all(&lib).unwrap();
+        std::fs::write(bin.join("ngspice"), "").unwrap();
+
+        let path = Some(OsString::from(bin.as_os_str()));
+        let missing = find_libngspice(None, path.clone()).unwrap_err().to_string();
+        assert!(missing.contains("libngspice.so"), "{missing}");
+
+        std::fs::write(lib.join("libngspice.so"), "").unwrap();
+        assert_eq!(find_libngspice(None, path.clone()).unwrap(), lib.join("libngspice.so"));
+
+        let named = base.join("nokit-libngspice.so");
+        let absent = find_libngspice(Some(named.clone().into_os_string()), path.clone()).unwrap_err().to_string();
+        assert!(absent.contains("NGSPICE_LIBRARY"), "{absent}");
+        std::fs::write(&named, "").unwrap();
+        assert_eq!(find_libngspice(Some(named.clone().into_os_string()), path).unwrap(), named);
+
+        let nothing = find_libngspice(None, Some(OsString::from(base.as_os_str()))).unwrap_err().to_string();
+        assert!(nothing.contains("no ngspice program on PATH"), "{nothing}");
+        assert!(find_libngspice(Some(OsString::new()), None).is_err());
+    }
+
+    #[test]
+    fn job_names() {
+        let solver = SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into() };
+        assert!(EngineConfig::for_job(Path::new("."), "../up", 1, solver.clone()).is_err());
+        assert!(EngineConfig::for_job(Path::new("."), "", 1, solver.clone()).is_err());
+        assert!(EngineConfig::for_job(Path::new("."), "job", 0, solver).is_err());
+    }
+
+    #[test]
+    fn bench_file_names() {
+        assert_eq!(file_name("sg13g2_dfrbp_1/tt/full:clk2q"), "sg13g2_dfrbp_1_tt_full_clk2q");
     }
 }

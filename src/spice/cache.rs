@@ -1,0 +1,155 @@
+//! Point outcomes on disk, keyed by everything that decides them.
+
+use super::Outcome;
+use anyhow::{Context, Result};
+use serde::{de::DeserializeOwned, Serialize};
+use sha2::{Digest, Sha256};
+use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicU64, Ordering};
+
+/// What went into a key, in the order it is hashed
+pub struct KeyParts<'a> {
+    pub deck: &'a [String],
+    pub alters: &'a [String],
+    pub tran: &'a str,
+    pub vectors: &'a [String],
+    pub corner: &'a str,
+    pub measurement: &'a str,
+    pub version: &'a str,
+}
+
+/// SHA-256 of the deck after alteration (deck lines, alter commands, tran line), the
+/// vectors read, the corner, the measurement name and the ngspice version. Every part
+/// is length-prefixed, so no two different inputs hash the same text.
+pub fn key(parts: &KeyParts) -> String {
+    let mut hasher = Sha256::new();
+    let mut field = |label: &str, text: &str| {
+        hasher.update(format!("{label} {}\n", text.len()).as_bytes());
+        hasher.update(text.as_bytes());
+        hasher.update(b"\n");
+    };
+    for line in parts.deck {
+        field("deck", line);
+    }
+    for alter in parts.alters {
+        field("alter", alter);
+    }
+    field("tran", parts.tran);
+    for vector in parts.vectors {
+        field("vector", vector);
+    }
+    field("corner", parts.corner);
+    field("measurement", parts.measurement);
+    field("ngspice", parts.version);
+    hasher.finalize().iter().map(|byte| format!("{byte:02x}")).collect()
+}
+
+pub enum Lookup<R> {
+    Hit(Outcome<R>),
+    Miss,
+    /// a file that does not parse; the point is run again and the file replaced
+    Garbled(String),
+}
+
+pub struct Cache {
+    pub dir: PathBuf,
+}
+
+static WRITES: AtomicU64 = AtomicU64::new(0);
+
+impl Cache {
+    pub fn new(dir: &Path) -> Cache {
+        Cache { dir: dir.to_path_buf() }
+    }
+
+    pub fn path(&self, key: &str) -> PathBuf {
+        self.dir.join(&key[..2]).join(format!("{key}.json"))
+    }
+
+    pub fn get<R: DeserializeOwned>(&self, key: &str) -> Lookup<R> {
+        let path = self.path(key);
+        let text = match std::fs::read_to_string(&path) {
+            Ok(text) => text,
+            Err(error) if error.kind() == std::io::ErrorKind::NotFound => return Lookup::Miss,
+            Err(error) => return Lookup::Garbled(format!("{}: {error}", path.display())),
+        };
+        match serde_json::from_str(&text) {
+            Ok(outcome) => Lookup::Hit(outcome),
+            Err(error) => Lookup::Garbled(format!("{}: {error}", path.display())),
+        }
+    }
+
+    /// Writes through a temporary file and a rename, so a reader never sees half an entry.
+    pub fn put<R: Serialize>(&self, key: &str, outcome: &Outcome<R>) -> Result<()> {
+        let path = self.path(key);
+        let folder = path.parent().unwrap_or(&self.dir);
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot create cache folder {}", folder.display()))?;
+        let text = serde_json::to_string(outcome).context("cannot serialise a point outcome")?;
+        let serial = WRITES.fetch_add(1, Ordering::Relaxed);
+        let temporary = folder.join(format!(".{key}.{}.{serial}", std::process::id()));
+        std::fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
+        std::fs::rename(&temporary, &path).with_context(|| format!("cannot write {}", path.display()))?;
+        Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn parts<'a>(deck: &'a [String], alters: &'a [String], vectors: &'a [String]) -> KeyParts<'a> {
+        KeyParts { deck, alters, tran: "tran 1e-12 3e-9", vectors, corner: "tt", measurement: "delay", version: "ngspice-45" }
+    }
+
+    #[test]
+    fn key_changes_with_every_part() {
+        let deck = vec!["title".to_string(), "r1 a 0 1k".to_string()];
+        let alters = vec!["alter r1 2k".to_string()];
+        let vectors = vec!["v(a)".to_string()];
+        let base = key(&parts(&deck, &alters, &vectors));
+        assert_eq!(base.len(), 64);
+        assert_eq!(base, key(&parts(&deck, &alters, &vectors)));
+
+        let other_alters = vec!["alter r1 3k".to_string()];
+        assert_ne!(base, key(&parts(&deck, &other_alters, &vectors)));
+        let other_deck = vec!["title".to_string(), "r1 a 0 1k ".to_string()];
+        assert_ne!(base, key(&parts(&other_deck, &alters, &vectors)));
+        let mut changed = parts(&deck, &alters, &vectors);
+        changed.corner = "ss";
+        assert_ne!(base, key(&changed));
+        let mut changed = parts(&deck, &alters, &vectors);
+        changed.measurement = "slew";
+        assert_ne!(base, key(&changed));
+        let mut changed = parts(&deck, &alters, &vectors);
+        changed.version = "ngspice-44";
+        assert_ne!(base, key(&changed));
+        let mut changed = parts(&deck, &alters, &vectors);
+        changed.tran = "tran 1e-12 4e-9";
+        assert_ne!(base, key(&changed));
+    }
+
+    #[test]
+    fn moving_a_line_between_deck_and_alters_changes_the_key() {
+        let deck = vec!["title".to_string(), "alter r1 2k".to_string()];
+        let none: Vec<String> = Vec::new();
+        let short_deck = vec!["title".to_string()];
+        let alters = vec!["alter r1 2k".to_string()];
+        assert_ne!(key(&parts(&deck, &none, &none)), key(&parts(&short_deck, &alters, &none)));
+    }
+
+    #[test]
+    fn store_and_read_back() {
+        let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/test/cache-unit");
+        let _ = std::fs::remove_dir_all(&dir);
+        let cache = Cache::new(&dir);
+        let key = "ab".repeat(32);
+        assert!(matches!(cache.get::<f64>(&key), Lookup::Miss));
+        cache.put(&key, &Outcome::Pass(1.25f64)).unwrap();
+        assert!(matches!(cache.get::<f64>(&key), Lookup::Hit(Outcome::Pass(value)) if value == 1.25));
+        cache.put(&key, &Outcome::<f64>::Fail("late".into())).unwrap();
+        assert!(matches!(cache.get::<f64>(&key), Lookup::Hit(Outcome::Fail(reason)) if reason == "late"));
+        std::fs::write(cache.path(&key), "{\"Pass\":").unwrap();
+        assert!(matches!(cache.get::<f64>(&key), Lookup::Garbled(_)));
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+}

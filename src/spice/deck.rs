@@ -1,0 +1,344 @@
+//! Deck text, init lines and the reading of ngspice output.
+
+use super::ngspice::Stream;
+use super::SolverOptions;
+use anyhow::{bail, Context, Result};
+use std::collections::BTreeSet;
+use std::path::{Path, PathBuf};
+
+// DECK
+
+/// The bench deck as sent: title first, the solver options, then `.end`
+pub fn prepare(deck: &str, solver: &SolverOptions) -> Result<Vec<String>, String> {
+    let mut lines: Vec<String> = deck.lines().map(|line| line.trim_end().to_string()).collect();
+    while lines.last().is_some_and(|line| line.trim().is_empty()) {
+        lines.pop();
+    }
+    if lines.last().is_some_and(|line| line.trim().eq_ignore_ascii_case(".end")) {
+        lines.pop();
+    }
+    if lines.is_empty() {
+        return Err("bench deck is empty".into());
+    }
+    for line in lines.iter().skip(1) {
+        let word = line.split_whitespace().next().unwrap_or("").to_ascii_lowercase();
+        if matches!(word.as_str(), ".control" | ".endc" | ".tran" | ".end") {
+            return Err(format!("bench deck holds `{}`, which the engine sends itself", line.trim()));
+        }
+    }
+    lines.push(options_line(solver));
+    lines.push(".end".into());
+    Ok(lines)
+}
+
+pub fn options_line(solver: &SolverOptions) -> String {
+    format!(
+        ".options itl1={} itl2={} itl4={} reltol={} method={}",
+        solver.itl1, solver.itl2, solver.itl4, solver.reltol, solver.method
+    )
+}
+
+pub fn check_solver(solver: &SolverOptions) -> Result<()> {
+    for (name, value) in [("itl1", solver.itl1), ("itl2", solver.itl2), ("itl4", solver.itl4)] {
+        if value == 0 {
+            bail!("solver option {name} must be at least 1");
+        }
+    }
+    if !(solver.reltol.is_finite() && solver.reltol > 0.0 && solver.reltol < 1.0) {
+        bail!("solver option reltol must lie between 0 and 1, not {}", solver.reltol);
+    }
+    if !matches!(solver.method.as_str(), "gear" | "trap" | "trapezoidal") {
+        bail!("solver option method must be gear or trap, not {:?}", solver.method);
+    }
+    Ok(())
+}
+
+/// The transient command of a point, formatted so that the cache key is stable
+pub fn tran_line(tstep: f64, tstop: f64) -> Result<String, String> {
+    if !(tstep.is_finite() && tstop.is_finite() && tstep > 0.0 && tstop > tstep) {
+        return Err(format!("point needs 0 < tstep < tstop, not tstep {tstep:e} tstop {tstop:e}"));
+    }
+    Ok(format!("tran {tstep:e} {tstop:e}"))
+}
+
+// SOLVER LIMITS
+
+/// Iteration limit that NIiter really applies. ngspice up to 47 raises every limit
+/// below 100 to 100 ("ngspice transient step retry and the iteration-limit floor").
+/// None where the version is not one we know.
+pub fn effective_iterations(version: &str, set: u32) -> Option<u32> {
+    let major: u32 = version.strip_prefix("ngspice-")?.split(|c: char| !c.is_ascii_digit()).next()?.parse().ok()?;
+    (major <= 47).then_some(set.max(100))
+}
+
+pub fn solver_report(version: &str, solver: &SolverOptions) -> Vec<String> {
+    let mut lines = Vec::new();
+    for (name, set) in [("itl1", solver.itl1), ("itl2", solver.itl2), ("itl4", solver.itl4)] {
+        let effective = match effective_iterations(version, set) {
+            Some(value) if value != set => format!("{value} ({version} raises iteration limits below 100 to 100)"),
+            Some(value) => value.to_string(),
+            None => format!("unknown for {version}"),
+        };
+        lines.push(format!("solver {name} set {set} effective {effective}"));
+    }
+    lines.push(format!("solver reltol set {} effective {}", solver.reltol, solver.reltol));
+    lines.push(format!("solver method set {} effective {}", solver.method, solver.method));
+    lines
+}
+
+// ALTER TARGETS
+
+/// What a point command leaves changed in the loaded circuit. An alter is named by
+/// its device and parameter, any other command by its whole text.
+pub fn target(command: &str) -> String {
+    let text = command.trim();
+    let mut words = text.split_whitespace();
+    let verb = words.next().unwrap_or("").to_ascii_lowercase();
+    if verb == "alter" || verb == "altermod" {
+        let rest = text[verb.len()..].trim();
+        let name = match rest.find('=') {
+            Some(at) => rest[..at].to_string(),
+            None => {
+                let words: Vec<&str> = rest.split_whitespace().collect();
+                words[..words.len().saturating_sub(1)].join(" ")
+            }
+        };
+        let name: String = name.split_whitespace().collect::<Vec<_>>().join(" ").to_ascii_lowercase();
+        return format!("{verb} {name}");
+    }
+    text.to_string()
+}
+
+/// True when the point's commands set again everything earlier points changed
+pub fn covers(point_targets: &BTreeSet<String>, touched: &BTreeSet<String>) -> bool {
+    touched.is_subset(point_targets)
+}
+
+// OUTPUT
+
+/// The first complaint in a stretch of ngspice output. Every line on stderr counts,
+/// and on stdout the lines that start as an error or warning or report a failed step.
+pub fn complaint(lines: &[(Stream, String)]) -> Option<String> {
+    let flagged: Vec<&str> = lines
+        .iter()
+        .filter(|(stream, line)| {
+            let lower = line.trim().to_ascii_lowercase();
+            !lower.is_empty()
+                && (*stream == Stream::Err
+                    || lower.starts_with("error")
+                    || lower.starts_with("warning")
+                    || lower.contains("timestep too small"))
+        })
+        .map(|(_, line)| line.trim())
+        .collect();
+    if flagged.is_empty() {
+        return None;
+    }
+    let shown: Vec<&str> = flagged.iter().take(4).copied().collect();
+    let mut reason = shown.join(" | ");
+    if flagged.len() > shown.len() {
+        reason.push_str(&format!(" | ({} more lines)", flagged.len() - shown.len()));
+    }
+    Some(reason)
+}
+
+/// True when ngspice reports a terminal interrupt in the output
+pub fn interrupted(lines: &[(Stream, String)]) -> bool {
+    lines.iter().any(|(_, line)| line.contains("Interrupted once") || line.contains("Interrupted again"))
+}
+
+/// The number that `rusage NAME` prints after its `=`
+pub fn rusage_value(lines: &[(Stream, String)]) -> Option<f64> {
+    let values: Vec<f64> = lines
+        .iter()
+        .filter(|(stream, _)| *stream == Stream::Out)
+        .filter_map(|(_, line)| line.split_once('=').and_then(|(_, value)| value.trim().parse().ok()))
+        .collect();
+    match values.as_slice() {
+        [value] => Some(*value),
+        _ => None,
+    }
+}
+
+// KIT INIT FILE
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum InitLine {
+    Command(String),
+    Osdi(PathBuf),
+}
+
+/// The kit folders that $PDK_ROOT and $PDK stand for, read off the path of its
+/// .spiceinit (PDK_ROOT/PDK/libs.tech/ngspice/.spiceinit)
+pub fn kit_folders(spiceinit: &Path) -> Result<(PathBuf, String)> {
+    let absolute = spiceinit
+        .canonicalize()
+        .with_context(|| format!("ngspice init file {} not found", spiceinit.display()))?;
+    let ngspice = absolute.parent();
+    let tech = ngspice.and_then(Path::parent);
+    let kit = tech.and_then(Path::parent);
+    let root = kit.and_then(Path::parent);
+    let named = |folder: Option<&Path>, name: &str| folder.and_then(Path::file_name).is_some_and(|found| found == name);
+    match (kit, root) {
+        (Some(kit), Some(root)) if named(ngspice, "ngspice") && named(tech, "libs.tech") => {
+            Ok((root.to_path_buf(), kit.file_name().unwrap_or_default().to_string_lossy().into_owned()))
+        }
+        _ => bail!("{} is not at PDK_ROOT/PDK/libs.tech/ngspice/.spiceinit", absolute.display()),
+    }
+}
+
+/// The init file's commands with $PDK_ROOT and $PDK written out. `osdi` lines are
+/// kept apart because every instance loads its own copy of each model library.
+pub fn init_lines(text: &str, pdk_root: &Path, pdk: &str) -> Result<Vec<InitLine>> {
+    let root = pdk_root.to_string_lossy();
+    let mut lines = Vec::new();
+    for raw in text.lines() {
+        let line = raw.trim();
+        if line.is_empty() || line.starts_with('*') || line.starts_with('#') {
+            continue;
+        }
+        let expanded = line
+            .replace("${PDK_ROOT}", &root)
+            .replace("$PDK_ROOT", &root)
+            .replace("${PDK}", pdk)
+            .replace("$PDK", pdk);
+        let mut words = expanded.splitn(2, char::is_whitespace);
+        let verb = words.next().unwrap_or("");
+        if verb.eq_ignore_ascii_case("osdi") {
+            let path = words.next().unwrap_or("").trim().trim_matches(|c| c == '\'' || c == '"');
+            if path.is_empty() {
+                bail!("osdi line without a file: {line}");
+            }
+            lines.push(InitLine::Osdi(PathBuf::from(path)));
+        } else {
+            lines.push(InitLine::Command(expanded));
+        }
+    }
+    Ok(lines)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn solver() -> SolverOptions {
+        SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into() }
+    }
+
+    #[test]
+    fn deck_gets_options_before_end() {
+        let lines = prepare("title\nr1 a 0 1k\n.end\n", &solver()).unwrap();
+        assert_eq!(lines[0], "title");
+        assert_eq!(lines[2], ".options itl1=100 itl2=50 itl4=10 reltol=0.001 method=gear");
+        assert_eq!(lines[3], ".end");
+        assert_eq!(lines.len(), 4);
+    }
+
+    #[test]
+    fn deck_with_control_or_tran_is_refused() {
+        assert!(prepare("t\nr1 a 0 1\n.control\nquit\n.endc\n", &solver()).is_err());
+        assert!(prepare("t\nr1 a 0 1\n.TRAN 1p 1n\n", &solver()).is_err());
+        assert!(prepare("\n\n", &solver()).is_err());
+    }
+
+    #[test]
+    fn bad_solver_is_refused() {
+        let mut bad = solver();
+        bad.itl4 = 0;
+        assert!(check_solver(&bad).is_err());
+        let mut bad = solver();
+        bad.reltol = 0.0;
+        assert!(check_solver(&bad).is_err());
+        let mut bad = solver();
+        bad.method = "euler".into();
+        assert!(check_solver(&bad).is_err());
+        assert!(check_solver(&solver()).is_ok());
+    }
+
+    #[test]
+    fn tran_line_limits() {
+        assert_eq!(tran_line(1e-12, 3e-9).unwrap(), "tran 1e-12 3e-9");
+        assert!(tran_line(1e-12, 1e-12).is_err());
+        assert!(tran_line(0.0, 1e-9).is_err());
+        assert!(tran_line(1e-12, f64::NAN).is_err());
+    }
+
+    #[test]
+    fn iteration_floor() {
+        assert_eq!(effective_iterations("ngspice-45", 10), Some(100));
+        assert_eq!(effective_iterations("ngspice-45", 99), Some(100));
+        assert_eq!(effective_iterations("ngspice-45", 100), Some(100));
+        assert_eq!(effective_iterations("ngspice-45", 101), Some(101));
+        assert_eq!(effective_iterations("ngspice-47", 10), Some(100));
+        assert_eq!(effective_iterations("ngspice-48", 10), None);
+        assert_eq!(effective_iterations("nokit-45", 10), None);
+        let report = solver_report("ngspice-45", &solver());
+        assert!(report.contains(&"solver itl4 set 10 effective 100 (ngspice-45 raises iteration limits below 100 to 100)".to_string()));
+        assert!(report.contains(&"solver itl1 set 100 effective 100".to_string()));
+    }
+
+    #[test]
+    fn alter_targets() {
+        assert_eq!(target("alter @vclk[pwl] = [ 0 0 1n 1.2 ]"), "alter @vclk[pwl]");
+        assert_eq!(target("alter cload 0.1p"), "alter cload");
+        assert_eq!(target("ALTER  CLoad   c = 1p"), "alter cload c");
+        assert_eq!(target("altermod nch vth0=0.4"), "altermod nch vth0");
+        assert_eq!(target("option temp=50"), "option temp=50");
+        let earlier: BTreeSet<String> = ["alter cload".to_string()].into();
+        let same: BTreeSet<String> = ["alter cload".to_string(), "alter @v1[pwl]".to_string()].into();
+        let other: BTreeSet<String> = ["alter @v1[pwl]".to_string()].into();
+        assert!(covers(&same, &earlier));
+        assert!(!covers(&other, &earlier));
+    }
+
+    #[test]
+    fn complaints() {
+        let clean = vec![(Stream::Out, "Doing analysis at TEMP = 27.000000".to_string()), (Stream::Out, "No. of Data Rows : 12".to_string())];
+        assert_eq!(complaint(&clean), None);
+        let step = vec![(Stream::Err, "doAnalyses: TRAN:  Timestep too small; time = 2.995e-09".to_string())];
+        assert!(complaint(&step).unwrap().contains("Timestep too small"));
+        let warning = vec![(Stream::Out, "Warning: singular matrix".to_string())];
+        assert!(complaint(&warning).is_some());
+        let many: Vec<(Stream, String)> = (0..6).map(|k| (Stream::Err, format!("line {k}"))).collect();
+        assert_eq!(complaint(&many).unwrap(), "line 0 | line 1 | line 2 | line 3 | (2 more lines)");
+    }
+
+    #[test]
+    fn rusage_lines() {
+        assert_eq!(rusage_value(&[(Stream::Out, "Transient iterations = 670".to_string())]), Some(670.0));
+        assert_eq!(rusage_value(&[(Stream::Err, "Note: no resource usage information for 'traniter',".to_string())]), None);
+        assert_eq!(rusage_value(&[(Stream::Out, "Transient iterations = many".to_string())]), None);
+        let two = [(Stream::Out, "a = 1".to_string()), (Stream::Out, "b = 2".to_string())];
+        assert_eq!(rusage_value(&two), None);
+    }
+
+    #[test]
+    fn init_file_expansion() {
+        let text = "* comment\n\nsetcs sourcepath = ( $sourcepath $PDK_ROOT/$PDK/libs.tech/ngspice/models )\nosdi  '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/psp103.osdi'\n*osdi 'x'\n";
+        let lines = init_lines(text, Path::new("/kits"), "nokit").unwrap();
+        assert_eq!(
+            lines,
+            vec![
+                InitLine::Command("setcs sourcepath = ( $sourcepath /kits/nokit/libs.tech/ngspice/models )".into()),
+                InitLine::Osdi(PathBuf::from("/kits/nokit/libs.tech/ngspice/osdi/psp103.osdi")),
+            ]
+        );
+        assert!(init_lines("osdi ''\n", Path::new("/kits"), "nokit").is_err());
+    }
+
+    #[test]
+    fn kit_folders_need_the_kit_layout() {
+        let base = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/test/deck-kit-folders");
+        let _ = std::fs::remove_dir_all(&base);
+        let good = base.join("root/nokit/libs.tech/ngspice");
+        std::fs::create_dir_all(&good).unwrap();
+        std::fs::write(good.join(".spiceinit"), "").unwrap();
+        std::fs::write(base.join("loose.spiceinit"), "").unwrap();
+        let (root, pdk) = kit_folders(&good.join(".spiceinit")).unwrap();
+        assert_eq!(pdk, "nokit");
+        assert!(root.ends_with("root"));
+        assert!(kit_folders(&base.join("loose.spiceinit")).is_err());
+        assert!(kit_folders(&base.join("missing/.spiceinit")).is_err());
+        std::fs::remove_dir_all(&base).unwrap();
+    }
+}

@@ -1,0 +1,4 @@
+RC low pass driven by a 1 fs step
+v1 in 0 pwl(0 0 1n 0 1.000001n 1)
+r1 in out 1k
+c1 out 0 1p
