@@ -392,20 +392,45 @@ fn kit_inverter_runs_on_the_psp_models() {
     let engine = Engine::new(config).unwrap();
 
     let points = [point("10f", &[], 1e-12, 3e-9, &["time", "v(in)", "v(out)"])];
-    let started = Instant::now();
-    let outcomes = engine.run(&bench("engine_kit_inverter.cir", "kit-inverter"), &points, "inverter", |_, waves: &Waves| {
+    let inverter = bench("engine_kit_inverter.cir", "kit-inverter");
+    let fall_delay = |_: &Point, waves: &Waves| {
         let time = &waves["time"];
         let input = rising_crossing(time, &waves["v(in)"], 0.6).ok_or_else(|| MeasureError::Error("in never rose".into()))?;
         let output = falling_crossing(time, &waves["v(out)"], 0.6).ok_or_else(|| MeasureError::Fail("out never fell".into()))?;
         Ok(output - input)
-    });
-    let wall = started.elapsed();
+    };
+    let started = Instant::now();
+    let outcomes = engine.run(&inverter, &points, "inverter", fall_delay);
+    let with_load = started.elapsed();
     let delay = value(&outcomes[0]);
-    println!("kit inverter: 3 ns transient with bench load took {:.3} s, fall delay {:.2} ps", wall.as_secs_f64(), delay * 1e12);
     assert!(delay > 0.0 && delay < 200e-12, "delay {delay:e} s");
+
+    // the bench is loaded now, so a second measurement name times the transient alone
+    let started = Instant::now();
+    let again = engine.run(&inverter, &points, "inverter-again", fall_delay);
+    let transient = started.elapsed();
+    assert_eq!(again, outcomes);
+    assert_eq!(engine.transient_count(), 2);
+    println!(
+        "kit inverter, 3 ns: bench load and transient {:.3} s, transient alone {:.3} s, fall delay {:.2} ps",
+        with_load.as_secs_f64(),
+        transient.as_secs_f64(),
+        delay * 1e12
+    );
 
     let folder = base.join("build/run/kit-inverter/w0");
     assert!(folder.join(".spiceinit").is_file());
     let log = std::fs::read_to_string(folder.join("worker.log")).unwrap();
     assert!(log.contains("bench kit-inverter loaded"), "{log}");
+}
+
+#[test]
+fn gmin_stepping_note_is_no_error() {
+    let engine = plain_engine("gmin-note", 1, solver(10), false, false);
+    let points = [point("op", &[], 10e-12, 1e-9, &["time", "v(a)"])];
+    let outcomes = engine.run(&bench("engine_gmin.cir", "gmin"), &points, "diode", |_, waves: &Waves| Ok(waves["v(a)"][0]));
+    let diode = value(&outcomes[0]);
+    assert!(diode > 0.7 && diode < 1.0, "diode at {diode} V");
+    let log = std::fs::read_to_string(engine.worker_log(0)).unwrap();
+    assert!(log.contains("ngspice Note: Dynamic gmin stepping completed"), "{log}");
 }

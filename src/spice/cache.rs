@@ -44,6 +44,16 @@ pub fn key(parts: &KeyParts) -> String {
     hasher.finalize().iter().map(|byte| format!("{byte:02x}")).collect()
 }
 
+/// SHA-256 of deck lines alone, which tells one loaded bench from another
+pub fn digest(lines: &[String]) -> String {
+    let mut hasher = Sha256::new();
+    for line in lines {
+        hasher.update(line.as_bytes());
+        hasher.update(b"\n");
+    }
+    hasher.finalize().iter().map(|byte| format!("{byte:02x}")).collect()
+}
+
 pub enum Lookup<R> {
     Hit(Outcome<R>),
     Miss,

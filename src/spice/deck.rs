@@ -61,6 +61,12 @@ pub fn tran_line(tstep: f64, tstop: f64) -> Result<String, String> {
     Ok(format!("tran {tstep:e} {tstop:e}"))
 }
 
+/// True when the last time point lies at tstop, allowing for the rounding of the
+/// breakpoint sum (ngspice ends a 3 ns run at 3.0000000000000004e-9)
+pub fn reached_stop(reached: f64, tstop: f64) -> bool {
+    reached >= tstop * (1.0 - 1e-9)
+}
+
 // SOLVER LIMITS
 
 /// Iteration limit that NIiter really applies. ngspice up to 47 raises every limit
@@ -118,16 +124,16 @@ pub fn covers(point_targets: &BTreeSet<String>, touched: &BTreeSet<String>) -> b
 
 /// The first complaint in a stretch of ngspice output. Every line on stderr counts,
 /// and on stdout the lines that start as an error or warning or report a failed step.
+/// Notes and stepping progress on stderr are left out unless they report a failure.
 pub fn complaint(lines: &[(Stream, String)]) -> Option<String> {
     let flagged: Vec<&str> = lines
         .iter()
         .filter(|(stream, line)| {
             let lower = line.trim().to_ascii_lowercase();
-            !lower.is_empty()
-                && (*stream == Stream::Err
-                    || lower.starts_with("error")
-                    || lower.starts_with("warning")
-                    || lower.contains("timestep too small"))
+            if lower.is_empty() || is_note(&lower) {
+                return false;
+            }
+            *stream == Stream::Err || lower.starts_with("error") || lower.starts_with("warning") || lower.contains("timestep too small")
         })
         .map(|(_, line)| line.trim())
         .collect();
@@ -140,6 +146,21 @@ pub fn complaint(lines: &[(Stream, String)]) -> Option<String> {
         reason.push_str(&format!(" | ({} more lines)", flagged.len() - shown.len()));
     }
     Some(reason)
+}
+
+/// Notes on stderr that are no complaint, such as a successful gmin stepping
+pub fn notes(lines: &[(Stream, String)]) -> Vec<&str> {
+    lines
+        .iter()
+        .filter(|(stream, line)| *stream == Stream::Err && is_note(&line.trim().to_ascii_lowercase()))
+        .map(|(_, line)| line.trim())
+        .collect()
+}
+
+fn is_note(lower: &str) -> bool {
+    const BAD: [&str; 5] = ["error", "warning", "fail", "too small", "abort"];
+    (lower.starts_with("note:") || lower.starts_with("trying gmin") || lower.starts_with("supplies reduced"))
+        && !BAD.iter().any(|word| lower.contains(word))
 }
 
 /// True when ngspice reports a terminal interrupt in the output
@@ -264,6 +285,17 @@ mod tests {
     }
 
     #[test]
+    fn stop_time_reached() {
+        assert!(reached_stop(3.0000000000000004e-9, 3e-9));
+        assert!(reached_stop(3e-9, 3e-9));
+        assert!(reached_stop(3e-9 * (1.0 - 0.5e-9), 3e-9));
+        assert!(!reached_stop(3e-9 * (1.0 - 2e-9), 3e-9));
+        assert!(!reached_stop(2.995e-9, 3e-9));
+        assert!(!reached_stop(f64::NAN, 3e-9));
+        assert!(!reached_stop(f64::NEG_INFINITY, 3e-9));
+    }
+
+    #[test]
     fn iteration_floor() {
         assert_eq!(effective_iterations("ngspice-45", 10), Some(100));
         assert_eq!(effective_iterations("ngspice-45", 99), Some(100));
@@ -299,6 +331,14 @@ mod tests {
         assert!(complaint(&step).unwrap().contains("Timestep too small"));
         let warning = vec![(Stream::Out, "Warning: singular matrix".to_string())];
         assert!(complaint(&warning).is_some());
+        let gmin = vec![(Stream::Err, "Note: Starting dynamic gmin stepping".to_string()), (Stream::Err, "Note: Dynamic gmin stepping completed".to_string())];
+        assert_eq!(complaint(&gmin), None);
+        assert_eq!(notes(&gmin).len(), 2);
+        let failed = vec![(Stream::Err, "Note: Dynamic gmin stepping failed".to_string())];
+        assert!(complaint(&failed).is_some());
+        assert!(notes(&failed).is_empty());
+        let singular = vec![(Stream::Err, "Supplies reduced to   0.1000% Warning: singular matrix:  check nodes 1 and 1".to_string())];
+        assert!(complaint(&singular).is_some());
         let many: Vec<(Stream, String)> = (0..6).map(|k| (Stream::Err, format!("line {k}"))).collect();
         assert_eq!(complaint(&many).unwrap(), "line 0 | line 1 | line 2 | line 3 | (2 more lines)");
     }

@@ -61,7 +61,8 @@ pub struct Point {
     /// step and stop time in seconds
     pub tstep: f64,
     pub tstop: f64,
-    /// vectors read back after the run, for example "time", "v(q)", "i(vd)"
+    /// vectors read back after the run, for example "time", "v(q)", "i(vd)". A name
+    /// "rusage:COUNTER" gives what that rusage counter rose by during the run, as one value.
     pub vectors: Vec<String>,
 }
 
@@ -236,7 +237,7 @@ impl Engine {
 
         let deck = deck::prepare(&bench.deck, &self.config.solver);
         let digest = match &deck {
-            Ok(lines) => cache::key(&KeyParts { deck: lines, alters: &[], tran: "", vectors: &[], corner: "", measurement: "", version: "" }),
+            Ok(lines) => cache::digest(lines),
             Err(_) => String::new(),
         };
         self.pool.install(|| {
@@ -316,7 +317,7 @@ impl Engine {
                     }
                     worker.run_point(bench, deck, digest, point, &tran, &self.transients)
                 }
-                None => Err(Failure::passing(format!("worker {index} has no ngspice instance"))),
+                None => Err(Failure::uncached(format!("worker {index} has no ngspice instance"))),
             }
         };
 
@@ -377,7 +378,7 @@ impl Failure {
         Failure { reason, keep: true }
     }
 
-    fn passing(reason: String) -> Failure {
+    fn uncached(reason: String) -> Failure {
         Failure { reason, keep: false }
     }
 }
@@ -510,7 +511,7 @@ impl Worker {
 
     fn instance(&mut self) -> Result<&mut Instance, Failure> {
         if self.instance.is_none() {
-            self.bring_up().map_err(|error| Failure::passing(format!("cannot bring up libngspice: {error:#}")))?;
+            self.bring_up().map_err(|error| Failure::uncached(format!("cannot bring up libngspice: {error:#}")))?;
         }
         Ok(self.instance.as_mut().expect("instance just brought up"))
     }
@@ -532,7 +533,7 @@ impl Worker {
         let had_bench = self.bench.take().is_some();
         let instance = self.instance()?;
         if had_bench {
-            instance.command("remcirc").map_err(|error| Failure::passing(format!("{error:#}")))?;
+            instance.command("remcirc").map_err(|error| Failure::uncached(format!("{error:#}")))?;
             instance.take_lines();
         }
         let finished = instance.circuit(deck).map_err(|error| Failure::deck(format!("{error:#}")))?;
@@ -624,13 +625,18 @@ impl Worker {
         if let Some(reason) = deck::complaint(&lines) {
             return Err(Failure::deck(reason));
         }
+        let notes: Vec<String> = deck::notes(&lines).into_iter().map(str::to_string).collect();
+        for note in notes {
+            self.log(&format!("point {} ngspice {note}", point.label));
+        }
 
+        let instance = self.instance()?;
         let time = instance
             .vector("time")
             .map_err(|error| Failure::deck(format!("{error:#}")))?
             .ok_or_else(|| Failure::deck(format!("`{tran}` left no time vector")))?;
         let reached = time.last().copied().unwrap_or(f64::NEG_INFINITY);
-        if !(reached >= point.tstop * (1.0 - 1e-9)) {
+        if !deck::reached_stop(reached, point.tstop) {
             return Err(Failure::deck(format!("run stopped at {reached:e} s before tstop {:e} s", point.tstop)));
         }
 
