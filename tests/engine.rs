@@ -363,8 +363,12 @@ fn itl4_below_100_is_raised_to_100() {
     let stopped = iterations(&hundred, 6.0);
     assert!(error_reason(&stopped).contains("Timestep too small"));
     let three_hundred = plain_engine("itl4-300", 1, solver(300), false, false);
-    let (_, rejected, _) = pass(iterations(&three_hundred, 6.0));
+    let (high_iterations, rejected, _) = pass(iterations(&three_hundred, 6.0));
     assert_eq!(rejected, 0.0);
+    println!(
+        "jump deck: no jump {flat_iterations} iterations, 2 V jump {jump_iterations} at itl4 10 and 100, \
+         6 V jump {high_iterations} at itl4 300, {flat_points} time points"
+    );
 
     let log = std::fs::read_to_string(ten.worker_log(0)).unwrap();
     assert!(log.contains("solver itl4 set 10 effective 100"), "{log}");

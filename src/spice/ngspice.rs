@@ -285,8 +285,9 @@ impl Instance {
         let shared = Box::new(Shared::default());
         let user = &*shared as *const Shared as *mut c_void;
 
-        // Skip both init files. The engine sends the kit's lines itself, and the system
-        // spinit would load code models whose globals every instance would share.
+        // The system spinit runs here and loads the XSPICE code models from one shared
+        // path, so their globals point at whichever instance loaded them last. Decks
+        // must therefore use no code model devices.
         let status = unsafe {
             init_fn(
                 Some(on_char),
