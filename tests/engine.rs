@@ -438,3 +438,108 @@ fn gmin_stepping_note_is_no_error() {
     let log = std::fs::read_to_string(engine.worker_log(0)).unwrap();
     assert!(log.contains("ngspice Note: Dynamic gmin stepping completed"), "{log}");
 }
+
+#[test]
+fn runs_from_two_threads_share_the_pool() {
+    let engine = plain_engine("two-callers", 2, solver(10), false, false);
+    let rc_points: Vec<Point> =
+        (1..=4).map(|k| point(&format!("r{k}"), &[&format!("alter r1 {}", k * 1000)], 1e-12, 30e-9, &["time", "v(out)"])).collect();
+    let jump_points: Vec<Point> = [0.0, 1.0, 2.0].iter().map(|jump| point(&format!("{jump}V"), &[&format!("alter vh {jump}")], 10e-12, 3e-9, &["time", "v(a)"])).collect();
+    let last_value = |_: &Point, waves: &Waves| Ok(*waves["v(a)"].last().unwrap());
+
+    let (rc, jump) = std::thread::scope(|scope| {
+        let rc = scope.spawn(|| engine.run(&bench("engine_rc.cir", "rc"), &rc_points, "rc-delay", rc_delay));
+        let jump = scope.spawn(|| engine.run(&bench("engine_jump.cir", "jump"), &jump_points, "last", last_value));
+        (rc.join().unwrap(), jump.join().unwrap())
+    });
+    assert_eq!(engine.transient_count(), 7);
+
+    let alone = plain_engine("two-callers-alone", 1, solver(10), false, false);
+    assert_eq!(alone.run(&bench("engine_rc.cir", "rc"), &rc_points, "rc-delay", rc_delay), rc);
+    assert_eq!(alone.run(&bench("engine_jump.cir", "jump"), &jump_points, "last", last_value), jump);
+}
+
+#[test]
+fn repeated_controlled_exits_reload_each_time() {
+    let engine = plain_engine("exits", 1, solver(10), false, false);
+    let rc = bench("engine_rc.cir", "rc");
+    let reference = engine.run(&rc, &[point("ref", &[], 1e-12, 6e-9, &["time", "v(out)"])], "rc-delay", rc_delay);
+    for round in 0..5 {
+        let points = [
+            point(&format!("quit{round}"), &[&format!("alter r1 {}", 1000 + round), "quit"], 1e-12, 6e-9, &["time", "v(out)"]),
+            point(&format!("after{round}"), &[], 1e-12, 6e-9, &["time", "v(out)"]),
+        ];
+        let outcomes = engine.run(&rc, &points, &format!("rc-delay-{round}"), rc_delay);
+        assert!(error_reason(&outcomes[0]).contains("ControlledExit"));
+        assert_eq!(outcomes[1], reference[0], "round {round}");
+    }
+    let log = std::fs::read_to_string(engine.worker_log(0)).unwrap();
+    assert_eq!(log.matches("instance reloaded").count(), 5, "{log}");
+}
+
+#[test]
+fn missing_library_or_init_file_stops_the_engine() {
+    let base = root().join("build/test/engine/missing-inputs");
+    let _ = std::fs::remove_dir_all(&base);
+    std::fs::create_dir_all(&base).unwrap();
+    std::fs::write(base.join("plain.spiceinit"), "* plain\n").unwrap();
+    let config = EngineConfig {
+        workers: 1,
+        run_dir: base.join("run"),
+        cache_dir: base.join("cache"),
+        retry_failed: false,
+        solver: solver(10),
+        spiceinit: base.join("plain.spiceinit"),
+        libngspice: base.join("nokit-libngspice.so"),
+    };
+    let error = Engine::new(config.clone()).err().expect("a missing library must stop the engine").to_string();
+    assert!(error.contains("nokit-libngspice.so"), "{error}");
+
+    let mut no_init = config.clone();
+    no_init.libngspice = necrun::spice::libngspice().unwrap();
+    no_init.spiceinit = base.join("nokit.spiceinit");
+    let error = format!("{:#}", Engine::new(no_init).err().expect("a missing init file must stop the engine"));
+    assert!(error.contains("nokit.spiceinit"), "{error}");
+
+    // a kit init file that names $PDK_ROOT must sit in the kit layout
+    let mut loose = config;
+    loose.libngspice = necrun::spice::libngspice().unwrap();
+    std::fs::write(base.join("loose.spiceinit"), "osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/psp103.osdi'\n").unwrap();
+    loose.spiceinit = base.join("loose.spiceinit");
+    let error = format!("{:#}", Engine::new(loose).err().expect("a loose kit init file must stop the engine"));
+    assert!(error.contains("PDK_ROOT/PDK/libs.tech/ngspice/.spiceinit"), "{error}");
+
+    let mut bad_solver = solver(10);
+    bad_solver.method = "euler".into();
+    let unknown_method = EngineConfig {
+        workers: 1,
+        run_dir: base.join("run"),
+        cache_dir: base.join("cache"),
+        retry_failed: false,
+        solver: bad_solver,
+        spiceinit: base.join("plain.spiceinit"),
+        libngspice: necrun::spice::libngspice().unwrap(),
+    };
+    let error = Engine::new(unknown_method).err().expect("an unknown method must stop the engine").to_string();
+    assert!(error.contains("euler"), "{error}");
+}
+
+#[test]
+fn osdi_line_naming_a_missing_model_stops_the_engine() {
+    let base = root().join("build/test/engine/missing-osdi");
+    let _ = std::fs::remove_dir_all(&base);
+    let folder = base.join("kits/nokit/libs.tech/ngspice");
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join(".spiceinit"), "osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/nokit.osdi'\n").unwrap();
+    let config = EngineConfig {
+        workers: 1,
+        run_dir: base.join("run"),
+        cache_dir: base.join("cache"),
+        retry_failed: false,
+        solver: solver(10),
+        spiceinit: folder.join(".spiceinit"),
+        libngspice: necrun::spice::libngspice().unwrap(),
+    };
+    let error = format!("{:#}", Engine::new(config).err().expect("a missing OSDI model must stop the engine"));
+    assert!(error.contains("nokit.osdi"), "{error}");
+}
