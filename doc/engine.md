@@ -70,7 +70,7 @@ serde_json is built with `float_roundtrip`, because its default parser can read 
 
 - `ngSpice_nospinit` and `ngSpice_nospiceinit` crash in ngspice 45 when called before `ngSpice_Init`, as their documentation asks. ngspice then reads `.spiceinit` from the working folder, or else from the home folder of the user, in every instance. The engine refuses to start when either file exists, because such a file would change results outside the cache key.
 - The system `spinit` still runs and loads the XSPICE code models from one shared path, so decks must not use code model devices.
-- ngspice installs its own SIGINT handler in `ngSpice_Init` and around each command. The engine puts the host handler back after each call, so Ctrl-C ends the program between runs. When ngspice catches the interrupt inside a run, the engine ends the process with SIGINT and nothing of that run is cached.
+- The ngspice source installs its own SIGINT handler in `ngSpice_Init` (in builds with threads) and around each command. The engine puts the host handler back after each call, so Ctrl-C ends the program between runs, and `tests/engine_signal.rs` checks that SIGINT is not caught after a run and a reload. When ngspice catches the interrupt inside a run, the engine ends the process with SIGINT and nothing of that run is cached.
 - The environment of the machine may name another kit in `PDK`. The engine sets `PDK` and `PDK_ROOT` inside each instance and never reads them from the environment for the kit paths.
 
 ## Configuration
