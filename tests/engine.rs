@@ -262,18 +262,18 @@ fn cached_fail_is_run_again_only_with_retry_failed() {
     };
 
     let first = plain_engine("cache-fail", 1, solver(10), false, false);
-    let outcomes = first.run(&bench("engine_rc.cir", "rc"), &points, "strict", &strict);
+    let outcomes = first.run(&bench("engine_rc.cir", "rc"), &points, "strict", strict);
     assert!(matches!(&outcomes[0], Outcome::Fail(reason) if reason.contains("over 1 ns")), "{outcomes:?}");
     drop(first);
 
     let cached = plain_engine("cache-fail", 1, solver(10), false, true);
-    assert_eq!(cached.run(&bench("engine_rc.cir", "rc"), &points, "strict", &strict), outcomes);
+    assert_eq!(cached.run(&bench("engine_rc.cir", "rc"), &points, "strict", strict), outcomes);
     assert_eq!(cached.transient_count(), 0);
     assert_eq!(calls.load(Ordering::SeqCst), 1);
     drop(cached);
 
     let retry = plain_engine("cache-fail", 1, solver(10), true, true);
-    assert_eq!(retry.run(&bench("engine_rc.cir", "rc"), &points, "strict", &strict), outcomes);
+    assert_eq!(retry.run(&bench("engine_rc.cir", "rc"), &points, "strict", strict), outcomes);
     assert_eq!(retry.transient_count(), 1);
     assert_eq!(calls.load(Ordering::SeqCst), 2);
 }
