@@ -48,6 +48,11 @@ fn header_of(library: &Library<DefaultCtx>, text: &str, delay_template: &str, co
             bail!("library attribute {name} is missing");
         }
     }
+    for name in DEFAULTED.iter().chain(&["nom_voltage", "nom_temperature", "nom_process", "default_max_transition"]) {
+        if library.attributes.contains_key(*name) {
+            bail!("library attribute {name} is unreadable");
+        }
+    }
     let required = |name: &str, value: Option<f64>| value.ok_or_else(|| anyhow!("library attribute {name} is missing"));
 
     let name = library.name.first().cloned().ok_or_else(|| anyhow!("library has no name"))?;
@@ -88,6 +93,9 @@ fn template_grid(library: &Library<DefaultCtx>, name: &str, variables: [&str; 2]
         .iter()
         .find(|t| t.name == name)
         .ok_or_else(|| anyhow!("lu_table_template {name} is missing"))?;
+    if let Some(key) = template.attributes.keys().next() {
+        bail!("lu_table_template {name} has an unreadable {key}");
+    }
     let found = [
         template.variable_1.as_ref().map(|v| v.to_string()),
         template.variable_2.as_ref().map(|v| v.to_string()),

@@ -12,6 +12,9 @@ pub fn read_tables(path: &Path) -> Result<Vec<CellModel>> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
     let library = Library::<DefaultCtx>::parse_lib(&text, None)
         .map_err(|error| anyhow!("{}: Liberty does not parse: {error}", path.display()))?;
+    if let Some(key) = library.attributes.keys().next() {
+        bail!("{}: library attribute {key} is unknown or unreadable", path.display());
+    }
     if library.cell.is_empty() {
         bail!("{}: library holds no cell", path.display());
     }
@@ -23,11 +26,13 @@ pub fn read_tables(path: &Path) -> Result<Vec<CellModel>> {
 }
 
 fn read_cell(cell: &liberty_db::Cell<DefaultCtx>) -> Result<CellModel> {
+    refuse_unread(&cell.attributes, "cell")?;
     let area = cell.area.ok_or_else(|| anyhow!("no area"))?;
     let pins = cell.pin.iter().map(read_pin).collect::<Result<Vec<_>>>()?;
 
     let mut states = Vec::new();
     for ff in cell.ff.iter() {
+        refuse_unread(&ff.attributes, "ff group")?;
         let mut attributes = Vec::new();
         push(&mut attributes, "clocked_on", &ff.clocked_on);
         push(&mut attributes, "next_state", &ff.next_state);
@@ -38,6 +43,7 @@ fn read_cell(cell: &liberty_db::Cell<DefaultCtx>) -> Result<CellModel> {
         states.push(StateGroup { kind: "ff".into(), state: (ff.variable1.clone(), ff.variable2.clone()), attributes });
     }
     for latch in cell.latch.iter() {
+        refuse_unread(&latch.attributes, "latch group")?;
         let mut attributes = Vec::new();
         push(&mut attributes, "enable", &latch.enable);
         push(&mut attributes, "data_in", &latch.data_in);
@@ -60,6 +66,14 @@ fn read_cell(cell: &liberty_db::Cell<DefaultCtx>) -> Result<CellModel> {
     Ok(CellModel { name: cell.name.clone(), area, pins, state: states.pop(), power_pins })
 }
 
+/// liberty-db keeps an unknown attribute, or one whose value does not parse, aside instead of failing
+fn refuse_unread(attributes: &liberty_db::ast::Attributes, place: &str) -> Result<()> {
+    match attributes.keys().next() {
+        Some(key) => bail!("{place} has an unknown or unreadable attribute {key}"),
+        None => Ok(()),
+    }
+}
+
 fn push<T: ToString>(attributes: &mut Vec<(String, String)>, name: &str, value: &Option<T>) {
     if let Some(value) = value {
         attributes.push((name.to_string(), value.to_string()));
@@ -68,6 +82,7 @@ fn push<T: ToString>(attributes: &mut Vec<(String, String)>, name: &str, value: 
 
 fn read_pin(pin: &liberty_db::Pin<DefaultCtx>) -> Result<PinModel> {
     let name = pin.name.to_string();
+    refuse_unread(&pin.attributes, &format!("pin {name}"))?;
     let direction = pin.direction.as_ref().map(|d| d.to_string()).ok_or_else(|| anyhow!("pin {name} has no direction"))?;
     let timing = pin
         .timing
@@ -88,6 +103,7 @@ fn read_pin(pin: &liberty_db::Pin<DefaultCtx>) -> Result<PinModel> {
 
 fn read_timing(timing: &liberty_db::Timing<DefaultCtx>) -> Result<TimingGroup> {
     let related_pin = timing.related_pin.to_string();
+    refuse_unread(&timing.attributes, &format!("timing group of {related_pin}"))?;
     let timing_type = timing.timing_type.as_ref().map(|t| t.to_string()).ok_or_else(|| anyhow!("timing group of {related_pin} has no timing_type"))?;
     let table = |name: &str, table: &Option<TimingTableLookUp<DefaultCtx>>| -> Result<Option<Table>> {
         table.as_ref().map(|t| to_table(t).with_context(|| format!("{name} related to {related_pin}"))).transpose()
