@@ -6,7 +6,8 @@ use liberty_db::timing::TimingTableLookUp;
 use liberty_db::{DefaultCtx, Library};
 use std::path::Path;
 
-/// Every cell of a Liberty file in our own types, pins in file order.
+/// Every cell of a Liberty file in our own types. Cells and pins are sorted by name and timing
+/// groups by related pin, timing type and condition, because liberty-db keeps no file order.
 /// Power pins are given with their pg_type.
 pub fn read_tables(path: &Path) -> Result<Vec<CellModel>> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
@@ -18,17 +19,20 @@ pub fn read_tables(path: &Path) -> Result<Vec<CellModel>> {
     if library.cell.is_empty() {
         bail!("{}: library holds no cell", path.display());
     }
-    library
+    let mut cells = library
         .cell
         .iter()
         .map(|cell| read_cell(cell).with_context(|| format!("{}: cell {}", path.display(), cell.name)))
-        .collect()
+        .collect::<Result<Vec<_>>>()?;
+    cells.sort_by(|a, b| a.name.cmp(&b.name));
+    Ok(cells)
 }
 
 fn read_cell(cell: &liberty_db::Cell<DefaultCtx>) -> Result<CellModel> {
     refuse_unread(&cell.attributes, "cell")?;
     let area = cell.area.ok_or_else(|| anyhow!("no area"))?;
-    let pins = cell.pin.iter().map(read_pin).collect::<Result<Vec<_>>>()?;
+    let mut pins = cell.pin.iter().map(read_pin).collect::<Result<Vec<_>>>()?;
+    pins.sort_by(|a, b| a.name.cmp(&b.name));
 
     let mut states = Vec::new();
     for ff in cell.ff.iter() {
@@ -57,11 +61,12 @@ fn read_cell(cell: &liberty_db::Cell<DefaultCtx>) -> Result<CellModel> {
         bail!("{} ff and latch groups, one at most is read", states.len());
     }
 
-    let power_pins = cell
+    let mut power_pins: Vec<(String, String)> = cell
         .pg_pin
         .iter()
         .map(|pg| (pg.name.clone(), pg.pg_type.to_string()))
         .collect();
+    power_pins.sort();
 
     Ok(CellModel { name: cell.name.clone(), area, pins, state: states.pop(), power_pins })
 }
@@ -84,11 +89,12 @@ fn read_pin(pin: &liberty_db::Pin<DefaultCtx>) -> Result<PinModel> {
     let name = pin.name.to_string();
     refuse_unread(&pin.attributes, &format!("pin {name}"))?;
     let direction = pin.direction.as_ref().map(|d| d.to_string()).ok_or_else(|| anyhow!("pin {name} has no direction"))?;
-    let timing = pin
+    let mut timing = pin
         .timing
         .iter()
         .map(|t| read_timing(t).with_context(|| format!("pin {name}")))
         .collect::<Result<Vec<_>>>()?;
+    timing.sort_by(|a, b| (&a.related_pin, &a.timing_type, &a.when).cmp(&(&b.related_pin, &b.timing_type, &b.when)));
     Ok(PinModel {
         name,
         direction,

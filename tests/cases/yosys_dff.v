@@ -1,20 +1,32 @@
-// One flop with asynchronous active-low clear and one plain flop.
-module yosys_dff (
-    input  wire clk,
-    input  wire reset_b,
-    input  wire d_clear,
-    input  wire d_plain,
-    output reg  q_clear,
-    output reg  q_plain
-);
+// Flops for the Yosys mapping check, one module for each set of asynchronous controls.
 
+module dff_plain (input wire clk, input wire d, output reg q);
+    always @(posedge clk)
+        q <= d;
+endmodule
+
+module dff_clear_n (input wire clk, input wire reset_b, input wire d, output reg q);
     always @(posedge clk or negedge reset_b)
         if (!reset_b)
-            q_clear <= 1'b0;
+            q <= 1'b0;
         else
-            q_clear <= d_clear;
+            q <= d;
+endmodule
 
-    always @(posedge clk)
-        q_plain <= d_plain;
+module dff_preset_n (input wire clk, input wire set_b, input wire d, output reg q);
+    always @(posedge clk or negedge set_b)
+        if (!set_b)
+            q <= 1'b1;
+        else
+            q <= d;
+endmodule
 
+module dff_clear_preset_n (input wire clk, input wire reset_b, input wire set_b, input wire d, output reg q);
+    always @(posedge clk or negedge reset_b or negedge set_b)
+        if (!reset_b)
+            q <= 1'b0;
+        else if (!set_b)
+            q <= 1'b1;
+        else
+            q <= d;
 endmodule

@@ -1,22 +1,29 @@
-// One latch open while its enable is high and one open while it is low with an active-low clear.
-module yosys_latch (
-    input  wire gate,
-    input  wire gate_b,
-    input  wire reset_b,
-    input  wire d_high,
-    input  wire d_low,
-    output reg  q_high,
-    output reg  q_low
-);
+// Latches for the Yosys mapping check, by enable level and asynchronous clear.
 
+module latch_high (input wire gate, input wire d, output reg q);
     always @*
         if (gate)
-            q_high = d_high;
+            q = d;
+endmodule
 
+module latch_high_clear_n (input wire gate, input wire reset_b, input wire d, output reg q);
     always @*
         if (!reset_b)
-            q_low = 1'b0;
-        else if (!gate_b)
-            q_low = d_low;
+            q = 1'b0;
+        else if (gate)
+            q = d;
+endmodule
 
+module latch_low (input wire gate_b, input wire d, output reg q);
+    always @*
+        if (!gate_b)
+            q = d;
+endmodule
+
+module latch_low_clear_n (input wire gate_b, input wire reset_b, input wire d, output reg q);
+    always @*
+        if (!reset_b)
+            q = 1'b0;
+        else if (!gate_b)
+            q = d;
 endmodule
