@@ -1,5 +1,3 @@
-# Reads the Liberty file named by NECRUN_LIB and exits 1 on any warning or error of the reader.
-
 if {![info exists ::env(NECRUN_LIB)] || $::env(NECRUN_LIB) eq ""} {
   puts "Error: NECRUN_LIB is not set"
   exit 1

@@ -261,12 +261,25 @@ fn same_cell(wrote: &CellModel, read: &CellModel) {
     assert_eq!(wrote.power_pins, read.power_pins);
     let (ws, rs) = (wrote.state.as_ref().unwrap(), read.state.as_ref().unwrap());
     assert_eq!((&ws.kind, &ws.state), (&rs.kind, &rs.state));
-    assert_eq!(ws.attributes, rs.attributes);
+    assert_eq!(ws.attributes.len(), rs.attributes.len(), "{:?} read as {:?}", ws.attributes, rs.attributes);
+    for ((wn, wv), (rn, rv)) in ws.attributes.iter().zip(&rs.attributes) {
+        assert_eq!(wn, rn);
+        if wn.starts_with("clear_preset_var") {
+            assert_eq!(wv, rv);
+        } else {
+            assert!(same_function(wv, rv), "{wn} {wv} read as {rv}");
+        }
+    }
 
     assert_eq!(wrote.pins.len(), read.pins.len());
     for (w, r) in wrote.pins.iter().zip(&read.pins) {
         let place = format!("{} pin {}", wrote.name, w.name);
-        assert_eq!((&w.name, &w.direction, w.clock, &w.function), (&r.name, &r.direction, r.clock, &r.function), "{place}");
+        assert_eq!((&w.name, &w.direction, w.clock), (&r.name, &r.direction, r.clock), "{place}");
+        match (&w.function, &r.function) {
+            (None, None) => {}
+            (Some(a), Some(b)) => assert!(same_function(a, b), "{place} function {a} read as {b}"),
+            _ => panic!("{place} function present on one side only"),
+        }
         same_option(&format!("{place} rise_capacitance"), w.rise_capacitance, r.rise_capacitance);
         same_option(&format!("{place} fall_capacitance"), w.fall_capacitance, r.fall_capacitance);
         same_option(&format!("{place} max_capacitance"), w.max_capacitance, r.max_capacitance);
@@ -286,6 +299,103 @@ fn same_cell(wrote: &CellModel, read: &CellModel) {
             same_table(&format!("{place} fall_constraint"), &wg.fall_constraint, &rg.fall_constraint);
         }
     }
+}
+
+/// liberty-db prints a function in its own form, so functions are compared on their truth tables
+fn same_function(a: &str, b: &str) -> bool {
+    let mut names: Vec<String> = Vec::new();
+    for text in [a, b] {
+        for word in text.split(|c: char| !(c.is_alphanumeric() || c == '_')).filter(|w| !w.is_empty()) {
+            if !names.iter().any(|n| n == word) {
+                names.push(word.to_string());
+            }
+        }
+    }
+    assert!(names.len() <= 12, "too many variables in {a} and {b}");
+    (0..1u32 << names.len()).all(|bits| {
+        let level = |name: &str| bits >> names.iter().position(|n| n == name).unwrap() & 1 == 1;
+        evaluate(a, &level) == evaluate(b, &level)
+    })
+}
+
+/// Liberty function with !, ', *, &, +, |, ^ and parentheses
+fn evaluate(text: &str, level: &dyn Fn(&str) -> bool) -> bool {
+    let tokens: Vec<String> = {
+        let mut tokens = Vec::new();
+        let mut word = String::new();
+        for c in text.chars() {
+            if c.is_alphanumeric() || c == '_' {
+                word.push(c);
+                continue;
+            }
+            if !word.is_empty() {
+                tokens.push(std::mem::take(&mut word));
+            }
+            if !c.is_whitespace() {
+                tokens.push(c.to_string());
+            }
+        }
+        if !word.is_empty() {
+            tokens.push(word);
+        }
+        tokens
+    };
+    let mut position = 0;
+    let value = or(&tokens, &mut position, level);
+    assert_eq!(position, tokens.len(), "unparsed rest of {text}");
+    value
+}
+
+fn or(tokens: &[String], position: &mut usize, level: &dyn Fn(&str) -> bool) -> bool {
+    let mut value = and(tokens, position, level);
+    while let Some(op) = tokens.get(*position).filter(|t| matches!(t.as_str(), "+" | "|" | "^")) {
+        let op = op.clone();
+        *position += 1;
+        let right = and(tokens, position, level);
+        value = if op == "^" { value ^ right } else { value | right };
+    }
+    value
+}
+
+fn and(tokens: &[String], position: &mut usize, level: &dyn Fn(&str) -> bool) -> bool {
+    let mut value = unary(tokens, position, level);
+    while tokens.get(*position).is_some_and(|t| matches!(t.as_str(), "*" | "&")) {
+        *position += 1;
+        value &= unary(tokens, position, level);
+    }
+    value
+}
+
+fn unary(tokens: &[String], position: &mut usize, level: &dyn Fn(&str) -> bool) -> bool {
+    let token = tokens.get(*position).expect("expression ends early").clone();
+    *position += 1;
+    let mut value = match token.as_str() {
+        "!" => !unary(tokens, position, level),
+        "(" => {
+            let inner = or(tokens, position, level);
+            assert_eq!(tokens.get(*position).map(String::as_str), Some(")"));
+            *position += 1;
+            inner
+        }
+        "0" => false,
+        "1" => true,
+        name => level(name),
+    };
+    while tokens.get(*position).is_some_and(|t| t == "'") {
+        *position += 1;
+        value = !value;
+    }
+    value
+}
+
+#[test]
+fn function_comparison_tells_functions_apart() {
+    assert!(same_function("(SCE*SCD)+(!SCE*D)", "SCE*SCD+!SCE*D"));
+    assert!(same_function("!(A+B)", "!A*!B"));
+    assert!(same_function("A'", "!A"));
+    assert!(!same_function("(SCE*SCD)+(!SCE*D)", "(SCE*D)+(!SCE*SCD)"));
+    assert!(!same_function("!RESET_B", "RESET_B"));
+    assert!(!same_function("A^B", "A+B"));
 }
 
 // WRITE, OPENSTA AND READ BACK
@@ -499,4 +609,70 @@ fn yosys_fails_on_an_absent_or_unusable_cell() {
 
     let error = format!("{:#}", yosys_maps(&scratch("yosys_missing").join("nokit.lib"), "sg13g2_dfrbp_1").unwrap_err());
     assert!(error.contains("nokit.lib"), "{error}");
+}
+
+fn scan_flop() -> CellModel {
+    let mut cell = flop();
+    cell.name = "sg13g2_sdfbbp_1".into();
+    for name in ["SCD", "SCE", "SET_B"] {
+        cell.pins.push(input(name, false, 0.00301234, 0.00309876, vec![]));
+    }
+    cell.state = Some(StateGroup {
+        kind: "ff".into(),
+        state: ("IQ".into(), "IQN".into()),
+        attributes: vec![
+            ("clocked_on".into(), "CLK".into()),
+            ("next_state".into(), "(SCE*SCD)+(!SCE*D)".into()),
+            ("clear".into(), "!RESET_B".into()),
+            ("preset".into(), "!SET_B".into()),
+            ("clear_preset_var1".into(), "H".into()),
+            ("clear_preset_var2".into(), "L".into()),
+        ],
+    });
+    cell
+}
+
+#[test]
+fn scan_flop_reads_back() {
+    let cell = scan_flop();
+    let path = written("scan_read", &[cell.clone()]);
+    sta_reads(&path).unwrap();
+    same_cell(&cell, &read_tables(&path).unwrap()[0]);
+}
+
+#[test]
+#[ignore = "known miss: dfflibmap uses no cell whose ff group leaves input pins unused or whose next_state is not a single pin, and the scan pins SCD and SCE are one or the other"]
+fn yosys_maps_the_scan_flop() {
+    let path = written("yosys_scan", &[scan_flop()]);
+    yosys_maps(&path, "sg13g2_sdfbbp_1").unwrap();
+}
+
+#[test]
+fn yosys_maps_a_low_enable_latch_with_clear_and_a_plain_flop() {
+    let mut low = latch();
+    low.name = "sg13g2_dllrq_1".into();
+    low.pins[0].name = "GATE_N".into();
+    low.pins.push(input("RESET_B", false, 0.00255555, 0.00266666, vec![]));
+    low.state.as_mut().unwrap().attributes =
+        vec![("enable".into(), "!GATE_N".into()), ("data_in".into(), "D".into()), ("clear".into(), "!RESET_B".into())];
+    for pin in &mut low.pins {
+        for group in &mut pin.timing {
+            if group.related_pin == "GATE" {
+                group.related_pin = "GATE_N".into();
+            }
+        }
+    }
+    let path = written("yosys_low_latch", &[low]);
+    yosys_maps(&path, "sg13g2_dllrq_1").unwrap();
+
+    let mut plain = flop();
+    plain.name = "nokit_dff_1".into();
+    plain.pins.retain(|p| p.name != "RESET_B");
+    for pin in &mut plain.pins {
+        pin.timing.retain(|g| g.related_pin != "RESET_B");
+    }
+    plain.state.as_mut().unwrap().attributes.retain(|(name, _)| name != "clear");
+    let path = written("yosys_plain_flop", &[plain]);
+    sta_reads(&path).unwrap();
+    yosys_maps(&path, "nokit_dff_1").unwrap();
 }

@@ -1,5 +1,3 @@
-//! Units, thresholds, conditions and template grids of a kit Liberty, and cell sizes from the LEF.
-
 use super::Header;
 use anyhow::{anyhow, bail, Context, Result};
 use liberty_db::{DefaultCtx, Library};

@@ -1,5 +1,3 @@
-//! Cells, pins, capacitances and timing tables of a Liberty file, read back through liberty-db.
-
 use super::{CellModel, PinModel, StateGroup, Table, TimingGroup};
 use anyhow::{anyhow, bail, Context, Result};
 use liberty_db::timing::TimingTableLookUp;

@@ -1,7 +1,6 @@
-//! OpenSTA and Yosys reads of a written library.
-
 use super::{read_tables, StateGroup};
 use anyhow::{anyhow, bail, Context, Result};
+use sha2::{Digest, Sha256};
 use std::io::Write;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
@@ -58,7 +57,7 @@ pub fn sta_reads(lib: &Path) -> Result<Vec<String>> {
 /// Maps a small design onto `cell` of `lib` with Yosys and fails unless the netlist uses it.
 /// The design is the module of tests/cases/yosys_dff.v or tests/cases/yosys_latch.v that matches the
 /// cell's ff or latch group, so a library of this cell alone leaves abc no logic to map.
-/// The run folder is build/run/yosys/LIB_CELL below the working directory.
+/// The run folder is build/run/yosys/LIB_CELL_TAG below the working directory, TAG from the library path.
 pub fn yosys_maps(lib: &Path, cell: &str) -> Result<()> {
     let cells = read_tables(lib)?;
     let model = cells
@@ -71,12 +70,15 @@ pub fn yosys_maps(lib: &Path, cell: &str) -> Result<()> {
         .ok_or_else(|| anyhow!("cell {cell} has no ff or latch group for Yosys to map"))?;
     let (design, top) = design_for(state).with_context(|| format!("cell {cell}"))?;
 
+    // one folder per library path, so that runs on equally named files never share a log
+    let lib = std::path::absolute(lib).with_context(|| format!("no absolute path for {}", lib.display()))?;
     let stem = lib.file_stem().map(|s| s.to_string_lossy().into_owned()).unwrap_or_default();
-    let folder = PathBuf::from("build/run/yosys").join(format!("{stem}_{cell}"));
+    let digest = Sha256::digest(lib.as_os_str().as_encoded_bytes());
+    let tag: String = digest.iter().take(4).map(|b| format!("{b:02x}")).collect();
+    let folder = PathBuf::from("build/run/yosys").join(format!("{stem}_{cell}_{tag}"));
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
     let design_path = folder.join("design.v");
     std::fs::write(&design_path, design).with_context(|| format!("cannot write {}", design_path.display()))?;
-    let lib = std::path::absolute(lib).with_context(|| format!("no absolute path for {}", lib.display()))?;
     let lib = lib.display();
 
     let script = format!(

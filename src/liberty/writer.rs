@@ -1,5 +1,3 @@
-//! Liberty text of characterised cells under a kit header.
-
 use super::{CellModel, Header, PinModel, StateGroup, Table, TimingGroup};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
@@ -30,6 +28,8 @@ impl Family {
         }
     }
 }
+
+type TemplateKey = (Family, usize, usize);
 
 fn template_name(family: Family, table: &Table) -> String {
     format!("{}_{}x{}", family.prefix(), table.index_1.len(), table.index_2.len())
@@ -144,7 +144,7 @@ fn unit_name(value: f64, symbol: &str, exponents: &[i32]) -> String {
         let base = 10f64.powi(exponent);
         if relative_match(value, base) {
             let prefixed = match exponent {
-                -12 | -11 | -10 => ("p", exponent + 12),
+                -12..=-10 => ("p", exponent + 12),
                 -9..=-7 => ("n", exponent + 9),
                 -6..=-4 => ("u", exponent + 6),
                 -3..=-1 => ("m", exponent + 3),
@@ -195,7 +195,7 @@ fn write_conditions(out: &mut String, header: &Header, library_name: &str, cells
 /// One template for every size in use; a size that matches the header's grid carries that grid,
 /// any other the index of the first table of that size.
 fn write_templates(out: &mut String, header: &Header, cells: &[CellModel]) {
-    let mut used: BTreeMap<(Family, usize, usize), (&[f64], &[f64])> = BTreeMap::new();
+    let mut used: BTreeMap<TemplateKey, (&[f64], &[f64])> = BTreeMap::new();
     let header_grids = [
         (Family::Delay, &header.delay_index_1, &header.delay_index_2),
         (Family::Constraint, &header.constraint_index_1, &header.constraint_index_2),
