@@ -635,7 +635,7 @@ fn scan_flop() -> CellModel {
 #[test]
 fn scan_flop_reads_back() {
     let cell = scan_flop();
-    let path = written("scan_read", &[cell.clone()]);
+    let path = written("scan_read", std::slice::from_ref(&cell));
     sta_reads(&path).unwrap();
     same_cell(&cell, &read_tables(&path).unwrap()[0]);
 }
