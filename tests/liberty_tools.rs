@@ -583,7 +583,7 @@ fn reader_fails_on_missing_or_garbled_library() {
 
 #[test]
 fn yosys_maps_the_flop() {
-    let path = written("yosys_flop", &[flop()]);
+    let path = written("yosys flop with spaces", &[flop()]);
     yosys_maps(&path, "sg13g2_dfrbp_1").unwrap();
 }
 

@@ -82,8 +82,8 @@ pub fn yosys_maps(lib: &Path, cell: &str) -> Result<()> {
     let lib = lib.display();
 
     let script = format!(
-        "read_verilog design.v; synth -top {top}; dfflibmap -liberty {lib}; abc -liberty {lib}; opt_clean; \
-         stat -liberty {lib}; select -assert-min 1 t:{cell}"
+        "read_verilog design.v; synth -top {top}; dfflibmap -liberty \"{lib}\"; abc -liberty \"{lib}\"; opt_clean; \
+         stat -liberty \"{lib}\"; select -assert-min 1 t:{cell}"
     );
 
     // abc hangs under a long TMPDIR when TERM is unset or dumb, so the child gets the short system one
