@@ -86,7 +86,7 @@ pub fn yosys_maps(lib: &Path, cell: &str) -> Result<()> {
          stat -liberty \"{lib}\"; select -assert-min 1 t:{cell}"
     );
 
-    // abc hangs under a long TMPDIR when TERM is unset or dumb, so the child gets the short system one
+    // short TMPDIR for the child, against a reported abc hang under a long one with TERM unset or dumb
     let output = Command::new("yosys")
         .args(["-l", "yosys.log", "-p", &script])
         .current_dir(&folder)

@@ -57,7 +57,7 @@ NECRUN_LIB=build/lib/tt/sg13g2_dfrbp_1.lib sta -no_init -no_splash -exit sta/rea
 | latch, `enable : "!G"` | | | `latch_low` |
 | latch, `enable : "!G"` | active low | | `latch_low_clear_n` |
 
-The modules are in `tests/cases/yosys_dff.v` and `tests/cases/yosys_latch.v` and are built into the binary. The run folder is `build/run/yosys/LIB_CELL_TAG` below the working directory, with `yosys.log`, where TAG is taken from a hash of the library path. The child gets `TMPDIR=/tmp`, because abc can hang under a long TMPDIR when TERM is unset or dumb.
+The modules are in `tests/cases/yosys_dff.v` and `tests/cases/yosys_latch.v` and are built into the binary. The run folder is `build/run/yosys/LIB_CELL_TAG` below the working directory, with `yosys.log`, where TAG is taken from a hash of the library path. The child gets `TMPDIR=/tmp` against a reported abc hang under a long TMPDIR with TERM unset or dumb. We did not see that hang with these logic-free designs, with TERM dumb or unset and a TMPDIR of about 150 characters.
 
 Other groups fail with a message: a falling clock, an active-high clear or preset, and a latch with a preset.
 
