@@ -1,7 +1,21 @@
 //! RC graph, TICER, TICER+ and Elmore moments.
 
-use anyhow::Result;
-use std::path::PathBuf;
+pub mod check;
+pub mod elmore;
+pub mod graph;
+pub mod plus;
+pub mod ticer;
+
+use anyhow::{bail, Context, Result};
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use crate::cell::Cell;
+use crate::config::quantity;
+use crate::netlist::{parse_file, write_netlist, Netlist, Subckt};
+pub use elmore::{elmore, ElmoreRow};
+use graph::name_order;
+pub use plus::Short;
 
 #[derive(Debug, Clone, clap::Args)]
 pub struct CrunchArgs {
@@ -11,7 +25,7 @@ pub struct CrunchArgs {
     #[arg(long, default_value = "8ps")]
     pub tau: String,
     /// fill-in limit a of the second TICER pass
-    #[arg(long, default_value_t = 0)]
+    #[arg(long, default_value_t = 0, allow_negative_numbers = true)]
     pub fill: i64,
     /// root node of a bare net
     #[arg(long)]
@@ -30,6 +44,214 @@ pub struct CrunchArgs {
     pub output: PathBuf,
 }
 
-pub fn run(_args: &CrunchArgs) -> Result<()> {
-    anyhow::bail!("crunch not built yet")
+#[derive(Debug, Clone)]
+pub struct Settings {
+    pub tau: f64,       // seconds
+    pub fill: i64,
+    pub port_load: f64, // farads
+    /// stop TICER+ after this many shorts
+    pub max_shorts: Option<usize>,
 }
+
+/// Port roles of one subcircuit, and the root of a bare net
+#[derive(Debug, Clone, Default)]
+pub struct Roles {
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub supplies: Vec<String>,
+    pub root: Option<String>,
+}
+
+impl Roles {
+    pub fn from_cell(cell: &Cell) -> Roles {
+        let names = |pins: Vec<&crate::cell::Pin>| pins.into_iter().map(|p| p.name.clone()).collect();
+        Roles {
+            inputs: names(cell.inputs().collect()),
+            outputs: names(cell.outputs().collect()),
+            supplies: names(cell.supplies().collect()),
+            root: None,
+        }
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Row {
+    pub step: String,
+    pub nodes: usize,
+    pub resistors: usize,
+    pub links: usize,
+    pub capacitance: f64, // farads, all capacitors
+    pub error: f64,       // worst accumulated Elmore error, seconds
+    pub short: Option<Short>,
+}
+
+#[derive(Debug, Clone)]
+pub struct CrunchReport {
+    pub subckt: Subckt,
+    /// input, each TICER pass, each short, TICER+
+    pub rows: Vec<Row>,
+    /// nodes taken by TICER, in order
+    pub eliminated: Vec<String>,
+    /// error that one more short would have given
+    pub next_error: Option<f64>,
+    pub notes: Vec<String>,
+}
+
+impl CrunchReport {
+    pub fn shorts(&self) -> impl Iterator<Item = &Short> {
+        self.rows.iter().filter_map(|r| r.short.as_ref())
+    }
+
+    pub fn last(&self) -> &Row {
+        self.rows.last().expect("a report has rows")
+    }
+
+    pub fn table(&self, trace: bool) -> String {
+        let mut text = String::new();
+        writeln!(text, "{:<10} {:>6} {:>10} {:>6} {:>10} {:>11}", "step", "nodes", "resistors", "links", "cap (fF)", "error (fs)").unwrap();
+        for row in &self.rows {
+            if row.short.is_some() && !trace {
+                continue;
+            }
+            write!(
+                text,
+                "{:<10} {:>6} {:>10} {:>6} {:>10.3} {:>11.3}",
+                row.step,
+                row.nodes,
+                row.resistors,
+                row.links,
+                row.capacitance * 1e15,
+                row.error * 1e15
+            )
+            .unwrap();
+            if let Some(short) = &row.short {
+                write!(
+                    text,
+                    "   {} into {} ({}): {:.4} ohm, C_B {:.3} fF, delta {:.3} fs, e {:.3} fs",
+                    short.child,
+                    short.parent,
+                    short.net,
+                    short.ohms,
+                    short.below * 1e15,
+                    short.delta * 1e15,
+                    short.error * 1e15
+                )
+                .unwrap();
+            }
+            text.push('\n');
+        }
+        match self.next_error {
+            Some(e) => writeln!(text, "one more short: {:.3} fs", e * 1e15).unwrap(),
+            None => writeln!(text, "one more short: none, every net is one node").unwrap(),
+        }
+        text
+    }
+}
+
+fn graph_row(step: &str, graph: &graph::Graph, capacitance: f64) -> Row {
+    let (nodes, resistors, links) = graph.counts();
+    Row { step: step.into(), nodes, resistors, links, capacitance, error: 0.0, short: None }
+}
+
+/// TICER in two passes, then TICER+ on every net, with the self-checks after each
+pub fn crunch_subckt(subckt: &Subckt, roles: &Roles, settings: &Settings) -> Result<CrunchReport> {
+    if !(settings.tau.is_finite() && settings.tau > 0.0) {
+        bail!("tau must be a positive time, not {}", settings.tau);
+    }
+    if !(settings.port_load.is_finite() && settings.port_load >= 0.0) {
+        bail!("the port load must be a capacitance of 0 or more, not {}", settings.port_load);
+    }
+    let mut graph = graph::Graph::build(subckt, roles, settings.port_load)?;
+    let capacitance = graph.total_capacitance();
+    let mut rows = vec![graph_row("input", &graph, capacitance)];
+
+    // TICER
+    let before = check::snapshot(&graph)?;
+    let mut eliminated = ticer::run_pass(&mut graph, settings.tau, ticer::Pass::Chain);
+    rows.push(graph_row("ticer 1", &graph, capacitance));
+    eliminated.extend(ticer::run_pass(&mut graph, settings.tau, ticer::Pass::FillIn(settings.fill)));
+    rows.push(graph_row("ticer 2", &graph, capacitance));
+    let after = check::snapshot(&graph)?;
+    check::compare_ticer(&graph, &before, &after)?;
+
+    // TICER+
+    let mut forest = plus::Forest::grow(&graph);
+    let limit = settings.tau / 10.0 * (1.0 + 1e-9);
+    let (mut nodes, mut resistors, mut links) = graph.counts();
+    let mut worst: f64 = 0.0;
+    let mut next_error: Option<f64> = None;
+    let mut taken = 0;
+    let mut nets: Vec<usize> = (0..graph.nets.len()).collect();
+    nets.sort_by(|&a, &b| name_order(&graph.nets[a].name, &graph.nets[b].name));
+    for net in nets {
+        while let Some((child, key)) = forest.cheapest(net) {
+            if key > limit || settings.max_shorts.is_some_and(|most| taken >= most) {
+                next_error = Some(next_error.map_or(key, |e| e.min(key)));
+                break;
+            }
+            let short = forest.short(&graph, net, child);
+            forest.check(&graph, net)?;
+            taken += 1;
+            nodes -= 1;
+            resistors -= 1 + short.links_dropped;
+            links -= short.links_dropped;
+            worst = worst.max(short.error);
+            rows.push(Row {
+                step: format!("short {taken}"),
+                nodes,
+                resistors,
+                links,
+                capacitance,
+                error: worst,
+                short: Some(short),
+            });
+        }
+        forest.check(&graph, net)?;
+    }
+    let (nodes, resistors, links) = forest.counts();
+    rows.push(Row { step: "ticer+".into(), nodes, resistors, links, capacitance, error: forest.worst_error(), short: None });
+
+    Ok(CrunchReport { subckt: forest.to_subckt(&graph, subckt), rows, eliminated, next_error, notes: graph.notes.clone() })
+}
+
+pub fn run(args: &CrunchArgs) -> Result<()> {
+    let settings = Settings {
+        tau: quantity(&args.tau)?,
+        fill: args.fill,
+        port_load: quantity(&args.port_load)?,
+        max_shorts: None,
+    };
+    let netlist = parse_file(&args.input)?;
+    let subckt = match netlist.subckts.as_slice() {
+        [one] => one,
+        [] => bail!("{} holds no subcircuit", args.input.display()),
+        many => bail!("{} holds {} subcircuits; crunch takes one", args.input.display(), many.len()),
+    };
+
+    let default_cell = Path::new("cells").join(format!("{}.toml", subckt.name));
+    let cell_path = args.cell.clone().or_else(|| default_cell.exists().then_some(default_cell));
+    let mut roles = match cell_path {
+        Some(path) => {
+            let cell = Cell::load(&path)?;
+            if !cell.name.eq_ignore_ascii_case(&subckt.name) {
+                bail!("{} describes {}, but the netlist holds {}", path.display(), cell.name, subckt.name);
+            }
+            Roles::from_cell(&cell)
+        }
+        None => Roles::default(),
+    };
+    roles.root = args.root.clone();
+
+    let report = crunch_subckt(subckt, &roles, &settings)?;
+    print!("{}", report.table(args.trace));
+    for note in &report.notes {
+        println!("note: {note}");
+    }
+    let crunched = Netlist { title: netlist.title.clone(), subckts: vec![report.subckt], top: netlist.top.clone() };
+    std::fs::write(&args.output, write_netlist(&crunched))
+        .with_context(|| format!("cannot write {}", args.output.display()))?;
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests;
