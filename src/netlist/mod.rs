@@ -4,7 +4,7 @@ mod reader;
 mod writer;
 
 pub use reader::{parse_file, parse_str, parse_value};
-pub use writer::{write_netlist, write_subckt};
+pub use writer::{format_value, write_element, write_netlist, write_subckt};
 
 /// A whole SPICE file: subcircuits and any top-level elements.
 #[derive(Debug, Clone, PartialEq)]
@@ -45,6 +45,16 @@ impl Element {
             | Element::Resistor { name, .. }
             | Element::Capacitor { name, .. }
             | Element::VSource { name, .. } => name,
+        }
+    }
+
+    /// A device parameter by case-insensitive key
+    pub fn param(&self, key: &str) -> Option<f64> {
+        match self {
+            Element::Device { params, .. } => {
+                params.iter().find(|(k, _)| k.eq_ignore_ascii_case(key)).map(|(_, v)| *v)
+            }
+            _ => None,
         }
     }
 }
