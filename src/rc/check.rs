@@ -40,10 +40,11 @@ pub fn compare_ticer(graph: &Graph, before: &Snapshot, after: &Snapshot) -> Resu
         };
         if differs(was, now) {
             bail!(
-                "self-check after TICER: first moment at {} moved from {:.6} fs to {:.6} fs",
+                "self-check after TICER: first moment at {} moved from {:.6} fs to {:.6} fs ({:.1e} relative)",
                 graph.nodes[node].name,
                 was * 1e15,
-                now * 1e15
+                now * 1e15,
+                (now - was).abs() / was.abs().max(now.abs())
             );
         }
     }

@@ -127,10 +127,10 @@ impl CrunchReport {
             if let Some(short) = &row.short {
                 write!(
                     text,
-                    "   {} into {} ({}): {:.4} ohm, C_B {:.3} fF, delta {:.3} fs, e {:.3} fs",
+                    "   {}: {} into {}, {:.4} ohm, C_B {:.3} fF, delta {:.3} fs, e {:.3} fs",
+                    short.net,
                     short.child,
                     short.parent,
-                    short.net,
                     short.ohms,
                     short.below * 1e15,
                     short.delta * 1e15,
@@ -215,10 +215,16 @@ pub fn crunch_subckt(subckt: &Subckt, roles: &Roles, settings: &Settings) -> Res
 }
 
 pub fn run(args: &CrunchArgs) -> Result<()> {
+    let unit = |text: &str, letter: char, what: &str, example: &str| -> Result<f64> {
+        if !text.trim().to_ascii_lowercase().ends_with(letter) {
+            bail!("{what} '{text}' must carry its unit, for example {example}");
+        }
+        quantity(text)
+    };
     let settings = Settings {
-        tau: quantity(&args.tau)?,
+        tau: unit(&args.tau, 's', "--tau", "8ps")?,
         fill: args.fill,
-        port_load: quantity(&args.port_load)?,
+        port_load: unit(&args.port_load, 'f', "--port-load", "0.3pF")?,
         max_shorts: None,
     };
     let netlist = parse_file(&args.input)?;

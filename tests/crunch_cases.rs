@@ -1,0 +1,281 @@
+use necrun::netlist::{parse_file, Element, Subckt};
+use necrun::rc::{crunch_subckt, elmore, CrunchReport, Roles, Settings};
+use std::path::PathBuf;
+
+const FS: f64 = 1e-15;
+const PS: f64 = 1e-12;
+
+fn case_path(name: &str) -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
+}
+
+fn case(name: &str) -> Subckt {
+    let netlist = parse_file(&case_path(name)).unwrap_or_else(|e| panic!("{e:#}"));
+    netlist.subckts[0].clone()
+}
+
+fn crunch_with(name: &str, roles: &Roles, settings: &Settings) -> CrunchReport {
+    crunch_subckt(&case(name), roles, settings).unwrap_or_else(|e| panic!("{name}: {e:#}"))
+}
+
+fn crunch(name: &str, root: &str, tau: f64, fill: i64, max_shorts: Option<usize>) -> CrunchReport {
+    let roles = Roles { root: Some(root.into()), ..Roles::default() };
+    crunch_with(name, &roles, &Settings { tau, fill, port_load: 0.0, max_shorts })
+}
+
+fn assert_close(what: &str, got: f64, want: f64) {
+    assert!((got - want).abs() <= 1e-9 * want.abs(), "{what}: got {got:e}, want {want:e}");
+}
+
+fn same(a: &str, b: &str) -> bool {
+    a.eq_ignore_ascii_case(b)
+}
+
+fn resistance(subckt: &Subckt, x: &str, y: &str) -> f64 {
+    let found: Vec<f64> = subckt
+        .elements
+        .iter()
+        .filter_map(|e| match e {
+            Element::Resistor { a, b, ohms, .. } if (same(a, x) && same(b, y)) || (same(a, y) && same(b, x)) => Some(*ohms),
+            _ => None,
+        })
+        .collect();
+    assert_eq!(found.len(), 1, "resistors between {x} and {y} in {subckt:?}");
+    found[0]
+}
+
+fn capacitance(subckt: &Subckt, x: &str, y: &str) -> f64 {
+    subckt
+        .elements
+        .iter()
+        .filter_map(|e| match e {
+            Element::Capacitor { a, b, farads, .. } if (same(a, x) && same(b, y)) || (same(a, y) && same(b, x)) => Some(*farads),
+            _ => None,
+        })
+        .sum()
+}
+
+fn tied(subckt: &Subckt, port: &str, node: &str) -> bool {
+    subckt.elements.iter().any(|e| matches!(e, Element::VSource { plus, minus, volts, .. } if same(plus, port) && same(minus, node) && *volts == 0.0))
+}
+
+fn step<'a>(report: &'a CrunchReport, name: &str) -> &'a necrun::rc::Row {
+    report.rows.iter().find(|r| r.step == name).unwrap()
+}
+
+// EXAMPLE 1
+
+#[test]
+fn example1_at_1ps() {
+    let report = crunch("ticer_plus_example1.spice", "S", 1.0 * PS, 0, None);
+    for name in ["input", "ticer 1", "ticer 2"] {
+        let row = step(&report, name);
+        assert_eq!((row.nodes, row.resistors, row.links), (14, 13, 0), "{name}");
+    }
+    assert!(report.eliminated.is_empty());
+
+    let last = report.last();
+    assert_eq!((last.nodes, last.resistors, last.links), (2, 1, 0));
+    assert_close("worst error", last.error, 41.0 * FS);
+    assert_close("one more short", report.next_error.unwrap(), 135.0 * FS);
+    let errors: Vec<f64> = report.shorts().map(|s| s.error).collect();
+    assert_eq!(errors.len(), 12);
+    for e in &errors[..9] {
+        assert_close("sink short", *e, 10.0 * FS);
+    }
+    for e in &errors[9..] {
+        assert_close("group short", *e, 41.0 * FS);
+    }
+
+    let crunched = &report.subckt;
+    assert_eq!(resistance(crunched, "S", "A"), 1.0);
+    assert_close("merged node", capacitance(crunched, "A", "0"), 94.0 * FS);
+    for port in ["B", "C", "D", "E", "F", "G", "H", "I"] {
+        assert!(tied(crunched, port, "A"), "{port} is not tied to A");
+    }
+}
+
+#[test]
+fn example1_bound_is_taken_exactly() {
+    let report = crunch("ticer_plus_example1.spice", "S", 1.35 * PS, 0, None);
+    assert_eq!(report.last().nodes, 1);
+    assert_close("worst error", report.last().error, 135.0 * FS);
+    assert_eq!(report.next_error, None);
+
+    let report = crunch("ticer_plus_example1.spice", "S", 1.349 * PS, 0, None);
+    assert_eq!(report.last().nodes, 2);
+    assert_close("one more short", report.next_error.unwrap(), 135.0 * FS);
+}
+
+#[test]
+fn example1_elmore_after_crunch() {
+    let full = elmore(&case("ticer_plus_example1.spice"), "S", 0.0).unwrap();
+    let report = crunch("ticer_plus_example1.spice", "S", 1.0 * PS, 0, None);
+    let crunched = elmore(&report.subckt, "S", 0.0).unwrap();
+    assert_eq!(crunched.len(), 9, "every sink port must still hang on the net");
+    for (before, after) in full.iter().zip(&crunched) {
+        assert_eq!(before.node, after.node);
+        assert_close("full tree", before.tree.unwrap(), 135.0 * FS);
+        assert_close("full moment", before.moment, 135.0 * FS);
+        assert_close("crunched tree", after.tree.unwrap(), 94.0 * FS);
+        assert_close("crunched moment", after.moment, 94.0 * FS);
+        assert!(before.moment - after.moment <= report.last().error * (1.0 + 1e-9));
+    }
+}
+
+// NON-LEAF SHORT
+
+#[test]
+fn nonleaf_short_updates_the_children() {
+    let report = crunch("ticer_plus_nonleaf.spice", "S", 1.0 * PS, 0, None);
+    let first = report.shorts().next().unwrap();
+    assert_eq!((first.child.as_str(), first.parent.as_str()), ("B", "S"));
+    assert_close("first short", first.error, 0.21 * FS);
+    assert_eq!(first.updated.len(), 2);
+    for (name, ohms) in &first.updated {
+        assert_close(&format!("R_{name}"), *ohms, 1.021);
+    }
+    assert_eq!(report.last().nodes, 1);
+    assert_close("worst error", report.last().error, 10.21 * FS);
+
+    let report = crunch("ticer_plus_nonleaf.spice", "S", 1.0 * PS, 0, Some(1));
+    assert_close("R_X", resistance(&report.subckt, "S", "X"), 1.021);
+    assert!(tied(&report.subckt, "B", "S"));
+    let delays = elmore(&report.subckt, "S", 0.0).unwrap();
+    let x = delays.iter().find(|row| row.node == "X").unwrap();
+    assert_close("Elmore at X", x.moment, 10.21 * FS);
+}
+
+// TICER
+
+#[test]
+fn ticer_degree3_with_coupling_by_hand() {
+    let report = crunch("ticer_star.spice", "P1", 1.0 * PS, 0, Some(0));
+    assert_eq!(report.eliminated, vec!["N".to_string()]);
+    let row = step(&report, "ticer 1");
+    assert_eq!((row.nodes, row.resistors, row.links), (5, 3, 0));
+    let row = step(&report, "ticer 2");
+    assert_eq!((row.nodes, row.resistors, row.links), (4, 3, 1));
+
+    // g = 1, 0.5 and 0.25 S, G = 1.75 S; new resistors are G / (g_i g_j)
+    let crunched = &report.subckt;
+    assert_close("P1-P2", resistance(crunched, "P1", "P2"), 1.75 / 0.5);
+    assert_close("P1-P3", resistance(crunched, "P1", "P3"), 1.75 / 0.25);
+    assert_close("P2-P3", resistance(crunched, "P2", "P3"), 1.75 / 0.125);
+
+    // 3 fF to ground and 1 fF to Z, shared as C g_i / G
+    assert_close("P1 to ground", capacitance(crunched, "P1", "0"), 3.0 * FS / 1.75);
+    assert_close("P2 to ground", capacitance(crunched, "P2", "0"), 3.0 * FS * 0.5 / 1.75);
+    assert_close("P3 to ground", capacitance(crunched, "P3", "0"), 1.0 * FS + 3.0 * FS * 0.25 / 1.75);
+    assert_close("P1 to Z", capacitance(crunched, "P1", "Z"), 1.0 * FS / 1.75);
+    assert_close("P2 to Z", capacitance(crunched, "P2", "Z"), 1.0 * FS * 0.5 / 1.75);
+    assert_close("P3 to Z", capacitance(crunched, "P3", "Z"), 1.0 * FS * 0.25 / 1.75);
+    assert_close("Z to ground", capacitance(crunched, "Z", "0"), 2.0 * FS);
+}
+
+#[test]
+fn ticer_tau_just_past_each_side() {
+    let report = crunch("ticer_tau.spice", "P1", 0.5001 * PS, 0, Some(0));
+    assert_eq!(report.eliminated, vec!["n1".to_string()]);
+    assert_close("series", resistance(&report.subckt, "P1", "P2"), 200.0);
+    assert_close("half to P2", capacitance(&report.subckt, "P2", "0"), 6.0 * FS);
+
+    let report = crunch("ticer_tau.spice", "P1", 0.4999 * PS, 0, Some(0));
+    assert!(report.eliminated.is_empty());
+    assert_eq!(step(&report, "ticer 2").nodes, 3);
+}
+
+#[test]
+fn ticer_fill_in_just_past_each_side() {
+    // four neighbours, six open pairs: fill-in 2
+    let report = crunch("ticer_fill.spice", "P1", 1.0 * PS, 2, Some(0));
+    assert_eq!(report.eliminated, vec!["N".to_string()]);
+    let row = step(&report, "ticer 2");
+    assert_eq!((row.nodes, row.resistors), (4, 6));
+    assert_close("P3-P4", resistance(&report.subckt, "P3", "P4"), 4.0);
+
+    let report = crunch("ticer_fill.spice", "P1", 1.0 * PS, 1, Some(0));
+    assert!(report.eliminated.is_empty());
+    assert_eq!(step(&report, "ticer 2").nodes, 5);
+}
+
+#[test]
+fn ticer_tie_goes_by_name_in_both_orders() {
+    // both inner nodes at 0.5 fs; after the first goes, the other is at 1 fs
+    let report = crunch("ticer_tie_a.spice", "P1", 0.75 * FS, 0, Some(0));
+    assert_eq!(report.eliminated, vec!["n1".to_string()]);
+    assert_close("P1-n2", resistance(&report.subckt, "P1", "n2"), 2.0);
+    assert_close("n2-P2", resistance(&report.subckt, "n2", "P2"), 1.0);
+
+    let report = crunch("ticer_tie_b.spice", "P1", 0.75 * FS, 0, Some(0));
+    assert_eq!(report.eliminated, vec!["n1".to_string()]);
+    assert_close("P1-n2", resistance(&report.subckt, "P1", "n2"), 1.0);
+    assert_close("n2-P2", resistance(&report.subckt, "n2", "P2"), 2.0);
+}
+
+// TICER+
+
+#[test]
+fn ticer_plus_tie_goes_by_name_in_both_orders() {
+    let report = crunch("ticer_plus_tie_a.spice", "S", 100.0 * FS, 0, None);
+    let shorts: Vec<_> = report.shorts().collect();
+    assert_eq!(shorts.len(), 1);
+    assert_eq!((shorts[0].child.as_str(), shorts[0].parent.as_str()), ("A", "B"));
+    assert_eq!(resistance(&report.subckt, "S", "B"), 1.0);
+    assert!(tied(&report.subckt, "A", "B"));
+    assert_close("one more short", report.next_error.unwrap(), 20.0 * FS);
+
+    let report = crunch("ticer_plus_tie_b.spice", "S", 100.0 * FS, 0, None);
+    let shorts: Vec<_> = report.shorts().collect();
+    assert_eq!(shorts.len(), 1);
+    assert_eq!((shorts[0].child.as_str(), shorts[0].parent.as_str()), ("A", "S"));
+    assert_close("R_B", resistance(&report.subckt, "S", "B"), 2.0);
+    assert!(tied(&report.subckt, "A", "S"));
+    assert_close("one more short", report.next_error.unwrap(), 20.0 * FS);
+}
+
+#[test]
+fn output_port_load_counts_in_the_bound() {
+    let roles = Roles { outputs: vec!["Q".into()], supplies: vec!["VSS".into()], ..Roles::default() };
+
+    // 40 ohm times 0.5 fF of wire plus 0.3 pF of load
+    let loaded = Settings { tau: 8.0 * PS, fill: 0, port_load: 0.3e-12, max_shorts: None };
+    let report = crunch_with("crunch_port_load.spice", &roles, &loaded);
+    assert_eq!(report.shorts().count(), 0);
+    assert_close("one more short", report.next_error.unwrap(), 40.0 * (0.5 * FS + 0.3e-12));
+
+    let report = crunch_with("crunch_port_load.spice", &roles, &Settings { tau: 121.0 * PS, ..loaded.clone() });
+    assert_eq!(report.shorts().count(), 1);
+    assert_close("loaded short", report.last().error, 12.02 * PS);
+
+    let report = crunch_with("crunch_port_load.spice", &roles, &Settings { port_load: 0.0, ..loaded });
+    let short = report.shorts().next().unwrap();
+    assert_eq!((short.child.as_str(), short.parent.as_str()), ("Q", "Q.t0"));
+    assert_close("bare wire", short.error, 20.0 * FS);
+    let device = report.subckt.elements.iter().find(|e| e.name() == "X0").unwrap();
+    assert!(matches!(device, Element::Device { nodes, .. } if nodes[0] == "Q"), "{device:?}");
+}
+
+#[test]
+fn dfrbp_1_q_net_carries_the_port_load() {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let cell = necrun::cell::Cell::by_name(&root, "sg13g2_dfrbp_1").unwrap();
+    let roles = Roles::from_cell(&cell);
+    let loaded = Settings { tau: 8.0 * PS, fill: 0, port_load: 0.3e-12, max_shorts: None };
+
+    // Q.t0 (1.12 um drain) roots the net; Q.t1 with 0.06061 fF goes first, then Q with
+    // 0.65759 fF of its own, Q.t1 and the load hangs on 5.7597 ohm
+    let first = 9.02986 * 0.06061 * FS;
+    let report = crunch_with("crunch_dfrbp_1_magic.spice", &roles, &loaded);
+    let q: Vec<_> = report.shorts().filter(|s| s.net == "Q").collect();
+    assert_eq!(q.len(), 1);
+    assert_close("Q.t1 into Q", q[0].error, first);
+    assert_close("one more short", report.next_error.unwrap(), first + 5.7597 * (0.71820 * FS + 0.3e-12));
+    assert_close("drain to port", resistance(&report.subckt, "Q.t0", "Q"), 5.7597);
+
+    let report = crunch_with("crunch_dfrbp_1_magic.spice", &roles, &Settings { port_load: 0.0, ..loaded });
+    let q: Vec<_> = report.shorts().filter(|s| s.net == "Q").collect();
+    assert_eq!(q.len(), 2);
+    assert_eq!((q[1].child.as_str(), q[1].parent.as_str()), ("Q", "Q.t0"));
+    assert_close("bare drain to port", q[1].error, first + 5.7597 * 0.71820 * FS);
+}
