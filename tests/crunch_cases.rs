@@ -105,6 +105,10 @@ fn example1_bound_is_taken_exactly() {
     let report = crunch("ticer_plus_example1.spice", "S", 1.349 * PS, 0, None);
     assert_eq!(report.last().nodes, 2);
     assert_close("one more short", report.next_error.unwrap(), 135.0 * FS);
+
+    // the bound is (t/10)(1 + 1e-9)
+    assert_eq!(crunch("ticer_plus_example1.spice", "S", 1.35 * PS * (1.0 - 0.5e-9), 0, None).last().nodes, 1);
+    assert_eq!(crunch("ticer_plus_example1.spice", "S", 1.35 * PS * (1.0 - 2e-9), 0, None).last().nodes, 2);
 }
 
 #[test]

@@ -59,3 +59,106 @@ fn bad_settings_fail() {
         assert!(crunch_subckt(&star(), &roles, &settings).is_err());
     }
 }
+
+// SELF-CHECK LIMITS
+
+fn snapshot_pair(graph: &Graph) -> (check::Snapshot, check::Snapshot) {
+    let before = check::snapshot(graph).unwrap();
+    (before.clone(), before)
+}
+
+#[test]
+fn ticer_check_just_past_its_limit() {
+    let roles = Roles { root: Some("P1".into()), ..Roles::default() };
+    let graph = Graph::build(&star(), &roles, 0.0).unwrap();
+    let p2 = graph.at("P2");
+    let (before, after) = snapshot_pair(&graph);
+    assert!(check::compare_ticer(&graph, &before, &after).is_ok());
+
+    for scale in [1.0 + 2e-9, 1.0 - 2e-9] {
+        let mut moved = after.clone();
+        *moved.moments.get_mut(&p2).unwrap() *= scale;
+        let err = check::compare_ticer(&graph, &before, &moved).unwrap_err().to_string();
+        assert!(err.contains("first moment at P2"), "{err}");
+        assert!(check::compare_ticer(&graph, &moved, &before).is_err());
+    }
+    for scale in [1.0 + 0.5e-9, 1.0 - 0.5e-9] {
+        let mut moved = after.clone();
+        *moved.moments.get_mut(&p2).unwrap() *= scale;
+        assert!(check::compare_ticer(&graph, &before, &moved).is_ok());
+    }
+
+    let mut lost = after.clone();
+    lost.moments.remove(&p2);
+    assert!(check::compare_ticer(&graph, &before, &lost).is_err());
+
+    let mut leaked = after.clone();
+    let key = *leaked.capacitance.keys().next().unwrap();
+    *leaked.capacitance.get_mut(&key).unwrap() *= 1.0 + 2e-9;
+    let err = check::compare_ticer(&graph, &before, &leaked).unwrap_err().to_string();
+    assert!(err.contains("capacitance from net"), "{err}");
+    leaked.capacitance.remove(&key);
+    assert!(check::compare_ticer(&graph, &before, &leaked).is_err());
+}
+
+fn nonleaf() -> Subckt {
+    Subckt {
+        name: "nonleaf".into(),
+        ports: vec!["S".into(), "B".into(), "X".into(), "Y".into()],
+        elements: vec![
+            r("R1", "S", "B", 0.01),
+            r("R2", "B", "X", 1.0),
+            r("R3", "B", "Y", 1.0),
+            c("C1", "B", "0", 1e-15),
+            c("C2", "X", "0", 10e-15),
+            c("C3", "Y", "0", 10e-15),
+        ],
+    }
+}
+
+#[test]
+fn ticer_plus_check_just_past_its_limit() {
+    let roles = Roles { root: Some("S".into()), ..Roles::default() };
+    let graph = Graph::build(&nonleaf(), &roles, 0.0).unwrap();
+    let mut forest = plus::Forest::grow(&graph);
+    let net = graph.nodes[graph.at("S")].net;
+    let (b, key) = forest.cheapest(net).unwrap();
+    assert_eq!(forest.slots[b].name, "B");
+    let short = forest.short(&graph, net, b);
+    assert_eq!(short.error, key);
+    assert!(forest.check(&graph, net).is_ok());
+
+    // B moved by exactly its delta of 0.21 fs
+    let s = forest.slot_of[graph.at("S")];
+    for (scale, ok) in [(1.0 - 2e-9, false), (1.0 - 0.5e-9, true)] {
+        let mut trial = forest.clone();
+        trial.slots[s].error = short.delta * scale;
+        assert_eq!(trial.check(&graph, net).is_ok(), ok, "{scale}");
+    }
+
+    // X below the updated B must keep its delay
+    let x = forest.slot_of[graph.at("X")];
+    for (scale, ok) in [(1.0 + 2e-9, false), (1.0 + 0.5e-9, true), (1.0 - 2e-9, false)] {
+        let mut trial = forest.clone();
+        trial.slots[x].ohms *= scale;
+        assert_eq!(trial.check(&graph, net).is_ok(), ok, "{scale}");
+    }
+}
+
+#[test]
+fn zero_capacitance_child_moves_its_error() {
+    // T has no capacitance, so no resistor update can hold its delay
+    let mut subckt = nonleaf();
+    subckt.ports.push("T".into());
+    subckt.elements.push(r("R4", "B", "T", 1.0));
+    let roles = Roles { root: Some("S".into()), ..Roles::default() };
+    let graph = Graph::build(&subckt, &roles, 0.0).unwrap();
+    let mut forest = plus::Forest::grow(&graph);
+    let net = graph.nodes[graph.at("S")].net;
+    let b = forest.slot_of[graph.at("B")];
+    let short = forest.short(&graph, net, b);
+    let t = forest.slot_of[graph.at("T")];
+    assert_eq!(forest.slots[t].error, short.delta);
+    assert_eq!(forest.slots[t].ohms, 1.0);
+    assert!(forest.check(&graph, net).is_ok());
+}
