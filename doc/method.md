@@ -1,0 +1,100 @@
+# Method
+
+## Crunching
+
+`necrun crunch` reduces the parasitics of one extracted subcircuit in two phases, following "Aggressive Crunching of Extracted RC Netlists" (Rao, Soreff, Ledalla, Yang). TICER first eliminates quick inner nodes (slides 5 and 6), then TICER+ shorts resistors of a spanning tree under an Elmore error budget of t/10 (slides 7 to 11). Devices, ports and the subcircuit line are kept as they are. Both phases check their own result, and a miss fails the command.
+
+### RC graph
+
+A net is a connected component of the resistor graph. Supply nets (VDD, VSS) carry resistors in Magic's output and are crunched like any other net.
+
+| class | rule | TICER | TICER+ |
+|---|---|---|---|
+| port | subcircuit pin | kept | may absorb other nodes, keeps its name |
+| terminal | touches a device pin | kept | may be merged |
+| inner | only R and C | eliminated when quick | may be merged |
+
+- A capacitor whose far end is ground, a supply or another net counts as grounded for delay. One with both ends in the same net is dropped with a note.
+- A 0 V source or a 0 Ω resistor in the input joins its two names into one node. This is how a crunched netlist reads back in.
+- A resistor to node 0, a source of any other voltage, or a resistance that is not positive fails the command.
+
+Each net with resistors needs a root. We take the first rule that applies:
+
+| rule | source of the role |
+|---|---|
+| the node given with `--root` | command line |
+| the net's input or supply port | `cells/CELL.toml` |
+| the terminal with the greatest connected drain and source width (`w` of `sg13_lv_nmos` and `sg13_lv_pmos`), ties by name | device lines |
+
+A net that matches none of them fails with a message that asks for `--root`. The description is read from `--cell`, or from `cells/SUBCKT.toml` when it exists, and its name must match the subcircuit.
+
+### TICER
+
+An inner node N with conductances g_i to its neighbours, G = Σ g_i and total capacitance C_N is eliminated when τ_N = C_N / G < t. The root is never eliminated. Elimination adds g_i g_j / G between each pair of neighbours, in parallel with any resistor already there, and shares every capacitor C_Nk out as C_ik += C_Nk g_i / G, whatever k is. This is the Schur complement of the conductance matrix with the same step applied to the right-hand side, so the first moment at every remaining node is exact.
+
+- The first pass takes inner nodes of degree 1 or 2, quickest first, until none is left.
+- The second pass takes nodes of any degree whose fill-in is at most a (`--fill`), quickest first. Fill-in is the number of neighbour pairs not yet joined, less the degree.
+- Candidates are re-ranked after every elimination. Time constants within 1e-12 relative count as equal, and a tie goes to the node name (case-blind first).
+
+### TICER+
+
+Each net is reduced on its own.
+
+- Kruskal's algorithm builds a minimum resistive spanning tree, ascending resistance, with ties going to the names of both ends. Resistors left out are links. They stay in the netlist and play no part in the bound.
+- C_B is the capacitance below B in the tree. At an output port it includes `--port-load` (0.3 pF by default), because shorting drain-to-port wire must be charged for the load that the Liberty tables drive.
+- Shorting R between parent A and child B costs Δ = R C_B, and the merged node carries e_AB = max(e_A, e_B + Δ). Every node starts with e = 0.
+- Each child J of B has its resistor raised by R C_B / C_J, which keeps the Elmore delay of everything below B. A child whose subtree has no capacitance cannot be held this way, so its resistor is left alone and its error grows by Δ instead (the key then includes e_J + Δ).
+- Each step takes the smallest e_AB, then the smaller R, then the child's name and the parent's name. Keys within 1e-12 relative count as equal.
+- A short is taken when e_AB ≤ (t/10)(1 + 1e-9), so a short that lands on the bound in exact arithmetic is taken whatever the rounding. The first short refused is reported as the error one more short would have given.
+
+The merged node takes the port's name, the one nearest the root when there are several, or else the name of the node nearest the root. A port absorbed into another port's node is tied to it by a 0 V source and counts as one node with it. Links between merged nodes are dropped, parallel links are combined, and coupling capacitors of merged nodes add up.
+
+### Self-checks
+
+- After TICER, the first moment G⁻¹ C 1 (root held by a source, Cholesky in nalgebra) at every port, terminal and root, and the capacitance of every net to ground and to each other net, must match the input to 1e-9 relative. On Magic extractions of the six cells of `cells/`, at t of 1 fs, 1 ps, 8 ps, 100 ps and 1 ns and a of -1, 0, 2 and 10, the largest deviation was 2.7e-12 (sg13g2_sdfbbp_1).
+- After every TICER+ short, the tree Elmore delay (port load included) is recomputed for the net. Every original node may move by no more than the accumulated error of the node it was merged into, plus 1e-9 relative. A node that has not been merged carries no error, so below an updated B the delay must stay within 1e-9. The net capacitance is checked as well.
+
+We check after every short rather than once at the end because a later short can raise a node's error enough to hide an earlier miss. In `ticer_plus_nonleaf.spice` a short of S to B that books no error is covered once X merges into S with 10.21 fs.
+
+### Hand cases
+
+The cases are in `tests/cases/` and run by `tests/crunch_cases.rs` and `tests/crunch_cli.rs`.
+
+| case | settings | expected |
+|---|---|---|
+| `ticer_plus_example1.spice` (slide 12, sinks A to I as ports) | `--root S`, t = 1 ps, a = 0 | 14 nodes and 13 resistors before TICER+, then 2 nodes, 1 resistor, 94 fF, worst error 41 fs, 135 fs for one more short |
+| same | t = 1.35 ps and 1.349 ps | 1 node and 2 nodes |
+| `ticer_plus_nonleaf.spice` | `--root S`, t = 1 ps | first short S to B with 0.21 fs, R_X = 1.021 Ω, X keeps 10.21 fs |
+| `ticer_star.spice` (degree 3, coupling to Z) | t = 1 ps | 3.5, 7 and 14 Ω, capacitors shared by 1 : 0.5 : 0.25 over 1.75 |
+| `ticer_tau.spice` (τ = 0.5 ps) | t = 0.5001 and 0.4999 ps | eliminated, kept |
+| `ticer_fill.spice` (fill-in 2) | a = 2 and 1 | eliminated, kept |
+| `ticer_tie_a.spice`, `ticer_tie_b.spice` | t = 0.75 fs | n1 goes first, n2 survives on the other side |
+| `ticer_plus_tie_a.spice`, `ticer_plus_tie_b.spice` | t = 100 fs | A is shorted first in both, into B or into S |
+| `crunch_port_load.spice` (40 Ω, 0.5 fF at Q) | t = 8 ps | refused at 12.02 ps with 0.3 pF, taken at 20 fs with none |
+
+Elmore on the crunched Example 1 gives 94 fs at every sink against 135 fs on the full net. The 41 fs difference is the worst error of the table, and ports B to I hang on their 0 V ties.
+
+Example 2 (slides 18 to 29) is drawn only as a picture, so we could not rebuild its net. The slides give 23 nodes and 30 resistors after TICER and 5 nodes, 5 resistors and 1 link after TICER+ at t = 8 ps and a = 0. These figures remain a comparison only.
+
+### sg13g2_dfrbp_1 at t = 8 ps, a = 0
+
+The netlist is `tests/cases/crunch_dfrbp_1_magic.spice`, extracted with Magic from the kit GDS with `extresist` on, and the roles come from `cells/sg13g2_dfrbp_1.toml`.
+
+| step | nodes | resistors | links | worst error (fs) |
+|---|---|---|---|---|
+| input | 130 | 128 | 20 | 0 |
+| TICER pass 1 | 130 | 128 | 20 | 0 |
+| TICER pass 2 | 94 | 110 | 38 | 0 |
+| TICER+ | 24 | 3 | 1 | 65.456 |
+
+One more short would have cost 1732.594 fs. It is the 5.7597 Ω from the Q drain to port Q, which carries the 0.3 pF port load. The 22 nets end as one node each, except that Q and Q_N keep their drain-to-port resistor (Q_N also keeps a link in parallel with it). The total capacitance of 26.216 fF is unchanged.
+
+### Faults
+
+Each patch in `tests/faults/` applies with `patch -p1` at the project root. With any of them, `cargo test --release --locked --test crunch_cases` fails on a self-check.
+
+| patch | bug | a failing test and its message |
+|---|---|---|
+| `ticer_conductance_sum.patch` | g_i + g_j in place of g_i g_j / G | `ticer_degree3_with_coupling_by_hand`: first moment at P2 moved from 5.000000 fs to 0.879819 fs |
+| `ticer_plus_update_sign.patch` | child resistors lowered by R C_B / C_J | `nonleaf_short_updates_the_children`: Elmore delay at X moved by 0.4200 fs (from 10.2100 fs to 9.7900 fs) |
+| `ticer_plus_no_accumulation.patch` | no error booked for a non-leaf short | `nonleaf_short_updates_the_children`: Elmore delay at B moved by 0.2100 fs, more than its accumulated error of 0.0000 fs |
