@@ -74,11 +74,13 @@ fn cell_netlist_keeps_ports_and_devices() {
     let crunched = parse_file(&out).unwrap().subckts.remove(0);
     assert_eq!(full.name, crunched.name);
     assert_eq!(full.ports, crunched.ports);
-    let devices = |s: &necrun::netlist::Subckt| -> Vec<(String, String, Vec<(String, f64)>)> {
+    let devices = |s: &necrun::netlist::Subckt| -> Vec<Element> {
         s.elements
             .iter()
             .filter_map(|e| match e {
-                Element::Device { name, model, params, .. } => Some((name.clone(), model.clone(), params.clone())),
+                Element::Device { name, model, params, .. } => {
+                    Some(Element::Device { name: name.clone(), nodes: Vec::new(), model: model.clone(), params: params.clone() })
+                }
                 _ => None,
             })
             .collect()

@@ -58,9 +58,10 @@ pub fn name_order(a: &str, b: &str) -> Ordering {
 pub fn least(keys: &[Vec<f64>], names: &[&str]) -> Option<usize> {
     let mut pool: Vec<usize> = (0..keys.len()).collect();
     let width = keys.first()?.len();
-    for k in 0..width {
-        let low = pool.iter().map(|&i| keys[i][k]).fold(f64::INFINITY, f64::min);
-        pool.retain(|&i| keys[i][k] <= low + TIE * low.abs());
+    for column in 0..width {
+        let value = |i: usize| keys[i][column];
+        let low = pool.iter().map(|&i| value(i)).fold(f64::INFINITY, f64::min);
+        pool.retain(|&i| value(i) <= low + TIE * low.abs());
     }
     pool.into_iter().min_by(|&a, &b| name_order(names[a], names[b]))
 }
@@ -158,10 +159,9 @@ impl Graph {
                 _ => continue,
             };
             let (ia, ib) = (name_index(a), name_index(b));
-            if ties.find(ia) == GROUND || ties.find(ib) == GROUND {
-                if ties.find(ia) != ties.find(ib) {
-                    bail!("{name} ties {a} and {b}, one of them ground");
-                }
+            let (ga, gb) = (ties.find(ia), ties.find(ib));
+            if (ga == GROUND || gb == GROUND) && ga != gb {
+                bail!("{name} ties {a} and {b}, one of them ground");
             }
             ties.join(ia, ib);
         }

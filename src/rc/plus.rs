@@ -53,7 +53,7 @@ pub struct Forest {
 }
 
 /// Spanning-tree edge order: ascending resistance, ties within TIE by the names of both ends
-fn tree_order(graph: &Graph, edges: &mut Vec<(usize, usize, f64)>) {
+fn tree_order(graph: &Graph, edges: &mut [(usize, usize, f64)]) {
     edges.sort_by(|x, y| (1.0 / x.2).total_cmp(&(1.0 / y.2)));
     let names = |e: &(usize, usize, f64)| {
         let (a, b) = (&graph.nodes[e.0].name, &graph.nodes[e.1].name);
