@@ -1,7 +1,20 @@
 //! Magic driver: extraction with wire resistance, ports in the kit's order, device check.
 
-use anyhow::Result;
-use std::path::PathBuf;
+use crate::kit::Kit;
+use crate::netlist::{self, Element, Netlist, Subckt};
+use anyhow::{bail, Context, Result};
+use std::collections::{BTreeMap, HashMap};
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+
+const SCRIPT: &str = include_str!("../templates/magic/extract.tcl");
+
+/// An extracted netlist of this many bytes or more is refused.
+pub const MAX_BYTES: usize = 50_000;
+
+/// Relative tolerance on total gate width against the kit.
+pub const WIDTH_TOLERANCE: f64 = 1e-3;
 
 #[derive(Debug, Clone, clap::Args)]
 pub struct ExtractArgs {
@@ -10,8 +23,445 @@ pub struct ExtractArgs {
     /// output folder; the netlist is written as OUT/CELL.spice
     #[arg(long, default_value = "build/extract")]
     pub out: PathBuf,
+    /// Magic runs in RUN_DIR/CELL, which keeps its .ext and .sim files
+    #[arg(long, default_value = "build/run/extract")]
+    pub run_dir: PathBuf,
 }
 
-pub fn run(_args: &ExtractArgs) -> Result<()> {
-    anyhow::bail!("extract not built yet")
+#[derive(Debug, Clone, PartialEq)]
+pub struct Summary {
+    pub cell: String,
+    pub path: PathBuf,
+    pub devices: usize,
+    pub fingers: usize,
+    pub resistors: usize,
+    pub capacitors: usize,
+    pub bytes: usize,
+}
+
+pub fn run(args: &ExtractArgs) -> Result<()> {
+    let kit = Kit::from_env()?;
+    let summary = extract(&kit, &args.cell, &args.out, &args.run_dir)?;
+    println!(
+        "{}: {} devices ({} fingers, as the kit), {} resistors, {} capacitors, {:.1} KB in {}",
+        summary.cell,
+        summary.devices,
+        summary.fingers,
+        summary.resistors,
+        summary.capacitors,
+        summary.bytes as f64 / 1000.0,
+        summary.path.display()
+    );
+    Ok(())
+}
+
+/// Extracts one cell into OUT/CELL.spice and checks it against the kit netlist.
+pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path) -> Result<Summary> {
+    // PREFLIGHT
+    let magic = find_program("magic").context("magic not found on PATH")?;
+    for (what, path) in [
+        ("Magic tech file", kit.magic_tech()),
+        ("Magic rc file", kit.magicrc()),
+        ("kit GDS", kit.gds()),
+        ("kit SPICE netlist", kit.spice()),
+    ] {
+        if !path.is_file() {
+            bail!("{what} {} not found", path.display());
+        }
+    }
+    let kit_netlist = netlist::parse_file(&kit.spice())?;
+    let Some(kit_cell) = kit_netlist.subckt(cell) else {
+        bail!("cell {cell} not found in the kit netlist {}", kit.spice().display());
+    };
+    let cell = kit_cell.name.as_str();
+    if !cell.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        bail!("cell name {cell} is not a plain name");
+    }
+
+    // MAGIC
+    let folder = run_dir.join(cell);
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).with_context(|| format!("clearing {}", folder.display()))?;
+    }
+    std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
+    let gds = std::path::absolute(kit.gds())?;
+    let script = SCRIPT.replace("@GDS@", &gds.display().to_string()).replace("@CELL@", cell);
+    std::fs::write(folder.join("extract.tcl"), script)?;
+
+    let log_path = folder.join("magic.log");
+    let magicrc = std::path::absolute(kit.magicrc())?;
+    let start = |fixed_layout: bool| -> Result<std::process::ExitStatus> {
+        let log = std::fs::File::create(&log_path)?;
+        let mut command = Command::new(&magic);
+        command
+            .arg("-dnull")
+            .arg("-noconsole")
+            .arg("-rcfile")
+            .arg(&magicrc)
+            .arg("extract.tcl")
+            .current_dir(&folder)
+            .stdin(Stdio::null())
+            .stdout(log.try_clone()?)
+            .stderr(log);
+        if fixed_layout {
+            fix_address_layout(&mut command);
+        }
+        Ok(command.status()?)
+    };
+    let status = match start(true) {
+        Ok(status) => status,
+        Err(error) if refused_by_kernel(&error) => {
+            eprintln!(
+                "necrun: magic cannot run without address randomisation ({error:#}), so capacitor \
+                 values may differ in the last digit from run to run"
+            );
+            start(false).with_context(|| format!("starting {}", magic.display()))?
+        }
+        Err(error) => return Err(error.context(format!("starting {}", magic.display()))),
+    };
+    if !status.success() {
+        bail!("magic failed ({status}) on {cell}; its log is {}", log_path.display());
+    }
+    let raw_path = folder.join(format!("{cell}.spice"));
+    if !raw_path.is_file() {
+        bail!("magic wrote no {}; its log is {}", raw_path.display(), log_path.display());
+    }
+
+    // PORTS AND ORDER
+    let mut extracted = netlist::parse_file(&raw_path)?;
+    let Some(index) = extracted.subckts.iter().position(|s| s.name.eq_ignore_ascii_case(cell)) else {
+        bail!("{}: no subckt {cell}", raw_path.display());
+    };
+    let subckt = &mut extracted.subckts[index];
+    order_ports(subckt, &kit_cell.ports).with_context(|| format!("{}", raw_path.display()))?;
+    sort_capacitors(subckt);
+
+    // WRITE
+    let text = netlist::write_netlist(&extracted);
+    check_size(text.len()).with_context(|| format!("{cell} (Magic's output is {})", raw_path.display()))?;
+    std::fs::create_dir_all(out).with_context(|| format!("creating {}", out.display()))?;
+    let path = out.join(format!("{cell}.spice"));
+    std::fs::write(&path, &text).with_context(|| format!("writing {}", path.display()))?;
+
+    // CHECK THE WRITTEN FILE
+    let reread = netlist::parse_file(&path);
+    let written = reread.as_ref().map_err(|e| anyhow::anyhow!("{e:#}")).and_then(|n| check_extracted(kit_cell, n));
+    let written = match written {
+        Ok(subckt) => subckt,
+        Err(error) => {
+            let _ = std::fs::remove_file(&path);
+            return Err(error.context(format!("{cell}: extracted netlist removed, Magic's output is {}", raw_path.display())));
+        }
+    };
+
+    let count = |f: fn(&Element) -> bool| written.elements.iter().filter(|e| f(e)).count();
+    Ok(Summary {
+        cell: cell.to_string(),
+        path,
+        devices: count(|e| matches!(e, Element::Device { .. })),
+        fingers: finger_count(written)?,
+        resistors: count(|e| matches!(e, Element::Resistor { .. })),
+        capacitors: count(|e| matches!(e, Element::Capacitor { .. })),
+        bytes: text.len(),
+    })
+}
+
+/// Starts the program with address randomisation off.
+///
+/// Magic sums coupling capacitance in an order taken from pointer hashes, so with
+/// randomised addresses the last digit of a node's capacitance changes from run to run.
+fn fix_address_layout(command: &mut Command) {
+    use std::ffi::{c_int, c_ulong};
+    use std::os::unix::process::CommandExt;
+
+    const ADDR_NO_RANDOMIZE: c_ulong = 0x0040000;
+    const QUERY: c_ulong = 0xffff_ffff;
+    extern "C" {
+        fn personality(persona: c_ulong) -> c_int;
+    }
+
+    // SAFETY: personality is a plain system call, safe between fork and exec
+    unsafe {
+        command.pre_exec(|| {
+            let current = personality(QUERY);
+            if current == -1 || personality(current as c_ulong | ADDR_NO_RANDOMIZE) == -1 {
+                return Err(std::io::Error::last_os_error());
+            }
+            Ok(())
+        });
+    }
+}
+
+/// A container may forbid the personality call (EPERM) or not know the flag (EINVAL).
+fn refused_by_kernel(error: &anyhow::Error) -> bool {
+    let code = error.downcast_ref::<std::io::Error>().and_then(|e| e.raw_os_error());
+    matches!(code, Some(1 | 22))
+}
+
+/// Full path of a program found on PATH.
+pub fn find_program(name: &str) -> Option<PathBuf> {
+    let path = std::env::var_os("PATH")?;
+    std::env::split_paths(&path).map(|folder| folder.join(name)).find(|candidate| is_executable(candidate))
+}
+
+fn is_executable(path: &Path) -> bool {
+    use std::os::unix::fs::PermissionsExt;
+    path.metadata().is_ok_and(|m| m.is_file() && m.permissions().mode() & 0o111 != 0)
+}
+
+pub fn check_size(bytes: usize) -> Result<()> {
+    if bytes >= MAX_BYTES {
+        bail!("extracted netlist is {bytes} bytes, the limit is below {MAX_BYTES}");
+    }
+    Ok(())
+}
+
+/// Puts the ports into the kit's order. Both lists must hold the same names.
+pub fn order_ports(subckt: &mut Subckt, kit_ports: &[String]) -> Result<()> {
+    let mut ordered = Vec::with_capacity(kit_ports.len());
+    for port in kit_ports {
+        let Some(found) = subckt.ports.iter().find(|p| p.eq_ignore_ascii_case(port)) else {
+            bail!("subckt {} has no port {port}", subckt.name);
+        };
+        ordered.push(found.clone());
+    }
+    if let Some(extra) = subckt.ports.iter().find(|p| !kit_ports.iter().any(|k| k.eq_ignore_ascii_case(p))) {
+        bail!("subckt {} has port {extra}, which the kit's cell lacks", subckt.name);
+    }
+    subckt.ports = ordered;
+    Ok(())
+}
+
+/// Sorts capacitors by their nodes and numbers them afresh.
+///
+/// Magic lists coupling capacitors in a different order and with either node first on
+/// every run. Each capacitor is turned so that its nodes are in name order, and the list
+/// is sorted, so two extractions of one cell give the same file.
+pub fn sort_capacitors(subckt: &mut Subckt) {
+    let slots: Vec<usize> = (0..subckt.elements.len())
+        .filter(|&i| matches!(subckt.elements[i], Element::Capacitor { .. }))
+        .collect();
+    let mut capacitors: Vec<Element> = slots.iter().map(|&i| subckt.elements[i].clone()).collect();
+    for capacitor in &mut capacitors {
+        if let Element::Capacitor { a, b, .. } = capacitor {
+            if a.to_ascii_lowercase() > b.to_ascii_lowercase() {
+                std::mem::swap(a, b);
+            }
+        }
+    }
+    let key = |e: &Element| match e {
+        Element::Capacitor { a, b, farads, .. } => (a.to_ascii_lowercase(), b.to_ascii_lowercase(), *farads),
+        _ => unreachable!(),
+    };
+    capacitors.sort_by(|x, y| {
+        let (x, y) = (key(x), key(y));
+        x.0.cmp(&y.0).then(x.1.cmp(&y.1)).then(x.2.total_cmp(&y.2))
+    });
+    for (number, (slot, mut capacitor)) in slots.into_iter().zip(capacitors).enumerate() {
+        if let Element::Capacitor { name, .. } = &mut capacitor {
+            *name = format!("C{number}");
+        }
+        subckt.elements[slot] = capacitor;
+    }
+}
+
+/// The check of a written netlist: the cell is there, its ports are the kit's in the
+/// kit's order, and its devices agree with the kit's.
+pub fn check_extracted<'a>(kit_cell: &Subckt, extracted: &'a Netlist) -> Result<&'a Subckt> {
+    let Some(subckt) = extracted.subckt(&kit_cell.name) else {
+        bail!("no subckt {} in the extracted netlist", kit_cell.name);
+    };
+    for port in &kit_cell.ports {
+        if !subckt.ports.iter().any(|p| p.eq_ignore_ascii_case(port)) {
+            bail!("extracted {} has no port {port}", kit_cell.name);
+        }
+    }
+    let same_order = subckt.ports.len() == kit_cell.ports.len()
+        && subckt.ports.iter().zip(&kit_cell.ports).all(|(a, b)| a.eq_ignore_ascii_case(b));
+    if !same_order {
+        bail!(
+            "extracted {} has ports {} where the kit has {}",
+            kit_cell.name,
+            subckt.ports.join(" "),
+            kit_cell.ports.join(" ")
+        );
+    }
+    compare_devices(kit_cell, subckt)?;
+    Ok(subckt)
+}
+
+// DEVICE COMPARISON
+
+#[derive(Debug, Clone, Copy, Default, PartialEq)]
+struct Fingers {
+    count: f64,
+    width: f64,
+}
+
+impl Fingers {
+    fn agrees(&self, other: &Fingers) -> bool {
+        let largest = self.width.abs().max(other.width.abs());
+        self.count == other.count && (self.width - other.width).abs() <= WIDTH_TOLERANCE * largest
+    }
+}
+
+impl std::fmt::Display for Fingers {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        write!(f, "{} fingers {:.4} um", self.count, self.width * 1e6)
+    }
+}
+
+/// Per model on an inner gate net, sorted by model
+type Signature = Vec<(String, Fingers)>;
+
+struct GateGroups {
+    ports: BTreeMap<(String, String), Fingers>, // (port, model) in lower case
+    inner: Vec<Signature>,
+}
+
+/// Sum of ng times m over every device.
+pub fn finger_count(subckt: &Subckt) -> Result<usize> {
+    let groups = gate_groups(subckt)?;
+    let total: f64 = groups.ports.values().map(|f| f.count).sum::<f64>()
+        + groups.inner.iter().flatten().map(|(_, f)| f.count).sum::<f64>();
+    Ok(total.round() as usize)
+}
+
+/// Compares devices as ng times m and total width for each model and gate net.
+///
+/// Gate nets that are ports match by name. Inner nets are named differently in the kit
+/// and in Magic's output, so each inner net is reduced to its models, counts and widths,
+/// and the two collections of these are matched without names.
+pub fn compare_devices(kit: &Subckt, extracted: &Subckt) -> Result<()> {
+    let kit_groups = gate_groups(kit).context("kit netlist")?;
+    let extracted_groups = gate_groups(extracted).context("extracted netlist")?;
+    let mut misses = Vec::new();
+
+    // port gates
+    let keys: std::collections::BTreeSet<_> = kit_groups.ports.keys().chain(extracted_groups.ports.keys()).collect();
+    for key in keys {
+        let kit_fingers = kit_groups.ports.get(key).copied().unwrap_or_default();
+        let extracted_fingers = extracted_groups.ports.get(key).copied().unwrap_or_default();
+        if !kit_fingers.agrees(&extracted_fingers) {
+            misses.push(format!("{} gated by {}: kit {kit_fingers}, extracted {extracted_fingers}", key.1, key.0));
+        }
+    }
+
+    // inner gates
+    let mut unmatched: Vec<&Signature> = extracted_groups.inner.iter().collect();
+    let mut kit_unmatched = Vec::new();
+    for signature in &kit_groups.inner {
+        match unmatched.iter().position(|other| signatures_agree(signature, other)) {
+            Some(found) => {
+                unmatched.remove(found);
+            }
+            None => kit_unmatched.push(signature),
+        }
+    }
+    if !kit_unmatched.is_empty() || !unmatched.is_empty() {
+        let mut line = String::from("inner gate nets differ; kit only:");
+        for signature in &kit_unmatched {
+            let _ = write!(line, " [{}]", describe(signature));
+        }
+        line.push_str("; extracted only:");
+        for signature in &unmatched {
+            let _ = write!(line, " [{}]", describe(signature));
+        }
+        misses.push(line);
+    }
+
+    if !misses.is_empty() {
+        bail!("devices of {} differ from the kit:\n  {}", kit.name, misses.join("\n  "));
+    }
+    Ok(())
+}
+
+fn signatures_agree(a: &Signature, b: &Signature) -> bool {
+    a.len() == b.len() && a.iter().zip(b).all(|(x, y)| x.0 == y.0 && x.1.agrees(&y.1))
+}
+
+fn describe(signature: &Signature) -> String {
+    signature.iter().map(|(model, fingers)| format!("{model} {fingers}")).collect::<Vec<_>>().join(", ")
+}
+
+/// Groups devices by model and gate net. A net is a connected component of the resistor graph.
+fn gate_groups(subckt: &Subckt) -> Result<GateGroups> {
+    let mut nets = UnionFind::default();
+    for element in &subckt.elements {
+        if let Element::Resistor { a, b, .. } = element {
+            nets.join(&a.to_ascii_lowercase(), &b.to_ascii_lowercase());
+        }
+    }
+
+    let mut port_of_net: HashMap<usize, String> = HashMap::new();
+    for port in &subckt.ports {
+        let port = port.to_ascii_lowercase();
+        let net = nets.find(&port);
+        if let Some(other) = port_of_net.insert(net, port.clone()) {
+            bail!("ports {other} and {port} of {} are one net", subckt.name);
+        }
+    }
+
+    let mut ports = BTreeMap::new();
+    let mut inner: BTreeMap<usize, BTreeMap<String, Fingers>> = BTreeMap::new();
+    for element in &subckt.elements {
+        let Element::Device { name, nodes, model, .. } = element else { continue };
+        if nodes.len() < 2 {
+            bail!("device {name} has no gate node");
+        }
+        let Some(width) = element.param("w") else {
+            bail!("device {name} has no w");
+        };
+        let fingers = element.param("ng").unwrap_or(1.0);
+        let multiplier = element.param("m").unwrap_or(1.0);
+        let model = model.to_ascii_lowercase();
+        let net = nets.find(&nodes[1].to_ascii_lowercase());
+        let slot = match port_of_net.get(&net) {
+            Some(port) => ports.entry((port.clone(), model)).or_default(),
+            None => inner.entry(net).or_default().entry(model).or_default(),
+        };
+        slot.count += fingers * multiplier;
+        slot.width += width * multiplier;
+    }
+
+    let mut inner: Vec<Signature> = inner.into_values().map(|models| models.into_iter().collect()).collect();
+    inner.sort_by(|a, b| {
+        let key = |s: &Signature| s.iter().map(|(m, f)| (m.clone(), f.count, f.width)).collect::<Vec<_>>();
+        key(a).partial_cmp(&key(b)).unwrap_or(std::cmp::Ordering::Equal)
+    });
+    Ok(GateGroups { ports, inner })
+}
+
+#[derive(Default)]
+struct UnionFind {
+    index: HashMap<String, usize>,
+    parent: Vec<usize>,
+}
+
+impl UnionFind {
+    fn id(&mut self, node: &str) -> usize {
+        if let Some(&id) = self.index.get(node) {
+            return id;
+        }
+        let id = self.parent.len();
+        self.parent.push(id);
+        self.index.insert(node.to_string(), id);
+        id
+    }
+
+    fn find(&mut self, node: &str) -> usize {
+        let mut id = self.id(node);
+        while self.parent[id] != id {
+            self.parent[id] = self.parent[self.parent[id]];
+            id = self.parent[id];
+        }
+        id
+    }
+
+    fn join(&mut self, a: &str, b: &str) {
+        let (a, b) = (self.find(a), self.find(b));
+        if a != b {
+            self.parent[a.max(b)] = a.min(b);
+        }
+    }
 }

@@ -1,5 +1,3 @@
-// Reader for Magic's ext2spice output and small hand-written include files.
-
 use super::{Element, Netlist, Subckt};
 use anyhow::{anyhow, bail, Result};
 use std::collections::{HashMap, HashSet};

@@ -1,5 +1,3 @@
-// Writer whose output the reader turns back into the same netlist.
-
 use super::{Element, Netlist, Subckt};
 use std::fmt::Write;
 
