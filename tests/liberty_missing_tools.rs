@@ -1,4 +1,4 @@
-use necrun::liberty::{sta_reads, write_library, yosys_maps, CellModel, Header, PinModel, StateGroup};
+use necrun::liberty::{write_library, yosys_maps, CellModel, Header, PinModel, StateGroup};
 use std::path::Path;
 
 // Made-up test data, with no kit or simulated value.
@@ -62,8 +62,6 @@ fn missing_tools_fail() {
     std::fs::write(&lib, write_library(&header(), "nokit", &[cell])).unwrap();
 
     std::env::set_var("PATH", folder.join("empty"));
-    let error = format!("{:#}", sta_reads(&lib).unwrap_err());
-    assert!(error.contains("cannot run sta"), "{error}");
     let error = format!("{:#}", yosys_maps(&lib, "nokit_dff_1").unwrap_err());
     assert!(error.contains("cannot run yosys"), "{error}");
 }

@@ -1,5 +1,5 @@
 use necrun::liberty::{
-    check_cell, read_header_with, read_tables, sta_reads, write_library, write_library_made_by, yosys_maps, CellModel, Header,
+    check_cell, read_header_with, read_tables, write_library, write_library_made_by, yosys_maps, CellModel, Header,
     PinModel, StateGroup, Table, TimingGroup,
 };
 use std::path::{Path, PathBuf};
@@ -398,14 +398,12 @@ fn function_comparison_tells_functions_apart() {
     assert!(!same_function("A^B", "A+B"));
 }
 
-// WRITE, OPENSTA AND READ BACK
+// WRITE AND READ BACK
 
 #[test]
-fn flop_library_reads_in_sta_and_back() {
+fn flop_library_reads_back() {
     let cells = [flop()];
     let path = written("flop", &cells);
-    assert_eq!(sta_reads(&path).unwrap(), ["sg13g2_dfrbp_1"]);
-
     let read = read_tables(&path).unwrap();
     assert_eq!(read.len(), 1);
     same_cell(&cells[0], &read[0]);
@@ -451,24 +449,20 @@ fn grown_constraint_index_gets_its_own_template() {
     assert!(text.contains("lu_table_template (constraint_template_8x8)"));
     assert!(text.contains("lu_table_template (constraint_template_3x3)"));
     assert!(!text.contains("constraint_template_4x4"));
-    sta_reads(&path).unwrap();
     same_cell(&cell, &read_tables(&path).unwrap()[0]);
 }
 
 #[test]
-fn latch_library_reads_in_sta_and_back() {
+fn latch_library_reads_back() {
     let cells = [latch(), flop()];
     let path = written("latch", &cells);
-    let mut names = sta_reads(&path).unwrap();
-    names.sort();
-    assert_eq!(names, ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"]);
     let read = read_tables(&path).unwrap();
     same_cell(&cells[1], &read[0]);
     same_cell(&cells[0], &read[1]);
 }
 
 #[test]
-fn kit_header_library_reads_in_sta_and_back() {
+fn kit_header_library_reads_back() {
     let kit = necrun::kit::Kit::from_env().expect("the kit is needed for this test");
     let kit_header = necrun::liberty::read_header(&kit.liberty("typ_1p20V_25C")).unwrap();
 
@@ -495,7 +489,6 @@ fn kit_header_library_reads_in_sta_and_back() {
     }
     let path = scratch("kit_header").join("necrun_tt.lib");
     std::fs::write(&path, write_library(&kit_header, "necrun_tt", &[cell.clone()])).unwrap();
-    assert_eq!(sta_reads(&path).unwrap(), ["sg13g2_dfrbp_1"]);
     same_cell(&cell, &read_tables(&path).unwrap()[0]);
 
     let read = read_header_with(&path, "delay_template_7x7", "constraint_template_4x4").unwrap();
@@ -525,6 +518,11 @@ fn broken_tables_are_refused() {
     let mut cell = flop();
     cell.area = 0.0;
     assert!(check_cell(&cell).is_err());
+
+    let mut cell = flop();
+    cell.power_pins[0].1 = "power".into();
+    let error = format!("{:#}", check_cell(&cell).unwrap_err());
+    assert!(error.contains("pg_type power"), "{error}");
 }
 
 #[test]
@@ -536,25 +534,6 @@ fn writer_panics_on_a_broken_table() {
 }
 
 // MISSING AND GARBLED LIBRARIES
-
-#[test]
-fn sta_fails_on_missing_garbled_or_warned_library() {
-    let folder = scratch("sta_bad");
-    let error = format!("{:#}", sta_reads(&folder.join("nokit.lib")).unwrap_err());
-    assert!(error.contains("nokit.lib"), "{error}");
-
-    let text = write_library(&header(), "necrun_test", &[flop()]);
-    let truncated = folder.join("truncated.lib");
-    std::fs::write(&truncated, &text[..text.len() / 2]).unwrap();
-    let error = format!("{:#}", sta_reads(&truncated).unwrap_err());
-    assert!(error.contains("Error"), "{error}");
-
-    // a related pin that the cell lacks is only a warning to OpenSTA
-    let warned = folder.join("warned.lib");
-    std::fs::write(&warned, text.replacen("related_pin : \"RESET_B\";", "related_pin : \"NOKIT_PIN\";", 1)).unwrap();
-    let error = format!("{:#}", sta_reads(&warned).unwrap_err());
-    assert!(error.contains("Warning") && error.contains("NOKIT_PIN"), "{error}");
-}
 
 #[test]
 fn reader_fails_on_missing_or_garbled_library() {
@@ -636,7 +615,6 @@ fn scan_flop() -> CellModel {
 fn scan_flop_reads_back() {
     let cell = scan_flop();
     let path = written("scan_read", std::slice::from_ref(&cell));
-    sta_reads(&path).unwrap();
     same_cell(&cell, &read_tables(&path).unwrap()[0]);
 }
 
@@ -673,6 +651,5 @@ fn yosys_maps_a_low_enable_latch_with_clear_and_a_plain_flop() {
     }
     plain.state.as_mut().unwrap().attributes.retain(|(name, _)| name != "clear");
     let path = written("yosys_plain_flop", &[plain]);
-    sta_reads(&path).unwrap();
     yosys_maps(&path, "nokit_dff_1").unwrap();
 }

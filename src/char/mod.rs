@@ -1,6 +1,12 @@
 //! Clock-to-Q tables, pin capacitance and the off-grid check.
 
-use anyhow::Result;
+pub mod bench;
+pub mod crosscheck;
+pub mod ctoq;
+pub mod offgrid;
+pub mod pincap;
+pub mod report;
+pub mod run;
 
 #[derive(Debug, Clone, clap::Args)]
 pub struct CharArgs {
@@ -17,6 +23,4 @@ pub struct CharArgs {
     pub retry_failed: bool,
 }
 
-pub fn run(_args: &CharArgs) -> Result<()> {
-    anyhow::bail!("char not built yet")
-}
+pub use run::run;

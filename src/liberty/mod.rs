@@ -7,7 +7,7 @@ mod writer;
 
 pub use header::{lef_area, read_header, read_header_with};
 pub use reader::read_tables;
-pub use tools::{sta_reads, yosys_maps};
+pub use tools::yosys_maps;
 pub use writer::{check_cell, write_library, write_library_made_by};
 
 use anyhow::{bail, Result};

@@ -1,58 +1,11 @@
 use super::{read_tables, StateGroup};
 use anyhow::{anyhow, bail, Context, Result};
 use sha2::{Digest, Sha256};
-use std::io::Write;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
-const READ_LIB_TCL: &str = include_str!("../../sta/read_lib.tcl");
 const DFF_DESIGN: &str = include_str!("../../tests/cases/yosys_dff.v");
 const LATCH_DESIGN: &str = include_str!("../../tests/cases/yosys_latch.v");
-
-/// Reads `lib` with OpenSTA through sta/read_lib.tcl and gives the names of the cells it read.
-/// Any warning or error line of the reader fails, and so does a missing sta.
-pub fn sta_reads(lib: &Path) -> Result<Vec<String>> {
-    if !lib.is_file() {
-        bail!("no Liberty file {}", lib.display());
-    }
-
-    // the script goes in on stdin, which sta sources like a command file
-    let mut child = Command::new("sta")
-        .args(["-no_init", "-no_splash"])
-        .env("NECRUN_LIB", lib)
-        .stdin(Stdio::piped())
-        .stdout(Stdio::piped())
-        .stderr(Stdio::piped())
-        .spawn()
-        .context("cannot run sta (OpenSTA)")?;
-    child
-        .stdin
-        .take()
-        .ok_or_else(|| anyhow!("no stdin for sta"))?
-        .write_all(READ_LIB_TCL.as_bytes())
-        .context("cannot feed sta its script")?;
-    let output = child.wait_with_output().context("sta did not finish")?;
-    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-
-    let complaints: Vec<&str> = text
-        .lines()
-        .filter(|l| {
-            let l = l.trim_start();
-            l.starts_with("Warning") || l.starts_with("Error")
-        })
-        .collect();
-    if !complaints.is_empty() {
-        bail!("sta reading {}:\n{}", lib.display(), complaints.join("\n"));
-    }
-    if !output.status.success() {
-        bail!("sta reading {} exited with {}:\n{}", lib.display(), output.status, text.trim_end());
-    }
-    let cells: Vec<String> = text.lines().filter_map(|l| l.strip_prefix("cell ")).map(str::to_string).collect();
-    if cells.is_empty() {
-        bail!("sta read no cell from {}", lib.display());
-    }
-    Ok(cells)
-}
 
 /// Maps a small design onto `cell` of `lib` with Yosys and fails unless the netlist uses it.
 /// The design is the module of tests/cases/yosys_dff.v or tests/cases/yosys_latch.v that matches the

@@ -68,6 +68,11 @@ pub fn check_cell(cell: &CellModel) -> Result<()> {
     if !cell.area.is_finite() || cell.area <= 0.0 {
         bail!("area {} is not a positive number", cell.area);
     }
+    for (name, kind) in &cell.power_pins {
+        if !matches!(kind.as_str(), "primary_power" | "primary_ground" | "backup_power" | "backup_ground") {
+            bail!("power pin {name} has pg_type {kind}");
+        }
+    }
     for pin in &cell.pins {
         if !matches!(pin.direction.as_str(), "input" | "output" | "inout") {
             bail!("pin {} has direction {}", pin.name, pin.direction);

@@ -33,8 +33,8 @@ pub fn prepare(deck: &str, solver: &SolverOptions) -> Result<Vec<String>, String
 
 pub fn options_line(solver: &SolverOptions) -> String {
     format!(
-        ".options itl1={} itl2={} itl4={} reltol={} method={}",
-        solver.itl1, solver.itl2, solver.itl4, solver.reltol, solver.method
+        ".options itl1={} itl2={} itl4={} reltol={} method={} minbreak={:e}",
+        solver.itl1, solver.itl2, solver.itl4, solver.reltol, solver.method, solver.minbreak
     )
 }
 
@@ -49,6 +49,9 @@ pub fn check_solver(solver: &SolverOptions) -> Result<()> {
     }
     if !matches!(solver.method.as_str(), "gear" | "trap" | "trapezoidal") {
         bail!("solver option method must be gear or trap, not {:?}", solver.method);
+    }
+    if !(solver.minbreak.is_finite() && solver.minbreak > 0.0 && solver.minbreak <= 1e-12) {
+        bail!("solver option minbreak must lie between 0 and 1 ps, not {:e}", solver.minbreak);
     }
     Ok(())
 }
@@ -89,6 +92,7 @@ pub fn solver_report(version: &str, solver: &SolverOptions) -> Vec<String> {
     }
     lines.push(format!("solver reltol set {} effective {}", solver.reltol, solver.reltol));
     lines.push(format!("solver method set {} effective {}", solver.method, solver.method));
+    lines.push(format!("solver minbreak set {:e} effective {:e}", solver.minbreak, solver.minbreak));
     lines
 }
 
@@ -243,14 +247,14 @@ mod tests {
     use super::*;
 
     fn solver() -> SolverOptions {
-        SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into() }
+        SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15 }
     }
 
     #[test]
     fn deck_gets_options_before_end() {
         let lines = prepare("title\nr1 a 0 1k\n.end\n", &solver()).unwrap();
         assert_eq!(lines[0], "title");
-        assert_eq!(lines[2], ".options itl1=100 itl2=50 itl4=10 reltol=0.001 method=gear");
+        assert_eq!(lines[2], ".options itl1=100 itl2=50 itl4=10 reltol=0.001 method=gear minbreak=1e-15");
         assert_eq!(lines[3], ".end");
         assert_eq!(lines.len(), 4);
     }

@@ -28,6 +28,8 @@ pub struct SolverOptions {
     pub itl4: u32,
     pub reltol: f64,
     pub method: String,
+    /// least spacing of breakpoints, in seconds
+    pub minbreak: f64,
 }
 
 #[derive(Debug, Clone)]
@@ -734,7 +736,7 @@ mod tests {
 
     #[test]
     fn job_names() {
-        let solver = SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into() };
+        let solver = SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15 };
         assert!(EngineConfig::for_job(Path::new("."), "../up", 1, solver.clone()).is_err());
         assert!(EngineConfig::for_job(Path::new("."), "", 1, solver.clone()).is_err());
         assert!(EngineConfig::for_job(Path::new("."), "job", 0, solver).is_err());

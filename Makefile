@@ -1,0 +1,70 @@
+# necrun: extract, crunch and characterise sg13g2 flip-flops and latches
+
+CELL    ?= sg13g2_dfrbp_1
+CORNER  ?= tt
+TAU     ?= 8ps
+FILL    ?= 0
+WORKERS ?= $(shell nproc)
+
+export RUSTUP_HOME      ?= /root/.rustup
+export CARGO_HOME       := $(CURDIR)/build/cargo
+export CARGO_TARGET_DIR := $(CURDIR)/build/target
+export PDK              := ihp-sg13g2
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+NECRUN := $(CARGO_TARGET_DIR)/release/necrun
+CARGO  := cargo
+
+.PHONY: all build run extract crunch char samples test unit flow signoff pending crunch-cases clean
+
+all: run
+
+build:
+	$(CARGO) build --release --locked
+
+# MAIN JOB
+run: build
+	$(MAKE) flow CELL=$(CELL) CORNER=$(CORNER)
+
+flow: extract crunch char
+
+extract:
+	$(NECRUN) extract $(CELL)
+
+crunch:
+	mkdir -p build/crunched
+	$(NECRUN) crunch build/extract/$(CELL).spice --tau $(TAU) --fill $(FILL) -o build/crunched/$(CELL).spice | tee build/crunched/$(CELL).table
+
+char:
+	mkdir -p build/char
+	$(NECRUN) char $(CELL) --corner $(CORNER) --netlist crunched --workers $(WORKERS) | tee build/char/$(CELL).$(CORNER).log
+
+# COMMITTED LIBERTY SAMPLES
+samples:
+	mkdir -p lib/$(CORNER)
+	cp build/lib/$(CORNER)/$(CELL).lib lib/$(CORNER)/$(CELL).lib
+
+# TESTS
+unit: build
+	$(CARGO) test --release --locked
+
+test: unit
+	rm -f build/transients.txt
+	$(MAKE) flow CELL=sg13g2_dfrbp_1 CORNER=tt
+	tests/transient_budget.sh build/transients.txt 3000
+	$(MAKE) signoff
+
+signoff:
+	signoff run signoff/necrun.toml
+
+# hand cases of the crunch, the command of the specification faults
+crunch-cases:
+	$(CARGO) test --release --locked --test crunch_cases
+
+pending:
+	tests/pending_gates.sh signoff/pending
+
+clean:
+	rm -rf build/run build/cache build/extract build/crunched build/char build/lib build/signoff

@@ -1,0 +1,165 @@
+//! Testbench decks and their source waveforms.
+
+use crate::config::Corner;
+use crate::kit::Kit;
+use std::fmt::Write as _;
+use std::path::Path;
+
+/// Thresholds of the library header, as fractions of the supply
+#[derive(Debug, Clone, Copy)]
+pub struct Thresholds {
+    pub input: f64,
+    pub output: f64,
+    pub slew_lower: f64,
+    pub slew_upper: f64,
+    pub slew_derate: f64,
+}
+
+impl Thresholds {
+    pub fn from_header(header: &crate::liberty::Header) -> Thresholds {
+        Thresholds {
+            input: header.input_threshold_pct_rise / 100.0,
+            output: header.output_threshold_pct_rise / 100.0,
+            slew_lower: header.slew_lower_threshold_pct_rise / 100.0,
+            slew_upper: header.slew_upper_threshold_pct_rise / 100.0,
+            slew_derate: header.slew_derate_from_library,
+        }
+    }
+
+    /// Rail-to-rail time of a straight ramp whose lower-to-upper time is the table's slew
+    pub fn full_ramp(&self, slew: f64) -> f64 {
+        slew * self.slew_derate / (self.slew_upper - self.slew_lower)
+    }
+}
+
+/// A single pulse or a clock train, as ngspice's PULSE source takes it
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Pulse {
+    pub low: f64,
+    pub high: f64,
+    pub delay: f64,
+    pub rise: f64,
+    pub fall: f64,
+    pub width: f64,
+    pub period: f64,
+}
+
+impl Pulse {
+    /// A level that never moves
+    pub fn level(value: f64) -> Pulse {
+        Pulse { low: value, high: value, delay: 0.0, rise: 1e-12, fall: 1e-12, width: 1.0, period: 2.0 }
+    }
+
+    /// The source's values as ngspice writes them; every time is positive so the waveform's points increase.
+    pub fn values(&self) -> [f64; 7] {
+        let positive = |t: f64| t.max(1e-15);
+        [self.low, self.high, self.delay.max(0.0), positive(self.rise), positive(self.fall), positive(self.width), positive(self.period)]
+    }
+
+    pub fn spice(&self) -> String {
+        let v = self.values();
+        format!("pulse({} {} {} {} {} {} {})", g(v[0]), g(v[1]), g(v[2]), g(v[3]), g(v[4]), g(v[5]), g(v[6]))
+    }
+
+    pub fn alter(&self, source: &str) -> String {
+        let v = self.values();
+        format!("alter @{source}[pulse] = [ {} {} {} {} {} {} {} ]", g(v[0]), g(v[1]), g(v[2]), g(v[3]), g(v[4]), g(v[5]), g(v[6]))
+    }
+
+    /// Start of the k-th rising edge (k from 0)
+    pub fn rise_start(&self, k: usize) -> f64 {
+        self.delay + k as f64 * self.period
+    }
+
+    /// Start of the k-th falling edge
+    pub fn fall_start(&self, k: usize) -> f64 {
+        self.delay + self.rise + self.width + k as f64 * self.period
+    }
+}
+
+/// A number as SPICE reads it, with full precision
+pub fn g(value: f64) -> String {
+    format!("{value:e}")
+}
+
+/// The top of every bench: title, models, netlist, options, temperature, supplies and the cell instance.
+pub struct Deck {
+    pub text: String,
+}
+
+impl Deck {
+    pub fn new(title: &str, kit: &Kit, corner: &Corner, netlist: &Path, solver: &crate::spice::SolverOptions) -> Deck {
+        let mut text = String::new();
+        let _ = writeln!(text, "{title}");
+        let _ = writeln!(text, ".lib {} {}", kit.mos_corner_lib().display(), corner.section);
+        let _ = writeln!(text, ".include {}", netlist.display());
+        let _ = writeln!(
+            text,
+            ".options itl1={} itl2={} itl4={} reltol={} method={} minbreak={:e}",
+            solver.itl1, solver.itl2, solver.itl4, solver.reltol, solver.method, solver.minbreak
+        );
+        let _ = writeln!(text, ".temp {}", corner.temperature);
+        Deck { text }
+    }
+
+    pub fn line(&mut self, line: &str) {
+        self.text.push_str(line);
+        self.text.push('\n');
+    }
+
+    pub fn finish(mut self) -> String {
+        self.text.push_str(".end\n");
+        self.text
+    }
+}
+
+/// The instance line of a cell whose ports are `ports`, each port on the node of its lower-case name
+pub fn instance(cell: &str, ports: &[String]) -> String {
+    let nodes: Vec<String> = ports.iter().map(|p| node(p)).collect();
+    format!("xdut {} {}", nodes.join(" "), cell)
+}
+
+pub fn node(pin: &str) -> String {
+    pin.to_ascii_lowercase()
+}
+
+/// The first .subckt line of a netlist file: name and ports
+pub fn subckt_ports(netlist: &Path, cell: &str) -> anyhow::Result<Vec<String>> {
+    let text = std::fs::read_to_string(netlist).map_err(|e| anyhow::anyhow!("cannot read {}: {e}", netlist.display()))?;
+    for line in text.lines() {
+        let mut words = line.split_whitespace();
+        if words.next().is_some_and(|w| w.eq_ignore_ascii_case(".subckt")) && words.next().is_some_and(|w| w.eq_ignore_ascii_case(cell)) {
+            return Ok(words.map(str::to_string).collect());
+        }
+    }
+    anyhow::bail!("{} has no subcircuit {cell}", netlist.display())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn full_ramp_from_slew() {
+        let t = Thresholds { input: 0.5, output: 0.5, slew_lower: 0.2, slew_upper: 0.8, slew_derate: 1.0 };
+        assert!((t.full_ramp(0.6e-9) - 1e-9).abs() < 1e-21);
+        let derated = Thresholds { slew_derate: 0.5, ..t };
+        assert!((derated.full_ramp(0.6e-9) - 0.5e-9).abs() < 1e-21);
+    }
+
+    #[test]
+    fn pulse_edges_and_text() {
+        let p = Pulse { low: 0.0, high: 1.2, delay: 1e-9, rise: 1e-10, fall: 2e-10, width: 3e-9, period: 8e-9 };
+        assert!((p.rise_start(1) - 9e-9).abs() < 1e-21);
+        assert!((p.fall_start(0) - 4.1e-9).abs() < 1e-21);
+        assert_eq!(p.spice(), "pulse(0e0 1.2e0 1e-9 1e-10 2e-10 3e-9 8e-9)");
+        assert!(p.alter("vclk").starts_with("alter @vclk[pulse] = [ 0e0 1.2e0"));
+    }
+
+    #[test]
+    fn zero_times_stay_increasing() {
+        let p = Pulse { low: 0.0, high: 1.0, delay: 0.0, rise: 0.0, fall: 0.0, width: 0.0, period: 0.0 };
+        let v = p.values();
+        assert!(v[3] > 0.0 && v[4] > 0.0 && v[5] > 0.0 && v[6] > 0.0);
+    }
+}

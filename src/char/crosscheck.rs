@@ -1,0 +1,122 @@
+//! One delay measured twice: by necrun on the engine's run, and by ngspice's own `meas` on the same deck
+//! rerun with the ngspice program.
+
+use super::bench;
+use super::ctoq::{self, GridPoint};
+use super::run::Context;
+use crate::spice::Outcome;
+use anyhow::{anyhow, bail, Context as _, Result};
+use serde::Serialize;
+use std::process::Command;
+
+/// Largest difference allowed between the two measurements, in seconds
+pub const LIMIT: f64 = 0.1e-12;
+
+#[derive(Debug, Clone, Serialize)]
+pub struct Crosscheck {
+    pub output: String,
+    pub slew: f64,
+    pub load: f64,
+    pub necrun_s: f64,
+    pub meas_s: f64,
+}
+
+impl Crosscheck {
+    pub fn difference_ps(&self) -> f64 {
+        (self.necrun_s - self.meas_s) * 1e12
+    }
+
+    pub fn passes(&self) -> bool {
+        (self.necrun_s - self.meas_s).abs() <= LIMIT
+    }
+}
+
+/// The first-capture delay of `output` at one point, in library units of slew and load
+pub fn run(ctx: &Context, output: &str, inverting: bool, slew: f64, load: f64) -> Result<Crosscheck> {
+    let vdd = ctx.corner.vdd;
+    let point = GridPoint { slew: slew * ctx.header.time_unit_s, load: load * ctx.header.cap_unit_f };
+    let timing = ctoq::timing(&ctx.thresholds, vdd, point);
+    let clock = ctx.cell.clock_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("no clock pin"))?;
+    let deck = ctx.deck_for_crosscheck(output);
+    let bench = ctoq::flop_bench(&ctx.cell, &ctx.ports, deck, format!("{}/crosscheck-{output}", ctx.cell.name), &ctx.corner.name, vdd, output, &timing, point.load)?;
+    let label = "crosscheck".to_string();
+    let spice_point = ctoq::flop_point(&ctx.cell, label, output, &timing, point.load);
+
+    // NECRUN
+    let thresholds = ctx.thresholds;
+    let outcome = ctx.engine.run(&bench, std::slice::from_ref(&spice_point), "crosscheck", |_, waves| {
+        ctoq::measure_flop(waves, &clock, output, &timing, &thresholds, vdd, inverting)
+    });
+    let edges = match outcome.into_iter().next() {
+        Some(Outcome::Pass(edges)) => edges,
+        Some(Outcome::Fail(reason)) | Some(Outcome::Error(reason)) => bail!("crosscheck point: {reason}"),
+        None => bail!("crosscheck point returned nothing"),
+    };
+    let necrun_s = if inverting { edges.fall_delay } else { edges.rise_delay };
+
+    // NGSPICE MEAS
+    let folder = ctx.engine.config.run_dir.join("meas");
+    std::fs::create_dir_all(&folder)?;
+    std::fs::copy(ctx.kit.spiceinit(), folder.join(".spiceinit")).context("cannot copy the kit's .spiceinit")?;
+    let body = bench.deck.trim_end().strip_suffix(".end").ok_or_else(|| anyhow!("bench deck has no .end"))?;
+    let direction = if inverting { "fall" } else { "rise" };
+    let text = format!(
+        "{body}.tran {} {}\n.meas tran delay trig v({}) val={} rise=1 targ v({}) val={} {direction}=1\n.end\n",
+        bench::g(timing.tstep),
+        bench::g(timing.tstop),
+        bench::node(&clock),
+        bench::g(ctx.thresholds.input * vdd),
+        bench::node(output),
+        bench::g(ctx.thresholds.output * vdd),
+    );
+    std::fs::write(folder.join("crosscheck.cir"), &text)?;
+    let run = Command::new("ngspice")
+        .args(["-b", "crosscheck.cir"])
+        .current_dir(&folder)
+        .env("PDK", crate::kit::KIT)
+        .output()
+        .map_err(|e| anyhow!("cannot run the ngspice program: {e}"))?;
+    let stdout = String::from_utf8_lossy(&run.stdout);
+    std::fs::write(folder.join("crosscheck.out"), stdout.as_bytes())?;
+    if !run.status.success() {
+        bail!("ngspice -b crosscheck.cir failed in {}", folder.display());
+    }
+    let meas_s = parse_meas(&stdout, "delay").ok_or_else(|| anyhow!("ngspice printed no value for delay (see {})", folder.join("crosscheck.out").display()))?;
+    Ok(Crosscheck { output: output.to_string(), slew, load, necrun_s, meas_s })
+}
+
+/// The value of `name = 1.23e-10 ...` in ngspice's output
+pub fn parse_meas(stdout: &str, name: &str) -> Option<f64> {
+    stdout.lines().find_map(|line| {
+        let (left, right) = line.split_once('=')?;
+        if !left.trim().eq_ignore_ascii_case(name) {
+            return None;
+        }
+        right.split_whitespace().next()?.parse().ok()
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn meas_line() {
+        let out = "junk\ndelay               =  2.070244e-10 targ=  1.222524e-09 trig=  1.015500e-09\n";
+        assert!((parse_meas(out, "delay").unwrap() - 2.070244e-10).abs() < 1e-22);
+        assert!(parse_meas(out, "slew").is_none());
+        assert!(parse_meas("delay = failed\n", "delay").is_none());
+    }
+
+    fn check(necrun_s: f64, meas_s: f64) -> Crosscheck {
+        Crosscheck { output: "Q".into(), slew: 0.1, load: 0.01, necrun_s, meas_s }
+    }
+
+    #[test]
+    fn limit_in_both_orders() {
+        assert!(check(200e-12, 200.09e-12).passes());
+        assert!(check(200.09e-12, 200e-12).passes());
+        assert!(!check(200e-12, 200.11e-12).passes());
+        assert!(!check(200.11e-12, 200e-12).passes());
+    }
+}

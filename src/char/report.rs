@@ -1,0 +1,87 @@
+use super::offgrid::{self, Miss};
+use super::run::{Characterised, Context, TABLE_NAMES};
+use anyhow::Result;
+use std::fmt::Write as _;
+
+/// CSV files and a summary of one characterisation in build/char/CELL/CORNER/NETLIST
+pub fn write(ctx: &Context, result: &Characterised) -> Result<()> {
+    let dir = ctx.out_dir();
+    std::fs::create_dir_all(&dir)?;
+    let unit_ps = ctx.header.time_unit_s * 1e12;
+
+    // GRID
+    let mut grid = csv::Writer::from_path(dir.join("grid.csv"))?;
+    grid.write_record(["output", "table", "slew", "load", "value"])?;
+    for (output, tables) in &result.tables {
+        for (name, table) in TABLE_NAMES.iter().zip(tables) {
+            for (i, slew) in table.index_1.iter().enumerate() {
+                for (j, load) in table.index_2.iter().enumerate() {
+                    grid.write_record([output.as_str(), name, &slew.to_string(), &load.to_string(), &table.values[i][j].to_string()])?;
+                }
+            }
+        }
+    }
+    grid.flush()?;
+
+    // OFF-GRID POINTS
+    let mut off = csv::Writer::from_path(dir.join("offgrid.csv"))?;
+    off.write_record(["table", "slew", "load", "simulated", "interpolated", "error_ps", "bound_ps", "pass"])?;
+    for miss in &result.offgrid {
+        off.write_record([
+            miss.table.clone(),
+            miss.x.to_string(),
+            miss.y.to_string(),
+            miss.simulated.to_string(),
+            miss.interpolated.to_string(),
+            format!("{:.4}", miss.error * unit_ps),
+            format!("{:.4}", miss.bound * unit_ps),
+            miss.passes().to_string(),
+        ])?;
+    }
+    off.flush()?;
+
+    // CAPACITANCE
+    let mut caps = csv::Writer::from_path(dir.join("pincap.csv"))?;
+    caps.write_record(["pin", "rise_ff", "fall_ff"])?;
+    for (pin, cap) in &result.caps {
+        caps.write_record([pin.clone(), format!("{:.5}", cap.rise * 1e15), format!("{:.5}", cap.fall * 1e15)])?;
+    }
+    caps.flush()?;
+
+    std::fs::write(dir.join("summary.txt"), summary(ctx, result))?;
+    Ok(())
+}
+
+/// Worst off-grid point of each table, with its bound
+pub fn summary(ctx: &Context, result: &Characterised) -> String {
+    let unit_ps = ctx.header.time_unit_s * 1e12;
+    let mut text = String::new();
+    let _ = writeln!(text, "cell {} corner {} netlist {}", ctx.cell.name, ctx.corner.name, ctx.netlist_kind);
+    let _ = writeln!(text, "index_1 (slew) {:?}", result.slews);
+    let _ = writeln!(text, "index_2 (load) {:?}", result.loads);
+    let _ = writeln!(text, "{:<22} {:>9} {:>9} {:>10} {:>9}", "table", "slew", "load", "error_ps", "bound_ps");
+    let mut names: Vec<&str> = result.offgrid.iter().map(|m| m.table.as_str()).collect();
+    names.dedup();
+    for name in names {
+        let of_table: Vec<Miss> = result.offgrid.iter().filter(|m| m.table == name).cloned().collect();
+        if let Some(worst) = offgrid::worst(&of_table) {
+            let _ = writeln!(text, "{:<22} {:>9.4} {:>9.4} {:>+10.3} {:>9.3}{}", name, worst.x, worst.y, worst.error * unit_ps, worst.bound * unit_ps, if worst.passes() { "" } else { "  MISS" });
+        }
+    }
+    for (pin, cap) in &result.caps {
+        let _ = writeln!(text, "capacitance {pin}: rise {:.4} fF, fall {:.4} fF", cap.rise * 1e15, cap.fall * 1e15);
+    }
+    let c = &result.crosscheck;
+    let _ = writeln!(
+        text,
+        "crosscheck {} at slew {} load {}: necrun {:.4} ps, ngspice meas {:.4} ps, difference {:+.4} ps",
+        c.output,
+        c.slew,
+        c.load,
+        c.necrun_s * 1e12,
+        c.meas_s * 1e12,
+        c.difference_ps()
+    );
+    let _ = writeln!(text, "transients {}", ctx.engine.transient_count());
+    text
+}

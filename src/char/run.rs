@@ -1,0 +1,402 @@
+use super::bench::{self, Deck, Thresholds};
+use super::ctoq::{self, GridPoint, OutputEdges, Timing};
+use super::offgrid::{self, Miss};
+use super::pincap::{self, PinCap};
+use super::CharArgs;
+use crate::cell::Cell;
+use crate::config::{self, Corner, Method};
+use crate::kit::Kit;
+use crate::liberty::{self, CellModel, Header, PinModel, StateGroup, Table, TimingGroup};
+use crate::spice::{Engine, EngineConfig, Outcome};
+use anyhow::{anyhow, bail, Context as _, Result};
+use std::collections::HashMap;
+use std::path::{Path, PathBuf};
+
+/// Rounds of index refinement after the first off-grid check
+const REFINE_ROUNDS: usize = 2;
+
+/// A point stopped by timestep too small is run once more at this share of its print step
+const RETRY_STEP: f64 = 0.9;
+const RETRY_SUFFIX: &str = "-retry";
+
+fn outcome_word<R>(outcome: &Outcome<R>) -> &'static str {
+    match outcome {
+        Outcome::Pass(_) => "pass",
+        Outcome::Fail(_) => "fail",
+        Outcome::Error(_) => "error",
+    }
+}
+
+pub struct Context {
+    pub root: PathBuf,
+    pub method: Method,
+    pub corner: Corner,
+    pub kit: Kit,
+    pub cell: Cell,
+    pub netlist_kind: String,
+    pub netlist: PathBuf,
+    pub header: Header,
+    pub thresholds: Thresholds,
+    pub ports: Vec<String>,
+    pub engine: Engine,
+}
+
+impl Context {
+    pub fn new(root: &Path, cell: &str, corner: &str, netlist: &str, workers: Option<usize>, retry_failed: bool) -> Result<Context> {
+        let method = Method::load(root)?;
+        let corner = config::corner(root, corner)?;
+        let kit = Kit::from_env()?;
+        let cell = Cell::by_name(root, cell)?;
+        let netlist_path = netlist_path(root, &cell.name, netlist)?;
+        let header = liberty::read_header(&kit.liberty(&corner.liberty))?;
+        if (header.nom_voltage - corner.vdd).abs() > 1e-9 || (header.nom_temperature - corner.temperature).abs() > 1e-9 {
+            bail!("corner {} ({} V, {} C) differs from its kit Liberty header ({} V, {} C)", corner.name, corner.vdd, corner.temperature, header.nom_voltage, header.nom_temperature);
+        }
+        let thresholds = Thresholds::from_header(&header);
+        let ports = bench::subckt_ports(&netlist_path, &cell.name)?;
+        for pin in &cell.pins {
+            if !ports.iter().any(|p| p.eq_ignore_ascii_case(&pin.name)) {
+                bail!("{} has no port {} of cell {}", netlist_path.display(), pin.name, cell.name);
+            }
+        }
+        let workers = workers.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+        let job = format!("char-{}-{}-{}", cell.name, corner.name, netlist);
+        let mut engine_config = EngineConfig::for_job(root, &job, workers, method.solver.clone())?;
+        engine_config.retry_failed = retry_failed;
+        let engine = Engine::new(engine_config)?;
+        Ok(Context { root: root.to_path_buf(), method, corner, kit, cell, netlist_kind: netlist.to_string(), netlist: netlist_path, header, thresholds, ports, engine })
+    }
+
+    fn deck(&self, title: &str) -> Deck {
+        Deck::new(title, &self.kit, &self.corner, &self.netlist, &self.method.solver)
+    }
+
+    pub fn deck_for_crosscheck(&self, output: &str) -> Deck {
+        self.deck(&format!("clock-to-Q of {} at {}, measured twice", self.cell.name, output))
+    }
+
+    fn key(&self, bench: &str) -> String {
+        format!("{}/{}/{}/{}", self.cell.name, self.corner.name, self.netlist_kind, bench)
+    }
+
+    fn measurement(&self, name: &str) -> String {
+        let t = &self.thresholds;
+        format!("{name}-in{}-out{}-slew{}-{}-derate{}", t.input, t.output, t.slew_lower, t.slew_upper, t.slew_derate)
+    }
+
+    pub fn out_dir(&self) -> PathBuf {
+        self.root.join("build/char").join(&self.cell.name).join(&self.corner.name).join(&self.netlist_kind)
+    }
+
+    fn time_unit(&self) -> f64 {
+        self.header.time_unit_s
+    }
+
+    fn cap_unit(&self) -> f64 {
+        self.header.cap_unit_f
+    }
+}
+
+pub fn netlist_path(root: &Path, cell: &str, kind: &str) -> Result<PathBuf> {
+    let path = match kind {
+        "full" => root.join("build/extract").join(format!("{cell}.spice")),
+        "crunched" => root.join("build/crunched").join(format!("{cell}.spice")),
+        other => bail!("netlist must be full or crunched, not {other}"),
+    };
+    if !path.exists() {
+        bail!("netlist {} is missing; run the {} step first", path.display(), if kind == "full" { "extract" } else { "crunch" });
+    }
+    Ok(path)
+}
+
+/// Outputs of the cell and whether each falls on a capture of a one (Q_N)
+fn outputs(cell: &Cell) -> Vec<(String, bool)> {
+    cell.outputs().map(|p| (p.name.clone(), p.function.as_deref() == Some("IQN"))).collect()
+}
+
+/// Simulates clock-to-Q at the given points, slew and load in library units. Any point that does not pass fails the run.
+pub fn simulate(ctx: &Context, output: &str, inverting: bool, points: &[(f64, f64)]) -> Result<Vec<OutputEdges>> {
+    let vdd = ctx.corner.vdd;
+    let clock = ctx.cell.clock_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("no clock pin"))?;
+    let si: Vec<(String, GridPoint, Timing)> = points
+        .iter()
+        .map(|&(slew, load)| {
+            let point = GridPoint { slew: slew * ctx.time_unit(), load: load * ctx.cap_unit() };
+            (format!("slew{slew:.6}_load{load:.6}"), point, ctoq::timing(&ctx.thresholds, vdd, point))
+        })
+        .collect();
+    if si.is_empty() {
+        return Ok(Vec::new());
+    }
+
+    // the deck is written at the first point of the kit's index, so one bench key always has one deck text
+    let reference = GridPoint { slew: ctx.header.delay_index_1[0] * ctx.time_unit(), load: ctx.header.delay_index_2[0] * ctx.cap_unit() };
+    let reference_timing = ctoq::timing(&ctx.thresholds, vdd, reference);
+    let bench_key = ctx.key(&format!("ctoq-{output}"));
+    let title = format!("clock-to-Q of {} at {}", ctx.cell.name, output);
+    let bench = ctoq::flop_bench(&ctx.cell, &ctx.ports, ctx.deck(&title), bench_key, &ctx.corner.name, vdd, output, &reference_timing, reference.load)?;
+    let timings: HashMap<String, Timing> = si.iter().map(|(label, _, timing)| (label.clone(), *timing)).collect();
+    let spice_points: Vec<_> = si.iter().map(|(label, point, timing)| ctoq::flop_point(&ctx.cell, label.clone(), output, timing, point.load)).collect();
+
+    let thresholds = ctx.thresholds;
+    let measurement = ctx.measurement(&format!("ctoq-{output}"));
+    let measure = |point: &crate::spice::Point, waves: &crate::spice::Waves| {
+        let label = point.label.strip_suffix(RETRY_SUFFIX).unwrap_or(&point.label);
+        ctoq::measure_flop(waves, &clock, output, &timings[label], &thresholds, vdd, inverting)
+    };
+    let mut outcomes = ctx.engine.run(&bench, &spice_points, &measurement, measure);
+
+    // ngspice in control mode can stop a few 1e-22 s short of a source breakpoint with timestep too
+    // small; such a point is run once more at a shorter print step, and the retry is a run of its own
+    let stalled: Vec<usize> = outcomes.iter().enumerate().filter(|(_, o)| matches!(o, Outcome::Error(r) if r.contains("Timestep too small"))).map(|(k, _)| k).collect();
+    if !stalled.is_empty() {
+        let retries: Vec<_> = stalled
+            .iter()
+            .map(|&k| {
+                let mut point = spice_points[k].clone();
+                point.label.push_str(RETRY_SUFFIX);
+                point.tstep *= RETRY_STEP;
+                point
+            })
+            .collect();
+        let again = ctx.engine.run(&bench, &retries, &measurement, measure);
+        for (&k, outcome) in stalled.iter().zip(again) {
+            println!("{output} {}: timestep too small, rerun at {} of the step: {}", spice_points[k].label, RETRY_STEP, outcome_word(&outcome));
+            outcomes[k] = outcome;
+        }
+    }
+
+    let mut edges = Vec::new();
+    let mut failures = Vec::new();
+    for (outcome, (label, _, _)) in outcomes.into_iter().zip(&si) {
+        match outcome {
+            Outcome::Pass(value) => edges.push(value),
+            Outcome::Fail(reason) => failures.push(format!("{label}: fail: {reason}")),
+            Outcome::Error(reason) => failures.push(format!("{label}: error: {reason}")),
+        }
+    }
+    if !failures.is_empty() {
+        bail!("{} of {} clock-to-Q points of {output} did not pass:\n  {}", failures.len(), si.len(), failures.join("\n  "));
+    }
+    Ok(edges)
+}
+
+/// The four tables of one output on a grid, in library units
+pub fn tables(ctx: &Context, slews: &[f64], loads: &[f64], edges: &[OutputEdges]) -> [Table; 4] {
+    let unit = ctx.time_unit();
+    let pick = |f: &dyn Fn(&OutputEdges) -> f64| Table {
+        index_1: slews.to_vec(),
+        index_2: loads.to_vec(),
+        values: (0..slews.len()).map(|i| (0..loads.len()).map(|j| f(&edges[i * loads.len() + j]) / unit).collect()).collect(),
+    };
+    [pick(&|e| e.rise_delay), pick(&|e| e.fall_delay), pick(&|e| e.rise_transition), pick(&|e| e.fall_transition)]
+}
+
+pub const TABLE_NAMES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+pub struct Characterised {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub tables: Vec<(String, [Table; 4])>,
+    pub offgrid: Vec<Miss>,
+    pub caps: Vec<(String, PinCap)>,
+    pub crosscheck: super::crosscheck::Crosscheck,
+}
+
+pub fn characterise(ctx: &Context) -> Result<Characterised> {
+    let mut slews = offgrid::merge(&ctx.header.delay_index_1, &ctx.method.char.extra_slew);
+    let mut loads = offgrid::merge(&ctx.header.delay_index_2, &ctx.method.char.extra_load);
+    let outs = outputs(&ctx.cell);
+    let (pct, floor) = (ctx.method.offgrid.bound_pct, ctx.method.offgrid.bound_ps * 1e-12 / ctx.time_unit());
+
+    let mut round = 0;
+    let (tables, misses) = loop {
+        let grid: Vec<(f64, f64)> = slews.iter().flat_map(|&s| loads.iter().map(move |&l| (s, l))).collect();
+        let between = offgrid::points(&slews, &loads);
+        let mut tables = Vec::new();
+        let mut misses = Vec::new();
+        for (output, inverting) in &outs {
+            let edges = simulate(ctx, output, *inverting, &grid)?;
+            let output_tables = tables_of(ctx, &slews, &loads, &edges);
+            let off = simulate(ctx, output, *inverting, &between)?;
+            for (k, name) in TABLE_NAMES.iter().enumerate() {
+                let unit = ctx.time_unit();
+                let values: Vec<(f64, f64, f64)> = between
+                    .iter()
+                    .zip(&off)
+                    .map(|(&(x, y), e)| (x, y, [e.rise_delay, e.fall_delay, e.rise_transition, e.fall_transition][k] / unit))
+                    .collect();
+                misses.extend(offgrid::compare(&format!("{output}/{name}"), &output_tables[k], &values, pct, floor)?);
+            }
+            tables.push((output.clone(), output_tables));
+        }
+        if misses.iter().all(Miss::passes) || round == REFINE_ROUNDS {
+            break (tables, misses);
+        }
+        let (xs, ys) = offgrid::refinement(&misses);
+        println!("off-grid round {}: {} points miss; adding {} slews and {} loads", round + 1, misses.iter().filter(|m| !m.passes()).count(), xs.len(), ys.len());
+        slews = offgrid::merge(&slews, &xs);
+        loads = offgrid::merge(&loads, &ys);
+        round += 1;
+    };
+
+    let caps = capacitance(ctx, &slews)?;
+    let crosscheck = super::crosscheck::run(ctx, &outs[0].0, outs[0].1, slews[slews.len() / 2], loads[loads.len() / 2])?;
+    Ok(Characterised { slews, loads, tables, offgrid: misses, caps, crosscheck })
+}
+
+fn tables_of(ctx: &Context, slews: &[f64], loads: &[f64], edges: &[OutputEdges]) -> [Table; 4] {
+    tables(ctx, slews, loads, edges)
+}
+
+pub fn capacitance(ctx: &Context, slews: &[f64]) -> Result<Vec<(String, PinCap)>> {
+    let vdd = ctx.corner.vdd;
+    let ramp = pincap::ramp(&ctx.thresholds, &[slews[0] * ctx.time_unit()]);
+    let bench = pincap::pincap_bench(&ctx.cell, &ctx.ports, ctx.deck(&format!("pin capacitance of {}", ctx.cell.name)), ctx.key("pincap"), &ctx.corner.name, vdd, ramp);
+    let point = pincap::pincap_point(&ctx.cell, ramp);
+    let cell = &ctx.cell;
+    let outcome = ctx.engine.run(&bench, &[point], &ctx.measurement("pincap"), |_, waves| pincap::measure(cell, waves, vdd, ramp));
+    match outcome.into_iter().next() {
+        Some(Outcome::Pass(caps)) => Ok(caps),
+        Some(Outcome::Fail(reason)) | Some(Outcome::Error(reason)) => bail!("pin capacitance bench: {reason}"),
+        None => bail!("pin capacitance bench returned nothing"),
+    }
+}
+
+/// The Liberty cell from the characterised tables and the cell description
+pub fn cell_model(ctx: &Context, result: &Characterised) -> Result<CellModel> {
+    let cell = &ctx.cell;
+    let area = liberty::lef_area(&ctx.kit.lef(), &cell.name)?;
+    let clock = cell.clock_pin().map(|p| p.name.clone()).unwrap_or_default();
+    let mut pins = Vec::new();
+    for pin in cell.inputs() {
+        let cap = result.caps.iter().find(|(p, _)| *p == pin.name).map(|(_, c)| *c).ok_or_else(|| anyhow!("no capacitance for {}", pin.name))?;
+        pins.push(PinModel {
+            name: pin.name.clone(),
+            direction: "input".into(),
+            clock: matches!(pin.role.as_deref(), Some("clock") | Some("enable")),
+            function: None,
+            rise_capacitance: Some(cap.rise / ctx.cap_unit()),
+            fall_capacitance: Some(cap.fall / ctx.cap_unit()),
+            max_capacitance: None,
+            timing: Vec::new(),
+        });
+    }
+    for pin in cell.outputs() {
+        let (_, [cell_rise, cell_fall, rise_transition, fall_transition]) =
+            result.tables.iter().find(|(o, _)| *o == pin.name).cloned().ok_or_else(|| anyhow!("no tables for {}", pin.name))?;
+        pins.push(PinModel {
+            name: pin.name.clone(),
+            direction: "output".into(),
+            clock: false,
+            function: pin.function.clone(),
+            rise_capacitance: None,
+            fall_capacitance: None,
+            max_capacitance: result.loads.last().copied(),
+            timing: vec![TimingGroup {
+                related_pin: clock.clone(),
+                timing_type: "rising_edge".into(),
+                timing_sense: Some("non_unate".into()),
+                when: None,
+                cell_rise: Some(cell_rise),
+                cell_fall: Some(cell_fall),
+                rise_transition: Some(rise_transition),
+                fall_transition: Some(fall_transition),
+                rise_constraint: None,
+                fall_constraint: None,
+            }],
+        });
+    }
+    let state = &cell.state;
+    let mut attributes = Vec::new();
+    for (name, value) in [
+        ("clocked_on", &state.clocked_on),
+        ("next_state", &state.next_state),
+        ("enable", &state.enable),
+        ("data_in", &state.data_in),
+        ("clear", &state.clear),
+        ("preset", &state.preset),
+        ("clear_preset_var1", &state.clear_preset_var1),
+        ("clear_preset_var2", &state.clear_preset_var2),
+    ] {
+        if let Some(value) = value {
+            attributes.push((name.to_string(), value.clone()));
+        }
+    }
+    let power_pins = cell
+        .supplies()
+        .map(|p| (p.name.clone(), if p.direction == "power" { "primary_power" } else { "primary_ground" }.to_string()))
+        .collect();
+    Ok(CellModel {
+        name: cell.name.clone(),
+        area,
+        pins,
+        state: Some(StateGroup { kind: state.kind.clone(), state: (state.variables[0].clone(), state.variables[1].clone()), attributes }),
+        power_pins,
+    })
+}
+
+/// Appends this run's transient count to build/transients.txt, which CI sums against its budget
+fn record_count(root: &Path, ctx: &Context, count: u64) -> Result<()> {
+    use std::io::Write as _;
+    std::fs::create_dir_all(root.join("build"))?;
+    let mut file = std::fs::OpenOptions::new().create(true).append(true).open(root.join("build/transients.txt"))?;
+    writeln!(file, "{} {} {} {}", ctx.cell.name, ctx.corner.name, ctx.netlist_kind, count)?;
+    Ok(())
+}
+
+pub fn run(args: &CharArgs) -> Result<()> {
+    let root = std::env::current_dir()?;
+    if !root.join("necrun.toml").exists() {
+        bail!("run necrun char from the project root (no necrun.toml in {})", root.display());
+    }
+    let ctx = Context::new(&root, &args.cell, &args.corner, &args.netlist, args.workers, args.retry_failed)?;
+    let result = characterise(&ctx);
+    let count = ctx.engine.transient_count();
+    record_count(&root, &ctx, count)?;
+    let result = match result {
+        Ok(result) => result,
+        Err(error) => {
+            println!("transients: {count}");
+            return Err(error);
+        }
+    };
+    super::report::write(&ctx, &result)?;
+
+    let lib_dir = root.join("build/lib").join(&ctx.corner.name);
+    let lib_path = lib_dir.join(format!("{}.lib", ctx.cell.name));
+    let worst = offgrid::worst(&result.offgrid).cloned();
+    let offgrid_pass = result.offgrid.iter().all(Miss::passes);
+    let crosscheck_pass = result.crosscheck.passes();
+    if offgrid_pass && crosscheck_pass {
+        let model = cell_model(&ctx, &result)?;
+        liberty::check_cell(&model)?;
+        let library = format!("necrun_{}_{}", ctx.corner.name, ctx.cell.name);
+        let command = format!("necrun char {} --corner {} --netlist {}", ctx.cell.name, ctx.corner.name, ctx.netlist_kind);
+        std::fs::create_dir_all(&lib_dir)?;
+        std::fs::write(&lib_path, liberty::write_library_made_by(&command, &ctx.header, &library, &[model])).with_context(|| format!("cannot write {}", lib_path.display()))?;
+        println!("wrote {}", lib_path.display());
+        liberty::yosys_maps(&lib_path, &ctx.cell.name).with_context(|| format!("Yosys mapping onto {}", ctx.cell.name))?;
+        println!("Yosys maps a design onto {}", ctx.cell.name);
+    } else if lib_path.exists() {
+        std::fs::remove_file(&lib_path)?;
+    }
+    println!("transients: {count}");
+    if let Some(worst) = worst {
+        println!(
+            "off-grid worst: {} at slew {:.4} load {:.4}: {:+.2} ps against a bound of {:.2} ps",
+            worst.table,
+            worst.x,
+            worst.y,
+            worst.error * ctx.time_unit() * 1e12,
+            worst.bound * ctx.time_unit() * 1e12
+        );
+    }
+    if !offgrid_pass {
+        bail!("off-grid check missed; {} is left out of {}", ctx.cell.name, lib_dir.display());
+    }
+    if !crosscheck_pass {
+        bail!("delay differs from ngspice's own measure by {:.3} ps; {} is left out", result.crosscheck.difference_ps(), ctx.cell.name);
+    }
+    Ok(())
+}

@@ -15,7 +15,6 @@ Every library we write sits under the header of the kit Liberty of the same PVT.
 | `write_library(header, name, cells) -> String` | Liberty text, header comment naming `necrun library` |
 | `write_library_made_by(command, header, name, cells) -> String` | the same with another command in the comment |
 | `read_tables(path) -> Result<Vec<CellModel>>` | cells, pins, capacitances and tables read back with liberty-db |
-| `sta_reads(lib) -> Result<Vec<String>>` | OpenSTA read through `sta/read_lib.tcl`, cell names |
 | `yosys_maps(lib, cell) -> Result<()>` | Yosys mapping of a small design onto the cell |
 
 A missing attribute or template in the header fails with its name. liberty-db fills the thresholds, `time_unit` and `voltage_unit` with defaults when they are absent and keeps a value that does not parse aside instead of failing. We therefore check the presence of every header attribute in the text and refuse any attribute that liberty-db set aside. The reader of our own files is just as strict for cells, pins, timing groups and ff or latch groups.
@@ -34,13 +33,7 @@ liberty-db keeps no file order, so `read_tables` sorts cells and pins by name an
 
 ## OpenSTA
 
-`sta/read_lib.tcl` reads the file named by `NECRUN_LIB` and prints one `cell NAME` line a cell. It exits 1 on a read error and on any warning of the reader, which OpenSTA otherwise only prints. For example:
-
-```
-NECRUN_LIB=build/lib/tt/sg13g2_dfrbp_1.lib sta -no_init -no_splash -exit sta/read_lib.tcl
-```
-
-`sta_reads` feeds the same script on stdin and also fails on any `Warning` or `Error` line, a non-zero exit, a missing `sta` or an empty cell list.
+OpenSTA's read of a written library, with no warning, is one of the checks of `signoff run`, so the project has no reader of its own for it.
 
 ## Yosys
 

@@ -1,0 +1,45 @@
+# necrun
+
+necrun takes flip-flops and latches of the IHP sg13g2 standard-cell kit from their drawn layout to
+timing models. Magic extracts each cell with wire resistance, necrun crunches the RC parasitics with
+TICER and TICER+, ngspice simulates the full and the crunched netlists through its shared library,
+and necrun writes Liberty that OpenSTA and Yosys read. The models are there to show how far a
+netlist may be crunched before clock-to-Q, stage delays and setup-hold contours move. Every number
+in a written library comes from our own ngspice runs.
+
+## Set-up and use
+
+On a fresh machine of this project's kind two commands do all the set-up:
+
+| command | what it does |
+|---|---|
+| `make run` | builds necrun and runs the main job: sg13g2_dfrbp_1 at tt, extracted, crunched at 8 ps and characterised, into `build/lib/tt/sg13g2_dfrbp_1.lib` |
+| `make test` | builds, runs the unit and integration tests, the main job, the transient budget and `signoff run signoff/necrun.toml` |
+
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2`. The Rust toolchain is the machine's
+(`RUSTUP_HOME=/root/.rustup`). Crates are fetched into `build/cargo`, and every build is `--locked`.
+CI runs `.ci/run`, which installs what is missing, calls `make test` and prints `signoff/pending`.
+
+## Sign-off
+
+The `signoff` command is a tool this project needs and does not build. It simulates the written
+Liberty again against the very netlist that was characterised and judges it against the kit. Its
+last line decides: only `SIGNOFF PASS` is signed off. What is not met or not built yet stands in
+`signoff/pending` with its reason, and CI fails when a row there names an accuracy gate.
+
+## Flow
+
+| step | command | writes |
+|---|---|---|
+| extract | `necrun extract CELL` | `build/extract/CELL.spice` |
+| crunch | `necrun crunch IN --tau 8ps --fill 0 -o OUT` | crunched netlist, step table on stdout |
+| characterise | `necrun char CELL --corner tt --netlist crunched` | `build/lib/tt/CELL.lib`, CSV and a summary in `build/char/CELL/tt/crunched/` |
+
+Method settings (solver options, off-grid bound, pushout) are in `necrun.toml`, corners in
+`corners.toml` and cells in `cells/`. `make samples` copies a built library to `lib/`, where the
+committed samples are compared with every rebuild.
+
+## Crates
+
+clap, nalgebra, rayon, libloading, serde, serde_json, toml, csv, sha2 and liberty-db (MIT licensed)
+for reading the kit's Liberty header. All are served by the registry as named.
