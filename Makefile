@@ -61,7 +61,7 @@ signoff:
 
 # hand cases of the crunch, the command of the specification faults
 crunch-cases:
-	$(CARGO) test --release --locked --test crunch_cases
+	$(CARGO) test --profile faults --locked --test crunch_cases
 
 pending:
 	tests/pending_gates.sh signoff/pending
