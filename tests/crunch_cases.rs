@@ -283,3 +283,33 @@ fn dfrbp_1_q_net_carries_the_port_load() {
     assert_eq!((q[1].child.as_str(), q[1].parent.as_str()), ("Q", "Q.t0"));
     assert_close("bare drain to port", q[1].error, first + 5.7597 * 0.71820 * FS);
 }
+
+// PER-NET TABLE
+
+#[test]
+fn net_table_of_the_hand_cases() {
+    let report = crunch("ticer_plus_example1.spice", "S", 1.0 * PS, 0, None);
+    assert_eq!(report.nets.len(), 1);
+    let row = &report.nets[0];
+    assert_eq!((row.input, row.ticer, row.plus), ((14, 13), (14, 13), (2, 1)));
+    assert_close("Example 1 net error", row.error, 41.0 * FS);
+
+    let report = crunch("ticer_plus_nonleaf.spice", "S", 1.0 * PS, 0, None);
+    let row = &report.nets[0];
+    assert_eq!((row.input, row.ticer, row.plus), ((4, 3), (4, 3), (1, 0)));
+    assert_close("non-leaf net error", row.error, 10.21 * FS);
+    assert!(report.net_table().contains("10.210"), "{}", report.net_table());
+}
+
+#[test]
+fn net_table_keeps_nets_apart() {
+    let cell = necrun::cell::Cell::by_name(std::path::Path::new(env!("CARGO_MANIFEST_DIR")), "sg13g2_dfrbp_1").unwrap();
+    let report = crunch_with("crunch_dfrbp_1_magic.spice", &Roles::from_cell(&cell), &Settings { tau: 8.0 * PS, fill: 0, port_load: 0.3e-12, max_shorts: None });
+    let total: (usize, usize) = report.nets.iter().fold((0, 0), |t, r| (t.0 + r.plus.0, t.1 + r.plus.1));
+    let last = report.last();
+    assert!(total.0 <= last.nodes && total.1 == last.resistors, "per-net {total:?} against {last:?}");
+    let worst = report.nets.iter().map(|r| r.error).fold(0.0, f64::max);
+    assert_close("worst net error", worst, last.error);
+    let q = report.nets.iter().find(|r| r.net == "Q").unwrap();
+    assert_eq!(q.plus.1, 1, "the drain-to-port resistor of Q stays for the 0.3 pF port load");
+}

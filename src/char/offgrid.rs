@@ -63,16 +63,29 @@ pub fn worst(points: &[Miss]) -> Option<&Miss> {
     points.iter().max_by(|a, b| a.ratio().total_cmp(&b.ratio()))
 }
 
-/// Grid lines to add so that every failing point becomes a grid point
+/// Grid lines to add for the failing points. A row of failures along one axis at a single
+/// midpoint of the other shows a bend in that other axis, so only its midpoint is added; a lone
+/// failure or a block of them adds both midpoints.
 pub fn refinement(misses: &[Miss]) -> (Vec<f64>, Vec<f64>) {
+    let failing: Vec<&Miss> = misses.iter().filter(|m| !m.passes()).collect();
+    let near = |a: f64, b: f64| (a - b).abs() <= 1e-12 * a.abs().max(b.abs()).max(1e-30);
     let mut xs: Vec<f64> = Vec::new();
     let mut ys: Vec<f64> = Vec::new();
-    for miss in misses.iter().filter(|m| !m.passes()) {
-        if !xs.iter().any(|&x| (x - miss.x).abs() < 1e-12) {
-            xs.push(miss.x);
+    let add = |list: &mut Vec<f64>, value: f64| {
+        if !list.iter().any(|&v| near(v, value)) {
+            list.push(value);
         }
-        if !ys.iter().any(|&y| (y - miss.y).abs() < 1e-12) {
-            ys.push(miss.y);
+    };
+    for miss in &failing {
+        let along_x = failing.iter().any(|m| near(m.y, miss.y) && !near(m.x, miss.x));
+        let along_y = failing.iter().any(|m| near(m.x, miss.x) && !near(m.y, miss.y));
+        match (along_x, along_y) {
+            (true, false) => add(&mut ys, miss.y),
+            (false, true) => add(&mut xs, miss.x),
+            _ => {
+                add(&mut xs, miss.x);
+                add(&mut ys, miss.y);
+            }
         }
     }
     xs.sort_by(f64::total_cmp);
@@ -132,9 +145,21 @@ mod tests {
 
     #[test]
     fn refinement_adds_only_failing_lines() {
+        // failures along y at one x: the x midpoint is added
         let (xs, ys) = refinement(&[miss(0.5, 1.0, 1.0), miss(2.0, 3.0, 4.0), miss(1.5, 3.0, 5.0)]);
         assert_eq!(xs, vec![3.0]);
-        assert_eq!(ys, vec![4.0, 5.0]);
+        assert!(ys.is_empty());
+
+        // failures along x at one y, in both orders: the y midpoint is added
+        for points in [[miss(1.2, 1.0, 7.0), miss(1.1, 2.0, 7.0)], [miss(1.1, 2.0, 7.0), miss(1.2, 1.0, 7.0)]] {
+            let (xs, ys) = refinement(&points);
+            assert!(xs.is_empty());
+            assert_eq!(ys, vec![7.0]);
+        }
+
+        // a lone failure adds both
+        let (xs, ys) = refinement(&[miss(1.01, 2.0, 3.0), miss(0.99, 5.0, 6.0)]);
+        assert_eq!((xs, ys), (vec![2.0], vec![3.0]));
         assert_eq!(merge(&[1.0, 5.0], &[3.0, 5.0]), vec![1.0, 3.0, 5.0]);
     }
 }

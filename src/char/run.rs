@@ -234,7 +234,18 @@ pub fn characterise(ctx: &Context) -> Result<Characterised> {
             break (tables, misses);
         }
         let (xs, ys) = offgrid::refinement(&misses);
-        println!("off-grid round {}: {} points miss; adding {} slews and {} loads", round + 1, misses.iter().filter(|m| !m.passes()).count(), xs.len(), ys.len());
+        let failing: Vec<&Miss> = misses.iter().filter(|m| !m.passes()).collect();
+        println!("off-grid round {}: {} points miss; adding {} slews and {} loads", round + 1, failing.len(), xs.len(), ys.len());
+        for miss in &failing {
+            println!(
+                "  {} at slew {:.4} load {:.4}: {:+.3} ps against {:.3} ps",
+                miss.table,
+                miss.x,
+                miss.y,
+                miss.error * ctx.time_unit() * 1e12,
+                miss.bound * ctx.time_unit() * 1e12
+            );
+        }
         slews = offgrid::merge(&slews, &xs);
         loads = offgrid::merge(&loads, &ys);
         round += 1;

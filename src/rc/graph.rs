@@ -394,6 +394,13 @@ impl Graph {
         (nodes, resistors, resistors + self.nets.len() - nodes)
     }
 
+    /// Nodes and resistors of one net
+    pub fn net_counts(&self, net: usize) -> (usize, usize) {
+        let alive = self.alive_in(net);
+        let resistors = alive.iter().map(|&n| self.conductance[n].len()).sum::<usize>() / 2;
+        (alive.len(), resistors)
+    }
+
     pub fn total_capacitance(&self) -> f64 {
         let mut total = 0.0;
         for (a, caps) in self.capacitance.iter().enumerate() {

@@ -85,9 +85,21 @@ pub struct Row {
     pub short: Option<Short>,
 }
 
+/// One net through the crunch: nodes and resistors at the input, after TICER and after TICER+
+#[derive(Debug, Clone, PartialEq)]
+pub struct NetRow {
+    pub net: String,
+    pub input: (usize, usize),
+    pub ticer: (usize, usize),
+    pub plus: (usize, usize),
+    pub error: f64, // worst accumulated Elmore error, seconds
+}
+
 #[derive(Debug, Clone)]
 pub struct CrunchReport {
     pub subckt: Subckt,
+    /// every net that holds a resistor at the input
+    pub nets: Vec<NetRow>,
     /// input, each TICER pass, each short, TICER+
     pub rows: Vec<Row>,
     /// nodes taken by TICER, in order
@@ -146,6 +158,17 @@ impl CrunchReport {
         }
         text
     }
+
+    /// Nodes and resistors of each net at the input, after TICER and after TICER+
+    pub fn net_table(&self) -> String {
+        let mut text = String::new();
+        writeln!(text, "{:<14} {:>11} {:>11} {:>11} {:>11}", "net", "input", "ticer", "ticer+", "error (fs)").unwrap();
+        let pair = |p: (usize, usize)| format!("{}n {}r", p.0, p.1);
+        for row in &self.nets {
+            writeln!(text, "{:<14} {:>11} {:>11} {:>11} {:>11.3}", row.net, pair(row.input), pair(row.ticer), pair(row.plus), row.error * 1e15).unwrap();
+        }
+        text
+    }
 }
 
 fn graph_row(step: &str, graph: &graph::Graph, capacitance: f64) -> Row {
@@ -163,6 +186,7 @@ pub fn crunch_subckt(subckt: &Subckt, roles: &Roles, settings: &Settings) -> Res
     }
     let mut graph = graph::Graph::build(subckt, roles, settings.port_load)?;
     let capacitance = graph.total_capacitance();
+    let at_input: Vec<(usize, usize)> = (0..graph.nets.len()).map(|n| graph.net_counts(n)).collect();
     let mut rows = vec![graph_row("input", &graph, capacitance)];
 
     // TICER
@@ -173,6 +197,7 @@ pub fn crunch_subckt(subckt: &Subckt, roles: &Roles, settings: &Settings) -> Res
     rows.push(graph_row("ticer 2", &graph, capacitance));
     let after = check::snapshot(&graph)?;
     check::compare_ticer(&graph, &before, &after)?;
+    let after_ticer: Vec<(usize, usize)> = (0..graph.nets.len()).map(|n| graph.net_counts(n)).collect();
 
     // TICER+
     let mut forest = plus::Forest::grow(&graph);
@@ -211,7 +236,16 @@ pub fn crunch_subckt(subckt: &Subckt, roles: &Roles, settings: &Settings) -> Res
     let (nodes, resistors, links) = forest.counts();
     rows.push(Row { step: "ticer+".into(), nodes, resistors, links, capacitance, error: forest.worst_error(), short: None });
 
-    Ok(CrunchReport { subckt: forest.to_subckt(&graph, subckt), rows, eliminated, next_error, notes: graph.notes.clone() })
+    let mut net_rows: Vec<NetRow> = (0..graph.nets.len())
+        .filter(|&n| at_input[n].1 > 0)
+        .map(|n| {
+            let (nodes, resistors, error) = forest.net_counts(n);
+            NetRow { net: graph.nets[n].name.clone(), input: at_input[n], ticer: after_ticer[n], plus: (nodes, resistors), error }
+        })
+        .collect();
+    net_rows.sort_by(|a, b| name_order(&a.net, &b.net));
+
+    Ok(CrunchReport { subckt: forest.to_subckt(&graph, subckt), nets: net_rows, rows, eliminated, next_error, notes: graph.notes.clone() })
 }
 
 pub fn run(args: &CrunchArgs) -> Result<()> {
@@ -250,6 +284,7 @@ pub fn run(args: &CrunchArgs) -> Result<()> {
 
     let report = crunch_subckt(subckt, &roles, &settings)?;
     print!("{}", report.table(args.trace));
+    print!("{}", report.net_table());
     for note in &report.notes {
         println!("note: {note}");
     }

@@ -315,6 +315,14 @@ impl Forest {
         self.slots.iter().filter(|s| s.alive).map(|s| s.error).fold(0.0, f64::max)
     }
 
+    /// Nodes, resistors and worst accumulated error of one net
+    pub fn net_counts(&self, net: usize) -> (usize, usize, f64) {
+        let alive: Vec<&Slot> = self.slots.iter().filter(|s| s.alive && s.net == net).collect();
+        let tree = alive.iter().filter(|s| s.parent.is_some()).count();
+        let links = self.links.get(net).map_or(0, |l| l.iter().filter(|l| l.alive).count());
+        (alive.len(), tree + links, alive.iter().map(|s| s.error).fold(0.0, f64::max))
+    }
+
     /// Nodes, resistors and links left
     pub fn counts(&self) -> (usize, usize, usize) {
         let nodes = self.slots.iter().filter(|s| s.alive).count();
