@@ -34,8 +34,9 @@ part lands.
      - The error bound of an output net leaves out the external load.
      - medium
      - The port load (default 0.3 pF) is added to C_B at output ports.
-     - A hand net in ``tests/crunch_cases.rs`` now. The Q-net test on sg13g2_dfrbp_1 and the 0.3 pF
-       column of the comparison stay open until ``necrun compare``.
+     - ``tests/crunch_cases.rs``: a hand net (``crunch_port_load.spice``) and the Q net of
+       sg13g2_dfrbp_1. The 0.3 pF column of the comparison against the full netlist stays open until
+       ``necrun compare``.
    * - 5
      - The bisection cannot tell a cell that did not capture from a failed simulation.
      - high

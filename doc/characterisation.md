@@ -1,0 +1,46 @@
+# Characterisation
+
+`necrun char CELL --corner tt --netlist crunched` simulates the cell with the kit's PSP models through the engine and writes one Liberty file a cell and corner in `build/lib/CORNER/`. Its CSV files and a summary go to `build/char/CELL/CORNER/NETLIST/`. Every number in the library comes from these runs. From the kit we take only the header of the Liberty of the same PVT (units, thresholds, the index grids), the LEF size and the netlist port order.
+
+## Clock-to-Q of a flop
+
+One transient gives both edges of one output. The output under test carries the load capacitor, and every other output is left open.
+
+| time | event |
+|---|---|
+| 0 | RESET_B low (clear asserted), D low, CLK low: Q = 0 after the operating point |
+| 0.1 ns | D rises (20 ps edge) |
+| 0.2 ns | RESET_B released (20 ps edge) |
+| 0.5 ns | first CLK rise: Q rises, Q_N falls |
+| while CLK is high | D falls, 0.2 ns before CLK falls |
+| after the clock low time | second CLK rise: Q falls, Q_N rises |
+
+The clock is a straight ramp whose 20 to 80 % time is the table's slew (full ramp = slew × `slew_derate_from_library` / 0.6). After each 50 % crossing of the clock the bench waits 0.6 ns + ramp / 2 + 12 ns/pF × load, which covers the slowest output edge at 0.3 pF. The clock stays low for 0.6 ns before the second edge. All waveform times lie on a 10 fs grid.
+
+Delay runs from the clock's 50 % crossing to the output's 50 % crossing, and transition from 20 % to 80 % (thresholds from the kit header), divided by the slew derate. The measurement fails the point as an error when the output does not start at its reset level, crosses 50 % other than exactly once after each clock edge, or misses a threshold.
+
+The print step, which caps ngspice's time step, is a twelfth of the faster of the clock ramp and a rough output edge (20 ps + 4 ns/pF × load), kept between 1 and 10 ps.
+
+### ngspice stops at a breakpoint
+
+In control mode (`alter` then `tran`, as the engine runs every point), ngspice 45 can reach a source breakpoint a few 1e-22 s short and then stop with `Timestep too small` (seen at slew 1.263 ns and 1 fF, at the end of the falling clock edge). The same deck run with `.tran` in batch mode finishes once `minbreak` is set. `necrun.toml` therefore sets `minbreak = 1e-15`. A point that still stops is run once more at 0.9 times its print step. The retry is a run of its own with its own cache entry. `necrun char` prints each retry and its outcome, and a retry that fails again fails the characterisation.
+
+## Pin capacitance
+
+One transient moves every input once up and once down, each edge in its own 1.5 ns slot, at the ramp of the first slew of the delay index. Clear and preset pins start asserted, are released first and asserted again last, so the state is known and the outputs never switch. The charge delivered into the pin by its source over the edge and 1 ns of settling, divided by the supply, gives rise and fall capacitance. A negative or non-finite figure is an error.
+
+`tests/char_checks.rs` runs the same bench on two known capacitors (2 fF to ground, 3 fF to the supply) through ngspice and must read them back within 1 %.
+
+## Off-grid check
+
+For every delay and transition table, the point at the middle of every interval of one axis crossed with every interval midpoint of the other is simulated. The last interval of each axis is included. The bilinear interpolation of the table must lie within 5 % of the simulated value or 2 ps, whichever is larger (`[offgrid]` in `necrun.toml`).
+
+Where points miss, the index gains lines and the check runs again on the new midpoints, at most twice. A row of misses along one axis at a single midpoint of the other means that the other axis bends, so only that midpoint is added. A table that still misses leaves the cell out of `build/lib`, and the command fails.
+
+## Second measurement
+
+One delay at the middle of the grid is measured twice: by necrun on the engine's run, and by ngspice's own `meas` on the same deck run again from the run folder with the ngspice program. They must agree to 0.1 ps, or the cell is left out.
+
+## Mapping
+
+Every written library is mapped by Yosys in a small design that uses its storage element (`liberty::yosys_maps`). A library that Yosys does not map onto the cell fails the command.
