@@ -237,14 +237,7 @@ pub fn characterise(ctx: &Context) -> Result<Characterised> {
         let failing: Vec<&Miss> = misses.iter().filter(|m| !m.passes()).collect();
         println!("off-grid round {}: {} points miss; adding {} slews and {} loads", round + 1, failing.len(), xs.len(), ys.len());
         for miss in &failing {
-            println!(
-                "  {} at slew {:.4} load {:.4}: {:+.3} ps against {:.3} ps",
-                miss.table,
-                miss.x,
-                miss.y,
-                miss.error * ctx.time_unit() * 1e12,
-                miss.bound * ctx.time_unit() * 1e12
-            );
+            println!("  {}", describe(ctx, miss));
         }
         slews = offgrid::merge(&slews, &xs);
         loads = offgrid::merge(&loads, &ys);
@@ -347,6 +340,12 @@ pub fn cell_model(ctx: &Context, result: &Characterised) -> Result<CellModel> {
     })
 }
 
+/// One off-grid point in words, errors in ps
+fn describe(ctx: &Context, miss: &Miss) -> String {
+    let ps = ctx.time_unit() * 1e12;
+    format!("{} at slew {:.4} load {:.4}: {:+.3} ps against a bound of {:.3} ps", miss.table, miss.x, miss.y, miss.error * ps, miss.bound * ps)
+}
+
 /// Appends this run's transient count to build/transients.txt, which CI sums against its budget
 fn record_count(root: &Path, ctx: &Context, count: u64) -> Result<()> {
     use std::io::Write as _;
@@ -394,14 +393,7 @@ pub fn run(args: &CharArgs) -> Result<()> {
     }
     println!("transients: {count}");
     if let Some(worst) = worst {
-        println!(
-            "off-grid worst: {} at slew {:.4} load {:.4}: {:+.2} ps against a bound of {:.2} ps",
-            worst.table,
-            worst.x,
-            worst.y,
-            worst.error * ctx.time_unit() * 1e12,
-            worst.bound * ctx.time_unit() * 1e12
-        );
+        println!("off-grid worst: {}", describe(&ctx, &worst));
     }
     if !offgrid_pass {
         bail!("off-grid check missed; {} is left out of {}", ctx.cell.name, lib_dir.display());
