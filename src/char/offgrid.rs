@@ -3,22 +3,6 @@
 use crate::liberty::Table;
 use serde::Serialize;
 
-/// Midpoints of every interval of an index, the last interval included
-pub fn midpoints(index: &[f64]) -> Vec<f64> {
-    index.windows(2).map(|w| 0.5 * (w[0] + w[1])).collect()
-}
-
-/// Every midpoint of one axis with every midpoint of the other
-pub fn points(index_1: &[f64], index_2: &[f64]) -> Vec<(f64, f64)> {
-    let mut out = Vec::new();
-    for x in midpoints(index_1) {
-        for y in midpoints(index_2) {
-            out.push((x, y));
-        }
-    }
-    out
-}
-
 #[derive(Debug, Clone, Serialize)]
 pub struct Miss {
     pub table: String,
@@ -111,13 +95,6 @@ mod tests {
 
     fn miss(ratio: f64, x: f64, y: f64) -> Miss {
         Miss { table: "t".into(), x, y, simulated: 1.0, interpolated: 1.0 + ratio * 0.002, error: ratio * 0.002, bound: 0.002 }
-    }
-
-    #[test]
-    fn midpoints_cover_the_last_interval() {
-        let m = midpoints(&[0.0, 1.0, 3.0, 7.0]);
-        assert_eq!(m, vec![0.5, 2.0, 5.0]);
-        assert_eq!(points(&[0.0, 1.0, 3.0], &[10.0, 20.0]).len(), 2);
     }
 
     #[test]

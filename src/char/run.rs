@@ -212,7 +212,7 @@ pub fn characterise(ctx: &Context) -> Result<Characterised> {
     let mut round = 0;
     let (tables, misses) = loop {
         let grid: Vec<(f64, f64)> = slews.iter().flat_map(|&s| loads.iter().map(move |&l| (s, l))).collect();
-        let between = offgrid::points(&slews, &loads);
+        let between = liberty::offgrid_points(&slews, &loads);
         let mut tables = Vec::new();
         let mut misses = Vec::new();
         for (output, inverting) in &outs {

@@ -50,6 +50,13 @@ pub struct Table {
     pub values: Vec<Vec<f64>>,
 }
 
+/// Interval midpoints of one index crossed with those of another, the last intervals included
+pub fn offgrid_points(index_1: &[f64], index_2: &[f64]) -> Vec<(f64, f64)> {
+    let along_1 = midpoints(index_1);
+    let along_2 = midpoints(index_2);
+    along_1.iter().flat_map(|&x| along_2.iter().map(move |&y| (x, y))).collect()
+}
+
 impl Table {
     /// Bilinear interpolation inside the grid; None outside it or on a malformed table
     pub fn interpolate(&self, x: f64, y: f64) -> Option<f64> {
@@ -70,9 +77,7 @@ impl Table {
     /// Interval midpoints of index_1 crossed with those of index_2, the last intervals included.
     /// An axis with a single point contributes that point.
     pub fn offgrid_points(&self) -> Vec<(f64, f64)> {
-        let along_1 = midpoints(&self.index_1);
-        let along_2 = midpoints(&self.index_2);
-        along_1.iter().flat_map(|&x| along_2.iter().map(move |&y| (x, y))).collect()
+        offgrid_points(&self.index_1, &self.index_2)
     }
 
     /// Shape, finite values and strictly rising indexes
