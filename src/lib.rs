@@ -1,6 +1,7 @@
 pub mod cell;
 pub mod char;
 pub mod config;
+pub mod elmore;
 pub mod extract;
 pub mod kit;
 pub mod liberty;

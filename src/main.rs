@@ -15,6 +15,8 @@ enum Command {
     Crunch(necrun::rc::CrunchArgs),
     /// Clock-to-Q tables, pin capacitance and Liberty of one cell
     Char(necrun::char::CharArgs),
+    /// Elmore delay of an RC net, with an ngspice playback
+    Elmore(necrun::elmore::ElmoreArgs),
 }
 
 fn main() {
@@ -23,6 +25,7 @@ fn main() {
         Command::Extract(args) => necrun::extract::run(args),
         Command::Crunch(args) => necrun::rc::run(args),
         Command::Char(args) => necrun::char::run(args),
+        Command::Elmore(args) => necrun::elmore::run(args),
     };
     if let Err(error) = result {
         eprintln!("necrun: {error:#}");
