@@ -417,16 +417,26 @@ fn playback(engine: &Engine, subckt: &Subckt, root: &str, rd: f64, slew: Option<
 
 // REPORT
 
+/// Seconds as femtoseconds to 12 significant digits, so that a 1e-9 relative comparison can
+/// be made on the printed figures
+pub fn femtoseconds(t: f64) -> String {
+    let value = t * 1e15;
+    let digits = if value == 0.0 || !value.is_finite() { 0 } else { value.abs().log10().floor() as i64 };
+    let decimals = (11 - digits).clamp(0, 20) as usize;
+    format!("{value:.decimals$}")
+}
+
 /// The per-sink table, the drive and the worst sink
 pub fn table(subckt: &Subckt, root: &str, rd: f64, rows: &[ElmoreRow], playback: Option<(&Drive, &[(String, f64)])>) -> Result<String> {
-    let fs = |t: f64| format!("{:.9}", t * 1e15);
+    let fs = |t: f64| femtoseconds(t);
     let names: Vec<&str> = rows.iter().map(|r| r.node.as_str()).collect();
     let moments: Vec<f64> = rows.iter().map(|r| r.moment).collect();
     let width = names.iter().map(|n| n.len()).max().unwrap_or(0).max(4) + 2;
     let is_tree = rows.iter().all(|r| r.tree.is_some());
 
     let mut text = String::new();
-    writeln!(text, "net {}, root {root}, r_d {} ohm, {} sinks", subckt.name, format_value(rd), rows.len())?;
+    let count = if rows.len() == 1 { "1 sink".to_string() } else { format!("{} sinks", rows.len()) };
+    writeln!(text, "net {}, root {root}, r_d {} ohm, {count}", subckt.name, format_value(rd))?;
     if !is_tree {
         writeln!(text, "the net has a resistor loop, so the tree formula and the path sum do not apply; only the first moment is given")?;
     }
@@ -499,4 +509,206 @@ pub fn run(args: &ElmoreArgs) -> Result<()> {
     };
     print!("{text}");
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn r(name: &str, a: &str, b: &str, ohms: f64) -> Element {
+        Element::Resistor { name: name.into(), a: a.into(), b: b.into(), ohms }
+    }
+
+    fn c(name: &str, a: &str, b: &str, farads: f64) -> Element {
+        Element::Capacitor { name: name.into(), a: a.into(), b: b.into(), farads }
+    }
+
+    fn row(tree: Option<f64>, path_sum: Option<f64>, moment: f64) -> ElmoreRow {
+        ElmoreRow { node: "X".into(), tree, path_sum, moment }
+    }
+
+    #[test]
+    fn agreement_limits() {
+        let t = 100e-15;
+        assert!(agreement(&row(Some(t), Some(t * (1.0 + 0.5e-12)), t)).is_ok());
+        let err = agreement(&row(Some(t), Some(t * (1.0 + 2e-12)), t)).unwrap_err().to_string();
+        assert!(err.contains("path sum"), "{err}");
+        assert!(agreement(&row(Some(t * (1.0 + 2e-12)), Some(t), t)).is_err());
+        assert!(agreement(&row(Some(t), Some(t), t * (1.0 + 0.5e-9))).is_ok());
+        let err = agreement(&row(Some(t), Some(t), t * (1.0 + 2e-9))).unwrap_err().to_string();
+        assert!(err.contains("first moment"), "{err}");
+        assert!(agreement(&row(Some(t), Some(t), t * (1.0 - 2e-9))).is_err());
+        assert!(agreement(&row(None, None, t)).is_ok());
+        assert!(agreement(&row(Some(t), None, t)).is_err());
+        assert!(agreement(&row(Some(f64::NAN), Some(t), t)).is_err());
+        assert!(agreement(&row(None, None, f64::NAN)).is_err());
+    }
+
+    #[test]
+    fn worst_in_both_orders() {
+        assert_eq!(worst(&[2.0, 1.0], &["a", "b"]), Some(0));
+        assert_eq!(worst(&[1.0, 2.0], &["a", "b"]), Some(1));
+        // just past the tie limit the larger value wins over the name
+        assert_eq!(worst(&[1.0, 1.0 + 2e-12], &["a", "b"]), Some(1));
+        assert_eq!(worst(&[1.0 + 2e-12, 1.0], &["b", "a"]), Some(0));
+        // within it the name settles the tie
+        assert_eq!(worst(&[1.0, 1.0 + 0.5e-12], &["a", "b"]), Some(0));
+        assert_eq!(worst(&[1.0 + 0.5e-12, 1.0], &["b", "a"]), Some(1));
+        assert_eq!(worst(&[], &[]), None);
+    }
+
+    #[test]
+    fn ranks_in_both_orders() {
+        assert_eq!(ranks(&[3.0, 1.0, 2.0]), [1, 3, 2]);
+        assert_eq!(ranks(&[1.0, 2.0, 3.0]), [3, 2, 1]);
+        assert_eq!(ranks(&[1.0, 1.0 + 0.5e-12]), [1, 1]);
+        assert_eq!(ranks(&[1.0, 1.0 + 2e-12]), [2, 1]);
+        assert_eq!(ranks(&[1.0 + 2e-12, 1.0]), [1, 2]);
+    }
+
+    #[test]
+    fn drive_follows_the_net() {
+        let step = Drive::new(11e-12, None, 1e-15).unwrap();
+        assert!((step.ramp - 11e-15).abs() < 1e-27);
+        assert!((step.tstop - (110e-12 + 11e-15)).abs() < 1e-24);
+        assert!((step.tstep - step.tstop / 10_000.0).abs() < 1e-30);
+        assert!(!step.from_slew);
+        // a tiny net keeps a rise of ten breakpoint spacings
+        let small = Drive::new(94e-15, None, 1e-15).unwrap();
+        assert!((small.ramp - 10e-15).abs() < 1e-27);
+        let ramp = Drive::new(11e-12, Some(10e-12), 1e-15).unwrap();
+        assert!((ramp.ramp - 12.5e-12).abs() < 1e-24);
+        assert!((ramp.tstop - 122.5e-12).abs() < 1e-24);
+        assert!(ramp.describe().contains("10000.000 fs from 10 to 90 %"));
+        assert!(Drive::new(11e-12, Some(0.0), 1e-15).is_err());
+        assert!(Drive::new(11e-12, Some(f64::NAN), 1e-15).is_err());
+        assert!(Drive::new(0.0, None, 1e-15).is_err());
+    }
+
+    fn waves(sink: &[f64]) -> Waves {
+        let time: Vec<f64> = (0..sink.len()).map(|k| k as f64 * 1e-12).collect();
+        let source: Vec<f64> = (0..sink.len()).map(|k| if k == 0 { 0.0 } else { 1.0 }).collect();
+        Waves::from([("time".to_string(), time), ("v(in)".to_string(), source), ("v(n1)".to_string(), sink.to_vec())])
+    }
+
+    #[test]
+    fn delay_from_the_source_crossing() {
+        let sinks = [("X".to_string(), "v(n1)".to_string())];
+        // the source crosses 0.5 V at 0.5 ps, the sink at 2.5 ps
+        let delays = measure_delays(&waves(&[0.0, 0.2, 0.4, 0.6, 0.8]), "v(in)", &sinks).unwrap();
+        assert_eq!(delays[0].0, "X");
+        assert!((delays[0].1 - 2e-12).abs() < 1e-24);
+        // just short of 0.5 V the sink has no delay
+        let short = measure_delays(&waves(&[0.0, 0.2, 0.3, 0.4, 0.49]), "v(in)", &sinks).unwrap_err();
+        assert!(matches!(&short, MeasureError::Error(reason) if reason.contains("sink X never crosses")), "{short:?}");
+        assert!(measure_delays(&waves(&[0.0, 0.2, 0.3, 0.4, 0.51]), "v(in)", &sinks).is_ok());
+        let gone = [("X".to_string(), "v(n2)".to_string())];
+        assert!(matches!(measure_delays(&waves(&[0.0, 1.0]), "v(in)", &gone), Err(MeasureError::Error(reason)) if reason.contains("v(n2)")));
+        let mut flat = waves(&[0.0, 1.0]);
+        flat.insert("v(in)".into(), vec![0.0, 0.0]);
+        assert!(matches!(measure_delays(&flat, "v(in)", &sinks), Err(MeasureError::Error(reason)) if reason.contains("source")));
+    }
+
+    fn cell() -> Subckt {
+        Subckt {
+            name: "nokit_cell".into(),
+            ports: vec!["A".into(), "Y".into()],
+            elements: vec![
+                Element::Device {
+                    name: "X0".into(),
+                    nodes: vec!["Y.t0".into(), "A.t0".into(), "0".into(), "0".into()],
+                    model: "sg13_lv_nmos".into(),
+                    params: vec![("w".into(), 0.42e-6), ("l".into(), 0.13e-6)],
+                },
+                r("R0", "A", "A.n0", 2.0),
+                r("R1", "A.n0", "A.t0", 3.0),
+                r("R2", "Y", "Y.t0", 5.0),
+                c("C0", "A.n0", "0", 1e-15),
+                c("C1", "A.t0", "Y.t0", 2e-15),
+                c("C2", "A.n0", "A.t0", 4e-15),
+            ],
+        }
+    }
+
+    #[test]
+    fn net_of_a_cell() {
+        let net = net_of(&cell(), "a.n0", "A").unwrap();
+        assert_eq!(net.name, "nokit_cell_a.n0");
+        assert_eq!(net.ports, ["A", "A.t0"]);
+        assert_eq!(sinks(&net, "A").unwrap(), ["A.t0"]);
+        // the coupling capacitor to Y.t0 is grounded, the one inside the net stays
+        assert!(net.elements.contains(&c("C1", "A.t0", "0", 2e-15)));
+        assert!(net.elements.contains(&c("C2", "A.n0", "A.t0", 4e-15)));
+        assert_eq!(net.elements.len(), 5);
+        // A.t0: 2 * 3f + 3 * 2f = 12 fs
+        let rows = delays(&net, "A", 0.0).unwrap();
+        assert!((rows[0].moment - 12e-15).abs() < 1e-9 * 12e-15, "{rows:?}");
+
+        let other = net_of(&cell(), "Y", "Y.t0").unwrap();
+        assert_eq!(other.ports, ["Y.t0", "Y"]);
+        assert!(net_of(&cell(), "nokit", "A").unwrap_err().to_string().contains("node nokit is not in"));
+        assert!(net_of(&cell(), "0", "A").is_err());
+        assert!(net_of(&cell(), "A", "Y").unwrap_err().to_string().contains("root Y is not a node of net A"));
+    }
+
+    #[test]
+    fn bare_net_checks() {
+        let base = |ports: &[&str], elements: Vec<Element>| Subckt {
+            name: "nokit_net".into(),
+            ports: ports.iter().map(|p| p.to_string()).collect(),
+            elements,
+        };
+        let good = base(&["S", "X"], vec![r("R0", "S", "X", 1.0), c("C0", "X", "0", 1e-15)]);
+        assert_eq!(sinks(&good, "s").unwrap(), ["X"]);
+        assert!(sinks(&good, "nowhere").unwrap_err().to_string().contains("root nowhere is not a node"));
+        assert!(sinks(&good, "0").is_err());
+        let floating = base(&["S", "X"], vec![r("R0", "S", "X", 1.0), r("R1", "Y", "Z", 1.0), c("C0", "X", "0", 1e-15)]);
+        assert!(sinks(&floating, "S").unwrap_err().to_string().contains("node Y of nokit_net is floating"));
+        let coupled = base(&["S", "X"], vec![r("R0", "S", "X", 1.0), c("C0", "X", "VSS", 1e-15)]);
+        assert!(sinks(&coupled, "S").unwrap_err().to_string().contains("node VSS"));
+        let lonely = base(&["S"], vec![r("R0", "S", "X", 1.0), c("C0", "X", "0", 1e-15)]);
+        assert!(sinks(&lonely, "S").unwrap_err().to_string().contains("no sink"));
+        assert!(sinks(&cell(), "A").unwrap_err().to_string().contains("holds device X0"));
+        let tied = base(&["S", "X"], vec![r("R0", "S", "X", 0.0), c("C0", "X", "0", 1e-15)]);
+        assert_eq!(sinks(&tied, "S").unwrap(), ["X"]);
+        assert!(delays(&good, "S", -1.0).is_err());
+        assert!(delays(&good, "S", f64::INFINITY).is_err());
+    }
+
+    #[test]
+    fn deck_is_flat_with_the_driver() {
+        let net = Subckt {
+            name: "nokit_net".into(),
+            ports: vec!["S".into(), "X".into()],
+            elements: vec![r("R0", "S", "m", 0.0), r("R1", "m", "X", 2.0), c("C0", "X", "0", 1e-15)],
+        };
+        let drive = Drive { ramp: 1e-14, from_slew: false, tstop: 1e-12, tstep: 1e-16 };
+        let (deck, source, vectors) = playback_deck(&net, "S", 100.0, &drive, &["X".into()]).unwrap();
+        assert_eq!(source, "v(in)");
+        assert_eq!(vectors, ["v(n1)"]);
+        let lines: Vec<&str> = deck.lines().collect();
+        assert_eq!(
+            lines,
+            [
+                "* elmore playback of nokit_net from S",
+                "* sink X v(n1)",
+                "vsource in 0 pwl(0 0 1e-14 1)",
+                "rdrive in n0 100",
+                "v0 n0 n2 dc 0",
+                "r1 n2 n1 2",
+                "c2 n1 0 1e-15",
+                ".end",
+            ]
+        );
+        let (deck, source, _) = playback_deck(&net, "S", 0.0, &drive, &["X".into()]).unwrap();
+        assert_eq!(source, "v(n0)");
+        assert!(deck.contains("vsource n0 0 pwl") && !deck.contains("rdrive"));
+    }
+
+    #[test]
+    fn femtoseconds_keep_twelve_digits() {
+        assert_eq!(femtoseconds(9535e-15), "9535.00000000");
+        assert_eq!(femtoseconds(0.527887788757e-15), "0.527887788757");
+        assert_eq!(femtoseconds(0.0), "0.00000000000");
+    }
 }

@@ -36,6 +36,9 @@ pub struct CrunchArgs {
     /// one row a short
     #[arg(long)]
     pub trace: bool,
+    /// TICER alone: TICER+ takes no short
+    #[arg(long)]
+    pub ticer_only: bool,
     /// cell description with pin roles; by default cells/SUBCKT.toml when it exists
     #[arg(long)]
     pub cell: Option<PathBuf>,
@@ -259,7 +262,7 @@ pub fn run(args: &CrunchArgs) -> Result<()> {
         tau: unit(&args.tau, 's', "--tau", "8ps")?,
         fill: args.fill,
         port_load: unit(&args.port_load, 'f', "--port-load", "0.3pF")?,
-        max_shorts: None,
+        max_shorts: args.ticer_only.then_some(0),
     };
     let netlist = parse_file(&args.input)?;
     let subckt = match netlist.subckts.as_slice() {
