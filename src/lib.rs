@@ -9,3 +9,4 @@ pub mod measure;
 pub mod netlist;
 pub mod rc;
 pub mod spice;
+pub mod study;

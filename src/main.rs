@@ -17,6 +17,8 @@ enum Command {
     Char(necrun::char::CharArgs),
     /// Elmore delay of an RC net, with an ngspice playback
     Elmore(necrun::elmore::ElmoreArgs),
+    /// Elmore fidelity against ngspice on random spanning trees
+    Study(necrun::study::StudyArgs),
 }
 
 fn main() {
@@ -26,6 +28,7 @@ fn main() {
         Command::Crunch(args) => necrun::rc::run(args),
         Command::Char(args) => necrun::char::run(args),
         Command::Elmore(args) => necrun::elmore::run(args),
+        Command::Study(args) => necrun::study::run(args),
     };
     if let Err(error) = result {
         eprintln!("necrun: {error:#}");
