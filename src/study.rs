@@ -9,7 +9,7 @@ use crate::elmore::{agreement, spice_delays};
 use crate::netlist::{write_subckt, Element, Subckt};
 use crate::rc::elmore;
 use crate::rc::graph::TIE;
-use crate::spice::{libngspice, Engine, EngineConfig};
+use crate::spice::{libngspice, Engine, EngineConfig, SolverOptions};
 
 // PAPER SET-UP
 // "Fidelity and Near-Optimality of Elmore-Based Routing Constructions", section 3, footnote 2
@@ -504,8 +504,6 @@ pub fn tables(ratios: &[RatioRow], ranks: &[RankRow]) -> String {
 
 // RUN
 
-/// What one net gives: its sink rows, its sections and the largest relative gap between the
-/// first moment of the sectioned net and the tree formula on the unsectioned one
 struct NetResult {
     rows: Vec<SinkRow>,
     sections: usize,
@@ -513,34 +511,83 @@ struct NetResult {
 }
 
 fn study_net(engine: &Engine, net: &Net, subckt: &Subckt) -> Result<NetResult> {
-    let pins = net.pins.len();
     let moments = elmore(subckt, ROOT, DRIVER_OHMS)?;
     for row in &moments {
         agreement(row)?;
     }
     let elmore_delays: Vec<(String, f64)> = moments.iter().map(|row| (row.node.clone(), row.moment)).collect();
+    let key = format!("study/{}", net.name);
+    let measured = spice_delays(engine, subckt, ROOT, DRIVER_OHMS, None, &key)?;
 
+    // SECTIONED AGAINST DISTRIBUTED
     let mut gap: f64 = 0.0;
     for (sink, closed) in tree_elmore(net, DRIVER_OHMS) {
         let Some((_, moment)) = elmore_delays.iter().find(|(name, _)| *name == sink) else {
-            bail!("{}: no first moment at {sink}", net.name);
+            bail!("no first moment at {sink}");
         };
         let relative = (moment - closed).abs() / closed;
         ensure!(
             relative <= SECTION_BOUND,
-            "{}: first moment at {sink} is {:.6} ps against {:.6} ps on the distributed tree",
-            net.name,
+            "first moment at {sink} is {:.6} ps against {:.6} ps on the distributed tree",
             moment * 1e12,
             closed * 1e12
         );
         gap = gap.max(relative);
     }
 
-    let key = format!("study/{}", net.name);
-    let measured = spice_delays(engine, subckt, ROOT, DRIVER_OHMS, None, &key)?;
-    let rows = join(&net.name, pins, &elmore_delays, &measured)?;
+    let rows = join(&net.name, net.pins.len(), &elmore_delays, &measured)?;
     let sections = subckt.elements.iter().filter(|e| matches!(e, Element::Resistor { .. })).count();
     Ok(NetResult { rows, sections, gap })
+}
+
+/// Every sink row of a set of nets, the pi sections they hold and the largest relative gap
+/// between the first moment of a sectioned net and the tree formula on the distributed one
+#[derive(Debug, Clone)]
+pub struct Simulated {
+    pub rows: Vec<SinkRow>,
+    pub sections: usize,
+    pub gap: f64,
+}
+
+/// Elmore and ngspice delays of every net, `workers` nets at a time. One failed net fails
+/// the whole set, and every failed net is named.
+pub fn simulate(engine: &Engine, nets: &[(Net, Subckt)], workers: usize) -> Result<Simulated> {
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(workers.max(1)).build().context("cannot start the net pool")?;
+    let results: Vec<Result<NetResult>> = pool.install(|| nets.par_iter().map(|(net, subckt)| study_net(engine, net, subckt)).collect());
+    let mut simulated = Simulated { rows: Vec::new(), sections: 0, gap: 0.0 };
+    let mut failed = Vec::new();
+    for ((net, _), result) in nets.iter().zip(results) {
+        match result {
+            Ok(result) => {
+                simulated.rows.extend(result.rows);
+                simulated.sections += result.sections;
+                simulated.gap = simulated.gap.max(result.gap);
+            }
+            Err(error) => failed.push(format!("{}: {error:#}", net.name)),
+        }
+    }
+    if !failed.is_empty() {
+        bail!("{} of {} nets failed\n{}", failed.len(), nets.len(), failed.join("\n"));
+    }
+    Ok(simulated)
+}
+
+/// An engine for R and C decks in `out`, with its own run folders and cache. The decks need
+/// nothing from the kit, so the engine gets an empty init file in place of the kit's.
+pub fn rc_engine(out: &Path, workers: usize, solver: SolverOptions) -> Result<Engine> {
+    std::fs::create_dir_all(out).with_context(|| format!("cannot create {}", out.display()))?;
+    let spiceinit = out.join("rc.spiceinit");
+    write(&spiceinit, "* R and C decks only\n")?;
+    let config = EngineConfig {
+        workers,
+        run_dir: out.join("run"),
+        cache_dir: out.join("cache"),
+        retry_failed: false,
+        solver,
+        spiceinit,
+        libngspice: libngspice()?,
+    };
+    Engine::new(config).context("cannot start ngspice")
 }
 
 fn sink_table(rows: &[SinkRow]) -> Result<String> {
@@ -595,51 +642,18 @@ pub fn run(args: &StudyArgs) -> Result<()> {
         }
     }
 
-    // ENGINE
-    // The decks hold only R and C, so the engine gets an init file of its own in place of the kit's.
-    let spiceinit = out.join("rc.spiceinit");
-    write(&spiceinit, "* R and C decks only\n")?;
-    let config = EngineConfig {
-        workers,
-        run_dir: out.join("run"),
-        cache_dir: out.join("cache"),
-        retry_failed: false,
-        solver: method.solver.clone(),
-        spiceinit,
-        libngspice: libngspice()?,
-    };
-    let engine = Engine::new(config).context("cannot start ngspice")?;
-
     // SIMULATION
-    let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build().context("cannot start the net pool")?;
-    let results: Vec<Result<NetResult>> = pool.install(|| nets.par_iter().map(|(net, subckt)| study_net(&engine, net, subckt)).collect());
-    let mut rows = Vec::new();
-    let mut failed = Vec::new();
-    let (mut sections, mut gap) = (0, 0.0_f64);
-    for ((net, _), result) in nets.iter().zip(results) {
-        match result {
-            Ok(result) => {
-                rows.extend(result.rows);
-                sections += result.sections;
-                gap = gap.max(result.gap);
-            }
-            Err(error) => failed.push(format!("{}: {error:#}", net.name)),
-        }
-    }
-    if !failed.is_empty() {
-        for line in &failed {
-            eprintln!("necrun: {line}");
-        }
-        bail!("{} of {} nets failed", failed.len(), nets.len());
-    }
+    let engine = rc_engine(&out, workers, method.solver.clone())?;
+    let simulated = simulate(&engine, &nets, workers)?;
+    let rows = simulated.rows;
 
     // TABLES
     let text = tables(&ratio_rows(&rows, &sizes)?, &rank_rows(&rows, &sizes)?);
     write(&out.join("sinks.csv"), &sink_table(&rows)?)?;
     write(&out.join("tables.md"), &text)?;
     println!("necrun study --seed {} --nets {} --pins {}", args.seed, args.nets, args.pins);
-    println!("nets: {}, sinks: {}, pi sections: {}, transients: {}", nets.len(), rows.len(), sections, engine.transient_count());
-    println!("largest gap between the sectioned first moment and the distributed tree formula: {gap:.2e}");
+    println!("nets: {}, sinks: {}, pi sections: {}, transients: {}", nets.len(), rows.len(), simulated.sections, engine.transient_count());
+    println!("largest gap between the sectioned first moment and the distributed tree formula: {:.2e}", simulated.gap);
     println!();
     print!("{text}");
     Ok(())
