@@ -34,6 +34,7 @@ pub const SECTION_BOUND: f64 = 1e-3; // relative, on both moments
 
 pub const MIN_PINS: usize = 3; // two sinks at least, so that there is an order to rank
 pub const MAX_PINS: usize = 64;
+pub const MIN_NETS: usize = 2; // a spread over nets needs two
 pub const MAX_NETS: usize = 1000;
 pub const PLACEMENT_DRAWS: usize = 100; // per pin, before a net is given up
 
@@ -107,8 +108,8 @@ pub fn check_pins(pins: usize) -> Result<()> {
 }
 
 pub fn check_nets(nets: usize) -> Result<()> {
-    if !(1..=MAX_NETS).contains(&nets) {
-        bail!("--nets must be 1 to {MAX_NETS}, not {nets}");
+    if !(MIN_NETS..=MAX_NETS).contains(&nets) {
+        bail!("--nets must be {MIN_NETS} to {MAX_NETS}, not {nets}");
     }
     Ok(())
 }
@@ -415,6 +416,9 @@ pub struct RatioRow {
     pub sinks: usize,
     pub mean: f64,
     pub std_dev: f64,
+    /// over the slowest sink by Elmore of each net
+    pub slowest_mean: f64,
+    pub slowest_std_dev: f64,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -442,14 +446,28 @@ fn of_size(rows: &[SinkRow], pins: usize) -> Result<Vec<SinkRow>> {
     Ok(picked)
 }
 
-/// SPICE-to-Elmore ratio over every sink of every net of each size
+/// SPICE-to-Elmore ratio over every sink of every net of each size, and over the slowest
+/// sink by Elmore of each net
 pub fn ratio_rows(rows: &[SinkRow], sizes: &[usize]) -> Result<Vec<RatioRow>> {
     sizes
         .iter()
         .map(|&pins| {
             let picked = of_size(rows, pins)?;
             let ratios: Vec<f64> = picked.iter().map(SinkRow::ratio).collect();
-            Ok(RatioRow { pins, nets: by_net(&picked).len(), sinks: ratios.len(), mean: mean(&ratios)?, std_dev: std_dev(&ratios)? })
+            let nets = by_net(&picked);
+            let slowest_ratios: Vec<f64> = nets
+                .iter()
+                .map(|net| net[slowest(&net.iter().map(|r| r.elmore).collect::<Vec<_>>(), 1)[0]].ratio())
+                .collect();
+            Ok(RatioRow {
+                pins,
+                nets: nets.len(),
+                sinks: ratios.len(),
+                mean: mean(&ratios)?,
+                std_dev: std_dev(&ratios)?,
+                slowest_mean: mean(&slowest_ratios)?,
+                slowest_std_dev: std_dev(&slowest_ratios)?,
+            })
         })
         .collect()
 }
@@ -478,19 +496,21 @@ pub fn rank_rows(rows: &[SinkRow], sizes: &[usize]) -> Result<Vec<RankRow>> {
 
 pub fn tables(ratios: &[RatioRow], ranks: &[RankRow]) -> String {
     let mut text = String::new();
-    let _ = writeln!(text, "Table 1. SPICE-to-Elmore delay ratio over every sink\n");
-    let _ = writeln!(text, "| pins | nets | sinks | mean ratio | std. dev. | std. dev. / mean |");
-    let _ = writeln!(text, "|---:|---:|---:|---:|---:|---:|");
+    let _ = writeln!(text, "Table 1. SPICE-to-Elmore delay ratio over every sink and at the slowest sink of each net\n");
+    let _ = writeln!(text, "| pins | nets | sinks | mean ratio | std. dev. | std. dev. / mean | slowest: mean | slowest: std. dev. / mean |");
+    let _ = writeln!(text, "|---:|---:|---:|---:|---:|---:|---:|---:|");
     for row in ratios {
         let _ = writeln!(
             text,
-            "| {} | {} | {} | {:.4} | {:.4} | {:.1} % |",
+            "| {} | {} | {} | {:.4} | {:.4} | {:.1} % | {:.4} | {:.1} % |",
             row.pins,
             row.nets,
             row.sinks,
             row.mean,
             row.std_dev,
-            100.0 * row.std_dev / row.mean
+            100.0 * row.std_dev / row.mean,
+            row.slowest_mean,
+            100.0 * row.slowest_std_dev / row.slowest_mean
         );
     }
     let _ = writeln!(text, "\nTable 2. Mean difference between sink ranks under Elmore and under SPICE\n");

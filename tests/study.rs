@@ -249,11 +249,15 @@ fn tables_group_by_size() {
     let ratios = ratio_rows(&rows, &[3]).unwrap();
     assert_eq!((ratios[0].nets, ratios[0].sinks), (2, 4));
     assert!(close(ratios[0].mean, (0.5 + 0.9 + 1.5 + 0.25) / 4.0, 1e-15));
+    // slowest by Elmore: sink01 of a (0.5), sink02 of b (0.25)
+    assert!(close(ratios[0].slowest_mean, 0.375, 1e-15));
+    assert!(close(ratios[0].slowest_std_dev, 0.03125_f64.sqrt(), 1e-15));
     let ranks = rank_rows(&rows, &[3]).unwrap();
     assert_eq!(ranks[0].nets, 2);
     assert_eq!(ranks[0].ranks.all, 0.5);
     assert_eq!(ranks[0].ranks.slowest, 0.5);
     assert!(ratio_rows(&rows, &[4]).is_err());
+    assert!(ratio_rows(&rows[..2], &[3]).is_err());
 }
 
 // ARGUMENTS
@@ -267,8 +271,8 @@ fn pins_list_limits() {
     for bad in ["1", "2", "65", "four", "4,,5", "", "4,4", "-4", "4.5"] {
         assert!(parse_pins(bad).is_err(), "{bad:?}");
     }
-    assert!(check_nets(0).is_err());
-    assert!(check_nets(1).is_ok());
+    assert!(check_nets(MIN_NETS - 1).is_err());
+    assert!(check_nets(MIN_NETS).is_ok());
     assert!(check_nets(MAX_NETS).is_ok());
     assert!(check_nets(MAX_NETS + 1).is_err());
 }
@@ -284,7 +288,7 @@ fn garbled_arguments_fail() {
     }
     assert!(!necrun(&["study", "--nets", "3", "--pins", "4", "--out", out]).status.success());
     assert!(!necrun(&["study", "--seed", "x", "--pins", "4", "--out", out]).status.success());
-    assert!(!necrun(&["study", "--seed", "1", "--nets", "0", "--pins", "4", "--out", out]).status.success());
+    assert!(!necrun(&["study", "--seed", "1", "--nets", "1", "--pins", "4", "--out", out]).status.success());
     assert!(!Path::new(out).join("nets").exists());
 }
 
