@@ -24,9 +24,9 @@ pub const ROOT: &str = "source";
 // SECTIONS
 
 /// Longest pi section of a wire. A pi section keeps the first moment of the distributed line
-/// exactly at any length, so the length is set by the second moment: a two-pin net of any
-/// length up to 2 * SIDE_UM stays within SECTION_BOUND of the distributed line (worst 0.079 %,
-/// at one section of the full 80 um).
+/// at any length, so the length is set by the second moment. Two-pin nets up to 2 * SIDE_UM
+/// long stay within SECTION_BOUND of the distributed line, worst (0.079 %) at one section of
+/// the full 80 um.
 pub const SECTION_UM: f64 = 80.0;
 pub const SECTION_BOUND: f64 = 1e-3; // relative, on both moments
 

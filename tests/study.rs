@@ -121,12 +121,19 @@ fn sections_keep_both_moments_within_the_bound() {
         lengths.push(k as f64 * SECTION_UM);
         lengths.push(k as f64 * SECTION_UM + SECTION_UM / 2.0);
     }
+    let mut worst = (0.0, 0.0);
     for length in lengths {
         let (first, second) = line_moments(length, None);
         let (ladder_first, ladder_second) = line_moments(length, Some(sections(length)));
         assert!(close(first, ladder_first, 1e-12), "{length} um: {first:e} against {ladder_first:e}");
         assert!(close(second, ladder_second, SECTION_BOUND), "{length} um: {second:e} against {ladder_second:e}");
+        let error = (ladder_second - second).abs() / second;
+        if error > worst.0 {
+            worst = (error, length);
+        }
     }
+    assert_eq!(worst.1, SECTION_UM);
+    assert!((7.8e-4..8.0e-4).contains(&worst.0), "{worst:?}");
 }
 
 #[test]
