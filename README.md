@@ -34,6 +34,8 @@ last line decides: only `SIGNOFF PASS` is signed off. What is not met or not bui
 | extract | `necrun extract CELL` | `build/extract/CELL.spice` |
 | crunch | `necrun crunch IN --tau 8ps --fill 0 -o OUT` | crunched netlist, step table on stdout |
 | characterise | `necrun char CELL --corner tt --netlist crunched` | `build/lib/tt/CELL.lib`, CSV and a summary in `build/char/CELL/tt/crunched/` |
+| Elmore delay | `necrun elmore NET --root S --rd 100 [--spice]` | per-sink tree formula, path sum and first moment, and ngspice's 50 % delays |
+| fidelity study | `necrun study --seed 1 --nets 100 --pins 4,5,7,9,17` | SPICE-to-Elmore ratios and rank differences of random spanning-tree nets |
 
 Method settings (solver options, off-grid bound, pushout) are in `necrun.toml`, corners in
 `corners.toml` and cells in `cells/`. `make samples` copies a built library to `lib/`, where the
