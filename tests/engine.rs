@@ -248,6 +248,33 @@ fn cache_hit_leaves_the_count_unchanged() {
 }
 
 #[test]
+fn edited_include_misses_the_cache() {
+    let base = root().join("build/test/engine/include-edit");
+    std::fs::create_dir_all(&base).unwrap();
+    let netlist = base.join("load.spice");
+    let deck = format!("included load\n.include {}\nvin in 0 pwl(0 0 1n 0 1.000001n 1)\nr1 in out 1k\nxload out load\n", netlist.display());
+    let rc = Bench { key: "include".into(), corner: "tt".into(), deck };
+    let points = [point("step", &[], 1e-12, 20e-9, &["time", "v(out)"])];
+
+    std::fs::write(&netlist, ".subckt load a\nc1 a 0 1p\n.ends\n").unwrap();
+    let engine = plain_engine("include-cache", 1, solver(10), false, false);
+    let small = engine.run(&rc, &points, "rc-delay", rc_delay);
+    assert_eq!(engine.transient_count(), 1);
+
+    std::fs::write(&netlist, ".subckt load a\nc1 a 0 2p\n.ends\n").unwrap();
+    let large = engine.run(&rc, &points, "rc-delay", rc_delay);
+    assert_eq!(engine.transient_count(), 2, "an edited include is run again");
+    match (&small[0], &large[0]) {
+        (Outcome::Pass(a), Outcome::Pass(b)) => assert!((b / a - 2.0).abs() < 0.01, "{a:e} {b:e}"),
+        other => panic!("{other:?}"),
+    }
+
+    std::fs::remove_file(&netlist).unwrap();
+    let gone = engine.run(&rc, &points, "rc-delay", rc_delay);
+    assert!(error_reason(&gone[0]).contains("load.spice"));
+}
+
+#[test]
 fn cached_fail_is_run_again_only_with_retry_failed() {
     let points = [point("late", &["alter r1 20k"], 1e-12, 40e-9, &["time", "v(out)"])];
     let calls = AtomicUsize::new(0);

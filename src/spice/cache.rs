@@ -10,6 +10,8 @@ use std::sync::atomic::{AtomicU64, Ordering};
 /// What went into a key, in the order it is hashed
 pub struct KeyParts<'a> {
     pub deck: &'a [String],
+    /// SHA-256 of the text of every file the deck includes
+    pub included: &'a str,
     pub alters: &'a [String],
     pub tran: &'a str,
     pub vectors: &'a [String],
@@ -18,7 +20,8 @@ pub struct KeyParts<'a> {
     pub version: &'a str,
 }
 
-/// SHA-256 of the deck after alteration (deck lines, alter commands, tran line), the
+/// SHA-256 of the deck after alteration (deck lines, the text of the files it includes, alter
+/// commands, tran line), the
 /// vectors read, the corner, the measurement name and the ngspice version. Every part
 /// is length-prefixed, so no two different inputs hash the same text.
 pub fn key(parts: &KeyParts) -> String {
@@ -31,6 +34,7 @@ pub fn key(parts: &KeyParts) -> String {
     for line in parts.deck {
         field("deck", line);
     }
+    field("included", parts.included);
     for alter in parts.alters {
         field("alter", alter);
     }
@@ -42,6 +46,28 @@ pub fn key(parts: &KeyParts) -> String {
     field("measurement", parts.measurement);
     field("ngspice", parts.version);
     hasher.finalize().iter().map(|byte| format!("{byte:02x}")).collect()
+}
+
+/// SHA-256 over the text of every file named by a `.include` line of the deck, in deck order, so an
+/// edited netlist never meets a cached result of its old text. A file that cannot be read fails.
+/// Model libraries taken with `.lib` are found through ngspice's sourcepath and stay out of the key.
+pub fn included_digest(lines: &[String]) -> Result<String, String> {
+    let mut hasher = Sha256::new();
+    for line in lines {
+        let mut words = line.split_whitespace();
+        let keyword = words.next().unwrap_or("").to_ascii_lowercase();
+        if keyword != ".include" && keyword != ".inc" {
+            continue;
+        }
+        let Some(name) = words.next() else {
+            return Err(format!("`{}` names no file", line.trim()));
+        };
+        let name = name.trim_matches(|c| c == '"' || c == '\'');
+        let text = std::fs::read(name).map_err(|e| format!("cannot read {name}, which the deck includes: {e}"))?;
+        hasher.update(format!("{name} {}\n", text.len()).as_bytes());
+        hasher.update(&text);
+    }
+    Ok(hasher.finalize().iter().map(|byte| format!("{byte:02x}")).collect())
 }
 
 /// SHA-256 of deck lines alone, which tells one loaded bench from another
@@ -108,7 +134,7 @@ mod tests {
     use super::*;
 
     fn parts<'a>(deck: &'a [String], alters: &'a [String], vectors: &'a [String]) -> KeyParts<'a> {
-        KeyParts { deck, alters, tran: "tran 1e-12 3e-9", vectors, corner: "tt", measurement: "delay", version: "ngspice-45" }
+        KeyParts { deck, included: "0f", alters, tran: "tran 1e-12 3e-9", vectors, corner: "tt", measurement: "delay", version: "ngspice-45" }
     }
 
     #[test]
@@ -136,6 +162,9 @@ mod tests {
         let mut changed = parts(&deck, &alters, &vectors);
         changed.tran = "tran 1e-12 4e-9";
         assert_ne!(base, key(&changed));
+        let mut changed = parts(&deck, &alters, &vectors);
+        changed.included = "1f";
+        assert_ne!(base, key(&changed));
     }
 
     #[test]
@@ -161,5 +190,26 @@ mod tests {
         std::fs::write(cache.path(&key), "{\"Pass\":").unwrap();
         assert!(matches!(cache.get::<f64>(&key), Lookup::Garbled(_)));
         std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn included_text_enters_the_key() {
+        let folder = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("build/test-cache-include");
+        std::fs::create_dir_all(&folder).unwrap();
+        let netlist = folder.join("cell.spice");
+        let deck = vec!["title".to_string(), format!(".include {}", netlist.display())];
+
+        std::fs::write(&netlist, ".subckt cell a\nr1 a 0 1k\n.ends\n").unwrap();
+        let first = included_digest(&deck).unwrap();
+        std::fs::write(&netlist, ".subckt cell a\nr1 a 0 2k\n.ends\n").unwrap();
+        let second = included_digest(&deck).unwrap();
+        assert_ne!(first, second);
+        assert_eq!(second, included_digest(&deck).unwrap());
+
+        let plain = vec!["title".to_string(), "r1 a 0 1k".to_string()];
+        assert!(included_digest(&plain).is_ok());
+        let missing = vec!["title".to_string(), format!(".include {}", folder.join("nokit.spice").display())];
+        assert!(included_digest(&missing).unwrap_err().contains("nokit.spice"));
+        assert!(included_digest(&["title".to_string(), ".include".to_string()]).is_err());
     }
 }

@@ -237,9 +237,11 @@ impl Engine {
     {
         use rayon::prelude::*;
 
-        let deck = deck::prepare(&bench.deck, &self.config.solver);
+        let deck = deck::prepare(&bench.deck, &self.config.solver)
+            .and_then(|lines| cache::included_digest(&lines).map(|included| (lines, included)));
+        // an edited include reloads the bench as well as missing the cache
         let digest = match &deck {
-            Ok(lines) => cache::digest(lines),
+            Ok((lines, included)) => cache::digest(&[cache::digest(lines), included.clone()]),
             Err(_) => String::new(),
         };
         self.pool.install(|| {
@@ -267,7 +269,7 @@ impl Engine {
     fn point<R, M>(
         &self,
         bench: &Bench,
-        deck: &Result<Vec<String>, String>,
+        deck: &Result<(Vec<String>, String), String>,
         digest: &str,
         point: &Point,
         measurement: &str,
@@ -277,8 +279,8 @@ impl Engine {
         R: Serialize + DeserializeOwned + Send,
         M: Fn(&Point, &Waves) -> Result<R, MeasureError> + Sync,
     {
-        let deck = match deck {
-            Ok(lines) => lines,
+        let (deck, included) = match deck {
+            Ok((lines, included)) => (lines, included),
             Err(reason) => return Outcome::Error(reason.clone()),
         };
         let tran = match deck::tran_line(point.tstep, point.tstop) {
@@ -291,6 +293,7 @@ impl Engine {
 
         let key = cache::key(&KeyParts {
             deck,
+            included,
             alters: &point.alters,
             tran: &tran,
             vectors: &point.vectors,
