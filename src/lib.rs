@@ -5,6 +5,7 @@ pub mod elmore;
 pub mod extract;
 pub mod kit;
 pub mod liberty;
+pub mod library;
 pub mod measure;
 pub mod netlist;
 pub mod rc;

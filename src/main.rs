@@ -19,6 +19,8 @@ enum Command {
     Elmore(necrun::elmore::ElmoreArgs),
     /// Elmore fidelity against ngspice on random spanning trees
     Study(necrun::study::StudyArgs),
+    /// Every cell of cells/ extracted, crunched and characterised at one corner
+    Library(necrun::library::LibraryArgs),
 }
 
 fn main() {
@@ -29,6 +31,7 @@ fn main() {
         Command::Char(args) => necrun::char::run(args),
         Command::Elmore(args) => necrun::elmore::run(args),
         Command::Study(args) => necrun::study::run(args),
+        Command::Library(args) => necrun::library::run(args),
     };
     if let Err(error) = result {
         eprintln!("necrun: {error:#}");

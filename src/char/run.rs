@@ -47,6 +47,9 @@ impl Context {
         let corner = config::corner(root, corner)?;
         let kit = Kit::from_env()?;
         let cell = Cell::by_name(root, cell)?;
+        if let Some(pin) = cell.inputs().find(|p| matches!(p.role.as_deref(), Some("scan_enable") | Some("scan_data"))) {
+            bail!("{} has the scan pin {}; its side states are not characterised yet", cell.name, pin.name);
+        }
         let netlist_path = netlist_path(root, &cell.name, netlist)?;
         let header = liberty::read_header(&kit.liberty(&corner.liberty))?;
         if (header.nom_voltage - corner.vdd).abs() > 1e-9 || (header.nom_temperature - corner.temperature).abs() > 1e-9 {

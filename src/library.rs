@@ -1,0 +1,107 @@
+//! Every cell of cells/ through extraction, crunch and characterisation at one corner.
+
+use anyhow::{bail, Result};
+use std::path::{Path, PathBuf};
+
+#[derive(Debug, Clone, clap::Args)]
+pub struct LibraryArgs {
+    #[arg(long, default_value = "tt")]
+    pub corner: String,
+    /// cells to build; by default every cell of cells/
+    #[arg(long, value_delimiter = ',')]
+    pub cells: Vec<String>,
+    #[arg(long)]
+    pub workers: Option<usize>,
+}
+
+/// Cell names of cells/*.toml, sorted
+pub fn cell_names(root: &Path) -> Result<Vec<String>> {
+    let folder = root.join("cells");
+    let mut names: Vec<String> = std::fs::read_dir(&folder)
+        .map_err(|e| anyhow::anyhow!("cannot read {}: {e}", folder.display()))?
+        .filter_map(|entry| entry.ok())
+        .filter_map(|entry| entry.file_name().to_str().and_then(|n| n.strip_suffix(".toml")).map(str::to_string))
+        .collect();
+    names.sort();
+    if names.is_empty() {
+        bail!("{} holds no cell description", folder.display());
+    }
+    Ok(names)
+}
+
+/// One cell through the three steps; the first failing step ends it
+fn build(root: &Path, cell: &str, args: &LibraryArgs, method: &crate::config::Method) -> Result<()> {
+    let extract = crate::extract::ExtractArgs { cell: cell.to_string(), out: root.join("build/extract"), run_dir: root.join("build/run/extract") };
+    crate::extract::run(&extract)?;
+
+    std::fs::create_dir_all(root.join("build/crunched"))?;
+    let crunch = crate::rc::CrunchArgs {
+        input: root.join("build/extract").join(format!("{cell}.spice")),
+        tau: method.crunch.tau.clone(),
+        fill: method.crunch.fill,
+        root: None,
+        port_load: method.crunch.port_load.clone(),
+        trace: false,
+        ticer_only: false,
+        cell: Some(root.join("cells").join(format!("{cell}.toml"))),
+        output: root.join("build/crunched").join(format!("{cell}.spice")),
+    };
+    crate::rc::run(&crunch)?;
+
+    let char = crate::char::CharArgs { cell: cell.to_string(), corner: args.corner.clone(), netlist: "crunched".into(), workers: args.workers, retry_failed: false };
+    crate::char::run(&char)
+}
+
+pub fn run(args: &LibraryArgs) -> Result<()> {
+    let root: PathBuf = std::env::current_dir()?;
+    let method = crate::config::Method::load(&root)?;
+    let known = cell_names(&root)?;
+    let cells = if args.cells.is_empty() { known.clone() } else { args.cells.clone() };
+    for cell in &cells {
+        if !known.contains(cell) {
+            bail!("cell {cell} has no description in cells/");
+        }
+    }
+
+    let mut results = Vec::new();
+    for cell in &cells {
+        println!("== {cell} at {}", args.corner);
+        let result = build(&root, cell, args, &method);
+        if let Err(error) = &result {
+            println!("{cell}: {error:#}");
+        }
+        results.push((cell.clone(), result));
+    }
+
+    println!("{:<20} {}", "cell", "result");
+    for (cell, result) in &results {
+        match result {
+            Ok(()) => println!("{cell:<20} written to build/lib/{}/{cell}.lib", args.corner),
+            Err(error) => println!("{cell:<20} left out: {}", format!("{error:#}").lines().next().unwrap_or("")),
+        }
+    }
+    let failed = results.iter().filter(|(_, r)| r.is_err()).count();
+    if failed > 0 {
+        bail!("{failed} of {} cells are left out of build/lib/{}", results.len(), args.corner);
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn every_cell_of_the_specification_is_described() {
+        let names = cell_names(Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
+        assert_eq!(names, ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_sdfbbp_1"]);
+    }
+
+    #[test]
+    fn empty_or_missing_folder_fails() {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/test-library/empty");
+        std::fs::create_dir_all(folder.join("cells")).unwrap();
+        assert!(cell_names(&folder).is_err());
+        assert!(cell_names(&folder.join("nokit")).is_err());
+    }
+}
