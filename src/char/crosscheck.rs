@@ -3,8 +3,10 @@
 
 use super::bench;
 use super::ctoq::{self, GridPoint};
-use super::run::Context;
-use crate::spice::Outcome;
+use super::latch::{self, LatchArc};
+use super::run::{Arc, ArcKind, Context};
+use crate::measure::Edge;
+use crate::spice::{Bench, Outcome};
 use anyhow::{anyhow, bail, Context as _, Result};
 use serde::Serialize;
 use std::process::Command;
@@ -31,8 +33,16 @@ impl Crosscheck {
     }
 }
 
-/// The first-capture delay of `output` at one point, in library units of slew and load
-pub fn run(ctx: &Context, output: &str, inverting: bool, slew: f64, load: f64) -> Result<Crosscheck> {
+/// The delay of the arc's first output edge at one point, slew and load in library units
+pub fn run(ctx: &Context, arc: &Arc, slew: f64, load: f64) -> Result<Crosscheck> {
+    match arc.kind {
+        ArcKind::Clock => flop(ctx, &arc.output, arc.inverting, slew, load),
+        ArcKind::Latch(kind) => latch(ctx, arc, kind, slew, load),
+    }
+}
+
+/// The first-capture delay of `output` at one point
+fn flop(ctx: &Context, output: &str, inverting: bool, slew: f64, load: f64) -> Result<Crosscheck> {
     let vdd = ctx.corner.vdd;
     let point = GridPoint { slew: slew * ctx.header.time_unit_s, load: load * ctx.header.cap_unit_f };
     let timing = ctoq::timing(&ctx.thresholds, vdd, point);
@@ -54,20 +64,57 @@ pub fn run(ctx: &Context, output: &str, inverting: bool, slew: f64, load: f64) -
     };
     let necrun_s = if inverting { edges.fall_delay } else { edges.rise_delay };
 
-    // NGSPICE MEAS
+    let output_edge = if inverting { Edge::Fall } else { Edge::Rise };
+    let meas_s = meas_delay(ctx, &bench, timing.tstep, timing.tstop, (&clock, Edge::Rise), (output, output_edge))?;
+    Ok(Crosscheck { output: output.to_string(), slew, load, necrun_s, meas_s })
+}
+
+/// The delay of a latch output's first edge from the first edge of the related pin that the arc follows
+fn latch(ctx: &Context, arc: &Arc, kind: LatchArc, slew: f64, load: f64) -> Result<Crosscheck> {
+    let vdd = ctx.corner.vdd;
+    let point = GridPoint { slew: slew * ctx.header.time_unit_s, load: load * ctx.header.cap_unit_f };
+    let timing = latch::timing(kind, &ctx.thresholds, vdd, ctx.cell.enable_active_low(), point);
+    let name = format!("{}-to-{}", arc.related, arc.output);
+    let deck = ctx.deck(&format!("{name} of {}, measured twice", ctx.cell.name));
+    let bench = latch::latch_bench(&ctx.cell, &ctx.ports, deck, ctx.key(&format!("crosscheck-{name}")), &ctx.corner.name, vdd, &arc.output, &timing, point.load)?;
+    let spice_point = latch::latch_point(&ctx.cell, kind, "crosscheck".into(), &arc.output, &timing, point.load);
+
+    // NECRUN
+    let thresholds = ctx.thresholds;
+    let outcome = ctx.engine.run(&bench, std::slice::from_ref(&spice_point), &format!("crosscheck-{name}"), |_, waves| {
+        latch::measure_latch(waves, &arc.related, &arc.output, &timing, &thresholds, vdd, arc.inverting)
+    });
+    let edges = match outcome.into_iter().next() {
+        Some(Outcome::Pass(edges)) => edges,
+        Some(Outcome::Fail(reason)) | Some(Outcome::Error(reason)) => bail!("crosscheck point: {reason}"),
+        None => bail!("crosscheck point returned nothing"),
+    };
+    let necrun_s = if arc.inverting { edges.fall_delay } else { edges.rise_delay };
+
+    // the enable shuts before it first opens, so its first crossing in the opening direction is the opening edge
+    let output_edge = if arc.inverting { Edge::Fall } else { Edge::Rise };
+    let meas_s = meas_delay(ctx, &bench, timing.tstep, timing.tstop, (&arc.related, timing.related_edges[0]), (&arc.output, output_edge))?;
+    Ok(Crosscheck { output: arc.label(), slew, load, necrun_s, meas_s })
+}
+
+/// ngspice's own `meas` of the delay from the first `trigger` edge to the first `target` edge, on the
+/// bench's deck run by the ngspice program in its own folder
+fn meas_delay(ctx: &Context, bench: &Bench, tstep: f64, tstop: f64, trigger: (&str, Edge), target: (&str, Edge)) -> Result<f64> {
+    let vdd = ctx.corner.vdd;
     let folder = ctx.engine.config.run_dir.join("meas");
     std::fs::create_dir_all(&folder)?;
     std::fs::copy(ctx.kit.spiceinit(), folder.join(".spiceinit")).context("cannot copy the kit's .spiceinit")?;
     let body = bench.deck.trim_end().strip_suffix(".end").ok_or_else(|| anyhow!("bench deck has no .end"))?;
-    let direction = if inverting { "fall" } else { "rise" };
     let text = format!(
-        "{body}.tran {} {}\n.meas tran delay trig v({}) val={} rise=1 targ v({}) val={} {direction}=1\n.end\n",
-        bench::g(timing.tstep),
-        bench::g(timing.tstop),
-        bench::node(&clock),
+        "{body}.tran {} {}\n.meas tran delay trig v({}) val={} {}=1 targ v({}) val={} {}=1\n.end\n",
+        bench::g(tstep),
+        bench::g(tstop),
+        bench::node(trigger.0),
         bench::g(ctx.thresholds.input * vdd),
-        bench::node(output),
+        trigger.1.name(),
+        bench::node(target.0),
         bench::g(ctx.thresholds.output * vdd),
+        target.1.name(),
     );
     std::fs::write(folder.join("crosscheck.cir"), &text)?;
     let run = Command::new("ngspice")
@@ -81,8 +128,7 @@ pub fn run(ctx: &Context, output: &str, inverting: bool, slew: f64, load: f64) -
     if !run.status.success() {
         bail!("ngspice -b crosscheck.cir failed in {}", folder.display());
     }
-    let meas_s = parse_meas(&stdout, "delay").ok_or_else(|| anyhow!("ngspice printed no value for delay (see {})", folder.join("crosscheck.out").display()))?;
-    Ok(Crosscheck { output: output.to_string(), slew, load, necrun_s, meas_s })
+    parse_meas(&stdout, "delay").ok_or_else(|| anyhow!("ngspice printed no value for delay (see {})", folder.join("crosscheck.out").display()))
 }
 
 /// The value of `name = 1.23e-10 ...` in ngspice's output

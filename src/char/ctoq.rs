@@ -8,14 +8,14 @@ use anyhow::{bail, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::HashMap;
 
-const DATA_EDGE: f64 = 20e-12;
-const CLOCK_START: f64 = 0.5e-9;
+pub(super) const DATA_EDGE: f64 = 20e-12;
+pub(super) const CLOCK_START: f64 = 0.5e-9;
 const RELEASE: f64 = 0.2e-9;
 const LOW_TIME: f64 = 0.6e-9;
 const TIME_GRID: f64 = 1e-14;
 
 /// Times on a 10 fs grid, so that sums of them land on the same breakpoints
-fn grid(t: f64) -> f64 {
+pub(super) fn grid(t: f64) -> f64 {
     (t / TIME_GRID).round() * TIME_GRID
 }
 
@@ -70,7 +70,7 @@ pub fn timing(thresholds: &Thresholds, vdd: f64, point: GridPoint) -> Timing {
 }
 
 /// The level each input sits at; a clear or preset pin starts asserted and is released at RELEASE.
-fn side_source(cell: &Cell, pin: &str, vdd: f64) -> Pulse {
+pub(super) fn side_source(cell: &Cell, pin: &str, vdd: f64) -> Pulse {
     let level = |high: bool| Pulse::level(if high { vdd } else { 0.0 });
     let state = &cell.state;
     let active_low = |expr: &Option<String>| expr.as_deref().is_some_and(|e| e.trim() == format!("!{pin}"));
@@ -87,7 +87,7 @@ fn side_source(cell: &Cell, pin: &str, vdd: f64) -> Pulse {
     }
 }
 
-fn source_name(pin: &str) -> String {
+pub(super) fn source_name(pin: &str) -> String {
     format!("v{}", bench::node(pin))
 }
 

@@ -1,8 +1,9 @@
-//! Clock-to-Q tables, pin capacitance and the off-grid check.
+//! Clock-to-Q and latch tables, pin capacitance and the off-grid check.
 
 pub mod bench;
 pub mod crosscheck;
 pub mod ctoq;
+pub mod latch;
 pub mod offgrid;
 pub mod pincap;
 pub mod report;

@@ -12,11 +12,12 @@ pub fn write(ctx: &Context, result: &Characterised) -> Result<()> {
     // GRID
     let mut grid = csv::Writer::from_path(dir.join("grid.csv"))?;
     grid.write_record(["output", "table", "slew", "load", "value"])?;
-    for (output, tables) in &result.tables {
+    for (arc, tables) in &result.tables {
+        let label = arc.label();
         for (name, table) in TABLE_NAMES.iter().zip(tables) {
             for (i, slew) in table.index_1.iter().enumerate() {
                 for (j, load) in table.index_2.iter().enumerate() {
-                    grid.write_record([output.as_str(), name, &slew.to_string(), &load.to_string(), &table.values[i][j].to_string()])?;
+                    grid.write_record([label.as_str(), name, &slew.to_string(), &load.to_string(), &table.values[i][j].to_string()])?;
                 }
             }
         }
@@ -59,13 +60,14 @@ pub fn summary(ctx: &Context, result: &Characterised) -> String {
     let _ = writeln!(text, "cell {} corner {} netlist {}", ctx.cell.name, ctx.corner.name, ctx.netlist_kind);
     let _ = writeln!(text, "index_1 (slew) {:?}", result.slews);
     let _ = writeln!(text, "index_2 (load) {:?}", result.loads);
-    let _ = writeln!(text, "{:<22} {:>9} {:>9} {:>10} {:>9}", "table", "slew", "load", "error_ps", "bound_ps");
     let mut names: Vec<&str> = result.offgrid.iter().map(|m| m.table.as_str()).collect();
     names.dedup();
+    let width = names.iter().map(|n| n.len()).max().unwrap_or(0).max(22);
+    let _ = writeln!(text, "{:<width$} {:>9} {:>9} {:>10} {:>9}", "table", "slew", "load", "error_ps", "bound_ps");
     for name in names {
         let of_table: Vec<Miss> = result.offgrid.iter().filter(|m| m.table == name).cloned().collect();
         if let Some(worst) = offgrid::worst(&of_table) {
-            let _ = writeln!(text, "{:<22} {:>9.4} {:>9.4} {:>+10.3} {:>9.3}{}", name, worst.x, worst.y, worst.error * unit_ps, worst.bound * unit_ps, if worst.passes() { "" } else { "  MISS" });
+            let _ = writeln!(text, "{:<width$} {:>9.4} {:>9.4} {:>+10.3} {:>9.3}{}", name, worst.x, worst.y, worst.error * unit_ps, worst.bound * unit_ps, if worst.passes() { "" } else { "  MISS" });
         }
     }
     for (pin, cap) in &result.caps {

@@ -1,5 +1,6 @@
 use super::bench::{self, Deck, Thresholds};
 use super::ctoq::{self, GridPoint, OutputEdges, Timing};
+use super::latch::{self, LatchArc};
 use super::offgrid::{self, Miss};
 use super::pincap::{self, PinCap};
 use super::CharArgs;
@@ -7,7 +8,7 @@ use crate::cell::Cell;
 use crate::config::{self, Corner, Method};
 use crate::kit::Kit;
 use crate::liberty::{self, CellModel, Header, PinModel, StateGroup, Table, TimingGroup};
-use crate::spice::{Engine, EngineConfig, Outcome};
+use crate::spice::{Bench, Engine, EngineConfig, MeasureError, Outcome, Point, Waves};
 use anyhow::{anyhow, bail, Context as _, Result};
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
@@ -67,7 +68,7 @@ impl Context {
         Ok(Context { root: root.to_path_buf(), method, corner, kit, cell, netlist_kind: netlist.to_string(), netlist: netlist_path, header, thresholds, ports, engine })
     }
 
-    fn deck(&self, title: &str) -> Deck {
+    pub(super) fn deck(&self, title: &str) -> Deck {
         Deck::new(title, &self.kit, &self.corner, &self.netlist, &self.method.solver)
     }
 
@@ -75,7 +76,7 @@ impl Context {
         self.deck(&format!("clock-to-Q of {} at {}, measured twice", self.cell.name, output))
     }
 
-    fn key(&self, bench: &str) -> String {
+    pub(super) fn key(&self, bench: &str) -> String {
         format!("{}/{}/{}/{}", self.cell.name, self.corner.name, self.netlist_kind, bench)
     }
 
@@ -109,13 +110,60 @@ pub fn netlist_path(root: &Path, cell: &str, kind: &str) -> Result<PathBuf> {
     Ok(path)
 }
 
-/// Outputs of the cell and whether each falls on a capture of a one (Q_N)
-fn outputs(cell: &Cell) -> Vec<(String, bool)> {
-    cell.outputs().map(|p| (p.name.clone(), p.function.as_deref() == Some("IQN"))).collect()
+/// One delay arc: an output and the pin whose edge it follows
+#[derive(Debug, Clone, PartialEq)]
+pub struct Arc {
+    pub output: String,
+    pub related: String,
+    pub kind: ArcKind,
+    /// the output falls on the first edge (Q_N)
+    pub inverting: bool,
 }
 
-/// Simulates clock-to-Q at the given points, slew and load in library units. Any point that does not pass fails the run.
-pub fn simulate(ctx: &Context, output: &str, inverting: bool, points: &[(f64, f64)]) -> Result<Vec<OutputEdges>> {
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum ArcKind {
+    Clock,
+    Latch(LatchArc),
+}
+
+impl Arc {
+    /// Name in tables and reports: the output alone for a flop, output and related pin for a latch
+    pub fn label(&self) -> String {
+        match self.kind {
+            ArcKind::Clock => self.output.clone(),
+            ArcKind::Latch(_) => format!("{}/{}", self.output, self.related),
+        }
+    }
+}
+
+/// Clock-to-Q of every output of a flop; enable-to-Q and D-to-Q of every output of a latch
+pub fn arcs(cell: &Cell) -> Result<Vec<Arc>> {
+    let mut arcs = Vec::new();
+    for pin in cell.outputs() {
+        let output = pin.name.clone();
+        let inverting = pin.function.as_deref() == Some("IQN");
+        if cell.kind == "latch" {
+            for kind in [LatchArc::Enable, LatchArc::Data] {
+                let related = latch::related_pin(cell, kind).ok_or_else(|| anyhow!("{} has no pin for its {kind:?} arc", cell.name))?;
+                arcs.push(Arc { output: output.clone(), related, kind: ArcKind::Latch(kind), inverting });
+            }
+        } else {
+            let clock = cell.clock_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("no clock pin"))?;
+            arcs.push(Arc { output, related: clock, kind: ArcKind::Clock, inverting });
+        }
+    }
+    Ok(arcs)
+}
+
+/// Simulates an arc at the given points, slew and load in library units. Any point that does not pass fails the run.
+pub fn simulate(ctx: &Context, arc: &Arc, points: &[(f64, f64)]) -> Result<Vec<OutputEdges>> {
+    match arc.kind {
+        ArcKind::Clock => simulate_flop(ctx, &arc.output, arc.inverting, points),
+        ArcKind::Latch(kind) => simulate_latch(ctx, arc, kind, points),
+    }
+}
+
+fn simulate_flop(ctx: &Context, output: &str, inverting: bool, points: &[(f64, f64)]) -> Result<Vec<OutputEdges>> {
     let vdd = ctx.corner.vdd;
     let clock = ctx.cell.clock_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("no clock pin"))?;
     let si: Vec<(String, GridPoint, Timing)> = points
@@ -140,11 +188,51 @@ pub fn simulate(ctx: &Context, output: &str, inverting: bool, points: &[(f64, f6
 
     let thresholds = ctx.thresholds;
     let measurement = ctx.measurement(&format!("ctoq-{output}"));
-    let measure = |point: &crate::spice::Point, waves: &crate::spice::Waves| {
+    let measure = |point: &Point, waves: &Waves| {
         let label = point.label.strip_suffix(RETRY_SUFFIX).unwrap_or(&point.label);
         ctoq::measure_flop(waves, &clock, output, &timings[label], &thresholds, vdd, inverting)
     };
-    let mut outcomes = ctx.engine.run(&bench, &spice_points, &measurement, measure);
+    run_points(ctx, output, "clock-to-Q", &bench, &spice_points, &measurement, measure)
+}
+
+fn simulate_latch(ctx: &Context, arc: &Arc, kind: LatchArc, points: &[(f64, f64)]) -> Result<Vec<OutputEdges>> {
+    let vdd = ctx.corner.vdd;
+    let active_low = ctx.cell.enable_active_low();
+    let si: Vec<(String, GridPoint, latch::Timing)> = points
+        .iter()
+        .map(|&(slew, load)| {
+            let point = GridPoint { slew: slew * ctx.time_unit(), load: load * ctx.cap_unit() };
+            (format!("slew{slew:.6}_load{load:.6}"), point, latch::timing(kind, &ctx.thresholds, vdd, active_low, point))
+        })
+        .collect();
+    if si.is_empty() {
+        return Ok(Vec::new());
+    }
+
+    // one deck text a bench key, written at the first point of the kit's index as for the flop
+    let reference = GridPoint { slew: ctx.header.delay_index_1[0] * ctx.time_unit(), load: ctx.header.delay_index_2[0] * ctx.cap_unit() };
+    let reference_timing = latch::timing(kind, &ctx.thresholds, vdd, active_low, reference);
+    let name = format!("{}-to-{}", arc.related, arc.output);
+    let title = format!("{name} of {}", ctx.cell.name);
+    let bench = latch::latch_bench(&ctx.cell, &ctx.ports, ctx.deck(&title), ctx.key(&name), &ctx.corner.name, vdd, &arc.output, &reference_timing, reference.load)?;
+    let timings: HashMap<String, latch::Timing> = si.iter().map(|(label, _, timing)| (label.clone(), *timing)).collect();
+    let spice_points: Vec<_> = si.iter().map(|(label, point, timing)| latch::latch_point(&ctx.cell, kind, label.clone(), &arc.output, timing, point.load)).collect();
+
+    let thresholds = ctx.thresholds;
+    let measurement = ctx.measurement(&name);
+    let measure = |point: &Point, waves: &Waves| {
+        let label = point.label.strip_suffix(RETRY_SUFFIX).unwrap_or(&point.label);
+        latch::measure_latch(waves, &arc.related, &arc.output, &timings[label], &thresholds, vdd, arc.inverting)
+    };
+    run_points(ctx, &arc.label(), &name, &bench, &spice_points, &measurement, measure)
+}
+
+/// Runs the points of one bench, retries those that stopped at a breakpoint and fails on any point that did not pass
+fn run_points<M>(ctx: &Context, name: &str, what: &str, bench: &Bench, spice_points: &[Point], measurement: &str, measure: M) -> Result<Vec<OutputEdges>>
+where
+    M: Fn(&Point, &Waves) -> Result<OutputEdges, MeasureError> + Sync,
+{
+    let mut outcomes = ctx.engine.run(bench, spice_points, measurement, &measure);
 
     // ngspice in control mode can stop a few 1e-22 s short of a source breakpoint with timestep too
     // small; such a point is run once more at a shorter print step, and the retry is a run of its own
@@ -159,16 +247,17 @@ pub fn simulate(ctx: &Context, output: &str, inverting: bool, points: &[(f64, f6
                 point
             })
             .collect();
-        let again = ctx.engine.run(&bench, &retries, &measurement, measure);
+        let again = ctx.engine.run(bench, &retries, measurement, &measure);
         for (&k, outcome) in stalled.iter().zip(again) {
-            println!("{output} {}: timestep too small, rerun at {} of the step: {}", spice_points[k].label, RETRY_STEP, outcome_word(&outcome));
+            println!("{name} {}: timestep too small, rerun at {} of the step: {}", spice_points[k].label, RETRY_STEP, outcome_word(&outcome));
             outcomes[k] = outcome;
         }
     }
 
     let mut edges = Vec::new();
     let mut failures = Vec::new();
-    for (outcome, (label, _, _)) in outcomes.into_iter().zip(&si) {
+    for (outcome, point) in outcomes.into_iter().zip(spice_points) {
+        let label = &point.label;
         match outcome {
             Outcome::Pass(value) => edges.push(value),
             Outcome::Fail(reason) => failures.push(format!("{label}: fail: {reason}")),
@@ -176,7 +265,7 @@ pub fn simulate(ctx: &Context, output: &str, inverting: bool, points: &[(f64, f6
         }
     }
     if !failures.is_empty() {
-        bail!("{} of {} clock-to-Q points of {output} did not pass:\n  {}", failures.len(), si.len(), failures.join("\n  "));
+        bail!("{} of {} {what} points of {name} did not pass:\n  {}", failures.len(), spice_points.len(), failures.join("\n  "));
     }
     Ok(edges)
 }
@@ -197,7 +286,7 @@ pub const TABLE_NAMES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition",
 pub struct Characterised {
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
-    pub tables: Vec<(String, [Table; 4])>,
+    pub tables: Vec<(Arc, [Table; 4])>,
     pub offgrid: Vec<Miss>,
     pub caps: Vec<(String, PinCap)>,
     pub crosscheck: super::crosscheck::Crosscheck,
@@ -206,7 +295,7 @@ pub struct Characterised {
 pub fn characterise(ctx: &Context) -> Result<Characterised> {
     let mut slews = offgrid::merge(&ctx.header.delay_index_1, &ctx.method.char.extra_slew);
     let mut loads = offgrid::merge(&ctx.header.delay_index_2, &ctx.method.char.extra_load);
-    let outs = outputs(&ctx.cell);
+    let arcs = arcs(&ctx.cell)?;
     let (pct, floor) = (ctx.method.offgrid.bound_pct, ctx.method.offgrid.bound_ps * 1e-12 / ctx.time_unit());
 
     let mut round = 0;
@@ -215,10 +304,10 @@ pub fn characterise(ctx: &Context) -> Result<Characterised> {
         let between = liberty::offgrid_points(&slews, &loads);
         let mut tables = Vec::new();
         let mut misses = Vec::new();
-        for (output, inverting) in &outs {
-            let edges = simulate(ctx, output, *inverting, &grid)?;
+        for arc in &arcs {
+            let edges = simulate(ctx, arc, &grid)?;
             let output_tables = tables_of(ctx, &slews, &loads, &edges);
-            let off = simulate(ctx, output, *inverting, &between)?;
+            let off = simulate(ctx, arc, &between)?;
             for (k, name) in TABLE_NAMES.iter().enumerate() {
                 let unit = ctx.time_unit();
                 let values: Vec<(f64, f64, f64)> = between
@@ -226,9 +315,9 @@ pub fn characterise(ctx: &Context) -> Result<Characterised> {
                     .zip(&off)
                     .map(|(&(x, y), e)| (x, y, [e.rise_delay, e.fall_delay, e.rise_transition, e.fall_transition][k] / unit))
                     .collect();
-                misses.extend(offgrid::compare(&format!("{output}/{name}"), &output_tables[k], &values, pct, floor)?);
+                misses.extend(offgrid::compare(&format!("{}/{name}", arc.label()), &output_tables[k], &values, pct, floor)?);
             }
-            tables.push((output.clone(), output_tables));
+            tables.push((arc.clone(), output_tables));
         }
         if misses.iter().all(Miss::passes) || round == REFINE_ROUNDS {
             break (tables, misses);
@@ -245,7 +334,7 @@ pub fn characterise(ctx: &Context) -> Result<Characterised> {
     };
 
     let caps = capacitance(ctx, &slews)?;
-    let crosscheck = super::crosscheck::run(ctx, &outs[0].0, outs[0].1, slews[slews.len() / 2], loads[loads.len() / 2])?;
+    let crosscheck = super::crosscheck::run(ctx, &arcs[0], slews[slews.len() / 2], loads[loads.len() / 2])?;
     Ok(Characterised { slews, loads, tables, offgrid: misses, caps, crosscheck })
 }
 
@@ -271,7 +360,6 @@ pub fn capacitance(ctx: &Context, slews: &[f64]) -> Result<Vec<(String, PinCap)>
 pub fn cell_model(ctx: &Context, result: &Characterised) -> Result<CellModel> {
     let cell = &ctx.cell;
     let area = liberty::lef_area(&ctx.kit.lef(), &cell.name)?;
-    let clock = cell.clock_pin().map(|p| p.name.clone()).unwrap_or_default();
     let mut pins = Vec::new();
     for pin in cell.inputs() {
         let cap = result.caps.iter().find(|(p, _)| *p == pin.name).map(|(_, c)| *c).ok_or_else(|| anyhow!("no capacitance for {}", pin.name))?;
@@ -287,8 +375,10 @@ pub fn cell_model(ctx: &Context, result: &Characterised) -> Result<CellModel> {
         });
     }
     for pin in cell.outputs() {
-        let (_, [cell_rise, cell_fall, rise_transition, fall_transition]) =
-            result.tables.iter().find(|(o, _)| *o == pin.name).cloned().ok_or_else(|| anyhow!("no tables for {}", pin.name))?;
+        let timing: Vec<TimingGroup> = result.tables.iter().filter(|(arc, _)| arc.output == pin.name).map(|(arc, tables)| timing_group(cell, arc, tables)).collect();
+        if timing.is_empty() {
+            bail!("no tables for {}", pin.name);
+        }
         pins.push(PinModel {
             name: pin.name.clone(),
             direction: "output".into(),
@@ -297,18 +387,7 @@ pub fn cell_model(ctx: &Context, result: &Characterised) -> Result<CellModel> {
             rise_capacitance: None,
             fall_capacitance: None,
             max_capacitance: result.loads.last().copied(),
-            timing: vec![TimingGroup {
-                related_pin: clock.clone(),
-                timing_type: "rising_edge".into(),
-                timing_sense: Some("non_unate".into()),
-                when: None,
-                cell_rise: Some(cell_rise),
-                cell_fall: Some(cell_fall),
-                rise_transition: Some(rise_transition),
-                fall_transition: Some(fall_transition),
-                rise_constraint: None,
-                fall_constraint: None,
-            }],
+            timing,
         });
     }
     let state = &cell.state;
@@ -338,6 +417,30 @@ pub fn cell_model(ctx: &Context, result: &Characterised) -> Result<CellModel> {
         state: Some(StateGroup { kind: state.kind.clone(), state: (state.variables[0].clone(), state.variables[1].clone()), attributes }),
         power_pins,
     })
+}
+
+/// The timing group of one arc. A latch's enable arc is the opening edge: rising for GATE, falling for GATE_N.
+fn timing_group(cell: &Cell, arc: &Arc, tables: &[Table; 4]) -> TimingGroup {
+    let [cell_rise, cell_fall, rise_transition, fall_transition] = tables.clone();
+    let (timing_type, sense) = match arc.kind {
+        ArcKind::Clock => ("rising_edge", "non_unate"),
+        ArcKind::Latch(LatchArc::Enable) if cell.enable_active_low() => ("falling_edge", "non_unate"),
+        ArcKind::Latch(LatchArc::Enable) => ("rising_edge", "non_unate"),
+        ArcKind::Latch(LatchArc::Data) if arc.inverting => ("combinational", "negative_unate"),
+        ArcKind::Latch(LatchArc::Data) => ("combinational", "positive_unate"),
+    };
+    TimingGroup {
+        related_pin: arc.related.clone(),
+        timing_type: timing_type.into(),
+        timing_sense: Some(sense.into()),
+        when: None,
+        cell_rise: Some(cell_rise),
+        cell_fall: Some(cell_fall),
+        rise_transition: Some(rise_transition),
+        fall_transition: Some(fall_transition),
+        rise_constraint: None,
+        fall_constraint: None,
+    }
 }
 
 /// One off-grid point in words, errors in ps
@@ -402,4 +505,53 @@ pub fn run(args: &CharArgs) -> Result<()> {
         bail!("delay differs from ngspice's own measure by {:.3} ps; {} is left out", result.crosscheck.difference_ps(), ctx.cell.name);
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn cell(name: &str) -> Cell {
+        Cell::by_name(Path::new(env!("CARGO_MANIFEST_DIR")), name).unwrap()
+    }
+
+    fn table() -> Table {
+        Table { index_1: vec![0.1, 0.2], index_2: vec![0.01, 0.02], values: vec![vec![1.0, 2.0], vec![3.0, 4.0]] }
+    }
+
+    #[test]
+    fn flop_arcs_keep_their_output_names() {
+        let arcs = arcs(&cell("sg13g2_dfrbp_1")).unwrap();
+        let labels: Vec<String> = arcs.iter().map(Arc::label).collect();
+        assert_eq!(labels, ["Q", "Q_N"]);
+        assert!(arcs.iter().all(|a| a.kind == ArcKind::Clock && a.related == "CLK"));
+        assert_eq!(arcs.iter().map(|a| a.inverting).collect::<Vec<_>>(), [false, true]);
+    }
+
+    #[test]
+    fn latch_arcs_and_their_timing_groups() {
+        for (name, enable, timing_type) in [("sg13g2_dlhq_1", "GATE", "rising_edge"), ("sg13g2_dllrq_1", "GATE_N", "falling_edge")] {
+            let cell = cell(name);
+            let arcs = arcs(&cell).unwrap();
+            let labels: Vec<String> = arcs.iter().map(Arc::label).collect();
+            assert_eq!(labels, [format!("Q/{enable}"), "Q/D".to_string()]);
+
+            let tables = [table(), table(), table(), table()];
+            let opening = timing_group(&cell, &arcs[0], &tables);
+            assert_eq!((opening.related_pin.as_str(), opening.timing_type.as_str(), opening.timing_sense.as_deref()), (enable, timing_type, Some("non_unate")));
+            let data = timing_group(&cell, &arcs[1], &tables);
+            assert_eq!((data.related_pin.as_str(), data.timing_type.as_str(), data.timing_sense.as_deref()), ("D", "combinational", Some("positive_unate")));
+            assert!(data.cell_rise.is_some() && data.fall_transition.is_some() && data.rise_constraint.is_none());
+
+            let inverted = Arc { inverting: true, ..arcs[1].clone() };
+            assert_eq!(timing_group(&cell, &inverted, &tables).timing_sense.as_deref(), Some("negative_unate"));
+        }
+    }
+
+    #[test]
+    fn latch_without_a_data_pin_fails() {
+        let mut cell = cell("sg13g2_dlhq_1");
+        cell.pins.retain(|p| p.role.as_deref() != Some("data"));
+        assert!(arcs(&cell).is_err());
+    }
 }
