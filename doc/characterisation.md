@@ -25,6 +25,41 @@ The print step, which caps ngspice's time step, is a twelfth of the faster of th
 
 In control mode (`alter` then `tran`, as the engine runs every point), ngspice 45 can reach a source breakpoint a few 1e-22 s short and then stop with `Timestep too small` (seen at slew 1.263 ns and 1 fF, at the end of the falling clock edge). The same deck run with `.tran` in batch mode finishes once `minbreak` is set. `necrun.toml` therefore sets `minbreak = 1e-15`. A point that still stops is run once more at 0.9 times its print step. The retry is a run of its own with its own cache entry. `necrun char` prints each retry and its outcome, and a retry that fails again fails the characterisation.
 
+## Latches
+
+A latch gets two arcs on each output. Each has cell_rise, cell_fall, rise_transition and fall_transition over the related pin's slew and the load, and all arcs of a cell share one index, as Q and Q_N of a flop do.
+
+| arc | related_pin | timing_type | timing_sense |
+|---|---|---|---|
+| opening edge, sg13g2_dlhq_1 | GATE | rising_edge | non_unate |
+| opening edge, sg13g2_dllrq_1 | GATE_N | falling_edge | non_unate |
+| transparent D to Q | D | combinational | positive_unate |
+
+Both benches start with the latch open and D low, so Q is low after the operating point even without a clear. A clear pin (RESET_B of sg13g2_dllrq_1) is also asserted at 0 and released at 0.2 ns, as in the flop bench. Loads, print step, thresholds and the window after each edge are those of the flop bench.
+
+### Enable to Q
+
+One transient gives both output edges from two opening edges.
+
+| time | event |
+|---|---|
+| 0 | latch open, D low: Q = 0 after the operating point |
+| 0.5 ns | the enable shuts the latch (ramp of the table's slew) |
+| 0.3 ns after the ramp ends | D rises (20 ps edge) |
+| 0.3 ns after D | first opening edge: Q rises |
+| one window after its 50 % crossing | the enable shuts the latch again, and D falls 0.3 ns after the ramp |
+| 0.3 ns after D | second opening edge: Q falls |
+
+Delay runs from the enable's 50 % crossing on the opening edge to Q's 50 % crossing. Q is searched from the start of the opening ramp, so a Q that moves before the enable reaches its midpoint on a slow ramp gives a negative delay rather than a missed edge. The measurement fails the point as an error when Q is not at its initial level at the first opening ramp, crosses 50 % before it (D leaking through the shut latch), crosses other than exactly once after each opening edge (which also catches Q moving when the latch shuts), or misses a threshold.
+
+### Transparent D to Q
+
+The enable sits at its open level for the whole run. D rises at 0.5 ns on a straight ramp of the table's slew, stays high until one window after its 50 % crossing and falls on the same ramp. Delay runs from D's 50 % crossing to Q's, and the checks are those of the enable bench.
+
+Each D edge follows the opposite one by about one window, and the latch has an inner node that settles over nanoseconds. In ngspice batch runs with the sources of this bench on sg13g2_dlhq_1 at slew 0.3294 ns and 1 fF, the fall delay is 278.2 ps one window after the rise and 282.3 ps when D has been high since the operating point. The rise moves by the same 4 ps. Signoff's arcs check starts every edge from the operating point, so it reads our D-to-Q tables 1 to 2 % fast, well inside its bound of 5 % or 2 ps.
+
+Both latch benches go through the breakpoint retry described above.
+
 ## Pin capacitance
 
 One transient moves every input once up and once down, each edge in its own 1.5 ns slot, at the ramp of the first slew of the delay index. Clear and preset pins start asserted, are released first and asserted again last, so the state is known and the outputs never switch. The charge delivered into the pin by its source over the edge and 1 ns of settling, divided by the supply, gives rise and fall capacitance. A negative or non-finite figure is an error.
@@ -39,8 +74,8 @@ Where points miss, the index gains lines and the check runs again on the new mid
 
 ## Second measurement
 
-One delay at the middle of the grid is measured twice: by necrun on the engine's run, and by ngspice's own `meas` on the same deck run again from the run folder with the ngspice program. They must agree to 0.1 ps, or the cell is left out.
+One delay at the middle of the grid is measured twice: by necrun on the engine's run, and by ngspice's own `meas` on the same deck run again from the run folder with the ngspice program. They must agree to 0.1 ps, or the cell is left out. For a latch the delay is that of the first opening edge, and ngspice's `meas` triggers on the enable's first crossing in the opening direction, which is the first opening because the enable shuts before it first opens.
 
 ## Mapping
 
-Every written library is mapped by Yosys in a small design that uses its storage element (`liberty::yosys_maps`). A library that Yosys does not map onto the cell fails the command.
+Every written library is mapped by Yosys in a small design that uses its storage element (`liberty::yosys_maps`). A library that Yosys does not map onto the cell fails the command. The latch group comes from `cells/CELL.toml`, and its enable and clear pick the design: `latch_high` for sg13g2_dlhq_1 and `latch_low_clear_n` for sg13g2_dllrq_1.
