@@ -56,7 +56,7 @@ Delay runs from the enable's 50 % crossing on the opening edge to Q's 50 % cross
 
 The enable sits at its open level for the whole run. D rises at 0.5 ns on a straight ramp of the table's slew, stays high until one window after its 50 % crossing and falls on the same ramp. Delay runs from D's 50 % crossing to Q's, and the checks are those of the enable bench.
 
-Each D edge follows the opposite one by about one window, and the latch has an inner node that settles over nanoseconds. In ngspice batch runs with the sources of this bench on sg13g2_dlhq_1 at slew 0.3294 ns and 1 fF, the fall delay is 278.2 ps one window after the rise and 282.3 ps when D has been high since the operating point. The rise moves by the same 4 ps. Signoff's arcs check starts every edge from the operating point, so it reads our D-to-Q tables 1 to 2 % fast, well inside its bound of 5 % or 2 ps.
+The D fall follows the rise by about one window, and the latch has an inner node that settles over nanoseconds. In ngspice batch runs with the sources of this bench on sg13g2_dlhq_1 at slew 0.3294 ns and 1 fF, the fall delay is 278.2 ps one window after the rise and 282.3 ps when D has been high since the operating point. Signoff's arcs check starts every edge from the operating point, so it reads our D-to-Q cell_fall up to 2 % fast, well inside its bound of 5 % or 2 ps. The rise starts from the operating point in both benches and agrees.
 
 Both latch benches go through the breakpoint retry described above.
 
