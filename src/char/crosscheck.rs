@@ -4,7 +4,7 @@
 use super::bench;
 use super::ctoq::{self, GridPoint};
 use super::latch::{self, LatchArc};
-use super::run::{Arc, ArcKind, Context};
+use super::run::{ArcKind, Context, TimingArc};
 use crate::measure::Edge;
 use crate::spice::{Bench, Outcome};
 use anyhow::{anyhow, bail, Context as _, Result};
@@ -34,7 +34,7 @@ impl Crosscheck {
 }
 
 /// The delay of the arc's first output edge at one point, slew and load in library units
-pub fn run(ctx: &Context, arc: &Arc, slew: f64, load: f64) -> Result<Crosscheck> {
+pub fn run(ctx: &Context, arc: &TimingArc, slew: f64, load: f64) -> Result<Crosscheck> {
     match arc.kind {
         ArcKind::Clock => flop(ctx, &arc.output, arc.inverting, slew, load),
         ArcKind::Latch(kind) => latch(ctx, arc, kind, slew, load),
@@ -70,7 +70,7 @@ fn flop(ctx: &Context, output: &str, inverting: bool, slew: f64, load: f64) -> R
 }
 
 /// The delay of a latch output's first edge from the first edge of the related pin that the arc follows
-fn latch(ctx: &Context, arc: &Arc, kind: LatchArc, slew: f64, load: f64) -> Result<Crosscheck> {
+fn latch(ctx: &Context, arc: &TimingArc, kind: LatchArc, slew: f64, load: f64) -> Result<Crosscheck> {
     let vdd = ctx.corner.vdd;
     let point = GridPoint { slew: slew * ctx.header.time_unit_s, load: load * ctx.header.cap_unit_f };
     let timing = latch::timing(kind, &ctx.thresholds, vdd, ctx.cell.enable_active_low(), point);

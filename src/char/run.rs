@@ -112,7 +112,7 @@ pub fn netlist_path(root: &Path, cell: &str, kind: &str) -> Result<PathBuf> {
 
 /// One delay arc: an output and the pin whose edge it follows
 #[derive(Debug, Clone, PartialEq)]
-pub struct Arc {
+pub struct TimingArc {
     pub output: String,
     pub related: String,
     pub kind: ArcKind,
@@ -126,7 +126,7 @@ pub enum ArcKind {
     Latch(LatchArc),
 }
 
-impl Arc {
+impl TimingArc {
     /// Name in tables and reports: the output alone for a flop, output and related pin for a latch
     pub fn label(&self) -> String {
         match self.kind {
@@ -137,7 +137,7 @@ impl Arc {
 }
 
 /// Clock-to-Q of every output of a flop; enable-to-Q and D-to-Q of every output of a latch
-pub fn arcs(cell: &Cell) -> Result<Vec<Arc>> {
+pub fn arcs(cell: &Cell) -> Result<Vec<TimingArc>> {
     let mut arcs = Vec::new();
     for pin in cell.outputs() {
         let output = pin.name.clone();
@@ -145,18 +145,18 @@ pub fn arcs(cell: &Cell) -> Result<Vec<Arc>> {
         if cell.kind == "latch" {
             for kind in [LatchArc::Enable, LatchArc::Data] {
                 let related = latch::related_pin(cell, kind).ok_or_else(|| anyhow!("{} has no pin for its {kind:?} arc", cell.name))?;
-                arcs.push(Arc { output: output.clone(), related, kind: ArcKind::Latch(kind), inverting });
+                arcs.push(TimingArc { output: output.clone(), related, kind: ArcKind::Latch(kind), inverting });
             }
         } else {
             let clock = cell.clock_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("no clock pin"))?;
-            arcs.push(Arc { output, related: clock, kind: ArcKind::Clock, inverting });
+            arcs.push(TimingArc { output, related: clock, kind: ArcKind::Clock, inverting });
         }
     }
     Ok(arcs)
 }
 
 /// Simulates an arc at the given points, slew and load in library units. Any point that does not pass fails the run.
-pub fn simulate(ctx: &Context, arc: &Arc, points: &[(f64, f64)]) -> Result<Vec<OutputEdges>> {
+pub fn simulate(ctx: &Context, arc: &TimingArc, points: &[(f64, f64)]) -> Result<Vec<OutputEdges>> {
     match arc.kind {
         ArcKind::Clock => simulate_flop(ctx, &arc.output, arc.inverting, points),
         ArcKind::Latch(kind) => simulate_latch(ctx, arc, kind, points),
@@ -195,7 +195,7 @@ fn simulate_flop(ctx: &Context, output: &str, inverting: bool, points: &[(f64, f
     run_points(ctx, output, "clock-to-Q", &bench, &spice_points, &measurement, measure)
 }
 
-fn simulate_latch(ctx: &Context, arc: &Arc, kind: LatchArc, points: &[(f64, f64)]) -> Result<Vec<OutputEdges>> {
+fn simulate_latch(ctx: &Context, arc: &TimingArc, kind: LatchArc, points: &[(f64, f64)]) -> Result<Vec<OutputEdges>> {
     let vdd = ctx.corner.vdd;
     let active_low = ctx.cell.enable_active_low();
     let si: Vec<(String, GridPoint, latch::Timing)> = points
@@ -286,7 +286,7 @@ pub const TABLE_NAMES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition",
 pub struct Characterised {
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
-    pub tables: Vec<(Arc, [Table; 4])>,
+    pub tables: Vec<(TimingArc, [Table; 4])>,
     pub offgrid: Vec<Miss>,
     pub caps: Vec<(String, PinCap)>,
     pub crosscheck: super::crosscheck::Crosscheck,
@@ -420,7 +420,7 @@ pub fn cell_model(ctx: &Context, result: &Characterised) -> Result<CellModel> {
 }
 
 /// The timing group of one arc. A latch's enable arc is the opening edge: rising for GATE, falling for GATE_N.
-fn timing_group(cell: &Cell, arc: &Arc, tables: &[Table; 4]) -> TimingGroup {
+fn timing_group(cell: &Cell, arc: &TimingArc, tables: &[Table; 4]) -> TimingGroup {
     let [cell_rise, cell_fall, rise_transition, fall_transition] = tables.clone();
     let (timing_type, sense) = match arc.kind {
         ArcKind::Clock => ("rising_edge", "non_unate"),
@@ -522,7 +522,7 @@ mod tests {
     #[test]
     fn flop_arcs_keep_their_output_names() {
         let arcs = arcs(&cell("sg13g2_dfrbp_1")).unwrap();
-        let labels: Vec<String> = arcs.iter().map(Arc::label).collect();
+        let labels: Vec<String> = arcs.iter().map(TimingArc::label).collect();
         assert_eq!(labels, ["Q", "Q_N"]);
         assert!(arcs.iter().all(|a| a.kind == ArcKind::Clock && a.related == "CLK"));
         assert_eq!(arcs.iter().map(|a| a.inverting).collect::<Vec<_>>(), [false, true]);
@@ -533,7 +533,7 @@ mod tests {
         for (name, enable, timing_type) in [("sg13g2_dlhq_1", "GATE", "rising_edge"), ("sg13g2_dllrq_1", "GATE_N", "falling_edge")] {
             let cell = cell(name);
             let arcs = arcs(&cell).unwrap();
-            let labels: Vec<String> = arcs.iter().map(Arc::label).collect();
+            let labels: Vec<String> = arcs.iter().map(TimingArc::label).collect();
             assert_eq!(labels, [format!("Q/{enable}"), "Q/D".to_string()]);
 
             let tables = [table(), table(), table(), table()];
@@ -543,7 +543,7 @@ mod tests {
             assert_eq!((data.related_pin.as_str(), data.timing_type.as_str(), data.timing_sense.as_deref()), ("D", "combinational", Some("positive_unate")));
             assert!(data.cell_rise.is_some() && data.fall_transition.is_some() && data.rise_constraint.is_none());
 
-            let inverted = Arc { inverting: true, ..arcs[1].clone() };
+            let inverted = TimingArc { inverting: true, ..arcs[1].clone() };
             assert_eq!(timing_group(&cell, &inverted, &tables).timing_sense.as_deref(), Some("negative_unate"));
         }
     }
