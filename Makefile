@@ -50,9 +50,12 @@ samples:
 unit: build
 	$(CARGO) test --release --locked
 
+# the CI sample: one flop and one latch at tt
+SAMPLE := sg13g2_dfrbp_1 sg13g2_dlhq_1
+
 test: unit
-	rm -f build/transients.txt
-	$(MAKE) flow CELL=sg13g2_dfrbp_1 CORNER=tt
+	rm -rf build/transients.txt build/lib
+	for cell in $(SAMPLE); do $(MAKE) flow CELL=$$cell CORNER=tt || exit 1; done
 	tests/transient_budget.sh build/transients.txt 3000
 	$(MAKE) signoff
 
