@@ -14,7 +14,7 @@ On a fresh machine of this project's kind two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make run` | builds necrun and runs the main job: sg13g2_dfrbp_1 at tt, extracted, crunched at 8 ps and characterised, into `build/lib/tt/sg13g2_dfrbp_1.lib` |
-| `make test` | builds, runs the unit and integration tests, the main job, the transient budget and `signoff run signoff/necrun.toml` |
+| `make test` | builds, runs the unit and integration tests, the CI sample (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt), the transient budget and `signoff run signoff/necrun.toml` |
 
 `PDK_ROOT` must name the folder that holds `ihp-sg13g2`. The Rust toolchain is the machine's
 (`RUSTUP_HOME=/root/.rustup`). Crates are fetched into `build/cargo`, and every build is `--locked`.
@@ -34,12 +34,15 @@ last line decides: only `SIGNOFF PASS` is signed off. What is not met or not bui
 | extract | `necrun extract CELL` | `build/extract/CELL.spice` |
 | crunch | `necrun crunch IN --tau 8ps --fill 0 -o OUT` | crunched netlist, step table on stdout |
 | characterise | `necrun char CELL --corner tt --netlist crunched` | `build/lib/tt/CELL.lib`, CSV and a summary in `build/char/CELL/tt/crunched/` |
+| library | `necrun library --corner tt [--cells A,B]` | every cell of `cells/` through the three steps above, with a summary of the cells left out |
 | Elmore delay | `necrun elmore NET --root S --rd 100 [--spice]` | per-sink tree formula, path sum and first moment, and ngspice's 50 % delays |
 | fidelity study | `necrun study --seed 1 --nets 100 --pins 4,5,7,9,17` | SPICE-to-Elmore ratios and rank differences of random spanning-tree nets |
 
 Method settings (solver options, off-grid bound, pushout) are in `necrun.toml`, corners in
-`corners.toml` and cells in `cells/`. `make samples` copies a built library to `lib/`, where the
-committed samples are compared with every rebuild.
+`corners.toml` and cells in `cells/`. `make samples CELL=...` copies a built library to `lib/`, where
+the committed samples are compared with every rebuild. `signoff run signoff/library.toml` judges
+every cell that `necrun library` has built; it runs outside CI, and its reports are in
+`doc/results/`.
 
 ## Crates
 
