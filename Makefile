@@ -53,10 +53,15 @@ unit: build
 # the CI sample: one flop and one latch at tt
 SAMPLE := sg13g2_dfrbp_1 sg13g2_dlhq_1
 
+# Transients allowed in CI, tighter than the 3,000 of the specification. Build, tests, the fault
+# builds and sign-off took about 17 of the 19 minutes of the 2-core CI run of commit 137963c, so
+# 40 minutes are left for transients; at 2 s of one core each that is 40 x 60 x 2 / 2 = 2,400.
+TRANSIENT_BUDGET := 2400
+
 test: unit
 	rm -rf build/transients.txt build/lib
 	for cell in $(SAMPLE); do $(MAKE) flow CELL=$$cell CORNER=tt || exit 1; done
-	tests/transient_budget.sh build/transients.txt 3000
+	tests/transient_budget.sh build/transients.txt $(TRANSIENT_BUDGET)
 	$(MAKE) signoff
 
 signoff:

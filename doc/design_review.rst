@@ -84,3 +84,48 @@ part lands.
      - ``RUSTUP_HOME=/root/.rustup``, ``CARGO_HOME`` under ``build/``, ``Cargo.lock`` committed,
        builds with ``--locked``.
      - ``.ci/run`` on a clean clone with an empty HOME.
+
+Second review
+-------------
+
+Four more cases came from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The contour bench samples Q at the reference delay plus the data ramp, whatever the hold skew,
+       so a latch that loses the value after the sample passes and a late but valid flop capture fails.
+     - high
+     - Sample only after (1 + p) times the reference and the returning data's ramp plus its delay to
+       Q, and look for a second crossing until then.
+     - Open: the rule stands in ``signoff/pending`` until ``necrun contour`` is built.
+   * - 14
+     - TICER+ charges each short from one root, so the series resistance of a second driver of an
+       output net is shorted nearly free (20 Ω booked at 2 fs against about 6 ps at 0.3 pF).
+     - high
+     - Open. The error of a short must be charged from every terminal that can drive the net, and the
+       self-check repeated from each.
+     - ``tests/cases/crunch_two_drivers.spice``, kept as a known miss in ``tests/crunch_cases.rs`` and
+       listed in ``signoff/pending``.
+   * - 15
+     - The result cache key left out the contents of included netlists and model files, so a netlist
+       crunched again at another τ at the same path met the old results.
+     - high
+     - The key holds the text of every ``.include`` file, and a digest of the init file, the compiled
+       models and every file on ngspice's sourcepath. An edited include also reloads the bench.
+     - ``tests/engine.rs`` (an edited include is simulated again) and the unit tests of
+       ``src/spice/cache.rs`` and ``src/spice/deck.rs``.
+   * - 16
+     - The CI bound of 3,000 transients does not keep CI within 60 minutes on two cores at 2 s a
+       transient.
+     - medium
+     - CI allows 2,400 transients, derived in the ``Makefile`` from the measured 2-core CI time.
+     - ``tests/transient_budget.sh`` in CI.
+

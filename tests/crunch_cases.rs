@@ -313,3 +313,16 @@ fn net_table_keeps_nets_apart() {
     let q = report.nets.iter().find(|r| r.net == "Q").unwrap();
     assert_eq!(q.plus.1, 1, "the drain-to-port resistor of Q stays for the 0.3 pF port load");
 }
+
+// SECOND DRIVER OF AN OUTPUT NET
+
+/// When Q falls, the NMOS drives the 0.3 pF port load through its 20 ohm, so shorting that
+/// resistor moves the delay by about 20 ohm x 0.301 pF = 6.0 ps, far over the 0.8 ps bound at
+/// t = 8 ps. TICER+ roots the net at the wider PMOS drain and books only 20 ohm x 0.1 fF.
+#[test]
+#[ignore = "known miss: TICER+ bounds the error from one root only; the second driver's resistor is shorted for 2 fs"]
+fn second_driver_resistance_is_charged_for_the_port_load() {
+    let roles = Roles { inputs: vec!["A".into()], outputs: vec!["Q".into()], supplies: vec!["VDD".into(), "VSS".into()], root: None };
+    let report = crunch_with("crunch_two_drivers.spice", &roles, &Settings { tau: 8.0 * PS, fill: 0, port_load: 0.3e-12, max_shorts: None });
+    assert_close("NMOS drain resistor", resistance(&report.subckt, "Q", "Q.t1"), 20.0);
+}

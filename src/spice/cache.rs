@@ -12,6 +12,8 @@ pub struct KeyParts<'a> {
     pub deck: &'a [String],
     /// SHA-256 of the text of every file the deck includes
     pub included: &'a str,
+    /// SHA-256 of the init file, compiled models and model folders
+    pub models: &'a str,
     pub alters: &'a [String],
     pub tran: &'a str,
     pub vectors: &'a [String],
@@ -35,6 +37,7 @@ pub fn key(parts: &KeyParts) -> String {
         field("deck", line);
     }
     field("included", parts.included);
+    field("models", parts.models);
     for alter in parts.alters {
         field("alter", alter);
     }
@@ -50,7 +53,8 @@ pub fn key(parts: &KeyParts) -> String {
 
 /// SHA-256 over the text of every file named by a `.include` line of the deck, in deck order, so an
 /// edited netlist never meets a cached result of its old text. A file that cannot be read fails.
-/// Model libraries taken with `.lib` are found through ngspice's sourcepath and stay out of the key.
+/// Model libraries taken with `.lib` are found through ngspice's sourcepath, whose folders the
+/// engine hashes once (`deck::models_digest`).
 pub fn included_digest(lines: &[String]) -> Result<String, String> {
     let mut hasher = Sha256::new();
     for line in lines {
@@ -134,7 +138,7 @@ mod tests {
     use super::*;
 
     fn parts<'a>(deck: &'a [String], alters: &'a [String], vectors: &'a [String]) -> KeyParts<'a> {
-        KeyParts { deck, included: "0f", alters, tran: "tran 1e-12 3e-9", vectors, corner: "tt", measurement: "delay", version: "ngspice-45" }
+        KeyParts { deck, included: "0f", models: "0m", alters, tran: "tran 1e-12 3e-9", vectors, corner: "tt", measurement: "delay", version: "ngspice-45" }
     }
 
     #[test]
@@ -164,6 +168,9 @@ mod tests {
         assert_ne!(base, key(&changed));
         let mut changed = parts(&deck, &alters, &vectors);
         changed.included = "1f";
+        assert_ne!(base, key(&changed));
+        let mut changed = parts(&deck, &alters, &vectors);
+        changed.models = "1m";
         assert_ne!(base, key(&changed));
     }
 

@@ -242,9 +242,89 @@ pub fn init_lines(text: &str, pdk_root: &Path, pdk: &str) -> Result<Vec<InitLine
     Ok(lines)
 }
 
+/// Folders named in `setcs sourcepath = ( ... )` commands, $sourcepath itself left out
+pub fn sourcepath_folders(init: &[InitLine]) -> Vec<PathBuf> {
+    let mut folders = Vec::new();
+    for line in init {
+        let InitLine::Command(command) = line else { continue };
+        let Some((verb, rest)) = command.split_once('=') else { continue };
+        let verb = verb.split_whitespace().collect::<Vec<_>>().join(" ").to_ascii_lowercase();
+        if verb != "setcs sourcepath" && verb != "set sourcepath" {
+            continue;
+        }
+        for word in rest.split_whitespace() {
+            let word = word.trim_matches(|c| c == '(' || c == ')');
+            if !word.is_empty() && !word.starts_with('$') && !folders.iter().any(|f: &PathBuf| f == Path::new(word)) {
+                folders.push(PathBuf::from(word));
+            }
+        }
+    }
+    folders
+}
+
+/// SHA-256 over what every run loads besides its deck: the init file, each compiled model it
+/// loads, and every file of the folders on its sourcepath (where `.lib` and `.include` of model
+/// files are found). A folder or file that cannot be read fails.
+pub fn models_digest(spiceinit: &Path, init: &[InitLine]) -> Result<String> {
+    use sha2::{Digest, Sha256};
+    let mut hasher = Sha256::new();
+    let mut take = |path: &Path| -> Result<()> {
+        let text = std::fs::read(path).with_context(|| format!("cannot read {} for the cache key", path.display()))?;
+        hasher.update(format!("{} {}\n", path.display(), text.len()).as_bytes());
+        hasher.update(&text);
+        Ok(())
+    };
+    take(spiceinit)?;
+    for line in init {
+        if let InitLine::Osdi(path) = line {
+            take(path)?;
+        }
+    }
+    for folder in sourcepath_folders(init) {
+        let mut files: Vec<PathBuf> = std::fs::read_dir(&folder)
+            .with_context(|| format!("cannot read model folder {} for the cache key", folder.display()))?
+            .filter_map(|entry| entry.ok().map(|e| e.path()))
+            .filter(|path| path.is_file())
+            .collect();
+        files.sort();
+        for file in files {
+            take(&file)?;
+        }
+    }
+    Ok(hasher.finalize().iter().map(|byte| format!("{byte:02x}")).collect())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn models_enter_the_digest() {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/test-models-digest");
+        let models = folder.join("models");
+        std::fs::create_dir_all(&models).unwrap();
+        let init_file = folder.join("init");
+        std::fs::write(&init_file, "* init\n").unwrap();
+        std::fs::write(models.join("corner.lib"), ".lib tt\n.endl\n").unwrap();
+        let osdi = folder.join("model.osdi");
+        std::fs::write(&osdi, "compiled").unwrap();
+        let init = vec![
+            InitLine::Command(format!("setcs sourcepath = ( $sourcepath {} )", models.display())),
+            InitLine::Osdi(osdi.clone()),
+        ];
+        assert_eq!(sourcepath_folders(&init), vec![models.clone()]);
+        let first = models_digest(&init_file, &init).unwrap();
+        assert_eq!(first, models_digest(&init_file, &init).unwrap());
+
+        std::fs::write(models.join("corner.lib"), ".lib tt\n* edited\n.endl\n").unwrap();
+        let edited_model = models_digest(&init_file, &init).unwrap();
+        assert_ne!(first, edited_model);
+        std::fs::write(&osdi, "compiled again").unwrap();
+        assert_ne!(edited_model, models_digest(&init_file, &init).unwrap());
+
+        let missing = vec![InitLine::Command(format!("setcs sourcepath = ( {} )", folder.join("nokit").display()))];
+        assert!(models_digest(&init_file, &missing).is_err());
+    }
 
     fn solver() -> SolverOptions {
         SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15 }

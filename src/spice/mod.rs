@@ -92,6 +92,8 @@ pub struct Engine {
     slots: Vec<Mutex<Option<Worker>>>,
     cache: Cache,
     version: String,
+    /// digest of the init file, compiled models and model folders, part of every cache key
+    models: String,
     transients: AtomicU64,
 }
 
@@ -201,6 +203,7 @@ impl Engine {
         std::fs::create_dir_all(&config.cache_dir)
             .with_context(|| format!("cannot create cache folder {}", config.cache_dir.display()))?;
 
+        let models = deck::models_digest(&config.spiceinit, &init)?;
         let setup = Setup { library: config.libngspice.clone(), spiceinit: config.spiceinit.clone(), kit, init, solver: config.solver.clone() };
         let pool = rayon::ThreadPoolBuilder::new()
             .num_threads(config.workers)
@@ -224,7 +227,7 @@ impl Engine {
         }
 
         let cache = Cache::new(&config.cache_dir);
-        Ok(Engine { config, pool, slots, cache, version, transients: AtomicU64::new(0) })
+        Ok(Engine { config, pool, slots, cache, version, models, transients: AtomicU64::new(0) })
     }
 
     /// Runs every point of a bench on the pool and measures each finished run.
@@ -294,6 +297,7 @@ impl Engine {
         let key = cache::key(&KeyParts {
             deck,
             included,
+            models: &self.models,
             alters: &point.alters,
             tran: &tran,
             vectors: &point.vectors,

@@ -55,12 +55,11 @@ The runs with and without the 2 V step take the same 308 time points and differ 
 
 ## Cache
 
-Outcomes are stored as JSON in `build/cache/XX/KEY.json`. The key is the SHA-256 of the deck as sent (with its `.options` line), the text of every file named by a `.include` line (so an edited netlist at the same path is simulated again), the alter commands in order, the `tran` line, the vectors asked for, the corner, the measurement name and the ngspice version printed by the library (`ngspice-45`). Each part is length-prefixed before hashing.
+Outcomes are stored as JSON in `build/cache/XX/KEY.json`. The key is the SHA-256 of the deck as sent (with its `.options` line), the text of every file named by a `.include` line (so an edited netlist at the same path is simulated again), a digest of the kit's `.spiceinit`, of every compiled model it loads and of every file in the folders on its sourcepath (the model libraries), the alter commands in order, the `tran` line, the vectors asked for, the corner, the measurement name and the ngspice version printed by the library (`ngspice-45`). Each part is length-prefixed before hashing.
 
 - A cached Pass is always returned. A cached Fail or Error is returned unless `retry_failed` is set, in which case the point is run again and the entry replaced.
 - An entry that does not parse is logged and the point is run again.
 - Errors whose cause lies outside the deck (a library copy that will not load, a worker without an instance) are not cached.
-- The kit's model files are not part of the key, so the cache must be cleared after a kit update.
 
 serde_json is built with `float_roundtrip`, because its default parser can read a cached f64 back one unit in the last place off.
 
