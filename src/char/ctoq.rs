@@ -92,25 +92,28 @@ pub(super) fn source_name(pin: &str) -> String {
 }
 
 /// The bench of one output of a flop, loaded at that output only
-pub fn flop_bench(cell: &Cell, ports: &[String], mut deck: Deck, key: String, corner: &str, vdd: f64, output: &str, first: &Timing, load: f64) -> Result<Bench> {
+pub fn flop_bench(cell: &Cell, ports: &[String], deck: Deck, key: String, corner: &str, vdd: f64, output: &str, first: &Timing, load: f64) -> Result<Bench> {
     if cell.kind != "flop" {
         bail!("{} is a {}; the clock-to-Q bench takes flops", cell.name, cell.kind);
     }
     let clock = cell.clock_pin().map(|p| p.name.clone()).unwrap_or_default();
     let data = cell.data_pin().map(|p| p.name.clone()).unwrap_or_default();
+    Ok(timing_bench(cell, ports, deck, key, corner, vdd, output, &[(clock.as_str(), first.clock), (data.as_str(), first.data)], load))
+}
 
+/// Supplies, every input (the moving pins on their pulses, the rest at their side levels), the
+/// cell, and the load on one output
+#[allow(clippy::too_many_arguments)]
+pub(super) fn timing_bench(cell: &Cell, ports: &[String], mut deck: Deck, key: String, corner: &str, vdd: f64, output: &str, moving: &[(&str, Pulse)], load: f64) -> Bench {
     // SUPPLIES AND INPUTS
     for pin in cell.supplies() {
         let level = if pin.direction == "power" { vdd } else { 0.0 };
         deck.line(&format!("{} {} 0 {}", source_name(&pin.name), bench::node(&pin.name), bench::g(level)));
     }
     for pin in cell.inputs() {
-        let pulse = if pin.name == clock {
-            first.clock
-        } else if pin.name == data {
-            first.data
-        } else {
-            side_source(cell, &pin.name, vdd)
+        let pulse = match moving.iter().find(|(name, _)| *name == pin.name) {
+            Some((_, pulse)) => *pulse,
+            None => side_source(cell, &pin.name, vdd),
         };
         deck.line(&format!("{} {} 0 {}", source_name(&pin.name), bench::node(&pin.name), pulse.spice()));
     }
@@ -118,7 +121,7 @@ pub fn flop_bench(cell: &Cell, ports: &[String], mut deck: Deck, key: String, co
     // CELL AND LOAD
     deck.line(&bench::instance(&cell.name, ports));
     deck.line(&format!("cload {} 0 {}", bench::node(output), bench::g(load)));
-    Ok(Bench { key, corner: corner.to_string(), deck: deck.finish() })
+    Bench { key, corner: corner.to_string(), deck: deck.finish() }
 }
 
 pub fn flop_point(cell: &Cell, label: String, output: &str, timing: &Timing, load: f64) -> Point {
@@ -150,25 +153,47 @@ pub fn measure_flop(waves: &Waves, clock: &str, output: &str, timing: &Timing, t
     }
 
     // TWO CAPTURES
+    let starts = [timing.clock.rise_start(0), timing.clock.rise_start(1)];
+    two_edges(time, clk, out, clock, output, starts, [Edge::Rise, Edge::Rise], timing.tstop, thresholds, vdd, inverting)
+}
+
+/// Delay and transition of the output edge that follows each of two edges of the related pin,
+/// the first starting at starts[0] and the second at starts[1]. The output must cross 50 % exactly
+/// once in the direction expected after each.
+#[allow(clippy::too_many_arguments)]
+pub(super) fn two_edges(
+    time: &[f64],
+    input: &[f64],
+    out: &[f64],
+    related: &str,
+    output: &str,
+    starts: [f64; 2],
+    related_edges: [Edge; 2],
+    tstop: f64,
+    thresholds: &Thresholds,
+    vdd: f64,
+    inverting: bool,
+) -> Result<OutputEdges, MeasureError> {
+    let missing = |what: &str| MeasureError::Error(format!("{output}: no {what}"));
     let in_level = thresholds.input * vdd;
     let out_level = thresholds.output * vdd;
     let first_edge = if inverting { Edge::Fall } else { Edge::Rise };
     let mut delays = [0.0; 2];
     let mut transitions = [0.0; 2];
     for (k, edge) in [first_edge, first_edge.opposite()].into_iter().enumerate() {
-        let begin = timing.clock.rise_start(k);
-        let end = if k == 0 { timing.clock.rise_start(1) } else { timing.tstop };
-        let clock_at = crossing(time, clk, in_level, Edge::Rise, begin).ok_or_else(|| missing("clock crossing"))?;
+        let begin = starts[k];
+        let end = if k == 0 { starts[1] } else { tstop };
+        let related_at = crossing(time, input, in_level, related_edges[k], begin).ok_or_else(|| missing(&format!("crossing of {related} edge {}", k + 1)))?;
         let hits: Vec<(f64, Edge)> = crossings(time, out, out_level, begin).into_iter().filter(|(t, _)| *t < end).collect();
         if hits.is_empty() {
-            return Err(missing(&format!("{} after clock edge {}", edge.name(), k + 1)));
+            return Err(missing(&format!("{} after {related} edge {}", edge.name(), k + 1)));
         }
         if hits.len() > 1 || hits[0].1 != edge {
-            return Err(MeasureError::Error(format!("{output} crosses {} times after clock edge {}", hits.len(), k + 1)));
+            return Err(MeasureError::Error(format!("{output} crosses {} times after {related} edge {}", hits.len(), k + 1)));
         }
-        delays[k] = hits[0].0 - clock_at;
+        delays[k] = hits[0].0 - related_at;
         transitions[k] = transition(time, out, edge, 0.0, vdd, thresholds.slew_lower, thresholds.slew_upper, begin)
-            .ok_or_else(|| missing(&format!("{} transition after clock edge {}", edge.name(), k + 1)))?
+            .ok_or_else(|| missing(&format!("{} transition after {related} edge {}", edge.name(), k + 1)))?
             / thresholds.slew_derate;
     }
     let (rise, fall) = if inverting { (1, 0) } else { (0, 1) };

@@ -1,9 +1,9 @@
 //! Latch benches: enable-to-Q of the opening edge and transparent D-to-Q, both output edges in one transient.
 
 use super::bench::{self, Deck, Pulse, Thresholds};
-use super::ctoq::{grid, side_source, source_name, GridPoint, OutputEdges, CLOCK_START, DATA_EDGE};
+use super::ctoq::{grid, source_name, timing_bench, two_edges, GridPoint, OutputEdges, CLOCK_START, DATA_EDGE};
 use crate::cell::Cell;
-use crate::measure::{crossing, crossings, transition, value_at, Edge};
+use crate::measure::{crossings, value_at, Edge};
 use crate::spice::{Bench, MeasureError, Point, Waves};
 use anyhow::{bail, Result};
 
@@ -74,33 +74,13 @@ pub fn related_pin(cell: &Cell, arc: LatchArc) -> Option<String> {
 }
 
 /// The bench of one output of a latch, loaded at that output only
-pub fn latch_bench(cell: &Cell, ports: &[String], mut deck: Deck, key: String, corner: &str, vdd: f64, output: &str, first: &Timing, load: f64) -> Result<Bench> {
+pub fn latch_bench(cell: &Cell, ports: &[String], deck: Deck, key: String, corner: &str, vdd: f64, output: &str, first: &Timing, load: f64) -> Result<Bench> {
     if cell.kind != "latch" {
         bail!("{} is a {}; the latch bench takes latches", cell.name, cell.kind);
     }
     let enable = related_pin(cell, LatchArc::Enable).unwrap_or_default();
     let data = related_pin(cell, LatchArc::Data).unwrap_or_default();
-
-    // SUPPLIES AND INPUTS
-    for pin in cell.supplies() {
-        let level = if pin.direction == "power" { vdd } else { 0.0 };
-        deck.line(&format!("{} {} 0 {}", source_name(&pin.name), bench::node(&pin.name), bench::g(level)));
-    }
-    for pin in cell.inputs() {
-        let pulse = if pin.name == enable {
-            first.enable
-        } else if pin.name == data {
-            first.data
-        } else {
-            side_source(cell, &pin.name, vdd)
-        };
-        deck.line(&format!("{} {} 0 {}", source_name(&pin.name), bench::node(&pin.name), pulse.spice()));
-    }
-
-    // CELL AND LOAD
-    deck.line(&bench::instance(&cell.name, ports));
-    deck.line(&format!("cload {} 0 {}", bench::node(output), bench::g(load)));
-    Ok(Bench { key, corner: corner.to_string(), deck: deck.finish() })
+    Ok(timing_bench(cell, ports, deck, key, corner, vdd, output, &[(enable.as_str(), first.enable), (data.as_str(), first.data)], load))
 }
 
 pub fn latch_point(cell: &Cell, arc: LatchArc, label: String, output: &str, timing: &Timing, load: f64) -> Point {
@@ -143,28 +123,7 @@ pub fn measure_latch(waves: &Waves, related: &str, output: &str, timing: &Timing
     }
 
     // TWO EDGES
-    let in_level = thresholds.input * vdd;
-    let first_edge = if inverting { Edge::Fall } else { Edge::Rise };
-    let mut delays = [0.0; 2];
-    let mut transitions = [0.0; 2];
-    for (k, edge) in [first_edge, first_edge.opposite()].into_iter().enumerate() {
-        let begin = timing.starts[k];
-        let end = if k == 0 { timing.starts[1] } else { timing.tstop };
-        let related_at = crossing(time, input, in_level, timing.related_edges[k], begin).ok_or_else(|| missing(&format!("crossing of {related} edge {}", k + 1)))?;
-        let hits: Vec<(f64, Edge)> = crossings(time, out, out_level, begin).into_iter().filter(|(t, _)| *t < end).collect();
-        if hits.is_empty() {
-            return Err(missing(&format!("{} after {related} edge {}", edge.name(), k + 1)));
-        }
-        if hits.len() > 1 || hits[0].1 != edge {
-            return Err(MeasureError::Error(format!("{output} crosses {} times after {related} edge {}", hits.len(), k + 1)));
-        }
-        delays[k] = hits[0].0 - related_at;
-        transitions[k] = transition(time, out, edge, 0.0, vdd, thresholds.slew_lower, thresholds.slew_upper, begin)
-            .ok_or_else(|| missing(&format!("{} transition after {related} edge {}", edge.name(), k + 1)))?
-            / thresholds.slew_derate;
-    }
-    let (rise, fall) = if inverting { (1, 0) } else { (0, 1) };
-    Ok(OutputEdges { rise_delay: delays[rise], fall_delay: delays[fall], rise_transition: transitions[rise], fall_transition: transitions[fall] })
+    two_edges(time, input, out, related, output, timing.starts, timing.related_edges, timing.tstop, thresholds, vdd, inverting)
 }
 
 #[cfg(test)]
