@@ -1,33 +1,12 @@
 use necrun::netlist::{parse_file, Element};
 use necrun::rc::elmore;
-use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+use std::path::PathBuf;
 
-fn root() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-}
+mod common;
+use common::{fails, passes, root};
 
 fn scratch(name: &str) -> PathBuf {
-    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("crunch_cli");
-    std::fs::create_dir_all(&folder).unwrap();
-    folder.join(name)
-}
-
-fn necrun(args: &[&str]) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_necrun")).current_dir(root()).args(args).output().unwrap()
-}
-
-fn passes(args: &[&str]) -> String {
-    let output = necrun(args);
-    let stderr = String::from_utf8_lossy(&output.stderr);
-    assert!(output.status.success(), "necrun {args:?} failed: {stderr}");
-    String::from_utf8(output.stdout).unwrap()
-}
-
-fn fails(args: &[&str]) -> String {
-    let output = necrun(args);
-    assert!(!output.status.success(), "necrun {args:?} passed");
-    String::from_utf8(output.stderr).unwrap()
+    common::scratch("crunch_cli", name)
 }
 
 fn row<'a>(table: &'a str, step: &str) -> Vec<&'a str> {

@@ -1,0 +1,35 @@
+#![allow(dead_code)]
+
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+pub fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// A file in a scratch folder of the test binary
+pub fn scratch(folder: &str, name: &str) -> PathBuf {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder.join(name)
+}
+
+/// The built necrun, run from the project root
+pub fn necrun(args: &[&str]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_necrun")).current_dir(root()).args(args).output().unwrap()
+}
+
+/// Standard output of a run that must pass
+pub fn passes(args: &[&str]) -> String {
+    let output = necrun(args);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "necrun {args:?} failed: {stderr}");
+    String::from_utf8(output.stdout).unwrap()
+}
+
+/// Standard error of a run that must fail
+pub fn fails(args: &[&str]) -> String {
+    let output = necrun(args);
+    assert!(!output.status.success(), "necrun {args:?} passed");
+    String::from_utf8(output.stderr).unwrap()
+}
