@@ -3,7 +3,7 @@
 use crate::kit::Kit;
 use crate::netlist::{self, Element, Netlist, Subckt};
 use anyhow::{bail, Context, Result};
-use std::collections::{BTreeMap, HashMap};
+use std::collections::{BTreeMap, BTreeSet, HashMap, HashSet};
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
@@ -15,6 +15,9 @@ pub const MAX_BYTES: usize = 50_000;
 
 /// Relative tolerance on total gate width against the kit.
 pub const WIDTH_TOLERANCE: f64 = 1e-3;
+
+/// Parts of a line that mark a failure in Magic's log, matched without case
+pub const LOG_FAILURES: [&str; 5] = ["error", "couldn't", "can't", "unknown option", "invalid command"];
 
 #[derive(Debug, Clone, clap::Args)]
 pub struct ExtractArgs {
@@ -37,18 +40,34 @@ pub struct Summary {
     pub resistors: usize,
     pub capacitors: usize,
     pub bytes: usize,
+    pub nets: NetCounts,
+}
+
+/// One net summary of Magic's resistance extraction
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct NetCounts {
+    pub total: usize,
+    pub extracted: usize,
+    pub output: usize,
+}
+
+impl std::fmt::Display for NetCounts {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        write!(f, "{} of {} nets with resistance", self.output, self.total)
+    }
 }
 
 pub fn run(args: &ExtractArgs) -> Result<()> {
     let kit = Kit::from_env()?;
     let summary = extract(&kit, &args.cell, &args.out, &args.run_dir)?;
     println!(
-        "{}: {} devices ({} fingers, as the kit), {} resistors, {} capacitors, {:.1} KB in {}",
+        "{}: {} devices ({} fingers, as the kit), {} resistors, {} capacitors, {}, {:.1} KB in {}",
         summary.cell,
         summary.devices,
         summary.fingers,
         summary.resistors,
         summary.capacitors,
+        summary.nets,
         summary.bytes as f64 / 1000.0,
         summary.path.display()
     );
@@ -122,6 +141,8 @@ pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path) -> Result<Summ
     if !status.success() {
         bail!("magic failed ({status}) on {cell}; its log is {}", log_path.display());
     }
+    let log = std::fs::read_to_string(&log_path).with_context(|| format!("reading {}", log_path.display()))?;
+    let nets = check_magic_log(&log).with_context(|| format!("{cell}: Magic's log {}", log_path.display()))?;
     let raw_path = folder.join(format!("{cell}.spice"));
     if !raw_path.is_file() {
         bail!("magic wrote no {}; its log is {}", raw_path.display(), log_path.display());
@@ -145,7 +166,11 @@ pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path) -> Result<Summ
 
     // CHECK THE WRITTEN FILE
     let reread = netlist::parse_file(&path);
-    let written = reread.as_ref().map_err(|e| anyhow::anyhow!("{e:#}")).and_then(|n| check_extracted(kit_cell, n));
+    let written = reread.as_ref().map_err(|e| anyhow::anyhow!("{e:#}")).and_then(|n| {
+        let subckt = check_extracted(kit_cell, n)?;
+        check_resistance(subckt)?;
+        Ok(subckt)
+    });
     let written = match written {
         Ok(subckt) => subckt,
         Err(error) => {
@@ -163,6 +188,7 @@ pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path) -> Result<Summ
         resistors: count(|e| matches!(e, Element::Resistor { .. })),
         capacitors: count(|e| matches!(e, Element::Capacitor { .. })),
         bytes: text.len(),
+        nets,
     })
 }
 
@@ -288,6 +314,128 @@ pub fn check_extracted<'a>(kit_cell: &Subckt, extracted: &'a Netlist) -> Result<
     }
     compare_devices(kit_cell, subckt)?;
     Ok(subckt)
+}
+
+// MAGIC'S LOG
+
+/// Checks Magic's log and returns its last net summary.
+///
+/// `extract all` with resistance prints a summary of the labelled nets only, and
+/// `extresist all` prints a second one over every net, so the last summary counts. Every
+/// summary must be complete, and the last must give resistance to every net.
+pub fn check_magic_log(text: &str) -> Result<NetCounts> {
+    for (number, line) in text.lines().enumerate() {
+        let lower = line.to_ascii_lowercase();
+        if LOG_FAILURES.iter().any(|failure| lower.contains(failure)) {
+            bail!("line {} reports a failure: {}", number + 1, line.trim());
+        }
+    }
+
+    // summaries
+    let mut summaries: Vec<(usize, [Option<usize>; 3])> = Vec::new(); // first line, then total, extracted, output
+    for (number, line) in text.lines().enumerate() {
+        let line = line.trim();
+        let (slot, rest, fraction) = if let Some(rest) = line.strip_prefix("Total Nets:") {
+            (0, rest, false)
+        } else if let Some(rest) = line.strip_prefix("Nets extracted:") {
+            (1, rest, true)
+        } else if let Some(rest) = line.strip_prefix("Nets output:") {
+            (2, rest, true)
+        } else {
+            continue;
+        };
+        let Some(count) = parse_count(rest, fraction) else {
+            bail!("line {} of the net summary does not parse: {line}", number + 1);
+        };
+        if slot == 0 {
+            summaries.push((number + 1, [Some(count), None, None]));
+            continue;
+        }
+        let Some((_, counts)) = summaries.last_mut() else {
+            bail!("line {} comes before any Total Nets line: {line}", number + 1);
+        };
+        if counts[slot].replace(count).is_some() {
+            bail!("line {} repeats a count of the net summary: {line}", number + 1);
+        }
+    }
+
+    let mut last = None;
+    for (first_line, counts) in &summaries {
+        let [Some(total), Some(extracted), Some(output)] = *counts else {
+            bail!("the net summary from line {first_line} lacks Nets extracted or Nets output");
+        };
+        last = Some((*first_line, NetCounts { total, extracted, output }));
+    }
+    let Some((first_line, nets)) = last else {
+        bail!("no net summary (Total Nets, Nets extracted, Nets output)");
+    };
+    if nets.output < nets.total {
+        bail!("the last net summary (line {first_line}) gives resistance to {} of {} nets", nets.output, nets.total);
+    }
+    Ok(nets)
+}
+
+/// A count, followed by a fraction in parentheses where `fraction` is set
+fn parse_count(rest: &str, fraction: bool) -> Option<usize> {
+    let mut words = rest.split_whitespace();
+    let count = words.next()?.parse().ok()?;
+    if fraction {
+        let value: f64 = words.next()?.strip_prefix('(')?.strip_suffix(')')?.parse().ok()?;
+        if !value.is_finite() {
+            return None;
+        }
+    }
+    words.next().is_none().then_some(count)
+}
+
+// NETS WITHOUT RESISTORS
+
+/// Fails on a net without resistors unless it is the shared diffusion of a series stack.
+///
+/// Magic rightly keeps the diffusion between two devices in series as one node, since no
+/// wire joins them. Such a net may hold only drain and source pins of at most two
+/// devices. A gate or bulk pin, or a third device, means wire that was not extracted.
+pub fn check_resistance(subckt: &Subckt) -> Result<()> {
+    let mut nets = UnionFind::default();
+    for element in &subckt.elements {
+        if let Element::Resistor { a, b, .. } = element {
+            nets.join(&a.to_ascii_lowercase(), &b.to_ascii_lowercase());
+        }
+    }
+    let mut wired = HashSet::new();
+    for element in &subckt.elements {
+        if let Element::Resistor { a, .. } = element {
+            wired.insert(nets.find(&a.to_ascii_lowercase()));
+        }
+    }
+
+    // a net without resistors is a single node
+    let mut bare: BTreeMap<String, Vec<(&str, &str)>> = BTreeMap::new();
+    for element in &subckt.elements {
+        let Element::Device { name, nodes, .. } = element else { continue };
+        for (position, node) in nodes.iter().enumerate() {
+            let node = node.to_ascii_lowercase();
+            if wired.contains(&nets.find(&node)) {
+                continue;
+            }
+            let pin = ["drain", "gate", "source", "bulk"].get(position).copied().unwrap_or("extra pin");
+            bare.entry(node).or_default().push((name.as_str(), pin));
+        }
+    }
+
+    let mut misses = Vec::new();
+    for (node, pins) in &bare {
+        let devices: BTreeSet<&str> = pins.iter().map(|(device, _)| *device).collect();
+        let diffusion = pins.iter().all(|(_, pin)| matches!(*pin, "drain" | "source"));
+        if !diffusion || devices.len() > 2 {
+            let list: Vec<String> = pins.iter().map(|(device, pin)| format!("{device} {pin}")).collect();
+            misses.push(format!("{node}: {}", list.join(", ")));
+        }
+    }
+    if !misses.is_empty() {
+        bail!("nets of {} without resistors:\n  {}", subckt.name, misses.join("\n  "));
+    }
+    Ok(())
 }
 
 // DEVICE COMPARISON
@@ -462,6 +610,101 @@ impl UnionFind {
         let (a, b) = (self.find(a), self.find(b));
         if a != b {
             self.parent[a.max(b)] = a.min(b);
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const LOG: &str = "\
+Magic 8.3 revision 629 - Compiled on Thu Jan  1 00:00:01 UTC 1970.
+WARNING: RLIMIT_NOFILE is above 1024 and Tcl_Version<9 this may cause runtime issues [rlim_cur=20000]
+Warning: Calma reading is not undoable!  I hope that's OK.
+Reading \"sg13g2_a21oi_1\".
+CIF file read warning: CIF style sg13g2(): units rescaled by factor of 5 / 1
+Extracting sg13g2_dfrbp_1 into sg13g2_dfrbp_1.ext:
+Adding  RESET_B; Tnew = 0.06ns, Told = 0.00ns
+Total Nets: 22
+Nets extracted: 7 (0.318182)
+Nets output: 7 (0.318182)
+exttosim finished.
+extresist threshold 0.0 tolerance 10.0 simplify off
+Total Nets: 22
+Nets extracted: 22 (1.000000)
+Nets output: 22 (1.000000)
+exttospice finished.
+";
+
+    fn fails(text: &str, reason: &str) {
+        let message = format!("{:#}", check_magic_log(text).unwrap_err());
+        assert!(message.contains(reason), "'{message}' does not name '{reason}'");
+    }
+
+    #[test]
+    fn last_summary_counts() {
+        assert_eq!(check_magic_log(LOG).unwrap(), NetCounts { total: 22, extracted: 22, output: 22 });
+        assert_eq!(check_magic_log(LOG).unwrap().to_string(), "22 of 22 nets with resistance");
+    }
+
+    #[test]
+    fn output_short_of_total() {
+        let short = LOG.replace("Nets output: 22 (1.000000)", "Nets output: 21 (0.954545)");
+        fails(&short, "gives resistance to 21 of 22 nets");
+
+        // a complete first summary does not rescue a short last one
+        let first_full = short.replacen("Nets extracted: 7 (0.318182)\nNets output: 7 (0.318182)", "Nets extracted: 22 (1.000000)\nNets output: 22 (1.000000)", 1);
+        assert!(first_full.contains("Nets output: 22 (1.000000)\nexttosim"));
+        fails(&first_full, "gives resistance to 21 of 22 nets");
+
+        let only_first = LOG.split("extresist threshold").next().unwrap();
+        fails(only_first, "gives resistance to 7 of 22 nets");
+    }
+
+    #[test]
+    fn no_summary() {
+        fails("", "no net summary");
+        let without: String = LOG.lines().filter(|l| !l.contains("Nets")).map(|l| format!("{l}\n")).collect();
+        fails(&without, "no net summary");
+    }
+
+    #[test]
+    fn incomplete_summary() {
+        fails(&LOG.replace("Nets output: 22 (1.000000)\n", ""), "net summary from line 13 lacks");
+        fails(&LOG.replace("Nets extracted: 7 (0.318182)\n", ""), "net summary from line 8 lacks");
+        fails(&LOG.replacen("Total Nets: 22\n", "", 1), "line 8 comes before any Total Nets line");
+        fails(&LOG.replace("Nets output: 7 (0.318182)", "Nets extracted: 7 (0.318182)"), "line 10 repeats");
+    }
+
+    #[test]
+    fn garbled_summary() {
+        for (old, new) in [
+            ("Total Nets: 22\nNets extracted: 22", "Total Nets: twenty-two\nNets extracted: 22"),
+            ("Nets output: 22 (1.000000)", "Nets output: 22"),
+            ("Nets output: 22 (1.000000)", "Nets output: 22 (one)"),
+            ("Nets output: 22 (1.000000)", "Nets output: 22 1.000000"),
+            ("Nets output: 22 (1.000000)", "Nets output: 22 (1.000000) nets"),
+            ("Nets extracted: 22 (1.000000)", "Nets extracted: -22 (1.000000)"),
+            ("Nets extracted: 22 (1.000000)", "Nets extracted: 22 (nan)"),
+        ] {
+            assert!(LOG.contains(old));
+            fails(&LOG.replacen(old, new, 1), "of the net summary does not parse");
+        }
+    }
+
+    #[test]
+    fn error_lines() {
+        for line in [
+            "Error parsing \"x.tcl\": invalid command name \"foo\"",
+            "invalid command name \"foo\"",
+            "Unknown option: bogus",
+            "Cell nosuchcell couldn't be read",
+            "Couldn't find def corresponding to box",
+            "can't read \"x\": no such variable",
+        ] {
+            let text = LOG.replace("exttosim finished.\n", &format!("exttosim finished.\n{line}\n"));
+            fails(&text, &format!("line 12 reports a failure: {line}"));
         }
     }
 }

@@ -1,4 +1,5 @@
-use necrun::extract::{check_extracted, check_size, compare_devices, order_ports, sort_capacitors, MAX_BYTES};
+use necrun::extract::{check_extracted, check_resistance, check_size, compare_devices, order_ports, sort_capacitors, MAX_BYTES};
+use std::collections::{HashMap, HashSet};
 use necrun::kit::Kit;
 use necrun::netlist::{self, Element, Subckt};
 use std::path::{Path, PathBuf};
@@ -166,6 +167,96 @@ fn garbled_devices() {
     assert!(message.contains("ports a and b"), "{message}");
 }
 
+// NETS WITHOUT RESISTORS
+
+/// An and gate whose nand pull-down is a series stack sharing the diffusion a_10_20#
+const STACK: &str = "\
+.subckt nokit_and2_1 X A B VDD VSS
+X0 a_20_40#.t0 A.t0 a_10_20# VSS.t0 sg13_lv_nmos w=0.42u l=0.13u
+X1 a_10_20# B.t0 VSS.t1 VSS.t0 sg13_lv_nmos w=0.42u l=0.13u
+X2 a_20_40#.t1 A.t1 VDD.t0 VDD.t0 sg13_lv_pmos w=0.42u l=0.13u
+X3 a_20_40#.t1 B.t1 VDD.t1 VDD.t0 sg13_lv_pmos w=0.42u l=0.13u
+X4 X.t0 a_20_40#.t2 VSS.t2 VSS.t0 sg13_lv_nmos w=0.74u l=0.13u
+X5 X.t1 a_20_40#.t2 VDD.t2 VDD.t0 sg13_lv_pmos w=1.12u l=0.13u
+R0 A A.t0 12
+R1 A A.t1 14
+R2 B B.t0 11
+R3 B B.t1 13
+R4 a_20_40#.t0 a_20_40#.t1 20
+R5 a_20_40#.t1 a_20_40#.t2 30
+R6 X X.t0 2
+R7 X X.t1 2
+R8 VSS VSS.t0 1
+R9 VSS VSS.t1 1
+R10 VSS VSS.t2 1
+R11 VDD VDD.t0 1
+R12 VDD VDD.t1 1
+R13 VDD VDD.t2 1
+C0 a_20_40#.t2 0 0.5f
+C1 a_10_20# 0 0.1f
+.ends
+";
+
+fn stack(replacements: &[(&str, &str)]) -> Subckt {
+    let mut text = STACK.to_string();
+    for (old, new) in replacements {
+        assert!(text.contains(old), "{old}");
+        text = text.replacen(old, new, 1);
+    }
+    subckt(&text)
+}
+
+fn bare_net(extracted: &Subckt, reason: &str) {
+    let message = format!("{:#}", check_resistance(extracted).unwrap_err());
+    assert!(message.contains(reason), "'{message}' does not name '{reason}'");
+}
+
+#[test]
+fn shared_diffusion_of_two_devices() {
+    check_resistance(&stack(&[])).unwrap();
+
+    // a drain on a net of its own has no wire either
+    check_resistance(&stack(&[("R4 a_20_40#.t0 a_20_40#.t1 20\n", "")])).unwrap();
+}
+
+#[test]
+fn gate_on_a_net_without_resistors() {
+    let cut = stack(&[("R5 a_20_40#.t1 a_20_40#.t2 30\n", "")]);
+    bare_net(&cut, "nets of nokit_and2_1 without resistors:\n  a_20_40#.t2: X4 gate, X5 gate");
+
+    // one gate beside two diffusion pins
+    let gated = stack(&[("X4 X.t0 a_20_40#.t2", "X4 X.t0 a_10_20#")]);
+    bare_net(&gated, "a_10_20#: X0 source, X1 drain, X4 gate");
+}
+
+#[test]
+fn three_devices_on_a_net_without_resistors() {
+    let third = "X6 a_10_20# B.t0 VSS.t1 VSS.t0 sg13_lv_nmos w=0.42u l=0.13u\nR0";
+    bare_net(&stack(&[("R0", third)]), "a_10_20#: X0 source, X1 drain, X6 drain");
+
+    let bulk = stack(&[("X1 a_10_20# B.t0 VSS.t1 VSS.t0", "X1 a_10_20# B.t0 VSS.t1 a_10_20#")]);
+    bare_net(&bulk, "a_10_20#: X0 source, X1 drain, X1 bulk");
+}
+
+#[test]
+fn magic_outputs_with_and_without_inner_resistance() {
+    let read = |name: &str| {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name);
+        netlist::parse_file(&path).unwrap().subckts.remove(0)
+    };
+
+    // labelled nets only: every inner net is one node
+    let labelled = read("netlist_magic_dfrbp_1.spice");
+    assert_eq!(labelled.elements.iter().filter(|e| matches!(e, Element::Resistor { .. })).count(), 90);
+    bare_net(&labelled, "a_298_337#: X2 drain, X4 source, X12 gate");
+    let message = format!("{:#}", check_resistance(&labelled).unwrap_err());
+    assert!(!message.contains("a_132_114#"), "{message}");
+
+    let full = read("crunch_dfrbp_1_magic.spice");
+    assert_eq!(full.elements.iter().filter(|e| matches!(e, Element::Resistor { .. })).count(), 128);
+    check_resistance(&full).unwrap();
+}
+
 // PORTS, SIZE, ORDER
 
 #[test]
@@ -257,7 +348,7 @@ fn kit() -> Kit {
     Kit::at(Path::new(&std::env::var("PDK_ROOT").expect("PDK_ROOT is not set"))).unwrap()
 }
 
-fn extracts(cell: &str, devices: usize) -> (PathBuf, String) {
+fn extracts(cell: &str, devices: usize) -> (PathBuf, String, String) {
     let folder = scratch(cell);
     let output = necrun_extract(cell, &folder, None);
     let stdout = String::from_utf8_lossy(&output.stdout).to_string();
@@ -275,20 +366,65 @@ fn extracts(cell: &str, devices: usize) -> (PathBuf, String) {
     let subckt = check_extracted(kit_cell, &extracted).unwrap();
     assert_eq!(subckt.ports, kit_cell.ports);
     assert_eq!(subckt.devices().count(), devices);
-    (path, text)
+    check_resistance(subckt).unwrap();
+    (path, stdout, text)
+}
+
+/// The terminal nodes of one net that resistors join
+fn joined_terminals(subckt: &Subckt, net: &str) -> (usize, usize) {
+    let prefix = format!("{net}.t");
+    let terminals: HashSet<&str> = subckt
+        .devices()
+        .filter_map(|e| match e {
+            Element::Device { nodes, .. } => Some(nodes),
+            _ => None,
+        })
+        .flatten()
+        .map(String::as_str)
+        .filter(|node| node.starts_with(&prefix))
+        .collect();
+
+    let mut neighbours: HashMap<&str, Vec<&str>> = HashMap::new();
+    for element in &subckt.elements {
+        if let Element::Resistor { a, b, .. } = element {
+            neighbours.entry(a).or_default().push(b);
+            neighbours.entry(b).or_default().push(a);
+        }
+    }
+    let Some(&start) = terminals.iter().min() else { return (0, 0) };
+    let mut seen = HashSet::from([start]);
+    let mut queue = vec![start];
+    while let Some(node) = queue.pop() {
+        for &next in neighbours.get(node).into_iter().flatten() {
+            if seen.insert(next) {
+                queue.push(next);
+            }
+        }
+    }
+    let joined = terminals.iter().filter(|node| seen.contains(*node) && neighbours.contains_key(*node)).count();
+    (terminals.len(), joined)
 }
 
 #[test]
 fn extracts_dfrbp_1() {
-    let (_, text) = extracts("sg13g2_dfrbp_1", 34);
+    let (_, stdout, text) = extracts("sg13g2_dfrbp_1", 34);
     assert!(text.contains("\n.subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n"));
+    assert!(stdout.contains(", 128 resistors, "), "{stdout}");
+    assert!(stdout.contains(", 22 of 22 nets with resistance, "), "{stdout}");
+
+    // an inner net carries its own resistors
+    let subckt = netlist::parse_str(&text, "out.spice").unwrap().subckts.remove(0);
+    let (terminals, joined) = joined_terminals(&subckt, "a_298_337");
+    assert!(terminals >= 3, "{terminals} terminal nodes of a_298_337");
+    assert_eq!(joined, terminals);
 }
 
 #[test]
 fn extracts_dfrbp_2_with_split_fingers() {
     let kit_netlist = netlist::parse_file(&kit().spice()).unwrap();
     assert_eq!(kit_netlist.subckt("sg13g2_dfrbp_2").unwrap().devices().count(), 34);
-    extracts("sg13g2_dfrbp_2", 38);
+    let (_, stdout, _) = extracts("sg13g2_dfrbp_2", 38);
+    assert!(stdout.contains(", 22 of 22 nets with resistance, "), "{stdout}");
 }
 
 #[test]
@@ -376,20 +512,57 @@ fn magic_crash_fails() {
     assert!(!folder.join("out/sg13g2_dfrbp_1.spice").exists());
 }
 
+/// The net summary of a full extraction, as the stand-in prints it
+const SUMMARY: &str = "printf 'Total Nets: 22\\nNets extracted: 22 (1.000000)\\nNets output: 22 (1.000000)\\n'";
+
 #[test]
 fn magic_without_output_fails() {
     let folder = scratch("magic_silent");
-    let path = fake_magic(&folder, "exit 0");
+    let path = fake_magic(&folder, SUMMARY);
     fails_with(&necrun_extract("sg13g2_dfrbp_1", &folder, Some(Path::new(&path))), "magic wrote no");
+}
+
+#[test]
+fn magic_log_fails() {
+    let folder = scratch("magic_log");
+    let netlist = format!("cp {}/tests/cases/crunch_dfrbp_1_magic.spice sg13g2_dfrbp_1.spice", env!("CARGO_MANIFEST_DIR"));
+
+    let path = fake_magic(&folder, &netlist);
+    fails_with(&necrun_extract("sg13g2_dfrbp_1", &folder, Some(Path::new(&path))), "no net summary");
+    assert!(!folder.join("out/sg13g2_dfrbp_1.spice").exists());
+
+    let short = SUMMARY.replace("Nets output: 22 (1.000000)", "Nets output: 21 (0.954545)");
+    let path = fake_magic(&folder, &format!("{short}\n{netlist}"));
+    fails_with(&necrun_extract("sg13g2_dfrbp_1", &folder, Some(Path::new(&path))), "gives resistance to 21 of 22 nets");
+
+    let path = fake_magic(&folder, &format!("{SUMMARY}\necho \"Couldn't find def corresponding to box\"\n{netlist}"));
+    fails_with(&necrun_extract("sg13g2_dfrbp_1", &folder, Some(Path::new(&path))), "reports a failure: Couldn't find def");
+    assert!(!folder.join("out/sg13g2_dfrbp_1.spice").exists());
+
+    // the committed full extraction passes every check
+    let path = fake_magic(&folder, &format!("{SUMMARY}\n{netlist}"));
+    let output = necrun_extract("sg13g2_dfrbp_1", &folder, Some(Path::new(&path)));
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(stdout.contains("128 resistors, 90 capacitors, 22 of 22 nets with resistance"), "{stdout}");
+}
+
+#[test]
+fn magic_output_without_inner_resistance_fails() {
+    let folder = scratch("magic_labelled");
+    let body = format!("{SUMMARY}\ncp {}/tests/cases/netlist_magic_dfrbp_1.spice sg13g2_dfrbp_1.spice", env!("CARGO_MANIFEST_DIR"));
+    let path = fake_magic(&folder, &body);
+    fails_with(&necrun_extract("sg13g2_dfrbp_1", &folder, Some(Path::new(&path))), "a_298_337#: X2 drain");
+    assert!(!folder.join("out/sg13g2_dfrbp_1.spice").exists());
 }
 
 #[test]
 fn garbled_magic_output_fails() {
     let folder = scratch("magic_garbled");
-    let path = fake_magic(&folder, "printf '.subckt sg13g2_dfrbp_1 Q\\nL1 Q 0 1n\\n.ends\\n' > sg13g2_dfrbp_1.spice");
+    let path = fake_magic(&folder, &format!("{SUMMARY}\nprintf '.subckt sg13g2_dfrbp_1 Q\\nL1 Q 0 1n\\n.ends\\n' > sg13g2_dfrbp_1.spice"));
     fails_with(&necrun_extract("sg13g2_dfrbp_1", &folder, Some(Path::new(&path))), "sg13g2_dfrbp_1.spice:2: L1");
 
-    let path = fake_magic(&folder, "printf '.subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\\n.ends\\n' > sg13g2_dfrbp_1.spice");
+    let path = fake_magic(&folder, &format!("{SUMMARY}\nprintf '.subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\\n.ends\\n' > sg13g2_dfrbp_1.spice"));
     fails_with(&necrun_extract("sg13g2_dfrbp_1", &folder, Some(Path::new(&path))), "devices of sg13g2_dfrbp_1 differ");
     assert!(!folder.join("out/sg13g2_dfrbp_1.spice").exists());
 }

@@ -14,7 +14,14 @@ extract all
 # RESISTANCE
 ext2sim labels on
 ext2sim
+extresist threshold 0
 extresist tolerance 10
+extresist simplify off
+# extresist simplify reports nothing when asked, so the line gives the value set
+puts "extresist threshold [extresist threshold] tolerance [extresist tolerance] simplify off"
+
+# Without a box, extresist treats only the labelled nets and leaves every inner net one node.
+select top cell
 extresist all
 
 # SPICE

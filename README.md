@@ -44,6 +44,41 @@ the committed samples are compared with every rebuild. `signoff run signoff/libr
 every cell that `necrun library` has built; it runs outside CI, and its reports are in
 `doc/results/`.
 
+## Extraction
+
+`necrun extract CELL` reads the cell from the kit's GDS into Magic and extracts it with wire
+resistance. Resistance extraction covers the whole cell, because `extresist all` with no box set
+treats only the labelled nets and leaves every inner net one node. The script therefore selects the
+top cell first and sets threshold 0, tolerance 10 and simplify off, and prints these settings into
+Magic's log (`build/run/extract/CELL/magic.log`). The netlist is written with the ports in the
+kit's order and the capacitors sorted, so two runs give the same file.
+
+The command fails, and leaves no netlist, when:
+
+- a line of Magic's log contains `error`, `couldn't`, `can't`, `unknown option` or `invalid command`
+  in any case (the usual warnings of a run pass),
+- the log has no net summary (`Total Nets`, `Nets extracted`, `Nets output`), a summary lacks a
+  line or a line does not parse, or the last summary has fewer output nets than total nets,
+- the netlist is 50,000 bytes or more,
+- the ports differ from the kit's, or the devices differ in ng × m or in total width (to 1e-3) for
+  a model and gate net,
+- a net without resistors holds a gate or bulk pin, or pins of more than two devices.
+
+The first summary in the log comes from `extract all` and covers the labelled nets only, so the last
+one is judged. Magic still leaves a few nets as a single node. These are the shared diffusion
+between two devices in series (such as `a_132_114` of sg13g2_dfrbp_1, source of one device and
+drain of the other), which has no wire, and the last check accepts them. The six cells of `cells/`
+extract as follows.
+
+| cell | nets | resistors | capacitors | single-node nets | size |
+|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 22 | 128 | 90 | 5 | 10.8 KB |
+| sg13g2_dfrbp_2 | 22 | 145 | 97 | 5 | 11.9 KB |
+| sg13g2_dfrbpq_1 | 21 | 114 | 82 | 5 | 9.9 KB |
+| sg13g2_dlhq_1 | 14 | 114 | 66 | 1 | 7.4 KB |
+| sg13g2_dllrq_1 | 16 | 92 | 62 | 5 | 6.9 KB |
+| sg13g2_sdfbbp_1 | 34 | 268 | 165 | 11 | 18.6 KB |
+
 ## Crates
 
 clap, nalgebra, rayon, libloading, serde, serde_json, toml, csv, sha2 and liberty-db (MIT licensed)
