@@ -110,10 +110,12 @@ Four more cases came from a second reading of the plan and the specification.
      - TICER+ charges each short from one root, so the series resistance of a second driver of an
        output net is shorted nearly free (20 Ω booked at 2 fs against about 6 ps at 0.3 pF).
      - high
-     - Open. The error of a short must be charged from every terminal that can drive the net, and the
-       self-check repeated from each.
-     - ``tests/cases/crunch_two_drivers.spice``, kept as a known miss in ``tests/crunch_cases.rs`` and
-       listed in ``signoff/pending``.
+     - Every drain and source terminal of a net rooted at a terminal is a driver. Each short is
+       charged on the whole net from every driver, and the self-check after TICER+ solves the first
+       moment from each.
+     - ``tests/cases/crunch_two_drivers.spice`` in ``tests/crunch_cases.rs``
+       (``second_driver_resistance_is_charged_for_the_port_load``: the 20 Ω stays), and the Q net of
+       sg13g2_dfrbp_1 (``dfrbp_1_q_net_carries_the_port_load``: both drain resistors stay at 0.3 pF).
    * - 15
      - The result cache key left out the contents of included netlists and model files, so a netlist
        crunched again at another τ at the same path met the old results.
@@ -129,3 +131,57 @@ Four more cases came from a second reading of the plan and the specification.
      - CI allows 2,400 transients, derived in the ``Makefile`` from the measured 2-core CI time.
      - ``tests/transient_budget.sh`` in CI.
 
+
+Repair of the extraction and of the TICER+ bounds
+-------------------------------------------------
+
+Rows 17 and 21 come from the second round of the plan's review, which we number as it does. Rows 23
+and 24 are the two faults found in the full extraction and in the printed crunch error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The child-resistor raise blows up a second driver's branch. On the output bar tP, 1 Ω, Q,
+       1.2 Ω, tN (0.5 fF at each drain, 1 fF and 0.3 pF at Q, t = 8 ps) the 1.2 Ω would be raised by
+       603 Ω, which moves Q's first moment seen from tN from 0.36 ps to 182 ps.
+     - high
+     - A child whose subtree holds another driver is never raised. Its subtree books the short's Δ
+       instead, and every short is charged from every driver on the whole net.
+     - ``tests/cases/crunch_output_bar.spice`` (``output_bar_books_the_second_drain``: the 1 Ω goes
+       first at 301.5 fs, the 1.2 Ω stays, Q from tN keeps 361.8 fs) and
+       ``driver_below_a_child_stops_the_raise`` in ``src/rc/tests.rs``.
+   * - 21
+     - The extraction check reads the wrong summary. Magic prints one after ``extract all`` (7 of 22
+       nets) and one after ``extresist all``, and a net can be counted as extracted but not written.
+     - medium
+     - The last summary is read, ``Nets output`` must equal ``Total Nets``, an error line in the log
+       fails, and after writing a net without resistors may only be the shared diffusion of two
+       devices.
+     - Log-text tests in ``src/extract.rs``, the bare-net tests and ``extracts_dfrbp_1`` (22 of 22
+       nets, 128 resistors, resistors between the terminals of ``a_298_337``) in ``tests/extract.rs``.
+   * - 23
+     - ``extresist all`` without a box treats only the 7 labelled nets of sg13g2_dfrbp_1, so every
+       inner net stayed one node (90 resistors in place of 128) and every library was characterised on
+       an incomplete netlist (Q fall 289.0 ps against 278.3 ps with every net).
+     - high
+     - The script selects the top cell before ``extresist all`` and sets threshold 0, tolerance 10 and
+       simplify off, logged in Magic's log. The five built cells were characterised again.
+     - ``extracts_dfrbp_1`` and ``magic_output_without_inner_resistance_fails`` in ``tests/extract.rs``, and the library
+       report of the cells at tt.
+   * - 24
+     - TICER+ leaves links out of the bound, so on a net whose links carry current the printed worst
+       error is below the real first-moment change (93.589 fs printed, 93.868 fs at P0 of a random
+       mesh).
+     - high
+     - Every short is charged on the whole net with its links, and the self-check after TICER+ solves
+       the written netlist's first moments from every driver against the booked errors.
+     - ``tests/cases/ticer_plus_links.spice`` (``links_are_charged_on_the_whole_net``, against a
+       separate solve of the input and the crunched netlist at five values of t) and
+       ``whole_net_check_just_past_its_limit`` in ``src/rc/tests.rs``.

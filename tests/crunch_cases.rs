@@ -267,21 +267,23 @@ fn dfrbp_1_q_net_carries_the_port_load() {
     let roles = Roles::from_cell(&cell);
     let loaded = Settings { tau: 8.0 * PS, fill: 0, port_load: 0.3e-12, max_shorts: None };
 
-    // Q.t0 (1.12 um drain) roots the net; Q.t1 with 0.06061 fF goes first, then Q with
-    // 0.65759 fF of its own, Q.t1 and the load hangs on 5.7597 ohm
-    let first = 9.02986 * 0.06061 * FS;
+    // Q.t0 (1.12 um drain) roots the net. Q.t1, the NMOS drain, is a second driver: seen from
+    // it, its 9.02986 ohm carries Q with 0.65759 fF, Q.t0 with 0.08648 fF and the load, so
+    // neither resistor can go. Q into Q.t0 is the cheaper at 5.7597 ohm times Q, Q.t1 and the load.
     let report = crunch_with("crunch_dfrbp_1_magic.spice", &roles, &loaded);
-    let q: Vec<_> = report.shorts().filter(|s| s.net == "Q").collect();
-    assert_eq!(q.len(), 1);
-    assert_close("Q.t1 into Q", q[0].error, first);
-    assert_close("one more short", report.next_error.unwrap(), first + 5.7597 * (0.71820 * FS + 0.3e-12));
+    assert_eq!(report.shorts().filter(|s| s.net == "Q").count(), 0);
+    assert_close("one more short", report.next_error.unwrap(), 5.7597 * (0.71820 * FS + 0.3e-12));
     assert_close("drain to port", resistance(&report.subckt, "Q.t0", "Q"), 5.7597);
+    assert_close("second drain to port", resistance(&report.subckt, "Q.t1", "Q"), 9.02986);
 
+    // bare: Q into Q.t0 books its delta on Q.t1 as well, then Q.t1 goes for what it sees
     let report = crunch_with("crunch_dfrbp_1_magic.spice", &roles, &Settings { port_load: 0.0, ..loaded });
     let q: Vec<_> = report.shorts().filter(|s| s.net == "Q").collect();
     assert_eq!(q.len(), 2);
-    assert_eq!((q[1].child.as_str(), q[1].parent.as_str()), ("Q", "Q.t0"));
-    assert_close("bare drain to port", q[1].error, first + 5.7597 * 0.71820 * FS);
+    assert_eq!((q[0].child.as_str(), q[0].parent.as_str()), ("Q", "Q.t0"));
+    assert_close("bare drain to port", q[0].error, 5.7597 * 0.71820 * FS);
+    assert_eq!((q[1].child.as_str(), q[1].parent.as_str()), ("Q.t1", "Q"));
+    assert_close("second drain", q[1].error, 9.02986 * (0.65759 + 0.08648) * FS + 5.7597 * 0.08648 * FS);
 }
 
 // PER-NET TABLE
@@ -311,18 +313,187 @@ fn net_table_keeps_nets_apart() {
     let worst = report.nets.iter().map(|r| r.error).fold(0.0, f64::max);
     assert_close("worst net error", worst, last.error);
     let q = report.nets.iter().find(|r| r.net == "Q").unwrap();
-    assert_eq!(q.plus.1, 1, "the drain-to-port resistor of Q stays for the 0.3 pF port load");
+    assert_eq!(q.plus.1, 2, "both drain resistors of Q stay for the 0.3 pF port load");
 }
 
 // SECOND DRIVER OF AN OUTPUT NET
 
 /// When Q falls, the NMOS drives the 0.3 pF port load through its 20 ohm, so shorting that
 /// resistor moves the delay by about 20 ohm x 0.301 pF = 6.0 ps, far over the 0.8 ps bound at
-/// t = 8 ps. TICER+ roots the net at the wider PMOS drain and books only 20 ohm x 0.1 fF.
+/// t = 8 ps, although seen from the PMOS drain that roots the tree it costs 20 ohm x 0.1 fF.
 #[test]
-#[ignore = "known miss: TICER+ bounds the error from one root only; the second driver's resistor is shorted for 2 fs"]
 fn second_driver_resistance_is_charged_for_the_port_load() {
     let roles = Roles { inputs: vec!["A".into()], outputs: vec!["Q".into()], supplies: vec!["VDD".into(), "VSS".into()], root: None };
     let report = crunch_with("crunch_two_drivers.spice", &roles, &Settings { tau: 8.0 * PS, fill: 0, port_load: 0.3e-12, max_shorts: None });
     assert_close("NMOS drain resistor", resistance(&report.subckt, "Q", "Q.t1"), 20.0);
+}
+
+#[test]
+fn output_bar_books_the_second_drain() {
+    let roles = Roles { inputs: vec!["A".into()], outputs: vec!["Q".into()], supplies: vec!["VDD".into(), "VSS".into()], root: None };
+    let settings = Settings { tau: 8.0 * PS, fill: 0, port_load: 0.3e-12, max_shorts: Some(1) };
+    let bar = case("crunch_output_bar.spice");
+    let loads = [("Q", 0.3e-12)];
+
+    // the 1 ohm costs 301.5 fs from tP and the 1.2 ohm 361.8 fs from tN
+    let report = crunch_with("crunch_output_bar.spice", &roles, &settings);
+    let first = report.shorts().next().unwrap();
+    assert_eq!((first.child.as_str(), first.parent.as_str()), ("Q", "tP"));
+    assert_close("first short", first.error, 301.5 * FS);
+    assert!(first.updated.is_empty(), "{first:?}");
+    assert_eq!(resistance(&report.subckt, "Q", "tN"), 1.2);
+
+    // seen from tN, Q keeps its 0.36 ps where a raise by 603 ohm would give 182 ps
+    let before = hand_moments(&bar, "tN", &loads);
+    let after = hand_moments(&report.subckt, "tN", &loads);
+    assert_close("Q from tN before", before["q"], 1.2 * 301.5 * FS);
+    assert_close("Q from tN after", after["q"], 1.2 * 301.5 * FS);
+
+    let report = crunch_with("crunch_output_bar.spice", &roles, &Settings { max_shorts: None, ..settings });
+    assert_eq!(report.last().nodes, 1 + 3, "the bar and three single-node nets");
+    assert_close("worst error", report.last().error, (1.2 * 301.5 + 0.5) * FS);
+    for driver in ["tP", "tN"] {
+        let before = hand_moments(&bar, driver, &loads);
+        // both drains merge into Q and take its name
+        let after = hand_moments(&report.subckt, "Q", &loads);
+        for node in ["tp", "q", "tn"] {
+            assert!((after["q"] - before[node]).abs() <= report.last().error * (1.0 + 1e-9), "{node} from {driver}");
+        }
+    }
+}
+
+// LINKS
+
+/// Every port of the net, solved apart on the input and on the crunched netlist, moves by no
+/// more than the printed worst error
+#[test]
+fn links_are_charged_on_the_whole_net() {
+    let mesh = case("ticer_plus_links.spice");
+    let before = hand_moments(&mesh, "S", &[]);
+    assert!((before["p0"] - 93.868 * FS).abs() < 0.0005 * FS, "P0 {:e}", before["p0"]);
+
+    let report = crunch("ticer_plus_links.spice", "S", 8.0 * PS, 0, None);
+    assert_eq!(report.nets[0].plus, (1, 0));
+    let last = report.shorts().last().unwrap();
+    assert!((last.delta - 93.589 * FS).abs() < 0.0005 * FS, "tree delta of the last short {:e}", last.delta);
+    assert!(report.last().error >= before["p0"] * (1.0 - 1e-9), "printed {:e}", report.last().error);
+
+    for tau in [0.5, 1.0, 2.0, 4.0, 8.0] {
+        let report = crunch("ticer_plus_links.spice", "S", tau * PS, 0, None);
+        let after = hand_moments(&report.subckt, "S", &[]);
+        for port in ["p0", "p1", "p2", "p3", "p4", "p5"] {
+            let moved = (after[port] - before[port]).abs();
+            assert!(moved <= report.nets[0].error * (1.0 + 1e-9), "{port} at {tau} ps moved {moved:e}, printed {:e}", report.nets[0].error);
+        }
+    }
+}
+
+#[test]
+fn spanning_tree_follows_resistance_not_names() {
+    let subckt = case("ticer_plus_loop_names.spice");
+    let roles = Roles { root: Some("S".into()), ..Roles::default() };
+    let graph = necrun::rc::graph::Graph::build(&subckt, &roles, 0.0).unwrap();
+    let forest = necrun::rc::plus::Forest::grow(&graph).unwrap();
+    let net = graph.nodes[graph.at("S")].net;
+    let links: Vec<(String, String)> =
+        forest.links[net].iter().map(|l| (graph.nodes[l.a].name.clone(), graph.nodes[l.b].name.clone())).collect();
+    assert_eq!(links, [("a".to_string(), "b".to_string())]);
+}
+
+// SEPARATE SOLVE
+
+/// First moments of the net of `source` by Gaussian elimination on the netlist text as read:
+/// 0 V sources join names, resistors make the net, and every capacitor with one end outside the
+/// net counts as grounded. Keys are lower-case names.
+fn hand_moments(subckt: &Subckt, source: &str, loads: &[(&str, f64)]) -> std::collections::HashMap<String, f64> {
+    use std::collections::HashMap;
+    let mut alias: HashMap<String, String> = HashMap::new();
+    fn find(alias: &HashMap<String, String>, name: &str) -> String {
+        let mut at = name.to_ascii_lowercase();
+        while let Some(next) = alias.get(&at) {
+            at = next.clone();
+        }
+        at
+    }
+    for element in &subckt.elements {
+        if let Element::VSource { plus, minus, .. } = element {
+            let (a, b) = (find(&alias, plus), find(&alias, minus));
+            if a != b {
+                alias.insert(a, b);
+            }
+        }
+    }
+
+    // the net: names reached from the source through resistors
+    let resistors: Vec<(String, String, f64)> = subckt
+        .elements
+        .iter()
+        .filter_map(|e| match e {
+            Element::Resistor { a, b, ohms, .. } => Some((find(&alias, a), find(&alias, b), *ohms)),
+            _ => None,
+        })
+        .collect();
+    let mut nodes = vec![find(&alias, source)];
+    let mut grown = true;
+    while grown {
+        grown = false;
+        for (a, b, _) in &resistors {
+            for (near, far) in [(a, b), (b, a)] {
+                if nodes.contains(near) && !nodes.contains(far) {
+                    nodes.push(far.clone());
+                    grown = true;
+                }
+            }
+        }
+    }
+    let size = nodes.len();
+    let at = |name: &str| nodes.iter().position(|n| n == name);
+    let mut g = vec![vec![0.0; size + 1]; size];
+    for (a, b, ohms) in &resistors {
+        if let (Some(i), Some(j)) = (at(a), at(b)) {
+            g[i][i] += 1.0 / ohms;
+            g[j][j] += 1.0 / ohms;
+            g[i][j] -= 1.0 / ohms;
+            g[j][i] -= 1.0 / ohms;
+        }
+    }
+    for element in &subckt.elements {
+        if let Element::Capacitor { a, b, farads, .. } = element {
+            let (a, b) = (find(&alias, a), find(&alias, b));
+            match (at(&a), at(&b)) {
+                (Some(_), Some(_)) => {}
+                (Some(i), None) | (None, Some(i)) => g[i][size] += farads,
+                (None, None) => {}
+            }
+        }
+    }
+    for (name, farads) in loads {
+        if let Some(i) = at(&find(&alias, name)) {
+            g[i][size] += farads;
+        }
+    }
+
+    // source row held at zero
+    g[0] = vec![0.0; size + 1];
+    g[0][0] = 1.0;
+    for column in 0..size {
+        let pivot = (column..size).max_by(|&x, &y| g[x][column].abs().total_cmp(&g[y][column].abs())).unwrap();
+        g.swap(column, pivot);
+        for row in 0..size {
+            if row != column {
+                let factor = g[row][column] / g[column][column];
+                for k in column..=size {
+                    g[row][k] -= factor * g[column][k];
+                }
+            }
+        }
+    }
+    let mut moments: HashMap<String, f64> = nodes.iter().enumerate().map(|(i, n)| (n.clone(), g[i][size] / g[i][i])).collect();
+    for (name, target) in &alias {
+        let value = moments.get(&find(&alias, target)).copied();
+        if let Some(value) = value {
+            moments.insert(name.clone(), value);
+        }
+    }
+    moments
 }

@@ -47,7 +47,7 @@ fn cell_netlist_keeps_ports_and_devices() {
     let out = scratch("dfrbp_1.spice");
     let table = passes(&["crunch", input, "--tau", "8ps", "--fill", "0", "-o", out.to_str().unwrap()]);
     assert_eq!(row(&table, "input")[1..4], ["130", "128", "20"]);
-    assert_eq!(row(&table, "ticer+")[1..4], ["24", "3", "1"]);
+    assert_eq!(row(&table, "ticer+")[1..4], ["26", "5", "1"]);
 
     let full = parse_file(&root().join(input)).unwrap().subckts.remove(0);
     let crunched = parse_file(&out).unwrap().subckts.remove(0);

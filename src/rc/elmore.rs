@@ -9,33 +9,71 @@ use crate::netlist::Subckt;
 /// First moment G^-1 C 1 at every live node of a net, with its root held by an ideal source.
 /// A capacitor to anything outside the net counts as grounded.
 pub fn first_moment(graph: &Graph, net: usize) -> Result<HashMap<usize, f64>> {
-    let root = graph.nets[net].root;
-    let nodes: Vec<usize> = graph.alive_in(net).into_iter().filter(|&n| n != root).collect();
-    let mut moments = HashMap::from([(root, 0.0)]);
-    if nodes.is_empty() {
-        return Ok(moments);
-    }
-    let slot: HashMap<usize, usize> = nodes.iter().enumerate().map(|(k, &n)| (n, k)).collect();
-    let size = nodes.len();
-    let mut g = DMatrix::<f64>::zeros(size, size);
-    let mut c = DVector::<f64>::zeros(size);
+    first_moment_from(graph, net, graph.nets[net].root, false)
+}
+
+/// First moment at every live node of a net driven at `source`, with the port load when asked
+pub fn first_moment_from(graph: &Graph, net: usize, source: usize, with_load: bool) -> Result<HashMap<usize, f64>> {
+    let nodes: Vec<usize> = graph.alive_in(net);
+    let index: HashMap<usize, usize> = nodes.iter().enumerate().map(|(k, &n)| (n, k)).collect();
+    let mut conductances = Vec::new();
     for (k, &n) in nodes.iter().enumerate() {
-        for (&far, &value) in &graph.conductance[n] {
-            g[(k, k)] += value;
-            if let Some(&j) = slot.get(&far) {
-                g[(k, j)] -= value;
+        for (&far, &g) in &graph.conductance[n] {
+            if n < far {
+                conductances.push((k, index[&far], g));
             }
         }
-        c[k] = graph.node_capacitance(n);
     }
-    let Some(factor) = g.cholesky() else {
+    let capacitance: Vec<f64> =
+        nodes.iter().map(|&n| graph.node_capacitance(n) + if with_load { graph.load[n] } else { 0.0 }).collect();
+    let Some(&at) = index.get(&source) else {
+        bail!("{} is not a live node of net {}", graph.nodes[source].name, graph.nets[net].name);
+    };
+    let Some(moments) = solve_moments(&conductances, &capacitance, at) else {
         bail!("the conductance matrix of net {} is singular", graph.nets[net].name);
     };
-    let m = factor.solve(&c);
-    for (k, &n) in nodes.iter().enumerate() {
-        moments.insert(n, m[k]);
+    Ok(nodes.into_iter().zip(moments).collect())
+}
+
+/// First moments of a resistor network with node `source` held at zero, or None when the
+/// network is not connected. Conductances are (node, node, siemens) and may repeat a pair.
+pub fn solve_moments(conductances: &[(usize, usize, f64)], capacitance: &[f64], source: usize) -> Option<Vec<f64>> {
+    let size = capacitance.len();
+    let slot = |n: usize| -> Option<usize> {
+        match n.cmp(&source) {
+            std::cmp::Ordering::Less => Some(n),
+            std::cmp::Ordering::Equal => None,
+            std::cmp::Ordering::Greater => Some(n - 1),
+        }
+    };
+    let mut moments = vec![0.0; size];
+    if size <= 1 {
+        return Some(moments);
     }
-    Ok(moments)
+    let mut g = DMatrix::<f64>::zeros(size - 1, size - 1);
+    let mut c = DVector::<f64>::zeros(size - 1);
+    for &(a, b, value) in conductances {
+        for (near, far) in [(a, b), (b, a)] {
+            if let Some(k) = slot(near) {
+                g[(k, k)] += value;
+                if let Some(j) = slot(far) {
+                    g[(k, j)] -= value;
+                }
+            }
+        }
+    }
+    for n in 0..size {
+        if let Some(k) = slot(n) {
+            c[k] = capacitance[n];
+        }
+    }
+    let solved = g.cholesky()?.solve(&c);
+    for n in 0..size {
+        if let Some(k) = slot(n) {
+            moments[n] = solved[k];
+        }
+    }
+    Some(moments)
 }
 
 #[derive(Debug, Clone, PartialEq)]

@@ -34,6 +34,7 @@ pub struct Net {
     pub name: String,
     pub nodes: Vec<usize>,
     pub root: usize,
+    pub drivers: Vec<usize>, // nodes that can drive the net, the root first
 }
 
 #[derive(Debug, Clone)]
@@ -281,7 +282,7 @@ impl Graph {
             let next = graph.nets.len();
             let net = *net_of_group.entry(group).or_insert(next);
             if net == graph.nets.len() {
-                graph.nets.push(Net { name: String::new(), nodes: Vec::new(), root: node });
+                graph.nets.push(Net { name: String::new(), nodes: Vec::new(), root: node, drivers: Vec::new() });
             }
             graph.nets[net].nodes.push(node);
             graph.nodes[node].net = net;
@@ -331,25 +332,30 @@ impl Graph {
 
         for net in 0..self.nets.len() {
             let members = self.nets[net].nodes.clone();
-            let root = if members.len() == 1 {
-                members[0]
+            let (root, mut drivers) = if members.len() == 1 {
+                (members[0], Vec::new())
             } else if let Some(node) = forced.filter(|&n| self.nodes[n].net == net) {
-                node
+                (node, Vec::new())
             } else if let Some(&node) = rooted.iter().find(|&&n| self.nodes[n].net == net) {
-                node
+                (node, Vec::new())
             } else {
+                // every drain and source terminal can drive the net; the widest roots it
                 let drivers: Vec<usize> = members.iter().copied().filter(|&n| self.nodes[n].drive_width > 0.0).collect();
                 let keys: Vec<Vec<f64>> = drivers.iter().map(|&n| vec![-self.nodes[n].drive_width]).collect();
                 let names: Vec<&str> = drivers.iter().map(|&n| self.nodes[n].name.as_str()).collect();
                 match least(&keys, &names) {
-                    Some(k) => drivers[k],
+                    Some(k) => (drivers[k], drivers),
                     None => bail!(
                         "net of {} has no root: no input or supply port and no transistor drain or source (give --root)",
                         self.nodes[members[0]].name
                     ),
                 }
             };
+            drivers.retain(|&n| n != root);
+            drivers.sort_by(|&a, &b| name_order(&self.nodes[a].name, &self.nodes[b].name));
+            drivers.insert(0, root);
             self.nets[net].root = root;
+            self.nets[net].drivers = drivers;
             let port = members.iter().find_map(|&n| self.nodes[n].ports.first().cloned());
             self.nets[net].name = port.unwrap_or_else(|| {
                 let name = &self.nodes[root].name;
@@ -476,6 +482,9 @@ mod tests {
         assert_eq!(graph.nets.len(), 3);
         let y = graph.nodes[node("Y")].net;
         assert_eq!(graph.nets[y].root, node("Y.t0"));
+        assert_eq!(graph.nets[y].drivers, [node("Y.t0"), node("Y.t1")]);
+        let a = graph.nodes[node("A")].net;
+        assert_eq!(graph.nets[a].drivers, [node("A")]);
         assert_eq!(graph.nets[graph.nodes[node("A")].net].root, node("A"));
         assert_eq!(graph.counts(), (7, 4, 0));
         assert!(graph.notes.iter().any(|n| n.contains("C1")));

@@ -203,7 +203,8 @@ pub fn crunch_subckt(subckt: &Subckt, roles: &Roles, settings: &Settings) -> Res
     let after_ticer: Vec<(usize, usize)> = (0..graph.nets.len()).map(|n| graph.net_counts(n)).collect();
 
     // TICER+
-    let mut forest = plus::Forest::grow(&graph);
+    let reference = check::plus_reference(&graph)?;
+    let mut forest = plus::Forest::grow(&graph)?;
     let limit = settings.tau / 10.0 * (1.0 + 1e-9);
     let (mut nodes, mut resistors, mut links) = graph.counts();
     let mut worst: f64 = 0.0;
@@ -212,12 +213,12 @@ pub fn crunch_subckt(subckt: &Subckt, roles: &Roles, settings: &Settings) -> Res
     let mut nets: Vec<usize> = (0..graph.nets.len()).collect();
     nets.sort_by(|&a, &b| name_order(&graph.nets[a].name, &graph.nets[b].name));
     for net in nets {
-        while let Some((child, key)) = forest.cheapest(net) {
+        while let Some((child, key)) = forest.cheapest(&graph, net)? {
             if key > limit || settings.max_shorts.is_some_and(|most| taken >= most) {
                 next_error = Some(next_error.map_or(key, |e| e.min(key)));
                 break;
             }
-            let short = forest.short(&graph, net, child);
+            let short = forest.short(&graph, net, child)?;
             forest.check(&graph, net)?;
             taken += 1;
             nodes -= 1;
@@ -248,7 +249,9 @@ pub fn crunch_subckt(subckt: &Subckt, roles: &Roles, settings: &Settings) -> Res
         .collect();
     net_rows.sort_by(|a, b| name_order(&a.net, &b.net));
 
-    Ok(CrunchReport { subckt: forest.to_subckt(&graph, subckt), nets: net_rows, rows, eliminated, next_error, notes: graph.notes.clone() })
+    let crunched = forest.to_subckt(&graph, subckt);
+    check::compare_plus(&graph, &reference, &forest, &crunched, roles, settings.port_load)?;
+    Ok(CrunchReport { subckt: crunched, nets: net_rows, rows, eliminated, next_error, notes: graph.notes.clone() })
 }
 
 pub fn run(args: &CrunchArgs) -> Result<()> {

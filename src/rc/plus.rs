@@ -1,6 +1,7 @@
 use anyhow::{bail, Result};
 use std::collections::{BTreeMap, HashMap, VecDeque};
 
+use super::elmore::solve_moments;
 use super::graph::{least, name_order, Graph, GROUND, TIE};
 use crate::netlist::{Element, Subckt};
 
@@ -16,9 +17,17 @@ pub struct Slot {
     pub ohms: f64, // to the parent
     pub cap: f64,
     pub load: f64,
-    pub error: f64, // accumulated Elmore error
+    pub error: f64,        // accumulated Elmore error on the tree, from the root
+    pub moment_error: f64, // first-moment change of the whole net that the tree booking misses
     pub net: usize,
     pub members: Vec<usize>, // graph nodes
+}
+
+impl Slot {
+    /// What every node merged here may have moved by
+    pub fn bound(&self) -> f64 {
+        self.error.max(self.moment_error)
+    }
 }
 
 #[derive(Debug, Clone)]
@@ -37,7 +46,7 @@ pub struct Short {
     pub ohms: f64,
     pub below: f64, // C_B, port load included
     pub delta: f64,
-    pub error: f64, // at the merged node
+    pub error: f64, // booked for this short: tree error, held subtrees and whole-net change
     pub updated: Vec<(String, f64)>, // child resistors after the update
     pub links_dropped: usize,
 }
@@ -49,7 +58,8 @@ pub struct Forest {
     pub order: Vec<Vec<usize>>,        // slots of each net, parents ahead of children
     pub links: Vec<Vec<Link>>,         // by net
     pub before: HashMap<usize, f64>,   // tree Elmore delay of each graph node before any short
-    pub next_error: Option<f64>,       // what the short refused at the bound would have cost
+    pub drivers: Vec<Vec<usize>>,      // graph nodes that can drive each net, the root first
+    pub reference: Vec<Vec<HashMap<usize, f64>>>, // whole-net first moment of each graph node, by net and driver
 }
 
 /// Spanning-tree edge order: ascending resistance, ties within TIE by the names of both ends
@@ -76,14 +86,15 @@ fn tree_order(graph: &Graph, edges: &mut [(usize, usize, f64)]) {
 
 impl Forest {
     /// Minimum resistive spanning tree of every net, hung from the net's root
-    pub fn grow(graph: &Graph) -> Forest {
+    pub fn grow(graph: &Graph) -> Result<Forest> {
         let mut forest = Forest {
             slots: Vec::new(),
             slot_of: vec![NONE; graph.nodes.len()],
             order: Vec::new(),
             links: Vec::new(),
             before: HashMap::new(),
-            next_error: None,
+            drivers: Vec::new(),
+            reference: Vec::new(),
         };
         for net in 0..graph.nets.len() {
             let nodes = graph.alive_in(net);
@@ -137,6 +148,7 @@ impl Forest {
                     cap: graph.node_capacitance(node),
                     load: graph.load[node],
                     error: 0.0,
+                    moment_error: 0.0,
                     net,
                     members: vec![node],
                 });
@@ -158,8 +170,21 @@ impl Forest {
             for &n in &nodes {
                 forest.before.insert(n, delays[&forest.slot_of[n]]);
             }
+
+            // WHOLE-NET MOMENTS FROM EVERY DRIVER
+            let mut drivers = graph.nets[net].drivers.clone();
+            if drivers.is_empty() {
+                drivers.push(root);
+            }
+            let mut reference = Vec::new();
+            for &driver in &drivers {
+                let moments = forest.moments(net, forest.slot_of[driver])?;
+                reference.push(nodes.iter().map(|&n| (n, moments[&forest.slot_of[n]])).collect());
+            }
+            forest.drivers.push(drivers);
+            forest.reference.push(reference);
         }
-        forest
+        Ok(forest)
     }
 
     pub fn root(&self, net: usize) -> usize {
@@ -203,34 +228,91 @@ impl Forest {
         self.alive(net).filter(|&s| self.slots[s].parent == Some(slot)).collect()
     }
 
-    /// The cheapest short of a net as (child, key), or None when the net is one node
-    pub fn cheapest(&self, net: usize) -> Option<(usize, f64)> {
-        let below = self.below(net);
-        let mut candidates = Vec::new();
-        let mut keys = Vec::new();
-        for b in self.alive(net) {
-            let Some(a) = self.slots[b].parent else { continue };
-            let delta = self.slots[b].ohms * below[&b];
-            let mut key = self.slots[a].error.max(self.slots[b].error + delta);
-            for j in self.children(net, b) {
-                if below[&j] <= 0.0 {
-                    key = key.max(self.slots[j].error + delta);
+    /// Live slots of the subtree below a slot, itself included
+    fn subtree(&self, net: usize, top: usize) -> Vec<usize> {
+        let mut inside = vec![top];
+        for s in self.alive(net) {
+            if self.slots[s].parent.is_some_and(|p| inside.contains(&p)) && !inside.contains(&s) {
+                inside.push(s);
+            }
+        }
+        inside
+    }
+
+    /// Live slots whose subtree holds a driver other than the root
+    fn holds_driver(&self, net: usize) -> HashMap<usize, bool> {
+        let others = &self.drivers[net][1..];
+        let mut holds: HashMap<usize, bool> =
+            self.alive(net).map(|s| (s, self.slots[s].members.iter().any(|n| others.contains(n)))).collect();
+        for &s in self.order[net].iter().rev() {
+            if let (true, Some(p)) = (self.slots[s].alive, self.slots[s].parent) {
+                if holds[&s] {
+                    holds.insert(p, true);
                 }
             }
-            candidates.push(b);
-            keys.push(vec![key, self.slots[b].ohms]);
         }
-        let names: Vec<String> = candidates
+        holds
+    }
+
+    /// Children of B whose resistor a short of B may raise: the raise keeps delays only as
+    /// seen from the root, and no resistor value keeps a subtree without capacitance
+    fn held(&self, below: &HashMap<usize, f64>, holds: &HashMap<usize, bool>, j: usize) -> bool {
+        below[&j] > 0.0 && !holds[&j]
+    }
+
+    /// Tree key of shorting B into its parent: e_AB, and every slot below a child of B that
+    /// cannot be held and so moves by the short's delta
+    fn tree_key(&self, net: usize, b: usize, below: &HashMap<usize, f64>, holds: &HashMap<usize, bool>) -> f64 {
+        let a = self.slots[b].parent.expect("the root has no resistor above it");
+        let delta = self.slots[b].ohms * below[&b];
+        let mut key = self.slots[a].error.max(self.slots[b].error + delta);
+        for j in self.children(net, b) {
+            if !self.held(below, holds, j) {
+                for s in self.subtree(net, j) {
+                    key = key.max(self.slots[s].error + delta);
+                }
+            }
+        }
+        key
+    }
+
+    /// The cheapest short of a net as (child, key), or None when the net is one node. The
+    /// key is what the short books, whole-net change included. A candidate's key is never
+    /// below its tree key, so candidates are tried in tree-key order until none can be cheaper.
+    pub fn cheapest(&self, graph: &Graph, net: usize) -> Result<Option<(usize, f64)>> {
+        let below = self.below(net);
+        let holds = self.holds_driver(net);
+        let candidates: Vec<usize> = self.alive(net).filter(|&b| self.slots[b].parent.is_some()).collect();
+        let tree: Vec<f64> = candidates.iter().map(|&b| self.tree_key(net, b, &below, &holds)).collect();
+        let mut by_tree: Vec<usize> = (0..candidates.len()).collect();
+        by_tree.sort_by(|&x, &y| tree[x].total_cmp(&tree[y]));
+
+        let mut tried = Vec::new();
+        let mut best = f64::INFINITY;
+        for k in by_tree {
+            if tree[k] > best + TIE * best {
+                break;
+            }
+            let mut trial = self.clone();
+            let key = trial.short(graph, net, candidates[k])?.error;
+            best = best.min(key);
+            tried.push((candidates[k], key));
+        }
+
+        let keys: Vec<Vec<f64>> = tried.iter().map(|&(b, key)| vec![key, self.slots[b].ohms]).collect();
+        let names: Vec<String> = tried
             .iter()
-            .map(|&b| format!("{}\u{0}{}", self.slots[b].name.to_ascii_lowercase(), self.slots[self.slots[b].parent.unwrap()].name))
+            .map(|&(b, _)| format!("{}\u{0}{}", self.slots[b].name.to_ascii_lowercase(), self.slots[self.slots[b].parent.unwrap()].name))
             .collect();
         let names: Vec<&str> = names.iter().map(|s| s.as_str()).collect();
-        least(&keys, &names).map(|k| (candidates[k], keys[k][0]))
+        Ok(least(&keys, &names).map(|k| tried[k]))
     }
 
     /// Shorts the resistor above slot B into its parent A
-    pub fn short(&mut self, graph: &Graph, net: usize, b: usize) -> Short {
+    pub fn short(&mut self, graph: &Graph, net: usize, b: usize) -> Result<Short> {
         let below = self.below(net);
+        let holds = self.holds_driver(net);
+        let mut key = self.tree_key(net, b, &below, &holds);
         let a = self.slots[b].parent.expect("the root has no resistor above it");
         let ohms = self.slots[b].ohms;
         let delta = ohms * below[&b];
@@ -249,12 +331,13 @@ impl Forest {
 
         // CHILDREN OF B
         for j in self.children(net, b) {
-            if below[&j] > 0.0 {
+            if self.held(&below, &holds, j) {
                 self.slots[j].ohms += ohms * below[&b] / below[&j];
                 record.updated.push((self.slots[j].name.clone(), self.slots[j].ohms));
             } else {
-                // no resistor value keeps the delay of a subtree without capacitance
-                self.slots[j].error += delta;
+                for s in self.subtree(net, j) {
+                    self.slots[s].error += delta;
+                }
             }
             self.slots[j].parent = Some(a);
         }
@@ -270,6 +353,7 @@ impl Forest {
         slot.cap += absorbed.cap;
         slot.load += absorbed.load;
         slot.error = error;
+        slot.moment_error = slot.moment_error.max(absorbed.moment_error);
         if !slot.port && absorbed.port {
             slot.name = absorbed.name;
             slot.port = true;
@@ -282,7 +366,53 @@ impl Forest {
                 record.links_dropped += 1;
             }
         }
-        record
+
+        // WHOLE NET
+        key = key.max(self.book_moments(graph, net)?);
+        record.error = record.error.max(key);
+        Ok(record)
+    }
+
+    /// First moment at every live slot of a net, links and port load included, driven at `source`
+    pub fn moments(&self, net: usize, source: usize) -> Result<HashMap<usize, f64>> {
+        let slots: Vec<usize> = self.alive(net).collect();
+        let index: HashMap<usize, usize> = slots.iter().enumerate().map(|(k, &s)| (s, k)).collect();
+        let mut conductances = Vec::new();
+        for &s in &slots {
+            if let Some(p) = self.slots[s].parent {
+                conductances.push((index[&s], index[&p], 1.0 / self.slots[s].ohms));
+            }
+        }
+        for link in self.links[net].iter().filter(|l| l.alive) {
+            let (a, b) = (self.slot_of[link.a], self.slot_of[link.b]);
+            if a != b {
+                conductances.push((index[&a], index[&b], link.conductance));
+            }
+        }
+        let capacitance: Vec<f64> = slots.iter().map(|&s| self.slots[s].cap + self.slots[s].load).collect();
+        let Some(moments) = solve_moments(&conductances, &capacitance, index[&source]) else {
+            bail!("the conductance matrix of the spanning tree of {} is singular", self.slots[self.root(net)].name);
+        };
+        Ok(slots.into_iter().zip(moments).collect())
+    }
+
+    /// Raises the moment error of every slot whose nodes moved, seen from any driver of the
+    /// whole net, by more than the slot's bound, and returns the largest raise
+    fn book_moments(&mut self, graph: &Graph, net: usize) -> Result<f64> {
+        let mut raised: f64 = 0.0;
+        for (k, &driver) in self.drivers[net].clone().iter().enumerate() {
+            let moments = self.moments(net, self.slot_of[driver])?;
+            for n in graph.alive_in(net) {
+                let slot = self.slot_of[n];
+                let (was, now) = (self.reference[net][k][&n], moments[&slot]);
+                let moved = (now - was).abs();
+                if moved > self.slots[slot].bound() + 1e-9 * was.abs().max(now.abs()) {
+                    self.slots[slot].moment_error = moved;
+                    raised = raised.max(moved);
+                }
+            }
+        }
+        Ok(raised)
     }
 
     /// Every node of the net keeps its tree Elmore delay to within its accumulated error
@@ -312,7 +442,12 @@ impl Forest {
     }
 
     pub fn worst_error(&self) -> f64 {
-        self.slots.iter().filter(|s| s.alive).map(|s| s.error).fold(0.0, f64::max)
+        self.slots.iter().filter(|s| s.alive).map(|s| s.bound()).fold(0.0, f64::max)
+    }
+
+    /// Name that a graph node carries in the crunched netlist
+    pub fn name_of(&self, node: usize) -> &str {
+        &self.slots[self.slot_of[node]].name
     }
 
     /// Nodes, resistors and worst accumulated error of one net
@@ -320,7 +455,7 @@ impl Forest {
         let alive: Vec<&Slot> = self.slots.iter().filter(|s| s.alive && s.net == net).collect();
         let tree = alive.iter().filter(|s| s.parent.is_some()).count();
         let links = self.links.get(net).map_or(0, |l| l.iter().filter(|l| l.alive).count());
-        (alive.len(), tree + links, alive.iter().map(|s| s.error).fold(0.0, f64::max))
+        (alive.len(), tree + links, alive.iter().map(|s| s.bound()).fold(0.0, f64::max))
     }
 
     /// Nodes, resistors and links left

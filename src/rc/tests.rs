@@ -120,11 +120,11 @@ fn nonleaf() -> Subckt {
 fn ticer_plus_check_just_past_its_limit() {
     let roles = Roles { root: Some("S".into()), ..Roles::default() };
     let graph = Graph::build(&nonleaf(), &roles, 0.0).unwrap();
-    let mut forest = plus::Forest::grow(&graph);
+    let mut forest = plus::Forest::grow(&graph).unwrap();
     let net = graph.nodes[graph.at("S")].net;
-    let (b, key) = forest.cheapest(net).unwrap();
+    let (b, key) = forest.cheapest(&graph, net).unwrap().unwrap();
     assert_eq!(forest.slots[b].name, "B");
-    let short = forest.short(&graph, net, b);
+    let short = forest.short(&graph, net, b).unwrap();
     assert_eq!(short.error, key);
     assert!(forest.check(&graph, net).is_ok());
 
@@ -147,18 +147,136 @@ fn ticer_plus_check_just_past_its_limit() {
 
 #[test]
 fn zero_capacitance_child_moves_its_error() {
-    // T has no capacitance, so no resistor update can hold its delay
+    // T and U below it have no capacitance, so no resistor update can hold their delay
     let mut subckt = nonleaf();
     subckt.ports.push("T".into());
+    subckt.ports.push("U".into());
     subckt.elements.push(r("R4", "B", "T", 1.0));
+    subckt.elements.push(r("R5", "T", "U", 1.0));
     let roles = Roles { root: Some("S".into()), ..Roles::default() };
     let graph = Graph::build(&subckt, &roles, 0.0).unwrap();
-    let mut forest = plus::Forest::grow(&graph);
+    let mut forest = plus::Forest::grow(&graph).unwrap();
     let net = graph.nodes[graph.at("S")].net;
     let b = forest.slot_of[graph.at("B")];
-    let short = forest.short(&graph, net, b);
-    let t = forest.slot_of[graph.at("T")];
-    assert_eq!(forest.slots[t].error, short.delta);
-    assert_eq!(forest.slots[t].ohms, 1.0);
+    let short = forest.short(&graph, net, b).unwrap();
+    for node in ["T", "U"] {
+        let slot = forest.slot_of[graph.at(node)];
+        assert_eq!(forest.slots[slot].error, short.delta, "{node}");
+        assert_eq!(forest.slots[slot].ohms, 1.0);
+    }
     assert!(forest.check(&graph, net).is_ok());
+}
+
+#[test]
+fn net_capacitance_check_just_past_its_limit() {
+    let roles = Roles { root: Some("S".into()), ..Roles::default() };
+    let graph = Graph::build(&nonleaf(), &roles, 0.0).unwrap();
+    let mut forest = plus::Forest::grow(&graph).unwrap();
+    let net = graph.nodes[graph.at("S")].net;
+    let b = forest.slot_of[graph.at("B")];
+    forest.short(&graph, net, b).unwrap();
+
+    // the root's own capacitance sets no delay, so only the capacitance check can see it
+    let total = 21e-15;
+    let s = forest.slot_of[graph.at("S")];
+    for (part, ok) in [(2e-9, false), (-2e-9, false), (0.5e-9, true), (-0.5e-9, true)] {
+        let mut trial = forest.clone();
+        trial.slots[s].cap += part * total;
+        let result = trial.check(&graph, net);
+        assert_eq!(result.is_ok(), ok, "{part}");
+        if let Err(error) = result {
+            assert!(error.to_string().contains("net S holds"), "{error}");
+        }
+    }
+}
+
+// drive PMOS drain tP, 1 ohm to Q, 1.2 ohm to the gate node m, 0.5 ohm to the NMOS drain tN
+fn bar_to_grandchild() -> Subckt {
+    let mos = |name: &str, d: &str, g: &str, s: &str, model: &str, w: f64| Element::Device {
+        name: name.into(),
+        nodes: vec![d.into(), g.into(), s.into(), s.into()],
+        model: model.into(),
+        params: vec![("w".into(), w), ("l".into(), 0.13e-6)],
+    };
+    Subckt {
+        name: "nokit_bar".into(),
+        ports: vec!["Q".into(), "A".into(), "VDD".into(), "VSS".into()],
+        elements: vec![
+            mos("XP", "tP", "A", "VDD", "sg13_lv_pmos", 1.12e-6),
+            mos("XN", "tN", "A", "VSS", "sg13_lv_nmos", 0.74e-6),
+            mos("XG", "VSS", "m", "VSS", "sg13_lv_nmos", 0.42e-6),
+            r("R1", "tP", "Q", 1.0),
+            r("R2", "Q", "m", 1.2),
+            r("R3", "m", "tN", 0.5),
+            c("C1", "tP", "0", 0.5e-15),
+            c("C2", "Q", "0", 1e-15),
+            c("C3", "m", "0", 0.2e-15),
+            c("C4", "tN", "0", 0.5e-15),
+        ],
+    }
+}
+
+#[test]
+fn driver_below_a_child_stops_the_raise() {
+    let roles = Roles { inputs: vec!["A".into()], outputs: vec!["Q".into()], supplies: vec!["VDD".into(), "VSS".into()], root: None };
+    let graph = Graph::build(&bar_to_grandchild(), &roles, 0.3e-12).unwrap();
+    let net = graph.nodes[graph.at("Q")].net;
+    assert_eq!(graph.nodes[graph.nets[net].root].name, "tP");
+    let mut forest = plus::Forest::grow(&graph).unwrap();
+    let q = forest.slot_of[graph.at("Q")];
+    let short = forest.short(&graph, net, q).unwrap();
+
+    // 1 ohm times Q, m, tN and the load; m and tN move by it and keep their resistors
+    let delta = 1.0 * (1e-15 + 0.2e-15 + 0.5e-15 + 0.3e-12);
+    assert!((short.delta - delta).abs() < 1e-9 * delta);
+    assert!(short.updated.is_empty());
+    for (node, ohms) in [("m", 1.2), ("tN", 0.5)] {
+        let slot = forest.slot_of[graph.at(node)];
+        assert_eq!(forest.slots[slot].ohms, ohms, "{node}");
+        assert!((forest.slots[slot].error - delta).abs() < 1e-9 * delta, "{node}");
+    }
+    assert!(forest.check(&graph, net).is_ok());
+}
+
+// WHOLE-NET CHECK
+
+fn links_case() -> Subckt {
+    let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/ticer_plus_links.spice");
+    crate::netlist::parse_file(&path).unwrap().subckts.remove(0)
+}
+
+#[test]
+fn whole_net_check_just_past_its_limit() {
+    let roles = Roles { root: Some("S".into()), ..Roles::default() };
+    let mut graph = Graph::build(&links_case(), &roles, 0.0).unwrap();
+    ticer::run_pass(&mut graph, 8e-12, ticer::Pass::Chain);
+    ticer::run_pass(&mut graph, 8e-12, ticer::Pass::FillIn(0));
+    let reference = check::plus_reference(&graph).unwrap();
+    let mut forest = plus::Forest::grow(&graph).unwrap();
+    let net = graph.nodes[graph.at("S")].net;
+    while let Some((b, _)) = forest.cheapest(&graph, net).unwrap() {
+        forest.short(&graph, net, b).unwrap();
+    }
+    let crunched = forest.to_subckt(&graph, &links_case());
+    assert!(check::compare_plus(&graph, &reference, &forest, &crunched, &roles, 0.0).is_ok());
+
+    // P0 moved by all of its 93.868 fs, which only the whole-net booking covers
+    let slot = forest.slot_of[graph.at("P0")];
+    let booked = forest.slots[slot].moment_error;
+    assert!(booked > forest.slots[slot].error);
+    for (scale, ok) in [(1.0 - 2e-9, false), (1.0 - 0.5e-9, true)] {
+        let mut trial = forest.clone();
+        trial.slots[slot].moment_error = booked * scale;
+        let result = check::compare_plus(&graph, &reference, &trial, &crunched, &roles, 0.0);
+        assert_eq!(result.is_ok(), ok, "{scale}");
+        if let Err(error) = result {
+            assert!(error.to_string().contains("first moment at P0 driven from S moved by 93.867"), "{error}");
+        }
+    }
+
+    // a port whose tie is lost is cut off from its net
+    let mut untied = crunched.clone();
+    untied.elements.retain(|e| !matches!(e, Element::VSource { plus, .. } if plus == "P0"));
+    let error = check::compare_plus(&graph, &reference, &forest, &untied, &roles, 0.0).unwrap_err().to_string();
+    assert!(error.contains("P0 is cut off from S"), "{error}");
 }

@@ -40,21 +40,26 @@ An inner node N with conductances g_i to its neighbours, G = Σ g_i and total ca
 
 Each net is reduced on its own.
 
-- Kruskal's algorithm builds a minimum resistive spanning tree, ascending resistance, with ties going to the names of both ends. Resistors left out are links. They stay in the netlist and play no part in the bound.
+- Kruskal's algorithm builds a minimum resistive spanning tree, ascending resistance, with ties going to the names of both ends. Resistors left out are links. They stay in the netlist.
+- A net rooted at a terminal has every drain and source terminal as a driver, because an output or a transmission gate is driven from either side. The root is the widest of them. A net rooted at an input or supply port, or with `--root`, has its root as the only driver.
 - C_B is the capacitance below B in the tree. At an output port it includes `--port-load` (0.3 pF by default), because shorting drain-to-port wire must be charged for the load that the Liberty tables drive.
 - Shorting R between parent A and child B costs Δ = R C_B, and the merged node carries e_AB = max(e_A, e_B + Δ). Every node starts with e = 0.
-- Each child J of B has its resistor raised by R C_B / C_J, which keeps the Elmore delay of everything below B. A child whose subtree has no capacitance cannot be held this way, so its resistor is left alone and its error grows by Δ instead (the key then includes e_J + Δ).
-- Each step takes the smallest e_AB, then the smaller R, then the child's name and the parent's name. Keys within 1e-12 relative count as equal.
-- A short is taken when e_AB ≤ (t/10)(1 + 1e-9), so a short that lands on the bound in exact arithmetic is taken whatever the rounding. The first short refused is reported as the error one more short would have given.
+- Each child J of B has its resistor raised by R C_B / C_J, which keeps the Elmore delay of everything below B as seen from the root. A child whose subtree has no capacitance, or holds another driver, keeps its resistor, and every node of that subtree books Δ instead. Seen from a second driver the raise would sit in front of it. On the output bar of `crunch_output_bar.spice` it would add 603 Ω before the NMOS drain and move Q's first moment from 0.36 ps to 182 ps.
+- The tree booking misses the current in links and everything seen from a driver other than the root. After the tree update the first moment of the whole net (tree, links and port loads) is therefore solved from every driver, and a node that moved against the net before TICER+ by more than its booked error books that change as well. A short costs the larger of its tree key and these changes.
+- Each step takes the smallest cost, then the smaller R, then the child's name and the parent's name. Costs within 1e-12 relative count as equal. A short never costs less than its tree key, so candidates are tried in tree-key order until no untried one can be cheaper.
+- A short is taken when its cost is at most (t/10)(1 + 1e-9), so a short that lands on the bound in exact arithmetic is taken whatever the rounding. The first short refused is reported as the error one more short would have given.
 
 The merged node takes the port's name, the one nearest the root when there are several, or else the name of the node nearest the root. A port absorbed into another port's node is tied to it by a 0 V source and counts as one node with it. Links between merged nodes are dropped, parallel links are combined, and coupling capacitors of merged nodes add up.
+
+On the random mesh of `ticer_plus_links.spice` (25 resistors, 3 links after TICER) the tree booking of the last short is 93.589 fs, while the first moment at P0 on the whole net falls from 93.868 fs to 0. The net is now booked at 93.868 fs.
 
 ### Self-checks
 
 - After TICER, the first moment G⁻¹ C 1 (root held by a source, Cholesky in nalgebra) at every port, terminal and root, and the capacitance of every net to ground and to each other net, must match the input to 1e-9 relative. On Magic extractions of the six cells of `cells/`, at t of 1 fs, 1 ps, 8 ps, 100 ps and 1 ns and a of -1, 0, 2 and 10, the largest deviation was 2.7e-12 (sg13g2_sdfbbp_1).
-- After every TICER+ short, the tree Elmore delay (port load included) is recomputed for the net. Every original node may move by no more than the accumulated error of the node it was merged into, plus 1e-9 relative. A node that has not been merged carries no error, so below an updated B the delay must stay within 1e-9. The net capacitance is checked as well.
+- After every TICER+ short, the tree Elmore delay (port load included) is recomputed for the net. Every original node may move by no more than the tree error of the node it was merged into, plus 1e-9 relative. A node that has not been merged carries no error, so below an updated B the delay must stay within 1e-9. The net capacitance must match to 1e-9 relative as well.
+- After TICER+, the crunched netlist is read back as written and the first moment of every net is solved from each of its drivers, links and port loads included. At every node that TICER left, it may move against the net before TICER+ by no more than the error booked for the node, plus 1e-9 relative.
 
-We check after every short rather than once at the end because a later short can raise a node's error enough to hide an earlier miss. In `ticer_plus_nonleaf.spice` a short of S to B that books no error is covered once X merges into S with 10.21 fs.
+The tree check runs after every short because a later short can raise a node's error enough to hide an earlier miss. In `ticer_plus_nonleaf.spice` a short of S to B that books no error is covered once X merges into S with 10.21 fs. The tree check reads the tree error alone, so a wrong tree update is caught even where the whole-net booking would have covered it.
 
 ### Hand cases
 
@@ -71,6 +76,10 @@ The cases are in `tests/cases/` and run by `tests/crunch_cases.rs` and `tests/cr
 | `ticer_tie_a.spice`, `ticer_tie_b.spice` | t = 0.75 fs | n1 goes first, n2 survives on the other side |
 | `ticer_plus_tie_a.spice`, `ticer_plus_tie_b.spice` | t = 100 fs | A is shorted first in both, into B or into S |
 | `crunch_port_load.spice` (40 Ω, 0.5 fF at Q) | t = 8 ps | refused at 12.02 ps with 0.3 pF, taken at 20 fs with none |
+| `crunch_two_drivers.spice` (PMOS drain, 1 Ω, Q, 20 Ω, NMOS drain) | t = 8 ps, 0.3 pF | the 20 Ω stays, since seen from the NMOS drain it costs about 6.0 ps |
+| `crunch_output_bar.spice` (tP, 1 Ω, Q, 1.2 Ω, tN) | t = 8 ps, 0.3 pF | the 1 Ω goes first at 301.5 fs, the 1.2 Ω is not raised, one node at 362.3 fs |
+| `ticer_plus_links.spice` (random mesh) | `--root S`, t = 8 ps | one node, booked at 93.868 fs where the tree alone gives 93.589 fs |
+| `ticer_plus_loop_names.spice` (10, 2 and 3 Ω loop) | none | the 10 Ω between the two names that sort first is the link |
 
 Elmore on the crunched Example 1 gives 94 fs at every sink against 135 fs on the full net. The 41 fs difference is the worst error of the table, and ports B to I hang on their 0 V ties.
 
