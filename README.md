@@ -67,8 +67,8 @@ The command fails, and leaves no netlist, when:
 The first summary in the log comes from `extract all` and covers the labelled nets only, so the last
 one is judged. Magic still leaves a few nets as a single node. These are the shared diffusion
 between two devices in series (such as `a_132_114` of sg13g2_dfrbp_1, source of one device and
-drain of the other), which has no wire, and the last check accepts them. The six cells of `cells/`
-extract as follows.
+drain of the other), which has no wire, and the last check accepts them. At commit 95e8e5b the six
+cells of `cells/` extract as follows.
 
 | cell | nets | resistors | capacitors | single-node nets | size |
 |---|---|---|---|---|---|

@@ -87,20 +87,20 @@ Example 2 (slides 18 to 29) is drawn only as a picture, so we could not rebuild 
 
 ### sg13g2_dfrbp_1 at t = 8 ps, a = 0
 
-The roles come from `cells/sg13g2_dfrbp_1.toml`. We crunched two extractions of the cell. The first is the output of `necrun extract`, in which Magic leaves the short internal nets (such as `a_132_114#`) without resistors. The second is `tests/cases/crunch_dfrbp_1_magic.spice`, a Magic run with `extresist tolerance 10` that gives every net its resistors, which the tests use.
+The roles come from `cells/sg13g2_dfrbp_1.toml`. We crunched the output of `necrun extract` at commit 856eb07 (`necrun library` of 2026-12-20, every net extracted) and `tests/cases/crunch_dfrbp_1_magic.spice`, an earlier Magic run that also gives every net its resistors and that the tests use. The two differ only in the last digits of some capacitors, which is enough to change which nodes TICER takes.
 
 | step | nodes | resistors | links | worst error (fs) |
 |---|---|---|---|---|
-| `necrun extract`, input | 92 | 90 | 20 | 0 |
-| TICER pass 1 | 92 | 90 | 20 | 0 |
-| TICER pass 2 | 64 | 72 | 30 | 0 |
-| TICER+ | 24 | 3 | 1 | 59.412 |
+| `necrun extract`, input | 130 | 128 | 20 | 0 |
+| TICER pass 1 | 130 | 128 | 20 | 0 |
+| TICER pass 2 | 93 | 113 | 42 | 0 |
+| TICER+ | 26 | 5 | 1 | 65.456 |
 | `crunch_dfrbp_1_magic.spice`, input | 130 | 128 | 20 | 0 |
 | TICER pass 1 | 130 | 128 | 20 | 0 |
 | TICER pass 2 | 94 | 110 | 38 | 0 |
-| TICER+ | 24 | 3 | 1 | 65.456 |
+| TICER+ | 26 | 5 | 1 | 65.456 |
 
-One more short would have cost 1733.259 fs and 1732.594 fs. In both it is the 5.7597 Ω from the Q drain to port Q, which carries the 0.3 pF port load. The 22 nets end as one node each, except that Q and Q_N keep their drain-to-port resistor (Q_N also keeps a link in parallel with it). The total capacitance (24.479 fF and 26.216 fF) is unchanged.
+In both, one more short would have cost 1732.047 fs, the 5.7597 Ω from the Q drain to port Q with the 0.3 pF port load. The 22 nets end as one node each except Q and Q_N, which keep both drain resistors (Q_N also keeps a link), because seen from the NMOS drain its 9.03 Ω (Q) carries the port load as well. The total capacitance of 26.216 fF is unchanged. Before the extraction covered every net, `necrun extract` gave 90 resistors and 24.479 fF.
 
 ### Faults
 

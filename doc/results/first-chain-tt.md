@@ -1,5 +1,7 @@
 # sg13g2_dfrbp_1 at tt, crunched at 8 ps
 
+This run predates the extraction of every net (commit 95e8e5b). Its netlist had resistors on the seven labelled nets only (90 resistors, 24.479 fF), so its figures are superseded by the report of the five cells at tt.
+
 The figures below come from one run of `bash .ci/run` on a clean clone of commit d97ce1b, with an empty HOME, restricted to two cores (`taskset -c 0,1`), on 2026-12-19. The run built necrun, ran the tests, extracted sg13g2_dfrbp_1 with Magic, crunched it at t = 8 ps and a = 0 with a 0.3 pF port load, characterised the crunched netlist at tt (mos_tt, 1.20 V, 25 °C) and ended in `SIGNOFF PASS`.
 
 ## Summary

@@ -1,25 +1,39 @@
 # Flops and latches at tt
 
-`necrun library --cells sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_dfrbpq_1,sg13g2_dlhq_1,sg13g2_dllrq_1 --workers 8` built the five cells from commit 6a33911 on 2026-12-19: Magic extraction, crunch at t = 8 ps and a = 0 with a 0.3 pF port load, and characterisation of the crunched netlists at tt (mos_tt, 1.20 V, 25 °C). `signoff run signoff/library.toml` then judged the five libraries and ended in `SIGNOFF PASS`. sg13g2_sdfbbp_1 is not built, because the side states of its scan pins are not characterised yet.
+`necrun library --cells sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_dfrbpq_1,sg13g2_dlhq_1,sg13g2_dllrq_1 --workers 8` built the five cells from commit 856eb07 on 2026-12-20: Magic extraction of every net, crunch at t = 8 ps and a = 0 with a 0.3 pF port load, and characterisation of the crunched netlists at tt (mos_tt, 1.20 V, 25 °C). `signoff run signoff/library.toml` then judged the five libraries and ended in `SIGNOFF PASS`. sg13g2_sdfbbp_1 is not built, because the side states of its scan pins are not characterised yet.
 
 | check | result |
 |---|---|
 | liberty | 19 of 19 items |
 | logic | 7 of 7 items |
 | arcs | 86 of 86 items within 5 % or 2 ps of ngspice |
-| reference, kit median error at tt (extracted) | 5.85 % over 1,820 entries (bound 10 %); furthest cell sg13g2_dfrbp_2 at 7.58 % |
+| reference, kit median error at tt (extracted) | 3.33 % over 1,820 entries (bound 10 %); furthest cell sg13g2_dfrbp_2 at 4.55 % |
+
+The libraries before this run were characterised on an extraction in which Magic had given resistors to the labelled nets only. With every net extracted the kit median error fell from 5.85 % to 3.33 %. At a clock slew of 0.0966 ns and 0.0234 pF, Q of sg13g2_dfrbp_1 (crunched) moved from 306.2 ps to 301.2 ps rising and from 288.5 ps to 276.6 ps falling.
+
+## Extraction and crunch
+
+| cell | nets | resistors | capacitors | after TICER+ (nodes, resistors, links) | worst booked error | one more short |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 22 | 128 | 90 | 26, 5, 1 | 65.456 fs | 1732.047 fs |
+| sg13g2_dfrbp_2 | 22 | 145 | 97 | 26, 6, 2 | 73.674 fs | 1869.301 fs |
+| sg13g2_dfrbpq_1 | 21 | 114 | 82 | 23, 2, 0 | 65.455 fs | 1731.999 fs |
+| sg13g2_dlhq_1 | 14 | 114 | 66 | 16, 2, 0 | 75.401 fs | 1740.839 fs |
+| sg13g2_dllrq_1 | 16 | 92 | 62 | 18, 2, 0 | 55.626 fs | 1739.451 fs |
+
+Every inner net and both supplies end as one node. The outputs keep their drain resistors (and the link of a loop, on Q_N of sg13g2_dfrbp_1 and on both outputs of sg13g2_dfrbp_2), because seen from either drain the resistor to the port carries the 0.3 pF port load.
 
 ## Off-grid check and second measurement
 
 | cell | arcs | index (slew × load) | worst off-grid point against its bound | `meas` check at slew 0.3294 ns, 0.0648 pF |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 | CLK to Q, Q_N | 7 × 8 | Q_N fall_transition, −2.56 ps against 3.17 ps | 495.667 ps both |
-| sg13g2_dfrbp_2 | CLK to Q, Q_N | 7 × 7 | Q_N fall_transition, −2.72 ps against 3.32 ps | 473.971 ps both |
-| sg13g2_dfrbpq_1 | CLK to Q | 7 × 7 | Q rise_transition, +1.80 ps against 3.14 ps | 458.070 ps both |
-| sg13g2_dlhq_1 | GATE to Q, D to Q | 7 × 7 | GATE to Q rise_transition, +1.79 ps against 3.21 ps | 478.143 ps both |
-| sg13g2_dllrq_1 | GATE_N to Q, D to Q | 7 × 7 | D to Q cell_fall, −7.81 ps against 23.46 ps | 550.350 ps both |
+| sg13g2_dfrbp_1 | CLK to Q, Q_N | 7 × 8 | Q_N fall_transition, −2.64 ps against 2.99 ps | 488.134 ps both |
+| sg13g2_dfrbp_2 | CLK to Q, Q_N | 7 × 7 | Q_N fall_transition, −2.65 ps against 3.15 ps | 461.687 ps both |
+| sg13g2_dfrbpq_1 | CLK to Q | 7 × 7 | Q rise_transition, +1.55 ps against 3.09 ps | 451.372 ps both |
+| sg13g2_dlhq_1 | GATE to Q, D to Q | 7 × 7 | GATE to Q rise_transition, +1.66 ps against 3.11 ps | 462.492 ps both |
+| sg13g2_dllrq_1 | GATE_N to Q, D to Q | 7 × 7 | GATE_N to Q rise_transition, +1.19 ps against 3.30 ps | 527.630 ps both |
 
-The index of sg13g2_dfrbp_1 gained the load 0.0122 pF in the first refinement round (see the report of the first chain). The other four cells passed on the kit's 7 × 7 index.
+The index of sg13g2_dfrbp_1 gained the load 0.0122 pF in the first refinement round, where Q_N fall_transition missed at the six points of the first load interval by −4.7 to −5.5 ps against bounds of 3.9 to 4.0 ps. The other four cells passed on the kit's 7 × 7 index. The run took 820 transients in all (212, 174, 88, 173 and 173).
 
 ## Pin capacitance
 
@@ -27,20 +41,20 @@ Charge over swing at a 31 ps ramp, in fF:
 
 | cell | pin | rise | fall |
 |---|---|---|---|
-| sg13g2_dfrbp_1 | CLK | 4.769 | 4.775 |
-| | D | 2.942 | 2.943 |
-| | RESET_B | 9.553 | 9.388 |
-| sg13g2_dfrbp_2 | CLK | 5.192 | 5.199 |
-| | D | 2.609 | 2.611 |
-| | RESET_B | 9.625 | 9.461 |
-| sg13g2_dfrbpq_1 | CLK | 4.769 | 4.775 |
-| | D | 2.942 | 2.943 |
-| | RESET_B | 9.566 | 9.402 |
-| sg13g2_dlhq_1 | GATE | 4.059 | 4.187 |
-| | D | 3.821 | 3.826 |
-| sg13g2_dllrq_1 | GATE_N | 4.200 | 4.207 |
-| | D | 3.681 | 3.686 |
-| | RESET_B | 3.733 | 3.634 |
+| sg13g2_dfrbp_1 | CLK | 4.245 | 4.252 |
+| | D | 2.431 | 2.433 |
+| | RESET_B | 8.175 | 8.011 |
+| sg13g2_dfrbp_2 | CLK | 4.425 | 4.432 |
+| | D | 2.309 | 2.310 |
+| | RESET_B | 8.264 | 8.100 |
+| sg13g2_dfrbpq_1 | CLK | 4.245 | 4.252 |
+| | D | 2.431 | 2.433 |
+| | RESET_B | 8.192 | 8.029 |
+| sg13g2_dlhq_1 | GATE | 3.730 | 3.731 |
+| | D | 3.413 | 3.418 |
+| sg13g2_dllrq_1 | GATE_N | 3.843 | 3.849 |
+| | D | 3.432 | 3.437 |
+| | RESET_B | 3.330 | 3.233 |
 
 ## Not covered
 
