@@ -56,6 +56,10 @@ Charge over swing at a 31 ps ramp, in fF:
 | | D | 3.432 | 3.437 |
 | | RESET_B | 3.330 | 3.233 |
 
+## CI sample
+
+`bash .ci/run` on a clean clone of commit 7b43194, with an empty HOME and restricted to two cores (`taskset -c 0,1`), passed in 759 s on 2026-12-20. It rebuilt sg13g2_dfrbp_1 and sg13g2_dlhq_1 from extraction in 385 transients (bound 2,400) and ended in `SIGNOFF PASS`: the rebuilt libraries match the committed samples, the kit median error is 3.31 % over 840 entries (sg13g2_dlhq_1 furthest at 4.11 %), arcs 37 of 37, and the three specification faults each fail `make crunch-cases` with their message (354 s for the three builds).
+
 ## Not covered
 
 The RESET_B arcs, setup, hold, recovery, removal and pulse width of these cells, the scan flop, the corners ss and ff and the comparison of crunched against full netlists are not built. `signoff/pending` lists each of them.
