@@ -5,6 +5,8 @@ CORNER  ?= tt
 TAU     ?= 8ps
 FILL    ?= 0
 WORKERS ?= $(shell nproc)
+COMPARE_TAU ?= 1ps,8ps
+SWEEP   ?= 20ps,30ps,100ps
 
 export RUSTUP_HOME      ?= /root/.rustup
 export CARGO_HOME       := $(CURDIR)/build/cargo
@@ -17,7 +19,7 @@ SHELL := /bin/bash
 NECRUN := $(CARGO_TARGET_DIR)/release/necrun
 CARGO  := cargo
 
-.PHONY: all build run extract crunch char samples test unit flow signoff pending crunch-cases clean
+.PHONY: all build run extract crunch char compare compare-all samples test unit flow signoff pending crunch-cases clean
 
 all: run
 
@@ -41,6 +43,16 @@ char:
 	mkdir -p build/char
 	$(NECRUN) char $(CELL) --corner $(CORNER) --netlist crunched --workers $(WORKERS) | tee build/char/$(CELL).$(CORNER).log
 
+# crunched against full netlists: every point of COMPARE_TAU is judged, SWEEP is reported at the nominal point
+compare:
+	mkdir -p build/compare
+	$(NECRUN) compare $(CELL) --corner $(CORNER) --tau $(COMPARE_TAU) $(if $(SWEEP),--sweep $(SWEEP)) --workers $(WORKERS) | tee build/compare/$(CELL).$(CORNER).log
+
+ALL_CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_sdfbbp_1
+
+compare-all: build
+	for cell in $(ALL_CELLS); do $(MAKE) extract compare CELL=$$cell || exit 1; done
+
 # COMMITTED LIBERTY SAMPLES
 samples:
 	mkdir -p lib/$(CORNER)
@@ -60,7 +72,7 @@ TRANSIENT_BUDGET := 2400
 
 test: unit
 	rm -rf build/transients.txt build/lib
-	for cell in $(SAMPLE); do $(MAKE) flow CELL=$$cell CORNER=tt || exit 1; done
+	for cell in $(SAMPLE); do $(MAKE) flow compare CELL=$$cell CORNER=tt COMPARE_TAU=8ps SWEEP= || exit 1; done
 	tests/transient_budget.sh build/transients.txt $(TRANSIENT_BUDGET)
 	$(MAKE) signoff
 

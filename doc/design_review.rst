@@ -35,8 +35,8 @@ part lands.
      - medium
      - The port load (default 0.3 pF) is added to C_B at output ports.
      - ``tests/crunch_cases.rs``: a hand net (``crunch_port_load.spice``) and the Q net of
-       sg13g2_dfrbp_1. The 0.3 pF column of the comparison against the full netlist stays open until
-       ``necrun compare``.
+       sg13g2_dfrbp_1, and the 0.3 pF column of ``necrun compare``, which its summary prints for
+       every cell (report of crunched against full netlists at tt).
    * - 5
      - The bisection cannot tell a cell that did not capture from a failed simulation.
      - high
@@ -185,3 +185,30 @@ and 24 are the two faults found in the full extraction and in the printed crunch
      - ``tests/cases/ticer_plus_links.spice`` (``links_are_charged_on_the_whole_net``, against a
        separate solve of the input and the crunched netlist at five values of t) and
        ``whole_net_check_just_past_its_limit`` in ``src/rc/tests.rs``.
+
+
+Crunched against full netlists
+------------------------------
+
+Row 18 comes from the second round of the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Side states in which the arc does not exist. On sg13g2_sdfbbp_1 a D arc with SCE selecting
+       SCD never moves Q, so simulating every state turns such states into errors and no slowest
+       state exists.
+     - high
+     - The states come from next_state: each data or scan-data pin toggles in turn, and only the
+       levels of the other synchronous inputs at which next_state follows it are kept, intersected
+       with ``when``. The rest are dropped when the run is planned.
+     - ``scan_flop_states_follow_the_function`` and ``when_narrows_the_states`` in
+       ``src/char/states.rs``. The part of sg13g2_dllrq_1's RESET_B arc stays open until the
+       asynchronous arcs are built.

@@ -1,5 +1,6 @@
 pub mod cell;
 pub mod char;
+pub mod compare;
 pub mod config;
 pub mod elmore;
 pub mod extract;
@@ -9,5 +10,6 @@ pub mod library;
 pub mod measure;
 pub mod netlist;
 pub mod rc;
+pub mod report;
 pub mod spice;
 pub mod study;

@@ -21,6 +21,8 @@ enum Command {
     Study(necrun::study::StudyArgs),
     /// Every cell of cells/ extracted, crunched and characterised at one corner
     Library(necrun::library::LibraryArgs),
+    /// Crunched netlists against the full extraction in ngspice
+    Compare(necrun::compare::CompareArgs),
 }
 
 fn main() {
@@ -32,6 +34,7 @@ fn main() {
         Command::Elmore(args) => necrun::elmore::run(args),
         Command::Study(args) => necrun::study::run(args),
         Command::Library(args) => necrun::library::run(args),
+        Command::Compare(args) => necrun::compare::run(args),
     };
     if let Err(error) = result {
         eprintln!("necrun: {error:#}");

@@ -1,6 +1,6 @@
 use necrun::liberty::{
-    check_cell, read_header_with, read_tables, write_library, write_library_made_by, yosys_maps, CellModel, Header,
-    PinModel, StateGroup, Table, TimingGroup,
+    check_cell, read_header_with, read_tables, write_library, write_library_made_by, yosys_check, yosys_check_for,
+    yosys_maps, yosys_reads_instance, CellModel, Header, PinModel, StateGroup, Table, TimingGroup, YosysCheck,
 };
 use std::path::{Path, PathBuf};
 
@@ -652,4 +652,55 @@ fn yosys_maps_a_low_enable_latch_with_clear_and_a_plain_flop() {
     plain.state.as_mut().unwrap().attributes.retain(|(name, _)| name != "clear");
     let path = written("yosys_plain_flop", &[plain]);
     yosys_maps(&path, "nokit_dff_1").unwrap();
+}
+
+#[test]
+fn yosys_checks_follow_the_next_state() {
+    let path = written("yosys_check_scan", &[scan_flop()]);
+    assert_eq!(yosys_check(&path, "sg13g2_sdfbbp_1").unwrap(), YosysCheck::Instantiated);
+
+    let path = written("yosys_check_flop", &[flop()]);
+    assert_eq!(yosys_check(&path, "sg13g2_dfrbp_1").unwrap(), YosysCheck::Mapped);
+
+    let path = written("yosys_check_latch", &[latch()]);
+    assert_eq!(yosys_check(&path, "sg13g2_dlhq_1").unwrap(), YosysCheck::Mapped);
+}
+
+#[test]
+fn check_choice_on_read_back_groups() {
+    let mut cells = Vec::new();
+    for (name, next_state) in [("nokit_dff_1", "D"), ("nokit_dffn_1", "!D"), ("sg13g2_sdfbbp_1", "(SCE*SCD)+(!SCE*D)")] {
+        let mut cell = scan_flop();
+        cell.name = name.into();
+        cell.state.as_mut().unwrap().attributes[1].1 = next_state.into();
+        cells.push(cell);
+    }
+    let path = written("yosys_check_choice", &cells);
+    let read = read_tables(&path).unwrap();
+    let check = |name: &str| yosys_check_for(read.iter().find(|c| c.name == name).unwrap().state.as_ref().unwrap());
+    assert_eq!(check("nokit_dff_1"), YosysCheck::Mapped);
+    assert_eq!(check("nokit_dffn_1"), YosysCheck::Mapped);
+    assert_eq!(check("sg13g2_sdfbbp_1"), YosysCheck::Instantiated);
+}
+
+#[test]
+fn yosys_reads_instances_of_every_cell() {
+    let path = written("yosys_instances", &[flop(), latch(), scan_flop()]);
+    for cell in ["sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_sdfbbp_1"] {
+        yosys_reads_instance(&path, cell).unwrap_or_else(|error| panic!("{cell}: {error:#}"));
+    }
+}
+
+#[test]
+fn instance_check_fails_on_an_absent_cell_or_a_garbled_library() {
+    let path = written("yosys_instance_absent", &[flop()]);
+    let error = format!("{:#}", yosys_reads_instance(&path, "sg13g2_sdfbbp_1").unwrap_err());
+    assert!(error.contains("no cell sg13g2_sdfbbp_1"), "{error}");
+
+    let text = write_library(&header(), "necrun_test", &[scan_flop()]);
+    let path = scratch("yosys_instance_garbled").join("necrun_test.lib");
+    std::fs::write(&path, &text[..text.len() / 2]).unwrap();
+    let error = format!("{:#}", yosys_reads_instance(&path, "sg13g2_sdfbbp_1").unwrap_err());
+    assert!(error.contains("necrun_test.lib"), "{error}");
+    assert!(yosys_check(&path, "sg13g2_sdfbbp_1").is_err());
 }

@@ -48,9 +48,11 @@ fn flop(ctx: &Context, output: &str, inverting: bool, slew: f64, load: f64) -> R
     let timing = ctoq::timing(&ctx.thresholds, vdd, point);
     let clock = ctx.cell.clock_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("no clock pin"))?;
     let deck = ctx.deck_for_crosscheck(output);
-    let bench = ctoq::flop_bench(&ctx.cell, &ctx.ports, deck, format!("{}/crosscheck-{output}", ctx.cell.name), &ctx.corner.name, vdd, output, &timing, point.load)?;
+    // the first side state; a plain flop has one
+    let state = super::states::clock_states(&ctx.cell, None)?.remove(0);
+    let bench = ctoq::flop_bench(&ctx.cell, &ctx.ports, deck, format!("{}/crosscheck-{output}", ctx.cell.name), &ctx.corner.name, vdd, output, &timing, point.load, &state)?;
     let label = "crosscheck".to_string();
-    let spice_point = ctoq::flop_point(&ctx.cell, label, output, &timing, point.load);
+    let spice_point = ctoq::flop_point(&ctx.cell, label, output, &timing, point.load, &state);
 
     // NECRUN
     let thresholds = ctx.thresholds;
@@ -99,22 +101,44 @@ fn latch(ctx: &Context, arc: &TimingArc, kind: LatchArc, slew: f64, load: f64) -
 
 /// ngspice's own `meas` of the delay from the first `trigger` edge to the first `target` edge, on the
 /// bench's deck run by the ngspice program in its own folder
-fn meas_delay(ctx: &Context, bench: &Bench, tstep: f64, tstop: f64, trigger: (&str, Edge), target: (&str, Edge)) -> Result<f64> {
+pub fn meas_delay(ctx: &Context, bench: &Bench, tstep: f64, tstop: f64, trigger: (&str, Edge), target: (&str, Edge)) -> Result<f64> {
+    meas_between(ctx, bench, tstep, tstop, &Crossing::first(trigger.0, trigger.1), &Crossing::first(target.0, target.1))
+}
+
+/// The n-th crossing of a node in one direction, counted from an optional time
+#[derive(Debug, Clone)]
+pub struct Crossing {
+    pub node: String,
+    pub edge: Edge,
+    pub count: usize,
+    pub after: Option<f64>,
+}
+
+impl Crossing {
+    pub fn first(node: &str, edge: Edge) -> Crossing {
+        Crossing { node: node.to_string(), edge, count: 1, after: None }
+    }
+
+    fn spice(&self, level: f64) -> String {
+        let after = self.after.map(|t| format!(" td={}", bench::g(t))).unwrap_or_default();
+        format!("v({}) val={}{after} {}={}", bench::node(&self.node), bench::g(level), self.edge.name(), self.count)
+    }
+}
+
+/// ngspice's own `meas` from one crossing to another; each node is named as the bench writes it,
+/// such as clk or xdut.a_741_93.t3
+pub fn meas_between(ctx: &Context, bench: &Bench, tstep: f64, tstop: f64, trigger: &Crossing, target: &Crossing) -> Result<f64> {
     let vdd = ctx.corner.vdd;
     let folder = ctx.engine.config.run_dir.join("meas");
     std::fs::create_dir_all(&folder)?;
     std::fs::copy(ctx.kit.spiceinit(), folder.join(".spiceinit")).context("cannot copy the kit's .spiceinit")?;
     let body = bench.deck.trim_end().strip_suffix(".end").ok_or_else(|| anyhow!("bench deck has no .end"))?;
     let text = format!(
-        "{body}.tran {} {}\n.meas tran delay trig v({}) val={} {}=1 targ v({}) val={} {}=1\n.end\n",
+        "{body}.tran {} {}\n.meas tran delay trig {} targ {}\n.end\n",
         bench::g(tstep),
         bench::g(tstop),
-        bench::node(trigger.0),
-        bench::g(ctx.thresholds.input * vdd),
-        trigger.1.name(),
-        bench::node(target.0),
-        bench::g(ctx.thresholds.output * vdd),
-        target.1.name(),
+        trigger.spice(trigger_level(ctx, &trigger.node) * vdd),
+        target.spice(ctx.thresholds.output * vdd),
     );
     std::fs::write(folder.join("crosscheck.cir"), &text)?;
     let run = Command::new("ngspice")
@@ -129,6 +153,15 @@ fn meas_delay(ctx: &Context, bench: &Bench, tstep: f64, tstop: f64, trigger: (&s
         bail!("ngspice -b crosscheck.cir failed in {}", folder.display());
     }
     parse_meas(&stdout, "delay").ok_or_else(|| anyhow!("ngspice printed no value for delay (see {})", folder.join("crosscheck.out").display()))
+}
+
+/// A bench input is timed at the input threshold, a node of the cell at the output threshold
+fn trigger_level(ctx: &Context, node: &str) -> f64 {
+    if ctx.cell.pin(node).is_some() {
+        ctx.thresholds.input
+    } else {
+        ctx.thresholds.output
+    }
 }
 
 /// The value of `name = 1.23e-10 ...` in ngspice's output
@@ -152,6 +185,13 @@ mod tests {
         assert!((parse_meas(out, "delay").unwrap() - 2.070244e-10).abs() < 1e-22);
         assert!(parse_meas(out, "slew").is_none());
         assert!(parse_meas("delay = failed\n", "delay").is_none());
+    }
+
+    #[test]
+    fn crossings_as_meas_writes_them() {
+        let late = Crossing { node: "xdut.a_741_93.t3".into(), edge: Edge::Fall, count: 2, after: Some(1.5e-9) };
+        assert_eq!(late.spice(0.6), "v(xdut.a_741_93.t3) val=6e-1 td=1.5e-9 fall=2");
+        assert_eq!(Crossing::first("CLK", Edge::Rise).spice(0.6), "v(clk) val=6e-1 rise=1");
     }
 
     fn check(necrun_s: f64, meas_s: f64) -> Crosscheck {

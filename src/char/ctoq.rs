@@ -1,6 +1,7 @@
 //! Clock-to-Q bench of a flop: two captures in one transient give both output edges.
 
 use super::bench::{self, Deck, Pulse, Thresholds};
+use super::states::SideState;
 use crate::cell::Cell;
 use crate::measure::{crossing, crossings, transition, value_at, Edge};
 use crate::spice::{Bench, MeasureError, Point, Waves};
@@ -91,29 +92,40 @@ pub(super) fn source_name(pin: &str) -> String {
     format!("v{}", bench::node(pin))
 }
 
-/// The bench of one output of a flop, loaded at that output only
-pub fn flop_bench(cell: &Cell, ports: &[String], deck: Deck, key: String, corner: &str, vdd: f64, output: &str, first: &Timing, load: f64) -> Result<Bench> {
+/// The data pulse of a side state: it starts at the moving pin's resting level
+pub fn state_data(state: &SideState, data: Pulse) -> Pulse {
+    if state.rest_high {
+        Pulse { low: data.high, high: data.low, ..data }
+    } else {
+        data
+    }
+}
+
+/// The bench of one output of a flop in one side state, loaded at that output only
+#[allow(clippy::too_many_arguments)]
+pub fn flop_bench(cell: &Cell, ports: &[String], deck: Deck, key: String, corner: &str, vdd: f64, output: &str, first: &Timing, load: f64, state: &SideState) -> Result<Bench> {
     if cell.kind != "flop" {
         bail!("{} is a {}; the clock-to-Q bench takes flops", cell.name, cell.kind);
     }
     let clock = cell.clock_pin().map(|p| p.name.clone()).unwrap_or_default();
-    let data = cell.data_pin().map(|p| p.name.clone()).unwrap_or_default();
-    Ok(timing_bench(cell, ports, deck, key, corner, vdd, output, &[(clock.as_str(), first.clock), (data.as_str(), first.data)], load))
+    let moving = [(clock.as_str(), first.clock), (state.moving.as_str(), state_data(state, first.data))];
+    Ok(timing_bench(cell, ports, deck, key, corner, vdd, output, &moving, &state.levels, load))
 }
 
-/// Supplies, every input (the moving pins on their pulses, the rest at their side levels), the
-/// cell, and the load on one output
+/// Supplies, every input (the moving pins on their pulses, the held ones at the state's levels, the
+/// rest at their side levels), the cell, and the load on one output
 #[allow(clippy::too_many_arguments)]
-pub(super) fn timing_bench(cell: &Cell, ports: &[String], mut deck: Deck, key: String, corner: &str, vdd: f64, output: &str, moving: &[(&str, Pulse)], load: f64) -> Bench {
+pub(super) fn timing_bench(cell: &Cell, ports: &[String], mut deck: Deck, key: String, corner: &str, vdd: f64, output: &str, moving: &[(&str, Pulse)], held: &[(String, bool)], load: f64) -> Bench {
     // SUPPLIES AND INPUTS
     for pin in cell.supplies() {
         let level = if pin.direction == "power" { vdd } else { 0.0 };
         deck.line(&format!("{} {} 0 {}", source_name(&pin.name), bench::node(&pin.name), bench::g(level)));
     }
     for pin in cell.inputs() {
-        let pulse = match moving.iter().find(|(name, _)| *name == pin.name) {
-            Some((_, pulse)) => *pulse,
-            None => side_source(cell, &pin.name, vdd),
+        let pulse = match (moving.iter().find(|(name, _)| *name == pin.name), held.iter().find(|(name, _)| *name == pin.name)) {
+            (Some((_, pulse)), _) => *pulse,
+            (None, Some((_, high))) => Pulse::level(if *high { vdd } else { 0.0 }),
+            (None, None) => side_source(cell, &pin.name, vdd),
         };
         deck.line(&format!("{} {} 0 {}", source_name(&pin.name), bench::node(&pin.name), pulse.spice()));
     }
@@ -124,12 +136,15 @@ pub(super) fn timing_bench(cell: &Cell, ports: &[String], mut deck: Deck, key: S
     Bench { key, corner: corner.to_string(), deck: deck.finish() }
 }
 
-pub fn flop_point(cell: &Cell, label: String, output: &str, timing: &Timing, load: f64) -> Point {
+pub fn flop_point(cell: &Cell, label: String, output: &str, timing: &Timing, load: f64, state: &SideState) -> Point {
     let clock = cell.clock_pin().map(|p| p.name.clone()).unwrap_or_default();
-    let data = cell.data_pin().map(|p| p.name.clone()).unwrap_or_default();
     Point {
         label,
-        alters: vec![timing.clock.alter(&source_name(&clock)), timing.data.alter(&source_name(&data)), format!("alter cload = {}", bench::g(load))],
+        alters: vec![
+            timing.clock.alter(&source_name(&clock)),
+            state_data(state, timing.data).alter(&source_name(&state.moving)),
+            format!("alter cload = {}", bench::g(load)),
+        ],
         tstep: timing.tstep,
         tstop: timing.tstop,
         vectors: vec!["time".into(), format!("v({})", bench::node(&clock)), format!("v({})", bench::node(output))],

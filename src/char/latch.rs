@@ -80,7 +80,7 @@ pub fn latch_bench(cell: &Cell, ports: &[String], deck: Deck, key: String, corne
     }
     let enable = related_pin(cell, LatchArc::Enable).unwrap_or_default();
     let data = related_pin(cell, LatchArc::Data).unwrap_or_default();
-    Ok(timing_bench(cell, ports, deck, key, corner, vdd, output, &[(enable.as_str(), first.enable), (data.as_str(), first.data)], load))
+    Ok(timing_bench(cell, ports, deck, key, corner, vdd, output, &[(enable.as_str(), first.enable), (data.as_str(), first.data)], &[], load))
 }
 
 pub fn latch_point(cell: &Cell, arc: LatchArc, label: String, output: &str, timing: &Timing, load: f64) -> Point {

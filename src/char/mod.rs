@@ -8,6 +8,7 @@ pub mod offgrid;
 pub mod pincap;
 pub mod report;
 pub mod run;
+pub mod states;
 
 #[derive(Debug, Clone, clap::Args)]
 pub struct CharArgs {

@@ -3,6 +3,7 @@ use super::ctoq::{self, GridPoint, OutputEdges, Timing};
 use super::latch::{self, LatchArc};
 use super::offgrid::{self, Miss};
 use super::pincap::{self, PinCap};
+use super::states::{self, SideState};
 use super::CharArgs;
 use crate::cell::Cell;
 use crate::config::{self, Corner, Method};
@@ -18,7 +19,7 @@ const REFINE_ROUNDS: usize = 2;
 
 /// A point stopped by timestep too small is run once more at this share of its print step
 const RETRY_STEP: f64 = 0.9;
-const RETRY_SUFFIX: &str = "-retry";
+pub const RETRY_SUFFIX: &str = "-retry";
 
 fn outcome_word<R>(outcome: &Outcome<R>) -> &'static str {
     match outcome {
@@ -44,31 +45,49 @@ pub struct Context {
 
 impl Context {
     pub fn new(root: &Path, cell: &str, corner: &str, netlist: &str, workers: Option<usize>, retry_failed: bool) -> Result<Context> {
+        let path = netlist_path(root, cell, netlist)?;
+        let job = format!("char-{cell}-{corner}-{netlist}");
+        Context::at_netlist(root, cell, corner, netlist, &path, &job, workers, retry_failed)
+    }
+
+    /// A context on any netlist file; `label` names it in bench keys and output folders
+    #[allow(clippy::too_many_arguments)]
+    pub fn at_netlist(root: &Path, cell: &str, corner: &str, label: &str, netlist_path: &Path, job: &str, workers: Option<usize>, retry_failed: bool) -> Result<Context> {
         let method = Method::load(root)?;
         let corner = config::corner(root, corner)?;
         let kit = Kit::from_env()?;
         let cell = Cell::by_name(root, cell)?;
-        if let Some(pin) = cell.inputs().find(|p| matches!(p.role.as_deref(), Some("scan_enable") | Some("scan_data"))) {
-            bail!("{} has the scan pin {}; its side states are not characterised yet", cell.name, pin.name);
+        if !netlist_path.exists() {
+            bail!("netlist {} is missing", netlist_path.display());
         }
-        let netlist_path = netlist_path(root, &cell.name, netlist)?;
         let header = liberty::read_header(&kit.liberty(&corner.liberty))?;
         if (header.nom_voltage - corner.vdd).abs() > 1e-9 || (header.nom_temperature - corner.temperature).abs() > 1e-9 {
             bail!("corner {} ({} V, {} C) differs from its kit Liberty header ({} V, {} C)", corner.name, corner.vdd, corner.temperature, header.nom_voltage, header.nom_temperature);
         }
         let thresholds = Thresholds::from_header(&header);
-        let ports = bench::subckt_ports(&netlist_path, &cell.name)?;
+        let ports = bench::subckt_ports(netlist_path, &cell.name)?;
         for pin in &cell.pins {
             if !ports.iter().any(|p| p.eq_ignore_ascii_case(&pin.name)) {
                 bail!("{} has no port {} of cell {}", netlist_path.display(), pin.name, cell.name);
             }
         }
         let workers = workers.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
-        let job = format!("char-{}-{}-{}", cell.name, corner.name, netlist);
-        let mut engine_config = EngineConfig::for_job(root, &job, workers, method.solver.clone())?;
+        let mut engine_config = EngineConfig::for_job(root, job, workers, method.solver.clone())?;
         engine_config.retry_failed = retry_failed;
         let engine = Engine::new(engine_config)?;
-        Ok(Context { root: root.to_path_buf(), method, corner, kit, cell, netlist_kind: netlist.to_string(), netlist: netlist_path, header, thresholds, ports, engine })
+        Ok(Context {
+            root: root.to_path_buf(),
+            method,
+            corner,
+            kit,
+            cell,
+            netlist_kind: label.to_string(),
+            netlist: netlist_path.to_path_buf(),
+            header,
+            thresholds,
+            ports,
+            engine,
+        })
     }
 
     pub(super) fn deck(&self, title: &str) -> Deck {
@@ -83,7 +102,7 @@ impl Context {
         format!("{}/{}/{}/{}", self.cell.name, self.corner.name, self.netlist_kind, bench)
     }
 
-    fn measurement(&self, name: &str) -> String {
+    pub fn measurement(&self, name: &str) -> String {
         let t = &self.thresholds;
         format!("{name}-in{}-out{}-slew{}-{}-derate{}", t.input, t.output, t.slew_lower, t.slew_upper, t.slew_derate)
     }
@@ -92,11 +111,11 @@ impl Context {
         self.root.join("build/char").join(&self.cell.name).join(&self.corner.name).join(&self.netlist_kind)
     }
 
-    fn time_unit(&self) -> f64 {
+    pub fn time_unit(&self) -> f64 {
         self.header.time_unit_s
     }
 
-    fn cap_unit(&self) -> f64 {
+    pub fn cap_unit(&self) -> f64 {
         self.header.cap_unit_f
     }
 }
@@ -158,82 +177,147 @@ pub fn arcs(cell: &Cell) -> Result<Vec<TimingArc>> {
     Ok(arcs)
 }
 
-/// Simulates an arc at the given points, slew and load in library units. Any point that does not pass fails the run.
-pub fn simulate(ctx: &Context, arc: &TimingArc, points: &[(f64, f64)]) -> Result<Vec<OutputEdges>> {
-    match arc.kind {
-        ArcKind::Clock => simulate_flop(ctx, &arc.output, arc.inverting, points),
-        ArcKind::Latch(kind) => simulate_latch(ctx, arc, kind, points),
+/// The waveform times of one point of an arc
+#[derive(Debug, Clone, Copy)]
+pub enum ArcTiming {
+    Flop(Timing),
+    Latch(latch::Timing),
+}
+
+impl ArcTiming {
+    pub fn tstop(&self) -> f64 {
+        match self {
+            ArcTiming::Flop(t) => t.tstop,
+            ArcTiming::Latch(t) => t.tstop,
+        }
     }
 }
 
-fn simulate_flop(ctx: &Context, output: &str, inverting: bool, points: &[(f64, f64)]) -> Result<Vec<OutputEdges>> {
-    let vdd = ctx.corner.vdd;
-    let clock = ctx.cell.clock_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("no clock pin"))?;
-    let si: Vec<(String, GridPoint, Timing)> = points
-        .iter()
-        .map(|&(slew, load)| {
-            let point = GridPoint { slew: slew * ctx.time_unit(), load: load * ctx.cap_unit() };
-            (format!("slew{slew:.6}_load{load:.6}"), point, ctoq::timing(&ctx.thresholds, vdd, point))
-        })
-        .collect();
-    if si.is_empty() {
-        return Ok(Vec::new());
+/// One arc in one side state at its points: the bench, the ngspice points and their timings
+pub struct Plan {
+    pub arc: TimingArc,
+    pub state: Option<SideState>,
+    /// the arc and state in messages, for example Q or Q/D or Q in D@SCD=0,SCE=0
+    pub name: String,
+    /// the bench in the cache's measurement names, for example ctoq-Q or CLK-to-Q
+    pub bench_name: String,
+    pub bench: Bench,
+    pub points: Vec<Point>,
+    pub timings: HashMap<String, ArcTiming>,
+}
+
+impl Plan {
+    pub fn timing(&self, point: &Point) -> &ArcTiming {
+        let label = point.label.strip_suffix(RETRY_SUFFIX).unwrap_or(&point.label);
+        &self.timings[label]
     }
+}
+
+/// The side states of an arc: those of the cell's function for a flop, one plain state for a latch
+pub fn states(ctx: &Context, arc: &TimingArc) -> Result<Vec<Option<SideState>>> {
+    match arc.kind {
+        ArcKind::Clock => Ok(states::clock_states(&ctx.cell, None)?.into_iter().map(Some).collect()),
+        ArcKind::Latch(_) => Ok(vec![None]),
+    }
+}
+
+/// Label of a grid point, slew and load in library units
+pub fn point_label(slew: f64, load: f64) -> String {
+    format!("slew{slew:.6}_load{load:.6}")
+}
+
+/// The bench and points of an arc in one side state, slew and load in library units
+pub fn plan(ctx: &Context, arc: &TimingArc, state: Option<&SideState>, points: &[(f64, f64)]) -> Result<Plan> {
+    let vdd = ctx.corner.vdd;
+    let at = |slew: f64, load: f64| GridPoint { slew: slew * ctx.time_unit(), load: load * ctx.cap_unit() };
 
     // the deck is written at the first point of the kit's index, so one bench key always has one deck text
-    let reference = GridPoint { slew: ctx.header.delay_index_1[0] * ctx.time_unit(), load: ctx.header.delay_index_2[0] * ctx.cap_unit() };
-    let reference_timing = ctoq::timing(&ctx.thresholds, vdd, reference);
-    let bench_key = ctx.key(&format!("ctoq-{output}"));
-    let title = format!("clock-to-Q of {} at {}", ctx.cell.name, output);
-    let bench = ctoq::flop_bench(&ctx.cell, &ctx.ports, ctx.deck(&title), bench_key, &ctx.corner.name, vdd, output, &reference_timing, reference.load)?;
-    let timings: HashMap<String, Timing> = si.iter().map(|(label, _, timing)| (label.clone(), *timing)).collect();
-    let spice_points: Vec<_> = si.iter().map(|(label, point, timing)| ctoq::flop_point(&ctx.cell, label.clone(), output, timing, point.load)).collect();
-
-    let thresholds = ctx.thresholds;
-    let measurement = ctx.measurement(&format!("ctoq-{output}"));
-    let measure = |point: &Point, waves: &Waves| {
-        let label = point.label.strip_suffix(RETRY_SUFFIX).unwrap_or(&point.label);
-        ctoq::measure_flop(waves, &clock, output, &timings[label], &thresholds, vdd, inverting)
+    let reference = at(ctx.header.delay_index_1[0], ctx.header.delay_index_2[0]);
+    let mut timings = HashMap::new();
+    let mut spice_points = Vec::new();
+    let (name, bench_name, bench) = match (arc.kind, state) {
+        (ArcKind::Clock, Some(state)) => {
+            let label = state.label();
+            let bench_name = if label.is_empty() { format!("ctoq-{}", arc.output) } else { format!("ctoq-{}-{label}", arc.output) };
+            let name = if label.is_empty() { arc.output.clone() } else { format!("{} in {label}", arc.output) };
+            let title = if label.is_empty() { format!("clock-to-Q of {} at {}", ctx.cell.name, arc.output) } else { format!("clock-to-Q of {} at {} in {label}", ctx.cell.name, arc.output) };
+            let first = ctoq::timing(&ctx.thresholds, vdd, reference);
+            let bench = ctoq::flop_bench(&ctx.cell, &ctx.ports, ctx.deck(&title), ctx.key(&bench_name), &ctx.corner.name, vdd, &arc.output, &first, reference.load, state)?;
+            for &(slew, load) in points {
+                let point = at(slew, load);
+                let timing = ctoq::timing(&ctx.thresholds, vdd, point);
+                let label = point_label(slew, load);
+                spice_points.push(ctoq::flop_point(&ctx.cell, label.clone(), &arc.output, &timing, point.load, state));
+                timings.insert(label, ArcTiming::Flop(timing));
+            }
+            (name, bench_name, bench)
+        }
+        (ArcKind::Latch(kind), None) => {
+            let active_low = ctx.cell.enable_active_low();
+            let bench_name = format!("{}-to-{}", arc.related, arc.output);
+            let first = latch::timing(kind, &ctx.thresholds, vdd, active_low, reference);
+            let title = format!("{bench_name} of {}", ctx.cell.name);
+            let bench = latch::latch_bench(&ctx.cell, &ctx.ports, ctx.deck(&title), ctx.key(&bench_name), &ctx.corner.name, vdd, &arc.output, &first, reference.load)?;
+            for &(slew, load) in points {
+                let point = at(slew, load);
+                let timing = latch::timing(kind, &ctx.thresholds, vdd, active_low, point);
+                let label = point_label(slew, load);
+                spice_points.push(latch::latch_point(&ctx.cell, kind, label.clone(), &arc.output, &timing, point.load));
+                timings.insert(label, ArcTiming::Latch(timing));
+            }
+            (arc.label(), bench_name, bench)
+        }
+        (ArcKind::Clock, None) => bail!("a flop arc needs a side state"),
+        (ArcKind::Latch(_), Some(_)) => bail!("a latch arc has no side states"),
     };
-    run_points(ctx, output, "clock-to-Q", &bench, &spice_points, &measurement, measure)
+    Ok(Plan { arc: arc.clone(), state: state.cloned(), name, bench_name, bench, points: spice_points, timings })
 }
 
-fn simulate_latch(ctx: &Context, arc: &TimingArc, kind: LatchArc, points: &[(f64, f64)]) -> Result<Vec<OutputEdges>> {
+/// Both output edges of one run of a plan
+pub fn measure_edges(ctx: &Context, plan: &Plan, point: &Point, waves: &Waves) -> Result<OutputEdges, MeasureError> {
     let vdd = ctx.corner.vdd;
-    let active_low = ctx.cell.enable_active_low();
-    let si: Vec<(String, GridPoint, latch::Timing)> = points
-        .iter()
-        .map(|&(slew, load)| {
-            let point = GridPoint { slew: slew * ctx.time_unit(), load: load * ctx.cap_unit() };
-            (format!("slew{slew:.6}_load{load:.6}"), point, latch::timing(kind, &ctx.thresholds, vdd, active_low, point))
-        })
-        .collect();
-    if si.is_empty() {
+    let arc = &plan.arc;
+    match plan.timing(point) {
+        ArcTiming::Flop(timing) => ctoq::measure_flop(waves, &arc.related, &arc.output, timing, &ctx.thresholds, vdd, arc.inverting),
+        ArcTiming::Latch(timing) => latch::measure_latch(waves, &arc.related, &arc.output, timing, &ctx.thresholds, vdd, arc.inverting),
+    }
+}
+
+/// Simulates an arc at the given points, slew and load in library units, in every side state, and
+/// keeps the slowest state of each figure. Any point that does not pass fails the run.
+pub fn simulate(ctx: &Context, arc: &TimingArc, points: &[(f64, f64)]) -> Result<Vec<OutputEdges>> {
+    if points.is_empty() {
         return Ok(Vec::new());
     }
+    let mut slowest: Option<Vec<OutputEdges>> = None;
+    for state in states(ctx, arc)? {
+        let plan = plan(ctx, arc, state.as_ref(), points)?;
+        let what = if arc.kind == ArcKind::Clock { "clock-to-Q".to_string() } else { plan.bench_name.clone() };
+        let measurement = ctx.measurement(&plan.bench_name);
+        let edges = run_points(ctx, &plan.name, &what, &plan.bench, &plan.points, &measurement, |point, waves| measure_edges(ctx, &plan, point, waves))?;
+        slowest = Some(match slowest {
+            None => edges,
+            Some(before) => before.iter().zip(&edges).map(|(a, b)| slower(a, b)).collect(),
+        });
+    }
+    slowest.ok_or_else(|| anyhow!("arc {} has no side state", arc.label()))
+}
 
-    // one deck text a bench key, written at the first point of the kit's index as for the flop
-    let reference = GridPoint { slew: ctx.header.delay_index_1[0] * ctx.time_unit(), load: ctx.header.delay_index_2[0] * ctx.cap_unit() };
-    let reference_timing = latch::timing(kind, &ctx.thresholds, vdd, active_low, reference);
-    let name = format!("{}-to-{}", arc.related, arc.output);
-    let title = format!("{name} of {}", ctx.cell.name);
-    let bench = latch::latch_bench(&ctx.cell, &ctx.ports, ctx.deck(&title), ctx.key(&name), &ctx.corner.name, vdd, &arc.output, &reference_timing, reference.load)?;
-    let timings: HashMap<String, latch::Timing> = si.iter().map(|(label, _, timing)| (label.clone(), *timing)).collect();
-    let spice_points: Vec<_> = si.iter().map(|(label, point, timing)| latch::latch_point(&ctx.cell, kind, label.clone(), &arc.output, timing, point.load)).collect();
-
-    let thresholds = ctx.thresholds;
-    let measurement = ctx.measurement(&name);
-    let measure = |point: &Point, waves: &Waves| {
-        let label = point.label.strip_suffix(RETRY_SUFFIX).unwrap_or(&point.label);
-        latch::measure_latch(waves, &arc.related, &arc.output, &timings[label], &thresholds, vdd, arc.inverting)
-    };
-    run_points(ctx, &arc.label(), &name, &bench, &spice_points, &measurement, measure)
+/// The larger delay and the larger transition of each edge
+pub fn slower(a: &OutputEdges, b: &OutputEdges) -> OutputEdges {
+    OutputEdges {
+        rise_delay: a.rise_delay.max(b.rise_delay),
+        fall_delay: a.fall_delay.max(b.fall_delay),
+        rise_transition: a.rise_transition.max(b.rise_transition),
+        fall_transition: a.fall_transition.max(b.fall_transition),
+    }
 }
 
 /// Runs the points of one bench, retries those that stopped at a breakpoint and fails on any point that did not pass
-fn run_points<M>(ctx: &Context, name: &str, what: &str, bench: &Bench, spice_points: &[Point], measurement: &str, measure: M) -> Result<Vec<OutputEdges>>
+pub fn run_points<R, M>(ctx: &Context, name: &str, what: &str, bench: &Bench, spice_points: &[Point], measurement: &str, measure: M) -> Result<Vec<R>>
 where
-    M: Fn(&Point, &Waves) -> Result<OutputEdges, MeasureError> + Sync,
+    R: serde::Serialize + serde::de::DeserializeOwned + Send,
+    M: Fn(&Point, &Waves) -> Result<R, MeasureError> + Sync,
 {
     let mut outcomes = ctx.engine.run(bench, spice_points, measurement, &measure);
 
@@ -453,7 +537,7 @@ fn describe(ctx: &Context, miss: &Miss) -> String {
 }
 
 /// Appends this run's transient count to build/transients.txt, which CI sums against its budget
-fn record_count(root: &Path, ctx: &Context, count: u64) -> Result<()> {
+pub fn record_count(root: &Path, ctx: &Context, count: u64) -> Result<()> {
     use std::io::Write as _;
     std::fs::create_dir_all(root.join("build"))?;
     let mut file = std::fs::OpenOptions::new().create(true).append(true).open(root.join("build/transients.txt"))?;
@@ -492,8 +576,13 @@ pub fn run(args: &CharArgs) -> Result<()> {
         std::fs::create_dir_all(&lib_dir)?;
         std::fs::write(&lib_path, liberty::write_library_made_by(&command, &ctx.header, &library, &[model])).with_context(|| format!("cannot write {}", lib_path.display()))?;
         println!("wrote {}", lib_path.display());
-        liberty::yosys_maps(&lib_path, &ctx.cell.name).with_context(|| format!("Yosys mapping onto {}", ctx.cell.name))?;
-        println!("Yosys maps a design onto {}", ctx.cell.name);
+        match liberty::yosys_check(&lib_path, &ctx.cell.name).with_context(|| format!("Yosys on {}", ctx.cell.name))? {
+            liberty::YosysCheck::Mapped => println!("Yosys maps a design onto {}", ctx.cell.name),
+            liberty::YosysCheck::Instantiated => println!(
+                "Yosys reads a design that instantiates {}; dfflibmap maps no cell whose next_state names several pins, so mapping is not tried",
+                ctx.cell.name
+            ),
+        }
     } else if lib_path.exists() {
         std::fs::remove_file(&lib_path)?;
     }
@@ -549,6 +638,23 @@ mod tests {
             let inverted = TimingArc { inverting: true, ..arcs[1].clone() };
             assert_eq!(timing_group(&cell, &inverted, &tables).timing_sense.as_deref(), Some("negative_unate"));
         }
+    }
+
+    #[test]
+    fn slowest_state_in_both_orders() {
+        let a = OutputEdges { rise_delay: 300e-12, fall_delay: 250e-12, rise_transition: 40e-12, fall_transition: 31e-12 };
+        let b = OutputEdges { rise_delay: 299e-12, fall_delay: 251e-12, rise_transition: 41e-12, fall_transition: 30e-12 };
+        let expected = OutputEdges { rise_delay: 300e-12, fall_delay: 251e-12, rise_transition: 41e-12, fall_transition: 31e-12 };
+        assert_eq!(slower(&a, &b), expected);
+        assert_eq!(slower(&b, &a), expected);
+    }
+
+    #[test]
+    fn scan_flop_arcs_have_four_states_and_latches_one() {
+        let flop = arcs(&cell("sg13g2_sdfbbp_1")).unwrap();
+        assert_eq!(flop.iter().map(TimingArc::label).collect::<Vec<_>>(), ["Q", "Q_N"]);
+        assert_eq!(states::clock_states(&cell("sg13g2_sdfbbp_1"), None).unwrap().len(), 4);
+        assert_eq!(point_label(0.0966, 0.0234), "slew0.096600_load0.023400");
     }
 
     #[test]

@@ -64,9 +64,12 @@ pub struct Point {
     pub tstep: f64,
     pub tstop: f64,
     /// vectors read back after the run, for example "time", "v(q)", "i(vd)". A name
-    /// "rusage:COUNTER" gives what that rusage counter rose by during the run, as one value.
+    /// "rusage:COUNTER" gives what that rusage counter rose by during the run, as one value, and
+    /// "elapsed:tran" the wall time of the transient command in seconds.
     pub vectors: Vec<String>,
 }
+
+pub const ELAPSED: &str = "elapsed:tran";
 
 /// Vectors of one finished transient, by the names asked for
 pub type Waves = HashMap<String, Vec<f64>>;
@@ -620,7 +623,9 @@ impl Worker {
         let instance = self.instance()?;
         instance.take_progress();
         transients.fetch_add(1, Ordering::SeqCst);
+        let started = std::time::Instant::now();
         let finished = instance.command(tran).map_err(|error| Failure::deck(format!("{error:#}")))?;
+        let elapsed = started.elapsed().as_secs_f64();
         let lines = instance.take_lines();
         let progress = instance.take_progress();
         self.log(&format!("point {} `{tran}` reached {:e} s in {} points", point.label, progress.scale, progress.points));
@@ -652,6 +657,10 @@ impl Worker {
         let mut waves = Waves::new();
         for name in &point.vectors {
             if name.starts_with("rusage:") {
+                continue;
+            }
+            if name == ELAPSED {
+                waves.insert(name.clone(), vec![elapsed]);
                 continue;
             }
             let values = if name == "time" {

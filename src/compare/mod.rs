@@ -1,0 +1,900 @@
+pub mod stages;
+
+use crate::cell::Cell;
+use crate::char::ctoq::OutputEdges;
+use crate::char::{crosscheck, offgrid};
+use crate::measure::Edge;
+use crate::char::run::{self, Context, Plan, TimingArc};
+use crate::config::{quantity, Method};
+use crate::netlist::{parse_file, write_netlist, Element, Netlist, Subckt};
+use crate::rc::graph::{Class, Graph};
+use crate::rc::{self, Roles, Settings};
+use crate::report;
+use crate::spice::{MeasureError, Point, Waves};
+use anyhow::{anyhow, bail, Context as _, Result};
+use serde::{Deserialize, Serialize};
+use stages::Stage;
+use std::collections::{BTreeMap, HashMap};
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+#[derive(Debug, Clone, clap::Args)]
+pub struct CompareArgs {
+    pub cell: String,
+    #[arg(long, default_value = "tt")]
+    pub corner: String,
+    /// crunch times, each judged on the whole grid
+    #[arg(long, value_delimiter = ',', default_value = "1ps,8ps")]
+    pub tau: Vec<String>,
+    /// further crunch times, reported at the nominal point only
+    #[arg(long, value_delimiter = ',')]
+    pub sweep: Vec<String>,
+    #[arg(long)]
+    pub workers: Option<usize>,
+}
+
+/// The nominal point: the second slew and load of the kit's delay index
+pub const NOMINAL: (usize, usize) = (1, 1);
+
+/// The figures set side by side
+pub const FIGURES: [&str; 3] = ["delay", "slew", "stage"];
+
+// RESULTS OF ONE RUN
+
+/// What one run gives: both output edges, every stage delay, sink crossings and the solver's effort
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct Measured {
+    pub edges: OutputEdges,
+    pub stages: Vec<Stage>,
+    /// first 50 % crossing (time, edge) of each probed sink and net root after the related pin's first edge
+    pub sinks: Vec<(String, Option<(f64, String)>)>,
+    /// that edge of the related pin, where sinks were read
+    pub sinks_from: Option<f64>,
+    /// ngspice's own transient time (rusage trantime) and the wall time of the tran command
+    pub seconds: f64,
+    pub wall: f64,
+    /// time points of the run
+    pub steps: f64,
+}
+
+/// One figure of one point on both netlists
+#[derive(Debug, Clone, Serialize)]
+pub struct Pair {
+    pub tau: String,
+    pub figure: &'static str,
+    pub arc: String,
+    pub table: String,
+    pub slew: f64,
+    pub load: f64,
+    pub full: f64,
+    pub crunched: f64,
+    pub bound: f64,
+}
+
+impl Pair {
+    pub fn error(&self) -> f64 {
+        self.crunched - self.full
+    }
+
+    pub fn ratio(&self) -> f64 {
+        self.error().abs() / self.bound
+    }
+
+    pub fn passes(&self) -> bool {
+        self.error().abs() <= self.bound
+    }
+}
+
+/// The pair with the greatest error against its bound; the first of equals
+pub fn worst<'a>(pairs: impl IntoIterator<Item = &'a Pair>) -> Option<&'a Pair> {
+    pairs.into_iter().fold(None, |best: Option<&Pair>, p| match best {
+        Some(b) if b.ratio() >= p.ratio() => Some(b),
+        _ => Some(p),
+    })
+}
+
+// PROBES
+
+/// Nets whose crossings are timed: every net without a port, probed at its root, which TICER and
+/// TICER+ keep under its own name. Sinks are the gate-only terminals of every net with two or more.
+#[derive(Debug, Clone)]
+pub struct Probes {
+    /// (net, root node)
+    pub roots: Vec<(String, String)>,
+    /// (net, root node, sinks as (node, device, pin index))
+    pub sinks: Vec<(String, String, Vec<(String, String, usize)>)>,
+}
+
+pub fn probes(subckt: &Subckt, roles: &Roles) -> Result<Probes> {
+    let graph = Graph::build(subckt, roles, 0.0)?;
+    let mut roots = Vec::new();
+    let mut sinks = Vec::new();
+    for net in &graph.nets {
+        let has_port = net.nodes.iter().any(|&n| !graph.nodes[n].ports.is_empty());
+        let supply = roles.supplies.iter().any(|s| s.eq_ignore_ascii_case(&net.name));
+        if supply {
+            continue;
+        }
+        let root = graph.nodes[net.root].name.clone();
+        if !has_port {
+            roots.push((net.name.clone(), root.clone()));
+        }
+        let mut gates: Vec<(String, String, usize)> = Vec::new();
+        for &n in &net.nodes {
+            let node = &graph.nodes[n];
+            if node.class != Class::Terminal || node.drive_width > 0.0 || n == net.root {
+                continue;
+            }
+            let pin = subckt.elements.iter().find_map(|e| match e {
+                Element::Device { name, nodes, .. } => nodes.iter().position(|x| node.names.iter().any(|m| m.eq_ignore_ascii_case(x))).map(|k| (name.clone(), k)),
+                _ => None,
+            });
+            if let Some((device, k)) = pin {
+                gates.push((node.name.clone(), device, k));
+            }
+        }
+        if gates.len() >= 2 {
+            gates.sort();
+            sinks.push((net.name.clone(), root, gates));
+        }
+    }
+    roots.sort();
+    sinks.sort_by(|a, b| a.0.cmp(&b.0));
+    Ok(Probes { roots, sinks })
+}
+
+/// Node names of a subcircuit, lower case, aliases tied by 0 V sources included
+fn node_names(subckt: &Subckt) -> Vec<String> {
+    let mut names: Vec<String> = subckt.ports.iter().map(|p| p.to_ascii_lowercase()).collect();
+    for element in &subckt.elements {
+        match element {
+            Element::Device { nodes, .. } => names.extend(nodes.iter().map(|n| n.to_ascii_lowercase())),
+            Element::Resistor { a, b, .. } | Element::Capacitor { a, b, .. } => {
+                names.push(a.to_ascii_lowercase());
+                names.push(b.to_ascii_lowercase());
+            }
+            Element::VSource { plus, minus, .. } => {
+                names.push(plus.to_ascii_lowercase());
+                names.push(minus.to_ascii_lowercase());
+            }
+        }
+    }
+    names.sort();
+    names.dedup();
+    names
+}
+
+/// The ngspice vector of a node inside the cell instance; a port is read on the bench's own node
+pub fn inner_vector(node: &str) -> String {
+    format!("v(xdut.{})", node.to_ascii_lowercase())
+}
+
+fn probe_vector(ports: &[String], node: &str) -> String {
+    if ports.iter().any(|p| p.eq_ignore_ascii_case(node)) {
+        format!("v({})", crate::char::bench::node(node))
+    } else {
+        inner_vector(node)
+    }
+}
+
+// ONE NETLIST
+
+struct Target {
+    label: String,
+    tau: Option<String>,
+    path: PathBuf,
+}
+
+/// The runs of one netlist: per arc label (with its side state), per point label
+type Runs = BTreeMap<String, BTreeMap<String, Measured>>;
+
+#[allow(clippy::too_many_arguments)]
+fn simulate(ctx: &Context, arcs: &[TimingArc], points: &[(f64, f64)], probes: &Probes, with_sinks: bool, sink_point: &str) -> Result<Runs> {
+    let vdd = ctx.corner.vdd;
+    let level_in = ctx.thresholds.input * vdd;
+    let level_out = ctx.thresholds.output * vdd;
+    let inputs: Vec<String> = ctx.cell.inputs().map(|p| p.name.clone()).collect();
+    let mut runs = Runs::new();
+    for arc in arcs {
+        for state in run::states(ctx, arc)? {
+            let mut plan: Plan = run::plan(ctx, arc, state.as_ref(), points)?;
+            let mut sink_nodes: Vec<String> = Vec::new();
+            if with_sinks {
+                for (_, root, gates) in &probes.sinks {
+                    sink_nodes.push(root.clone());
+                    sink_nodes.extend(gates.iter().map(|g| g.0.clone()));
+                }
+                sink_nodes.sort();
+                sink_nodes.dedup();
+            }
+            for point in &mut plan.points {
+                for pin in &inputs {
+                    let vector = format!("v({})", crate::char::bench::node(pin));
+                    if !point.vectors.contains(&vector) {
+                        point.vectors.push(vector);
+                    }
+                }
+                point.vectors.extend(probes.roots.iter().map(|(_, root)| inner_vector(root)));
+                if point.label == sink_point {
+                    for node in &sink_nodes {
+                        let vector = probe_vector(&ctx.ports, node);
+                        if !point.vectors.contains(&vector) {
+                            point.vectors.push(vector);
+                        }
+                    }
+                }
+                point.vectors.push("rusage:trantime".into());
+                point.vectors.push(crate::spice::ELAPSED.into());
+            }
+            let measurement = ctx.measurement(&format!("compare-{}", plan.bench_name));
+            let first_related = |point: &Point, waves: &Waves| -> Option<f64> {
+                let time = waves.get("time")?;
+                let related = waves.get(&format!("v({})", crate::char::bench::node(&plan.arc.related)))?;
+                let start = match plan.timing(point) {
+                    run::ArcTiming::Flop(t) => t.clock.rise_start(0),
+                    run::ArcTiming::Latch(t) => t.starts[0],
+                };
+                crate::measure::crossings(time, related, level_in, start).first().map(|c| c.0)
+            };
+            let measure = |point: &Point, waves: &Waves| -> Result<Measured, MeasureError> {
+                let edges = run::measure_edges(ctx, &plan, point, waves)?;
+                let vector = |name: &str| waves.get(name).ok_or_else(|| MeasureError::Error(format!("no vector {name}")));
+                let time = vector("time")?;
+                let mut input_waves = Vec::new();
+                for pin in &inputs {
+                    input_waves.push((pin.clone(), vector(&format!("v({})", crate::char::bench::node(pin)))?.as_slice()));
+                }
+                let events = stages::events(time, &input_waves, level_in);
+                let mut found = Vec::new();
+                for (net, root) in &probes.roots {
+                    found.extend(stages::stages(net, time, vector(&inner_vector(root))?, level_out, &events)?);
+                }
+                let mut sinks = Vec::new();
+                let mut sinks_from = None;
+                let label = point.label.strip_suffix(run::RETRY_SUFFIX).unwrap_or(&point.label);
+                if label == sink_point && with_sinks {
+                    let from = first_related(point, waves).ok_or_else(|| MeasureError::Error("no crossing of the related pin".into()))?;
+                    sinks_from = Some(from);
+                    for node in &sink_nodes {
+                        let values = vector(&probe_vector(&ctx.ports, node))?;
+                        let first = crate::measure::crossings(time, values, level_out, from).first().map(|&(t, edge)| (t, edge.name().to_string()));
+                        sinks.push((node.clone(), first));
+                    }
+                }
+                let single = |name: &str| -> Result<f64, MeasureError> {
+                    vector(name)?.first().copied().ok_or_else(|| MeasureError::Error(format!("{name} is empty")))
+                };
+                Ok(Measured { edges, stages: found, sinks, sinks_from, seconds: single("rusage:trantime")?, wall: single(crate::spice::ELAPSED)?, steps: time.len() as f64 })
+            };
+            let results = run::run_points(ctx, &plan.name, "compare", &plan.bench, &plan.points, &measurement, measure)?;
+            let entry = runs.entry(plan.name.clone()).or_default();
+            for (point, result) in plan.points.iter().zip(results) {
+                entry.insert(point.label.clone(), result);
+            }
+        }
+    }
+    Ok(runs)
+}
+
+/// One stage delay and one sink delay of the full netlist measured again by ngspice's own `meas` on
+/// the bench deck, which is written at the first point of the grid. The stage is the latest crossing
+/// that is the first after an edge of the arc's related pin, the sink the one furthest from its root.
+fn stage_crosscheck(ctx: &Context, arc: &TimingArc, runs: &Runs) -> Result<String> {
+    let state = run::states(ctx, arc)?.remove(0);
+    let first = (ctx.header.delay_index_1[0], ctx.header.delay_index_2[0]);
+    let plan = run::plan(ctx, arc, state.as_ref(), &[first])?;
+    let label = run::point_label(first.0, first.1);
+    let measured = runs.get(&plan.name).and_then(|points| points.get(&label)).ok_or_else(|| anyhow!("no full-netlist run of {} at {label}", plan.name))?;
+    let related = format!("{} ", arc.related);
+    let stage = measured
+        .stages
+        .iter()
+        .filter(|s| s.count == 1 && s.event.starts_with(&related))
+        .max_by(|a, b| a.delay.total_cmp(&b.delay))
+        .ok_or_else(|| anyhow!("no stage follows an edge of {} at {label}", arc.related))?;
+
+    // EVENT AS PIN, EDGE AND COUNT
+    let words: Vec<&str> = stage.event.split_whitespace().collect();
+    let (edge, count) = match words.as_slice() {
+        [_, "rise", n] => (Edge::Rise, n.parse::<usize>()?),
+        [_, "fall", n] => (Edge::Fall, n.parse::<usize>()?),
+        _ => bail!("cannot read the event {:?}", stage.event),
+    };
+    let target_edge = if stage.edge == "rise" { Edge::Rise } else { Edge::Fall };
+    let root = probes_root(ctx, &stage.net)?;
+    let timing = plan.timing(&plan.points[0]);
+    let tstep = plan.points[0].tstep;
+    let trigger = crosscheck::Crossing { node: arc.related.clone(), edge, count, after: None };
+    let target = crosscheck::Crossing { node: format!("xdut.{root}"), edge: target_edge, count: 1, after: Some(stage.at) };
+    let meas = crosscheck::meas_between(ctx, &plan.bench, tstep, timing.tstop(), &trigger, &target)?;
+    let mut lines = vec![agree(&format!("stage {}", stage.key()), &label, stage.delay, meas)?];
+
+    // SINK
+    let from = measured.sinks_from.ok_or_else(|| anyhow!("no sink crossings at {label}"))?;
+    let found = crate::compare::probes(&parse_file(&ctx.netlist)?.subckt(&ctx.cell.name).cloned().ok_or_else(|| anyhow!("no subcircuit"))?, &Roles::from_cell(&ctx.cell))?;
+    let at = |node: &str| measured.sinks.iter().find(|(n, _)| n == node).and_then(|(_, c)| c.clone());
+    let mut furthest: Option<(String, String, (f64, String), (f64, String))> = None;
+    for (_, root, gates) in &found.sinks {
+        let Some(start) = at(root) else { continue };
+        for (node, _, _) in gates {
+            let Some(end) = at(node) else { continue };
+            if furthest.as_ref().is_none_or(|f| (end.0 - start.0).abs() > (f.3 .0 - f.2 .0).abs()) {
+                furthest = Some((root.clone(), node.clone(), start.clone(), end));
+            }
+        }
+    }
+    let (root, sink, start, end) = furthest.ok_or_else(|| anyhow!("no sink crosses at {label}"))?;
+    let edge_of = |name: &str| if name == "rise" { Edge::Rise } else { Edge::Fall };
+    let trigger = crosscheck::Crossing { node: probe_node(&ctx.ports, &root), edge: edge_of(&start.1), count: 1, after: Some(from) };
+    let target = crosscheck::Crossing { node: probe_node(&ctx.ports, &sink), edge: edge_of(&end.1), count: 1, after: Some(from) };
+    let meas = crosscheck::meas_between(ctx, &plan.bench, tstep, timing.tstop(), &trigger, &target)?;
+    lines.push(agree(&format!("sink {sink} from {root}"), &label, end.0 - start.0, meas)?);
+    Ok(lines.join("\n"))
+}
+
+/// A necrun figure against ngspice's `meas` of it, within the limit of the second measurement
+fn agree(what: &str, label: &str, necrun: f64, meas: f64) -> Result<String> {
+    let difference = necrun - meas;
+    let line = format!("crosscheck of {what} at {label}: necrun {:.4} ps, ngspice meas {:.4} ps, difference {:+.4} ps", ps(necrun), ps(meas), ps(difference));
+    if difference.abs() > crosscheck::LIMIT {
+        bail!("{line}, beyond {} ps", ps(crosscheck::LIMIT));
+    }
+    Ok(line)
+}
+
+/// A node as the crosscheck deck names it: a port by its bench node, an inner node inside the instance
+fn probe_node(ports: &[String], node: &str) -> String {
+    if ports.iter().any(|p| p.eq_ignore_ascii_case(node)) {
+        node.to_string()
+    } else {
+        format!("xdut.{}", node.to_ascii_lowercase())
+    }
+}
+
+/// The probed root node of an inner net of the context's netlist
+fn probes_root(ctx: &Context, net: &str) -> Result<String> {
+    let parsed = parse_file(&ctx.netlist)?;
+    let subckt = parsed.subckt(&ctx.cell.name).ok_or_else(|| anyhow!("{} has no subcircuit {}", ctx.netlist.display(), ctx.cell.name))?;
+    let found = probes(subckt, &Roles::from_cell(&ctx.cell))?;
+    found.roots.into_iter().find(|(n, _)| n == net).map(|(_, node)| node.to_ascii_lowercase()).ok_or_else(|| anyhow!("no probed root for net {net}"))
+}
+
+/// Both netlists' figures at every point they share. A point or stage that only one netlist has fails.
+pub fn pair_up(tau: &str, full: &Runs, crunched: &Runs, grid: &HashMap<String, (f64, f64)>, pct: f64, floor: f64) -> Result<Vec<Pair>> {
+    let mut pairs = Vec::new();
+    let mut missing = Vec::new();
+    for (arc, points) in crunched {
+        let Some(reference) = full.get(arc) else {
+            bail!("arc {arc} was run on the crunched netlist only");
+        };
+        for (label, after) in points {
+            let Some(before) = reference.get(label) else {
+                bail!("{arc} {label} was run on the crunched netlist only");
+            };
+            let (slew, load) = grid[label];
+            let pair = |figure: &'static str, table: String, full: f64, crunched: f64| Pair {
+                tau: tau.to_string(),
+                figure,
+                arc: arc.clone(),
+                table,
+                slew,
+                load,
+                full,
+                crunched,
+                bound: offgrid::bound(full, pct, floor),
+            };
+            let (a, b) = (&before.edges, &after.edges);
+            pairs.push(pair("delay", "cell_rise".into(), a.rise_delay, b.rise_delay));
+            pairs.push(pair("delay", "cell_fall".into(), a.fall_delay, b.fall_delay));
+            pairs.push(pair("slew", "rise_transition".into(), a.rise_transition, b.rise_transition));
+            pairs.push(pair("slew", "fall_transition".into(), a.fall_transition, b.fall_transition));
+
+            let full_stages: HashMap<String, &Stage> = before.stages.iter().map(|s| (s.key(), s)).collect();
+            let crunched_stages: HashMap<String, &Stage> = after.stages.iter().map(|s| (s.key(), s)).collect();
+            for stage in &before.stages {
+                match crunched_stages.get(&stage.key()) {
+                    Some(other) if other.edge == stage.edge => pairs.push(pair("stage", stage.key(), stage.delay, other.delay)),
+                    Some(other) => missing.push(format!("{arc} {label}: {} is a {} on the full netlist and a {} crunched", stage.key(), stage.edge, other.edge)),
+                    None => missing.push(format!("{arc} {label}: {} on the full netlist only", stage.key())),
+                }
+            }
+            for stage in &after.stages {
+                if !full_stages.contains_key(&stage.key()) {
+                    missing.push(format!("{arc} {label}: {} on the crunched netlist only", stage.key()));
+                }
+            }
+        }
+    }
+    if !missing.is_empty() {
+        let shown: Vec<&String> = missing.iter().take(8).collect();
+        bail!(
+            "at tau {tau} {} crossings of inner nets have no counterpart:\n  {}",
+            missing.len(),
+            shown.iter().map(|s| s.as_str()).collect::<Vec<_>>().join("\n  ")
+        );
+    }
+    Ok(pairs)
+}
+
+// ELMORE RANK FIDELITY
+
+#[derive(Debug, Clone)]
+pub struct Fidelity {
+    pub tau: String,
+    pub net: String,
+    pub sinks: usize,
+    pub all: f64,
+    pub slowest: f64,
+}
+
+/// Mean rank difference of each net's sinks between the Elmore delays of a netlist and the
+/// ngspice delays of the full one at the first grid point. Sinks are found again through their
+/// device pins, because crunching renames nodes.
+pub fn fidelity(tau: &str, subckt: &Subckt, roles: &Roles, probes: &Probes, spice: &[(String, Option<(f64, String)>)]) -> Result<Vec<Fidelity>> {
+    let graph = Graph::build(subckt, roles, 0.0)?;
+    let crossing = |node: &str| spice.iter().find(|(n, _)| n.eq_ignore_ascii_case(node)).and_then(|(_, t)| t.as_ref().map(|c| c.0));
+    let mut rows = Vec::new();
+    for (net, root, gates) in &probes.sinks {
+        let Some(root_time) = crossing(root) else { continue };
+        let mut elmore = Vec::new();
+        let mut measured = Vec::new();
+        for (node, device, pin) in gates {
+            let Some(sink_time) = crossing(node) else { continue };
+            let name = subckt
+                .elements
+                .iter()
+                .find_map(|e| match e {
+                    Element::Device { name, nodes, .. } if name == device => nodes.get(*pin).cloned(),
+                    _ => None,
+                })
+                .ok_or_else(|| anyhow!("device {device} of net {net} is missing from the netlist at tau {tau}"))?;
+            let at = *graph.index.get(&name.to_ascii_lowercase()).ok_or_else(|| anyhow!("no node {name}"))?;
+            let moments = rc::elmore::first_moment(&graph, graph.nodes[at].net)?;
+            let moment = moments.get(&at).copied().ok_or_else(|| anyhow!("no first moment at {name}"))?;
+            elmore.push(moment);
+            measured.push(sink_time - root_time);
+        }
+        if elmore.len() < 2 {
+            continue;
+        }
+        let summary = crate::study::rank_summary(&elmore, &measured)?;
+        rows.push(Fidelity { tau: tau.to_string(), net: net.clone(), sinks: elmore.len(), all: summary.all, slowest: summary.slowest });
+    }
+    Ok(rows)
+}
+
+// COMMAND
+
+fn crunch_to(full: &Subckt, roles: &Roles, method: &Method, tau: &str, path: &Path) -> Result<rc::CrunchReport> {
+    let seconds = quantity(tau).with_context(|| format!("--tau {tau}"))?;
+    if !tau.trim().to_ascii_lowercase().ends_with('s') {
+        bail!("tau '{tau}' must carry its unit, for example 8ps");
+    }
+    let settings = Settings { tau: seconds, fill: method.crunch.fill, port_load: quantity(&method.crunch.port_load)?, max_shorts: None };
+    let report = rc::crunch_subckt(full, roles, &settings)?;
+    let netlist = Netlist { title: Some(format!("{} crunched at {tau} by necrun compare", full.name)), subckts: vec![report.subckt.clone()], top: Vec::new() };
+    std::fs::write(path, write_netlist(&netlist)).with_context(|| format!("cannot write {}", path.display()))?;
+    Ok(report)
+}
+
+fn ps(seconds: f64) -> f64 {
+    seconds * 1e12
+}
+
+pub fn run(args: &CompareArgs) -> Result<()> {
+    let root = std::env::current_dir()?;
+    if !root.join("necrun.toml").exists() {
+        bail!("run necrun compare from the project root (no necrun.toml in {})", root.display());
+    }
+    if args.tau.is_empty() {
+        bail!("--tau needs at least one crunch time");
+    }
+    let method = Method::load(&root)?;
+    let cell = Cell::by_name(&root, &args.cell)?;
+    let roles = Roles::from_cell(&cell);
+    let full_path = run::netlist_path(&root, &cell.name, "full")?;
+    let parsed = parse_file(&full_path)?;
+    let full = parsed.subckt(&cell.name).ok_or_else(|| anyhow!("{} has no subcircuit {}", full_path.display(), cell.name))?.clone();
+    let out = root.join("build/compare").join(&cell.name).join(&args.corner);
+    std::fs::create_dir_all(&out)?;
+
+    // CRUNCHED NETLISTS
+    let probes = probes(&full, &roles)?;
+    let mut netlists = vec![Target { label: "full".into(), tau: None, path: full_path.clone() }];
+    let mut summary = String::new();
+    let _ = writeln!(summary, "cell {} corner {}", cell.name, args.corner);
+    let _ = writeln!(summary, "{:<8} {:>6} {:>10} {:>6} {:>14}", "tau", "nodes", "resistors", "links", "booked_fs");
+    let mut crunched_subckts: Vec<(String, Subckt)> = Vec::new();
+    for (k, tau) in args.tau.iter().chain(&args.sweep).enumerate() {
+        if args.tau[..].iter().chain(&args.sweep).take(k).any(|t| t == tau) {
+            bail!("tau {tau} is given twice");
+        }
+        let mut path = out.join(format!("tau{tau}.spice"));
+        let report = crunch_to(&full, &roles, &method, tau, &path)?;
+
+        // a netlist equal to an earlier one is simulated on that one's file, so its runs come from the cache
+        let text = std::fs::read(&path)?;
+        let body = |bytes: &[u8]| bytes.splitn(2, |&b| b == b'\n').nth(1).map(<[u8]>::to_vec);
+        if let Some(same) = netlists[1..].iter().find(|t| std::fs::read(&t.path).ok().and_then(|b| body(&b)) == body(&text)) {
+            println!("the netlist crunched at {tau} equals that of {}", same.label);
+            path = same.path.clone();
+        }
+        let last = report.last();
+        let _ = writeln!(summary, "{:<8} {:>6} {:>10} {:>6} {:>14.3}", tau, last.nodes, last.resistors, last.links, last.error * 1e15);
+        let names = node_names(&report.subckt);
+        for (net, node) in &probes.roots {
+            if !names.contains(&node.to_ascii_lowercase()) {
+                bail!("root {node} of net {net} is not kept in the netlist crunched at {tau}");
+            }
+        }
+        crunched_subckts.push((tau.clone(), report.subckt));
+        netlists.push(Target { label: format!("tau{tau}"), tau: Some(tau.clone()), path });
+    }
+    print!("{summary}");
+
+    // RUNS
+    let mut total_transients = 0;
+    let mut all_runs: Vec<(Option<String>, Runs)> = Vec::new();
+    let mut grid: HashMap<String, (f64, f64)> = HashMap::new();
+    let mut nominal_label = String::new();
+    let mut crosscheck_line = String::new();
+    let mut sink_label = String::new();
+    for netlist in &netlists {
+        let job = format!("compare-{}-{}-{}", cell.name, args.corner, netlist.label);
+        let ctx = Context::at_netlist(&root, &cell.name, &args.corner, &format!("compare-{}", netlist.label), &netlist.path, &job, args.workers, false)?;
+        let slews = ctx.header.delay_index_1.clone();
+        let loads = ctx.header.delay_index_2.clone();
+        let nominal = (slews[NOMINAL.0], loads[NOMINAL.1]);
+        nominal_label = run::point_label(nominal.0, nominal.1);
+        let gated = netlist.tau.as_ref().is_none_or(|t| args.tau.contains(t));
+        let points: Vec<(f64, f64)> = if gated { slews.iter().flat_map(|&s| loads.iter().map(move |&l| (s, l))).collect() } else { vec![nominal] };
+        for &(s, l) in &points {
+            grid.insert(run::point_label(s, l), (s, l));
+        }
+        let arcs = run::arcs(&ctx.cell)?;
+        println!("simulating {} at {} points of {} arcs", netlist.label, points.len(), arcs.len());
+        sink_label = run::point_label(slews[0], loads[0]);
+        let result = simulate(&ctx, &arcs, &points, &probes, netlist.tau.is_none(), &sink_label);
+        let checked = match (&result, netlist.tau.is_none()) {
+            (Ok(runs), true) => Some(stage_crosscheck(&ctx, &arcs[0], runs)),
+            _ => None,
+        };
+        let count = ctx.engine.transient_count();
+        total_transients += count;
+        run::record_count(&root, &ctx, count)?;
+        all_runs.push((netlist.tau.clone(), result?));
+        if let Some(checked) = checked {
+            let line = checked?;
+            println!("{line}");
+            crosscheck_line = line;
+        }
+    }
+
+    // PAIRS
+    let (pct, floor) = (method.offgrid.bound_pct, method.offgrid.bound_ps * 1e-12);
+    let full_runs = &all_runs[0].1;
+    let mut pairs: Vec<Pair> = Vec::new();
+    for (tau, runs) in &all_runs[1..] {
+        let tau = tau.as_deref().unwrap_or("");
+        pairs.extend(pair_up(tau, full_runs, runs, &grid, pct, floor)?);
+    }
+
+    // POINTS CSV
+    let mut csv = csv::Writer::from_path(out.join("points.csv"))?;
+    csv.write_record(["tau", "figure", "arc", "table", "slew", "load", "full_ps", "crunched_ps", "error_ps", "bound_ps", "pass"])?;
+    for p in &pairs {
+        csv.write_record([
+            p.tau.clone(),
+            p.figure.to_string(),
+            p.arc.clone(),
+            p.table.clone(),
+            p.slew.to_string(),
+            p.load.to_string(),
+            format!("{:.4}", ps(p.full)),
+            format!("{:.4}", ps(p.crunched)),
+            format!("{:+.4}", ps(p.error())),
+            format!("{:.4}", ps(p.bound)),
+            p.passes().to_string(),
+        ])?;
+    }
+    csv.flush()?;
+
+    // HISTOGRAMS
+    let mut histograms = Vec::new();
+    let _ = writeln!(summary, "\nerrors, crunched less full, ps");
+    let _ = writeln!(summary, "{:<8} {:<6} {:>7} {:>9} {:>9} {:>9} {:>7} {:>5}  nearest its bound", "tau", "figure", "points", "median", "least", "greatest", "ratio", "miss");
+    for tau in &args.tau {
+        for figure in FIGURES {
+            let chosen: Vec<&Pair> = pairs.iter().filter(|p| &p.tau == tau && p.figure == figure).collect();
+            if chosen.is_empty() {
+                bail!("no {figure} points at tau {tau}");
+            }
+            let errors: Vec<f64> = chosen.iter().map(|p| ps(p.error())).collect();
+            let edges = report::symmetric_edges(&errors, 20)?;
+            let histogram = report::histogram(&format!("{figure} at tau {tau}"), &errors, &edges)?;
+            println!("\n{} ({} points)\n{}", histogram.label, errors.len(), report::text(&histogram, 50));
+            histograms.push(histogram);
+            let w = worst(chosen.iter().copied()).expect("points were chosen");
+            let misses = chosen.iter().filter(|p| !p.passes()).count();
+            let least = errors.iter().copied().fold(f64::INFINITY, f64::min);
+            let greatest = errors.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+            let _ = writeln!(
+                summary,
+                "{:<8} {:<6} {:>7} {:>+9.3} {:>+9.3} {:>+9.3} {:>7.3} {:>5}  {:+.3} ps of {:.3} ps, {} {} slew {} load {}",
+                tau,
+                figure,
+                chosen.len(),
+                median(&errors),
+                least,
+                greatest,
+                w.ratio(),
+                misses,
+                ps(w.error()),
+                ps(w.bound),
+                w.arc,
+                w.table,
+                w.slew,
+                w.load
+            );
+        }
+    }
+    report::write_csv(&out.join("histograms.csv"), &histograms)?;
+    report::write_png(&out.join("histograms.png"), &format!("{} at {}: crunched less full", cell.name, args.corner), &histograms)?;
+
+    // LARGEST LOAD
+    let _ = writeln!(summary, "\nworst error in the largest-load column, ps");
+    let largest = grid.values().map(|g| g.1).fold(f64::NEG_INFINITY, f64::max);
+    for tau in &args.tau {
+        for figure in ["delay", "slew"] {
+            let column: Vec<&Pair> = pairs.iter().filter(|p| &p.tau == tau && p.figure == figure && p.load == largest).collect();
+            if let Some(w) = worst(column.iter().copied()) {
+                let _ = writeln!(summary, "{:<8} {:<6} load {} {:>+10.3} against {:.3} ({} {} slew {})", tau, figure, largest, ps(w.error()), ps(w.bound), w.arc, w.table, w.slew);
+            }
+        }
+    }
+
+    // SWEEP
+    let _ = writeln!(summary, "\ntau sweep at the nominal point (slew {}, load {}): worst ratio of error to bound", nominal_point(&grid, &nominal_label).0, nominal_point(&grid, &nominal_label).1);
+    let mut taus: Vec<(f64, String)> = args.tau.iter().chain(&args.sweep).map(|t| (quantity(t).unwrap_or(f64::NAN), t.clone())).collect();
+    taus.sort_by(|a, b| a.0.total_cmp(&b.0));
+    let nominal_pairs: Vec<&Pair> = pairs.iter().filter(|p| (p.slew, p.load) == nominal_point(&grid, &nominal_label)).collect();
+    let _ = writeln!(summary, "{:<8} {:>8} {:>8} {:>8}", "tau", "delay", "slew", "stage");
+    let mut first_out: BTreeMap<&str, String> = BTreeMap::new();
+    for (_, tau) in &taus {
+        let mut line = format!("{tau:<8}");
+        for figure in FIGURES {
+            let w = worst(nominal_pairs.iter().copied().filter(|p| &p.tau == tau && p.figure == figure));
+            match w {
+                Some(w) => {
+                    line.push_str(&format!(" {:>8.3}", w.ratio()));
+                    if !w.passes() {
+                        first_out.entry(figure).or_insert_with(|| tau.clone());
+                    }
+                }
+                None => line.push_str(&format!(" {:>8}", "-")),
+            }
+        }
+        let _ = writeln!(summary, "{line}");
+    }
+    for figure in FIGURES {
+        let _ = writeln!(summary, "{figure} first leaves its bound at tau {}", first_out.get(figure).map(String::as_str).unwrap_or("(never in this sweep)"));
+    }
+
+    // SIMULATION EFFORT
+    let _ = writeln!(summary, "\nsimulation on the whole grid, summed over the runs: ngspice's transient time, the wall time of each tran command and the time points");
+    let _ = writeln!(summary, "{:<10} {:>10} {:>10} {:>12} {:>8}", "netlist", "ngspice_s", "wall_s", "points", "share");
+    let effort = |runs: &Runs| -> (f64, f64, f64) {
+        let measured = runs.values().flat_map(|points| points.values());
+        measured.fold((0.0, 0.0, 0.0), |(seconds, wall, steps), m| (seconds + m.seconds, wall + m.wall, steps + m.steps))
+    };
+    let (full_seconds, full_wall, full_steps) = effort(full_runs);
+    let _ = writeln!(summary, "{:<10} {:>10.2} {:>10.2} {:>12.0} {:>8}", "full", full_seconds, full_wall, full_steps, "1.000");
+    for (tau, runs) in &all_runs[1..] {
+        let tau = tau.clone().unwrap_or_default();
+        if !args.tau.contains(&tau) {
+            continue;
+        }
+        let (seconds, wall, steps) = effort(runs);
+        let _ = writeln!(summary, "{:<10} {:>10.2} {:>10.2} {:>12.0} {:>8.3}", format!("tau{tau}"), seconds, wall, steps, seconds / full_seconds);
+    }
+
+    // RANK FIDELITY
+    let spice_sinks: Vec<(String, Option<(f64, String)>)> = full_runs
+        .values()
+        .next()
+        .and_then(|points| points.get(&sink_label))
+        .map(|m| m.sinks.clone())
+        .ok_or_else(|| anyhow!("the full netlist has no run at {sink_label}"))?;
+    let mut rows = fidelity("full", &full, &roles, &probes, &spice_sinks)?;
+    for (tau, subckt) in &crunched_subckts {
+        rows.extend(fidelity(tau, subckt, &roles, &probes, &spice_sinks)?);
+    }
+    let _ = writeln!(summary, "\nElmore rank fidelity against ngspice on the full netlist at {sink_label}: mean rank difference of each net's sinks");
+    let mut nets: Vec<&String> = rows.iter().map(|r| &r.net).collect();
+    nets.sort();
+    nets.dedup();
+    let mut head = format!("{:<14} {:>5} {:>8}", "net", "sinks", "full");
+    for (_, tau) in &taus {
+        head.push_str(&format!(" {:>8}", tau));
+    }
+    let _ = writeln!(summary, "{head}");
+    for net in nets {
+        let of = |tau: &str| rows.iter().find(|r| &r.net == net && r.tau == tau);
+        let sinks = of("full").map(|r| r.sinks).unwrap_or(0);
+        let mut line = format!("{:<14} {:>5}", net, sinks);
+        for tau in std::iter::once("full").chain(taus.iter().map(|t| t.1.as_str())) {
+            match of(tau) {
+                Some(r) => line.push_str(&format!(" {:>8.3}", r.all)),
+                None => line.push_str(&format!(" {:>8}", "-")),
+            }
+        }
+        let _ = writeln!(summary, "{line}");
+    }
+    let mut fidelity_csv = csv::Writer::from_path(out.join("fidelity.csv"))?;
+    fidelity_csv.write_record(["tau", "net", "sinks", "mean_rank_difference", "slowest_rank_difference"])?;
+    for r in &rows {
+        fidelity_csv.write_record([r.tau.clone(), r.net.clone(), r.sinks.to_string(), format!("{:.4}", r.all), format!("{:.4}", r.slowest)])?;
+    }
+    fidelity_csv.flush()?;
+
+    let _ = writeln!(summary, "\n{crosscheck_line}");
+    let _ = writeln!(summary, "transients {total_transients}");
+    std::fs::write(out.join("summary.txt"), &summary)?;
+    println!("\n{summary}");
+    println!("wrote {}", out.display());
+
+    // GATE
+    let misses: Vec<&Pair> = pairs.iter().filter(|p| args.tau.contains(&p.tau) && !p.passes()).collect();
+    if !misses.is_empty() {
+        let w = worst(misses.iter().copied()).expect("misses exist");
+        bail!(
+            "{} of {} points of {} leave the bound of {pct} % or {} ps; worst {} {} {} at tau {} slew {} load {}: {:+.3} ps against {:.3} ps",
+            misses.len(),
+            pairs.iter().filter(|p| args.tau.contains(&p.tau)).count(),
+            cell.name,
+            method.offgrid.bound_ps,
+            w.figure,
+            w.arc,
+            w.table,
+            w.tau,
+            w.slew,
+            w.load,
+            ps(w.error()),
+            ps(w.bound)
+        );
+    }
+    Ok(())
+}
+
+fn nominal_point(grid: &HashMap<String, (f64, f64)>, label: &str) -> (f64, f64) {
+    grid.get(label).copied().unwrap_or((f64::NAN, f64::NAN))
+}
+
+fn median(values: &[f64]) -> f64 {
+    let mut sorted = values.to_vec();
+    sorted.sort_by(f64::total_cmp);
+    let n = sorted.len();
+    if n == 0 {
+        return f64::NAN;
+    }
+    if n % 2 == 1 {
+        sorted[n / 2]
+    } else {
+        (sorted[n / 2 - 1] + sorted[n / 2]) / 2.0
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn pair(full: f64, crunched: f64) -> Pair {
+        Pair {
+            tau: "8ps".into(),
+            figure: "delay",
+            arc: "Q".into(),
+            table: "cell_rise".into(),
+            slew: 0.1,
+            load: 0.01,
+            full,
+            crunched,
+            bound: offgrid::bound(full, 5.0, 2e-12),
+        }
+    }
+
+    #[test]
+    fn bound_is_five_percent_or_two_ps() {
+        assert!(pair(300e-12, 314.99e-12).passes());
+        assert!(!pair(300e-12, 315.01e-12).passes());
+        assert!(pair(300e-12, 285.01e-12).passes());
+        assert!(!pair(300e-12, 284.99e-12).passes());
+        assert!(pair(20e-12, 21.99e-12).passes());
+        assert!(!pair(20e-12, 22.01e-12).passes());
+        assert!(!pair(20e-12, 17.99e-12).passes());
+    }
+
+    #[test]
+    fn worst_in_both_orders() {
+        let small = pair(300e-12, 301e-12);
+        let large = pair(20e-12, 18.5e-12);
+        assert_eq!(worst([&small, &large]).unwrap().full, 20e-12);
+        assert_eq!(worst([&large, &small]).unwrap().full, 20e-12);
+        assert!(worst(std::iter::empty()).is_none());
+    }
+
+    fn measured(stages: &[(&str, &str, f64)]) -> Measured {
+        Measured {
+            edges: OutputEdges { rise_delay: 300e-12, fall_delay: 280e-12, rise_transition: 50e-12, fall_transition: 40e-12 },
+            stages: stages.iter().map(|&(net, edge, delay)| Stage { net: net.into(), event: "CLK rise 1".into(), count: 1, edge: edge.into(), at: 1e-9, delay }).collect(),
+            sinks: Vec::new(),
+            sinks_from: None,
+            seconds: 1.0,
+            wall: 1.0,
+            steps: 100.0,
+        }
+    }
+
+    fn runs(m: Measured) -> Runs {
+        let mut points = BTreeMap::new();
+        points.insert("p".to_string(), m);
+        let mut runs = Runs::new();
+        runs.insert("Q".to_string(), points);
+        runs
+    }
+
+    #[test]
+    fn stages_pair_by_net_event_and_count() {
+        let grid: HashMap<String, (f64, f64)> = [("p".to_string(), (0.1, 0.01))].into();
+        let full = runs(measured(&[("n1", "rise", 40e-12)]));
+        let crunched = runs(measured(&[("n1", "rise", 39e-12)]));
+        let pairs = pair_up("8ps", &full, &crunched, &grid, 5.0, 2e-12).unwrap();
+        assert_eq!(pairs.len(), 5);
+        let stage = pairs.iter().find(|p| p.figure == "stage").unwrap();
+        assert_eq!(stage.table, "n1 after CLK rise 1 #1");
+        assert!((stage.error() + 1e-12).abs() < 1e-18);
+
+        let extra = runs(measured(&[("n1", "rise", 39e-12), ("n2", "fall", 10e-12)]));
+        let message = pair_up("8ps", &full, &extra, &grid, 5.0, 2e-12).unwrap_err().to_string();
+        assert!(message.contains("n2 after CLK rise 1 #1 on the crunched netlist only"), "{message}");
+        let lost = runs(measured(&[]));
+        assert!(pair_up("8ps", &full, &lost, &grid, 5.0, 2e-12).unwrap_err().to_string().contains("on the full netlist only"));
+        let turned = runs(measured(&[("n1", "fall", 39e-12)]));
+        assert!(pair_up("8ps", &full, &turned, &grid, 5.0, 2e-12).is_err());
+    }
+
+    #[test]
+    fn a_point_of_one_netlist_only_fails() {
+        let grid: HashMap<String, (f64, f64)> = [("p".to_string(), (0.1, 0.01))].into();
+        let full = runs(measured(&[]));
+        let mut crunched = runs(measured(&[]));
+        crunched.get_mut("Q").unwrap().insert("q".into(), measured(&[]));
+        assert!(pair_up("8ps", &full, &crunched, &grid, 5.0, 2e-12).is_err());
+        let mut other = Runs::new();
+        other.insert("Q_N".to_string(), BTreeMap::new());
+        assert!(pair_up("8ps", &full, &other, &grid, 5.0, 2e-12).is_err());
+    }
+
+    #[test]
+    fn median_of_odd_and_even_counts() {
+        assert_eq!(median(&[3.0, -1.0, 2.0]), 2.0);
+        assert_eq!(median(&[4.0, -1.0, 2.0, 1.0]), 1.5);
+    }
+
+    #[test]
+    fn probes_of_a_flop_keep_their_roots_when_crunched() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let netlist = parse_file(&root.join("tests/cases/crunch_dfrbp_1_magic.spice")).unwrap();
+        let cell = Cell::by_name(root, "sg13g2_dfrbp_1").unwrap();
+        let roles = Roles::from_cell(&cell);
+        let subckt = &netlist.subckts[0];
+        let probes = probes(subckt, &roles).unwrap();
+        assert!(probes.roots.iter().all(|(net, _)| net.starts_with("a_")), "{:?}", probes.roots);
+        assert!(probes.roots.len() >= 10, "{:?}", probes.roots);
+        let settings = Settings { tau: 30e-12, fill: 0, port_load: 0.3e-12, max_shorts: None };
+        let crunched = rc::crunch_subckt(subckt, &roles, &settings).unwrap();
+        let names = node_names(&crunched.subckt);
+        for (net, node) in &probes.roots {
+            assert!(names.contains(&node.to_ascii_lowercase()), "{net}: {node}");
+        }
+    }
+}

@@ -1,0 +1,115 @@
+use crate::measure::{crossings, Edge};
+use crate::spice::MeasureError;
+use serde::{Deserialize, Serialize};
+
+/// One 50 % crossing of an input pin
+#[derive(Debug, Clone, PartialEq)]
+pub struct Event {
+    pub time: f64,
+    /// for example "CLK rise 2": the pin, its direction and the count of such edges so far
+    pub name: String,
+}
+
+/// One stage delay: a net's crossing after the last input event before it
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Stage {
+    pub net: String,
+    pub event: String,
+    /// crossings of the net since that event, from 1
+    pub count: usize,
+    pub edge: String,
+    /// the event's crossing time, seconds
+    pub at: f64,
+    pub delay: f64,
+}
+
+impl Stage {
+    pub fn key(&self) -> String {
+        format!("{} after {} #{}", self.net, self.event, self.count)
+    }
+}
+
+/// Every input crossing in time order. An input that never crosses gives no event.
+pub fn events(time: &[f64], inputs: &[(String, &[f64])], level: f64) -> Vec<Event> {
+    let mut found: Vec<(f64, String, Edge, usize)> = Vec::new();
+    for (pin, values) in inputs {
+        let mut rises = 0;
+        let mut falls = 0;
+        for (t, edge) in crossings(time, values, level, f64::NEG_INFINITY) {
+            let count = match edge {
+                Edge::Rise => {
+                    rises += 1;
+                    rises
+                }
+                Edge::Fall => {
+                    falls += 1;
+                    falls
+                }
+            };
+            found.push((t, pin.clone(), edge, count));
+        }
+    }
+    found.sort_by(|a, b| a.0.total_cmp(&b.0).then_with(|| a.1.cmp(&b.1)));
+    found.into_iter().map(|(time, pin, edge, count)| Event { time, name: format!("{pin} {} {count}", edge.name()) }).collect()
+}
+
+/// Stage delays of one net: each crossing is timed from the last event at or before it. A crossing
+/// before every event fails, because the net then moved on no input of the bench.
+pub fn stages(net: &str, time: &[f64], values: &[f64], level: f64, events: &[Event]) -> Result<Vec<Stage>, MeasureError> {
+    let mut out: Vec<Stage> = Vec::new();
+    for (t, edge) in crossings(time, values, level, f64::NEG_INFINITY) {
+        let Some(event) = events.iter().rev().find(|e| e.time <= t) else {
+            return Err(MeasureError::Error(format!("{net} crosses at {t:e} s before any input moves")));
+        };
+        let count = 1 + out.iter().filter(|s| s.event == event.name).count();
+        out.push(Stage { net: net.to_string(), event: event.name.clone(), count, edge: edge.name().to_string(), at: event.time, delay: t - event.time });
+    }
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn ramp(time: &[f64], edges: &[(f64, bool)]) -> Vec<f64> {
+        time.iter()
+            .map(|&t| {
+                let mut v: f64 = 0.0;
+                for &(at, rising) in edges {
+                    let share = ((t - at) / 10e-12 + 0.5).clamp(0.0, 1.0);
+                    v = if rising { v.max(share) } else { v.min(1.0 - share) };
+                }
+                v
+            })
+            .collect()
+    }
+
+    #[test]
+    fn crossings_are_timed_from_the_last_event() {
+        let time: Vec<f64> = (0..=1000).map(|k| k as f64 * 1e-12).collect();
+        let clock = ramp(&time, &[(100e-12, true), (500e-12, false)]);
+        let data = ramp(&time, &[(300e-12, true)]);
+        let inputs = [("CLK".to_string(), clock.as_slice()), ("D".to_string(), data.as_slice())];
+        let found = events(&time, &inputs, 0.5);
+        let names: Vec<&str> = found.iter().map(|e| e.name.as_str()).collect();
+        assert_eq!(names, ["CLK rise 1", "D rise 1", "CLK fall 1"]);
+
+        // the net rises 40 ps after CLK and falls twice after D
+        let net = ramp(&time, &[(140e-12, true), (350e-12, false), (400e-12, true), (420e-12, false)]);
+        let stages = stages("n1", &time, &net, 0.5, &found).unwrap();
+        let keys: Vec<String> = stages.iter().map(Stage::key).collect();
+        assert_eq!(keys, ["n1 after CLK rise 1 #1", "n1 after D rise 1 #1", "n1 after D rise 1 #2", "n1 after D rise 1 #3"]);
+        assert!((stages[0].delay - 40e-12).abs() < 0.01e-12, "{:?}", stages[0]);
+        assert!((stages[1].delay - 50e-12).abs() < 0.01e-12);
+        assert_eq!(stages[1].edge, "fall");
+    }
+
+    #[test]
+    fn crossing_before_any_event_fails() {
+        let time: Vec<f64> = (0..=100).map(|k| k as f64 * 1e-12).collect();
+        let clock = ramp(&time, &[(80e-12, true)]);
+        let net = ramp(&time, &[(20e-12, true)]);
+        let found = events(&time, &[("CLK".to_string(), clock.as_slice())], 0.5);
+        assert!(matches!(stages("n1", &time, &net, 0.5, &found), Err(MeasureError::Error(_))));
+    }
+}

@@ -1,0 +1,61 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+mod common;
+use common::root;
+
+/// A project root of its own with the method file, the corners and two cell descriptions
+fn project(name: &str) -> PathBuf {
+    let folder = common::scratch("compare_cli", name);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(folder.join("cells")).unwrap();
+    for file in ["necrun.toml", "corners.toml", "cells/sg13g2_dfrbp_1.toml", "cells/sg13g2_dlhq_1.toml"] {
+        std::fs::copy(root().join(file), folder.join(file)).unwrap();
+    }
+    folder
+}
+
+fn fails_in(folder: &Path, args: &[&str]) -> String {
+    let output = Command::new(env!("CARGO_BIN_EXE_necrun")).current_dir(folder).args(args).output().unwrap();
+    assert!(!output.status.success(), "necrun {args:?} passed");
+    String::from_utf8(output.stderr).unwrap()
+}
+
+fn with_netlist(name: &str) -> PathBuf {
+    let folder = project(name);
+    std::fs::create_dir_all(folder.join("build/extract")).unwrap();
+    std::fs::copy(root().join("tests/cases/crunch_dfrbp_1_magic.spice"), folder.join("build/extract/sg13g2_dfrbp_1.spice")).unwrap();
+    folder
+}
+
+#[test]
+fn missing_full_netlist_fails() {
+    let folder = project("missing");
+    let message = fails_in(&folder, &["compare", "sg13g2_dlhq_1", "--tau", "8ps"]);
+    assert!(message.contains("sg13g2_dlhq_1.spice is missing; run the extract step first"), "{message}");
+}
+
+#[test]
+fn unknown_cell_fails() {
+    let folder = project("unknown");
+    let message = fails_in(&folder, &["compare", "nokit_dff_1"]);
+    assert!(message.contains("nokit_dff_1"), "{message}");
+}
+
+#[test]
+fn tau_without_unit_or_twice_fails() {
+    let folder = with_netlist("tau");
+    let message = fails_in(&folder, &["compare", "sg13g2_dfrbp_1", "--tau", "8"]);
+    assert!(message.contains("must carry its unit"), "{message}");
+    let message = fails_in(&folder, &["compare", "sg13g2_dfrbp_1", "--tau", "8ps", "--sweep", "8ps"]);
+    assert!(message.contains("tau 8ps is given twice"), "{message}");
+}
+
+#[test]
+fn garbled_full_netlist_fails() {
+    let folder = project("garbled");
+    std::fs::create_dir_all(folder.join("build/extract")).unwrap();
+    std::fs::copy(root().join("tests/cases/crunch_garbled.spice"), folder.join("build/extract/sg13g2_dfrbp_1.spice")).unwrap();
+    let message = fails_in(&folder, &["compare", "sg13g2_dfrbp_1", "--tau", "8ps"]);
+    assert!(message.contains("R1: missing value"), "{message}");
+}

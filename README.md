@@ -14,7 +14,7 @@ On a fresh machine of this project's kind two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make run` | builds necrun and runs the main job: sg13g2_dfrbp_1 at tt, extracted, crunched at 8 ps and characterised, into `build/lib/tt/sg13g2_dfrbp_1.lib` |
-| `make test` | builds, runs the unit and integration tests, the CI sample (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt), the transient budget and `signoff run signoff/necrun.toml` |
+| `make test` | builds, runs the unit and integration tests, the CI sample (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, each characterised crunched at 8 ps and compared with its full extraction), the transient budget and `signoff run signoff/necrun.toml` |
 
 `PDK_ROOT` must name the folder that holds `ihp-sg13g2`. The Rust toolchain is the machine's
 (`RUSTUP_HOME=/root/.rustup`). Crates are fetched into `build/cargo`, and every build is `--locked`.
@@ -35,8 +35,19 @@ last line decides: only `SIGNOFF PASS` is signed off. What is not met or not bui
 | crunch | `necrun crunch IN --tau 8ps --fill 0 -o OUT` | crunched netlist, step table on stdout |
 | characterise | `necrun char CELL --corner tt --netlist crunched` | `build/lib/tt/CELL.lib`, CSV and a summary in `build/char/CELL/tt/crunched/` |
 | library | `necrun library --corner tt [--cells A,B]` | every cell of `cells/` through the three steps above, with a summary of the cells left out |
+| compare | `necrun compare CELL --tau 1ps,8ps [--sweep 15ps,30ps]` | crunched netlists against the full extraction in ngspice: error histograms (text, `histograms.csv`, `histograms.png`), every point in `points.csv` and a summary in `build/compare/CELL/tt/` |
 | Elmore delay | `necrun elmore NET --root S --rd 100 [--spice]` | per-sink tree formula, path sum and first moment, and ngspice's 50 % delays |
 | fidelity study | `necrun study --seed 1 --nets 100 --pins 4,5,7,9,17` | SPICE-to-Elmore ratios and rank differences of random spanning-tree nets |
+
+`necrun compare` crunches the full extraction at each τ and runs clock-to-Q of every arc on the
+kit's 7 × 7 grid, in every side state, on the full and each crunched netlist. Delay, transition and
+the stage delays of every inner net (50 % crossings at the net's root, timed from the last input
+edge before them) must agree within 5 % or 2 ps, whichever is larger. A point beyond that bound,
+a failed run, or a crossing that only one netlist has fails the command. τ values given with
+`--sweep` are run at the nominal point (slew 0.0966 ns, 0.0234 pF) and reported only, with the τ at
+which each figure first leaves its bound. The summary also gives the ngspice time of both
+netlists and the Elmore rank fidelity of each net's sinks. `make compare-all` runs all six cells at
+1 and 8 ps with the sweep 20, 30 and 100 ps.
 
 Method settings (solver options, off-grid bound, pushout) are in `necrun.toml`, corners in
 `corners.toml` and cells in `cells/`. `make samples CELL=...` copies a built library to `lib/`, where
@@ -81,5 +92,9 @@ cells of `cells/` extract as follows.
 
 ## Crates
 
-clap, nalgebra, rayon, libloading, serde, serde_json, toml, csv, sha2 and liberty-db (MIT licensed)
-for reading the kit's Liberty header. All are served by the registry as named.
+clap, nalgebra, rayon, libloading, serde, serde_json, toml, csv, sha2, liberty-db (MIT licensed)
+for reading the kit's Liberty header, and plotters for the PNG histograms. All are served by the
+registry as named. plotters is built without default features (bitmap backend, PNG encoder and
+ab_glyph), so it needs no system library. Its text is set in DejaVu Sans, read at run time from
+`/usr/share/fonts/truetype/dejavu/DejaVuSans.ttf` (Debian's fonts-dejavu-core, which `.ci/run`
+installs when it is missing); a missing font fails the plot.

@@ -21,6 +21,18 @@ Delay runs from the clock's 50 % crossing to the output's 50 % crossing, and tra
 
 The print step, which caps ngspice's time step, is a twelfth of the faster of the clock ramp and a rough output edge (20 ps + 4 ns/pF × load), kept between 1 and 10 ps.
 
+### Side states
+
+A flop's clock-to-Q is simulated in every side state in which a data pin moves Q, and the slowest state of each table entry is written, delay and transition each on its own. The states come from next_state in `cells/CELL.toml`. Each data or scan-data pin in turn toggles as D does in the bench above, and every level of the other synchronous inputs at which next_state follows that pin is kept. The clear and preset pins stay deasserted after the release. A pin that next_state follows inverted rests high and toggles low. The scan enable is held and never toggled, because the four states below already hold every level of D, SCD and SCE at a capture. States in which the toggling pin cannot move Q (D with SCE high, SCD with SCE low) are dropped when the run is planned.
+
+| cell | toggling pin | held |
+|---|---|---|
+| sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1 | D | |
+| sg13g2_sdfbbp_1 | D | SCE = 0, SCD = 0 or 1 |
+| sg13g2_sdfbbp_1 | SCD | SCE = 1, D = 0 or 1 |
+
+The written arc has no `when`, so it must be the slowest of all four states. The kit also writes a second arc with `when : "SCE"`, which we leave out. Each state has its own bench key (for example `ctoq-Q-SCD@D=0,SCE=1`), and a flop with one state keeps the plain key `ctoq-Q`.
+
 ### ngspice stops at a breakpoint
 
 In control mode (`alter` then `tran`, as the engine runs every point), ngspice 45 can reach a source breakpoint a few 1e-22 s short and then stop with `Timestep too small` (seen at slew 1.263 ns and 1 fF, at the end of the falling clock edge). The same deck run with `.tran` in batch mode finishes once `minbreak` is set. `necrun.toml` therefore sets `minbreak = 1e-15`. A point that still stops is run once more at 0.9 times its print step. The retry is a run of its own with its own cache entry. `necrun char` prints each retry and its outcome, and a retry that fails again fails the characterisation.
@@ -78,4 +90,4 @@ One delay at the middle of the grid is measured twice: by necrun on the engine's
 
 ## Mapping
 
-Every written library is mapped by Yosys in a small design that uses its storage element (`liberty::yosys_maps`). A library that Yosys does not map onto the cell fails the command. The latch group comes from `cells/CELL.toml`, and its enable and clear pick the design: `latch_high` for sg13g2_dlhq_1 and `latch_low_clear_n` for sg13g2_dllrq_1.
+Every written library is mapped by Yosys in a small design that uses its storage element (`liberty::yosys_maps`). A library that Yosys does not map onto the cell fails the command. Yosys 0.69's dfflibmap maps no cell whose next_state names several pins, so for the scan flop sg13g2_sdfbbp_1 Yosys only reads the library and a design that instantiates the cell with every pin connected (`liberty::yosys_check`), and any warning fails. The mapping stays on the pending list. The latch group comes from `cells/CELL.toml`, and its enable and clear pick the design: `latch_high` for sg13g2_dlhq_1 and `latch_low_clear_n` for sg13g2_dllrq_1.

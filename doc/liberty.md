@@ -16,6 +16,8 @@ Every library we write sits under the header of the kit Liberty of the same PVT.
 | `write_library_made_by(command, header, name, cells) -> String` | the same with another command in the comment |
 | `read_tables(path) -> Result<Vec<CellModel>>` | cells, pins, capacitances and tables read back with liberty-db |
 | `yosys_maps(lib, cell) -> Result<()>` | Yosys mapping of a small design onto the cell |
+| `yosys_reads_instance(lib, cell) -> Result<()>` | Yosys reads the library and a design that instantiates the cell |
+| `yosys_check(lib, cell) -> Result<YosysCheck>` | the mapping, or the instance read for a ff group whose next_state names several pins |
 
 A missing attribute or template in the header fails with its name. liberty-db fills the thresholds, `time_unit` and `voltage_unit` with defaults when they are absent and keeps a value that does not parse aside instead of failing. We therefore check the presence of every header attribute in the text and refuse any attribute that liberty-db set aside. The reader of our own files is just as strict for cells, pins, timing groups and ff or latch groups.
 
@@ -55,3 +57,5 @@ The modules are in `tests/cases/yosys_dff.v` and `tests/cases/yosys_latch.v` and
 Other groups fail with a message: a falling clock, an active-high clear or preset, and a latch with a preset.
 
 The scan flop sg13g2_sdfbbp_1 is not mapped yet. In our runs with Yosys 0.69, dfflibmap used no cell whose `next_state` is not a single pin, and no cell with an input pin that the ff group leaves unused. The scan pins SCD and SCE are always one or the other, and the kit's own model of this cell is not mapped either. Its test is kept as a known miss.
+
+For such a cell `yosys_check` runs `yosys_reads_instance` in place of the mapping. Yosys reads the library with `read_liberty -lib` and a design `top` that instantiates the cell with every signal pin on a port of the same name, and runs `hierarchy -check`, `stat -liberty` and `select -assert-min 1 t:CELL`. Every `Warning:` line of its log fails the check. The design and log are `instance.v` and `instance.log` in the same run folder.
