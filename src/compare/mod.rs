@@ -188,7 +188,6 @@ struct Target {
 /// The runs of one netlist: per arc label (with its side state), per point label
 type Runs = BTreeMap<String, BTreeMap<String, Measured>>;
 
-#[allow(clippy::too_many_arguments)]
 fn simulate(ctx: &Context, arcs: &[TimingArc], points: &[(f64, f64)], probes: &Probes, with_sinks: bool, sink_point: &str) -> Result<Runs> {
     let vdd = ctx.corner.vdd;
     let level_in = ctx.thresholds.input * vdd;
