@@ -129,7 +129,7 @@ On the full netlist at slew 0.0186 ns and 0.001 pF, one stage delay and one sink
 
 ## CI sample
 
-CI runs `necrun compare` on sg13g2_dfrbp_1 and sg13g2_dlhq_1 at 8 ps on the whole grid, without the sweep, and fails on any point beyond its bound.
+CI runs `necrun compare` on sg13g2_dfrbp_1 and sg13g2_dlhq_1 at 8 ps on the whole grid, without the sweep, and fails on any point beyond its bound. `bash .ci/run` on a clean clone of commit d331eab, with an empty HOME and restricted to two cores (`taskset -c 2,3`), passed in 1,074 s on 2026-12-20. Its comparison took 199 and 197 transients and printed, for both cells, the same errors at 8 ps as the tables above to the last digit shown.
 
 ## Not covered
 
