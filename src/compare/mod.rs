@@ -278,7 +278,7 @@ fn simulate(ctx: &Context, arcs: &[TimingArc], points: &[(f64, f64)], probes: &P
 /// One stage delay and one sink delay of the full netlist measured again by ngspice's own `meas` on
 /// the bench deck, which is written at the first point of the grid. The stage is the latest crossing
 /// that is the first after an edge of the arc's related pin, the sink the one furthest from its root.
-fn stage_crosscheck(ctx: &Context, arc: &TimingArc, runs: &Runs) -> Result<String> {
+fn stage_crosscheck(ctx: &Context, arc: &TimingArc, runs: &Runs, probes: &Probes) -> Result<String> {
     let state = run::states(ctx, arc)?.remove(0);
     let first = (ctx.header.delay_index_1[0], ctx.header.delay_index_2[0]);
     let plan = run::plan(ctx, arc, state.as_ref(), &[first])?;
@@ -300,7 +300,7 @@ fn stage_crosscheck(ctx: &Context, arc: &TimingArc, runs: &Runs) -> Result<Strin
         _ => bail!("cannot read the event {:?}", stage.event),
     };
     let target_edge = if stage.edge == "rise" { Edge::Rise } else { Edge::Fall };
-    let root = probes_root(ctx, &stage.net)?;
+    let root = probes.roots.iter().find(|(n, _)| n == &stage.net).map(|(_, node)| node.to_ascii_lowercase()).ok_or_else(|| anyhow!("no probed root for net {}", stage.net))?;
     let timing = plan.timing(&plan.points[0]);
     let tstep = plan.points[0].tstep;
     let trigger = crosscheck::Crossing { node: arc.related.clone(), edge, count, after: None };
@@ -310,10 +310,9 @@ fn stage_crosscheck(ctx: &Context, arc: &TimingArc, runs: &Runs) -> Result<Strin
 
     // SINK
     let from = measured.sinks_from.ok_or_else(|| anyhow!("no sink crossings at {label}"))?;
-    let found = crate::compare::probes(&parse_file(&ctx.netlist)?.subckt(&ctx.cell.name).cloned().ok_or_else(|| anyhow!("no subcircuit"))?, &Roles::from_cell(&ctx.cell))?;
     let at = |node: &str| measured.sinks.iter().find(|(n, _)| n == node).and_then(|(_, c)| c.clone());
     let mut furthest: Option<(String, String, (f64, String), (f64, String))> = None;
-    for (_, root, gates) in &found.sinks {
+    for (_, root, gates) in &probes.sinks {
         let Some(start) = at(root) else { continue };
         for (node, _, _) in gates {
             let Some(end) = at(node) else { continue };
@@ -348,14 +347,6 @@ fn probe_node(ports: &[String], node: &str) -> String {
     } else {
         format!("xdut.{}", node.to_ascii_lowercase())
     }
-}
-
-/// The probed root node of an inner net of the context's netlist
-fn probes_root(ctx: &Context, net: &str) -> Result<String> {
-    let parsed = parse_file(&ctx.netlist)?;
-    let subckt = parsed.subckt(&ctx.cell.name).ok_or_else(|| anyhow!("{} has no subcircuit {}", ctx.netlist.display(), ctx.cell.name))?;
-    let found = probes(subckt, &Roles::from_cell(&ctx.cell))?;
-    found.roots.into_iter().find(|(n, _)| n == net).map(|(_, node)| node.to_ascii_lowercase()).ok_or_else(|| anyhow!("no probed root for net {net}"))
 }
 
 /// Both netlists' figures at every point they share. A point or stage that only one netlist has fails.
@@ -555,7 +546,7 @@ pub fn run(args: &CompareArgs) -> Result<()> {
         sink_label = run::point_label(slews[0], loads[0]);
         let result = simulate(&ctx, &arcs, &points, &probes, netlist.tau.is_none(), &sink_label);
         let checked = match (&result, netlist.tau.is_none()) {
-            (Ok(runs), true) => Some(stage_crosscheck(&ctx, &arcs[0], runs)),
+            (Ok(runs), true) => Some(stage_crosscheck(&ctx, &arcs[0], runs, &probes)),
             _ => None,
         };
         let count = ctx.engine.transient_count();
