@@ -19,7 +19,7 @@ SHELL := /bin/bash
 NECRUN := $(CARGO_TARGET_DIR)/release/necrun
 CARGO  := cargo
 
-.PHONY: all build run extract crunch char compare compare-all samples test unit flow signoff pending crunch-cases clean
+.PHONY: all build run extract crunch char compare compare-all contour contour-plain kit-compare library samples test unit flow signoff pending crunch-cases clean
 
 all: run
 
@@ -39,14 +39,40 @@ crunch:
 	mkdir -p build/crunched
 	$(NECRUN) crunch build/extract/$(CELL).spice --tau $(TAU) --fill $(FILL) -o build/crunched/$(CELL).spice | tee build/crunched/$(CELL).table
 
+# cells whose char also traces setup and hold tables, none by default; make library traces those of
+# LIBRARY_CONSTRAINTS, and the other cells wait for their own contour benches
+CONSTRAINT_CELLS ?=
+LIBRARY_CONSTRAINTS := sg13g2_dfrbp_1 sg13g2_dlhq_1
+
 char:
 	mkdir -p build/char
-	$(NECRUN) char $(CELL) --corner $(CORNER) --netlist crunched --workers $(WORKERS) | tee build/char/$(CELL).$(CORNER).log
+	$(NECRUN) char $(CELL) --corner $(CORNER) --netlist crunched $(if $(filter $(CELL),$(CONSTRAINT_CELLS)),--constraints) --workers $(WORKERS) | tee build/char/$(CELL).$(CORNER).log
 
 # crunched against full netlists: every point of COMPARE_TAU is judged, SWEEP is reported at the nominal point
 compare:
 	mkdir -p build/compare
 	$(NECRUN) compare $(CELL) --corner $(CORNER) --tau $(COMPARE_TAU) $(if $(SWEEP),--sweep $(SWEEP)) --workers $(WORKERS) | tee build/compare/$(CELL).$(CORNER).log
+
+# setup-hold contours of the full and crunched netlists at the nominal slews, with the unseen-skew gate
+contour:
+	mkdir -p build/contour
+	$(NECRUN) contour $(CELL) --corner $(CORNER) --workers $(WORKERS) | tee build/contour/$(CELL).$(CORNER).log
+
+# the same, and the kit's plain netlist on the kit's constraint index against the kit
+contour-plain:
+	mkdir -p build/contour
+	$(NECRUN) contour $(CELL) --corner $(CORNER) --plain --workers $(WORKERS) | tee build/contour/$(CELL).$(CORNER).log
+
+# setup and hold of the crunched extraction against the kit's tables, from signoff's comparison
+kit-compare:
+	signoff run signoff/necrun-constraints.toml --only reference
+	$(NECRUN) kit-compare build/signoff/necrun-constraints/models/reference.tt.csv --out build/kit-compare
+
+library: build
+	$(NECRUN) library --corner $(CORNER) --constraints $(subst $(space),$(comma),$(strip $(LIBRARY_CONSTRAINTS))) --workers $(WORKERS) | tee build/library-$(CORNER).out
+
+comma := ,
+space := $(subst ,, )
 
 ALL_CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_sdfbbp_1
 
@@ -62,8 +88,11 @@ samples:
 unit: build
 	$(CARGO) test --release --locked
 
-# the CI sample: one flop and one latch at tt
+# The CI sample: one flop and one latch at tt, and the setup-hold contour of the flop. The flop's
+# constraint tables took 2,237 transients and 1,484 s on five workers, which neither the budget
+# below nor 60 minutes on two cores holds, so they run with make library.
 SAMPLE := sg13g2_dfrbp_1 sg13g2_dlhq_1
+SAMPLE_CONTOUR := sg13g2_dfrbp_1
 
 # Transients allowed in CI, tighter than the 3,000 of the specification. Build, tests, the fault
 # builds and sign-off took about 17 of the 19 minutes of the 2-core CI run of commit 137963c, so
@@ -73,6 +102,7 @@ TRANSIENT_BUDGET := 2400
 test: unit
 	rm -rf build/transients.txt build/lib
 	for cell in $(SAMPLE); do $(MAKE) flow compare CELL=$$cell CORNER=tt COMPARE_TAU=8ps SWEEP= || exit 1; done
+	$(MAKE) contour CELL=$(SAMPLE_CONTOUR) CORNER=tt
 	tests/transient_budget.sh build/transients.txt $(TRANSIENT_BUDGET)
 	$(MAKE) signoff
 

@@ -24,7 +24,9 @@ part lands.
      - high
      - Latch pushout is D-to-Q from D's crossing against the transparent delay, and Q must still hold
        the new value after the closing edge.
-     - Open: the latch contour test and the capture-then-fall-back case of ``necrun contour``.
+     - ``latch_contour_from_d_to_q`` and ``capture_that_falls_back_fails`` in
+       ``src/char/setuphold.rs``, and the contour of sg13g2_dlhq_1 (report of setup-hold contours
+       at tt).
    * - 3
      - Example 1 depends on an undefined root, and merged ports float.
      - medium
@@ -42,14 +44,16 @@ part lands.
      - high
      - Three outcomes (pass, fail, error). Only an error ends a ray, and an error never becomes a value.
      - Engine part: ``tests/engine.rs`` (Timestep too small, deck errors and ControlledExit are errors,
-       a fail is cached as a fail). Ray part open: an error forced in the middle of a ray.
+       a fail is cached as a fail). Ray part: ``error_in_the_middle_ends_the_ray_without_a_value`` in
+       ``src/char/ray.rs``.
    * - 6
      - Overlapping data ramps at slow data slews give non-increasing PWL times.
      - high
      - One waveform builder that never writes non-increasing times, and every ngspice warning about
        the deck is an error.
-     - Pulse times are kept positive (``src/char/bench.rs`` tests). The clipped data pulse with
-       s + h shorter than the ramp stays open until ``necrun contour``.
+     - Pulse times are kept positive (``src/char/bench.rs`` tests). The clipped pulse of
+       ``src/char/wave.rs`` with s + h shorter than the ramp, and in ngspice
+       ``tests/setuphold_waves.rs`` (its peak, and the warning on times that go back is an error).
    * - 7
      - Two of the three specification faults change no value.
      - high
@@ -65,19 +69,22 @@ part lands.
      - CI does not fit in 60 minutes on 2 cores.
      - high
      - A fixed CI sample, a transient count printed by the engine with a CI bound of 3,000.
-     - ``tests/transient_budget.sh`` in CI. Constraint tables and contours are not in CI yet, so the
-       bound is not yet tested by them.
+     - ``tests/transient_budget.sh`` in CI, with the contour of sg13g2_dfrbp_1 in the sample. The
+       constraint tables are not in CI (row 20).
    * - 10
      - Constraint tables were never checked between grid points, and the kit's 4 × 4 index is too coarse.
      - high
      - The off-grid check covers constraint tables, and the index gains points.
-     - Open: the off-grid check on the CI cell's constraint tables comes with ``necrun contour``.
+     - The off-grid check of ``necrun char --constraints`` (``off_grid_check_just_inside_and_just_past_its_width``
+       in ``src/char/constraint.rs``), run by ``make library`` outside CI. Open: the tables of
+       sg13g2_dfrbp_1 and sg13g2_dlhq_1 still miss after three rounds and stand in ``signoff/pending``.
    * - 11
      - Bisection quantisation eats the 2 ps contour gate.
      - medium
      - The full netlist is simulated 2 ps to either side of the crunched boundary on halfway rays, and
        bisection runs to a 0.1 ps bracket.
-     - Open: the contour gate of ``necrun compare``.
+     - The unseen-skew gate of ``necrun contour`` on sg13g2_dfrbp_1 in CI, with rays bisected to
+       0.1 ps.
    * - 12
      - The Rust build cannot start with an empty HOME.
      - high
@@ -105,7 +112,8 @@ Four more cases came from a second reading of the plan and the specification.
      - high
      - Sample only after (1 + p) times the reference and the returning data's ramp plus its delay to
        Q, and look for a second crossing until then.
-     - Open: the rule stands in ``signoff/pending`` until ``necrun contour`` is built.
+     - ``capture_that_falls_back_fails`` in ``src/char/setuphold.rs`` (a fall 0.3 ps before the
+       sample counts, one after it does not).
    * - 14
      - TICER+ charges each short from one root, so the series resistance of a second driver of an
        output net is shorted nearly free (20 Ω booked at 2 fs against about 6 ps at 0.3 pF).
@@ -212,3 +220,37 @@ Row 18 comes from the second round of the plan's review.
      - ``scan_flop_states_follow_the_function`` and ``when_narrows_the_states`` in
        ``src/char/states.rs``. The part of sg13g2_dllrq_1's RESET_B arc stays open until the
        asynchronous arcs are built.
+
+
+Setup-hold contours
+-------------------
+
+Rows 20 and 22 come from the second round of the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The CI sample cannot hold a flop's constraint tables: 8 × 8 slew pairs, two data edges, two
+       rays and about ten steps are 2,560 transients against the bound of 2,400.
+     - high
+     - Both data edges share one transient, table points are bisected to 0.5 ps from predicted
+       brackets checked at their ends, and the off-grid check probes each midpoint only at the
+       interpolation plus and minus its bound.
+     - Open: the tables of sg13g2_dfrbp_1 still took 2,237 transients (1,484 s on five workers,
+       about 14 a slew pair), so they run outside CI and the row stands in ``signoff/pending``
+       (report of setup-hold contours at tt).
+   * - 22
+     - An interpolated boundary at the knee can fail the unseen-skew gate on its own.
+     - medium
+     - The crunched netlist is bisected on each halfway ray, and the full netlist is run 2 ps to
+       either side of that boundary.
+     - ``necrun contour`` in CI. At the nominal slews of sg13g2_dfrbp_1 the boundary bisected on the
+       halfway ray at 52.5° lies 38 ps (D rising) and 30 ps (D falling) along the ray beyond the
+       chord of its two neighbours (report of setup-hold contours at tt).

@@ -49,7 +49,27 @@ pub struct OffGridSettings {
 #[serde(deny_unknown_fields)]
 pub struct ContourSettings {
     pub pushout: f64,
+    /// bracket of a contour ray
     pub bracket_ps: f64,
+    /// bracket of a constraint-table point
+    pub table_bracket_ps: f64,
+    /// rays of the contour from 0 to 90 degrees, both ends included
+    pub rays: usize,
+    /// setup and hold of the anchor before the ramps are added
+    pub anchor_ps: f64,
+    /// half width of a bracket predicted from one or two neighbours
+    pub predict_ps: f64,
+    /// half width of a bracket interpolated between two neighbours
+    pub interpolate_ps: f64,
+    /// load on Q
+    pub load: String,
+    /// distance to either side of the crunched boundary at which the full netlist is judged
+    pub unseen_ps: f64,
+    /// constraint index points added to the kit's before the first off-grid check, in library units
+    #[serde(default)]
+    pub extra_data_slew: Vec<f64>,
+    #[serde(default)]
+    pub extra_clock_slew: Vec<f64>,
 }
 
 #[derive(Debug, Clone, Deserialize)]

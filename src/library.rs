@@ -12,6 +12,9 @@ pub struct LibraryArgs {
     pub cells: Vec<String>,
     #[arg(long)]
     pub workers: Option<usize>,
+    /// cells that also get setup and hold tables
+    #[arg(long, value_delimiter = ',')]
+    pub constraints: Vec<String>,
 }
 
 /// Cell names of cells/*.toml, sorted
@@ -48,7 +51,7 @@ fn build(root: &Path, cell: &str, args: &LibraryArgs, method: &crate::config::Me
     };
     crate::rc::run(&crunch)?;
 
-    let char = crate::char::CharArgs { cell: cell.to_string(), corner: args.corner.clone(), netlist: "crunched".into(), workers: args.workers, retry_failed: false };
+    let char = crate::char::CharArgs { cell: cell.to_string(), corner: args.corner.clone(), netlist: "crunched".into(), workers: args.workers, retry_failed: false, constraints: args.constraints.iter().any(|c| c == cell) };
     crate::char::run(&char)
 }
 
@@ -57,7 +60,7 @@ pub fn run(args: &LibraryArgs) -> Result<()> {
     let method = crate::config::Method::load(&root)?;
     let known = cell_names(&root)?;
     let cells = if args.cells.is_empty() { known.clone() } else { args.cells.clone() };
-    for cell in &cells {
+    for cell in cells.iter().chain(&args.constraints) {
         if !known.contains(cell) {
             bail!("cell {cell} has no description in cells/");
         }

@@ -23,6 +23,10 @@ enum Command {
     Library(necrun::library::LibraryArgs),
     /// Crunched netlists against the full extraction in ngspice
     Compare(necrun::compare::CompareArgs),
+    /// Setup-hold contours of the full and crunched netlists at the nominal slews
+    Contour(necrun::contour::ContourArgs),
+    /// Histograms of setup and hold against the kit, from signoff's comparison
+    KitCompare(necrun::kitcompare::KitCompareArgs),
 }
 
 fn main() {
@@ -35,6 +39,8 @@ fn main() {
         Command::Study(args) => necrun::study::run(args),
         Command::Library(args) => necrun::library::run(args),
         Command::Compare(args) => necrun::compare::run(args),
+        Command::Contour(args) => necrun::contour::run(args),
+        Command::KitCompare(args) => necrun::kitcompare::run(args),
     };
     if let Err(error) = result {
         eprintln!("necrun: {error:#}");

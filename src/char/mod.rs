@@ -1,14 +1,18 @@
 //! Clock-to-Q and latch tables, pin capacitance and the off-grid check.
 
 pub mod bench;
+pub mod constraint;
 pub mod crosscheck;
 pub mod ctoq;
 pub mod latch;
 pub mod offgrid;
 pub mod pincap;
+pub mod ray;
 pub mod report;
 pub mod run;
+pub mod setuphold;
 pub mod states;
+pub mod wave;
 
 #[derive(Debug, Clone, clap::Args)]
 pub struct CharArgs {
@@ -23,6 +27,9 @@ pub struct CharArgs {
     /// run points that the cache holds as failed
     #[arg(long)]
     pub retry_failed: bool,
+    /// setup and hold tables of the data pin
+    #[arg(long)]
+    pub constraints: bool,
 }
 
 pub use run::run;

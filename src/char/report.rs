@@ -26,8 +26,9 @@ pub fn write(ctx: &Context, result: &Characterised) -> Result<()> {
 
     // OFF-GRID POINTS
     let mut off = csv::Writer::from_path(dir.join("offgrid.csv"))?;
-    off.write_record(["table", "slew", "load", "simulated", "interpolated", "error_ps", "bound_ps", "pass"])?;
-    for miss in &result.offgrid {
+    off.write_record(["table", "index_1", "index_2", "simulated", "interpolated", "error_ps", "bound_ps", "pass"])?;
+    let constraint_misses = result.constraints.as_ref().map(|c| c.offgrid.as_slice()).unwrap_or(&[]);
+    for miss in result.offgrid.iter().chain(constraint_misses) {
         off.write_record([
             miss.table.clone(),
             miss.x.to_string(),
@@ -49,6 +50,28 @@ pub fn write(ctx: &Context, result: &Characterised) -> Result<()> {
     }
     caps.flush()?;
 
+    // SETUP AND HOLD
+    if let Some(constraints) = &result.constraints {
+        let kind = super::setuphold::Kind::of(&ctx.cell)?;
+        let data = ctx.cell.data_pin().map(|p| p.name.clone()).unwrap_or_default();
+        let mut csv = csv::Writer::from_path(dir.join("constraints.csv"))?;
+        csv.write_record(["table", "data_slew", "clock_slew", "value", "grid", "transients"])?;
+        for solved in &constraints.solved {
+            let on_grid = constraints.data_slews.contains(&solved.data_slew) && constraints.clock_slews.contains(&solved.clock_slew);
+            for (figure, value) in solved.figures().iter().enumerate() {
+                csv.write_record([
+                    super::constraint::table_name(kind, &data, figure),
+                    solved.data_slew.to_string(),
+                    solved.clock_slew.to_string(),
+                    value.to_string(),
+                    on_grid.to_string(),
+                    solved.transients.to_string(),
+                ])?;
+            }
+        }
+        csv.flush()?;
+    }
+
     std::fs::write(dir.join("summary.txt"), summary(ctx, result))?;
     Ok(())
 }
@@ -60,14 +83,26 @@ pub fn summary(ctx: &Context, result: &Characterised) -> String {
     let _ = writeln!(text, "cell {} corner {} netlist {}", ctx.cell.name, ctx.corner.name, ctx.netlist_kind);
     let _ = writeln!(text, "index_1 (slew) {:?}", result.slews);
     let _ = writeln!(text, "index_2 (load) {:?}", result.loads);
-    let mut names: Vec<&str> = result.offgrid.iter().map(|m| m.table.as_str()).collect();
+    let constraint_misses = result.constraints.as_ref().map(|c| c.offgrid.as_slice()).unwrap_or(&[]);
+    let all: Vec<Miss> = result.offgrid.iter().chain(constraint_misses).cloned().collect();
+    let mut names: Vec<&str> = all.iter().map(|m| m.table.as_str()).collect();
     names.dedup();
     let width = names.iter().map(|n| n.len()).max().unwrap_or(0).max(22);
-    let _ = writeln!(text, "{:<width$} {:>9} {:>9} {:>10} {:>9}", "table", "slew", "load", "error_ps", "bound_ps");
+    let _ = writeln!(text, "{:<width$} {:>9} {:>9} {:>10} {:>9}", "table", "index_1", "index_2", "error_ps", "bound_ps");
     for name in names {
-        let of_table: Vec<Miss> = result.offgrid.iter().filter(|m| m.table == name).cloned().collect();
+        let of_table: Vec<Miss> = all.iter().filter(|m| m.table == name).cloned().collect();
         if let Some(worst) = offgrid::worst(&of_table) {
             let _ = writeln!(text, "{:<width$} {:>9.4} {:>9.4} {:>+10.3} {:>9.3}{}", name, worst.x, worst.y, worst.error * unit_ps, worst.bound * unit_ps, if worst.passes() { "" } else { "  MISS" });
+        }
+    }
+    if let Some(c) = &result.constraints {
+        let transients: usize = c.solved.iter().map(|s| s.transients).sum();
+        let _ = writeln!(text, "constraint index_1 (data slew) {:?}", c.data_slews);
+        let _ = writeln!(text, "constraint index_2 (clock slew) {:?}", c.clock_slews);
+        let _ = writeln!(text, "constraint pairs {} ({} on the grid), transients {transients}, {:.1} a pair", c.solved.len(), c.data_slews.len() * c.clock_slews.len(), transients as f64 / c.solved.len().max(1) as f64);
+        if let Some(median) = result.constraint_kit_median {
+            let written = if super::run::constraints_written(result) { "written" } else { "left out of the written library" };
+            let _ = writeln!(text, "setup and hold against the kit: {median:.2} % at the median over the kit's index, {written}");
         }
     }
     for (pin, cap) in &result.caps {

@@ -18,7 +18,7 @@ use std::path::{Path, PathBuf};
 const REFINE_ROUNDS: usize = 2;
 
 /// A point stopped by timestep too small is run once more at this share of its print step
-const RETRY_STEP: f64 = 0.9;
+pub const RETRY_STEP: f64 = 0.9;
 pub const RETRY_SUFFIX: &str = "-retry";
 
 fn outcome_word<R>(outcome: &Outcome<R>) -> &'static str {
@@ -90,7 +90,7 @@ impl Context {
         })
     }
 
-    pub(super) fn deck(&self, title: &str) -> Deck {
+    pub fn deck(&self, title: &str) -> Deck {
         Deck::new(title, &self.kit, &self.corner, &self.netlist, &self.method.solver)
     }
 
@@ -98,7 +98,7 @@ impl Context {
         self.deck(&format!("clock-to-Q of {} at {}, measured twice", self.cell.name, output))
     }
 
-    pub(super) fn key(&self, bench: &str) -> String {
+    pub fn key(&self, bench: &str) -> String {
         format!("{}/{}/{}/{}", self.cell.name, self.corner.name, self.netlist_kind, bench)
     }
 
@@ -377,9 +377,13 @@ pub struct Characterised {
     pub offgrid: Vec<Miss>,
     pub caps: Vec<(String, PinCap)>,
     pub crosscheck: super::crosscheck::Crosscheck,
+    /// setup and hold tables of the data pin, when they were asked for
+    pub constraints: Option<super::constraint::Tables>,
+    /// their median error against the kit's tables in percent
+    pub constraint_kit_median: Option<f64>,
 }
 
-pub fn characterise(ctx: &Context) -> Result<Characterised> {
+pub fn characterise(ctx: &Context, constraints: bool) -> Result<Characterised> {
     let mut slews = offgrid::merge(&ctx.header.delay_index_1, &ctx.method.char.extra_slew);
     let mut loads = offgrid::merge(&ctx.header.delay_index_2, &ctx.method.char.extra_load);
     let arcs = arcs(&ctx.cell)?;
@@ -422,7 +426,43 @@ pub fn characterise(ctx: &Context) -> Result<Characterised> {
 
     let caps = capacitance(ctx, &slews)?;
     let crosscheck = super::crosscheck::run(ctx, &arcs[0], slews[slews.len() / 2], loads[loads.len() / 2])?;
-    Ok(Characterised { slews, loads, tables, offgrid: misses, caps, crosscheck })
+    let constraints = if constraints { Some(super::constraint::characterise(&super::constraint::Tracer::new(ctx)?)?) } else { None };
+    let constraint_kit_median = match &constraints {
+        Some(tables) => Some(kit_median(ctx, tables)?),
+        None => None,
+    };
+    Ok(Characterised { slews, loads, tables, offgrid: misses, caps, crosscheck, constraints, constraint_kit_median })
+}
+
+/// Median error of the four constraint tables against the kit's, at our index points with the
+/// kit's tables interpolated there, as signoff's reference check compares them
+pub fn kit_median(ctx: &Context, tables: &super::constraint::Tables) -> Result<f64> {
+    let kit = crate::contour::kit_tables(ctx)?;
+    let mut at_ours = Vec::new();
+    for (table, reference) in tables.tables.iter().zip(&kit) {
+        let mut values = Vec::new();
+        for &d in &table.index_1 {
+            let row: Result<Vec<f64>> = table.index_2.iter().map(|&c| reference.interpolate(d, c).ok_or_else(|| anyhow!("our point ({d}, {c}) lies outside the kit's constraint table"))).collect();
+            values.push(row?);
+        }
+        at_ours.push(Table { index_1: table.index_1.clone(), index_2: table.index_2.clone(), values });
+    }
+    crate::contour::median_error_pct(&tables.tables, &[at_ours[0].clone(), at_ours[1].clone(), at_ours[2].clone(), at_ours[3].clone()])
+}
+
+/// Setup and hold are written only when their median error against the kit is within the
+/// specification's bound for an extracted netlist; the tables stay in the CSV either way
+pub fn constraints_written(result: &Characterised) -> bool {
+    constraints_pass_offgrid(result) && within_kit_bound(result.constraint_kit_median)
+}
+
+/// Every off-grid point of the constraint tables within its bound; false without tables
+pub fn constraints_pass_offgrid(result: &Characterised) -> bool {
+    result.constraints.as_ref().is_some_and(|c| c.offgrid.iter().all(Miss::passes))
+}
+
+pub fn within_kit_bound(median_pct: Option<f64>) -> bool {
+    median_pct.is_some_and(|m| m <= crate::contour::EXTRACTED_MEDIAN_PCT)
 }
 
 fn tables_of(ctx: &Context, slews: &[f64], loads: &[f64], edges: &[OutputEdges]) -> [Table; 4] {
@@ -445,10 +485,20 @@ pub fn capacitance(ctx: &Context, slews: &[f64]) -> Result<Vec<(String, PinCap)>
 
 /// The Liberty cell from the characterised tables and the cell description
 pub fn cell_model(ctx: &Context, result: &Characterised) -> Result<CellModel> {
+    cell_model_with(ctx, result, constraints_written(result))
+}
+
+/// The Liberty cell, with the setup and hold groups or without them
+pub fn cell_model_with(ctx: &Context, result: &Characterised, with_constraints: bool) -> Result<CellModel> {
     let cell = &ctx.cell;
     let area = liberty::lef_area(&ctx.kit.lef(), &cell.name)?;
     let mut pins = Vec::new();
+    let data_pin = cell.data_pin().map(|p| p.name.clone());
     for pin in cell.inputs() {
+        let timing = match (&result.constraints, &data_pin) {
+            (Some(tables), Some(data)) if *data == pin.name && with_constraints => constraint_groups(cell, tables)?,
+            _ => Vec::new(),
+        };
         let cap = result.caps.iter().find(|(p, _)| *p == pin.name).map(|(_, c)| *c).ok_or_else(|| anyhow!("no capacitance for {}", pin.name))?;
         pins.push(PinModel {
             name: pin.name.clone(),
@@ -458,7 +508,7 @@ pub fn cell_model(ctx: &Context, result: &Characterised) -> Result<CellModel> {
             rise_capacitance: Some(cap.rise / ctx.cap_unit()),
             fall_capacitance: Some(cap.fall / ctx.cap_unit()),
             max_capacitance: None,
-            timing: Vec::new(),
+            timing,
         });
     }
     for pin in cell.outputs() {
@@ -530,18 +580,59 @@ fn timing_group(cell: &Cell, arc: &TimingArc, tables: &[Table; 4]) -> TimingGrou
     }
 }
 
+/// Setup and hold groups of the data pin against the clock or enable, named by its closing edge
+fn constraint_groups(cell: &Cell, tables: &super::constraint::Tables) -> Result<Vec<TimingGroup>> {
+    let kind = super::setuphold::Kind::of(cell)?;
+    let clock = cell.clock_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("{} has no clock or enable", cell.name))?;
+    let (setup, hold) = kind.timing_types();
+    let [a, b, c, d] = tables.tables.clone();
+    let mut groups = Vec::new();
+    for (timing_type, wanted) in [(setup, "setup"), (hold, "hold")] {
+        let mut group = TimingGroup {
+            related_pin: clock.clone(),
+            timing_type: timing_type.into(),
+            timing_sense: None,
+            when: None,
+            cell_rise: None,
+            cell_fall: None,
+            rise_transition: None,
+            fall_transition: None,
+            rise_constraint: None,
+            fall_constraint: None,
+        };
+        for (kind_of, name, table) in super::constraint::liberty_tables(a.clone(), b.clone(), c.clone(), d.clone()) {
+            if kind_of != wanted {
+                continue;
+            }
+            if name == "rise_constraint" {
+                group.rise_constraint = Some(table);
+            } else {
+                group.fall_constraint = Some(table);
+            }
+        }
+        groups.push(group);
+    }
+    Ok(groups)
+}
+
 /// One off-grid point in words, errors in ps
 fn describe(ctx: &Context, miss: &Miss) -> String {
     let ps = ctx.time_unit() * 1e12;
-    format!("{} at slew {:.4} load {:.4}: {:+.3} ps against a bound of {:.3} ps", miss.table, miss.x, miss.y, miss.error * ps, miss.bound * ps)
+    let (x, y) = if miss.table.ends_with("_constraint") { ("data slew", "clock slew") } else { ("slew", "load") };
+    format!("{} at {x} {:.4} {y} {:.4}: {:+.3} ps against a bound of {:.3} ps", miss.table, miss.x, miss.y, miss.error * ps, miss.bound * ps)
 }
 
 /// Appends this run's transient count to build/transients.txt, which CI sums against its budget
 pub fn record_count(root: &Path, ctx: &Context, count: u64) -> Result<()> {
+    record_count_as(root, ctx, &ctx.netlist_kind, count)
+}
+
+/// The same, under a run name of its own in place of the netlist's
+pub fn record_count_as(root: &Path, ctx: &Context, name: &str, count: u64) -> Result<()> {
     use std::io::Write as _;
     std::fs::create_dir_all(root.join("build"))?;
     let mut file = std::fs::OpenOptions::new().create(true).append(true).open(root.join("build/transients.txt"))?;
-    writeln!(file, "{} {} {} {}", ctx.cell.name, ctx.corner.name, ctx.netlist_kind, count)?;
+    writeln!(file, "{} {} {} {}", ctx.cell.name, ctx.corner.name, name, count)?;
     Ok(())
 }
 
@@ -551,7 +642,7 @@ pub fn run(args: &CharArgs) -> Result<()> {
         bail!("run necrun char from the project root (no necrun.toml in {})", root.display());
     }
     let ctx = Context::new(&root, &args.cell, &args.corner, &args.netlist, args.workers, args.retry_failed)?;
-    let result = characterise(&ctx);
+    let result = characterise(&ctx, args.constraints);
     let count = ctx.engine.transient_count();
     record_count(&root, &ctx, count)?;
     let result = match result {
@@ -565,17 +656,28 @@ pub fn run(args: &CharArgs) -> Result<()> {
 
     let lib_dir = root.join("build/lib").join(&ctx.corner.name);
     let lib_path = lib_dir.join(format!("{}.lib", ctx.cell.name));
+    let constraint_misses: &[Miss] = result.constraints.as_ref().map(|c| c.offgrid.as_slice()).unwrap_or(&[]);
     let worst = offgrid::worst(&result.offgrid).cloned();
+    let constraint_worst = offgrid::worst(constraint_misses).cloned();
     let offgrid_pass = result.offgrid.iter().all(Miss::passes);
+    let constraint_offgrid_pass = constraint_misses.iter().all(Miss::passes);
     let crosscheck_pass = result.crosscheck.passes();
     if offgrid_pass && crosscheck_pass {
         let model = cell_model(&ctx, &result)?;
         liberty::check_cell(&model)?;
         let library = format!("necrun_{}_{}", ctx.corner.name, ctx.cell.name);
-        let command = format!("necrun char {} --corner {} --netlist {}", ctx.cell.name, ctx.corner.name, ctx.netlist_kind);
+        let command = format!("necrun char {} --corner {} --netlist {}{}", ctx.cell.name, ctx.corner.name, ctx.netlist_kind, if args.constraints { " --constraints" } else { "" });
         std::fs::create_dir_all(&lib_dir)?;
         std::fs::write(&lib_path, liberty::write_library_made_by(&command, &ctx.header, &library, &[model])).with_context(|| format!("cannot write {}", lib_path.display()))?;
         println!("wrote {}", lib_path.display());
+        if constraints_pass_offgrid(&result) && !constraints_written(&result) {
+            // the whole cell with its setup and hold, for the kit comparison of signoff/necrun-constraints.toml
+            let study = ctx.out_dir().join(format!("{}.constraints.lib", ctx.cell.name));
+            let model = cell_model_with(&ctx, &result, true)?;
+            liberty::check_cell(&model)?;
+            std::fs::write(&study, liberty::write_library_made_by(&command, &ctx.header, &library, &[model])).with_context(|| format!("cannot write {}", study.display()))?;
+            println!("wrote {} with setup and hold, outside the written library", study.display());
+        }
         match liberty::yosys_check(&lib_path, &ctx.cell.name).with_context(|| format!("Yosys on {}", ctx.cell.name))? {
             liberty::YosysCheck::Mapped => println!("Yosys maps a design onto {}", ctx.cell.name),
             liberty::YosysCheck::Instantiated => println!(
@@ -590,11 +692,25 @@ pub fn run(args: &CharArgs) -> Result<()> {
     if let Some(worst) = worst {
         println!("off-grid worst: {}", describe(&ctx, &worst));
     }
+    if let Some(worst) = constraint_worst {
+        println!("off-grid worst of the constraint tables: {}", describe(&ctx, &worst));
+    }
+    if let Some(median) = result.constraint_kit_median.filter(|_| constraint_offgrid_pass) {
+        let bound = crate::contour::EXTRACTED_MEDIAN_PCT;
+        if constraints_written(&result) {
+            println!("setup and hold: {median:.2} % from the kit's tables at the median (bound {bound} %), written");
+        } else {
+            println!("setup and hold: {median:.2} % from the kit's tables at the median, over the bound of {bound} %; left out of the written library, tables in {}", ctx.out_dir().join("constraints.csv").display());
+        }
+    }
     if !offgrid_pass {
         bail!("off-grid check missed; {} is left out of {}", ctx.cell.name, lib_dir.display());
     }
     if !crosscheck_pass {
         bail!("delay differs from ngspice's own measure by {:.3} ps; {} is left out", result.crosscheck.difference_ps(), ctx.cell.name);
+    }
+    if !constraint_offgrid_pass {
+        bail!("the off-grid check of the constraint tables missed; setup and hold of {} are left out of {}", ctx.cell.name, lib_dir.display());
     }
     Ok(())
 }
@@ -655,6 +771,13 @@ mod tests {
         assert_eq!(flop.iter().map(TimingArc::label).collect::<Vec<_>>(), ["Q", "Q_N"]);
         assert_eq!(states::clock_states(&cell("sg13g2_sdfbbp_1"), None).unwrap().len(), 4);
         assert_eq!(point_label(0.0966, 0.0234), "slew0.096600_load0.023400");
+    }
+
+    #[test]
+    fn kit_bound_of_the_constraints() {
+        assert!(within_kit_bound(Some(10.0)));
+        assert!(!within_kit_bound(Some(10.0001)));
+        assert!(!within_kit_bound(None), "tables without a comparison are not written");
     }
 
     #[test]

@@ -6,7 +6,7 @@ mod tools;
 mod writer;
 
 pub use header::{lef_area, read_header, read_header_with};
-pub use reader::read_tables;
+pub use reader::{read_pin_timing, read_tables};
 pub use tools::{yosys_check, yosys_check_for, yosys_maps, yosys_reads_instance, YosysCheck};
 pub use writer::{check_cell, write_library, write_library_made_by};
 

@@ -26,6 +26,17 @@ pub fn read_tables(path: &Path) -> Result<Vec<CellModel>> {
     Ok(cells)
 }
 
+/// Timing groups of one pin of one cell of a kit's Liberty. The kit's files carry attributes that
+/// our own need not (decap and power attributes), so only the timing groups read are held to
+/// having no unread attribute.
+pub fn read_pin_timing(path: &Path, cell: &str, pin: &str) -> Result<Vec<TimingGroup>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let library = Library::<DefaultCtx>::parse_lib(&text, None).map_err(|error| anyhow!("{}: Liberty does not parse: {error}", path.display()))?;
+    let found = library.cell.iter().find(|c| c.name.as_str() == cell).ok_or_else(|| anyhow!("{} has no cell {cell}", path.display()))?;
+    let found_pin = found.pin.iter().find(|p| p.name.to_string() == pin).ok_or_else(|| anyhow!("{}: cell {cell} has no pin {pin}", path.display()))?;
+    found_pin.timing.iter().map(|t| read_timing(t).with_context(|| format!("{}: cell {cell} pin {pin}", path.display()))).collect()
+}
+
 fn read_cell(cell: &liberty_db::Cell<DefaultCtx>) -> Result<CellModel> {
     refuse_unread(&cell.attributes, "cell")?;
     let area = cell.area.ok_or_else(|| anyhow!("no area"))?;

@@ -1,0 +1,156 @@
+use crate::report::{self, Histogram};
+use anyhow::{anyhow, bail, Context, Result};
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+#[derive(Debug, Clone, clap::Args)]
+pub struct KitCompareArgs {
+    /// signoff's comparison with the kit, models/reference.CORNER.csv of its run folder
+    pub reference: PathBuf,
+    #[arg(long, default_value = "build/kit-compare")]
+    pub out: PathBuf,
+}
+
+/// One constraint entry of signoff's comparison
+#[derive(Debug, Clone, PartialEq)]
+pub struct Entry {
+    pub cell: String,
+    pub timing_type: String,
+    pub table: String,
+    pub own_ps: f64,
+    pub kit_ps: f64,
+}
+
+/// The setup and hold rows of signoff's reference CSV. Delay and slew rows are passed over; a
+/// row that does not parse fails the read, and so does a file without a constraint row.
+pub fn read(path: &Path) -> Result<Vec<Entry>> {
+    let mut reader = csv::Reader::from_path(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let headers = reader.headers()?.clone();
+    let column = |name: &str| headers.iter().position(|h| h == name).ok_or_else(|| anyhow!("{}: no column {name}", path.display()));
+    let (cell, timing_type, table, own, kit) = (column("cell")?, column("timing_type")?, column("table")?, column("own_ps")?, column("kit_ps")?);
+    let mut entries = Vec::new();
+    for (line, record) in reader.records().enumerate() {
+        let record = record.with_context(|| format!("{}: line {}", path.display(), line + 2))?;
+        let field = |k: usize| record.get(k).ok_or_else(|| anyhow!("{}: line {} is short", path.display(), line + 2));
+        let kind = field(timing_type)?;
+        if !(kind.starts_with("setup_") || kind.starts_with("hold_")) {
+            continue;
+        }
+        let number = |k: usize| -> Result<f64> {
+            let text = field(k)?;
+            text.parse::<f64>().ok().filter(|v| v.is_finite()).ok_or_else(|| anyhow!("{}: line {}: '{text}' is not a number", path.display(), line + 2))
+        };
+        entries.push(Entry { cell: field(cell)?.to_string(), timing_type: kind.to_string(), table: field(table)?.to_string(), own_ps: number(own)?, kit_ps: number(kit)? });
+    }
+    if entries.is_empty() {
+        bail!("{} holds no setup or hold row; the library it judged has no constraint", path.display());
+    }
+    Ok(entries)
+}
+
+/// Median of |own - kit| / |kit| in percent; a kit entry of 0 has no relative error and fails
+pub fn median_pct(entries: &[&Entry]) -> Result<f64> {
+    let mut errors = Vec::new();
+    for e in entries {
+        if e.kit_ps == 0.0 {
+            bail!("{} {} {}: a kit entry of 0 has no relative error", e.cell, e.timing_type, e.table);
+        }
+        errors.push(((e.own_ps - e.kit_ps) / e.kit_ps).abs() * 100.0);
+    }
+    if errors.is_empty() {
+        bail!("no entries");
+    }
+    errors.sort_by(f64::total_cmp);
+    let n = errors.len();
+    Ok(if n % 2 == 1 { errors[n / 2] } else { 0.5 * (errors[n / 2 - 1] + errors[n / 2]) })
+}
+
+pub fn run(args: &KitCompareArgs) -> Result<()> {
+    let entries = read(&args.reference)?;
+    let mut cells: Vec<&str> = entries.iter().map(|e| e.cell.as_str()).collect();
+    cells.sort();
+    cells.dedup();
+
+    let mut text = String::new();
+    let _ = writeln!(text, "setup and hold against the kit, from {}", args.reference.display());
+    let mut histograms: Vec<Histogram> = Vec::new();
+    for cell in &cells {
+        for kind in ["setup", "hold"] {
+            let chosen: Vec<&Entry> = entries.iter().filter(|e| e.cell == *cell && e.timing_type.starts_with(kind)).collect();
+            if chosen.is_empty() {
+                continue;
+            }
+            let differences: Vec<f64> = chosen.iter().map(|e| e.own_ps - e.kit_ps).collect();
+            let edges = report::symmetric_edges(&differences, 10)?;
+            let h = report::histogram(&format!("{cell} {kind}, ours less the kit's"), &differences, &edges)?;
+            let mut sorted = differences.clone();
+            sorted.sort_by(f64::total_cmp);
+            let _ = writeln!(
+                text,
+                "{cell} {kind}: {} entries, median error {:.2} %, difference from {:+.1} to {:+.1} ps, median {:+.1} ps",
+                chosen.len(),
+                median_pct(&chosen)?,
+                sorted[0],
+                sorted[sorted.len() - 1],
+                sorted[sorted.len() / 2]
+            );
+            histograms.push(h);
+        }
+        let all: Vec<&Entry> = entries.iter().filter(|e| e.cell == *cell).collect();
+        let _ = writeln!(text, "{cell}: median error of setup and hold {:.2} %", median_pct(&all)?);
+    }
+    let everything: Vec<&Entry> = entries.iter().collect();
+    let _ = writeln!(text, "all cells: median error {:.2} % over {} entries", median_pct(&everything)?, everything.len());
+    for h in &histograms {
+        text.push('\n');
+        text.push_str(&report::text(h, 40));
+    }
+
+    std::fs::create_dir_all(&args.out).with_context(|| format!("cannot create {}", args.out.display()))?;
+    std::fs::write(args.out.join("summary.txt"), &text)?;
+    report::write_csv(&args.out.join("histograms.csv"), &histograms)?;
+    report::write_png(&args.out.join("histograms.png"), "Setup and hold against the kit's tables", &histograms)?;
+    print!("{text}");
+    println!("wrote {}", args.out.display());
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn write(name: &str, text: &str) -> PathBuf {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/test/kitcompare");
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join(name);
+        std::fs::write(&path, text).unwrap();
+        path
+    }
+
+    const HEAD: &str = "cell,arc,timing_type,table,index,own_ps,kit_ps\n";
+
+    #[test]
+    fn constraint_rows_only() {
+        let path = write(
+            "rows.csv",
+            &format!("{HEAD}c,CLK-Q,rising_edge,cell_rise,0 0,300,290\nc,CLK-D,setup_rising,rise_constraint,0 0,110,100\nc,CLK-D,hold_rising,fall_constraint,0 0,-45,-50\nc,CLK-D,hold_rising,rise_constraint,0 1,-30,-20\n"),
+        );
+        let entries = read(&path).unwrap();
+        assert_eq!(entries.len(), 3);
+        let refs: Vec<&Entry> = entries.iter().collect();
+        // 10 %, 10 % and 50 %: the median is 10 % in either order
+        assert!((median_pct(&refs).unwrap() - 10.0).abs() < 1e-9);
+        let reversed: Vec<&Entry> = entries.iter().rev().collect();
+        assert!((median_pct(&reversed).unwrap() - 10.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn garbled_missing_or_empty_input_fails() {
+        assert!(read(&write("garbled.csv", &format!("{HEAD}c,CLK-D,setup_rising,rise_constraint,0 0,abc,100\n"))).is_err());
+        assert!(read(&write("short.csv", "cell,arc,timing_type,table,index,own_ps\n")).is_err());
+        assert!(read(&write("delays.csv", &format!("{HEAD}c,CLK-Q,rising_edge,cell_rise,0 0,300,290\n"))).is_err());
+        assert!(read(Path::new("build/test/kitcompare/nokit.csv")).is_err());
+        let zero = Entry { cell: "c".into(), timing_type: "setup_rising".into(), table: "rise_constraint".into(), own_ps: 1.0, kit_ps: 0.0 };
+        assert!(median_pct(&[&zero]).is_err());
+    }
+}

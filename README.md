@@ -14,7 +14,7 @@ On a fresh machine of this project's kind two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make run` | builds necrun and runs the main job: sg13g2_dfrbp_1 at tt, extracted, crunched at 8 ps and characterised, into `build/lib/tt/sg13g2_dfrbp_1.lib` |
-| `make test` | builds, runs the unit and integration tests, the CI sample (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, each characterised crunched at 8 ps and compared with its full extraction), the transient budget and `signoff run signoff/necrun.toml` |
+| `make test` | builds, runs the unit and integration tests, the CI sample (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, each characterised crunched at 8 ps and compared with its full extraction, and the setup-hold contour of sg13g2_dfrbp_1), the transient budget and `signoff run signoff/necrun.toml` |
 
 `PDK_ROOT` must name the folder that holds `ihp-sg13g2`. The Rust toolchain is the machine's
 (`RUSTUP_HOME=/root/.rustup`). Crates are fetched into `build/cargo`, and every build is `--locked`.
@@ -33,9 +33,11 @@ last line decides: only `SIGNOFF PASS` is signed off. What is not met or not bui
 |---|---|---|
 | extract | `necrun extract CELL` | `build/extract/CELL.spice` |
 | crunch | `necrun crunch IN --tau 8ps --fill 0 -o OUT` | crunched netlist, step table on stdout |
-| characterise | `necrun char CELL --corner tt --netlist crunched` | `build/lib/tt/CELL.lib`, CSV and a summary in `build/char/CELL/tt/crunched/` |
+| characterise | `necrun char CELL --corner tt --netlist crunched [--constraints]` | `build/lib/tt/CELL.lib`, CSV and a summary in `build/char/CELL/tt/crunched/`; with `--constraints` also setup and hold tables of the data pin |
 | library | `necrun library --corner tt [--cells A,B]` | every cell of `cells/` through the three steps above, with a summary of the cells left out |
 | compare | `necrun compare CELL --tau 1ps,8ps [--sweep 15ps,30ps]` | crunched netlists against the full extraction in ngspice: error histograms (text, `histograms.csv`, `histograms.png`), every point in `points.csv` and a summary in `build/compare/CELL/tt/` |
+| contour | `necrun contour CELL [--plain]` | setup-hold contours of the full and crunched netlists at the nominal slews, the unseen-skew check, `contour.csv`, `contour.png` and a summary in `build/contour/CELL/tt/`; with `--plain` the kit's plain netlist on the kit's constraint index against the kit |
+| kit comparison | `necrun kit-compare build/signoff/NAME/models/reference.tt.csv` | histograms of our setup and hold against the kit's, read from signoff's comparison |
 | Elmore delay | `necrun elmore NET --root S --rd 100 [--spice]` | per-sink tree formula, path sum and first moment, and ngspice's 50 % delays |
 | fidelity study | `necrun study --seed 1 --nets 100 --pins 4,5,7,9,17` | SPICE-to-Elmore ratios and rank differences of random spanning-tree nets |
 
@@ -49,7 +51,17 @@ which each figure first leaves its bound. The summary also gives the ngspice tim
 netlists and the Elmore rank fidelity of each net's sinks. `make compare-all` runs all six cells at
 1 and 8 ps with the sweep 20, 30 and 100 ps.
 
-Method settings (solver options, off-grid bound, pushout) are in `necrun.toml`, corners in
+`necrun contour` bisects rays of the setup-hold plane from a passing anchor on a bench that carries
+a rising and a falling data point in one transient. Both netlists read the pushout p = 0.10 of
+`necrun.toml`. On the rays halfway between the traced ones the crunched boundary is bisected on the
+ray, and the full netlist must pass 2 ps toward the anchor and fail 2 ps beyond it; a miss fails
+the command. `make contour CELL=...` runs it, and `make library` builds every cell with setup and
+hold tables for the cells of `LIBRARY_CONSTRAINTS`. The tables of one flop take about 2,200
+transients, more than CI holds, so they are not in the CI sample. The kit's setup and hold agree with its plain netlist and
+not with the extraction, so the extracted tables stay out of the written library while their median
+error against the kit is over 10 % (see the report Setup-hold contours at tt in `doc/results/`).
+
+Method settings (solver options, off-grid bound, pushout, rays and brackets) are in `necrun.toml`, corners in
 `corners.toml` and cells in `cells/`. `make samples CELL=...` copies a built library to `lib/`, where
 the committed samples are compared with every rebuild. `signoff run signoff/library.toml` judges
 every cell that `necrun library` has built; it runs outside CI, and its reports are in

@@ -72,6 +72,71 @@ The D fall follows the rise by about one window, and the latch has an inner node
 
 Both latch benches go through the breakpoint retry described above.
 
+## Setup and hold
+
+`necrun char CELL --constraints` adds setup and hold tables of the data pin, and `necrun contour CELL` traces the whole setup-hold contour at the nominal slews on the full and the crunched netlists (`src/char/setuphold.rs`, `src/char/ray.rs`, `src/char/constraint.rs`).
+
+### Bench
+
+One transient carries a rising and a falling data point. D pulses high around the first closing edge (capture A, Q rises), a restore edge with generous setup brings Q high whatever A did, and D dips low around the third closing edge (capture B, Q falls). The closing edge is the active clock edge of a flop and the enable's closing edge of a latch (GATE falling, GATE_N rising). Each capture has skews of its own, so one transient can carry two different points.
+
+| symbol | meaning |
+|---|---|
+| s | setup skew: from D's leading 50 % crossing to the closing edge's |
+| h | hold skew: from the closing edge's 50 % crossing to D's trailing one |
+| A | anchor: 0.4 ns + (data ramp + clock ramp) / 6, with s = h = A |
+| W | capture window after a closing edge: A + data ramp + (1 + p)(0.3 ns + larger ramp / 4 + 12 ns/pF × load) + 0.2 ns |
+| p | pushout, 0.10 (`[contour]` in `necrun.toml`, read by full and crunched runs alike) |
+
+Q carries 23.4 fF, Q_N is open. D comes from one waveform builder (`src/char/wave.rs`) whose times are rounded to 10 fs and must rise by at least one step, so it never writes a PWL whose times do not increase. A pulse shorter than its two ramps is the lower of the rising and the falling ramp (the higher for a dip), with a point where they cross, and a pulse whose ramps never meet above its base is left out. ngspice's warning about non-increasing PWL times is an error of the engine (`tests/setuphold_waves.rs`).
+
+### Pass test
+
+Each capture is judged on Q's 50 % crossings from the start of the capture to the end of its window.
+
+- The reference is the delay of the anchor run of the same slew pair and netlist: clock-to-Q for a flop, and for a latch D-to-Q from D's crossing, which is the transparent delay.
+- The capture passes when Q crosses once in the new direction within (1 + p) times the reference, and does not cross back before the sample time. The sample time is the later of that limit after the start and the end of D's trailing ramp plus the limit, so a capture that the returning data undoes fails.
+- No crossing, a late crossing or a crossing back is a fail. A missing vector, Q at the wrong level before a capture, a run that stops early, any ngspice error and a sample time past the window are errors, which have no value.
+
+The cache keeps the crossings, not the verdict, so a reference from another run judges the same transient again.
+
+### Rays
+
+A ray leaves the anchor at an angle from 0° (setup alone, h = A) to 90° (hold alone, s = A), and the distance r along it gives s = A − r cos θ and h = A − r sin θ. Its far end lies where s + h is minus half a data ramp, so D's pulse peaks at a quarter of the swing there. Each ray is bisected between a known pass and a known fail. Predicted brackets are checked first, each at the ends that earlier probes leave open, and the first bracket that holds a pass and a fail is bisected. When none holds, the far end is run (it must fail, or the ray is reported as unbracketed) and the whole ray is bisected. The step count follows from the bracket length and is fixed when the bisection starts. An error ends the ray with no value.
+
+| use | brackets | stops at |
+|---|---|---|
+| contour on the full netlist | none, the whole ray | 0.1 ps |
+| contour on the crunched netlist | the full netlist's boundary ± 3 ps, then ± 25 ps | 0.1 ps |
+| halfway rays on the crunched netlist | the mean of the two neighbouring boundaries ± 25 ps | 0.1 ps |
+| constraint table point | a prediction from solved neighbours (± 3, 6, 12 or 25 ps by its kind), then the nearest neighbour ± 25 ps, then the prediction ± 100 ps and ± 400 ps | 0.5 ps |
+| off-grid point | the table's interpolation ± the off-grid bound | the bracket itself |
+
+A table point is predicted by linear interpolation between two solved neighbours on one axis, else by the plane through three corners of a grid cell, else by a line through two neighbours, else by the nearest neighbour. The pairs are solved in waves, each taking the open pairs with the best kind of prediction. The rising and the falling capture share every transient.
+
+### Tables
+
+The 0° ray gives setup and the 90° ray hold, each written at the passing end of its bracket. Setup and hold groups are named by the closing edge (`setup_rising` and `hold_rising` for a flop and for GATE_N, `setup_falling` and `hold_falling` for GATE), with `related_pin` the clock or enable, index_1 the data slew and index_2 the clock slew.
+
+| Liberty table | capture | ray |
+|---|---|---|
+| setup rise_constraint | A, D rises | 0° |
+| setup fall_constraint | B, D falls | 0° |
+| hold rise_constraint | B, its trailing edge rises | 90° |
+| hold fall_constraint | A, its trailing edge falls | 90° |
+
+The index starts from the kit's 4 × 4 with the points in `[contour] extra_data_slew` and `extra_clock_slew`, which the off-grid check added on sg13g2_dfrbp_1. The off-grid check then probes every interval midpoint, the last intervals included, at the table's interpolation plus and minus its bound (5 % of the interpolated value over 1.05, or 2 ps, whichever is larger, so that a boundary inside it is inside 5 % of itself). A point passes when it passes at the near end and fails at the far end. A point outside is bisected at that width and reported at its bracket's middle. Where points miss, the index gains lines as for the delay tables, at most twice, and a table that still misses leaves the cell out.
+
+Setup and hold are written into the library only when their median error against the kit's tables is within 10 %, the specification's bound for an extracted netlist. The median is taken as signoff's reference check takes it, at our index points with the kit's tables interpolated there. Tables that miss stay in `constraints.csv`, the whole cell with them is written to `build/char/CELL/CORNER/NETLIST/CELL.constraints.lib`, and the arcs stand in `signoff/pending` with their measured error.
+
+### Contour and unseen skews
+
+`necrun contour CELL` traces the rays of `[contour] rays` (7, every 15°) at data and clock slew 0.0966 ns, on the full extraction and on `build/crunched/CELL.spice`. On the rays halfway between, the crunched boundary is bisected on the ray itself, and the full netlist is run 2 ps to either side of the middle of that bracket along the ray. It must pass 2 ps toward the anchor and fail 2 ps beyond, and a miss fails the command. The knee is the traced point of least s + h. The command writes `contour.csv` (netlist, capture, angle, both ends of the bracket, delay at the boundary, status, probes), `unseen.csv`, `contour.png` and `summary.txt` to `build/contour/CELL/CORNER/`.
+
+One setup point is measured a second time: the deck of the crunched netlist's 0° ray of capture A is written at both ends of its bracket and run by the ngspice program with `.meas` from the closing edge (D's edge for a latch) to Q. At the passing end it must give necrun's delay within 0.1 ps, and at the failing end Q must not rise within the pushout.
+
+`necrun contour CELL --plain` also traces the kit's plain netlist on the kit's 4 × 4 constraint index and compares it with the kit's tables. Its median error must be within 25 %, the specification's bound for a plain netlist, and `plain.csv` sets the crunched extraction's values (from `constraints.csv`) beside it.
+
 ## Pin capacitance
 
 One transient moves every input once up and once down, each edge in its own 1.5 ns slot, at the ramp of the first slew of the delay index. Clear and preset pins start asserted, are released first and asserted again last, so the state is known and the outputs never switch. The charge delivered into the pin by its source over the edge and 1 ns of settling, divided by the supply, gives rise and fall capacitance. A negative or non-finite figure is an error.
