@@ -89,8 +89,8 @@ unit: build
 	$(CARGO) test --release --locked
 
 # The CI sample: one flop and one latch at tt, and the setup-hold contour of the flop. The flop's
-# constraint tables took 2,237 transients and 1,484 s on five workers, which neither the budget
-# below nor 60 minutes on two cores holds, so they run with make library.
+# constraint tables took 1,995 transients and 793 s on six workers, which the budget below does not
+# hold with the rest of the sample, so they run with make library.
 SAMPLE := sg13g2_dfrbp_1 sg13g2_dlhq_1
 SAMPLE_CONTOUR := sg13g2_dfrbp_1
 

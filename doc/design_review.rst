@@ -76,8 +76,8 @@ part lands.
      - high
      - The off-grid check covers constraint tables, and the index gains points.
      - The off-grid check of ``necrun char --constraints`` (``off_grid_check_just_inside_and_just_past_its_width``
-       in ``src/char/constraint.rs``), run by ``make library`` outside CI. Open: the tables of
-       sg13g2_dfrbp_1 and sg13g2_dlhq_1 still miss after three rounds and stand in ``signoff/pending``.
+       in ``src/char/constraint.rs``), run by ``make library`` outside CI. sg13g2_dfrbp_1 passes on a 9 × 9 index after one round.
+       Open: the tables of sg13g2_dlhq_1, which stand in ``signoff/pending``.
    * - 11
      - Bisection quantisation eats the 2 ps contour gate.
      - medium
@@ -243,9 +243,9 @@ Rows 20 and 22 come from the second round of the plan's review.
      - Both data edges share one transient, table points are bisected to 0.5 ps from predicted
        brackets checked at their ends, and the off-grid check probes each midpoint only at the
        interpolation plus and minus its bound.
-     - Open: the tables of sg13g2_dfrbp_1 still took 2,237 transients (1,484 s on five workers,
-       about 14 a slew pair), so they run outside CI and the row stands in ``signoff/pending``
-       (report of setup-hold contours at tt).
+     - Open: the tables of sg13g2_dfrbp_1 still took 1,995 transients (793 s on six workers, 12.7
+       a slew pair over 157 pairs), so they run outside CI and the row stands in
+       ``signoff/pending`` (report of setup-hold contours at tt).
    * - 22
      - An interpolated boundary at the knee can fail the unseen-skew gate on its own.
      - medium

@@ -2,7 +2,7 @@
 
 use super::offgrid::{self, Miss};
 use super::ray::{Probe, Ray};
-use super::run::{Context, RETRY_STEP, RETRY_SUFFIX};
+use super::run::{run_with_retry, Context, RETRY_SUFFIX};
 use super::setuphold::{self, Captures, Frame, Kind, Skews, Verdict};
 use crate::config::quantity;
 use crate::liberty::{self, Table};
@@ -225,23 +225,7 @@ impl<'a> Tracer<'a> {
             let job = by_label.get(name).ok_or_else(|| crate::spice::MeasureError::Error(format!("no job {name}")))?;
             setuphold::measure(waves, &self.clock, &self.data, &self.output, &job.frame, &self.ctx.thresholds, vdd, job.rise, job.fall)
         };
-        let mut outcomes = self.ctx.engine.run(&self.bench, &points, &self.measurement, measure);
-        let stalled: Vec<usize> = outcomes.iter().enumerate().filter(|(_, o)| matches!(o, Outcome::Error(r) if r.contains("Timestep too small"))).map(|(k, _)| k).collect();
-        if !stalled.is_empty() {
-            let retries: Vec<_> = stalled
-                .iter()
-                .map(|&k| {
-                    let mut point = points[k].clone();
-                    point.label.push_str(RETRY_SUFFIX);
-                    point.tstep *= RETRY_STEP;
-                    point
-                })
-                .collect();
-            let again = self.ctx.engine.run(&self.bench, &retries, &self.measurement, measure);
-            for (&k, outcome) in stalled.iter().zip(again) {
-                outcomes[k] = outcome;
-            }
-        }
+        let (outcomes, _) = run_with_retry(self.ctx, &self.bench, &points, &self.measurement, &measure);
         let mut results: HashMap<String, Result<Captures, String>> = HashMap::new();
         for (point, outcome) in points.iter().zip(outcomes) {
             let result = match outcome {

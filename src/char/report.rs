@@ -91,8 +91,16 @@ pub fn summary(ctx: &Context, result: &Characterised) -> String {
     let _ = writeln!(text, "{:<width$} {:>9} {:>9} {:>10} {:>9}", "table", "index_1", "index_2", "error_ps", "bound_ps");
     for name in names {
         let of_table: Vec<Miss> = all.iter().filter(|m| m.table == name).cloned().collect();
-        if let Some(worst) = offgrid::worst(&of_table) {
-            let _ = writeln!(text, "{:<width$} {:>9.4} {:>9.4} {:>+10.3} {:>9.3}{}", name, worst.x, worst.y, worst.error * unit_ps, worst.bound * unit_ps, if worst.passes() { "" } else { "  MISS" });
+        let constraint = name.ends_with("_constraint");
+        match offgrid::worst(&of_table) {
+            // a constraint point that passes is known only to lie inside its bound
+            Some(_) if constraint && of_table.iter().all(Miss::passes) => {
+                let _ = writeln!(text, "{:<width$} all {} points inside the interpolation plus or minus their bound", name, of_table.len());
+            }
+            Some(worst) => {
+                let _ = writeln!(text, "{:<width$} {:>9.4} {:>9.4} {:>+10.3} {:>9.3}{}", name, worst.x, worst.y, worst.error * unit_ps, worst.bound * unit_ps, if worst.passes() { "" } else { "  MISS" });
+            }
+            None => {}
         }
     }
     if let Some(c) = &result.constraints {

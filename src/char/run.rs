@@ -18,7 +18,7 @@ use std::path::{Path, PathBuf};
 const REFINE_ROUNDS: usize = 2;
 
 /// A point stopped by timestep too small is run once more at this share of its print step
-pub const RETRY_STEP: f64 = 0.9;
+const RETRY_STEP: f64 = 0.9;
 pub const RETRY_SUFFIX: &str = "-retry";
 
 fn outcome_word<R>(outcome: &Outcome<R>) -> &'static str {
@@ -313,17 +313,17 @@ pub fn slower(a: &OutputEdges, b: &OutputEdges) -> OutputEdges {
     }
 }
 
-/// Runs the points of one bench, retries those that stopped at a breakpoint and fails on any point that did not pass
-pub fn run_points<R, M>(ctx: &Context, name: &str, what: &str, bench: &Bench, spice_points: &[Point], measurement: &str, measure: M) -> Result<Vec<R>>
+/// Runs the points of one bench. ngspice in control mode can stop a few 1e-22 s short of a source
+/// breakpoint with timestep too small, so such a point is run once more at a shorter print step;
+/// the retry is a run of its own. Gives every outcome and the retried points with their new outcome.
+pub fn run_with_retry<R, M>(ctx: &Context, bench: &Bench, spice_points: &[Point], measurement: &str, measure: &M) -> (Vec<Outcome<R>>, Vec<(usize, &'static str)>)
 where
     R: serde::Serialize + serde::de::DeserializeOwned + Send,
     M: Fn(&Point, &Waves) -> Result<R, MeasureError> + Sync,
 {
-    let mut outcomes = ctx.engine.run(bench, spice_points, measurement, &measure);
-
-    // ngspice in control mode can stop a few 1e-22 s short of a source breakpoint with timestep too
-    // small; such a point is run once more at a shorter print step, and the retry is a run of its own
+    let mut outcomes = ctx.engine.run(bench, spice_points, measurement, measure);
     let stalled: Vec<usize> = outcomes.iter().enumerate().filter(|(_, o)| matches!(o, Outcome::Error(r) if r.contains("Timestep too small"))).map(|(k, _)| k).collect();
+    let mut retried = Vec::new();
     if !stalled.is_empty() {
         let retries: Vec<_> = stalled
             .iter()
@@ -334,11 +334,24 @@ where
                 point
             })
             .collect();
-        let again = ctx.engine.run(bench, &retries, measurement, &measure);
+        let again = ctx.engine.run(bench, &retries, measurement, measure);
         for (&k, outcome) in stalled.iter().zip(again) {
-            println!("{name} {}: timestep too small, rerun at {} of the step: {}", spice_points[k].label, RETRY_STEP, outcome_word(&outcome));
+            retried.push((k, outcome_word(&outcome)));
             outcomes[k] = outcome;
         }
+    }
+    (outcomes, retried)
+}
+
+/// Runs the points of one bench, retries those that stopped at a breakpoint and fails on any point that did not pass
+pub fn run_points<R, M>(ctx: &Context, name: &str, what: &str, bench: &Bench, spice_points: &[Point], measurement: &str, measure: M) -> Result<Vec<R>>
+where
+    R: serde::Serialize + serde::de::DeserializeOwned + Send,
+    M: Fn(&Point, &Waves) -> Result<R, MeasureError> + Sync,
+{
+    let (outcomes, retried) = run_with_retry(ctx, bench, spice_points, measurement, &measure);
+    for (k, word) in retried {
+        println!("{name} {}: timestep too small, rerun at {} of the step: {word}", spice_points[k].label, RETRY_STEP);
     }
 
     let mut edges = Vec::new();
@@ -670,8 +683,8 @@ pub fn run(args: &CharArgs) -> Result<()> {
         std::fs::create_dir_all(&lib_dir)?;
         std::fs::write(&lib_path, liberty::write_library_made_by(&command, &ctx.header, &library, &[model])).with_context(|| format!("cannot write {}", lib_path.display()))?;
         println!("wrote {}", lib_path.display());
-        if constraints_pass_offgrid(&result) && !constraints_written(&result) {
-            // the whole cell with its setup and hold, for the kit comparison of signoff/necrun-constraints.toml
+        if result.constraints.is_some() && !constraints_written(&result) {
+            // the whole cell with the setup and hold left out, for the kit comparison of signoff/necrun-constraints.toml
             let study = ctx.out_dir().join(format!("{}.constraints.lib", ctx.cell.name));
             let model = cell_model_with(&ctx, &result, true)?;
             liberty::check_cell(&model)?;
@@ -692,8 +705,11 @@ pub fn run(args: &CharArgs) -> Result<()> {
     if let Some(worst) = worst {
         println!("off-grid worst: {}", describe(&ctx, &worst));
     }
-    if let Some(worst) = constraint_worst {
-        println!("off-grid worst of the constraint tables: {}", describe(&ctx, &worst));
+    // a constraint point that passes is known only to lie inside the interpolation plus or minus its bound
+    match constraint_worst {
+        Some(worst) if !worst.passes() => println!("off-grid worst of the constraint tables: {}", describe(&ctx, &worst)),
+        Some(_) => println!("off-grid check of the constraint tables: all {} points inside the interpolation plus or minus their bound", constraint_misses.len()),
+        None => {}
     }
     if let Some(median) = result.constraint_kit_median.filter(|_| constraint_offgrid_pass) {
         let bound = crate::contour::EXTRACTED_MEDIAN_PCT;

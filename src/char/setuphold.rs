@@ -82,7 +82,7 @@ pub struct Frame {
 pub fn frame(kind: Kind, thresholds: &Thresholds, vdd: f64, data_slew: f64, clock_slew: f64, load: f64, anchor_base: f64, pushout: f64) -> Frame {
     let data_ramp = grid(thresholds.full_ramp(data_slew));
     let clock_ramp = grid(thresholds.full_ramp(clock_slew));
-    let anchor = grid(anchor_base + (data_ramp + clock_ramp) / 6.0);
+    let anchor = grid(anchor_base + (data_ramp + clock_ramp) / 4.0);
     let load_pf = load * 1e12;
     let delay_bound = 0.3e-9 + data_ramp.max(clock_ramp) / 4.0 + 12e-9 * load_pf;
     let window = grid(anchor + data_ramp + (1.0 + pushout) * delay_bound + MARGIN);

@@ -1,11 +1,8 @@
-use super::plot::read_font;
-use super::{FONT_FILE, FONT_PACKAGE};
+use super::plot::register_font;
 use anyhow::{anyhow, bail, Result};
 use plotters::prelude::*;
-use plotters::style::FontStyle;
 use std::ops::Range;
 use std::path::Path;
-use std::sync::OnceLock;
 
 /// One contour in one panel: points as (setup, hold) in ps
 #[derive(Debug, Clone)]
@@ -32,22 +29,6 @@ const FLAT_MARGIN: f64 = 1.0; // ps
 
 // Palette99 puts a pale yellow third, which hardly shows as a cross on white, so a darker set is used.
 const COLOURS: [RGBColor; 6] = [RGBColor(31, 119, 180), RGBColor(214, 39, 40), RGBColor(44, 160, 44), RGBColor(255, 127, 14), RGBColor(148, 103, 189), RGBColor(140, 86, 75)];
-
-// FONT
-
-/// Registers DejaVu Sans with plotters once per process, and gives the same error on every call when that failed
-fn register_font() -> Result<()> {
-    static REGISTERED: OnceLock<Result<(), String>> = OnceLock::new();
-    let outcome = REGISTERED.get_or_init(|| {
-        let bytes = read_font(Path::new(FONT_FILE)).map_err(|error| error.to_string())?;
-
-        // plotters keeps the font for the life of the process, so the bytes are leaked on purpose.
-        let bytes: &'static [u8] = Box::leak(bytes.into_boxed_slice());
-        plotters::style::register_font(FAMILY, FontStyle::Normal, bytes)
-            .map_err(|_| format!("plot font {FONT_FILE} is not a font that plotters can read, reinstall the Debian package {FONT_PACKAGE}"))
-    });
-    outcome.clone().map_err(|message| anyhow!(message))
-}
 
 // RANGES
 

@@ -21,7 +21,7 @@ pub(super) fn read_font(file: &Path) -> Result<Vec<u8>> {
 }
 
 /// Registers DejaVu Sans with plotters once per process, and gives the same error on every call when that failed
-fn register_font() -> Result<()> {
+pub(super) fn register_font() -> Result<()> {
     static REGISTERED: OnceLock<Result<(), String>> = OnceLock::new();
     let outcome = REGISTERED.get_or_init(|| {
         let bytes = read_font(Path::new(FONT_FILE)).map_err(|error| error.to_string())?;

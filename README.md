@@ -56,8 +56,8 @@ a rising and a falling data point in one transient. Both netlists read the pusho
 `necrun.toml`. On the rays halfway between the traced ones the crunched boundary is bisected on the
 ray, and the full netlist must pass 2 ps toward the anchor and fail 2 ps beyond it; a miss fails
 the command. `make contour CELL=...` runs it, and `make library` builds every cell with setup and
-hold tables for the cells of `LIBRARY_CONSTRAINTS`. The tables of one flop take about 2,200
-transients, more than CI holds, so they are not in the CI sample. The kit's setup and hold agree with its plain netlist and
+hold tables for the cells of `LIBRARY_CONSTRAINTS`. The tables of one flop take about 2,000
+transients, more than the CI budget holds with the rest of the sample, so they are not in it. The kit's setup and hold agree with its plain netlist and
 not with the extraction, so the extracted tables stay out of the written library while their median
 error against the kit is over 10 % (see the report Setup-hold contours at tt in `doc/results/`).
 
@@ -105,7 +105,7 @@ cells of `cells/` extract as follows.
 ## Crates
 
 clap, nalgebra, rayon, libloading, serde, serde_json, toml, csv, sha2, liberty-db (MIT licensed)
-for reading the kit's Liberty header, and plotters for the PNG histograms. All are served by the
+for reading the kit's Liberty header, and plotters for the PNG histograms and contours. All are served by the
 registry as named. plotters is built without default features (bitmap backend, PNG encoder and
 ab_glyph), so it needs no system library. Its text is set in DejaVu Sans, read at run time from
 `/usr/share/fonts/truetype/dejavu/DejaVuSans.ttf` (Debian's fonts-dejavu-core, which `.ci/run`

@@ -84,7 +84,7 @@ One transient carries a rising and a falling data point. D pulses high around th
 |---|---|
 | s | setup skew: from D's leading 50 % crossing to the closing edge's |
 | h | hold skew: from the closing edge's 50 % crossing to D's trailing one |
-| A | anchor: 0.4 ns + (data ramp + clock ramp) / 6, with s = h = A |
+| A | anchor: 0.5 ns + (data ramp + clock ramp) / 4, with s = h = A |
 | W | capture window after a closing edge: A + data ramp + (1 + p)(0.3 ns + larger ramp / 4 + 12 ns/pF × load) + 0.2 ns |
 | p | pushout, 0.10 (`[contour]` in `necrun.toml`, read by full and crunched runs alike) |
 
@@ -125,9 +125,9 @@ The 0° ray gives setup and the 90° ray hold, each written at the passing end o
 | hold rise_constraint | B, its trailing edge rises | 90° |
 | hold fall_constraint | A, its trailing edge falls | 90° |
 
-The index starts from the kit's 4 × 4 with the points in `[contour] extra_data_slew` and `extra_clock_slew`, which the off-grid check added on sg13g2_dfrbp_1. The off-grid check then probes every interval midpoint, the last intervals included, at the table's interpolation plus and minus its bound (5 % of the interpolated value over 1.05, or 2 ps, whichever is larger, so that a boundary inside it is inside 5 % of itself). A point passes when it passes at the near end and fails at the far end. A point outside is bisected at that width and reported at its bracket's middle. Where points miss, the index gains lines as for the delay tables, at most twice, and a table that still misses leaves the cell out.
+The index starts from the kit's 4 × 4 with the points in `[contour] extra_data_slew` and `extra_clock_slew`, which the off-grid check added on sg13g2_dfrbp_1. The off-grid check then probes every interval midpoint, the last intervals included, at the table's interpolation plus and minus its bound (5 % of the interpolated value over 1.05, or 2 ps, whichever is larger, so that a boundary inside it is inside 5 % of itself). A point passes when it passes at the near end and fails at the far end. A point outside is bisected at that width and reported at its bracket's middle. Where points miss, the index gains lines as for the delay tables, at most three times. A table that still misses leaves setup and hold out of the written library, and the command fails after writing the rest of the cell.
 
-Setup and hold are written into the library only when their median error against the kit's tables is within 10 %, the specification's bound for an extracted netlist. The median is taken as signoff's reference check takes it, at our index points with the kit's tables interpolated there. Tables that miss stay in `constraints.csv`, the whole cell with them is written to `build/char/CELL/CORNER/NETLIST/CELL.constraints.lib`, and the arcs stand in `signoff/pending` with their measured error.
+Setup and hold are written into the library only when their median error against the kit's tables is within 10 %, the specification's bound for an extracted netlist. The median is taken as signoff's reference check takes it, at our index points with the kit's tables interpolated there. Tables that are left out, by this rule or by the off-grid check, stay in `constraints.csv`, the whole cell with them is written to `build/char/CELL/CORNER/NETLIST/CELL.constraints.lib` for signoff's comparison with the kit (`signoff/necrun-constraints.toml`, `make kit-compare`), and the arcs stand in `signoff/pending` with their measured error.
 
 ### Contour and unseen skews
 

@@ -1,0 +1,91 @@
+# Setup-hold contours at tt
+
+We traced the setup-hold contours of sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt (mos_tt, 1.20 V, 25 °C) on the full extraction and on the netlist crunched at τ = 8 ps, built their setup and hold tables on the crunched netlist, and traced the kit's plain netlist on the kit's 4 × 4 constraint index as the check of the bench against the kit. Q carries 23.4 fF, and p = 0.10 for every netlist. The runs were made on 2026-12-20 with the code of the commit that adds this report, on six workers, the cache holding earlier runs of the same code where a deck was the same.
+
+| run | command | transients | wall time |
+|---|---|---|---|
+| constraint tables of sg13g2_dfrbp_1 | `necrun char sg13g2_dfrbp_1 --constraints --workers 6` | 1,995 | 793 s |
+| contours and plain netlist of sg13g2_dfrbp_1 | `necrun contour sg13g2_dfrbp_1 --plain --workers 6` | 118 full, 127 crunched, 409 plain | 373 s |
+| constraint tables of sg13g2_dlhq_1 | `necrun char sg13g2_dlhq_1 --constraints --workers 6` | 3,849 | 726 s |
+| contours and plain netlist of sg13g2_dlhq_1 | `necrun contour sg13g2_dlhq_1 --plain --workers 6` | 118 full, 126 crunched, 401 plain | 222 s |
+| kit comparison | `make kit-compare` | none, signoff reads the tables | |
+
+Clock-to-Q came from the cache. Every setup-hold deck of these runs differs from those of earlier runs on other code (another anchor or window), so the counts are those of a cold run.
+
+## Contours of the full and crunched netlists
+
+Seven rays run from 0° (setup alone, hold at the anchor of 580.5 ps) to 90° (hold alone) at data and clock slew 0.0966 ns, each bracketed to 0.1 ps. The figures below are the passing ends of the brackets. The shift is the distance along the ray from the full netlist's boundary to the crunched one's, negative toward the anchor. The rising capture is D rising (setup rise_constraint, and the hold of its falling trailing edge), the falling capture D falling.
+
+sg13g2_dfrbp_1, reference clock-to-Q 303.441 ps (full) and 301.196 ps (crunched) rising, 278.983 ps and 276.607 ps falling:
+
+| capture | angle | full setup, hold (ps) | crunched setup, hold (ps) | shift (ps) |
+|---|---|---|---|---|
+| rise | 0° | 177.604, 580.5 | 176.854, 580.5 | −0.750 |
+| rise | 45° | 177.452, 177.452 | 176.657, 176.657 | −1.125 |
+| rise | 60° (knee) | 240.766, −7.936 | 240.673, −8.098 | −0.187 |
+| rise | 90° | 580.5, −61.012 | 580.5, −60.356 | +0.656 |
+| fall | 0° | 174.724, 580.5 | 173.880, 580.5 | −0.844 |
+| fall | 45° | 174.686, 174.686 | 173.824, 173.824 | −1.219 |
+| fall | 60° (knee) | 243.401, −3.372 | 243.214, −3.697 | −0.375 |
+| fall | 90° | 580.5, −92.535 | 580.5, −91.879 | +0.656 |
+
+The largest shift of the fourteen traced rays is −1.219 ps. The crunched netlist has a setup about 0.8 ps shorter and a hold about 0.7 ps shorter, close to its clock-to-Q being 2.2 ps faster.
+
+sg13g2_dlhq_1, reference D-to-Q 304.758 ps (full) and 303.076 ps (crunched) rising, 265.403 ps and 263.387 ps falling:
+
+| capture | angle | full setup, hold (ps) | crunched setup, hold (ps) | shift (ps) |
+|---|---|---|---|---|
+| rise | 0° | 136.003, 580.5 | 135.347, 580.5 | −0.656 |
+| rise | 45° | 135.814, 135.814 | 135.217, 135.217 | −0.844 |
+| rise | 60° (knee) | 227.731, −30.515 | 227.824, −30.352 | +0.187 |
+| rise | 90° | 580.5, −38.280 | 580.5, −37.436 | +0.844 |
+| fall | 0° | 49.771, 580.5 | 48.833, 580.5 | −0.938 |
+| fall | 45° (knee) | 61.099, 61.099 | 60.834, 60.834 | −0.375 |
+| fall | 60° | 202.020, −75.047 | 201.738, −75.534 | −0.562 |
+| fall | 90° | 580.5, −125.118 | 580.5, −124.462 | +0.656 |
+
+The largest shift of the latch is −1.125 ps (falling capture at 30°). Every traced ray of both cells took 15 transients on the full netlist (the far end and 14 steps of a whole ray) and 8 on the crunched one, whose brackets started from the full netlist's boundary.
+
+![Contours of sg13g2_dfrbp_1](contour-sg13g2_dfrbp_1-tt.png)
+
+![Contours of sg13g2_dlhq_1](contour-sg13g2_dlhq_1-tt.png)
+
+### Unseen skews
+
+On the six rays halfway between the traced ones the crunched boundary was bisected on the ray, and the full netlist run 2 ps to either side of the middle of that bracket. All 12 points of each cell pass: the full netlist passes 2 ps toward the anchor and fails 2 ps beyond. Every fail of sg13g2_dfrbp_1 there is a pushout past (1 + p) times the reference (for example 337.080 ps against 333.785 ps at 7.5°), not a missing capture. On the latch the four points past 60° fail because Q crosses back before the sample time, the hold criterion. On sg13g2_dfrbp_1 the boundary on the ray at 52.5° lies 38 ps (rising capture) and 30 ps (falling) along the ray beyond the chord of its two traced neighbours, so an interpolated boundary at the knee would miss the 2 ps gate on its own.
+
+### Second measurement
+
+The 0° ray of the rising capture on the crunched netlist was written at both ends of its bracket and run by the ngspice program with `.meas`. sg13g2_dfrbp_1: at 176.854 ps necrun and ngspice's `meas` both read 331.254 ps, and at 176.760 ps `meas` reads 331.351 ps against the limit of 331.315 ps. sg13g2_dlhq_1, timed from D's crossing: at 135.347 ps both read 333.116 ps, and at 135.253 ps `meas` reads 333.530 ps against 333.384 ps.
+
+## Constraint tables
+
+| cell | index (data × clock slew) | refinement | pairs | transients a pair | off-grid check |
+|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 9 × 9 | one round added data slew 0.70302 ns and clock slew 2.1963 ns | 157 (81 on the grid) | 12.7 | all 64 midpoints inside the interpolation ± bound |
+| sg13g2_dlhq_1 | 13 × 12 | three rounds added data slews 0.0497, 0.08082, 0.11193 and 0.45414 ns and clock slews 0.39192, 0.70302, 1.5741 and 2.1963 ns | 341 (156 on the grid) | 11.3 | 17 points miss, worst hold rise_constraint −85.2 ps against 11.8 ps at data slew 0.0342 ns, clock slew 1.4186 ns |
+
+The index started from the kit's 4 × 4 with the data slews 0.26748, 0.39192, 0.88968 and 1.8852 ns and the clock slews 0.14304, 0.26748, 0.88968 and 1.8852 ns of `necrun.toml`. A slew pair took 12.7 transients on average: one anchor and two rays, each ray with its two bracket ends and about four bisection steps, both captures sharing every transient. A bisection of a whole ray to 0.5 ps would take 12 to 15 steps a ray.
+
+The misses of sg13g2_dlhq_1 lie in the first interval of data slew, where the hold of its falling capture changes shape. At data slew 0.0186 ns it follows the enable's ramp, from −0.129 ns at clock slew 0.0186 ns to −0.626 ns at 2.5074 ns, and at 0.0497 ns it stays between −0.096 and −0.145 ns. We did not find out whether that bend is the latch's or the bench's. Its setup and hold stand in `signoff/pending` with these errors.
+
+## Against the kit
+
+| netlist | sg13g2_dfrbp_1 | sg13g2_dlhq_1 | where |
+|---|---|---|---|
+| kit's plain netlist, on the kit's 4 × 4 | 3.01 % | 3.77 % | `necrun contour --plain` |
+| crunched extraction, on the kit's 4 × 4 | 43.77 % | 12.28 % | `necrun contour --plain`, from the tables of `necrun char` |
+| crunched extraction, on our index | 46.01 % | 15.65 % | `necrun char --constraints` |
+| crunched extraction, signoff's comparison on our index | 46.01 % | 15.65 % | `make kit-compare`: signoff's `reference.tt.csv`, 24 % over both cells in its note |
+
+Our bench reproduces the kit's setup and hold on the kit's plain netlist within 4 % at the median, well inside the 25 % that the specification allows a plain netlist. The extraction moves them far more than it moves clock-to-Q. So the kit's constraints look characterised on the plain netlist, and the extracted tables are over the 10 % bound for an extracted netlist. They stay out of the written library and stand in `signoff/pending` with their median error. The whole cells with the tables are in `build/char/CELL/tt/crunched/CELL.constraints.lib`, where signoff's comparison below reads them.
+
+necrun's own median on our index and the median that `necrun kit-compare` takes of signoff's comparison agree to the last digit on both cells. Signoff's comparison of sg13g2_dfrbp_1 puts our setup 86.5 ps above the kit's at the median (27.7 to 194.6 ps) and our hold 42.8 ps below it. On sg13g2_dlhq_1 setup is 12.6 ps above at the median and hold 1.6 ps, with a tail down to −606 ps from the first data-slew interval above.
+
+![Setup and hold against the kit](kit-constraints-tt.png)
+
+The shift is not the wire resistance. We crunched the full extraction at τ = 10 ns (`necrun crunch --tau 10ns`), which leaves no resistor at all, and ran `necrun contour` on it in a scratch copy of the project. It gives the same setup at 0° on sg13g2_dfrbp_1 as the netlist crunched at 8 ps (176.854 ps both, against 177.604 ps on the full netlist), and clock-to-Q within 0.04 ps (301.164 ps against 301.196 ps). The extracted capacitance and the drawn device geometry set the shift.
+
+## CI sample
+
+CI runs the clock-to-Q sample and the contour of sg13g2_dfrbp_1 (`make contour`), so the unseen-skew gate and the second measurement are in CI. The constraint tables are not: the 1,995 transients of sg13g2_dfrbp_1 alone come to 4,760 s of one core (793 s on six workers), which the budget of 2,400 transients does not hold beside the other 1,017 of the sample, and which would take about 40 minutes on two cores. They run with `make library`, and design review row 20 stays open in `signoff/pending`.
