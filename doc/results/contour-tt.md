@@ -84,8 +84,10 @@ necrun's own median on our index and the median that `necrun kit-compare` takes 
 
 ![Setup and hold against the kit](kit-constraints-tt.png)
 
-The shift is not the wire resistance. We crunched the full extraction at τ = 10 ns (`necrun crunch --tau 10ns`), which leaves no resistor at all, and ran `necrun contour` on it in a scratch copy of the project. It gives the same setup at 0° on sg13g2_dfrbp_1 as the netlist crunched at 8 ps (176.854 ps both, against 177.604 ps on the full netlist), and clock-to-Q within 0.04 ps (301.164 ps against 301.196 ps). The extracted capacitance and the drawn device geometry set the shift.
+The shift is not the wire resistance. We crunched the full extraction at τ = 10 ns (`necrun crunch --tau 10ns`), which leaves no resistor at all, and ran `necrun contour` on it in a scratch copy of the project. It gives the same setup at 0° on sg13g2_dfrbp_1 as the netlist crunched at 8 ps (176.854 ps both, against 177.604 ps on the full netlist), and clock-to-Q within 0.04 ps (301.164 ps against 301.196 ps). So the shift comes from what that netlist keeps of the extraction: the wiring capacitance and the devices as drawn, with their own junction areas and perimeters.
 
 ## CI sample
 
-CI runs the clock-to-Q sample and the contour of sg13g2_dfrbp_1 (`make contour`), so the unseen-skew gate and the second measurement are in CI. The constraint tables are not: the 1,995 transients of sg13g2_dfrbp_1 alone come to 4,760 s of one core (793 s on six workers), which the budget of 2,400 transients does not hold beside the other 1,017 of the sample, and which would take about 40 minutes on two cores. They run with `make library`, and design review row 20 stays open in `signoff/pending`.
+CI runs the clock-to-Q sample and the contour of sg13g2_dfrbp_1 (`make contour`), so the unseen-skew gate and the second measurement are in CI. The constraint tables are not: the 1,995 transients of sg13g2_dfrbp_1 alone come to 4,760 s of one core (793 s on six workers), which the budget of 2,400 transients does not hold beside the 1,026 of the sample, and which would take about 40 minutes on two cores. They run with `make library`, and design review row 20 stays open in `signoff/pending`.
+
+`bash .ci/run` on a clean clone of commit edb8e7c, with an empty HOME and two cores, ended in 968 s with `SIGNOFF PASS`. Its transients were 212 and 173 for clock-to-Q of sg13g2_dfrbp_1 and sg13g2_dlhq_1, 199 and 197 for their comparisons with the full netlists, and 118 and 127 for the contour of sg13g2_dfrbp_1 on the full and crunched netlists, 1,026 of the 2,400 allowed. Its contour gave the same figures as the run above to the digit printed.
