@@ -5,8 +5,9 @@ use crate::char::run::{self, Context};
 use crate::char::setuphold;
 use crate::measure::Edge;
 use crate::char::setuphold::{Kind, Skews, Verdict};
-use crate::liberty::{self, Table};
-use crate::compare::NOMINAL;
+use crate::liberty::Table;
+use crate::char::NOMINAL;
+use crate::kitcompare::{median_error_pct, PLAIN_MEDIAN_PCT};
 use crate::report::contour::{write_contour_png, ContourPanel, ContourSeries};
 use anyhow::{anyhow, bail, Result};
 use std::fmt::Write as _;
@@ -380,57 +381,6 @@ fn write_png(path: &Path, title: &str, rows: &[Row]) -> Result<()> {
     write_contour_png(path, title, &panels)
 }
 
-/// The specification's bounds on the median error against the kit of a plain netlist and of an extracted one
-pub const PLAIN_MEDIAN_PCT: f64 = 25.0;
-pub const EXTRACTED_MEDIAN_PCT: f64 = 10.0;
-
-/// The kit's four constraint tables of the data pin, in the order of our figures
-pub fn kit_tables(ctx: &Context) -> Result<[Table; 4]> {
-    let data = ctx.cell.data_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("{} has no data pin", ctx.cell.name))?;
-    let clock = ctx.cell.clock_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("{} has no clock or enable", ctx.cell.name))?;
-    let timing = liberty::read_pin_timing(&ctx.kit.liberty(&ctx.corner.liberty), &ctx.cell.name, &data)?;
-    let (setup, hold) = Kind::of(&ctx.cell)?.timing_types();
-    let group = |timing_type: &str| {
-        let found: Vec<_> = timing.iter().filter(|g| g.timing_type == timing_type && g.related_pin == clock && g.when.is_none()).collect();
-        match found.as_slice() {
-            [one] => Ok(*one),
-            other => Err(anyhow!("the kit's {} has {} {timing_type} groups of {data} against {clock} without a condition", ctx.cell.name, other.len())),
-        }
-    };
-    let (s, h) = (group(setup)?, group(hold)?);
-    let table = |t: &Option<Table>, what: &str| t.clone().ok_or_else(|| anyhow!("the kit's {} has no {what}", ctx.cell.name));
-    Ok([
-        table(&s.rise_constraint, "setup rise_constraint")?,
-        table(&s.fall_constraint, "setup fall_constraint")?,
-        table(&h.fall_constraint, "hold fall_constraint")?,
-        table(&h.rise_constraint, "hold rise_constraint")?,
-    ])
-}
-
-/// Median of |ours - kit| / |kit| in percent over every entry
-pub fn median_error_pct(ours: &[Table; 4], kit: &[Table; 4]) -> Result<f64> {
-    let mut errors = Vec::new();
-    for (a, b) in ours.iter().zip(kit) {
-        if a.index_1 != b.index_1 || a.index_2 != b.index_2 {
-            bail!("tables on different indexes cannot be compared entry by entry");
-        }
-        for (row_a, row_b) in a.values.iter().zip(&b.values) {
-            for (x, y) in row_a.iter().zip(row_b) {
-                if *y == 0.0 {
-                    bail!("a kit entry of 0 has no relative error");
-                }
-                errors.push(((x - y) / y).abs() * 100.0);
-            }
-        }
-    }
-    if errors.is_empty() {
-        bail!("no entries to compare");
-    }
-    errors.sort_by(f64::total_cmp);
-    let n = errors.len();
-    Ok(if n % 2 == 1 { errors[n / 2] } else { 0.5 * (errors[n / 2 - 1] + errors[n / 2]) })
-}
-
 /// Our figures on the crunched netlist at the kit's grid points, from the characterisation's CSV
 fn crunched_on(ctx: &Context, root: &Path, kit: &[Table; 4]) -> Result<[Table; 4]> {
     let path = root.join("build/char").join(&ctx.cell.name).join(&ctx.corner.name).join("crunched").join("constraints.csv");
@@ -467,7 +417,7 @@ fn plain(root: &Path, args: &ContourArgs) -> Result<()> {
     let kit = crate::kit::Kit::from_env()?;
     let ctx = context(root, args, "plain", &kit.spice())?;
     let tracer = Tracer::new(&ctx)?;
-    let reference = kit_tables(&ctx)?;
+    let reference = run::kit_tables(&ctx)?;
     let (data, clock) = (reference[0].index_1.clone(), reference[0].index_2.clone());
     let mut solved = Vec::new();
     constraint::solve_grid(&tracer, &data, &clock, &mut solved)?;
@@ -529,38 +479,6 @@ fn plain(root: &Path, args: &ContourArgs) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    fn table(values: [[f64; 2]; 2]) -> Table {
-        Table { index_1: vec![0.1, 0.5], index_2: vec![0.1, 0.5], values: values.iter().map(|r| r.to_vec()).collect() }
-    }
-
-    #[test]
-    fn median_of_relative_errors() {
-        let kit = [table([[0.1, 0.2], [0.3, 0.4]]), table([[0.1, -0.2], [0.3, 0.4]]), table([[1.0, 1.0], [1.0, 1.0]]), table([[1.0, 1.0], [1.0, 1.0]])];
-        let mut ours = kit.clone();
-        ours[0].values[0][0] = 0.11; // 10 %
-        ours[1].values[0][1] = -0.26; // 30 %, of a negative entry
-        assert!((median_error_pct(&ours, &kit).unwrap() - 0.0).abs() < 1e-12, "14 of 16 entries agree");
-        for k in [2, 3] {
-            for row in ours[k].values.iter_mut() {
-                row[0] = 1.2;
-                row[1] = 1.2;
-            }
-        }
-        // eight entries at 20 %, two at 10 and 30 %, six at 0: the median is the mean of 20 and 20
-        assert!((median_error_pct(&ours, &kit).unwrap() - 20.0).abs() < 1e-9);
-    }
-
-    #[test]
-    fn median_refuses_other_indexes_and_zero_entries() {
-        let kit = [table([[0.1, 0.2], [0.3, 0.4]]), table([[0.1, 0.2], [0.3, 0.4]]), table([[0.1, 0.2], [0.3, 0.4]]), table([[0.1, 0.2], [0.3, 0.4]])];
-        let mut other = kit.clone();
-        other[3].index_2 = vec![0.1, 0.6];
-        assert!(median_error_pct(&other, &kit).is_err());
-        let mut zero = kit.clone();
-        zero[1].values[1][1] = 0.0;
-        assert!(median_error_pct(&kit, &zero).is_err());
-    }
 
     fn row(netlist: &str, capture: usize, angle: f64, setup: f64, hold: f64) -> Row {
         Row { netlist: netlist.into(), capture, angle, skews: Some(Skews { setup, hold }), beyond: None, delay: None, status: "bracketed".into(), probes: 1 }

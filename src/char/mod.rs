@@ -33,3 +33,6 @@ pub struct CharArgs {
 }
 
 pub use run::run;
+
+/// The nominal point: the second slew and load of the kit's delay index
+pub const NOMINAL: (usize, usize) = (1, 1);

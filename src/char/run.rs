@@ -447,10 +447,18 @@ pub fn characterise(ctx: &Context, constraints: bool) -> Result<Characterised> {
     Ok(Characterised { slews, loads, tables, offgrid: misses, caps, crosscheck, constraints, constraint_kit_median })
 }
 
+/// The kit's four constraint tables of the cell's data pin
+pub fn kit_tables(ctx: &Context) -> Result<[Table; 4]> {
+    let data = ctx.cell.data_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("{} has no data pin", ctx.cell.name))?;
+    let clock = ctx.cell.clock_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("{} has no clock or enable", ctx.cell.name))?;
+    let types = super::setuphold::Kind::of(&ctx.cell)?.timing_types();
+    crate::kitcompare::kit_tables(&ctx.kit.liberty(&ctx.corner.liberty), &ctx.cell.name, &data, &clock, types)
+}
+
 /// Median error of the four constraint tables against the kit's, at our index points with the
 /// kit's tables interpolated there, as signoff's reference check compares them
 pub fn kit_median(ctx: &Context, tables: &super::constraint::Tables) -> Result<f64> {
-    let kit = crate::contour::kit_tables(ctx)?;
+    let kit = kit_tables(ctx)?;
     let mut at_ours = Vec::new();
     for (table, reference) in tables.tables.iter().zip(&kit) {
         let mut values = Vec::new();
@@ -460,7 +468,7 @@ pub fn kit_median(ctx: &Context, tables: &super::constraint::Tables) -> Result<f
         }
         at_ours.push(Table { index_1: table.index_1.clone(), index_2: table.index_2.clone(), values });
     }
-    crate::contour::median_error_pct(&tables.tables, &[at_ours[0].clone(), at_ours[1].clone(), at_ours[2].clone(), at_ours[3].clone()])
+    crate::kitcompare::median_error_pct(&tables.tables, &[at_ours[0].clone(), at_ours[1].clone(), at_ours[2].clone(), at_ours[3].clone()])
 }
 
 /// Setup and hold are written only when their median error against the kit is within the
@@ -475,7 +483,7 @@ pub fn constraints_pass_offgrid(result: &Characterised) -> bool {
 }
 
 pub fn within_kit_bound(median_pct: Option<f64>) -> bool {
-    median_pct.is_some_and(|m| m <= crate::contour::EXTRACTED_MEDIAN_PCT)
+    median_pct.is_some_and(|m| m <= crate::kitcompare::EXTRACTED_MEDIAN_PCT)
 }
 
 fn tables_of(ctx: &Context, slews: &[f64], loads: &[f64], edges: &[OutputEdges]) -> [Table; 4] {
@@ -712,7 +720,7 @@ pub fn run(args: &CharArgs) -> Result<()> {
         None => {}
     }
     if let Some(median) = result.constraint_kit_median.filter(|_| constraint_offgrid_pass) {
-        let bound = crate::contour::EXTRACTED_MEDIAN_PCT;
+        let bound = crate::kitcompare::EXTRACTED_MEDIAN_PCT;
         if constraints_written(&result) {
             println!("setup and hold: {median:.2} % from the kit's tables at the median (bound {bound} %), written");
         } else {

@@ -2,7 +2,7 @@ pub mod stages;
 
 use crate::cell::Cell;
 use crate::char::ctoq::OutputEdges;
-use crate::char::{crosscheck, offgrid};
+use crate::char::{crosscheck, offgrid, NOMINAL};
 use crate::measure::Edge;
 use crate::char::run::{self, Context, Plan, TimingArc};
 use crate::config::{quantity, Method};
@@ -32,9 +32,6 @@ pub struct CompareArgs {
     #[arg(long)]
     pub workers: Option<usize>,
 }
-
-/// The nominal point: the second slew and load of the kit's delay index
-pub const NOMINAL: (usize, usize) = (1, 1);
 
 /// The figures set side by side
 pub const FIGURES: [&str; 3] = ["delay", "slew", "stage"];
