@@ -1,15 +1,16 @@
-use crate::char::constraint::{self, Pair, Settings, Traced, Tracer, CAPTURES};
-use crate::char::ray::Status;
+use crate::cell::Cell;
+use crate::char::constraint::{self, Pair, Settings, Tables, Traced, Tracer, CAPTURES};
 use crate::char::crosscheck::{self, Crossing};
+use crate::char::offgrid::{self, Miss};
+use crate::char::ray::Status;
 use crate::char::run::{self, Context};
-use crate::char::setuphold;
-use crate::measure::Edge;
-use crate::char::setuphold::{Kind, Skews, Verdict};
-use crate::liberty::Table;
+use crate::char::setuphold::{self, Kind, Skews, Target, Verdict};
 use crate::char::NOMINAL;
-use crate::kitcompare::{median_error_pct, PLAIN_MEDIAN_PCT};
+use crate::kitcompare::{median_error_pct, EXTRACTED_MEDIAN_PCT, PLAIN_MEDIAN_PCT};
+use crate::liberty::{self, Table};
+use crate::measure::Edge;
 use crate::report::contour::{write_contour_png, ContourPanel, ContourSeries};
-use anyhow::{anyhow, bail, Result};
+use anyhow::{anyhow, bail, Context as _, Result};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
@@ -18,6 +19,16 @@ pub struct ContourArgs {
     pub cell: String,
     #[arg(long, default_value = "tt")]
     pub corner: String,
+    /// data pin: D, SCD or SCE of a flop, D of a latch; the cell's data pin when left out
+    #[arg(long)]
+    pub data: Option<String>,
+    /// clock of a flop or enable of a latch; the cell's own when left out
+    #[arg(long)]
+    pub clock: Option<String>,
+    /// trace this netlist alone and write its constraint tables and Liberty; without it the full
+    /// and crunched netlists are traced and judged against each other
+    #[arg(long, value_parser = ["full", "crunched", "plain"])]
+    pub netlist: Option<String>,
     #[arg(long)]
     pub workers: Option<usize>,
     /// run points that the cache holds as failed
@@ -28,10 +39,12 @@ pub struct ContourArgs {
     pub plain: bool,
 }
 
-/// One ray of one capture on one netlist, as the CSV holds it
+/// One ray of one capture on one netlist in one side state, as the CSV holds it
 #[derive(Debug, Clone)]
 pub struct Row {
     pub netlist: String,
+    /// index of the side state among the pin's targets
+    pub state: usize,
     pub capture: usize,
     pub angle: f64,
     pub skews: Option<Skews>,
@@ -42,7 +55,7 @@ pub struct Row {
     pub probes: usize,
 }
 
-fn rows(netlist: &str, pairs: &[Pair], traced: &[Traced]) -> Vec<Row> {
+fn rows(netlist: &str, state: usize, pairs: &[Pair], traced: &[Traced]) -> Vec<Row> {
     let mut out = Vec::new();
     for t in traced {
         for capture in 0..2 {
@@ -55,6 +68,7 @@ fn rows(netlist: &str, pairs: &[Pair], traced: &[Traced]) -> Vec<Row> {
             };
             out.push(Row {
                 netlist: netlist.to_string(),
+                state,
                 capture,
                 angle: t.angle,
                 skews: t.boundary(pairs, capture),
@@ -69,9 +83,9 @@ fn rows(netlist: &str, pairs: &[Pair], traced: &[Traced]) -> Vec<Row> {
 }
 
 /// The knee of a traced contour: the bracketed point of least setup plus hold
-pub fn knee(rows: &[Row], netlist: &str, capture: usize) -> Option<Row> {
+pub fn knee(rows: &[Row], netlist: &str, state: usize, capture: usize) -> Option<Row> {
     rows.iter()
-        .filter(|r| r.netlist == netlist && r.capture == capture)
+        .filter(|r| r.netlist == netlist && r.state == state && r.capture == capture)
         .filter_map(|r| r.skews.map(|s| (s.setup + s.hold, r)))
         .min_by(|a, b| a.0.total_cmp(&b.0))
         .map(|(_, r)| r.clone())
@@ -81,6 +95,7 @@ pub fn knee(rows: &[Row], netlist: &str, capture: usize) -> Option<Row> {
 /// must pass toward the anchor and fail beyond
 #[derive(Debug, Clone)]
 pub struct Unseen {
+    pub state: usize,
     pub angle: f64,
     pub capture: usize,
     pub crunched: Skews,
@@ -106,14 +121,56 @@ fn ps(seconds: f64) -> String {
     format!("{:.3}", seconds * 1e12)
 }
 
-fn write_rows(path: &Path, rows: &[Row]) -> Result<()> {
+// PINS AND SIDE STATES
+
+/// The side states of the pin pair that the command names, the cell's own pins by default
+pub fn targets(cell: &Cell, data: Option<&str>, clock: Option<&str>) -> Result<Vec<Target>> {
+    let data = match data {
+        Some(pin) => pin.to_string(),
+        None => cell.data_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("{} has no data pin; name one with --data", cell.name))?,
+    };
+    let clock = match clock {
+        Some(pin) => pin.to_string(),
+        None => cell.clock_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("{} has no clock or enable", cell.name))?,
+    };
+    Target::all(cell, &data, &clock)
+}
+
+/// The side state in words: the moving pin's sense and every other input's level
+pub fn describe_state(cell: &Cell, target: &Target) -> String {
+    let levels: Vec<String> = target.side_levels(cell).iter().map(|(pin, high)| format!("{pin}={}", u8::from(*high))).collect();
+    let sense = if target.inverted() { format!("Q rises as {} falls", target.data()) } else { format!("Q rises as {} rises", target.data()) };
+    if levels.is_empty() {
+        format!("{} against {}, no other input, {sense}", target.data(), target.clock)
+    } else {
+        format!("{} against {} with {}, {sense}", target.data(), target.clock, levels.join(", "))
+    }
+}
+
+/// The state's columns of the CSV: the level of every other input, in the cell's pin order
+fn state_columns(cell: &Cell, targets: &[Target]) -> Vec<String> {
+    targets.first().map(|t| t.side_levels(cell).into_iter().map(|(pin, _)| pin).collect()).unwrap_or_default()
+}
+
+fn state_values(cell: &Cell, target: &Target) -> Vec<String> {
+    target.side_levels(cell).into_iter().map(|(_, high)| u8::from(high).to_string()).collect()
+}
+
+fn write_rows(path: &Path, cell: &Cell, targets: &[Target], rows: &[Row]) -> Result<()> {
     let mut csv = csv::Writer::from_path(path)?;
-    csv.write_record(["netlist", "capture", "angle", "setup_ps", "hold_ps", "setup_fail_ps", "hold_fail_ps", "delay_ps", "status", "probes"])?;
+    let mut header = vec!["netlist".to_string(), "data".into(), "clock".into()];
+    header.extend(state_columns(cell, targets));
+    header.extend(["capture", "data_edge", "angle", "setup_ps", "hold_ps", "setup_fail_ps", "hold_fail_ps", "delay_ps", "status", "probes"].map(String::from));
+    csv.write_record(&header)?;
     for r in rows {
+        let target = &targets[r.state];
         let pick = |s: Option<Skews>, f: fn(&Skews) -> f64| s.map(|s| ps(f(&s))).unwrap_or_default();
-        csv.write_record([
-            r.netlist.clone(),
+        let q = if r.capture == 0 { Edge::Rise } else { Edge::Fall };
+        let mut record = vec![r.netlist.clone(), target.data().to_string(), target.clock.clone()];
+        record.extend(state_values(cell, target));
+        record.extend([
             CAPTURES[r.capture].to_string(),
+            target.data_edge(q).name().to_string(),
             format!("{:.4}", r.angle),
             pick(r.skews, |s| s.setup),
             pick(r.skews, |s| s.hold),
@@ -122,7 +179,8 @@ fn write_rows(path: &Path, rows: &[Row]) -> Result<()> {
             r.delay.map(ps).unwrap_or_default(),
             r.status.clone(),
             r.probes.to_string(),
-        ])?;
+        ]);
+        csv.write_record(&record)?;
     }
     csv.flush()?;
     Ok(())
@@ -133,8 +191,16 @@ fn context(root: &Path, args: &ContourArgs, label: &str, path: &Path) -> Result<
     Context::at_netlist(root, &args.cell, &args.corner, label, path, &job, args.workers, args.retry_failed)
 }
 
-pub fn out_dir(root: &Path, cell: &str, corner: &str) -> PathBuf {
-    root.join("build/contour").join(cell).join(corner)
+/// build/contour/CELL/CORNER/DATA-CLOCK, with a folder for each netlist traced alone
+pub fn out_dir(root: &Path, cell: &str, corner: &str, data: &str, clock: &str) -> PathBuf {
+    root.join("build/contour").join(cell).join(corner).join(format!("{data}-{clock}"))
+}
+
+fn netlist_file(root: &Path, cell: &str, kind: &str) -> Result<PathBuf> {
+    match kind {
+        "plain" => Ok(crate::kit::Kit::from_env()?.spice()),
+        other => run::netlist_path(root, cell, other),
+    }
 }
 
 pub fn run(args: &ContourArgs) -> Result<()> {
@@ -142,84 +208,127 @@ pub fn run(args: &ContourArgs) -> Result<()> {
     if !root.join("necrun.toml").exists() {
         bail!("run necrun contour from the project root (no necrun.toml in {})", root.display());
     }
-    let full_path = run::netlist_path(&root, &args.cell, "full")?;
-    let crunched_path = run::netlist_path(&root, &args.cell, "crunched")?;
-    let full_ctx = context(&root, args, "full", &full_path)?;
-    let crunched_ctx = context(&root, args, "crunched", &crunched_path)?;
-    let full = Tracer::new(&full_ctx)?;
-    let crunched = Tracer::new(&crunched_ctx)?;
-    let settings: Settings = full.settings;
-    let out = out_dir(&root, &args.cell, &args.corner);
-    std::fs::create_dir_all(&out)?;
+    let cell = Cell::by_name(&root, &args.cell)?;
+    let targets = targets(&cell, args.data.as_deref(), args.clock.as_deref())?;
+    let out = out_dir(&root, &args.cell, &args.corner, targets[0].data(), &targets[0].clock);
+    for (k, target) in targets.iter().enumerate() {
+        println!("side state {} of {}: {}", k + 1, targets.len(), describe_state(&cell, target));
+    }
+    match args.netlist.as_deref() {
+        None => both(&root, args, &targets, &out)?,
+        Some(kind) => alone(&root, args, kind, &targets, &out.join(kind))?,
+    }
+    if args.plain {
+        plain(&root, args, &targets, &out)?;
+    }
+    Ok(())
+}
+
+/// The rays of one netlist at the nominal slews, each bisected from the whole ray or from
+/// brackets around the rays of another netlist
+fn trace_nominal(tracer: &Tracer, nominal: f64, around: Option<&[Traced]>) -> Result<(Vec<Pair>, Vec<Traced>)> {
+    let settings = tracer.settings;
+    let pairs = tracer.anchors(&[(nominal, nominal)])?;
+    let mut rays: Vec<Traced> = match around {
+        None => settings.angles().iter().map(|&a| Traced::new(&pairs, 0, a, settings.contour_precision, [None, None], settings.predict)).collect(),
+        Some(other) => other
+            .iter()
+            .map(|t| {
+                let around = |k: usize| (t.rays[k].boundary().map(|r| vec![(r, settings.interpolate), (r, settings.predict)]).unwrap_or_default(), settings.contour_precision);
+                Traced::with(&pairs, 0, t.angle, [around(0), around(1)])
+            })
+            .collect(),
+    };
+    tracer.trace(&pairs, &mut rays)?;
+    Ok((pairs, rays))
+}
+
+/// The full and crunched netlists traced in every side state, and the full netlist judged on
+/// either side of the crunched boundary on the halfway rays
+fn both(root: &Path, args: &ContourArgs, targets: &[Target], out: &Path) -> Result<()> {
+    let full_ctx = context(root, args, "full", &run::netlist_path(root, &args.cell, "full")?)?;
+    let crunched_ctx = context(root, args, "crunched", &run::netlist_path(root, &args.cell, "crunched")?)?;
     let nominal = full_ctx.header.delay_index_1[NOMINAL.0];
-    let slews = [(nominal, nominal)];
-    let angles = settings.angles();
-
-    // TRACED CONTOURS
-    let full_pairs = full.anchors(&slews)?;
-    let mut full_rays: Vec<Traced> = angles.iter().map(|&a| Traced::new(&full_pairs, 0, a, settings.contour_precision, [None, None], settings.predict)).collect();
-    full.trace(&full_pairs, &mut full_rays)?;
-    let crunched_pairs = crunched.anchors(&slews)?;
-    let mut crunched_rays: Vec<Traced> = full_rays
-        .iter()
-        .map(|t| {
-            let around = |k: usize| (t.rays[k].boundary().map(|r| vec![(r, settings.interpolate), (r, settings.predict)]).unwrap_or_default(), settings.contour_precision);
-            Traced::with(&crunched_pairs, 0, t.angle, [around(0), around(1)])
-        })
-        .collect();
-    crunched.trace(&crunched_pairs, &mut crunched_rays)?;
-
-    let second = second_measurement(&crunched, &crunched_pairs[0], &crunched_rays[0])?;
-
-    // UNSEEN SKEWS: halfway rays bisected on the crunched netlist, the full netlist judged on either side
-    let mut halfway: Vec<Traced> = crunched_rays
-        .windows(2)
-        .map(|w| {
-            let angle = 0.5 * (w[0].angle + w[1].angle);
-            let guess = |k: usize| Some(0.5 * (w[0].rays[k].boundary()? + w[1].rays[k].boundary()?));
-            Traced::new(&crunched_pairs, 0, angle, settings.contour_precision, [guess(0), guess(1)], settings.predict)
-        })
-        .collect();
-    crunched.trace(&crunched_pairs, &mut halfway)?;
-    let frame = &full_pairs[0].frame;
-    let mut probes = Vec::new();
-    let mut unseen = Vec::new();
-    for t in &halfway {
-        let mut centre = [0.0; 2];
-        for capture in 0..2 {
-            let ray = &t.rays[capture];
-            let (Some(pass), Some(fail)) = (ray.boundary(), ray.fail) else {
-                bail!("halfway ray at {:.2} degrees of the {} capture on the crunched netlist: {:?}", t.angle, CAPTURES[capture], ray.status);
-            };
-            centre[capture] = 0.5 * (pass + fail);
-        }
-        let at = |capture: usize, offset: f64| constraint::skews(frame, t.angle, centre[capture] + offset);
-        probes.push((0, at(0, -settings.unseen), at(1, -settings.unseen)));
-        probes.push((0, at(0, settings.unseen), at(1, settings.unseen)));
-        unseen.push((t.angle, [at(0, 0.0), at(1, 0.0)]));
-    }
-    let verdicts = full.probe(&full_pairs, &probes);
+    let mut all = Vec::new();
     let mut judged = Vec::new();
-    for (k, (angle, centres)) in unseen.iter().enumerate() {
-        for capture in 0..2 {
-            let pick = |result: &Result<[Verdict; 2], String>| result.as_ref().map(|v| v[capture].clone()).map_err(Clone::clone);
-            judged.push(Unseen { angle: *angle, capture, crunched: centres[capture], inside: pick(&verdicts[2 * k]), outside: pick(&verdicts[2 * k + 1]) });
+    let mut second = None;
+    let mut settings = None;
+    let mut references = Vec::new();
+    for (state, target) in targets.iter().enumerate() {
+        let full = Tracer::for_target(&full_ctx, target.clone())?;
+        let crunched = Tracer::for_target(&crunched_ctx, target.clone())?;
+        let s = full.settings;
+        settings = Some(s);
+
+        // TRACED CONTOURS
+        let (full_pairs, full_rays) = trace_nominal(&full, nominal, None)?;
+        let (crunched_pairs, crunched_rays) = trace_nominal(&crunched, nominal, Some(&full_rays))?;
+        references.push((full_pairs[0], crunched_pairs[0]));
+        if state == 0 {
+            second = Some(second_measurement(&crunched, &crunched_pairs[0], &crunched_rays[0])?);
         }
+
+        // UNSEEN SKEWS: halfway rays bisected on the crunched netlist, the full netlist judged on either side
+        let mut halfway: Vec<Traced> = crunched_rays
+            .windows(2)
+            .map(|w| {
+                let angle = 0.5 * (w[0].angle + w[1].angle);
+                let guess = |k: usize| Some(0.5 * (w[0].rays[k].boundary()? + w[1].rays[k].boundary()?));
+                Traced::new(&crunched_pairs, 0, angle, s.contour_precision, [guess(0), guess(1)], s.predict)
+            })
+            .collect();
+        crunched.trace(&crunched_pairs, &mut halfway)?;
+        let frame = &full_pairs[0].frame;
+        let mut probes = Vec::new();
+        let mut unseen = Vec::new();
+        for t in &halfway {
+            let mut centre = [0.0; 2];
+            for capture in 0..2 {
+                let ray = &t.rays[capture];
+                let (Some(pass), Some(fail)) = (ray.boundary(), ray.fail) else {
+                    bail!("halfway ray at {:.2} degrees of the {} capture on the crunched netlist: {:?}", t.angle, CAPTURES[capture], ray.status);
+                };
+                centre[capture] = 0.5 * (pass + fail);
+            }
+            let at = |capture: usize, offset: f64| constraint::skews(frame, t.angle, centre[capture] + offset);
+            probes.push((0, at(0, -s.unseen), at(1, -s.unseen)));
+            probes.push((0, at(0, s.unseen), at(1, s.unseen)));
+            unseen.push((t.angle, [at(0, 0.0), at(1, 0.0)]));
+        }
+        let verdicts = full.probe(&full_pairs, &probes);
+        for (k, (angle, centres)) in unseen.iter().enumerate() {
+            for capture in 0..2 {
+                let pick = |result: &Result<[Verdict; 2], String>| result.as_ref().map(|v| v[capture].clone()).map_err(Clone::clone);
+                judged.push(Unseen { state, angle: *angle, capture, crunched: centres[capture], inside: pick(&verdicts[2 * k]), outside: pick(&verdicts[2 * k + 1]) });
+            }
+        }
+        all.extend(rows("full", state, &full_pairs, &full_rays));
+        all.extend(rows("crunched", state, &crunched_pairs, &crunched_rays));
+        all.extend(rows("crunched-halfway", state, &crunched_pairs, &halfway));
     }
+    let settings = settings.ok_or_else(|| anyhow!("no side state to trace"))?;
+    let second = second.ok_or_else(|| anyhow!("no side state to measure twice"))?;
 
     // OUTPUTS
-    let mut all = rows("full", &full_pairs, &full_rays);
-    all.extend(rows("crunched", &crunched_pairs, &crunched_rays));
-    all.extend(rows("crunched-halfway", &crunched_pairs, &halfway));
-    write_rows(&out.join("contour.csv"), &all)?;
+    let cell = &full_ctx.cell;
+    std::fs::create_dir_all(out)?;
+    write_rows(&out.join("contour.csv"), cell, targets, &all)?;
     let mut csv = csv::Writer::from_path(out.join("unseen.csv"))?;
-    csv.write_record(["angle", "capture", "crunched_setup_ps", "crunched_hold_ps", "full_inside", "full_outside", "pass"])?;
+    let mut header = vec!["data".to_string(), "clock".into()];
+    header.extend(state_columns(cell, targets));
+    header.extend(["angle", "capture", "crunched_setup_ps", "crunched_hold_ps", "full_inside", "full_outside", "pass"].map(String::from));
+    csv.write_record(&header)?;
     for u in &judged {
-        csv.write_record([format!("{:.4}", u.angle), CAPTURES[u.capture].to_string(), ps(u.crunched.setup), ps(u.crunched.hold), verdict_word(&u.inside), verdict_word(&u.outside), u.passes().to_string()])?;
+        let target = &targets[u.state];
+        let mut record = vec![target.data().to_string(), target.clock.clone()];
+        record.extend(state_values(cell, target));
+        record.extend([format!("{:.4}", u.angle), CAPTURES[u.capture].to_string(), ps(u.crunched.setup), ps(u.crunched.hold), verdict_word(&u.inside), verdict_word(&u.outside), u.passes().to_string()]);
+        csv.write_record(&record)?;
     }
     csv.flush()?;
 
-    let mut summary = summary(&full_ctx, &settings, nominal, &full_pairs, &crunched_pairs, &all, &judged, full_ctx.engine.transient_count(), crunched_ctx.engine.transient_count());
+    let counts = (full_ctx.engine.transient_count(), crunched_ctx.engine.transient_count());
+    let mut summary = summary(&full_ctx, &settings, nominal, targets, &references, &all, &judged, counts);
     let _ = writeln!(
         summary,
         "second measurement, setup of the rise capture on the crunched netlist: at {} ps necrun {} ps, ngspice meas {} ps; at {} ps meas {} against the limit of {} ps{}",
@@ -233,10 +342,11 @@ pub fn run(args: &ContourArgs) -> Result<()> {
     );
     std::fs::write(out.join("summary.txt"), &summary)?;
     print!("{summary}");
-    write_png(&out.join("contour.png"), &format!("{} at {}: setup-hold contours at data and clock slew {nominal} ns", args.cell, args.corner), &all)?;
+    let title = format!("{} at {}: setup-hold contours of {} at data and clock slew {nominal} ns", args.cell, args.corner, targets[0].data());
+    write_png(&out.join("contour.png"), &title, cell, targets, &["full", "crunched", "crunched-halfway"], &all)?;
     println!("wrote {}", out.display());
-    run::record_count_as(&root, &full_ctx, "contour-full", full_ctx.engine.transient_count())?;
-    run::record_count_as(&root, &crunched_ctx, "contour-crunched", crunched_ctx.engine.transient_count())?;
+    run::record_count_as(root, &full_ctx, "contour-full", counts.0)?;
+    run::record_count_as(root, &crunched_ctx, "contour-crunched", counts.1)?;
 
     let open: Vec<&Row> = all.iter().filter(|r| r.skews.is_none()).collect();
     if !open.is_empty() {
@@ -250,55 +360,179 @@ pub fn run(args: &ContourArgs) -> Result<()> {
     if misses > 0 {
         bail!("{misses} of {} unseen-skew points of the full netlist disagree with the crunched boundary by more than {} ps", judged.len(), settings.unseen * 1e12);
     }
-    if args.plain {
-        plain(&root, args)?;
-    }
     Ok(())
 }
 
+/// One netlist traced in every side state at the nominal slews, its constraint tables (the worst
+/// state at every point) with their off-grid check, and the Liberty of that pin
+fn alone(root: &Path, args: &ContourArgs, kind: &str, targets: &[Target], out: &Path) -> Result<()> {
+    let ctx = context(root, args, kind, &netlist_file(root, &args.cell, kind)?)?;
+    let nominal = ctx.header.delay_index_1[NOMINAL.0];
+    let tracers: Vec<Tracer> = targets.iter().map(|t| Tracer::for_target(&ctx, t.clone())).collect::<Result<_>>()?;
+    let settings = tracers[0].settings;
+
+    // NOMINAL CONTOURS
+    let mut all = Vec::new();
+    let mut references = Vec::new();
+    let mut second = None;
+    for (state, tracer) in tracers.iter().enumerate() {
+        let (pairs, rays) = trace_nominal(tracer, nominal, None)?;
+        references.push((pairs[0], pairs[0]));
+        if state == 0 {
+            second = Some(second_measurement(tracer, &pairs[0], &rays[0])?);
+        }
+        all.extend(rows(kind, state, &pairs, &rays));
+    }
+    let second = second.ok_or_else(|| anyhow!("no side state to measure twice"))?;
+    let open: Vec<&Row> = all.iter().filter(|r| r.skews.is_none()).collect();
+    if !open.is_empty() {
+        let list: Vec<String> = open.iter().map(|r| format!("{} {} at {:.2} degrees: {}", r.netlist, CAPTURES[r.capture], r.angle, r.status)).collect();
+        bail!("{} rays have no boundary:\n  {}", open.len(), list.join("\n  "));
+    }
+
+    // CONSTRAINT TABLES
+    let tables = constraint::characterise(&tracers)?;
+    let cell = &ctx.cell;
+    let (data, clock) = (targets[0].data(), targets[0].clock.as_str());
+    let kit = liberty_kit_tables(&ctx, data, clock);
+    let median = kit.as_ref().ok().map(|k| run::kit_median_against(&tables, k)).transpose();
+
+    // OUTPUTS
+    std::fs::create_dir_all(out)?;
+    write_rows(&out.join("contour.csv"), cell, targets, &all)?;
+    crate::char::report::write_constraints(&out.join("constraints.csv"), tracers[0].kind, data, &tables)?;
+    let count = ctx.engine.transient_count();
+    let mut text = String::new();
+    let _ = writeln!(text, "cell {} corner {}: setup and hold of {data} against {clock} on the {kind} netlist, load {} fF, pushout {}", cell.name, ctx.corner.name, settings.load * 1e15, settings.pushout);
+    for (k, target) in targets.iter().enumerate() {
+        let _ = writeln!(text, "side state {} of {}: {}", k + 1, targets.len(), describe_state(cell, target));
+    }
+    for (state, (pair, _)) in references.iter().enumerate() {
+        let _ = writeln!(text, "state {}: reference delay at slew {nominal} ns: rise capture {} ps, fall capture {} ps", state + 1, ps(pair.reference[0]), ps(pair.reference[1]));
+        for capture in 0..2 {
+            if let Some(k) = knee(&all, kind, state, capture).and_then(|k| k.skews.map(|s| (k.angle, s))) {
+                let _ = writeln!(text, "state {}: knee of the {} capture at {:.2} degrees: setup {} ps, hold {} ps", state + 1, CAPTURES[capture], k.0, ps(k.1.setup), ps(k.1.hold));
+            }
+        }
+    }
+    let _ = writeln!(text, "constraint tables on {} data x {} clock slews, the worst side state at every point", tables.data_slews.len(), tables.clock_slews.len());
+    let worst = offgrid::worst(&tables.offgrid).cloned();
+    let offgrid_pass = tables.offgrid.iter().all(Miss::passes);
+    let unit_ps = ctx.time_unit() * 1e12;
+    if let Some(w) = &worst {
+        let verdict = if offgrid_pass { "every point within its bound" } else { "MISS" };
+        let _ = writeln!(text, "off-grid check: {} points, worst {} at data slew {:.4} clock slew {:.4}: {:+.3} ps against {:.3} ps, {verdict}", tables.offgrid.len(), w.table, w.x, w.y, w.error * unit_ps, w.bound * unit_ps);
+    }
+    match (&kit, &median) {
+        (Ok(_), Ok(Some(m))) => {
+            let _ = writeln!(text, "median error against the kit's tables: {m:.2} % (the bound of an extracted netlist in the written library is {EXTRACTED_MEDIAN_PCT} %)");
+        }
+        (Err(e), _) => {
+            let _ = writeln!(text, "not compared with the kit: {e:#}");
+        }
+        (_, Err(e)) => {
+            let _ = writeln!(text, "not compared with the kit: {e:#}");
+        }
+        _ => {}
+    }
+    let _ = writeln!(
+        text,
+        "second measurement, setup of the rise capture in state 1: at {} ps necrun {} ps, ngspice meas {} ps; at {} ps meas {} against the limit of {} ps{}",
+        ps(second.setup_pass),
+        ps(second.necrun_delay),
+        ps(second.meas_pass),
+        ps(second.setup_fail),
+        second.meas_fail.map(|d| format!("{} ps", ps(d))).unwrap_or_else(|| "no Q edge".into()),
+        ps(second.limit),
+        if second.passes() { "" } else { "  MISS" }
+    );
+    let _ = writeln!(text, "transients: {count}");
+    std::fs::write(out.join("summary.txt"), &text)?;
+    print!("{text}");
+    let title = format!("{} at {}: setup-hold contours of {data} on the {kind} netlist at data and clock slew {nominal} ns", args.cell, args.corner);
+    write_png(&out.join("contour.png"), &title, cell, targets, &[kind], &all)?;
+    run::record_count_as(root, &ctx, &format!("contour-{kind}"), count)?;
+
+    if !second.passes() {
+        bail!("the second measurement of a setup point disagrees with necrun (see {})", out.join("summary.txt").display());
+    }
+    if !offgrid_pass {
+        bail!("the off-grid check of the constraint tables missed (see {}); no Liberty is written", out.join("summary.txt").display());
+    }
+    let lib = out.join(format!("{}.lib", cell.name));
+    let command = format!("necrun contour {} --corner {} --data {data} --clock {clock} --netlist {kind}", cell.name, ctx.corner.name);
+    std::fs::write(&lib, constraint_library(&ctx, clock, &tables, &command)?).with_context(|| format!("cannot write {}", lib.display()))?;
+    println!("wrote {} (the command's own output, not the written library)", lib.display());
+    Ok(())
+}
+
+/// The kit's four tables of a data pin against a clock
+fn liberty_kit_tables(ctx: &Context, data: &str, clock: &str) -> Result<[Table; 4]> {
+    let types = Kind::of(&ctx.cell)?.timing_types();
+    crate::kitcompare::kit_tables(&ctx.kit.liberty(&ctx.corner.liberty), &ctx.cell.name, data, clock, types)
+}
+
+/// A library of one cell holding only the setup and hold groups of one pin
+pub fn constraint_library(ctx: &Context, clock: &str, tables: &Tables, command: &str) -> Result<String> {
+    let data = tables.pin.as_str();
+    let mut model = run::cell_shell(ctx)?;
+    let groups = run::constraint_groups(&ctx.cell, clock, tables)?;
+    let pin = model.pins.iter_mut().find(|p| p.name == data).ok_or_else(|| anyhow!("{} has no pin {data}", ctx.cell.name))?;
+    pin.timing = groups;
+    liberty::check_cell(&model)?;
+    let library = format!("necrun_contour_{}_{}_{}", ctx.corner.name, ctx.cell.name, data);
+    Ok(liberty::write_library_made_by(command, &ctx.header, &library, &[model]))
+}
+
 #[allow(clippy::too_many_arguments)]
-fn summary(ctx: &Context, settings: &Settings, nominal: f64, full: &[Pair], crunched: &[Pair], rows: &[Row], unseen: &[Unseen], full_count: u64, crunched_count: u64) -> String {
+fn summary(ctx: &Context, settings: &Settings, nominal: f64, targets: &[Target], references: &[(Pair, Pair)], rows: &[Row], unseen: &[Unseen], (full_count, crunched_count): (u64, u64)) -> String {
     let mut text = String::new();
     let _ = writeln!(text, "cell {} corner {}: setup-hold contour at data and clock slew {nominal} ns, load {} fF, pushout {}", ctx.cell.name, ctx.corner.name, settings.load * 1e15, settings.pushout);
-    let _ = writeln!(text, "rays {} from 0 to 90 degrees, bisected to {} ps; anchor {} ps each", settings.rays, settings.contour_precision * 1e12, ps(full[0].frame.anchor));
-    for (name, pairs) in [("full", full), ("crunched", crunched)] {
-        let _ = writeln!(text, "reference delay on the {name} netlist: rise capture {} ps, fall capture {} ps", ps(pairs[0].reference[0]), ps(pairs[0].reference[1]));
+    if let Some((pair, _)) = references.first() {
+        let _ = writeln!(text, "rays {} from 0 to 90 degrees, bisected to {} ps; anchor {} ps each", settings.rays, settings.contour_precision * 1e12, ps(pair.frame.anchor));
     }
-    let _ = writeln!(text, "{:<9} {:<5} {:>7} {:>10} {:>10} {:>10} {:>10} {:>10} {:>7}", "capture", "", "angle", "full_s_ps", "full_h_ps", "crun_s_ps", "crun_h_ps", "shift_ps", "probes");
-    for capture in 0..2 {
-        for row in rows.iter().filter(|r| r.netlist == "full" && r.capture == capture) {
-            let other = rows.iter().find(|r| r.netlist == "crunched" && r.capture == capture && r.angle == row.angle);
-            let (Some(f), Some(c)) = (row.skews, other.and_then(|o| o.skews)) else {
-                let _ = writeln!(text, "{:<9} {:<5} {:>7.2} no boundary: {}", CAPTURES[capture], "", row.angle, row.status);
-                continue;
-            };
-            let shift = ((c.setup - f.setup).powi(2) + (c.hold - f.hold).powi(2)).sqrt() * (c.setup + c.hold - f.setup - f.hold).signum();
-            let _ = writeln!(
-                text,
-                "{:<9} {:<5} {:>7.2} {:>10} {:>10} {:>10} {:>10} {:>+10.3} {:>3}+{:<3}",
-                CAPTURES[capture],
-                "",
-                row.angle,
-                ps(f.setup),
-                ps(f.hold),
-                ps(c.setup),
-                ps(c.hold),
-                shift * 1e12,
-                row.probes,
-                other.map(|o| o.probes).unwrap_or(0)
-            );
+    for (state, target) in targets.iter().enumerate() {
+        let _ = writeln!(text, "side state {} of {}: {}", state + 1, targets.len(), describe_state(&ctx.cell, target));
+        let (full, crunched) = &references[state];
+        for (name, pair) in [("full", full), ("crunched", crunched)] {
+            let _ = writeln!(text, "reference delay on the {name} netlist: rise capture {} ps, fall capture {} ps", ps(pair.reference[0]), ps(pair.reference[1]));
         }
-        for netlist in ["full", "crunched"] {
-            if let Some(k) = knee(rows, netlist, capture) {
-                let s = k.skews.unwrap_or(Skews { setup: 0.0, hold: 0.0 });
-                let _ = writeln!(text, "knee of the {} capture on the {netlist} netlist at {:.2} degrees: setup {} ps, hold {} ps", CAPTURES[capture], k.angle, ps(s.setup), ps(s.hold));
+        let _ = writeln!(text, "{:<9} {:<5} {:>7} {:>10} {:>10} {:>10} {:>10} {:>10} {:>7}", "capture", "", "angle", "full_s_ps", "full_h_ps", "crun_s_ps", "crun_h_ps", "shift_ps", "probes");
+        for capture in 0..2 {
+            for row in rows.iter().filter(|r| r.netlist == "full" && r.state == state && r.capture == capture) {
+                let other = rows.iter().find(|r| r.netlist == "crunched" && r.state == state && r.capture == capture && r.angle == row.angle);
+                let (Some(f), Some(c)) = (row.skews, other.and_then(|o| o.skews)) else {
+                    let _ = writeln!(text, "{:<9} {:<5} {:>7.2} no boundary: {}", CAPTURES[capture], "", row.angle, row.status);
+                    continue;
+                };
+                let shift = ((c.setup - f.setup).powi(2) + (c.hold - f.hold).powi(2)).sqrt() * (c.setup + c.hold - f.setup - f.hold).signum();
+                let _ = writeln!(
+                    text,
+                    "{:<9} {:<5} {:>7.2} {:>10} {:>10} {:>10} {:>10} {:>+10.3} {:>3}+{:<3}",
+                    CAPTURES[capture],
+                    "",
+                    row.angle,
+                    ps(f.setup),
+                    ps(f.hold),
+                    ps(c.setup),
+                    ps(c.hold),
+                    shift * 1e12,
+                    row.probes,
+                    other.map(|o| o.probes).unwrap_or(0)
+                );
+            }
+            for netlist in ["full", "crunched"] {
+                if let Some(k) = knee(rows, netlist, state, capture) {
+                    let s = k.skews.unwrap_or(Skews { setup: 0.0, hold: 0.0 });
+                    let _ = writeln!(text, "knee of the {} capture on the {netlist} netlist at {:.2} degrees: setup {} ps, hold {} ps", CAPTURES[capture], k.angle, ps(s.setup), ps(s.hold));
+                }
             }
         }
     }
     let passed = unseen.iter().filter(|u| u.passes()).count();
     let _ = writeln!(text, "unseen skews: {passed} of {} halfway points pass (full netlist passes {} ps toward the anchor and fails {} ps beyond the crunched boundary)", unseen.len(), settings.unseen * 1e12, settings.unseen * 1e12);
     for u in unseen.iter().filter(|u| !u.passes()) {
-        let _ = writeln!(text, "  MISS {} at {:.2} degrees: inside {}, outside {}", CAPTURES[u.capture], u.angle, verdict_word(&u.inside), verdict_word(&u.outside));
+        let _ = writeln!(text, "  MISS state {} {} at {:.2} degrees: inside {}, outside {}", u.state + 1, CAPTURES[u.capture], u.angle, verdict_word(&u.inside), verdict_word(&u.outside));
     }
     let _ = writeln!(text, "transients: full {full_count}, crunched {crunched_count}");
     text
@@ -323,27 +557,27 @@ impl SecondMeasurement {
     }
 }
 
-/// The setup of D's rising capture on the 0 degree ray, measured again
+/// The setup of the rising capture on the 0 degree ray, measured again
 fn second_measurement(tracer: &Tracer, pair: &Pair, ray: &Traced) -> Result<SecondMeasurement> {
     let ctx = tracer.ctx;
     let frame = &pair.frame;
+    let target = &tracer.target;
     let capture = &ray.rays[0];
     let (Some(pass), Some(fail), Some(necrun_delay)) = (capture.boundary(), capture.fail, capture.pass_delay) else {
         bail!("the 0 degree ray of the rise capture has no bracket to measure again");
     };
-    let clock = ctx.cell.clock_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("no clock or enable"))?;
-    let data = ctx.cell.data_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("no data pin"))?;
-    let output = ctx.cell.outputs().find(|p| p.function.as_deref() == Some("IQ")).map(|p| p.name.clone()).ok_or_else(|| anyhow!("no output Q"))?;
+    let data = target.data().to_string();
+    let output = tracer.output.clone();
     let trigger = match tracer.kind {
-        Kind::Flop => Crossing::first(&clock, tracer.kind.closing()),
-        Kind::Latch { .. } => Crossing::first(&data, Edge::Rise),
+        Kind::Flop => Crossing::first(&target.clock, tracer.kind.closing()),
+        Kind::Latch { .. } => Crossing::first(&data, target.data_edge(Edge::Rise)),
     };
-    let target = Crossing::first(&output, Edge::Rise);
+    let target_crossing = Crossing::first(&output, Edge::Rise);
     let meas = |r: f64| -> Result<Option<f64>> {
         let skews = constraint::skews(frame, 0.0, r);
         let deck = ctx.deck(&format!("setup of {} at {data}, measured twice", ctx.cell.name));
-        let bench = setuphold::bench_at(&ctx.cell, &ctx.ports, deck, ctx.key("setuphold-meas"), &ctx.corner.name, ctx.corner.vdd, &output, frame, tracer.settings.load, skews, frame.anchor_skews())?;
-        match crosscheck::meas_between(ctx, &bench, frame.tstep, frame.closing[0] + frame.window, &trigger, &target) {
+        let bench = setuphold::bench_at(&ctx.cell, &ctx.ports, deck, ctx.key("setuphold-meas"), &ctx.corner.name, ctx.corner.vdd, &output, target, frame, tracer.settings.load, skews, frame.anchor_skews())?;
+        match crosscheck::meas_between(ctx, &bench, frame.tstep, frame.closing[0] + frame.window, &trigger, &target_crossing) {
             Ok(delay) => Ok(Some(delay)),
             Err(error) if format!("{error:#}").contains("printed no value") => Ok(None),
             Err(error) => Err(error),
@@ -361,32 +595,40 @@ fn second_measurement(tracer: &Tracer, pair: &Pair, ray: &Traced) -> Result<Seco
     })
 }
 
-/// Both captures in two panels, the full and crunched contours and the crunched halfway points
-fn write_png(path: &Path, title: &str, rows: &[Row]) -> Result<()> {
+/// Both captures in two panels, a series for each netlist and side state; halfway points as markers
+fn write_png(path: &Path, title: &str, cell: &Cell, targets: &[Target], netlists: &[&str], rows: &[Row]) -> Result<()> {
+    let data = targets.first().map(|t| t.data().to_string()).unwrap_or_default();
     let mut panels = Vec::new();
     for capture in 0..2 {
         let mut series = Vec::new();
-        for (netlist, name, joined) in [("full", "full extraction", true), ("crunched", "crunched", true), ("crunched-halfway", "crunched, halfway rays", false)] {
-            let points = rows
-                .iter()
-                .filter(|r| r.netlist == netlist && r.capture == capture)
-                .filter_map(|r| r.skews.map(|s| (s.setup * 1e12, s.hold * 1e12)))
-                .collect();
-            let knee = if joined { knee(rows, netlist, capture).and_then(|k| k.skews).map(|s| (s.setup * 1e12, s.hold * 1e12)) } else { None };
-            series.push(ContourSeries { name: name.to_string(), points, joined, knee });
+        for (state, target) in targets.iter().enumerate() {
+            for &netlist in netlists {
+                let (name, joined) = match netlist {
+                    "full" => ("full extraction".to_string(), true),
+                    "crunched-halfway" => ("crunched, halfway rays".to_string(), false),
+                    other => (other.to_string(), true),
+                };
+                let name = if targets.len() > 1 { format!("{name}, {}", target.side_levels(cell).iter().map(|(p, h)| format!("{p}={}", u8::from(*h))).collect::<Vec<_>>().join(" ")) } else { name };
+                let points = rows
+                    .iter()
+                    .filter(|r| r.netlist == netlist && r.state == state && r.capture == capture)
+                    .filter_map(|r| r.skews.map(|s| (s.setup * 1e12, s.hold * 1e12)))
+                    .collect();
+                let knee = if joined { knee(rows, netlist, state, capture).and_then(|k| k.skews).map(|s| (s.setup * 1e12, s.hold * 1e12)) } else { None };
+                series.push(ContourSeries { name, points, joined, knee });
+            }
         }
-        let title = if capture == 0 { "D rises (setup of the rising edge, hold of the falling edge)" } else { "D falls (setup of the falling edge, hold of the rising edge)" };
-        panels.push(ContourPanel { title: title.to_string(), series });
+        let title = if capture == 0 { format!("Q rises (setup of the capture, hold of {data}'s trailing edge)") } else { format!("Q falls (setup of the capture, hold of {data}'s trailing edge)") };
+        panels.push(ContourPanel { title, series });
     }
     write_contour_png(path, title, &panels)
 }
 
 /// Our figures on the crunched netlist at the kit's grid points, from the characterisation's CSV
-fn crunched_on(ctx: &Context, root: &Path, kit: &[Table; 4]) -> Result<[Table; 4]> {
+fn crunched_on(ctx: &Context, root: &Path, data: &str, kit: &[Table; 4]) -> Result<[Table; 4]> {
     let path = root.join("build/char").join(&ctx.cell.name).join(&ctx.corner.name).join("crunched").join("constraints.csv");
     let mut reader = csv::Reader::from_path(&path).map_err(|e| anyhow!("{}: {e}; run necrun char --constraints first", path.display()))?;
     let kind = Kind::of(&ctx.cell)?;
-    let data = ctx.cell.data_pin().map(|p| p.name.clone()).unwrap_or_default();
     let mut values: Vec<(String, f64, f64, f64)> = Vec::new();
     for record in reader.records() {
         let record = record?;
@@ -397,7 +639,7 @@ fn crunched_on(ctx: &Context, root: &Path, kit: &[Table; 4]) -> Result<[Table; 4
     let near = |a: f64, b: f64| (a - b).abs() <= 1e-9 * a.abs().max(b.abs());
     let mut out = Vec::new();
     for (figure, k) in kit.iter().enumerate() {
-        let name = constraint::table_name(kind, &data, figure);
+        let name = constraint::table_name(kind, data, figure);
         let mut rows = Vec::new();
         for &d in &k.index_1 {
             let mut row = Vec::new();
@@ -413,24 +655,24 @@ fn crunched_on(ctx: &Context, root: &Path, kit: &[Table; 4]) -> Result<[Table; 4
 }
 
 /// The plain netlist on the kit's constraint index, against the kit, with the extraction's shift beside it
-fn plain(root: &Path, args: &ContourArgs) -> Result<()> {
+fn plain(root: &Path, args: &ContourArgs, targets: &[Target], out: &Path) -> Result<()> {
     let kit = crate::kit::Kit::from_env()?;
     let ctx = context(root, args, "plain", &kit.spice())?;
-    let tracer = Tracer::new(&ctx)?;
-    let reference = run::kit_tables(&ctx)?;
+    let tracers: Vec<Tracer> = targets.iter().map(|t| Tracer::for_target(&ctx, t.clone())).collect::<Result<_>>()?;
+    let (data_pin, clock_pin) = (targets[0].data(), targets[0].clock.as_str());
+    let reference = liberty_kit_tables(&ctx, data_pin, clock_pin)?;
     let (data, clock) = (reference[0].index_1.clone(), reference[0].index_2.clone());
     let mut solved = Vec::new();
-    constraint::solve_grid(&tracer, &data, &clock, &mut solved)?;
+    constraint::solve_grid(&tracers, &data, &clock, &mut solved)?;
     let table = |figure: usize| constraint::table_of(&data, &clock, &solved, figure);
     let ours = [table(0)?, table(1)?, table(2)?, table(3)?];
-    let crunched = crunched_on(&ctx, root, &reference);
+    let crunched = crunched_on(&ctx, root, data_pin, &reference);
     let plain_median = median_error_pct(&ours, &reference)?;
     let crunched_median = crunched.as_ref().ok().map(|c| median_error_pct(c, &reference)).transpose()?;
 
     // OUTPUTS
-    let out = out_dir(root, &args.cell, &args.corner);
+    std::fs::create_dir_all(out)?;
     let kind = Kind::of(&ctx.cell)?;
-    let data_pin = ctx.cell.data_pin().map(|p| p.name.clone()).unwrap_or_default();
     let mut csv = csv::Writer::from_path(out.join("plain.csv"))?;
     csv.write_record(["table", "data_slew", "clock_slew", "kit_ns", "plain_ns", "crunched_ns", "plain_error_pct", "shift_ps"])?;
     let unit_ps = ctx.time_unit() * 1e12;
@@ -441,7 +683,7 @@ fn plain(root: &Path, args: &ContourArgs) -> Result<()> {
                 let p = ours[figure].values[i][j];
                 let x = crunched.as_ref().ok().map(|t| t[figure].values[i][j]);
                 csv.write_record([
-                    constraint::table_name(kind, &data_pin, figure),
+                    constraint::table_name(kind, data_pin, figure),
                     d.to_string(),
                     c.to_string(),
                     format!("{k:.6}"),
@@ -455,7 +697,7 @@ fn plain(root: &Path, args: &ContourArgs) -> Result<()> {
     }
     csv.flush()?;
     let mut text = String::new();
-    let _ = writeln!(text, "cell {} corner {}: setup and hold of the kit's plain netlist on the kit's {} x {} constraint index", ctx.cell.name, ctx.corner.name, data.len(), clock.len());
+    let _ = writeln!(text, "cell {} corner {}: setup and hold of {data_pin} on the kit's plain netlist on the kit's {} x {} constraint index", ctx.cell.name, ctx.corner.name, data.len(), clock.len());
     let _ = writeln!(text, "median error against the kit: plain netlist {plain_median:.2} % (bound {PLAIN_MEDIAN_PCT} %)");
     match (&crunched, crunched_median) {
         (Ok(_), Some(m)) => {
@@ -481,7 +723,7 @@ mod tests {
     use super::*;
 
     fn row(netlist: &str, capture: usize, angle: f64, setup: f64, hold: f64) -> Row {
-        Row { netlist: netlist.into(), capture, angle, skews: Some(Skews { setup, hold }), beyond: None, delay: None, status: "bracketed".into(), probes: 1 }
+        Row { netlist: netlist.into(), state: 0, capture, angle, skews: Some(Skews { setup, hold }), beyond: None, delay: None, status: "bracketed".into(), probes: 1 }
     }
 
     fn second(necrun: f64, pass: f64, fail: Option<f64>) -> SecondMeasurement {
@@ -502,7 +744,7 @@ mod tests {
     #[test]
     fn unseen_point_needs_a_pass_inside_and_a_fail_outside() {
         let at = Skews { setup: 100e-12, hold: 50e-12 };
-        let judge = |inside: Result<Verdict, String>, outside: Result<Verdict, String>| Unseen { angle: 52.5, capture: 0, crunched: at, inside, outside }.passes();
+        let judge = |inside: Result<Verdict, String>, outside: Result<Verdict, String>| Unseen { state: 0, angle: 52.5, capture: 0, crunched: at, inside, outside }.passes();
         assert!(judge(Ok(Verdict::Pass(300e-12)), Ok(Verdict::Fail("late".into()))));
         assert!(!judge(Ok(Verdict::Fail("late".into())), Ok(Verdict::Fail("late".into()))));
         assert!(!judge(Ok(Verdict::Pass(300e-12)), Ok(Verdict::Pass(320e-12))));
@@ -515,8 +757,50 @@ mod tests {
         let a = row("full", 0, 45.0, 100e-12, 10e-12);
         let b = row("full", 0, 60.0, 120e-12, -15e-12);
         let c = row("crunched", 0, 60.0, 50e-12, -40e-12);
-        assert_eq!(knee(&[a.clone(), b.clone(), c.clone()], "full", 0).unwrap().angle, 60.0);
-        assert_eq!(knee(&[c, b, a], "full", 0).unwrap().angle, 60.0);
-        assert!(knee(&[], "full", 0).is_none());
+        assert_eq!(knee(&[a.clone(), b.clone(), c.clone()], "full", 0, 0).unwrap().angle, 60.0);
+        assert_eq!(knee(&[c.clone(), b.clone(), a.clone()], "full", 0, 0).unwrap().angle, 60.0);
+        assert!(knee(&[], "full", 0, 0).is_none());
+        let other_state = Row { state: 1, ..b };
+        assert_eq!(knee(&[a.clone(), other_state.clone()], "full", 0, 0).unwrap().angle, 45.0);
+        assert_eq!(knee(&[a, other_state], "full", 1, 0).unwrap().angle, 60.0);
+    }
+
+    fn cell(name: &str) -> Cell {
+        Cell::by_name(Path::new(env!("CARGO_MANIFEST_DIR")), name).unwrap()
+    }
+
+    #[test]
+    fn pins_of_the_command() {
+        let plain = targets(&cell("sg13g2_dfrbp_1"), None, None).unwrap();
+        assert_eq!((plain.len(), plain[0].data(), plain[0].clock.as_str()), (1, "D", "CLK"));
+        assert_eq!(describe_state(&cell("sg13g2_dfrbp_1"), &plain[0]), "D against CLK with RESET_B=1, Q rises as D rises");
+
+        let scan = cell("sg13g2_sdfbbp_1");
+        for (pin, states) in [("D", 2), ("SCD", 2), ("SCE", 2)] {
+            assert_eq!(targets(&scan, Some(pin), Some("CLK")).unwrap().len(), states, "{pin}");
+        }
+        let enable = targets(&scan, Some("SCE"), None).unwrap();
+        assert_eq!(describe_state(&scan, &enable[0]), "SCE against CLK with D=1, RESET_B=1, SCD=0, SET_B=1, Q rises as SCE falls");
+        assert_eq!(state_columns(&scan, &enable), ["D", "RESET_B", "SCD", "SET_B"]);
+        assert_eq!(state_values(&scan, &enable[1]), ["0", "1", "1", "1"]);
+
+        let gate = targets(&cell("sg13g2_dllrq_1"), Some("D"), Some("GATE_N")).unwrap();
+        assert_eq!(gate[0].clock, "GATE_N");
+    }
+
+    #[test]
+    fn pins_that_are_not_data_or_clock_fail() {
+        let scan = cell("sg13g2_sdfbbp_1");
+        let message = |data: Option<&str>, clock: Option<&str>| format!("{:#}", targets(&scan, data, clock).unwrap_err());
+        assert!(message(Some("RESET_B"), None).contains("RESET_B is not a data pin of sg13g2_sdfbbp_1 (its data pins are D, SCD, SCE)"));
+        assert!(message(Some("Q"), None).contains("has no input Q"));
+        assert!(message(Some("X"), None).contains("has no input X"));
+        assert!(message(Some("D"), Some("SCE")).contains("SCE is not the clock or enable of sg13g2_sdfbbp_1 (that is CLK)"));
+        assert!(message(Some("D"), Some("GATE")).contains("has no input GATE"));
+
+        let latch = cell("sg13g2_dlhq_1");
+        assert!(targets(&latch, Some("D"), Some("CLK")).is_err());
+        assert!(targets(&latch, Some("GATE"), Some("GATE")).is_err());
     }
 }
+

@@ -3,7 +3,7 @@
 use super::offgrid::{self, Miss};
 use super::ray::{Probe, Ray};
 use super::run::{run_with_retry, Context, RETRY_SUFFIX};
-use super::setuphold::{self, Captures, Frame, Kind, Skews, Verdict};
+use super::setuphold::{self, Captures, Frame, Kind, Skews, Target, Verdict};
 use crate::config::quantity;
 use crate::liberty::{self, Table};
 use crate::spice::{Bench, Outcome};
@@ -145,33 +145,40 @@ pub struct Tracer<'a> {
     pub ctx: &'a Context,
     pub kind: Kind,
     pub settings: Settings,
-    clock: String,
-    data: String,
-    output: String,
+    pub target: Target,
+    pub output: String,
     bench: Bench,
     measurement: String,
 }
 
 impl<'a> Tracer<'a> {
+    /// The cell's data pin against its clock or enable
     pub fn new(ctx: &'a Context) -> Result<Tracer<'a>> {
+        Tracer::for_target(ctx, Target::of_cell(&ctx.cell)?)
+    }
+
+    pub fn for_target(ctx: &'a Context, target: Target) -> Result<Tracer<'a>> {
         let cell = &ctx.cell;
         let kind = Kind::of(cell)?;
         let settings = Settings::of(ctx)?;
         if (ctx.thresholds.input - 0.5).abs() > 1e-9 {
             bail!("the setup-hold bench takes skews at 50 %, and the library's input threshold is {} %", ctx.thresholds.input * 100.0);
         }
-        let clock = cell.clock_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("{} has no clock or enable", cell.name))?;
-        let data = cell.data_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("{} has no data pin", cell.name))?;
         let output = cell.outputs().find(|p| p.function.as_deref() == Some("IQ")).map(|p| p.name.clone()).ok_or_else(|| anyhow!("{} has no output Q", cell.name))?;
 
         // the deck is written at the first point of the kit's constraint index, so one bench key has one deck text
         let first = ctx.header.constraint_index_1[0];
         let frame = setuphold::frame(kind, &ctx.thresholds, ctx.corner.vdd, first * ctx.time_unit(), first * ctx.time_unit(), settings.load, settings.anchor, settings.pushout);
-        let bench_name = format!("setuphold-{data}-{output}");
-        let title = format!("setup and hold of {} at {data}, observed at {output}", cell.name);
-        let bench = setuphold::bench(cell, &ctx.ports, ctx.deck(&title), ctx.key(&bench_name), &ctx.corner.name, ctx.corner.vdd, &output, &frame, settings.load)?;
+        let data = target.data().to_string();
+        let label = target.label();
+        let (bench_name, title) = if label.is_empty() {
+            (format!("setuphold-{data}-{output}"), format!("setup and hold of {} at {data}, observed at {output}", cell.name))
+        } else {
+            (format!("setuphold-{data}-{output}-{label}"), format!("setup and hold of {} at {data} in {label}, observed at {output}", cell.name))
+        };
+        let bench = setuphold::bench(cell, &ctx.ports, ctx.deck(&title), ctx.key(&bench_name), &ctx.corner.name, ctx.corner.vdd, &output, &target, &frame, settings.load)?;
         let measurement = ctx.measurement(&bench_name);
-        Ok(Tracer { ctx, kind, settings, clock, data, output, bench, measurement })
+        Ok(Tracer { ctx, kind, settings, target, output, bench, measurement })
     }
 
     /// The frame of a slew pair in library units
@@ -210,7 +217,7 @@ impl<'a> Tracer<'a> {
         let mut built: HashMap<String, Result<(), String>> = HashMap::new();
         for name in &order {
             let job = &by_label[name];
-            match setuphold::point(&self.ctx.cell, name.clone(), &self.output, &job.frame, vdd, self.settings.load, job.rise, job.fall) {
+            match setuphold::point(name.clone(), &self.output, &self.target, &job.frame, vdd, self.settings.load, job.rise, job.fall) {
                 Ok(point) => {
                     points.push(point);
                     built.insert(name.clone(), Ok(()));
@@ -223,7 +230,7 @@ impl<'a> Tracer<'a> {
         let measure = |point: &crate::spice::Point, waves: &crate::spice::Waves| {
             let name = point.label.strip_suffix(RETRY_SUFFIX).unwrap_or(&point.label);
             let job = by_label.get(name).ok_or_else(|| crate::spice::MeasureError::Error(format!("no job {name}")))?;
-            setuphold::measure(waves, &self.clock, &self.data, &self.output, &job.frame, &self.ctx.thresholds, vdd, job.rise, job.fall)
+            setuphold::measure(waves, &self.target, &self.output, &job.frame, &self.ctx.thresholds, vdd, job.rise, job.fall)
         };
         let (outcomes, _) = run_with_retry(self.ctx, &self.bench, &points, &self.measurement, &measure);
         let mut results: HashMap<String, Result<Captures, String>> = HashMap::new();
@@ -350,6 +357,35 @@ impl Solved {
     pub fn figures(&self) -> [f64; 4] {
         [self.setup[0], self.setup[1], self.hold[0], self.hold[1]]
     }
+
+    /// The same pair with the captures swapped: the figures of a state that rests high, where
+    /// the data pin falls as Q rises, put in the data pin's own edges
+    pub fn swapped(&self) -> Solved {
+        let mut out = self.clone();
+        out.setup.swap(0, 1);
+        out.hold.swap(0, 1);
+        out.beyond.swap(0, 1);
+        out.beyond.swap(2, 3);
+        out
+    }
+
+    /// The worst of two side states at one pair, figure by figure: the larger setup or hold, and
+    /// the larger failing end, so the true worst lies inside the bracket
+    pub fn worst(&self, other: &Solved) -> Solved {
+        let max = |a: [f64; 2], b: [f64; 2]| [a[0].max(b[0]), a[1].max(b[1])];
+        let mut beyond = self.beyond;
+        for (k, value) in beyond.iter_mut().enumerate() {
+            *value = value.max(other.beyond[k]);
+        }
+        Solved {
+            data_slew: self.data_slew,
+            clock_slew: self.clock_slew,
+            setup: max(self.setup, other.setup),
+            hold: max(self.hold, other.hold),
+            beyond,
+            transients: self.transients + other.transients,
+        }
+    }
 }
 
 /// Setup and hold of each capture, named as the figures are predicted and tabled
@@ -423,6 +459,8 @@ pub fn predict(data: &[f64], clock: &[f64], known: &dyn Fn(usize, usize) -> Opti
 
 /// Constraint tables of one cell: the grid, the four figures at every grid point and the off-grid check
 pub struct Tables {
+    /// the data pin
+    pub pin: String,
     pub data_slews: Vec<f64>,
     pub clock_slews: Vec<f64>,
     /// in the order of `FIGURES`, library units
@@ -539,14 +577,31 @@ pub fn table_name(kind: Kind, data: &str, figure: usize) -> String {
     }
 }
 
+/// Solves the pairs on every side state of one pin and keeps the worst of each figure. Guesses and
+/// results are in the data pin's edges; a state that rests high is solved in swapped captures.
+pub fn solve_states(tracers: &[Tracer], slews: &[(f64, f64)], guesses: &[[Option<Guess>; 4]]) -> Result<Vec<Solved>> {
+    let mut worst: Option<Vec<Solved>> = None;
+    for tracer in tracers {
+        let inverted = tracer.target.inverted();
+        let own: Vec<[Option<Guess>; 4]> = guesses.iter().map(|g| if inverted { [g[1].clone(), g[0].clone(), g[3].clone(), g[2].clone()] } else { g.clone() }).collect();
+        let solved: Vec<Solved> = solve(tracer, slews, &own)?.into_iter().map(|s| if inverted { s.swapped() } else { s }).collect();
+        worst = Some(match worst {
+            None => solved,
+            Some(before) => before.iter().zip(&solved).map(|(a, b)| a.worst(b)).collect(),
+        });
+    }
+    worst.ok_or_else(|| anyhow!("no side state to solve"))
+}
+
 /// Solves every pair of a grid that is not solved yet, in waves: each wave takes the open pairs
 /// whose predictions rank best, so a pair waits for neighbours that predict it well
-pub fn solve_grid(tracer: &Tracer, data: &[f64], clock: &[f64], solved: &mut Vec<Solved>) -> Result<()> {
-    solve_waves(tracer, data, clock, solved)
+pub fn solve_grid(tracers: &[Tracer], data: &[f64], clock: &[f64], solved: &mut Vec<Solved>) -> Result<()> {
+    solve_waves(tracers, data, clock, solved)
 }
 
 /// The waves of one grid
-fn solve_waves(tracer: &Tracer, data: &[f64], clock: &[f64], solved: &mut Vec<Solved>) -> Result<()> {
+fn solve_waves(tracers: &[Tracer], data: &[f64], clock: &[f64], solved: &mut Vec<Solved>) -> Result<()> {
+    let tracer = tracers.first().ok_or_else(|| anyhow!("no side state to solve"))?;
         loop {
             let mut open: Vec<(usize, usize, [Option<(f64, usize)>; 4])> = Vec::new();
             for i in 0..data.len() {
@@ -586,22 +641,24 @@ fn solve_waves(tracer: &Tracer, data: &[f64], clock: &[f64], solved: &mut Vec<So
                     })
                 })
                 .collect();
-            solved.extend(solve(tracer, &slews, &guesses)?);
+            solved.extend(solve_states(tracers, &slews, &guesses)?);
         }
     Ok(())
 }
 
-/// The constraint tables from the kit's index, refined where the off-grid check misses
-pub fn characterise(tracer: &Tracer) -> Result<Tables> {
+/// The constraint tables of one pin from the kit's index, refined where the off-grid check misses,
+/// the worst of its side states at every point
+pub fn characterise(tracers: &[Tracer]) -> Result<Tables> {
+    let tracer = tracers.first().ok_or_else(|| anyhow!("no side state to characterise"))?;
     let ctx = tracer.ctx;
     let mut data = offgrid::merge(&ctx.header.constraint_index_1, &ctx.method.contour.extra_data_slew);
     let mut clock = offgrid::merge(&ctx.header.constraint_index_2, &ctx.method.contour.extra_clock_slew);
     let (pct, floor) = (ctx.method.offgrid.bound_pct, ctx.method.offgrid.bound_ps * 1e-12 / ctx.time_unit());
-    let data_pin = ctx.cell.data_pin().map(|p| p.name.clone()).unwrap_or_default();
+    let data_pin = tracer.target.data().to_string();
     let mut solved: Vec<Solved> = Vec::new();
     let mut round = 0;
     loop {
-        solve_grid(tracer, &data, &clock, &mut solved)?;
+        solve_grid(tracers, &data, &clock, &mut solved)?;
         let tables = [table_of(&data, &clock, &solved, 0)?, table_of(&data, &clock, &solved, 1)?, table_of(&data, &clock, &solved, 2)?, table_of(&data, &clock, &solved, 3)?];
 
         // OFF-GRID CHECK
@@ -619,7 +676,7 @@ pub fn characterise(tracer: &Tracer) -> Result<Tables> {
                 })
             })
             .collect();
-        solved.extend(solve(tracer, &fresh, &guesses)?);
+        solved.extend(solve_states(tracers, &fresh, &guesses)?);
         let mut misses = Vec::new();
         for (figure, table) in tables.iter().enumerate() {
             for &(d, c) in &between {
@@ -629,7 +686,7 @@ pub fn characterise(tracer: &Tracer) -> Result<Tables> {
             }
         }
         if misses.iter().all(Miss::passes) || round == REFINE_ROUNDS {
-            return Ok(Tables { data_slews: data, clock_slews: clock, tables, offgrid: misses, solved });
+            return Ok(Tables { pin: data_pin, data_slews: data, clock_slews: clock, tables, offgrid: misses, solved });
         }
         let (xs, ys) = offgrid::refinement(&misses);
         println!(

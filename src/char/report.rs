@@ -54,25 +54,31 @@ pub fn write(ctx: &Context, result: &Characterised) -> Result<()> {
     if let Some(constraints) = &result.constraints {
         let kind = super::setuphold::Kind::of(&ctx.cell)?;
         let data = ctx.cell.data_pin().map(|p| p.name.clone()).unwrap_or_default();
-        let mut csv = csv::Writer::from_path(dir.join("constraints.csv"))?;
-        csv.write_record(["table", "data_slew", "clock_slew", "value", "grid", "transients"])?;
-        for solved in &constraints.solved {
-            let on_grid = constraints.data_slews.contains(&solved.data_slew) && constraints.clock_slews.contains(&solved.clock_slew);
-            for (figure, value) in solved.figures().iter().enumerate() {
-                csv.write_record([
-                    super::constraint::table_name(kind, &data, figure),
-                    solved.data_slew.to_string(),
-                    solved.clock_slew.to_string(),
-                    value.to_string(),
-                    on_grid.to_string(),
-                    solved.transients.to_string(),
-                ])?;
-            }
-        }
-        csv.flush()?;
+        write_constraints(&dir.join("constraints.csv"), kind, &data, constraints)?;
     }
 
     std::fs::write(dir.join("summary.txt"), summary(ctx, result))?;
+    Ok(())
+}
+
+/// Every solved pair of the constraint tables, grid and off-grid, one row a figure
+pub fn write_constraints(path: &std::path::Path, kind: super::setuphold::Kind, data: &str, constraints: &super::constraint::Tables) -> Result<()> {
+    let mut csv = csv::Writer::from_path(path)?;
+    csv.write_record(["table", "data_slew", "clock_slew", "value", "grid", "transients"])?;
+    for solved in &constraints.solved {
+        let on_grid = constraints.data_slews.contains(&solved.data_slew) && constraints.clock_slews.contains(&solved.clock_slew);
+        for (figure, value) in solved.figures().iter().enumerate() {
+            csv.write_record([
+                super::constraint::table_name(kind, data, figure),
+                solved.data_slew.to_string(),
+                solved.clock_slew.to_string(),
+                value.to_string(),
+                on_grid.to_string(),
+                solved.transients.to_string(),
+            ])?;
+        }
+    }
+    csv.flush()?;
     Ok(())
 }
 

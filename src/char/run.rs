@@ -439,7 +439,7 @@ pub fn characterise(ctx: &Context, constraints: bool) -> Result<Characterised> {
 
     let caps = capacitance(ctx, &slews)?;
     let crosscheck = super::crosscheck::run(ctx, &arcs[0], slews[slews.len() / 2], loads[loads.len() / 2])?;
-    let constraints = if constraints { Some(super::constraint::characterise(&super::constraint::Tracer::new(ctx)?)?) } else { None };
+    let constraints = if constraints { Some(super::constraint::characterise(&[super::constraint::Tracer::new(ctx)?])?) } else { None };
     let constraint_kit_median = match &constraints {
         Some(tables) => Some(kit_median(ctx, tables)?),
         None => None,
@@ -458,9 +458,13 @@ pub fn kit_tables(ctx: &Context) -> Result<[Table; 4]> {
 /// Median error of the four constraint tables against the kit's, at our index points with the
 /// kit's tables interpolated there, as signoff's reference check compares them
 pub fn kit_median(ctx: &Context, tables: &super::constraint::Tables) -> Result<f64> {
-    let kit = kit_tables(ctx)?;
+    kit_median_against(tables, &kit_tables(ctx)?)
+}
+
+/// The same against given kit tables, for any data pin
+pub fn kit_median_against(tables: &super::constraint::Tables, kit: &[Table; 4]) -> Result<f64> {
     let mut at_ours = Vec::new();
-    for (table, reference) in tables.tables.iter().zip(&kit) {
+    for (table, reference) in tables.tables.iter().zip(kit) {
         let mut values = Vec::new();
         for &d in &table.index_1 {
             let row: Result<Vec<f64>> = table.index_2.iter().map(|&c| reference.interpolate(d, c).ok_or_else(|| anyhow!("our point ({d}, {c}) lies outside the kit's constraint table"))).collect();
@@ -512,31 +516,49 @@ pub fn cell_model(ctx: &Context, result: &Characterised) -> Result<CellModel> {
 /// The Liberty cell, with the setup and hold groups or without them
 pub fn cell_model_with(ctx: &Context, result: &Characterised, with_constraints: bool) -> Result<CellModel> {
     let cell = &ctx.cell;
+    let mut model = cell_shell(ctx)?;
+    let data_pin = cell.data_pin().map(|p| p.name.clone());
+    let clock = cell.clock_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("{} has no clock or enable", cell.name))?;
+    for pin in model.pins.iter_mut() {
+        if pin.direction == "input" {
+            if let (Some(tables), Some(data)) = (&result.constraints, &data_pin) {
+                if *data == pin.name && with_constraints {
+                    pin.timing = constraint_groups(cell, &clock, tables)?;
+                }
+            }
+            let cap = result.caps.iter().find(|(p, _)| *p == pin.name).map(|(_, c)| *c).ok_or_else(|| anyhow!("no capacitance for {}", pin.name))?;
+            pin.rise_capacitance = Some(cap.rise / ctx.cap_unit());
+            pin.fall_capacitance = Some(cap.fall / ctx.cap_unit());
+        } else {
+            pin.timing = result.tables.iter().filter(|(arc, _)| arc.output == pin.name).map(|(arc, tables)| timing_group(cell, arc, tables)).collect();
+            if pin.timing.is_empty() {
+                bail!("no tables for {}", pin.name);
+            }
+            pin.max_capacitance = result.loads.last().copied();
+        }
+    }
+    Ok(model)
+}
+
+/// The Liberty cell from its description alone: area, pins with their functions, the ff or latch
+/// group and the supplies, with no capacitance and no timing
+pub fn cell_shell(ctx: &Context) -> Result<CellModel> {
+    let cell = &ctx.cell;
     let area = liberty::lef_area(&ctx.kit.lef(), &cell.name)?;
     let mut pins = Vec::new();
-    let data_pin = cell.data_pin().map(|p| p.name.clone());
     for pin in cell.inputs() {
-        let timing = match (&result.constraints, &data_pin) {
-            (Some(tables), Some(data)) if *data == pin.name && with_constraints => constraint_groups(cell, tables)?,
-            _ => Vec::new(),
-        };
-        let cap = result.caps.iter().find(|(p, _)| *p == pin.name).map(|(_, c)| *c).ok_or_else(|| anyhow!("no capacitance for {}", pin.name))?;
         pins.push(PinModel {
             name: pin.name.clone(),
             direction: "input".into(),
             clock: matches!(pin.role.as_deref(), Some("clock") | Some("enable")),
             function: None,
-            rise_capacitance: Some(cap.rise / ctx.cap_unit()),
-            fall_capacitance: Some(cap.fall / ctx.cap_unit()),
+            rise_capacitance: None,
+            fall_capacitance: None,
             max_capacitance: None,
-            timing,
+            timing: Vec::new(),
         });
     }
     for pin in cell.outputs() {
-        let timing: Vec<TimingGroup> = result.tables.iter().filter(|(arc, _)| arc.output == pin.name).map(|(arc, tables)| timing_group(cell, arc, tables)).collect();
-        if timing.is_empty() {
-            bail!("no tables for {}", pin.name);
-        }
         pins.push(PinModel {
             name: pin.name.clone(),
             direction: "output".into(),
@@ -544,8 +566,8 @@ pub fn cell_model_with(ctx: &Context, result: &Characterised, with_constraints: 
             function: pin.function.clone(),
             rise_capacitance: None,
             fall_capacitance: None,
-            max_capacitance: result.loads.last().copied(),
-            timing,
+            max_capacitance: None,
+            timing: Vec::new(),
         });
     }
     let state = &cell.state;
@@ -601,16 +623,15 @@ fn timing_group(cell: &Cell, arc: &TimingArc, tables: &[Table; 4]) -> TimingGrou
     }
 }
 
-/// Setup and hold groups of the data pin against the clock or enable, named by its closing edge
-fn constraint_groups(cell: &Cell, tables: &super::constraint::Tables) -> Result<Vec<TimingGroup>> {
+/// Setup and hold groups of a data pin against the clock or enable, named by its closing edge
+pub fn constraint_groups(cell: &Cell, clock: &str, tables: &super::constraint::Tables) -> Result<Vec<TimingGroup>> {
     let kind = super::setuphold::Kind::of(cell)?;
-    let clock = cell.clock_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("{} has no clock or enable", cell.name))?;
     let (setup, hold) = kind.timing_types();
     let [a, b, c, d] = tables.tables.clone();
     let mut groups = Vec::new();
     for (timing_type, wanted) in [(setup, "setup"), (hold, "hold")] {
         let mut group = TimingGroup {
-            related_pin: clock.clone(),
+            related_pin: clock.to_string(),
             timing_type: timing_type.into(),
             timing_sense: None,
             when: None,

@@ -2,11 +2,12 @@
 
 use super::bench::{self, Deck, Pulse, Thresholds};
 use super::ctoq::{grid, side_source, source_name};
+use super::states::{self, SideState};
 use super::wave::Pwl;
 use crate::cell::Cell;
 use crate::measure::{crossing, crossings, value_at, Edge};
 use crate::spice::{Bench, MeasureError, Point, Waves};
-use anyhow::{bail, Result};
+use anyhow::{anyhow, bail, Result};
 use serde::{Deserialize, Serialize};
 
 /// Time after the clear is released before the first data edge may start
@@ -52,6 +53,83 @@ impl Kind {
             Edge::Rise => ("setup_rising", "hold_rising"),
             Edge::Fall => ("setup_falling", "hold_falling"),
         }
+    }
+}
+
+/// The pin whose setup and hold are traced against the clock or enable, in one side state. The
+/// captures keep Q's terms: the first raises Q, the second lowers it. In a state that rests high the
+/// data pin falls where Q rises.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Target {
+    pub clock: String,
+    pub state: SideState,
+}
+
+impl Target {
+    /// Every side state of a data pin against a clock, after checking that the cell has both
+    pub fn all(cell: &Cell, data: &str, clock: &str) -> Result<Vec<Target>> {
+        let kind = Kind::of(cell)?;
+        let inputs: Vec<&str> = cell.inputs().map(|p| p.name.as_str()).collect();
+        let own = cell.clock_pin().ok_or_else(|| anyhow!("{} has no clock or enable", cell.name))?;
+        let data_roles: &[&str] = match kind {
+            Kind::Flop => &["data", "scan_data", "scan_enable"],
+            Kind::Latch { .. } => &["data"],
+        };
+        let data_pins: Vec<&str> = cell.inputs().filter(|p| p.role.as_deref().is_some_and(|r| data_roles.contains(&r))).map(|p| p.name.as_str()).collect();
+        for pin in [clock, data] {
+            if !inputs.contains(&pin) {
+                bail!("{} has no input {pin} (its inputs are {})", cell.name, inputs.join(", "));
+            }
+        }
+        if clock != own.name {
+            bail!("{clock} is not the clock or enable of {} (that is {})", cell.name, own.name);
+        }
+        if !data_pins.contains(&data) {
+            bail!("{data} is not a data pin of {} (its data pins are {})", cell.name, data_pins.join(", "));
+        }
+        Ok(states::data_states(cell, data)?.into_iter().map(|state| Target { clock: clock.to_string(), state }).collect())
+    }
+
+    /// The cell's data pin against its clock or enable, which must have exactly one side state
+    pub fn of_cell(cell: &Cell) -> Result<Target> {
+        let data = cell.data_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("{} has no data pin", cell.name))?;
+        let clock = cell.clock_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("{} has no clock or enable", cell.name))?;
+        let mut all = Target::all(cell, &data, &clock)?;
+        if all.len() != 1 {
+            bail!("{data} of {} has {} side states; trace them with necrun contour --data {data}", cell.name, all.len());
+        }
+        Ok(all.remove(0))
+    }
+
+    pub fn data(&self) -> &str {
+        &self.state.moving
+    }
+
+    /// The data pin falls where Q rises
+    pub fn inverted(&self) -> bool {
+        self.state.rest_high
+    }
+
+    /// The data pin's leading edge at a capture that moves Q to `q`
+    pub fn data_edge(&self, q: Edge) -> Edge {
+        match (q, self.inverted()) {
+            (Edge::Rise, false) | (Edge::Fall, true) => Edge::Rise,
+            _ => Edge::Fall,
+        }
+    }
+
+    /// The level of every other input while the data pin moves: the state's held levels, a clear
+    /// or preset released, the rest at their side levels
+    pub fn side_levels(&self, cell: &Cell) -> Vec<(String, bool)> {
+        cell.inputs()
+            .filter(|p| p.name != self.clock && p.name != self.data())
+            .map(|p| (p.name.clone(), self.state.level(&p.name).unwrap_or_else(|| side_source(cell, &p.name, 1.0).high > 0.5)))
+            .collect()
+    }
+
+    /// Bench names and titles: empty for a pin with one plain state
+    pub fn label(&self) -> String {
+        self.state.label()
     }
 }
 
@@ -103,6 +181,12 @@ pub fn frame(kind: Kind, thresholds: &Thresholds, vdd: f64, data_slew: f64, cloc
 }
 
 impl Frame {
+    /// The data pin of a target, mirrored where its state rests high
+    pub fn data_of(&self, target: &Target, vdd: f64, up: Skews, down: Skews) -> Result<Pwl> {
+        let wave = self.data(vdd, up, down)?;
+        Ok(if target.inverted() { wave.mirrored(vdd) } else { wave })
+    }
+
     /// D with a pulse around the first closing edge and a dip around the third
     pub fn data(&self, vdd: f64, up: Skews, down: Skews) -> Result<Pwl> {
         for skews in [up, down] {
@@ -200,16 +284,14 @@ pub struct Captures {
 /// Supplies, the clock and data sources, the other inputs at their side levels, the cell and
 /// the load on the observed output
 #[allow(clippy::too_many_arguments)]
-pub fn bench(cell: &Cell, ports: &[String], deck: Deck, key: String, corner: &str, vdd: f64, output: &str, frame: &Frame, load: f64) -> Result<Bench> {
-    bench_at(cell, ports, deck, key, corner, vdd, output, frame, load, frame.anchor_skews(), frame.anchor_skews())
+pub fn bench(cell: &Cell, ports: &[String], deck: Deck, key: String, corner: &str, vdd: f64, output: &str, target: &Target, frame: &Frame, load: f64) -> Result<Bench> {
+    bench_at(cell, ports, deck, key, corner, vdd, output, target, frame, load, frame.anchor_skews(), frame.anchor_skews())
 }
 
 /// The bench with its data source at given skews, for a deck that ngspice runs by itself
 #[allow(clippy::too_many_arguments)]
-pub fn bench_at(cell: &Cell, ports: &[String], mut deck: Deck, key: String, corner: &str, vdd: f64, output: &str, frame: &Frame, load: f64, rise: Skews, fall: Skews) -> Result<Bench> {
-    let clock = cell.clock_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow::anyhow!("{} has no clock or enable", cell.name))?;
-    let data = cell.data_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow::anyhow!("{} has no data pin", cell.name))?;
-    let wave = frame.data(vdd, rise, fall)?;
+pub fn bench_at(cell: &Cell, ports: &[String], mut deck: Deck, key: String, corner: &str, vdd: f64, output: &str, target: &Target, frame: &Frame, load: f64, rise: Skews, fall: Skews) -> Result<Bench> {
+    let wave = frame.data_of(target, vdd, rise, fall)?;
 
     // SUPPLIES AND INPUTS
     for pin in cell.supplies() {
@@ -217,10 +299,12 @@ pub fn bench_at(cell: &Cell, ports: &[String], mut deck: Deck, key: String, corn
         deck.line(&format!("{} {} 0 {}", source_name(&pin.name), bench::node(&pin.name), bench::g(level)));
     }
     for pin in cell.inputs() {
-        let source = if pin.name == clock {
+        let source = if pin.name == target.clock {
             frame.clock.spice()
-        } else if pin.name == data {
+        } else if pin.name == target.data() {
             wave.spice()
+        } else if let Some(high) = target.state.level(&pin.name) {
+            Pulse::level(if high { vdd } else { 0.0 }).spice()
         } else {
             side_source(cell, &pin.name, vdd).spice()
         };
@@ -234,22 +318,22 @@ pub fn bench_at(cell: &Cell, ports: &[String], mut deck: Deck, key: String, corn
 }
 
 /// One transient of a frame, the rising data point at `rise` and the falling one at `fall`
-pub fn point(cell: &Cell, label: String, output: &str, frame: &Frame, vdd: f64, load: f64, rise: Skews, fall: Skews) -> Result<Point> {
-    let clock = cell.clock_pin().map(|p| p.name.clone()).unwrap_or_default();
-    let data = cell.data_pin().map(|p| p.name.clone()).unwrap_or_default();
-    let wave = frame.data(vdd, rise, fall)?;
+#[allow(clippy::too_many_arguments)]
+pub fn point(label: String, output: &str, target: &Target, frame: &Frame, vdd: f64, load: f64, rise: Skews, fall: Skews) -> Result<Point> {
+    let wave = frame.data_of(target, vdd, rise, fall)?;
     Ok(Point {
         label,
-        alters: vec![frame.clock.alter(&source_name(&clock)), wave.alter(&source_name(&data)), format!("alter cload = {}", bench::g(load))],
+        alters: vec![frame.clock.alter(&source_name(&target.clock)), wave.alter(&source_name(target.data())), format!("alter cload = {}", bench::g(load))],
         tstep: frame.tstep,
         tstop: frame.tstop,
-        vectors: vec!["time".into(), format!("v({})", bench::node(&clock)), format!("v({})", bench::node(&data)), format!("v({})", bench::node(output))],
+        vectors: vec!["time".into(), format!("v({})", bench::node(&target.clock)), format!("v({})", bench::node(target.data())), format!("v({})", bench::node(output))],
     })
 }
 
 /// Reads both captures of one transient
 #[allow(clippy::too_many_arguments)]
-pub fn measure(waves: &Waves, clock: &str, data: &str, output: &str, frame: &Frame, thresholds: &Thresholds, vdd: f64, rise: Skews, fall: Skews) -> Result<Captures, MeasureError> {
+pub fn measure(waves: &Waves, target: &Target, output: &str, frame: &Frame, thresholds: &Thresholds, vdd: f64, rise: Skews, fall: Skews) -> Result<Captures, MeasureError> {
+    let (clock, data) = (target.clock.as_str(), target.data());
     let vector = |name: String| waves.get(&name).ok_or_else(|| MeasureError::Error(format!("no vector {name}")));
     let time = vector("time".into())?;
     let clk = vector(format!("v({})", bench::node(clock)))?;
@@ -280,7 +364,7 @@ pub fn measure(waves: &Waves, clock: &str, data: &str, output: &str, frame: &Fra
                 crossing(time, clk, in_level, frame.kind.closing(), closing - frame.clock_ramp)
                     .ok_or_else(|| MeasureError::Error(format!("{clock}: no closing edge near {closing:.4e} s")))?,
             ),
-            Kind::Latch { .. } => crossing(time, d, in_level, edge, closing - skews.setup - frame.data_ramp).filter(|&t| t < end),
+            Kind::Latch { .. } => crossing(time, d, in_level, target.data_edge(edge), closing - skews.setup - frame.data_ramp).filter(|&t| t < end),
         };
         let hits = crossings(time, q, thresholds.output * vdd, from).into_iter().filter(|(t, _)| *t <= end).collect();
         Ok(Capture { edge, start, trailing: closing + skews.hold + frame.data_ramp / 2.0, end, hits })
@@ -294,6 +378,10 @@ mod tests {
 
     const VDD: f64 = 1.2;
     const P: f64 = 0.10;
+
+    fn gate_target() -> Target {
+        Target { clock: "GATE".into(), state: SideState { moving: "D".into(), rest_high: false, levels: vec![] } }
+    }
 
     fn thresholds() -> Thresholds {
         Thresholds { input: 0.5, output: 0.5, slew_lower: 0.2, slew_upper: 0.8, slew_derate: 1.0 }
@@ -443,7 +531,7 @@ mod tests {
         let delay = 150e-12;
         let judge = |rise: Skews, fall: Skews| {
             let waves = latch_waves(&f, rise, fall, delay, 40e-12);
-            let captures = measure(&waves, "GATE", "D", "Q", &f, &thresholds(), VDD, rise, fall).unwrap();
+            let captures = measure(&waves, &gate_target(), "Q", &f, &thresholds(), VDD, rise, fall).unwrap();
             let reference = Some([delay, delay]);
             (captures.rise.verdict(reference.map(|r| r[0]), P).unwrap(), captures.fall.verdict(reference.map(|r| r[1]), P).unwrap())
         };
@@ -469,6 +557,6 @@ mod tests {
         let f = frames()[0];
         let mut waves = latch_waves(&f, f.anchor_skews(), f.anchor_skews(), 150e-12, 40e-12);
         waves.remove("v(q)");
-        assert!(matches!(measure(&waves, "GATE", "D", "Q", &f, &thresholds(), VDD, f.anchor_skews(), f.anchor_skews()), Err(MeasureError::Error(_))));
+        assert!(matches!(measure(&waves, &gate_target(), "Q", &f, &thresholds(), VDD, f.anchor_skews(), f.anchor_skews()), Err(MeasureError::Error(_))));
     }
 }

@@ -1,4 +1,4 @@
-use crate::cell::{Cell, Pin};
+use crate::cell::Cell;
 use anyhow::{anyhow, bail, Result};
 use std::collections::BTreeMap;
 
@@ -251,12 +251,41 @@ impl SideState {
 /// stays deasserted. A scan enable is held, never toggled, because the states of the toggling data
 /// pins already hold every level of the inputs at a capture. States that `when` excludes are dropped.
 pub fn clock_states(cell: &Cell, when: Option<&str>) -> Result<Vec<SideState>> {
+    let togglers: Vec<String> = cell.inputs().filter(|p| matches!(p.role.as_deref(), Some("data") | Some("scan_data"))).map(|p| p.name.clone()).collect();
+    let when = when.map(Expr::parse).transpose()?;
+    let mut states = Vec::new();
+    for moving in &togglers {
+        states.extend(moving_states(cell, moving, when.as_ref())?);
+    }
+    if states.is_empty() {
+        bail!("{} has no side state in which a data pin moves Q", cell.name);
+    }
+    Ok(states)
+}
+
+/// Setup-hold side states of one synchronous input: the levels of the other synchronous inputs at
+/// which it moves Q. A latch's data pin has one state with nothing held.
+pub fn data_states(cell: &Cell, pin: &str) -> Result<Vec<SideState>> {
+    if cell.kind == "latch" {
+        if cell.state.data_in.as_deref().map(str::trim) != Some(pin) {
+            bail!("{pin} is not the data_in pin of latch {}", cell.name);
+        }
+        return Ok(vec![SideState { moving: pin.to_string(), rest_high: false, levels: Vec::new() }]);
+    }
+    let states = moving_states(cell, pin, None)?;
+    if states.is_empty() {
+        bail!("{pin} of {} moves Q at no level of the other synchronous inputs", cell.name);
+    }
+    Ok(states)
+}
+
+/// The states of a flop in which `moving` changes next_state
+fn moving_states(cell: &Cell, moving: &str, when: Option<&Expr>) -> Result<Vec<SideState>> {
     if cell.kind != "flop" {
-        bail!("{} is a {}; clock-to-Q side states are taken for flops", cell.name, cell.kind);
+        bail!("{} is a {}; side states of a synchronous input are taken for flops", cell.name, cell.kind);
     }
     let next_state = cell.state.next_state.as_deref().ok_or_else(|| anyhow!("{} has no next_state", cell.name))?;
     let function = Expr::parse(next_state)?;
-    let when = when.map(Expr::parse).transpose()?;
     let synchronous: Vec<String> = cell
         .inputs()
         .filter(|p| matches!(p.role.as_deref(), Some("data") | Some("scan_data") | Some("scan_enable")))
@@ -267,36 +296,32 @@ pub fn clock_states(cell: &Cell, when: Option<&str>) -> Result<Vec<SideState>> {
             bail!("next_state \"{next_state}\" of {} names {pin}, which is no data, scan-data or scan-enable input", cell.name);
         }
     }
-    let togglers: Vec<&Pin> = cell.inputs().filter(|p| matches!(p.role.as_deref(), Some("data") | Some("scan_data"))).collect();
+    if !synchronous.iter().any(|p| p == moving) {
+        bail!("{moving} is no data, scan-data or scan-enable input of {}", cell.name);
+    }
 
+    let others: Vec<&String> = synchronous.iter().filter(|p| *p != moving).collect();
     let mut states = Vec::new();
-    for moving in togglers {
-        let others: Vec<&String> = synchronous.iter().filter(|p| **p != moving.name).collect();
-        for combination in 0..(1u32 << others.len()) {
-            let levels: Vec<(String, bool)> = others.iter().enumerate().map(|(k, p)| ((*p).clone(), combination >> k & 1 == 1)).collect();
-            let mut assignment: BTreeMap<String, bool> = levels.iter().cloned().collect();
-            assignment.insert(moving.name.clone(), false);
-            let low = function.eval(&assignment)?;
-            assignment.insert(moving.name.clone(), true);
-            let high = function.eval(&assignment)?;
-            if low == high {
+    for combination in 0..(1u32 << others.len()) {
+        let levels: Vec<(String, bool)> = others.iter().enumerate().map(|(k, p)| ((*p).clone(), combination >> k & 1 == 1)).collect();
+        let mut assignment: BTreeMap<String, bool> = levels.iter().cloned().collect();
+        assignment.insert(moving.to_string(), false);
+        let low = function.eval(&assignment)?;
+        assignment.insert(moving.to_string(), true);
+        let high = function.eval(&assignment)?;
+        if low == high {
+            continue;
+        }
+        let state = SideState { moving: moving.to_string(), rest_high: low, levels };
+        if let Some(when) = when {
+            if !state.meets(when)? {
                 continue;
             }
-            let state = SideState { moving: moving.name.clone(), rest_high: low, levels };
-            if let Some(when) = &when {
-                if !state.meets(when)? {
-                    continue;
-                }
-            }
-            states.push(state);
         }
-    }
-    if states.is_empty() {
-        bail!("{} has no side state in which a data pin moves Q", cell.name);
+        states.push(state);
     }
     Ok(states)
 }
-
 
 #[cfg(test)]
 mod tests {
@@ -372,5 +397,32 @@ mod tests {
         flop.state.next_state = Some("D*RESET_B".into());
         assert!(clock_states(&flop, None).is_err());
         assert!(clock_states(&cell("sg13g2_dlhq_1"), None).is_err());
+    }
+
+    #[test]
+    fn setup_states_of_each_synchronous_pin() {
+        let scan = cell("sg13g2_sdfbbp_1");
+        let labels = |pin: &str| data_states(&scan, pin).unwrap().iter().map(SideState::label).collect::<Vec<_>>();
+        assert_eq!(labels("D"), ["D@SCD=0,SCE=0", "D@SCD=1,SCE=0"]);
+        assert_eq!(labels("SCD"), ["SCD@D=0,SCE=1", "SCD@D=1,SCE=1"]);
+
+        // the scan enable moves Q where D and SCD differ, rising with SCD high and falling with D high
+        assert_eq!(labels("SCE"), ["!SCE@D=1,SCD=0", "SCE@D=0,SCD=1"]);
+        assert_eq!(data_states(&scan, "SCE").unwrap().iter().map(|s| s.rest_high).collect::<Vec<_>>(), [true, false]);
+
+        assert_eq!(data_states(&cell("sg13g2_dfrbp_1"), "D").unwrap(), [SideState { moving: "D".into(), rest_high: false, levels: vec![] }]);
+        assert_eq!(data_states(&cell("sg13g2_dlhq_1"), "D").unwrap()[0].label(), "");
+    }
+
+    #[test]
+    fn setup_states_refuse_other_pins() {
+        let scan = cell("sg13g2_sdfbbp_1");
+        for pin in ["RESET_B", "CLK", "Q", "X"] {
+            assert!(data_states(&scan, pin).is_err(), "{pin}");
+        }
+        assert!(data_states(&cell("sg13g2_dlhq_1"), "GATE").is_err());
+        let mut flop = cell("sg13g2_dfrbp_1");
+        flop.state.next_state = Some("D+!D".into());
+        assert!(data_states(&flop, "D").unwrap_err().to_string().contains("moves Q at no level"));
     }
 }

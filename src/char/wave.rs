@@ -88,6 +88,11 @@ impl Pwl {
         self.points.iter().map(|&(t, v)| format!("{} {}", g(t), g(v))).collect::<Vec<_>>().join(" ")
     }
 
+    /// The same times with every value v written vdd - v
+    pub fn mirrored(&self, vdd: f64) -> Pwl {
+        Pwl { points: self.points.iter().map(|&(t, v)| (t, vdd - v)).collect(), level: vdd - self.level }
+    }
+
     pub fn spice(&self) -> String {
         format!("pwl({})", self.values())
     }
