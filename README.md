@@ -36,7 +36,7 @@ last line decides: only `SIGNOFF PASS` is signed off. What is not met or not bui
 | characterise | `necrun char CELL --corner tt --netlist crunched [--constraints]` | `build/lib/tt/CELL.lib`, CSV and a summary in `build/char/CELL/tt/crunched/`; with `--constraints` also setup and hold tables of the data pin |
 | library | `necrun library --corner tt [--cells A,B]` | every cell of `cells/` through the three steps above, with a summary of the cells left out |
 | compare | `necrun compare CELL --tau 1ps,8ps [--sweep 15ps,30ps]` | crunched netlists against the full extraction in ngspice: error histograms (text, `histograms.csv`, `histograms.png`), every point in `points.csv` and a summary in `build/compare/CELL/tt/` |
-| contour | `necrun contour CELL [--plain]` | setup-hold contours of the full and crunched netlists at the nominal slews, the unseen-skew check, `contour.csv`, `contour.png` and a summary in `build/contour/CELL/tt/`; with `--plain` the kit's plain netlist on the kit's constraint index against the kit |
+| contour | `necrun contour CELL [--data PIN] [--clock PIN] [--netlist full\|crunched\|plain] [--plain]` | setup-hold contours at the nominal slews in every side state of the data pin, in `build/contour/CELL/CORNER/DATA-CLOCK/`. Without `--netlist` the full and crunched netlists are traced against each other with the unseen-skew check (`contour.csv`, `unseen.csv`, `contour.png`, `summary.txt`). With `--netlist` that netlist alone is traced, with its constraint tables (`constraints.csv`) and `CELL.lib` holding the setup and hold groups of the pin, in a folder named by the netlist. With `--plain` the kit's plain netlist is also traced on the kit's constraint index against the kit |
 | kit comparison | `necrun kit-compare build/signoff/NAME/models/reference.tt.csv` | histograms of our setup and hold against the kit's, read from signoff's comparison |
 | Elmore delay | `necrun elmore NET --root S --rd 100 [--spice]` | per-sink tree formula, path sum and first moment, and ngspice's 50 % delays |
 | fidelity study | `necrun study --seed 1 --nets 100 --pins 4,5,7,9,17` | SPICE-to-Elmore ratios and rank differences of random spanning-tree nets |
@@ -52,13 +52,28 @@ netlists and the Elmore rank fidelity of each net's sinks. `make compare-all` ru
 1 and 8 ps with the sweep 20, 30 and 100 ps.
 
 `necrun contour` bisects rays of the setup-hold plane from a passing anchor on a bench that carries
-a rising and a falling data point in one transient. Both netlists read the pushout p = 0.10 of
-`necrun.toml`. On the rays halfway between the traced ones the crunched boundary is bisected on the
-ray, and the full netlist must pass 2 ps toward the anchor and fail 2 ps beyond it; a miss fails
-the command. `make contour CELL=...` runs it, and `make library` builds every cell with setup and
-hold tables for the cells of `LIBRARY_CONSTRAINTS`. The tables of one flop take about 2,000
-transients, more than the CI budget holds with the rest of the sample, so they are not in it. The kit's setup and hold agree with its plain netlist and
-not with the extraction, so the extracted tables stay out of the written library while their median
+a rising and a falling data point in one transient. `--data` names D, SCD or SCE of a flop or D of a
+latch, and `--clock` the clock or enable (both default to the cell's own). A pin that the cell lacks,
+or one that is not of these kinds, fails with a message. The pin is traced in every side state in
+which it moves Q, taken from the cell's `next_state` (SCD with SCE high and D at either level, SCE
+with D and SCD apart), and each state is printed and written as one column per other input in the
+CSV. In a state where the pin falls as Q rises (SCE with D high and SCD low) the data edge of each
+capture is written beside it. Both netlists read the pushout p = 0.10 of `necrun.toml`.
+
+Without `--netlist` the command is the check of crunching. On the rays halfway between the traced
+ones the crunched boundary is bisected on the ray, and the full netlist must pass 2 ps toward the
+anchor and fail 2 ps beyond it; a miss fails the command. No Liberty is written in this mode, since
+the tables of two netlists would double the transients. With `--netlist` the command also builds the
+constraint tables of that netlist, as `necrun char --constraints` does, taking at every slew pair the
+largest setup and the largest hold of the side states, and writes them as `setup_rising` and
+`hold_rising` (`setup_falling` and `hold_falling` for a GATE latch) into `CELL.lib` beside the CSV.
+That file is the command's own output. It is written only when the off-grid check of the tables
+passes, and it never enters `build/lib/`, where setup and hold are written only by `necrun char`
+for a cell that passes its gates. `make contour CELL=...` runs the check of crunching, and
+`make library` builds every cell with setup and hold tables for the cells of `LIBRARY_CONSTRAINTS`.
+The tables of one flop take about 2,000 transients, more than the CI budget holds with the rest of
+the sample, so they are not in it. The kit's setup and hold agree with its plain netlist and not
+with the extraction, so the extracted tables stay out of the written library while their median
 error against the kit is over 10 % (see the report Setup-hold contours at tt in `doc/results/`).
 
 Method settings (solver options, off-grid bound, pushout, rays and brackets) are in `necrun.toml`, corners in

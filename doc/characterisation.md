@@ -131,7 +131,22 @@ Setup and hold are written into the library only when their median error against
 
 ### Contour and unseen skews
 
-`necrun contour CELL` traces the rays of `[contour] rays` (7, every 15°) at data and clock slew 0.0966 ns, on the full extraction and on `build/crunched/CELL.spice`. On the rays halfway between, the crunched boundary is bisected on the ray itself, and the full netlist is run 2 ps to either side of the middle of that bracket along the ray. It must pass 2 ps toward the anchor and fail 2 ps beyond, and a miss fails the command. The knee is the traced point of least s + h. The command writes `contour.csv` (netlist, capture, angle, both ends of the bracket, delay at the boundary, status, probes), `unseen.csv`, `contour.png` and `summary.txt` to `build/contour/CELL/CORNER/`.
+`necrun contour CELL` traces the rays of `[contour] rays` (7, every 15°) at data and clock slew 0.0966 ns, on the full extraction and on `build/crunched/CELL.spice`. On the rays halfway between, the crunched boundary is bisected on the ray itself, and the full netlist is run 2 ps to either side of the middle of that bracket along the ray. It must pass 2 ps toward the anchor and fail 2 ps beyond, and a miss fails the command. The knee is the traced point of least s + h. The command writes `contour.csv` (netlist, pins, the level of every other input, capture, data edge, angle, both ends of the bracket, delay at the boundary, status, probes), `unseen.csv`, `contour.png` and `summary.txt` to `build/contour/CELL/CORNER/DATA-CLOCK/`.
+
+### Side states of the data pin
+
+`--data` and `--clock` choose the pins (D, SCD or SCE against CLK on a flop, D against GATE or GATE_N on a latch). The pin is traced in every side state in which it moves Q, as the clock-to-Q states are found: every level of the other synchronous inputs at which `next_state` differs between the pin's two levels. Asynchronous pins are released, as in every other bench.
+
+| cell, pin | side states |
+|---|---|
+| plain flops, latches, D | one, nothing held |
+| sg13g2_sdfbbp_1, D | SCE = 0, SCD = 0 or 1 |
+| sg13g2_sdfbbp_1, SCD | SCE = 1, D = 0 or 1 |
+| sg13g2_sdfbbp_1, SCE | D = 0 and SCD = 1, or D = 1 and SCD = 0 |
+
+The captures keep Q's terms, so capture A raises Q. Where the pin rests high (SCE with D = 1 and SCD = 0, since SCE low selects D) its waveform is the mirror of D's, and capture A is the pin's falling edge. Its figures are then swapped into the pin's own edges before the Liberty tables are made. A constraint table holds at every slew pair the largest setup and the largest hold of the states, each with the larger failing end of the two brackets, so the worst state's boundary lies inside the bracket that the off-grid check reads.
+
+With `--netlist full`, `crunched` or `plain` that netlist alone is traced, its constraint tables are built as for `necrun char --constraints`, and `CELL.lib` with the pin's setup and hold groups is written beside `constraints.csv` in `build/contour/CELL/CORNER/DATA-CLOCK/NETLIST/`. A miss of the off-grid check fails the command and leaves no Liberty. The file holds the cell's pins, area and storage group but no delay arc and no pin capacitance, and it is never copied into `build/lib/`.
 
 One setup point is measured a second time: the deck of the crunched netlist's 0° ray of capture A is written at both ends of its bracket and run by the ngspice program with `.meas` from the closing edge (D's edge for a latch) to Q. At the passing end it must give necrun's delay within 0.1 ps, and at the failing end Q must not rise within the pushout.
 
