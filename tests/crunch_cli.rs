@@ -87,3 +87,55 @@ fn bad_inputs_fail_with_a_message() {
     let err = fails(&["crunch", "tests/cases/crunch_dfrbp_1_magic.spice", "--cell", "cells/sg13g2_dlhq_1.toml", "-o", out]);
     assert!(err.contains("describes sg13g2_dlhq_1"), "{err}");
 }
+
+// HEADER OF THE CRUNCHED NETLIST
+
+fn head(path: &std::path::Path, lines: usize) -> Vec<String> {
+    std::fs::read_to_string(path).unwrap().lines().take(lines).map(str::to_string).collect()
+}
+
+#[test]
+fn title_records_the_settings() {
+    let version = env!("CARGO_PKG_VERSION");
+    let out = scratch("dfrbp_1_titled.spice");
+    passes(&["crunch", "tests/cases/crunch_dfrbp_1_magic.spice", "--tau", "8ps", "--fill", "0", "-o", out.to_str().unwrap()]);
+    let title = format!("sg13g2_dfrbp_1 crunched by necrun {version}: tau 8ps, fill 0, port load 0.3pF");
+    let source = "crunched from crunch_dfrbp_1_magic.spice (NGSPICE file created from sg13g2_dfrbp_1.ext - technology: ihp-sg13g2)";
+    assert_eq!(head(&out, 3), [format!("* {title}"), format!("* {source}"), String::new()]);
+    assert_eq!(parse_file(&out).unwrap().title.as_deref(), Some(title.as_str()));
+
+    let out = scratch("example1_titled.spice");
+    passes(&["crunch", "tests/cases/ticer_plus_example1.spice", "--root", "S", "--tau", "20ps", "--fill", "3", "--port-load", "0.1pF", "--ticer-only", "-o", out.to_str().unwrap()]);
+    let title = format!("ticer_plus_example1 crunched by necrun {version}: tau 20ps, fill 3, port load 0.1pF, root S, TICER only");
+    assert_eq!(head(&out, 1), [format!("* {title}")]);
+    assert_eq!(parse_file(&out).unwrap().title.as_deref(), Some(title.as_str()));
+}
+
+/// Runs a deck with the ngspice program in a folder of its own and gives its standard output
+fn ngspice(folder: &std::path::Path, deck: &str) -> String {
+    std::fs::write(folder.join("deck.cir"), deck).unwrap();
+    let output = std::process::Command::new("ngspice").current_dir(folder).args(["-b", "deck.cir"]).output().expect("the ngspice program runs");
+    let stdout = String::from_utf8_lossy(&output.stdout).into_owned();
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "ngspice failed:\n{stdout}\n{stderr}");
+    assert!(!stderr.to_ascii_lowercase().contains("error"), "{stderr}");
+    stdout
+}
+
+#[test]
+fn ngspice_reads_the_crunched_netlist() {
+    let folder = scratch("ngspice");
+    std::fs::create_dir_all(&folder).unwrap();
+    let out = folder.join("example1.spice");
+    passes(&["crunch", "tests/cases/ticer_plus_example1.spice", "--root", "S", "--tau", "1ps", "-o", out.to_str().unwrap()]);
+    let bench = "v1 s 0 dc 0.75\nx1 s a b c d e f g h i ticer_plus_example1\n.control\nop\nprint v(i)\n.endc\n.end\n";
+
+    // as an include and as the head of the deck, where its first line is ngspice's title
+    let included = ngspice(&folder, &format!("crunched example 1\n.include example1.spice\n{bench}"));
+    let headed = ngspice(&folder, &format!("{}{bench}", std::fs::read_to_string(&out).unwrap()));
+    for stdout in [included, headed] {
+        let line = stdout.lines().find(|l| l.trim_start().starts_with("v(i)")).unwrap_or_else(|| panic!("no v(i) in\n{stdout}"));
+        let volts: f64 = line.split('=').nth(1).unwrap().trim().parse().unwrap();
+        assert!((volts - 0.75).abs() < 1e-9, "{line}");
+    }
+}

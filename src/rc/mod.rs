@@ -294,10 +294,36 @@ pub fn run(args: &CrunchArgs) -> Result<()> {
     for note in &report.notes {
         println!("note: {note}");
     }
-    let crunched = Netlist { title: netlist.title.clone(), subckts: vec![report.subckt], top: netlist.top.clone() };
-    std::fs::write(&args.output, write_netlist(&crunched))
+    let head = header(args, &report.subckt.name, netlist.title.as_deref());
+    let crunched = Netlist { title: None, subckts: vec![report.subckt], top: netlist.top.clone() };
+    std::fs::write(&args.output, format!("{head}\n{}", write_netlist(&crunched)))
         .with_context(|| format!("cannot write {}", args.output.display()))?;
     Ok(())
+}
+
+/// Comment lines at the top of a crunched netlist. The first is the title that ngspice and our
+/// reader take, so it carries the settings and the necrun version.
+fn header(args: &CrunchArgs, subckt: &str, source_title: Option<&str>) -> String {
+    let mut title = format!(
+        "{subckt} crunched by necrun {}: tau {}, fill {}, port load {}",
+        env!("CARGO_PKG_VERSION"),
+        args.tau.trim(),
+        args.fill,
+        args.port_load.trim()
+    );
+    if let Some(root) = &args.root {
+        title.push_str(&format!(", root {root}"));
+    }
+    if args.ticer_only {
+        title.push_str(", TICER only");
+    }
+
+    let file = args.input.file_name().map_or_else(|| args.input.display().to_string(), |name| name.to_string_lossy().into_owned());
+    let source = match source_title {
+        Some(text) if !text.is_empty() => format!("crunched from {file} ({text})"),
+        _ => format!("crunched from {file}"),
+    };
+    format!("* {title}\n* {source}\n")
 }
 
 #[cfg(test)]
