@@ -464,6 +464,20 @@ fn crunch_to(full: &Subckt, roles: &Roles, method: &Method, tau: &str, path: &Pa
     Ok(report)
 }
 
+/// The line that stands for a tau whose crunched netlist is that of an earlier one
+pub fn same_netlist(tau: &str, earlier: &str) -> String {
+    format!("tau {tau}: the same netlist as tau {earlier}")
+}
+
+/// The text histograms of one judged tau, each under its own title, or the one line of a tau
+/// whose netlist is that of an earlier one
+pub fn printed_histograms(tau: &str, same_as: Option<&str>, histograms: &[report::Histogram]) -> String {
+    match same_as {
+        Some(earlier) => format!("\n{}\n", same_netlist(tau, earlier)),
+        None => histograms.iter().map(|h| format!("\n{}", report::text(h, 50))).collect(),
+    }
+}
+
 fn ps(seconds: f64) -> f64 {
     seconds * 1e12
 }
@@ -492,6 +506,7 @@ pub fn run(args: &CompareArgs) -> Result<()> {
     let _ = writeln!(summary, "cell {} corner {}", cell.name, args.corner);
     let _ = writeln!(summary, "{:<8} {:>6} {:>10} {:>6} {:>14}", "tau", "nodes", "resistors", "links", "booked_fs");
     let mut crunched_subckts: Vec<(String, Subckt)> = Vec::new();
+    let mut same_as: BTreeMap<String, String> = BTreeMap::new();
     for (k, tau) in args.tau.iter().chain(&args.sweep).enumerate() {
         if args.tau[..].iter().chain(&args.sweep).take(k).any(|t| t == tau) {
             bail!("tau {tau} is given twice");
@@ -503,7 +518,9 @@ pub fn run(args: &CompareArgs) -> Result<()> {
         let text = std::fs::read(&path)?;
         let body = |bytes: &[u8]| bytes.splitn(2, |&b| b == b'\n').nth(1).map(<[u8]>::to_vec);
         if let Some(same) = netlists[1..].iter().find(|t| std::fs::read(&t.path).ok().and_then(|b| body(&b)) == body(&text)) {
-            println!("the netlist crunched at {tau} equals that of {}", same.label);
+            let earlier = same.tau.clone().unwrap_or_default();
+            println!("{}", same_netlist(tau, &earlier));
+            same_as.insert(tau.clone(), earlier);
             path = same.path.clone();
         }
         let last = report.last();
@@ -591,15 +608,16 @@ pub fn run(args: &CompareArgs) -> Result<()> {
     let _ = writeln!(summary, "\nerrors, crunched less full, ps");
     let _ = writeln!(summary, "{:<8} {:<6} {:>7} {:>9} {:>9} {:>9} {:>7} {:>5}  nearest its bound", "tau", "figure", "points", "median", "least", "greatest", "ratio", "miss");
     for tau in &args.tau {
+        let mut block = Vec::new();
         for figure in FIGURES {
             let chosen: Vec<&Pair> = pairs.iter().filter(|p| &p.tau == tau && p.figure == figure).collect();
             if chosen.is_empty() {
                 bail!("no {figure} points at tau {tau}");
             }
             let errors: Vec<f64> = chosen.iter().map(|p| ps(p.error())).collect();
-            let edges = report::symmetric_edges(&errors, 20)?;
+            let edges = report::fitted_edges(&errors)?;
             let histogram = report::histogram(&format!("{figure} at tau {tau}"), &errors, &edges)?;
-            println!("\n{} ({} points)\n{}", histogram.label, errors.len(), report::text(&histogram, 50));
+            block.push(histogram.clone());
             histograms.push(histogram);
             let w = worst(chosen.iter().copied()).expect("points were chosen");
             let misses = chosen.iter().filter(|p| !p.passes()).count();
@@ -624,6 +642,7 @@ pub fn run(args: &CompareArgs) -> Result<()> {
                 w.load
             );
         }
+        print!("{}", printed_histograms(tau, same_as.get(tau).map(String::as_str), &block));
     }
     report::write_csv(&out.join("histograms.csv"), &histograms)?;
     report::write_png(&out.join("histograms.png"), &format!("{} at {}: crunched less full", cell.name, args.corner), &histograms)?;
@@ -859,6 +878,30 @@ mod tests {
         let mut other = Runs::new();
         other.insert("Q_N".to_string(), BTreeMap::new());
         assert!(pair_up("8ps", &full, &other, &grid, 5.0, 2e-12).is_err());
+    }
+
+    fn block(tau: &str) -> Vec<report::Histogram> {
+        let errors = [-6.0, -3.2, -0.4, -2.9];
+        let edges = report::fitted_edges(&errors).unwrap();
+        FIGURES.iter().map(|figure| report::histogram(&format!("{figure} at tau {tau}"), &errors, &edges).unwrap()).collect()
+    }
+
+    #[test]
+    fn each_histogram_title_printed_once() {
+        let text = printed_histograms("1ps", None, &block("1ps"));
+        for figure in FIGURES {
+            let title = format!("{figure} at tau 1ps");
+            assert_eq!(text.matches(&title).count(), 1, "{text}");
+            assert!(text.contains(&format!("\n{title}, 4 points, bins in ps\n[-6, -5.5) ")), "{text}");
+        }
+        assert!(!text.contains("tau 8ps"), "{text}");
+    }
+
+    #[test]
+    fn same_netlist_printed_as_one_line() {
+        let text = printed_histograms("8ps", Some("1ps"), &block("8ps"));
+        assert_eq!(text, "\ntau 8ps: the same netlist as tau 1ps\n");
+        assert_eq!(same_netlist("30ps", "20ps"), "tau 30ps: the same netlist as tau 20ps");
     }
 
     #[test]

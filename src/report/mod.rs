@@ -109,6 +109,48 @@ pub fn symmetric_edges(values: &[f64], bins: usize) -> Result<Vec<f64>> {
     Ok((0..=bins).map(|k| (k as f64 - half) * step).collect())
 }
 
+// EDGES FITTED TO THE VALUES
+
+/// Most bins of fitted edges
+pub const MOST_BINS: usize = 20;
+
+/// Least step of fitted edges, in ps. Finer bins would print as equal edges.
+pub const LEAST_STEP: f64 = 0.001;
+
+/// Edges on whole multiples of a step from the 1, 2, 2.5, 5 series, the smallest step that covers
+/// the values in at most MOST_BINS bins. Because neighbouring steps differ by at most a factor of
+/// 2, values spread over 200 LEAST_STEP or more fill 10 to 20 bins. Equal values get one bin.
+pub fn fitted_edges(values: &[f64]) -> Result<Vec<f64>> {
+    if values.is_empty() {
+        bail!("fitted edges: no values, so there is nothing to bin");
+    }
+    check_values("fitted edges", values)?;
+
+    let least = values.iter().copied().fold(f64::INFINITY, f64::min);
+    let greatest = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    let mut step = round_step(((greatest - least) / MOST_BINS as f64).max(LEAST_STEP));
+    for _ in 0..8 {
+        let (mut low, mut high) = ((least / step).floor(), (greatest / step).ceil());
+        if high == low {
+            high += 1.0;
+        }
+
+        // Each edge is rounded to the decimal it stands for, so it may land a hair inside the values.
+        let edge = |k: f64| decimal(k * step).parse::<f64>().expect("decimal() prints a number");
+        while edge(low) > least {
+            low -= 1.0;
+        }
+        while edge(high) < greatest {
+            high += 1.0;
+        }
+        if high - low <= MOST_BINS as f64 {
+            return Ok((low as i64..=high as i64).map(|k| edge(k as f64)).collect());
+        }
+        step = round_step(step * 1.000_001);
+    }
+    bail!("fitted edges: no step covers {least} to {greatest} in {MOST_BINS} bins");
+}
+
 /// Smallest of 1, 2, 2.5, 5 and 10 times a power of ten that is at least `raw`
 fn round_step(raw: f64) -> f64 {
     let exponent = raw.log10().floor() as i32;
@@ -118,7 +160,6 @@ fn round_step(raw: f64) -> f64 {
 
 // TEXT
 
-/// Label line, then one line a bin with its count and a bar of '#' scaled to the largest count
 /// An edge with the float noise of its step product taken off (-1.4000000000000001 as -1.4)
 pub fn decimal(value: f64) -> String {
     let text = format!("{value:.9}");
@@ -126,6 +167,8 @@ pub fn decimal(value: f64) -> String {
     if text == "-0" { "0".to_string() } else { text.to_string() }
 }
 
+/// Label line with the number of points, then one line a bin with its count and a bar of '#'
+/// scaled to the largest count
 pub fn text(h: &Histogram, width: usize) -> String {
     let last = h.counts.len() - 1;
     let mut rows: Vec<(String, usize)> = Vec::new();
@@ -144,7 +187,7 @@ pub fn text(h: &Histogram, width: usize) -> String {
     let count_width = rows.iter().map(|(_, count)| count.to_string().len()).max().unwrap_or(1);
     let largest = rows.iter().map(|&(_, count)| count).max().unwrap_or(0).max(1);
 
-    let mut out = format!("{} (ps)\n", h.label);
+    let mut out = format!("{}, {} points, bins in ps\n", h.label, h.total());
     for (bound, count) in rows {
         // round up so that a single point still shows a mark
         let bar = "#".repeat((count * width).div_ceil(largest));

@@ -92,13 +92,78 @@ fn symmetric_bad_input() {
     assert!(symmetric_edges(&[1.0], 0).is_err());
 }
 
+// EDGES FITTED TO THE VALUES
+
+/// Edges increase, hold every value and number at most MOST_BINS bins
+fn fitted_and_checked(values: &[f64]) -> Vec<f64> {
+    let edges = fitted_edges(values).unwrap();
+    let h = histogram("fit", values, &edges).unwrap();
+    assert_eq!((h.below, h.above), (0, 0), "{values:?} in {edges:?}");
+    assert!(edges.len() >= 2 && edges.len() - 1 <= MOST_BINS, "{values:?} in {edges:?}");
+    edges
+}
+
+#[test]
+fn fitted_negative_errors() {
+    // errors of -6 to 0 ps, the usual case of a crunched netlist, get 0.5 ps bins and no empty half
+    let edges = fitted_and_checked(&[-6.0, -3.1, -0.2]);
+    assert_eq!(edges, (0..=12).map(|k| -6.0 + 0.5 * k as f64).collect::<Vec<_>>());
+    assert_eq!(fitted_and_checked(&[-0.2, -3.1, -6.0]), edges);
+}
+
+#[test]
+fn fitted_positive_and_both_signs() {
+    assert_eq!(fitted_and_checked(&[1.2, 7.9]), (2..=16).map(|k| 0.5 * k as f64).collect::<Vec<_>>());
+    assert_eq!(fitted_and_checked(&[7.9, 1.2]), fitted_and_checked(&[1.2, 7.9]));
+
+    let both = fitted_and_checked(&[-3.033, 0.813, -0.488]);
+    assert_eq!(both, (-13..=4).map(|k| 0.25 * k as f64).collect::<Vec<_>>());
+    assert!(both.contains(&0.0));
+}
+
+#[test]
+fn fitted_step_past_twenty_bins() {
+    assert_eq!(fitted_and_checked(&[0.0, 20.0]), (0..=20).map(f64::from).collect::<Vec<_>>());
+    assert_eq!(fitted_and_checked(&[0.0, 20.001]), (0..=11).map(|k| 2.0 * k as f64).collect::<Vec<_>>());
+    assert_eq!(fitted_and_checked(&[-20.001, 0.0]), (-11..=0).map(|k| 2.0 * k as f64).collect::<Vec<_>>());
+}
+
+#[test]
+fn fitted_ten_to_twenty_bins() {
+    for start in [-1000.0, -7.3, -0.31, 0.0, 0.05, 2.0, 333.3] {
+        for width in [0.2, 0.25, 0.3, 0.77, 1.0, 5.8, 12.5, 19.99, 20.0, 20.001, 123.4, 1e4] {
+            let values = [start, start + width * 0.37, start + width];
+            let bins = fitted_and_checked(&values).len() - 1;
+            assert!((10..=MOST_BINS).contains(&bins), "{values:?}: {bins} bins");
+        }
+    }
+}
+
+#[test]
+fn fitted_one_value() {
+    for value in [-3.2, 0.0, 2.0, 41.8] {
+        let edges = fitted_and_checked(&[value]);
+        assert_eq!(edges.len(), 2, "{edges:?}");
+        assert!((edges[1] - edges[0] - LEAST_STEP).abs() < 1e-12, "{edges:?}");
+        assert_eq!(histogram("one", &[value], &edges).unwrap().counts, vec![1]);
+    }
+    assert_eq!(fitted_and_checked(&[1.0, 1.0, 1.0]).len(), 2);
+}
+
+#[test]
+fn fitted_nothing_to_bin() {
+    assert!(error_of(fitted_edges(&[])).contains("nothing to bin"));
+    assert!(error_of(fitted_edges(&[-1.0, f64::NAN])).contains("value 1 is NaN"));
+    assert!(error_of(fitted_edges(&[f64::NEG_INFINITY])).contains("value 0 is -inf"));
+}
+
 // TEXT
 
 #[test]
 fn text_exact() {
     let h = histogram("delay", &[-3.2, -0.5, 0.0, 0.4, 1.0, 2.0, 5.0], &EDGES).unwrap();
     let expected = "\
-delay (ps)
+delay, 7 points, bins in ps
 below -2 1 ####
 [-2, -1) 0
 [-1, 0)  1 ####
@@ -112,7 +177,7 @@ above 2  1 ####
 #[test]
 fn text_without_outside_rows() {
     let h = histogram("slew", &[0.5], &[0.0, 1.0]).unwrap();
-    assert_eq!(text(&h, 3), "slew (ps)\n[0, 1] 1 ###\n");
+    assert_eq!(text(&h, 3), "slew, 1 points, bins in ps\n[0, 1] 1 ###\n");
 }
 
 // FILES
