@@ -1,4 +1,4 @@
-use super::plot::register_font;
+use super::plot::{draw_caption, register_font, CAPTION_HEIGHT};
 use anyhow::{anyhow, bail, Result};
 use plotters::prelude::*;
 use std::ops::Range;
@@ -83,10 +83,12 @@ pub fn write_contour_png(path: &Path, title: &str, panels: &[ContourPanel]) -> R
     register_font()?;
 
     let failed = |error: &dyn std::fmt::Display| anyhow!("{}: {error}", path.display());
-    let size = (PANEL_WIDTH * panels.len() as u32, TITLE_HEIGHT + PANEL_HEIGHT);
+    let size = (PANEL_WIDTH * panels.len() as u32, TITLE_HEIGHT + PANEL_HEIGHT + CAPTION_HEIGHT);
     let root = BitMapBackend::new(path, size).into_drawing_area();
     root.fill(&WHITE).map_err(|e| failed(&e))?;
-    let body = root.titled(title, (FAMILY, 22)).map_err(|e| failed(&e))?;
+    let (upper, footer) = root.split_vertically(TITLE_HEIGHT + PANEL_HEIGHT);
+    draw_caption(&footer, &super::caption::of_this_run()).map_err(|e| failed(&e))?;
+    let body = upper.titled(title, (FAMILY, 22)).map_err(|e| failed(&e))?;
 
     for (area, panel) in body.split_evenly((1, panels.len())).iter().zip(panels) {
         let mut chart = ChartBuilder::on(area)

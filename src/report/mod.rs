@@ -1,5 +1,6 @@
 //! Error histograms of the crunched netlist against the full extraction, as text, CSV and PNG.
 
+pub mod caption;
 pub mod contour;
 mod plot;
 #[cfg(test)]

@@ -1,5 +1,6 @@
 use super::Histogram;
 use anyhow::{anyhow, bail, Result};
+use plotters::coord::Shift;
 use plotters::prelude::*;
 use plotters::style::FontStyle;
 use std::path::Path;
@@ -11,6 +12,7 @@ pub const FONT_PACKAGE: &str = "fonts-dejavu-core";
 const WIDTH: u32 = 800; // px
 const TITLE_HEIGHT: u32 = 40; // px
 const PANEL_HEIGHT: u32 = 260; // px
+pub(super) const CAPTION_HEIGHT: u32 = 24; // px
 const FAMILY: &str = "sans-serif"; // the family plotters asks for in its axis labels
 
 // FONT
@@ -44,10 +46,12 @@ pub fn write_png(path: &Path, title: &str, histograms: &[Histogram]) -> Result<(
     register_font()?;
 
     let failed = |error: &dyn std::fmt::Display| anyhow!("{}: {error}", path.display());
-    let height = TITLE_HEIGHT + PANEL_HEIGHT * histograms.len() as u32;
+    let height = TITLE_HEIGHT + PANEL_HEIGHT * histograms.len() as u32 + CAPTION_HEIGHT;
     let root = BitMapBackend::new(path, (WIDTH, height)).into_drawing_area();
     root.fill(&WHITE).map_err(|e| failed(&e))?;
-    let body = root.titled(title, (FAMILY, 24)).map_err(|e| failed(&e))?;
+    let (upper, footer) = root.split_vertically(height - CAPTION_HEIGHT);
+    draw_caption(&footer, &super::caption::of_this_run()).map_err(|e| failed(&e))?;
+    let body = upper.titled(title, (FAMILY, 24)).map_err(|e| failed(&e))?;
 
     for (panel, h) in body.split_evenly((histograms.len(), 1)).iter().zip(histograms) {
         let tallest = h.counts.iter().copied().max().unwrap_or(0).max(1);
@@ -80,6 +84,27 @@ pub fn write_png(path: &Path, title: &str, histograms: &[Histogram]) -> Result<(
 
     root.present().map_err(|e| failed(&e))?;
     Ok(())
+}
+
+/// The caption in small grey type at the left of the footer, cut short with "..." where it would run off the picture
+pub(super) fn draw_caption(footer: &DrawingArea<BitMapBackend, Shift>, text: &str) -> Result<(), String> {
+    let style = TextStyle::from((FAMILY, 12).into_font()).color(&RGBColor(90, 90, 90));
+    let room = footer.dim_in_pixel().0.saturating_sub(16);
+    let fits = |t: &str| footer.estimate_text_size(t, &style).map(|(width, _)| width <= room).unwrap_or(false);
+
+    footer.draw_text(&cut_to_fit(text, fits), &style, (8, 5)).map_err(|e| e.to_string())
+}
+
+/// The text, or its longest start that fits with "..." after it
+pub(super) fn cut_to_fit(text: &str, fits: impl Fn(&str) -> bool) -> String {
+    if fits(text) {
+        return text.to_string();
+    }
+    let mut chars: Vec<char> = text.chars().collect();
+    while !chars.is_empty() && !fits(&format!("{}...", chars.iter().collect::<String>())) {
+        chars.pop();
+    }
+    format!("{}...", chars.iter().collect::<String>())
 }
 
 /// Label, with the points outside the edges so that none goes unseen

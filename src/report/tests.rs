@@ -1,4 +1,4 @@
-use super::plot::read_font;
+use super::plot::{cut_to_fit, read_font};
 use super::*;
 use std::path::PathBuf;
 
@@ -222,7 +222,7 @@ fn png_signature_and_size() {
     let width = u32::from_be_bytes(bytes[16..20].try_into().unwrap());
     let height = u32::from_be_bytes(bytes[20..24].try_into().unwrap());
     assert_eq!(width, 800);
-    assert_eq!(height, 40 + 2 * 260);
+    assert_eq!(height, 40 + 2 * 260 + 24);
 }
 
 #[test]
@@ -234,6 +234,14 @@ fn unwritable_files_fail() {
     assert!(error_of(write_png(&png_path, "delay", &[h])).contains("no-such-folder/histograms.png"));
     assert!(write_csv(&scratch("empty.csv"), &[]).is_err());
     assert!(write_png(&scratch("empty.png"), "none", &[]).is_err());
+}
+
+#[test]
+fn long_caption_cut() {
+    let room = |text: &str| text.chars().count() <= 20;
+    assert_eq!(cut_to_fit("commit c4950b2, necrun", room), "commit c4950b2, n...");
+    assert_eq!(cut_to_fit("commit c4950b2", room), "commit c4950b2");
+    assert_eq!(cut_to_fit("commit c4950b2", |_| false), "...");
 }
 
 #[test]
