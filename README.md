@@ -16,6 +16,10 @@ On a fresh machine of this project's kind two commands do all the set-up:
 | `make run` | builds necrun and runs the main job: sg13g2_dfrbp_1 at tt, extracted, crunched at 8 ps and characterised, into `build/lib/tt/sg13g2_dfrbp_1.lib` |
 | `make test` | builds, runs the unit and integration tests, the CI sample (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, each characterised crunched at 8 ps and compared with its full extraction, and the setup-hold contour of sg13g2_dfrbp_1), the transient budget and `signoff run signoff/necrun.toml` |
 
+`make build` and `make run` leave the binary at `build/target/release/necrun`. The commands
+below are run from the project root with that binary, or through the make targets of the same
+names.
+
 `PDK_ROOT` must name the folder that holds `ihp-sg13g2`. The Rust toolchain is the machine's
 (`RUSTUP_HOME=/root/.rustup`). Crates are fetched into `build/cargo`, and every build is `--locked`.
 CI runs `.ci/run`, which installs what is missing, calls `make test` and prints `signoff/pending`.
@@ -32,7 +36,7 @@ last line decides: only `SIGNOFF PASS` is signed off. What is not met or not bui
 | step | command | writes |
 |---|---|---|
 | extract | `necrun extract CELL` | `build/extract/CELL.spice` |
-| crunch | `necrun crunch IN --tau 8ps --fill 0 -o OUT` | crunched netlist, step table on stdout |
+| crunch | `necrun crunch IN --tau 8ps --fill 0 -o OUT` | crunched netlist whose title line gives τ, fill-in, port load and the necrun version, step table on stdout |
 | characterise | `necrun char CELL --corner tt --netlist crunched [--constraints]` | `build/lib/tt/CELL.lib`, CSV and a summary in `build/char/CELL/tt/crunched/`; with `--constraints` also setup and hold tables of the data pin |
 | library | `necrun library --corner tt [--cells A,B]` | every cell of `cells/` through the three steps above, with a summary of the cells left out |
 | compare | `necrun compare CELL --tau 1ps,8ps [--sweep 15ps,30ps]` | crunched netlists against the full extraction in ngspice: error histograms (text, `histograms.csv`, `histograms.png`), every point in `points.csv` and a summary in `build/compare/CELL/tt/` |
@@ -41,11 +45,22 @@ last line decides: only `SIGNOFF PASS` is signed off. What is not met or not bui
 | Elmore delay | `necrun elmore NET --root S --rd 100 [--spice]` | per-sink tree formula, path sum and first moment, and ngspice's 50 % delays |
 | fidelity study | `necrun study --seed 1 --nets 100 --pins 4,5,7,9,17` | SPICE-to-Elmore ratios and rank differences of random spanning-tree nets |
 
+The steps read each other's files, and `compare` and `contour` do not run the earlier steps
+themselves. `necrun compare CELL` reads the full extraction `build/extract/CELL.spice`, so
+`necrun extract CELL` must have run first. `necrun contour CELL` reads that file and the crunched
+netlist `build/crunched/CELL.spice`, which `make crunch CELL=CELL` writes with `necrun crunch`. A
+missing netlist fails the command with the step to run, and `make extract crunch contour CELL=CELL`
+runs all three in order.
+
 `necrun compare` crunches the full extraction at each τ and runs clock-to-Q of every arc on the
 kit's 7 × 7 grid, in every side state, on the full and each crunched netlist. Delay, transition and
 the stage delays of every inner net (50 % crossings at the net's root, timed from the last input
 edge before them) must agree within 5 % or 2 ps, whichever is larger. A point beyond that bound,
-a failed run, or a crossing that only one netlist has fails the command. τ values given with
+a failed run, or a crossing that only one netlist has fails the command. The text histograms of
+each τ are fitted to its errors. Their bin width is the smallest of the 1, 2, 2.5, 5 series (at
+least 0.001 ps) that covers the errors in at most 20 bins, which gives 10 to 20 bins where they spread over
+0.2 ps or more. A τ whose
+crunched netlist equals that of an earlier τ is printed as one line instead. τ values given with
 `--sweep` are run at the nominal point (slew 0.0966 ns, 0.0234 pF) and reported only, with the τ at
 which each figure first leaves its bound. The summary also gives the ngspice time of both
 netlists and the Elmore rank fidelity of each net's sinks. `make compare-all` runs all six cells at
@@ -109,4 +124,6 @@ for reading the kit's Liberty header, and plotters for the PNG histograms and co
 registry as named. plotters is built without default features (bitmap backend, PNG encoder and
 ab_glyph), so it needs no system library. Its text is set in DejaVu Sans, read at run time from
 `/usr/share/fonts/truetype/dejavu/DejaVuSans.ttf` (Debian's fonts-dejavu-core, which `.ci/run`
-installs when it is missing); a missing font fails the plot.
+installs when it is missing); a missing font fails the plot. Every PNG carries a caption with the
+commit of the working copy (`git rev-parse --short HEAD`, marked when tracked files differ from it,
+or "commit unknown" without git or a repository) and the command that wrote it.

@@ -1,6 +1,6 @@
 # Crunched against full netlists at tt
 
-`make compare-all WORKERS=6` ran `necrun compare CELL --tau 1ps,8ps --sweep 20ps,30ps,100ps` on all six cells on 2026-12-20, on the tree of the commit that adds this report, at tt (mos_tt, 1.20 V, 25 °C). Each cell was extracted again, and its full extraction was crunched at every τ with a = 0 and a 0.3 pF port load. Clock-to-Q of every arc, in every side state, was simulated on the kit's 7 × 7 grid on the full netlist and on each crunched netlist of `--tau`. The runs of an earlier `make compare-all` and of two single-cell runs on the same code were taken from the result cache, so the summaries of this run report few transients of their own (4 to 16 a cell). Every figure below is in `build/compare/CELL/tt/summary.txt` of that run.
+`make compare-all WORKERS=6` ran `necrun compare CELL --tau 1ps,8ps --sweep 20ps,30ps,100ps` on all six cells on 2026-12-20, on the tree of commit d331eab, which adds this report, at tt (mos_tt, 1.20 V, 25 °C). Each cell was extracted again, and its full extraction was crunched at every τ with a = 0 and a 0.3 pF port load. Clock-to-Q of every arc, in every side state, was simulated on the kit's 7 × 7 grid on the full netlist and on each crunched netlist of `--tau`. The runs of an earlier `make compare-all` and of two single-cell runs on the same code were taken from the result cache, so the summaries of this run report few transients of their own (4 to 16 a cell). Every figure below is in `build/compare/CELL/tt/summary.txt` of that run.
 
 A point passes when the crunched figure is within 5 % of the full one or 2 ps, whichever is larger. The figures are delay and transition (cell_rise, cell_fall, rise_transition, fall_transition) and the stage delays. A stage delay is a 50 % crossing of an inner net at its root node, timed from the last input edge before it, and it is paired with the crossing of the same net, after the same input edge and with the same count on the other netlist. Every point of all six cells passed at 1 ps and at 8 ps.
 

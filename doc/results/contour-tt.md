@@ -1,6 +1,6 @@
 # Setup-hold contours at tt
 
-We traced the setup-hold contours of sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt (mos_tt, 1.20 V, 25 °C) on the full extraction and on the netlist crunched at τ = 8 ps, built their setup and hold tables on the crunched netlist, and traced the kit's plain netlist on the kit's 4 × 4 constraint index as the check of the bench against the kit. Q carries 23.4 fF, and p = 0.10 for every netlist. The runs were made on 2026-12-20 with the code of the commit that adds this report, on six workers, the cache holding earlier runs of the same code where a deck was the same.
+We traced the setup-hold contours of sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt (mos_tt, 1.20 V, 25 °C) on the full extraction and on the netlist crunched at τ = 8 ps, built their setup and hold tables on the crunched netlist, and traced the kit's plain netlist on the kit's 4 × 4 constraint index as the check of the bench against the kit. Q carries 23.4 fF, and p = 0.10 for every netlist. The runs were made on 2026-12-20 with the code of commit edb8e7c, which adds this report, on six workers, the cache holding earlier runs of the same code where a deck was the same.
 
 | run | command | transients | wall time |
 |---|---|---|---|
@@ -48,7 +48,11 @@ The largest shift of the latch is −1.125 ps (falling capture at 30°). Every t
 
 ![Contours of sg13g2_dfrbp_1](contour-sg13g2_dfrbp_1-tt.png)
 
+This picture is the `contour.png` written by `necrun contour sg13g2_dfrbp_1 --plain --workers 6` of the table above, on the code of commit edb8e7c.
+
 ![Contours of sg13g2_dlhq_1](contour-sg13g2_dlhq_1-tt.png)
+
+This picture is the `contour.png` written by `necrun contour sg13g2_dlhq_1 --plain --workers 6` of the table above, on the code of commit edb8e7c. Both pictures predate the caption that the PNG writers now put under every picture.
 
 ### Unseen skews
 
@@ -83,6 +87,8 @@ Our bench reproduces the kit's setup and hold on the kit's plain netlist within 
 necrun's own median on our index and the median that `necrun kit-compare` takes of signoff's comparison agree to the last digit on both cells. Signoff's comparison of sg13g2_dfrbp_1 puts our setup 86.5 ps above the kit's at the median (27.7 to 194.6 ps) and our hold 42.8 ps below it. On sg13g2_dlhq_1 setup is 12.6 ps above at the median and hold 1.6 ps, with a tail down to −606 ps from the first data-slew interval above.
 
 ![Setup and hold against the kit](kit-constraints-tt.png)
+
+This picture is the `histograms.png` written by `make kit-compare` (`necrun kit-compare build/signoff/necrun-constraints/models/reference.tt.csv --out build/kit-compare`) on the code of commit edb8e7c.
 
 The shift is not the wire resistance. We crunched the full extraction at τ = 10 ns (`necrun crunch --tau 10ns`), which leaves no resistor at all, and ran `necrun contour` on it in a scratch copy of the project. It gives the same setup at 0° on sg13g2_dfrbp_1 as the netlist crunched at 8 ps (176.854 ps both, against 177.604 ps on the full netlist), and clock-to-Q within 0.04 ps (301.164 ps against 301.196 ps). So the shift comes from what that netlist keeps of the extraction: the wiring capacitance and the devices as drawn, with their own junction areas and perimeters.
 

@@ -8,6 +8,8 @@ necrun study --seed 1 --nets 100 --pins 4,5,7,9,17
 
 which writes the nets, `sinks.csv` (one row a sink, with both delays, the ratio and both ranks) and `tables.md` into `build/study/`. The run took 81 s of wall time with 8 ngspice workers and 488 s of CPU time. The CI sample (`--seed 1 --nets 3 --pins 4,17 --workers 1`, run by `tests/study.rs`) took 5.4 s on one core.
 
+This report was added by commit f7236cd on 2026-12-19, and its runs came from the code as of that commit. The history names no other commit for them.
+
 ## Set-up
 
 The technology is the one of the paper's footnote 2:

@@ -1,6 +1,6 @@
 # Flops and latches at tt
 
-`necrun library --cells sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_dfrbpq_1,sg13g2_dlhq_1,sg13g2_dllrq_1 --workers 8` built five cells from commit 856eb07 on 2026-12-20: Magic extraction of every net, crunch at t = 8 ps and a = 0 with a 0.3 pF port load, and characterisation of the crunched netlists at tt (mos_tt, 1.20 V, 25 °C). The scan flop sg13g2_sdfbbp_1 was built the same way later that day with its side states (`necrun library --cells sg13g2_sdfbbp_1 --workers 6`, 690 transients), on the tree of the commit that adds `necrun compare`. Its Yosys step failed in that run and was run again by `necrun char` once the scan flop's instance check was in place, with every point from the cache. `signoff run signoff/library.toml` then judged the six libraries and ended in `SIGNOFF PASS`.
+`necrun library --cells sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_dfrbpq_1,sg13g2_dlhq_1,sg13g2_dllrq_1 --workers 8` built five cells from commit 856eb07 on 2026-12-20: Magic extraction of every net, crunch at t = 8 ps and a = 0 with a 0.3 pF port load, and characterisation of the crunched netlists at tt (mos_tt, 1.20 V, 25 °C). The scan flop sg13g2_sdfbbp_1 was built the same way later that day with its side states (`necrun library --cells sg13g2_sdfbbp_1 --workers 6`, 690 transients), on the tree of commit 54fbb6e, which adds `necrun compare`. Its Yosys step failed in that run and was run again by `necrun char` once the scan flop's instance check was in place, with every point from the cache. `signoff run signoff/library.toml` then judged the six libraries and ended in `SIGNOFF PASS`.
 
 | check | result |
 |---|---|
