@@ -11,6 +11,7 @@ pub mod liberty;
 pub mod library;
 pub mod measure;
 pub mod netlist;
+pub mod outputs;
 pub mod rc;
 pub mod report;
 pub mod spice;
