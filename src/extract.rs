@@ -2,6 +2,7 @@
 
 use crate::kit::Kit;
 use crate::netlist::{self, Element, Netlist, Subckt};
+use crate::outputs::Outputs;
 use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet, HashMap, HashSet};
 use std::fmt::Write;
@@ -58,8 +59,10 @@ impl std::fmt::Display for NetCounts {
 }
 
 pub fn run(args: &ExtractArgs) -> Result<()> {
-    let kit = Kit::from_env()?;
-    let summary = extract(&kit, &args.cell, &args.out, &args.run_dir)?;
+    crate::outputs::check_name("cell", &args.cell)?;
+    let mut outputs = Outputs::file(args.out.join(format!("{}.spice", args.cell)))?;
+    let result = Kit::from_env().and_then(|kit| extract(&kit, &args.cell, &args.out, &args.run_dir, &mut outputs));
+    let summary = outputs.finish(result)?;
     println!(
         "{}: {} devices ({} fingers, as the kit), {} resistors, {} capacitors, {}, {:.1} KB in {}",
         summary.cell,
@@ -74,8 +77,11 @@ pub fn run(args: &ExtractArgs) -> Result<()> {
     Ok(())
 }
 
-/// Extracts one cell into OUT/CELL.spice and checks it against the kit netlist.
-pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path) -> Result<Summary> {
+/// Extracts one cell into OUT/CELL.spice, CELL as given, and checks it against the kit netlist.
+/// The netlist is claimed in `outputs` and stays there until they are committed.
+pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path, outputs: &mut Outputs) -> Result<Summary> {
+    let path = out.join(format!("{cell}.spice"));
+
     // PREFLIGHT
     let magic = find_program("magic").context("magic not found on PATH")?;
     for (what, path) in [
@@ -160,24 +166,17 @@ pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path) -> Result<Summ
     // WRITE
     let text = netlist::write_netlist(&extracted);
     check_size(text.len()).with_context(|| format!("{cell} (Magic's output is {})", raw_path.display()))?;
-    std::fs::create_dir_all(out).with_context(|| format!("creating {}", out.display()))?;
-    let path = out.join(format!("{cell}.spice"));
-    std::fs::write(&path, &text).with_context(|| format!("writing {}", path.display()))?;
+    let partial = outputs.claim(&path)?;
+    std::fs::write(&partial, &text).with_context(|| format!("writing {}", partial.display()))?;
 
     // CHECK THE WRITTEN FILE
-    let reread = netlist::parse_file(&path);
+    let reread = netlist::parse_file(&partial);
     let written = reread.as_ref().map_err(|e| anyhow::anyhow!("{e:#}")).and_then(|n| {
         let subckt = check_extracted(kit_cell, n)?;
         check_resistance(subckt)?;
         Ok(subckt)
     });
-    let written = match written {
-        Ok(subckt) => subckt,
-        Err(error) => {
-            let _ = std::fs::remove_file(&path);
-            return Err(error.context(format!("{cell}: extracted netlist removed, Magic's output is {}", raw_path.display())));
-        }
-    };
+    let written = written.map_err(|error| error.context(format!("{cell}: extracted netlist removed, Magic's output is {}", raw_path.display())))?;
 
     let count = |f: fn(&Element) -> bool| written.elements.iter().filter(|e| f(e)).count();
     Ok(Summary {

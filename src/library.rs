@@ -1,6 +1,7 @@
 //! Every cell of cells/ through extraction, crunch and characterisation at one corner.
 
-use anyhow::{bail, Result};
+use crate::outputs::Outputs;
+use anyhow::{anyhow, bail, Result};
 use std::path::{Path, PathBuf};
 
 #[derive(Debug, Clone, clap::Args)]
@@ -32,12 +33,31 @@ pub fn cell_names(root: &Path) -> Result<Vec<String>> {
     Ok(names)
 }
 
-/// One cell through the three steps; the first failing step ends it
+/// One cell through the three steps. The first failing step ends it, and the outputs of the
+/// steps after it fail with it, so that no earlier crunched netlist or Liberty stays behind.
 fn build(root: &Path, cell: &str, args: &LibraryArgs, method: &crate::config::Method) -> Result<()> {
-    let extract = crate::extract::ExtractArgs { cell: cell.to_string(), out: root.join("build/extract"), run_dir: root.join("build/run/extract") };
-    crate::extract::run(&extract)?;
+    let crunched = root.join("build/crunched").join(format!("{cell}.spice"));
+    let later = |step: &str, error: anyhow::Error, crunch: bool| -> anyhow::Error {
+        let reason = format!("{step} of {cell} failed: {error:#}");
+        let mut problems = Vec::new();
+        if crunch {
+            if let Err(cleanup) = Outputs::file(&crunched).and_then(|o| o.fail(&reason)) {
+                problems.push(format!("{cleanup:#}"));
+            }
+        }
+        if let Err(cleanup) = crate::char::run::outputs(root, cell, &args.corner, "crunched").and_then(|(o, _)| o.fail(&reason)) {
+            problems.push(format!("{cleanup:#}"));
+        }
+        if problems.is_empty() {
+            error
+        } else {
+            anyhow!("{error:#}; the outputs of the later steps were not cleared: {}", problems.join("; "))
+        }
+    };
 
-    std::fs::create_dir_all(root.join("build/crunched"))?;
+    let extract = crate::extract::ExtractArgs { cell: cell.to_string(), out: root.join("build/extract"), run_dir: root.join("build/run/extract") };
+    crate::extract::run(&extract).map_err(|e| later("extraction", e, true))?;
+
     let crunch = crate::rc::CrunchArgs {
         input: root.join("build/extract").join(format!("{cell}.spice")),
         tau: method.crunch.tau.clone(),
@@ -47,9 +67,9 @@ fn build(root: &Path, cell: &str, args: &LibraryArgs, method: &crate::config::Me
         trace: false,
         ticer_only: false,
         cell: Some(root.join("cells").join(format!("{cell}.toml"))),
-        output: root.join("build/crunched").join(format!("{cell}.spice")),
+        output: crunched.clone(),
     };
-    crate::rc::run(&crunch)?;
+    crate::rc::run(&crunch).map_err(|e| later("crunch", e, false))?;
 
     let char = crate::char::CharArgs { cell: cell.to_string(), corner: args.corner.clone(), netlist: "crunched".into(), workers: args.workers, retry_failed: false, constraints: args.constraints.iter().any(|c| c == cell) };
     crate::char::run(&char)

@@ -1,16 +1,15 @@
 use super::offgrid::{self, Miss};
 use super::run::{Characterised, Context, TABLE_NAMES};
+use crate::outputs::Outputs;
 use anyhow::Result;
 use std::fmt::Write as _;
 
-/// CSV files and a summary of one characterisation in build/char/CELL/CORNER/NETLIST
-pub fn write(ctx: &Context, result: &Characterised) -> Result<()> {
-    let dir = ctx.out_dir();
-    std::fs::create_dir_all(&dir)?;
+/// CSV files and a summary of one characterisation, claimed in its output folder build/char/CELL/CORNER/NETLIST
+pub fn write(ctx: &Context, result: &Characterised, outputs: &mut Outputs) -> Result<()> {
     let unit_ps = ctx.header.time_unit_s * 1e12;
 
     // GRID
-    let mut grid = csv::Writer::from_path(dir.join("grid.csv"))?;
+    let mut grid = csv::Writer::from_path(outputs.path("grid.csv")?)?;
     grid.write_record(["output", "table", "slew", "load", "value"])?;
     for (arc, tables) in &result.tables {
         let label = arc.label();
@@ -25,7 +24,7 @@ pub fn write(ctx: &Context, result: &Characterised) -> Result<()> {
     grid.flush()?;
 
     // OFF-GRID POINTS
-    let mut off = csv::Writer::from_path(dir.join("offgrid.csv"))?;
+    let mut off = csv::Writer::from_path(outputs.path("offgrid.csv")?)?;
     off.write_record(["table", "index_1", "index_2", "simulated", "interpolated", "error_ps", "bound_ps", "pass"])?;
     let constraint_misses = result.constraints.as_ref().map(|c| c.offgrid.as_slice()).unwrap_or(&[]);
     for miss in result.offgrid.iter().chain(constraint_misses) {
@@ -43,7 +42,7 @@ pub fn write(ctx: &Context, result: &Characterised) -> Result<()> {
     off.flush()?;
 
     // CAPACITANCE
-    let mut caps = csv::Writer::from_path(dir.join("pincap.csv"))?;
+    let mut caps = csv::Writer::from_path(outputs.path("pincap.csv")?)?;
     caps.write_record(["pin", "rise_ff", "fall_ff"])?;
     for (pin, cap) in &result.caps {
         caps.write_record([pin.clone(), format!("{:.5}", cap.rise * 1e15), format!("{:.5}", cap.fall * 1e15)])?;
@@ -54,7 +53,7 @@ pub fn write(ctx: &Context, result: &Characterised) -> Result<()> {
     if let Some(constraints) = &result.constraints {
         let kind = super::setuphold::Kind::of(&ctx.cell)?;
         let data = ctx.cell.data_pin().map(|p| p.name.clone()).unwrap_or_default();
-        let mut csv = csv::Writer::from_path(dir.join("constraints.csv"))?;
+        let mut csv = csv::Writer::from_path(outputs.path("constraints.csv")?)?;
         csv.write_record(["table", "data_slew", "clock_slew", "value", "grid", "transients"])?;
         for solved in &constraints.solved {
             let on_grid = constraints.data_slews.contains(&solved.data_slew) && constraints.clock_slews.contains(&solved.clock_slew);
@@ -72,7 +71,7 @@ pub fn write(ctx: &Context, result: &Characterised) -> Result<()> {
         csv.flush()?;
     }
 
-    std::fs::write(dir.join("summary.txt"), summary(ctx, result))?;
+    outputs.write("summary.txt", summary(ctx, result))?;
     Ok(())
 }
 

@@ -9,6 +9,7 @@ use crate::cell::Cell;
 use crate::config::{self, Corner, Method};
 use crate::kit::Kit;
 use crate::liberty::{self, CellModel, Header, PinModel, StateGroup, Table, TimingGroup};
+use crate::outputs::Outputs;
 use crate::spice::{Bench, Engine, EngineConfig, MeasureError, Outcome, Point, Waves};
 use anyhow::{anyhow, bail, Context as _, Result};
 use std::collections::HashMap;
@@ -657,15 +658,37 @@ pub fn record_count_as(root: &Path, ctx: &Context, name: &str, count: u64) -> Re
     Ok(())
 }
 
+/// Outputs of one characterisation: its output folder and the Liberty of the cell
+pub fn outputs(root: &Path, cell: &str, corner: &str, netlist: &str) -> Result<(Outputs, PathBuf)> {
+    crate::outputs::check_name("cell", cell)?;
+    crate::outputs::check_name("corner", corner)?;
+    if !matches!(netlist, "full" | "crunched") {
+        bail!("netlist must be full or crunched, not {netlist}");
+    }
+    let mut outputs = Outputs::folder(root.join("build/char").join(cell).join(corner).join(netlist))?;
+    let lib_path = root.join("build/lib").join(corner).join(format!("{cell}.lib"));
+    if let Err(error) = outputs.claim(&lib_path) {
+        let error = error.context(format!("no Liberty of {cell} can be written"));
+        return Err(outputs.finish::<()>(Err(error)).unwrap_err());
+    }
+    Ok((outputs, lib_path))
+}
+
 pub fn run(args: &CharArgs) -> Result<()> {
     let root = std::env::current_dir()?;
     if !root.join("necrun.toml").exists() {
         bail!("run necrun char from the project root (no necrun.toml in {})", root.display());
     }
-    let ctx = Context::new(&root, &args.cell, &args.corner, &args.netlist, args.workers, args.retry_failed)?;
+    let (mut outputs, lib_path) = outputs(&root, &args.cell, &args.corner, &args.netlist)?;
+    let result = run_into(&root, args, &mut outputs, &lib_path);
+    outputs.finish(result)
+}
+
+fn run_into(root: &Path, args: &CharArgs, outputs: &mut Outputs, lib_path: &Path) -> Result<()> {
+    let ctx = Context::new(root, &args.cell, &args.corner, &args.netlist, args.workers, args.retry_failed)?;
     let result = characterise(&ctx, args.constraints);
     let count = ctx.engine.transient_count();
-    record_count(&root, &ctx, count)?;
+    record_count(root, &ctx, count)?;
     let result = match result {
         Ok(result) => result,
         Err(error) => {
@@ -673,41 +696,39 @@ pub fn run(args: &CharArgs) -> Result<()> {
             return Err(error);
         }
     };
-    super::report::write(&ctx, &result)?;
+    super::report::write(&ctx, &result, outputs)?;
+    outputs.note(super::report::summary(&ctx, &result));
 
-    let lib_dir = root.join("build/lib").join(&ctx.corner.name);
-    let lib_path = lib_dir.join(format!("{}.lib", ctx.cell.name));
+    let lib_dir = lib_path.parent().unwrap_or(root);
     let constraint_misses: &[Miss] = result.constraints.as_ref().map(|c| c.offgrid.as_slice()).unwrap_or(&[]);
     let worst = offgrid::worst(&result.offgrid).cloned();
     let constraint_worst = offgrid::worst(constraint_misses).cloned();
     let offgrid_pass = result.offgrid.iter().all(Miss::passes);
     let constraint_offgrid_pass = constraint_misses.iter().all(Miss::passes);
     let crosscheck_pass = result.crosscheck.passes();
+    let mut study = None;
     if offgrid_pass && crosscheck_pass {
         let model = cell_model(&ctx, &result)?;
         liberty::check_cell(&model)?;
         let library = format!("necrun_{}_{}", ctx.corner.name, ctx.cell.name);
         let command = format!("necrun char {} --corner {} --netlist {}{}", ctx.cell.name, ctx.corner.name, ctx.netlist_kind, if args.constraints { " --constraints" } else { "" });
-        std::fs::create_dir_all(&lib_dir)?;
-        std::fs::write(&lib_path, liberty::write_library_made_by(&command, &ctx.header, &library, &[model])).with_context(|| format!("cannot write {}", lib_path.display()))?;
-        println!("wrote {}", lib_path.display());
+        let partial = outputs.claim(lib_path)?;
+        std::fs::write(&partial, liberty::write_library_made_by(&command, &ctx.header, &library, &[model])).with_context(|| format!("cannot write {}", partial.display()))?;
         if result.constraints.is_some() && !constraints_written(&result) {
             // the whole cell with the setup and hold left out, for the kit comparison of signoff/necrun-constraints.toml
-            let study = ctx.out_dir().join(format!("{}.constraints.lib", ctx.cell.name));
             let model = cell_model_with(&ctx, &result, true)?;
             liberty::check_cell(&model)?;
-            std::fs::write(&study, liberty::write_library_made_by(&command, &ctx.header, &library, &[model])).with_context(|| format!("cannot write {}", study.display()))?;
-            println!("wrote {} with setup and hold, outside the written library", study.display());
+            let name = format!("{}.constraints.lib", ctx.cell.name);
+            outputs.write(&name, liberty::write_library_made_by(&command, &ctx.header, &library, &[model]))?;
+            study = Some(ctx.out_dir().join(name));
         }
-        match liberty::yosys_check(&lib_path, &ctx.cell.name).with_context(|| format!("Yosys on {}", ctx.cell.name))? {
+        match liberty::yosys_check(&partial, &ctx.cell.name).with_context(|| format!("Yosys on {}", ctx.cell.name))? {
             liberty::YosysCheck::Mapped => println!("Yosys maps a design onto {}", ctx.cell.name),
             liberty::YosysCheck::Instantiated => println!(
                 "Yosys reads a design that instantiates {}; dfflibmap maps no cell whose next_state names several pins, so mapping is not tried",
                 ctx.cell.name
             ),
         }
-    } else if lib_path.exists() {
-        std::fs::remove_file(&lib_path)?;
     }
     println!("transients: {count}");
     if let Some(worst) = worst {
@@ -734,7 +755,11 @@ pub fn run(args: &CharArgs) -> Result<()> {
         bail!("delay differs from ngspice's own measure by {:.3} ps; {} is left out", result.crosscheck.difference_ps(), ctx.cell.name);
     }
     if !constraint_offgrid_pass {
-        bail!("the off-grid check of the constraint tables missed; setup and hold of {} are left out of {}", ctx.cell.name, lib_dir.display());
+        bail!("the off-grid check of the constraint tables missed; {} is left out of {}", ctx.cell.name, lib_dir.display());
+    }
+    println!("wrote {}", lib_path.display());
+    if let Some(study) = study {
+        println!("wrote {} with setup and hold, outside the written library", study.display());
     }
     Ok(())
 }

@@ -7,6 +7,7 @@ use crate::measure::Edge;
 use crate::char::run::{self, Context, Plan, TimingArc};
 use crate::config::{quantity, Method};
 use crate::netlist::{parse_file, write_netlist, Element, Netlist, Subckt};
+use crate::outputs::Outputs;
 use crate::rc::graph::{Class, Graph};
 use crate::rc::{self, Roles, Settings};
 use crate::report;
@@ -452,11 +453,16 @@ pub fn fidelity(tau: &str, subckt: &Subckt, roles: &Roles, probes: &Probes, spic
 
 // COMMAND
 
-fn crunch_to(full: &Subckt, roles: &Roles, method: &Method, tau: &str, path: &Path) -> Result<rc::CrunchReport> {
+fn tau_seconds(tau: &str) -> Result<f64> {
     let seconds = quantity(tau).with_context(|| format!("--tau {tau}"))?;
     if !tau.trim().to_ascii_lowercase().ends_with('s') {
         bail!("tau '{tau}' must carry its unit, for example 8ps");
     }
+    Ok(seconds)
+}
+
+fn crunch_to(full: &Subckt, roles: &Roles, method: &Method, tau: &str, path: &Path) -> Result<rc::CrunchReport> {
+    let seconds = tau_seconds(tau)?;
     let settings = Settings { tau: seconds, fill: method.crunch.fill, port_load: quantity(&method.crunch.port_load)?, max_shorts: None };
     let report = rc::crunch_subckt(full, roles, &settings)?;
     let netlist = Netlist { title: Some(format!("{} crunched at {tau} by necrun compare", full.name)), subckts: vec![report.subckt.clone()], top: Vec::new() };
@@ -473,6 +479,15 @@ pub fn run(args: &CompareArgs) -> Result<()> {
     if !root.join("necrun.toml").exists() {
         bail!("run necrun compare from the project root (no necrun.toml in {})", root.display());
     }
+    crate::outputs::check_name("cell", &args.cell)?;
+    crate::outputs::check_name("corner", &args.corner)?;
+    let mut outputs = Outputs::folder(root.join("build/compare").join(&args.cell).join(&args.corner))?;
+    let result = run_into(&root, args, &mut outputs);
+    outputs.finish(result)
+}
+
+fn run_into(root: &Path, args: &CompareArgs, outputs: &mut Outputs) -> Result<()> {
+    let root = root.to_path_buf();
     if args.tau.is_empty() {
         bail!("--tau needs at least one crunch time");
     }
@@ -482,8 +497,7 @@ pub fn run(args: &CompareArgs) -> Result<()> {
     let full_path = run::netlist_path(&root, &cell.name, "full")?;
     let parsed = parse_file(&full_path)?;
     let full = parsed.subckt(&cell.name).ok_or_else(|| anyhow!("{} has no subcircuit {}", full_path.display(), cell.name))?.clone();
-    let out = root.join("build/compare").join(&cell.name).join(&args.corner);
-    std::fs::create_dir_all(&out)?;
+    let out = root.join("build/compare").join(&args.cell).join(&args.corner);
 
     // CRUNCHED NETLISTS
     let probes = probes(&full, &roles)?;
@@ -496,7 +510,9 @@ pub fn run(args: &CompareArgs) -> Result<()> {
         if args.tau[..].iter().chain(&args.sweep).take(k).any(|t| t == tau) {
             bail!("tau {tau} is given twice");
         }
-        let mut path = out.join(format!("tau{tau}.spice"));
+        // checked before it names a file
+        tau_seconds(tau)?;
+        let mut path = outputs.path(&format!("tau{tau}.spice"))?;
         let report = crunch_to(&full, &roles, &method, tau, &path)?;
 
         // a netlist equal to an earlier one is simulated on that one's file, so its runs come from the cache
@@ -567,7 +583,7 @@ pub fn run(args: &CompareArgs) -> Result<()> {
     }
 
     // POINTS CSV
-    let mut csv = csv::Writer::from_path(out.join("points.csv"))?;
+    let mut csv = csv::Writer::from_path(outputs.path("points.csv")?)?;
     csv.write_record(["tau", "figure", "arc", "table", "slew", "load", "full_ps", "crunched_ps", "error_ps", "bound_ps", "pass"])?;
     for p in &pairs {
         csv.write_record([
@@ -625,8 +641,8 @@ pub fn run(args: &CompareArgs) -> Result<()> {
             );
         }
     }
-    report::write_csv(&out.join("histograms.csv"), &histograms)?;
-    report::write_png(&out.join("histograms.png"), &format!("{} at {}: crunched less full", cell.name, args.corner), &histograms)?;
+    report::write_csv(&outputs.path("histograms.csv")?, &histograms)?;
+    report::write_png(&outputs.path("histograms.png")?, &format!("{} at {}: crunched less full", cell.name, args.corner), &histograms)?;
 
     // LARGEST LOAD
     let _ = writeln!(summary, "\nworst error in the largest-load column, ps");
@@ -717,7 +733,7 @@ pub fn run(args: &CompareArgs) -> Result<()> {
         }
         let _ = writeln!(summary, "{line}");
     }
-    let mut fidelity_csv = csv::Writer::from_path(out.join("fidelity.csv"))?;
+    let mut fidelity_csv = csv::Writer::from_path(outputs.path("fidelity.csv")?)?;
     fidelity_csv.write_record(["tau", "net", "sinks", "mean_rank_difference", "slowest_rank_difference"])?;
     for r in &rows {
         fidelity_csv.write_record([r.tau.clone(), r.net.clone(), r.sinks.to_string(), format!("{:.4}", r.all), format!("{:.4}", r.slowest)])?;
@@ -726,9 +742,9 @@ pub fn run(args: &CompareArgs) -> Result<()> {
 
     let _ = writeln!(summary, "\n{crosscheck_line}");
     let _ = writeln!(summary, "transients {total_transients}");
-    std::fs::write(out.join("summary.txt"), &summary)?;
+    outputs.write("summary.txt", &summary)?;
+    outputs.note(summary.clone());
     println!("\n{summary}");
-    println!("wrote {}", out.display());
 
     // GATE
     let misses: Vec<&Pair> = pairs.iter().filter(|p| args.tau.contains(&p.tau) && !p.passes()).collect();
@@ -750,6 +766,7 @@ pub fn run(args: &CompareArgs) -> Result<()> {
             ps(w.bound)
         );
     }
+    println!("wrote {}", out.display());
     Ok(())
 }
 

@@ -13,6 +13,7 @@ use std::path::{Path, PathBuf};
 use crate::cell::Cell;
 use crate::config::quantity;
 use crate::netlist::{parse_file, write_netlist, Netlist, Subckt};
+use crate::outputs::Outputs;
 pub use elmore::{elmore, ElmoreRow};
 use graph::name_order;
 pub use plus::Short;
@@ -255,6 +256,12 @@ pub fn crunch_subckt(subckt: &Subckt, roles: &Roles, settings: &Settings) -> Res
 }
 
 pub fn run(args: &CrunchArgs) -> Result<()> {
+    let mut outputs = Outputs::file(&args.output)?;
+    let result = crunch_into(args, &mut outputs);
+    outputs.finish(result)
+}
+
+fn crunch_into(args: &CrunchArgs, outputs: &mut Outputs) -> Result<()> {
     let unit = |text: &str, letter: char, what: &str, example: &str| -> Result<f64> {
         if !text.trim().to_ascii_lowercase().ends_with(letter) {
             bail!("{what} '{text}' must carry its unit, for example {example}");
@@ -295,8 +302,8 @@ pub fn run(args: &CrunchArgs) -> Result<()> {
         println!("note: {note}");
     }
     let crunched = Netlist { title: netlist.title.clone(), subckts: vec![report.subckt], top: netlist.top.clone() };
-    std::fs::write(&args.output, write_netlist(&crunched))
-        .with_context(|| format!("cannot write {}", args.output.display()))?;
+    let partial = outputs.claim(&args.output)?;
+    std::fs::write(&partial, write_netlist(&crunched)).with_context(|| format!("cannot write {}", partial.display()))?;
     Ok(())
 }
 

@@ -1,6 +1,6 @@
 # Characterisation
 
-`necrun char CELL --corner tt --netlist crunched` simulates the cell with the kit's PSP models through the engine and writes one Liberty file a cell and corner in `build/lib/CORNER/`. Its CSV files and a summary go to `build/char/CELL/CORNER/NETLIST/`. Every number in the library comes from these runs. From the kit we take only the header of the Liberty of the same PVT (units, thresholds, the index grids), the LEF size and the netlist port order.
+`necrun char CELL --corner tt --netlist crunched` simulates the cell with the kit's PSP models through the engine and writes one Liberty file a cell and corner in `build/lib/CORNER/`. Its CSV files and a summary go to `build/char/CELL/CORNER/NETLIST/` when the run passes. A failed run leaves only `FAILED` there, with the reason and, when the tables were made, the summary. Every number in the library comes from these runs. From the kit we take only the header of the Liberty of the same PVT (units, thresholds, the index grids), the LEF size and the netlist port order.
 
 ## Clock-to-Q of a flop
 
@@ -125,9 +125,9 @@ The 0° ray gives setup and the 90° ray hold, each written at the passing end o
 | hold rise_constraint | B, its trailing edge rises | 90° |
 | hold fall_constraint | A, its trailing edge falls | 90° |
 
-The index starts from the kit's 4 × 4 with the points in `[contour] extra_data_slew` and `extra_clock_slew`, which the off-grid check added on sg13g2_dfrbp_1. The off-grid check then probes every interval midpoint, the last intervals included, at the table's interpolation plus and minus its bound (5 % of the interpolated value over 1.05, or 2 ps, whichever is larger, so that a boundary inside it is inside 5 % of itself). A point passes when it passes at the near end and fails at the far end. A point outside is bisected at that width and reported at its bracket's middle. Where points miss, the index gains lines as for the delay tables, at most three times. A table that still misses leaves setup and hold out of the written library, and the command fails after writing the rest of the cell.
+The index starts from the kit's 4 × 4 with the points in `[contour] extra_data_slew` and `extra_clock_slew`, which the off-grid check added on sg13g2_dfrbp_1. The off-grid check then probes every interval midpoint, the last intervals included, at the table's interpolation plus and minus its bound (5 % of the interpolated value over 1.05, or 2 ps, whichever is larger, so that a boundary inside it is inside 5 % of itself). A point passes when it passes at the near end and fails at the far end. A point outside is bisected at that width and reported at its bracket's middle. Where points miss, the index gains lines as for the delay tables, at most three times. A table that still misses fails the command, so the cell is left out of `build/lib` and its outputs are removed, as for a delay table.
 
-Setup and hold are written into the library only when their median error against the kit's tables is within 10 %, the specification's bound for an extracted netlist. The median is taken as signoff's reference check takes it, at our index points with the kit's tables interpolated there. Tables that are left out, by this rule or by the off-grid check, stay in `constraints.csv`, the whole cell with them is written to `build/char/CELL/CORNER/NETLIST/CELL.constraints.lib` for signoff's comparison with the kit (`signoff/necrun-constraints.toml`, `make kit-compare`), and the arcs stand in `signoff/pending` with their measured error.
+Setup and hold are written into the library only when their median error against the kit's tables is within 10 %, the specification's bound for an extracted netlist. The median is taken as signoff's reference check takes it, at our index points with the kit's tables interpolated there. Tables that are left out by this rule stay in `constraints.csv`, the whole cell with them is written to `build/char/CELL/CORNER/NETLIST/CELL.constraints.lib` for signoff's comparison with the kit (`signoff/necrun-constraints.toml`, `make kit-compare`), and the arcs stand in `signoff/pending` with their measured error.
 
 ### Contour and unseen skews
 
