@@ -19,6 +19,11 @@ SHELL := /bin/bash
 NECRUN := $(CARGO_TARGET_DIR)/release/necrun
 CARGO  := cargo
 
+# $(call logged,COMMAND,FILE) keeps what COMMAND prints, its errors included, in FILE. The output is
+# teed into FILE.partial and moved to FILE only when COMMAND passes, so a failed run leaves no FILE
+# that reads as a result. Its output stays in FILE.FAILED with the reason.
+logged = rm -f $(2) $(2).FAILED; if $(1) 2>&1 | tee $(2).partial; then mv -f $(2).partial $(2); else status=$$?; mv -f $(2).partial $(2).FAILED; exit $$status; fi
+
 .PHONY: all build run extract crunch char compare compare-all contour contour-plain kit-compare library samples test unit flow signoff pending crunch-cases clean
 
 all: run
@@ -37,7 +42,7 @@ extract:
 
 crunch:
 	mkdir -p build/crunched
-	$(NECRUN) crunch build/extract/$(CELL).spice --tau $(TAU) --fill $(FILL) -o build/crunched/$(CELL).spice | tee build/crunched/$(CELL).table
+	$(call logged,$(NECRUN) crunch build/extract/$(CELL).spice --tau $(TAU) --fill $(FILL) -o build/crunched/$(CELL).spice,build/crunched/$(CELL).table)
 
 # cells whose char also traces setup and hold tables, none by default; make library traces those of
 # LIBRARY_CONSTRAINTS, and the other cells wait for their own contour benches
@@ -46,22 +51,22 @@ LIBRARY_CONSTRAINTS := sg13g2_dfrbp_1 sg13g2_dlhq_1
 
 char:
 	mkdir -p build/char
-	$(NECRUN) char $(CELL) --corner $(CORNER) --netlist crunched $(if $(filter $(CELL),$(CONSTRAINT_CELLS)),--constraints) --workers $(WORKERS) | tee build/char/$(CELL).$(CORNER).log
+	$(call logged,$(NECRUN) char $(CELL) --corner $(CORNER) --netlist crunched $(if $(filter $(CELL),$(CONSTRAINT_CELLS)),--constraints) --workers $(WORKERS),build/char/$(CELL).$(CORNER).log)
 
 # crunched against full netlists: every point of COMPARE_TAU is judged, SWEEP is reported at the nominal point
 compare:
 	mkdir -p build/compare
-	$(NECRUN) compare $(CELL) --corner $(CORNER) --tau $(COMPARE_TAU) $(if $(SWEEP),--sweep $(SWEEP)) --workers $(WORKERS) | tee build/compare/$(CELL).$(CORNER).log
+	$(call logged,$(NECRUN) compare $(CELL) --corner $(CORNER) --tau $(COMPARE_TAU) $(if $(SWEEP),--sweep $(SWEEP)) --workers $(WORKERS),build/compare/$(CELL).$(CORNER).log)
 
 # setup-hold contours of the full and crunched netlists at the nominal slews, with the unseen-skew gate
 contour:
 	mkdir -p build/contour
-	$(NECRUN) contour $(CELL) --corner $(CORNER) --workers $(WORKERS) | tee build/contour/$(CELL).$(CORNER).log
+	$(call logged,$(NECRUN) contour $(CELL) --corner $(CORNER) --workers $(WORKERS),build/contour/$(CELL).$(CORNER).log)
 
 # the same, and the kit's plain netlist on the kit's constraint index against the kit
 contour-plain:
 	mkdir -p build/contour
-	$(NECRUN) contour $(CELL) --corner $(CORNER) --plain --workers $(WORKERS) | tee build/contour/$(CELL).$(CORNER).log
+	$(call logged,$(NECRUN) contour $(CELL) --corner $(CORNER) --plain --workers $(WORKERS),build/contour/$(CELL).$(CORNER).log)
 
 # setup and hold of the crunched extraction against the kit's tables, from signoff's comparison
 kit-compare:
@@ -69,7 +74,7 @@ kit-compare:
 	$(NECRUN) kit-compare build/signoff/necrun-constraints/models/reference.tt.csv --out build/kit-compare
 
 library: build
-	$(NECRUN) library --corner $(CORNER) --constraints $(subst $(space),$(comma),$(strip $(LIBRARY_CONSTRAINTS))) --workers $(WORKERS) | tee build/library-$(CORNER).out
+	$(call logged,$(NECRUN) library --corner $(CORNER) --constraints $(subst $(space),$(comma),$(strip $(LIBRARY_CONSTRAINTS))) --workers $(WORKERS),build/library-$(CORNER).out)
 
 comma := ,
 space := $(subst ,, )

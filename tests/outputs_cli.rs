@@ -204,3 +204,48 @@ fn library_clears_the_later_steps_of_a_failed_cell() {
         assert!(text.contains("kit ihp-sg13g2 not found"), "{marker}: {text}");
     }
 }
+
+// MAKEFILE
+
+/// make with the project's Makefile in `folder`, on the built necrun
+fn make(folder: &Path, target: &str, pdk_root: &Path) -> Output {
+    Command::new("make")
+        .arg("-f")
+        .arg(root().join("Makefile"))
+        .args(["--no-print-directory", target, "CELL=sg13g2_nokit_1", "WORKERS=2"])
+        .arg(format!("NECRUN={}", env!("CARGO_BIN_EXE_necrun")))
+        .current_dir(folder)
+        .env("PDK_ROOT", pdk_root)
+        .env_remove("MAKEFLAGS")
+        .env_remove("MFLAGS")
+        .env_remove("MAKELEVEL")
+        .output()
+        .unwrap()
+}
+
+#[test]
+fn make_leaves_no_log_of_a_failed_command_as_a_result() {
+    let folder = project("make", &["sg13g2_dfrbp_1"]);
+    let pdk_root = no_kit(&folder);
+    put(&folder, "build/crunched/sg13g2_nokit_1.table", "earlier run\n");
+    put(&folder, "build/char/sg13g2_nokit_1.tt.log", "earlier run\n");
+
+    for (target, log) in [("crunch", "build/crunched/sg13g2_nokit_1.table"), ("char", "build/char/sg13g2_nokit_1.tt.log")] {
+        let output = make(&folder, target, &pdk_root);
+        assert!(!output.status.success(), "make {target} passed");
+        assert!(!folder.join(log).exists(), "make {target} left {log}");
+        let failed = std::fs::read_to_string(folder.join(format!("{log}.FAILED"))).unwrap();
+        assert!(failed.contains("necrun: "), "{log}.FAILED does not give the reason: {failed}");
+        assert!(!folder.join(format!("{log}.partial")).exists());
+    }
+
+    // the crunch passes once its input is there, and takes both markers away
+    put_case(&folder, "build/extract/sg13g2_nokit_1.spice", "crunch_dfrbp_1_magic.spice");
+    let output = make(&folder, "crunch", &pdk_root);
+    assert!(output.status.success(), "{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    let table = std::fs::read_to_string(folder.join("build/crunched/sg13g2_nokit_1.table")).unwrap();
+    assert!(table.contains("ticer+"), "{table}");
+    let mut listed = names(&folder.join("build/crunched"));
+    listed.retain(|n| n != ".partial");
+    assert_eq!(listed, ["sg13g2_nokit_1.spice", "sg13g2_nokit_1.table"]);
+}

@@ -41,6 +41,17 @@ last line decides: only `SIGNOFF PASS` is signed off. What is not met or not bui
 | Elmore delay | `necrun elmore NET --root S --rd 100 [--spice]` | per-sink tree formula, path sum and first moment, and ngspice's 50 % delays |
 | fidelity study | `necrun study --seed 1 --nets 100 --pins 4,5,7,9,17` | SPICE-to-Elmore ratios and rank differences of random spanning-tree nets |
 
+`necrun extract`, `crunch`, `char`, `compare` and `library` put their results in place only when
+they pass. Each file is written in a folder `.partial` beside its place and moved there at the end
+of a passing run. A failed run removes the
+earlier results of its output folder (`build/char/CELL/CORNER/NETLIST` with
+`build/lib/CORNER/CELL.lib`, or `build/compare/CELL/CORNER`) and writes its reason to `FAILED`
+there, or to `NAME.FAILED` beside the netlist of `necrun extract` and `necrun crunch -o`. A later
+run that passes removes the marker. `necrun library` also clears the later steps of a cell whose
+extraction or crunch failed, and a Makefile recipe keeps what the command prints in its log only
+when the command passes, otherwise in `FILE.FAILED`. Caches and run folders (`build/cache`,
+`build/run`) are left alone.
+
 `necrun compare` crunches the full extraction at each τ and runs clock-to-Q of every arc on the
 kit's 7 × 7 grid, in every side state, on the full and each crunched netlist. Delay, transition and
 the stage delays of every inner net (50 % crossings at the net's root, timed from the last input
