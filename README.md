@@ -52,6 +52,17 @@ netlist `build/crunched/CELL.spice`, which `make crunch CELL=CELL` writes with `
 missing netlist fails the command with the step to run, and `make extract crunch contour CELL=CELL`
 runs all three in order.
 
+`necrun extract`, `crunch`, `char`, `compare`, `contour` and `library` put their results in place only when
+they pass. Each file is written in a folder `.partial` beside its place and moved there at the end
+of a passing run. A failed run removes the
+earlier results of its output folder (`build/char/CELL/CORNER/NETLIST` with
+`build/lib/CORNER/CELL.lib`, `build/compare/CELL/CORNER`, or the folder of a contour run) and writes its reason to `FAILED`
+there, or to `NAME.FAILED` beside the netlist of `necrun extract` and `necrun crunch -o`. A later
+run that passes removes the marker. `necrun library` also clears the later steps of a cell whose
+extraction or crunch failed, and a Makefile recipe keeps what the command prints in its log only
+when the command passes, otherwise in `FILE.FAILED`. Caches and run folders (`build/cache`,
+`build/run`) are left alone.
+
 `necrun compare` crunches the full extraction at each τ and runs clock-to-Q of every arc on the
 kit's 7 × 7 grid, in every side state, on the full and each crunched netlist. Delay, transition and
 the stage delays of every inner net (50 % crossings at the net's root, timed from the last input
