@@ -462,7 +462,11 @@ pub fn solve(tracer: &Tracer, slews: &[(f64, f64)], guesses: &[[Option<Guess>; 4
         traced.push(Traced::with(&pairs, k, 90.0, [at(2), at(3)]));
     }
     tracer.trace(&pairs, &mut traced)?;
+    assemble(&tracer.ctx.cell.name, &pairs, &traced, unit)
+}
 
+/// Setup and hold of every pair from its traced rays, the 0 degree ray at 2k and the 90 degree ray at 2k + 1
+fn assemble(cell: &str, pairs: &[Pair], traced: &[Traced], unit: f64) -> Result<Vec<Solved>> {
     let mut out = Vec::new();
     for (k, pair) in pairs.iter().enumerate() {
         let (setup, hold) = (&traced[2 * k], &traced[2 * k + 1]);
@@ -473,7 +477,7 @@ pub fn solve(tracer: &Tracer, slews: &[(f64, f64)], guesses: &[[Option<Guess>; 4
                 anyhow!(
                     "{} of {} at data slew {} and clock slew {}: {:?} after {} probes",
                     FIGURES[figure],
-                    tracer.ctx.cell.name,
+                    cell,
                     pair.data_slew,
                     pair.clock_slew,
                     t.rays[capture].status,
@@ -707,6 +711,45 @@ mod tests {
         let known = |a: usize, b: usize| if (a, b) == (0, 0) { all(a, b) } else { None };
         assert_eq!(predict(&data, &clock, &known, 1, 0), Some((plane(0.0, 0.0), 3)));
         assert_eq!(predict(&data, &clock, &|_, _| None, 1, 1), None);
+    }
+
+    // SOLVED FROM RAYS
+
+    /// Both captures of one direction, each bracketed at once around its distance
+    fn bracketed(pairs: &[Pair], angle: f64, distances: [f64; 2]) -> Traced {
+        let half = 0.25e-12;
+        let mut traced = Traced::with(pairs, 0, angle, distances.map(|r| (vec![(r, half)], 1e-12)));
+        for (ray, r) in traced.rays.iter_mut().zip(distances) {
+            assert_eq!(ray.next(), [r - half, r + half]);
+            ray.update(&[(r - half, Probe::Pass(200e-12)), (r + half, Probe::Fail)]);
+        }
+        traced
+    }
+
+    #[test]
+    fn solved_keeps_the_four_figures_apart() {
+        let thresholds = super::super::bench::Thresholds { input: 0.5, output: 0.5, slew_lower: 0.2, slew_upper: 0.8, slew_derate: 1.0 };
+        let frame = setuphold::frame(Kind::Flop, &thresholds, 1.2, 0.1e-9, 0.1e-9, 23.4e-15, 0.5e-9, 0.1);
+        let pairs = [Pair { data_slew: 0.1, clock_slew: 0.1, frame, reference: [150e-12, 160e-12] }];
+
+        // setup of the rising and falling capture, then their holds
+        let distances = [0.40e-9, 0.45e-9, 0.55e-9, 0.60e-9];
+        let traced = [bracketed(&pairs, 0.0, [distances[0], distances[1]]), bracketed(&pairs, 90.0, [distances[2], distances[3]])];
+        let solved = assemble("sg13g2_dfrbp_1", &pairs, &traced, 1e-9).unwrap();
+        assert_eq!(solved.len(), 1);
+        let s = &solved[0];
+        for k in 0..4 {
+            let pass = (frame.anchor - (distances[k] - 0.25e-12)) / 1e-9;
+            let fail = (frame.anchor - (distances[k] + 0.25e-12)) / 1e-9;
+            assert!((s.figures()[k] - pass).abs() < 1e-12, "{}: {} against {pass}", FIGURES[k], s.figures()[k]);
+            assert!((s.beyond[k] - fail).abs() < 1e-12, "{} beyond: {} against {fail}", FIGURES[k], s.beyond[k]);
+        }
+
+        // a hold ray left open fails with its figure named
+        let mut open = traced.clone();
+        open[1].rays[1] = Ray::new(1e-9, 1e-12, 160e-12, None);
+        let message = assemble("sg13g2_dfrbp_1", &pairs, &open, 1e-9).unwrap_err().to_string();
+        assert!(message.contains("hold of the falling capture of sg13g2_dfrbp_1"), "{message}");
     }
 
     #[test]
