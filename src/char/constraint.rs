@@ -713,6 +713,77 @@ mod tests {
         assert_eq!(predict(&data, &clock, &|_, _| None, 1, 1), None);
     }
 
+    // UNEQUAL SPACING
+
+    // no interval of either index is 1 wide or starts at 0
+    const DATA: [f64; 4] = [0.2, 0.5, 1.5, 3.5];
+    const CLOCK: [f64; 4] = [0.1, 0.4, 1.2, 3.2];
+
+    fn only(points: &'static [(usize, usize)]) -> impl Fn(usize, usize) -> Option<f64> {
+        move |a, b| points.contains(&(a, b)).then(|| plane(DATA[a], CLOCK[b]))
+    }
+
+    fn exact(i: usize, j: usize) -> f64 {
+        plane(DATA[i], CLOCK[j])
+    }
+
+    #[test]
+    fn predictions_on_unequal_spacing() {
+        let at = |known: &dyn Fn(usize, usize) -> Option<f64>, i: usize, j: usize| predict(&DATA, &CLOCK, known, i, j).unwrap();
+        let close = |(value, rank): (f64, usize), want: f64, want_rank: usize| (value - want).abs() < 1e-12 && rank == want_rank;
+
+        // between two on either axis
+        let p = at(&only(&[(0, 2), (2, 2)]), 1, 2);
+        assert!(close(p, exact(1, 2), 0), "{p:?}");
+        let p = at(&only(&[(2, 1), (2, 3)]), 2, 2);
+        assert!(close(p, exact(2, 2), 0), "{p:?}");
+
+        // three corners of each quadrant
+        for (di, dj) in [(-1, -1), (1, -1), (-1, 1), (1, 1)] {
+            let (a, b) = ((2 + di) as usize, (2 + dj) as usize);
+            let corners = vec![(a, 2), (2, b), (a, b)];
+            let known = |x: usize, y: usize| corners.contains(&(x, y)).then(|| plane(DATA[x], CLOCK[y]));
+            let p = at(&known, 2, 2);
+            assert!(close(p, exact(a, 2) + exact(2, b) - exact(a, b), 1), "quadrant ({di}, {dj}): {p:?}");
+        }
+
+        // a line through two from each side, exact along one axis of a bilinear table
+        let p = at(&only(&[(0, 1), (1, 1)]), 2, 1);
+        assert!(close(p, exact(2, 1), 2), "from below in data: {p:?}");
+        let p = at(&only(&[(2, 1), (3, 1)]), 1, 1);
+        assert!(close(p, exact(1, 1), 2), "from above in data: {p:?}");
+        let p = at(&only(&[(1, 0), (1, 1)]), 1, 2);
+        assert!(close(p, exact(1, 2), 2), "from below in clock: {p:?}");
+        let p = at(&only(&[(1, 2), (1, 3)]), 1, 1);
+        assert!(close(p, exact(1, 1), 2), "from above in clock: {p:?}");
+
+        // the nearest goes data below, clock below, data above, clock above, then the diagonals
+        assert_eq!(at(&only(&[(1, 2), (2, 1)]), 2, 2), (exact(1, 2), 3));
+        assert_eq!(at(&only(&[(2, 1), (3, 2)]), 2, 2), (exact(2, 1), 3));
+        assert_eq!(at(&only(&[(3, 2), (2, 3)]), 2, 2), (exact(3, 2), 3));
+        assert_eq!(at(&only(&[(1, 1), (3, 3), (1, 3), (3, 1)]), 2, 2), (exact(1, 1), 3));
+        assert_eq!(at(&only(&[(3, 3), (1, 3)]), 2, 2), (exact(3, 3), 3));
+    }
+
+    #[test]
+    fn nearest_in_order_on_unequal_spacing() {
+        let near = |known: &dyn Fn(usize, usize) -> Option<f64>| nearest(&DATA, &CLOCK, known, 2, 2);
+        let ring = [(1, 2), (2, 1), (3, 2), (2, 3), (1, 1), (3, 3), (1, 3), (3, 1)];
+        for k in 0..ring.len() {
+            let rest = ring[k..].to_vec();
+            let known = |a: usize, b: usize| rest.contains(&(a, b)).then(|| plane(DATA[a], CLOCK[b]));
+            assert_eq!(near(&known), Some(exact(ring[k].0, ring[k].1)), "first known {:?}", ring[k]);
+        }
+        assert_eq!(near(&only(&[(0, 0), (2, 0), (0, 2)])), None, "two steps away is not a neighbour");
+    }
+
+    #[test]
+    fn half_width_doubles_by_rank_up_to_the_prediction() {
+        let settings = Settings { pushout: 0.1, contour_precision: 0.1e-12, table_precision: 0.5e-12, rays: 5, anchor: 0.5e-9, predict: 3e-12, interpolate: 0.5e-12, load: 0.0, unseen: 2e-12 };
+        let widths: Vec<f64> = (0..5).map(|rank| half_width(&settings, rank)).collect();
+        assert_eq!(widths, [0.5e-12, 1e-12, 2e-12, 3e-12, 3e-12]);
+    }
+
     // SOLVED FROM RAYS
 
     /// Both captures of one direction, each bracketed at once around its distance
