@@ -238,6 +238,27 @@ fn ticer_plus_tie_goes_by_name_in_both_orders() {
     assert_close("one more short", report.next_error.unwrap(), 20.0 * FS);
 }
 
+/// A-B ties S-B within 1e-12 of 100 ohm and wins on its names, so S-B is the link. Before any short the
+/// conductance matrix of A and B is [0.11 -0.01; -0.01 0.02] S, so the first moments are
+/// (0.02 x 5 + 0.01 x 20) / 0.0021 = 142.857 fs at A and (0.01 x 5 + 0.11 x 20) / 0.0021 = 1071.43 fs at B.
+/// Shorting A into S books 10 ohm x 25 fF = 250 fs and raises A-B by 10 x 25 / 20 to 112.5 ohm. B then
+/// sees 112.5 ohm in parallel with 100 ohm, 52.94 ohm x 20 fF = 1058.82 fs, a 12.6 fs move under the
+/// 250 fs, and A's 142.857 fs move is under it too. Shorting B next costs 112.5 ohm x 20 fF = 2.25 ps,
+/// over t/10 = 0.8 ps. A tree of S-A and S-B would book A's 142.857 fs instead.
+#[test]
+fn ticer_plus_tree_ties_relative_to_the_resistance() {
+    let report = crunch("ticer_plus_triangle.spice", "S", 8.0 * PS, 0, None);
+    let shorts: Vec<_> = report.shorts().collect();
+    assert_eq!(shorts.len(), 1);
+    assert_eq!((shorts[0].child.as_str(), shorts[0].parent.as_str()), ("A", "S"));
+    assert_close("first short", shorts[0].error, 250.0 * FS);
+    assert_eq!(shorts[0].updated.len(), 1);
+    assert_eq!(shorts[0].updated[0].0, "B");
+    assert_close("R_B", shorts[0].updated[0].1, 112.5);
+    assert_close("worst error", report.last().error, 250.0 * FS);
+    assert_close("one more short", report.next_error.unwrap(), 2250.0 * FS);
+}
+
 #[test]
 fn output_port_load_counts_in_the_bound() {
     let roles = Roles { outputs: vec!["Q".into()], supplies: vec!["VSS".into()], ..Roles::default() };
