@@ -867,6 +867,30 @@ mod tests {
         assert_eq!(median(&[4.0, -1.0, 2.0, 1.0]), 1.5);
     }
 
+    // SECOND MEASUREMENT
+
+    /// One transient of clock-to-Q of Q at the first grid point and two batch runs of ngspice's
+    /// `meas`, on the extracted sg13g2_dfrbp_1 of the crunch cases
+    #[test]
+    fn crosscheck_of_stage_and_sink_at_the_first_point() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let netlist = root.join("tests/cases/crunch_dfrbp_1_magic.spice");
+        let ctx = Context::at_netlist(root, "sg13g2_dfrbp_1", "tt", "test-compare", &netlist, "test-compare-crosscheck", Some(1), false).unwrap();
+        let subckt = parse_file(&netlist).unwrap().subckts[0].clone();
+        let probes = probes(&subckt, &Roles::from_cell(&ctx.cell)).unwrap();
+        let arcs = run::arcs(&ctx.cell).unwrap();
+        let first = (ctx.header.delay_index_1[0], ctx.header.delay_index_2[0]);
+        let label = run::point_label(first.0, first.1);
+        let runs = simulate(&ctx, &arcs[..1], &[first], &probes, true, &label).unwrap();
+
+        let lines = stage_crosscheck(&ctx, &arcs[0], &runs, &probes).unwrap();
+        println!("{lines}");
+        let lines: Vec<&str> = lines.lines().collect();
+        assert_eq!(lines.len(), 2);
+        assert!(lines[0].starts_with("crosscheck of stage ") && lines[1].starts_with("crosscheck of sink "), "{lines:?}");
+        assert!(lines.iter().all(|line| line.contains(&format!(" at {label}: necrun "))), "{lines:?}");
+    }
+
     #[test]
     fn probes_of_a_flop_keep_their_roots_when_crunched() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
