@@ -9,8 +9,9 @@ use crate::char::NOMINAL;
 use crate::kitcompare::{median_error_pct, EXTRACTED_MEDIAN_PCT, PLAIN_MEDIAN_PCT};
 use crate::liberty::{self, Table};
 use crate::measure::Edge;
+use crate::outputs::{check_name, Outputs};
 use crate::report::contour::{write_contour_png, ContourPanel, ContourSeries};
-use anyhow::{anyhow, bail, Context as _, Result};
+use anyhow::{anyhow, bail, Result};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
@@ -208,6 +209,8 @@ pub fn run(args: &ContourArgs) -> Result<()> {
     if !root.join("necrun.toml").exists() {
         bail!("run necrun contour from the project root (no necrun.toml in {})", root.display());
     }
+    check_name("cell", &args.cell)?;
+    check_name("corner", &args.corner)?;
     let cell = Cell::by_name(&root, &args.cell)?;
     let targets = targets(&cell, args.data.as_deref(), args.clock.as_deref())?;
     let out = out_dir(&root, &args.cell, &args.corner, targets[0].data(), &targets[0].clock);
@@ -215,11 +218,21 @@ pub fn run(args: &ContourArgs) -> Result<()> {
         println!("side state {} of {}: {}", k + 1, targets.len(), describe_state(&cell, target));
     }
     match args.netlist.as_deref() {
-        None => both(&root, args, &targets, &out)?,
-        Some(kind) => alone(&root, args, kind, &targets, &out.join(kind))?,
+        None => {
+            let mut outputs = Outputs::folder(&out)?;
+            let result = both(&root, args, &targets, &mut outputs);
+            outputs.finish(result)?;
+        }
+        Some(kind) => {
+            let mut outputs = Outputs::folder(out.join(kind))?;
+            let result = alone(&root, args, kind, &targets, &mut outputs);
+            outputs.finish(result)?;
+        }
     }
     if args.plain {
-        plain(&root, args, &targets, &out)?;
+        let mut outputs = Outputs::folder(out.join("kit"))?;
+        let result = plain(&root, args, &targets, &mut outputs);
+        outputs.finish(result)?;
     }
     Ok(())
 }
@@ -245,7 +258,7 @@ fn trace_nominal(tracer: &Tracer, nominal: f64, around: Option<&[Traced]>) -> Re
 
 /// The full and crunched netlists traced in every side state, and the full netlist judged on
 /// either side of the crunched boundary on the halfway rays
-fn both(root: &Path, args: &ContourArgs, targets: &[Target], out: &Path) -> Result<()> {
+fn both(root: &Path, args: &ContourArgs, targets: &[Target], outputs: &mut Outputs) -> Result<()> {
     let full_ctx = context(root, args, "full", &run::netlist_path(root, &args.cell, "full")?)?;
     let crunched_ctx = context(root, args, "crunched", &run::netlist_path(root, &args.cell, "crunched")?)?;
     let nominal = full_ctx.header.delay_index_1[NOMINAL.0];
@@ -311,9 +324,8 @@ fn both(root: &Path, args: &ContourArgs, targets: &[Target], out: &Path) -> Resu
 
     // OUTPUTS
     let cell = &full_ctx.cell;
-    std::fs::create_dir_all(out)?;
-    write_rows(&out.join("contour.csv"), cell, targets, &all)?;
-    let mut csv = csv::Writer::from_path(out.join("unseen.csv"))?;
+    write_rows(&outputs.path("contour.csv")?, cell, targets, &all)?;
+    let mut csv = csv::Writer::from_path(outputs.path("unseen.csv")?)?;
     let mut header = vec!["data".to_string(), "clock".into()];
     header.extend(state_columns(cell, targets));
     header.extend(["angle", "capture", "crunched_setup_ps", "crunched_hold_ps", "full_inside", "full_outside", "pass"].map(String::from));
@@ -340,11 +352,11 @@ fn both(root: &Path, args: &ContourArgs, targets: &[Target], out: &Path) -> Resu
         ps(second.limit),
         if second.passes() { "" } else { "  MISS" }
     );
-    std::fs::write(out.join("summary.txt"), &summary)?;
+    outputs.write("summary.txt", &summary)?;
+    outputs.note(summary.clone());
     print!("{summary}");
     let title = format!("{} at {}: setup-hold contours of {} at data and clock slew {nominal} ns", args.cell, args.corner, targets[0].data());
-    write_png(&out.join("contour.png"), &title, cell, targets, &["full", "crunched", "crunched-halfway"], &all)?;
-    println!("wrote {}", out.display());
+    write_png(&outputs.path("contour.png")?, &title, cell, targets, &["full", "crunched", "crunched-halfway"], &all)?;
     run::record_count_as(root, &full_ctx, "contour-full", counts.0)?;
     run::record_count_as(root, &crunched_ctx, "contour-crunched", counts.1)?;
 
@@ -354,7 +366,7 @@ fn both(root: &Path, args: &ContourArgs, targets: &[Target], out: &Path) -> Resu
         bail!("{} rays have no boundary:\n  {}", open.len(), list.join("\n  "));
     }
     if !second.passes() {
-        bail!("the second measurement of a setup point disagrees with necrun (see {})", out.join("summary.txt").display());
+        bail!("the second measurement of a setup point disagrees with necrun (see the summary)");
     }
     let misses = judged.iter().filter(|u| !u.passes()).count();
     if misses > 0 {
@@ -365,7 +377,7 @@ fn both(root: &Path, args: &ContourArgs, targets: &[Target], out: &Path) -> Resu
 
 /// One netlist traced in every side state at the nominal slews, its constraint tables (the worst
 /// state at every point) with their off-grid check, and the Liberty of that pin
-fn alone(root: &Path, args: &ContourArgs, kind: &str, targets: &[Target], out: &Path) -> Result<()> {
+fn alone(root: &Path, args: &ContourArgs, kind: &str, targets: &[Target], outputs: &mut Outputs) -> Result<()> {
     let ctx = context(root, args, kind, &netlist_file(root, &args.cell, kind)?)?;
     let nominal = ctx.header.delay_index_1[NOMINAL.0];
     let tracers: Vec<Tracer> = targets.iter().map(|t| Tracer::for_target(&ctx, t.clone())).collect::<Result<_>>()?;
@@ -398,9 +410,8 @@ fn alone(root: &Path, args: &ContourArgs, kind: &str, targets: &[Target], out: &
     let median = kit.as_ref().ok().map(|k| run::kit_median_against(&tables, k)).transpose();
 
     // OUTPUTS
-    std::fs::create_dir_all(out)?;
-    write_rows(&out.join("contour.csv"), cell, targets, &all)?;
-    crate::char::report::write_constraints(&out.join("constraints.csv"), tracers[0].kind, data, &tables)?;
+    write_rows(&outputs.path("contour.csv")?, cell, targets, &all)?;
+    crate::char::report::write_constraints(&outputs.path("constraints.csv")?, tracers[0].kind, data, &tables)?;
     let count = ctx.engine.transient_count();
     let mut text = String::new();
     let _ = writeln!(text, "cell {} corner {}: setup and hold of {data} against {clock} on the {kind} netlist, load {} fF, pushout {}", cell.name, ctx.corner.name, settings.load * 1e15, settings.pushout);
@@ -447,22 +458,23 @@ fn alone(root: &Path, args: &ContourArgs, kind: &str, targets: &[Target], out: &
         if second.passes() { "" } else { "  MISS" }
     );
     let _ = writeln!(text, "transients: {count}");
-    std::fs::write(out.join("summary.txt"), &text)?;
+    outputs.write("summary.txt", &text)?;
+    outputs.note(text.clone());
     print!("{text}");
     let title = format!("{} at {}: setup-hold contours of {data} on the {kind} netlist at data and clock slew {nominal} ns", args.cell, args.corner);
-    write_png(&out.join("contour.png"), &title, cell, targets, &[kind], &all)?;
+    write_png(&outputs.path("contour.png")?, &title, cell, targets, &[kind], &all)?;
     run::record_count_as(root, &ctx, &format!("contour-{kind}"), count)?;
 
     if !second.passes() {
-        bail!("the second measurement of a setup point disagrees with necrun (see {})", out.join("summary.txt").display());
+        bail!("the second measurement of a setup point disagrees with necrun (see the summary)");
     }
     if !offgrid_pass {
-        bail!("the off-grid check of the constraint tables missed (see {}); no Liberty is written", out.join("summary.txt").display());
+        bail!("the off-grid check of the constraint tables missed (see the summary); no Liberty is written");
     }
-    let lib = out.join(format!("{}.lib", cell.name));
+    let name = format!("{}.lib", cell.name);
     let command = format!("necrun contour {} --corner {} --data {data} --clock {clock} --netlist {kind}", cell.name, ctx.corner.name);
-    std::fs::write(&lib, constraint_library(&ctx, clock, &tables, &command)?).with_context(|| format!("cannot write {}", lib.display()))?;
-    println!("wrote {} (the command's own output, not the written library)", lib.display());
+    outputs.write(&name, constraint_library(&ctx, clock, &tables, &command)?)?;
+    println!("wrote {name} with the setup and hold of {data}, the command's own output and not the written library");
     Ok(())
 }
 
@@ -655,7 +667,7 @@ fn crunched_on(ctx: &Context, root: &Path, data: &str, kit: &[Table; 4]) -> Resu
 }
 
 /// The plain netlist on the kit's constraint index, against the kit, with the extraction's shift beside it
-fn plain(root: &Path, args: &ContourArgs, targets: &[Target], out: &Path) -> Result<()> {
+fn plain(root: &Path, args: &ContourArgs, targets: &[Target], outputs: &mut Outputs) -> Result<()> {
     let kit = crate::kit::Kit::from_env()?;
     let ctx = context(root, args, "plain", &kit.spice())?;
     let tracers: Vec<Tracer> = targets.iter().map(|t| Tracer::for_target(&ctx, t.clone())).collect::<Result<_>>()?;
@@ -671,9 +683,8 @@ fn plain(root: &Path, args: &ContourArgs, targets: &[Target], out: &Path) -> Res
     let crunched_median = crunched.as_ref().ok().map(|c| median_error_pct(c, &reference)).transpose()?;
 
     // OUTPUTS
-    std::fs::create_dir_all(out)?;
     let kind = Kind::of(&ctx.cell)?;
-    let mut csv = csv::Writer::from_path(out.join("plain.csv"))?;
+    let mut csv = csv::Writer::from_path(outputs.path("plain.csv")?)?;
     csv.write_record(["table", "data_slew", "clock_slew", "kit_ns", "plain_ns", "crunched_ns", "plain_error_pct", "shift_ps"])?;
     let unit_ps = ctx.time_unit() * 1e12;
     for figure in 0..4 {
@@ -709,7 +720,8 @@ fn plain(root: &Path, args: &ContourArgs, targets: &[Target], out: &Path) -> Res
         _ => {}
     }
     let _ = writeln!(text, "transients: plain {}", ctx.engine.transient_count());
-    std::fs::write(out.join("plain.txt"), &text)?;
+    outputs.write("plain.txt", &text)?;
+    outputs.note(text.clone());
     print!("{text}");
     run::record_count_as(root, &ctx, "contour-plain", ctx.engine.transient_count())?;
     if plain_median > PLAIN_MEDIAN_PCT {

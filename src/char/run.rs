@@ -757,7 +757,13 @@ fn run_into(root: &Path, args: &CharArgs, outputs: &mut Outputs, lib_path: &Path
     }
     // a constraint point that passes is known only to lie inside the interpolation plus or minus its bound
     match constraint_worst {
-        Some(worst) if !worst.passes() => println!("off-grid worst of the constraint tables: {}", describe(&ctx, &worst)),
+        // a missed constraint arc is left out like one over the kit bound, and the cell is written without it
+        Some(worst) if !worst.passes() => println!(
+            "off-grid worst of the constraint tables: {}; setup and hold of {} are left out of the written library, tables in {}",
+            describe(&ctx, &worst),
+            ctx.cell.name,
+            ctx.out_dir().join("constraints.csv").display()
+        ),
         Some(_) => println!("off-grid check of the constraint tables: all {} points inside the interpolation plus or minus their bound", constraint_misses.len()),
         None => {}
     }
@@ -774,9 +780,6 @@ fn run_into(root: &Path, args: &CharArgs, outputs: &mut Outputs, lib_path: &Path
     }
     if !crosscheck_pass {
         bail!("delay differs from ngspice's own measure by {:.3} ps; {} is left out", result.crosscheck.difference_ps(), ctx.cell.name);
-    }
-    if !constraint_offgrid_pass {
-        bail!("the off-grid check of the constraint tables missed; {} is left out of {}", ctx.cell.name, lib_dir.display());
     }
     println!("wrote {}", lib_path.display());
     if let Some(study) = study {

@@ -465,7 +465,8 @@ fn crunch_to(full: &Subckt, roles: &Roles, method: &Method, tau: &str, path: &Pa
     let seconds = tau_seconds(tau)?;
     let settings = Settings { tau: seconds, fill: method.crunch.fill, port_load: quantity(&method.crunch.port_load)?, max_shorts: None };
     let report = rc::crunch_subckt(full, roles, &settings)?;
-    let netlist = Netlist { title: Some(format!("{} crunched at {tau} by necrun compare", full.name)), subckts: vec![report.subckt.clone()], top: Vec::new() };
+    let title = format!("{} in necrun compare", rc::crunched_title(&full.name, tau, method.crunch.fill, &method.crunch.port_load));
+    let netlist = Netlist { title: Some(title), subckts: vec![report.subckt.clone()], top: Vec::new() };
     std::fs::write(path, write_netlist(&netlist)).with_context(|| format!("cannot write {}", path.display()))?;
     Ok(report)
 }
@@ -624,6 +625,11 @@ fn run_into(root: &Path, args: &CompareArgs, outputs: &mut Outputs) -> Result<()
     let _ = writeln!(summary, "\nerrors, crunched less full, ps");
     let _ = writeln!(summary, "{:<8} {:<6} {:>7} {:>9} {:>9} {:>9} {:>7} {:>5}  nearest its bound", "tau", "figure", "points", "median", "least", "greatest", "ratio", "miss");
     for tau in &args.tau {
+        if let Some(earlier) = same_as.get(tau) {
+            let _ = writeln!(summary, "{}", same_netlist(tau, earlier));
+            print!("{}", printed_histograms(tau, Some(earlier), &[]));
+            continue;
+        }
         let mut block = Vec::new();
         for figure in FIGURES {
             let chosen: Vec<&Pair> = pairs.iter().filter(|p| &p.tau == tau && p.figure == figure).collect();
@@ -667,6 +673,10 @@ fn run_into(root: &Path, args: &CompareArgs, outputs: &mut Outputs) -> Result<()
     let _ = writeln!(summary, "\nworst error in the largest-load column, ps");
     let largest = grid.values().map(|g| g.1).fold(f64::NEG_INFINITY, f64::max);
     for tau in &args.tau {
+        if let Some(earlier) = same_as.get(tau) {
+            let _ = writeln!(summary, "{}", same_netlist(tau, earlier));
+            continue;
+        }
         for figure in ["delay", "slew"] {
             let column: Vec<&Pair> = pairs.iter().filter(|p| &p.tau == tau && p.figure == figure && p.load == largest).collect();
             if let Some(w) = worst(column.iter().copied()) {
@@ -683,6 +693,10 @@ fn run_into(root: &Path, args: &CompareArgs, outputs: &mut Outputs) -> Result<()
     let _ = writeln!(summary, "{:<8} {:>8} {:>8} {:>8}", "tau", "delay", "slew", "stage");
     let mut first_out: BTreeMap<&str, String> = BTreeMap::new();
     for (_, tau) in &taus {
+        if let Some(earlier) = same_as.get(tau) {
+            let _ = writeln!(summary, "{}", same_netlist(tau, earlier));
+            continue;
+        }
         let mut line = format!("{tau:<8}");
         for figure in FIGURES {
             let w = worst(nominal_pairs.iter().copied().filter(|p| &p.tau == tau && p.figure == figure));
@@ -714,6 +728,10 @@ fn run_into(root: &Path, args: &CompareArgs, outputs: &mut Outputs) -> Result<()
     for (tau, runs) in &all_runs[1..] {
         let tau = tau.clone().unwrap_or_default();
         if !args.tau.contains(&tau) {
+            continue;
+        }
+        if let Some(earlier) = same_as.get(&tau) {
+            let _ = writeln!(summary, "{}", same_netlist(&tau, earlier));
             continue;
         }
         let (seconds, wall, steps) = effort(runs);

@@ -310,14 +310,13 @@ fn crunch_into(args: &CrunchArgs, outputs: &mut Outputs) -> Result<()> {
 
 /// Comment lines at the top of a crunched netlist. The first is the title that ngspice and our
 /// reader take, so it carries the settings and the necrun version.
+/// The title of a crunched netlist: the settings of the crunch and the necrun version
+pub fn crunched_title(subckt: &str, tau: &str, fill: impl std::fmt::Display, port_load: &str) -> String {
+    format!("{subckt} crunched by necrun {}: tau {}, fill {fill}, port load {}", env!("CARGO_PKG_VERSION"), tau.trim(), port_load.trim())
+}
+
 fn header(args: &CrunchArgs, subckt: &str, source_title: Option<&str>) -> String {
-    let mut title = format!(
-        "{subckt} crunched by necrun {}: tau {}, fill {}, port load {}",
-        env!("CARGO_PKG_VERSION"),
-        args.tau.trim(),
-        args.fill,
-        args.port_load.trim()
-    );
+    let mut title = crunched_title(subckt, &args.tau, args.fill, &args.port_load);
     if let Some(root) = &args.root {
         title.push_str(&format!(", root {root}"));
     }
