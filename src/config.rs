@@ -1,9 +1,10 @@
 //! necrun.toml (method settings) and corners.toml.
 
-use anyhow::{anyhow, Context, Result};
+use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 use std::path::Path;
 
+use crate::quantity::{quantity, tau, Unit};
 use crate::spice::SolverOptions;
 
 #[derive(Debug, Clone, Deserialize)]
@@ -91,7 +92,27 @@ impl Method {
     pub fn load(root: &Path) -> Result<Method> {
         let path = root.join("necrun.toml");
         let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
-        toml::from_str(&text).with_context(|| format!("{}", path.display()))
+        let method: Method = toml::from_str(&text).with_context(|| format!("{}", path.display()))?;
+        method.check().with_context(|| format!("{}", path.display()))?;
+        Ok(method)
+    }
+
+    /// The fill-in limit of the crunch
+    pub fn fill(&self) -> Result<u32> {
+        u32::try_from(self.crunch.fill).map_err(|_| anyhow!("[crunch] fill must be a whole number 0 or more, not {}", self.crunch.fill))
+    }
+
+    /// The quantities of the file, read by the same rule as those of the command line
+    fn check(&self) -> Result<()> {
+        tau("[crunch] tau", &self.crunch.tau)?;
+        self.fill()?;
+        for (name, text) in [("[crunch] port_load", &self.crunch.port_load), ("[contour] load", &self.contour.load)] {
+            let farads = quantity(name, text, Unit::Capacitance)?;
+            if farads < 0.0 {
+                bail!("{name} '{text}' must be a capacitance of 0 or more");
+            }
+        }
+        Ok(())
     }
 }
 
@@ -106,42 +127,9 @@ pub fn corner(root: &Path, name: &str) -> Result<Corner> {
         .ok_or_else(|| anyhow!("corner {name} is not in {}", path.display()))
 }
 
-/// A time or capacitance with a unit, such as 8ps or 0.3pF, in seconds or farads
-pub fn quantity(text: &str) -> Result<f64> {
-    let lower = text.trim().to_ascii_lowercase();
-    let mut body = lower.as_str();
-
-    // unit letter after a scale letter
-    let bytes = body.as_bytes();
-    if bytes.len() >= 2 && matches!(bytes[bytes.len() - 1], b's' | b'f') && matches!(bytes[bytes.len() - 2], b'f' | b'p' | b'n' | b'u' | b'm') {
-        body = &body[..body.len() - 1];
-    }
-    let (number, scale) = match body.chars().last() {
-        Some('f') => (&body[..body.len() - 1], 1e-15),
-        Some('p') => (&body[..body.len() - 1], 1e-12),
-        Some('n') => (&body[..body.len() - 1], 1e-9),
-        Some('u') => (&body[..body.len() - 1], 1e-6),
-        Some('m') => (&body[..body.len() - 1], 1e-3),
-        _ => (body, 1.0),
-    };
-    let value: f64 = number.parse().map_err(|_| anyhow!("cannot read the quantity '{text}'"))?;
-    Ok(value * scale)
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn quantities() {
-        assert!((quantity("8ps").unwrap() - 8e-12).abs() < 1e-24);
-        assert!((quantity("0.3pF").unwrap() - 0.3e-12).abs() < 1e-24);
-        assert!((quantity("1.35ps").unwrap() - 1.35e-12).abs() < 1e-24);
-        assert!((quantity("10fF").unwrap() - 10e-15).abs() < 1e-27);
-        assert!((quantity("2ns").unwrap() - 2e-9).abs() < 1e-21);
-        assert!(quantity("eight ps").is_err());
-        assert!(quantity("").is_err());
-    }
 
     #[test]
     fn method_and_corner_load() {
@@ -151,5 +139,34 @@ mod tests {
         let tt = corner(root, "tt").unwrap();
         assert_eq!(tt.section, "mos_tt");
         assert!(corner(root, "nokit").is_err());
+    }
+
+    fn method_with(from: &str, to: &str) -> Result<Method> {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let text = std::fs::read_to_string(root.join("necrun.toml")).unwrap();
+        assert!(text.contains(from), "necrun.toml has no {from}");
+        let folder = root.join("build/test-config").join(to.replace(['"', ' ', '=', '.'], "_"));
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join("necrun.toml"), text.replacen(from, to, 1)).unwrap();
+        Method::load(&folder)
+    }
+
+    #[test]
+    fn quantities_of_the_method_file_are_checked() {
+        assert!(method_with("tau = \"8ps\"", "tau = \"1fs\"").is_ok());
+        assert!(method_with("fill = 0", "fill = 0").is_ok());
+        for (from, to, named) in [
+            ("tau = \"8ps\"", "tau = \"8\"", "[crunch] tau '8'"),
+            ("tau = \"8ps\"", "tau = \"8pF\"", "[crunch] tau '8pF'"),
+            ("tau = \"8ps\"", "tau = \"-1ps\"", "not -1 ps"),
+            ("tau = \"8ps\"", "tau = \"0ps\"", "not 0 ps"),
+            ("fill = 0", "fill = -1", "fill must be a whole number 0 or more"),
+            ("port_load = \"0.3pF\"", "port_load = \"0.3ps\"", "[crunch] port_load '0.3ps'"),
+            ("port_load = \"0.3pF\"", "port_load = \"-1fF\"", "[crunch] port_load '-1fF'"),
+            ("load = \"23.4fF\"", "load = \"23.4fs\"", "[contour] load '23.4fs'"),
+        ] {
+            let error = format!("{:#}", method_with(from, to).unwrap_err());
+            assert!(error.contains(named), "{to}: {error}");
+        }
     }
 }

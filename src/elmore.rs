@@ -5,9 +5,10 @@ use std::collections::{BTreeSet, HashMap};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
-use crate::config::{quantity, Method};
+use crate::config::Method;
 use crate::measure::{crossing, Edge};
 use crate::netlist::{format_value, parse_file, Element, Subckt};
+use crate::quantity::{quantity, Unit};
 use crate::rc::graph::{least, name_order, TIE};
 use crate::rc::{elmore, ElmoreRow};
 use crate::spice::{Bench, Engine, EngineConfig, MeasureError, Outcome, Point, Waves};
@@ -29,9 +30,9 @@ pub struct ElmoreArgs {
     /// source node of the net
     #[arg(long)]
     pub root: String,
-    /// driver resistance r_d in ohms
+    /// driver resistance r_d in ohms, for example 100 or 1k
     #[arg(long, allow_negative_numbers = true)]
-    pub rd: f64,
+    pub rd: String,
     /// take only the net of this node from a cell netlist
     #[arg(long = "net", value_name = "NAME")]
     pub net: Option<String>,
@@ -484,28 +485,22 @@ pub fn table(subckt: &Subckt, root: &str, rd: f64, rows: &[ElmoreRow], playback:
 }
 
 pub fn run(args: &ElmoreArgs) -> Result<()> {
-    check_driver(args.rd)?;
-    let slew = match &args.slew {
-        Some(text) if text.trim().to_ascii_lowercase().ends_with('s') => Some(quantity(text)?),
-        Some(text) => bail!("--slew '{text}' must carry its unit, for example 10ps"),
-        None => None,
-    };
+    let rd = quantity("--rd", &args.rd, Unit::Resistance)?;
+    check_driver(rd)?;
+    let slew = args.slew.as_ref().map(|text| quantity("--slew", text, Unit::Time)).transpose()?;
     let subckt = load_net(&args.input, args.net.as_deref(), &args.root)?;
-    let rows = delays(&subckt, &args.root, args.rd)?;
+    let rows = delays(&subckt, &args.root, rd)?;
 
     let text = if args.spice {
-        let root = std::env::current_dir()?;
-        if !root.join("necrun.toml").exists() {
-            bail!("run necrun elmore --spice from the project root (no necrun.toml in {})", root.display());
-        }
+        let root = crate::project::working_root("elmore --spice")?;
         let method = Method::load(&root)?;
         let config = EngineConfig::for_job(&root, "elmore", 1, method.solver.clone())?;
         let engine = Engine::new(config).context("cannot start ngspice")?;
         let key = format!("elmore_{}", subckt.name);
-        let (drive, measured) = playback(&engine, &subckt, &args.root, args.rd, slew, &key)?;
-        table(&subckt, &args.root, args.rd, &rows, Some((&drive, &measured)))?
+        let (drive, measured) = playback(&engine, &subckt, &args.root, rd, slew, &key)?;
+        table(&subckt, &args.root, rd, &rows, Some((&drive, &measured)))?
     } else {
-        table(&subckt, &args.root, args.rd, &rows, None)?
+        table(&subckt, &args.root, rd, &rows, None)?
     };
     print!("{text}");
     Ok(())

@@ -11,6 +11,8 @@ pub mod liberty;
 pub mod library;
 pub mod measure;
 pub mod netlist;
+pub mod project;
+pub mod quantity;
 pub mod rc;
 pub mod report;
 pub mod spice;

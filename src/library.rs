@@ -41,7 +41,7 @@ fn build(root: &Path, cell: &str, args: &LibraryArgs, method: &crate::config::Me
     let crunch = crate::rc::CrunchArgs {
         input: root.join("build/extract").join(format!("{cell}.spice")),
         tau: method.crunch.tau.clone(),
-        fill: method.crunch.fill,
+        fill: method.fill()?,
         root: None,
         port_load: method.crunch.port_load.clone(),
         trace: false,
@@ -56,7 +56,7 @@ fn build(root: &Path, cell: &str, args: &LibraryArgs, method: &crate::config::Me
 }
 
 pub fn run(args: &LibraryArgs) -> Result<()> {
-    let root: PathBuf = std::env::current_dir()?;
+    let root: PathBuf = crate::project::working_root("library")?;
     let method = crate::config::Method::load(&root)?;
     let known = cell_names(&root)?;
     let cells = if args.cells.is_empty() { known.clone() } else { args.cells.clone() };

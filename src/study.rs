@@ -642,10 +642,7 @@ pub fn run(args: &StudyArgs) -> Result<()> {
     check_nets(args.nets)?;
     let workers = args.workers.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
     ensure!(workers >= 1, "--workers must be 1 or more");
-    let root = std::env::current_dir()?;
-    if !root.join("necrun.toml").exists() {
-        bail!("run necrun study from the project root (no necrun.toml in {})", root.display());
-    }
+    let root = crate::project::working_root("study")?;
     let method = Method::load(&root)?;
     let out = root.join(&args.out);
     let net_dir = out.join("nets");

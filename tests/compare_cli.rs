@@ -59,3 +59,15 @@ fn garbled_full_netlist_fails() {
     let message = fails_in(&folder, &["compare", "sg13g2_dfrbp_1", "--tau", "8ps"]);
     assert!(message.contains("R1: missing value"), "{message}");
 }
+
+#[test]
+fn tau_and_sweep_follow_the_quantity_rule() {
+    let folder = with_netlist("tau_rule");
+    let message = fails_in(&folder, &["compare", "sg13g2_dfrbp_1", "--tau", "8ps", "--sweep", "0.008ns"]);
+    assert!(message.contains("tau 0.008ns is given twice, also as 8ps"), "{message}");
+    let message = fails_in(&folder, &["compare", "sg13g2_dfrbp_1", "--tau", "8ps", "--sweep=-1ps"]);
+    assert!(message.contains("--sweep '-1ps'") && message.contains("not -1 ps"), "{message}");
+    let message = fails_in(&folder, &["compare", "sg13g2_dfrbp_1", "--tau", "8ps,8xs"]);
+    assert!(message.contains("--tau '8xs'"), "{message}");
+    assert!(!folder.join("build/compare").exists());
+}

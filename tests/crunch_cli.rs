@@ -3,7 +3,7 @@ use necrun::rc::elmore;
 use std::path::PathBuf;
 
 mod common;
-use common::{fails, passes, root};
+use common::{fails, necrun_in, passes, root};
 
 fn scratch(name: &str) -> PathBuf {
     common::scratch("crunch_cli", name)
@@ -86,4 +86,88 @@ fn bad_inputs_fail_with_a_message() {
     assert!(err.contains("--port-load"), "{err}");
     let err = fails(&["crunch", "tests/cases/crunch_dfrbp_1_magic.spice", "--cell", "cells/sg13g2_dlhq_1.toml", "-o", out]);
     assert!(err.contains("describes sg13g2_dlhq_1"), "{err}");
+}
+
+#[test]
+fn fill_is_a_whole_number_from_0() {
+    let out = scratch("fill.spice");
+    let _ = std::fs::remove_file(&out);
+    for fill in ["-1", "1.5", "one", ""] {
+        let err = fails(&["crunch", "tests/cases/ticer_plus_example1.spice", "--root", "S", "--fill", fill, "-o", out.to_str().unwrap()]);
+        assert!(err.contains("whole number 0 or more"), "--fill {fill}: {err}");
+        assert!(!out.exists(), "--fill {fill} wrote a netlist");
+    }
+    let err = fails(&["crunch", "tests/cases/ticer_plus_example1.spice", "--root", "S", "--fill=-1", "-o", out.to_str().unwrap()]);
+    assert!(err.contains("whole number 0 or more"), "{err}");
+    let table = passes(&["crunch", "tests/cases/ticer_plus_example1.spice", "--root", "S", "--fill", "0", "-o", out.to_str().unwrap()]);
+    assert!(table.contains("fill 0,"), "{table}");
+}
+
+#[test]
+fn tau_takes_spice_scale_factors_and_fails_in_ps() {
+    let out = scratch("tau.spice");
+    let out = out.to_str().unwrap();
+    let crunch = |tau: &str| vec!["crunch", "tests/cases/ticer_plus_example1.spice", "--root", "S", "--tau", tau, "-o", out].into_iter().map(String::from).collect::<Vec<_>>();
+    let run = |tau: &str, pass: bool| {
+        let args = crunch(tau);
+        let args: Vec<&str> = args.iter().map(String::as_str).collect();
+        if pass { passes(&args) } else { fails(&args) }
+    };
+
+    // M is milli, so 8Ms is 8 ms, and the crunch says so in ps
+    assert!(run("8Ms", true).contains("crunch at tau 8000000000 ps,"));
+    assert!(run("8megs", true).contains("crunch at tau 8000000000000000000 ps,"));
+    assert!(run("1p", true).contains("crunch at tau 1 ps,"));
+    assert!(run("1PS", true).contains("crunch at tau 1 ps,"));
+    assert!(run("0.001ns", true).contains("crunch at tau 1 ps,"));
+
+    for tau in ["8xs", "8psec", "8 ps", "8", "8pF", "8mils", "ps"] {
+        let err = run(tau, false);
+        assert!(err.contains(&format!("--tau '{tau}'")), "{tau}: {err}");
+    }
+    let err = fails(&["crunch", "tests/cases/ticer_plus_example1.spice", "--root", "S", "--tau=-1ps", "-o", out]);
+    assert!(err.contains("--tau '-1ps'") && err.contains("not -1 ps"), "{err}");
+    assert!(!err.contains("0.000000000001"), "{err}");
+    let err = fails(&["crunch", "tests/cases/ticer_plus_example1.spice", "--root", "S", "--tau=0fs", "-o", out]);
+    assert!(err.contains("not 0 ps"), "{err}");
+}
+
+#[test]
+fn cell_description_is_read_from_the_project_anywhere() {
+    let input = root().join("tests/cases/crunch_dfrbp_1_magic.spice");
+    let out = scratch("dfrbp_1_elsewhere.spice");
+    let args = ["crunch", input.to_str().unwrap(), "--tau", "8ps", "--fill", "0", "-o", out.to_str().unwrap()];
+
+    // a folder inside the project, and one outside it, where the project is found from the executable
+    let inside = out.parent().unwrap().to_path_buf();
+    let outside = std::env::temp_dir();
+    assert!(outside.ancestors().all(|folder| !folder.join("necrun.toml").exists()), "{} lies in a project", outside.display());
+    for folder in [&inside, &outside] {
+        let output = necrun_in(folder, &args);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert!(output.status.success(), "from {}: {stderr}", folder.display());
+        let table = String::from_utf8(output.stdout).unwrap();
+        assert_eq!(row(&table, "input")[1..4], ["130", "128", "20"]);
+        assert_eq!(row(&table, "ticer+")[1..4], ["26", "5", "1"]);
+    }
+}
+
+#[test]
+fn missing_cell_description_says_where_it_looked() {
+    let out = scratch("no_description.spice");
+    let out = out.to_str().unwrap();
+    let err = fails(&["crunch", "tests/cases/ticer_plus_example1.spice", "-o", out]);
+    assert!(err.contains("no cell description of ticer_plus_example1 was found"), "{err}");
+    assert!(err.contains(&root().join("cells/ticer_plus_example1.toml").display().to_string()), "{err}");
+
+    // a project of its own without cells/: its folder is named, not the one of the executable
+    let folder = common::scratch("crunch_cli/project", "necrun.toml").parent().unwrap().to_path_buf();
+    std::fs::copy(root().join("necrun.toml"), folder.join("necrun.toml")).unwrap();
+    let folder = folder.as_path();
+    let input = root().join("tests/cases/crunch_dfrbp_1_magic.spice");
+    let output = necrun_in(folder, &["crunch", input.to_str().unwrap(), "-o", out]);
+    let err = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success());
+    assert!(err.contains("no cell description of sg13g2_dfrbp_1 was found"), "{err}");
+    assert!(err.contains(&folder.join("cells/sg13g2_dfrbp_1.toml").display().to_string()), "{err}");
 }

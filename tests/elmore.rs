@@ -281,6 +281,21 @@ fn bad_drive_fails() {
 }
 
 #[test]
+fn driver_takes_spice_scale_factors() {
+    let ladder = "tests/cases/elmore_ladder.spice";
+    let plain = passes(&["elmore", ladder, "--root", "S", "--rd", "1000"]);
+    assert_eq!(passes(&["elmore", ladder, "--root", "S", "--rd", "1k"]), plain);
+    assert_eq!(passes(&["elmore", ladder, "--root", "S", "--rd", "1K"]), plain);
+    assert_eq!(passes(&["elmore", ladder, "--root", "S", "--rd", "1e3"]), plain);
+    for rd in ["100ohm", "1kk", "1 k", "one"] {
+        let err = fails(&["elmore", ladder, "--root", "S", "--rd", rd]);
+        assert!(err.contains(&format!("--rd '{rd}'")), "{rd}: {err}");
+    }
+    let err = fails(&["elmore", ladder, "--root", "S", "--rd", "1", "--spice", "--slew", "10pF"]);
+    assert!(err.contains("--slew '10pF'"), "{err}");
+}
+
+#[test]
 fn reset_b_of_dfrbp_1_by_hand() {
     // The net is a chain: RESET_B -15.1105 ohm- RESET_B.t1 -33.4028 ohm- RESET_B.t0. Capacitors
     // to other nets count as grounded: RESET_B 0.00606 + 1.11627 + 0.06252 + 0.73597 = 1.92082 fF,

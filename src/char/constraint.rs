@@ -4,8 +4,8 @@ use super::offgrid::{self, Miss};
 use super::ray::{Probe, Ray};
 use super::run::{run_with_retry, Context, RETRY_SUFFIX};
 use super::setuphold::{self, Captures, Frame, Kind, Skews, Verdict};
-use crate::config::quantity;
 use crate::liberty::{self, Table};
+use crate::quantity::{quantity, Unit};
 use crate::spice::{Bench, Outcome};
 use anyhow::{anyhow, bail, Result};
 use serde::Serialize;
@@ -54,7 +54,7 @@ impl Settings {
             anchor: c.anchor_ps * 1e-12,
             predict: c.predict_ps * 1e-12,
             interpolate: c.interpolate_ps * 1e-12,
-            load: quantity(&c.load)?,
+            load: quantity("[contour] load", &c.load, Unit::Capacitance)?,
             unseen: c.unseen_ps * 1e-12,
         })
     }

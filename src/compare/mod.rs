@@ -5,8 +5,9 @@ use crate::char::ctoq::OutputEdges;
 use crate::char::{crosscheck, offgrid, NOMINAL};
 use crate::measure::Edge;
 use crate::char::run::{self, Context, Plan, TimingArc};
-use crate::config::{quantity, Method};
+use crate::config::Method;
 use crate::netlist::{parse_file, write_netlist, Element, Netlist, Subckt};
+use crate::quantity::{quantity, Unit};
 use crate::rc::graph::{Class, Graph};
 use crate::rc::{self, Roles, Settings};
 use crate::report;
@@ -452,12 +453,9 @@ pub fn fidelity(tau: &str, subckt: &Subckt, roles: &Roles, probes: &Probes, spic
 
 // COMMAND
 
-fn crunch_to(full: &Subckt, roles: &Roles, method: &Method, tau: &str, path: &Path) -> Result<rc::CrunchReport> {
-    let seconds = quantity(tau).with_context(|| format!("--tau {tau}"))?;
-    if !tau.trim().to_ascii_lowercase().ends_with('s') {
-        bail!("tau '{tau}' must carry its unit, for example 8ps");
-    }
-    let settings = Settings { tau: seconds, fill: method.crunch.fill, port_load: quantity(&method.crunch.port_load)?, max_shorts: None };
+fn crunch_to(full: &Subckt, roles: &Roles, method: &Method, tau: &str, seconds: f64, path: &Path) -> Result<rc::CrunchReport> {
+    let port_load = quantity("[crunch] port_load", &method.crunch.port_load, Unit::Capacitance)?;
+    let settings = Settings { tau: seconds, fill: method.crunch.fill, port_load, max_shorts: None };
     let report = rc::crunch_subckt(full, roles, &settings)?;
     let netlist = Netlist { title: Some(format!("{} crunched at {tau} by necrun compare", full.name)), subckts: vec![report.subckt.clone()], top: Vec::new() };
     std::fs::write(path, write_netlist(&netlist)).with_context(|| format!("cannot write {}", path.display()))?;
@@ -469,12 +467,22 @@ fn ps(seconds: f64) -> f64 {
 }
 
 pub fn run(args: &CompareArgs) -> Result<()> {
-    let root = std::env::current_dir()?;
-    if !root.join("necrun.toml").exists() {
-        bail!("run necrun compare from the project root (no necrun.toml in {})", root.display());
-    }
+    let root = crate::project::working_root("compare")?;
     if args.tau.is_empty() {
         bail!("--tau needs at least one crunch time");
+    }
+    let texts: Vec<&String> = args.tau.iter().chain(&args.sweep).collect();
+    let mut tau_values: Vec<f64> = Vec::new();
+    for (k, text) in texts.iter().enumerate() {
+        let option = if k < args.tau.len() { "--tau" } else { "--sweep" };
+        let value = crate::quantity::tau(option, text)?;
+        if let Some(same) = tau_values.iter().position(|&earlier| earlier == value) {
+            if texts[same] == *text {
+                bail!("tau {text} is given twice");
+            }
+            bail!("tau {text} is given twice, also as {}", texts[same]);
+        }
+        tau_values.push(value);
     }
     let method = Method::load(&root)?;
     let cell = Cell::by_name(&root, &args.cell)?;
@@ -492,12 +500,9 @@ pub fn run(args: &CompareArgs) -> Result<()> {
     let _ = writeln!(summary, "cell {} corner {}", cell.name, args.corner);
     let _ = writeln!(summary, "{:<8} {:>6} {:>10} {:>6} {:>14}", "tau", "nodes", "resistors", "links", "booked_fs");
     let mut crunched_subckts: Vec<(String, Subckt)> = Vec::new();
-    for (k, tau) in args.tau.iter().chain(&args.sweep).enumerate() {
-        if args.tau[..].iter().chain(&args.sweep).take(k).any(|t| t == tau) {
-            bail!("tau {tau} is given twice");
-        }
+    for (&tau, &tau_seconds) in texts.iter().zip(&tau_values) {
         let mut path = out.join(format!("tau{tau}.spice"));
-        let report = crunch_to(&full, &roles, &method, tau, &path)?;
+        let report = crunch_to(&full, &roles, &method, tau, tau_seconds, &path)?;
 
         // a netlist equal to an earlier one is simulated on that one's file, so its runs come from the cache
         let text = std::fs::read(&path)?;
@@ -642,7 +647,7 @@ pub fn run(args: &CompareArgs) -> Result<()> {
 
     // SWEEP
     let _ = writeln!(summary, "\ntau sweep at the nominal point (slew {}, load {}): worst ratio of error to bound", nominal_point(&grid, &nominal_label).0, nominal_point(&grid, &nominal_label).1);
-    let mut taus: Vec<(f64, String)> = args.tau.iter().chain(&args.sweep).map(|t| (quantity(t).unwrap_or(f64::NAN), t.clone())).collect();
+    let mut taus: Vec<(f64, String)> = tau_values.iter().zip(&texts).map(|(&value, &text)| (value, text.clone())).collect();
     taus.sort_by(|a, b| a.0.total_cmp(&b.0));
     let nominal_pairs: Vec<&Pair> = pairs.iter().filter(|p| (p.slew, p.load) == nominal_point(&grid, &nominal_label)).collect();
     let _ = writeln!(summary, "{:<8} {:>8} {:>8} {:>8}", "tau", "delay", "slew", "stage");

@@ -1,4 +1,5 @@
 use super::{Element, Netlist, Subckt};
+use crate::quantity::{number, scale};
 use anyhow::{anyhow, bail, Result};
 use std::collections::{HashMap, HashSet};
 use std::path::Path;
@@ -71,76 +72,18 @@ pub fn parse_str(text: &str, origin: &str) -> Result<Netlist> {
     Ok(netlist)
 }
 
-/// A SPICE number with an optional scale suffix (f p n u m k meg g t) and unit letters.
+/// A SPICE number with an optional scale suffix (f p n u m k meg g t, and mil) and unit letters.
 pub fn parse_value(word: &str) -> Option<f64> {
-    let bytes = word.as_bytes();
-    let mut end = 0;
-    if matches!(bytes.first(), Some(b'+' | b'-')) {
-        end = 1;
-    }
-    let digits_start = end;
-    while end < bytes.len() && bytes[end].is_ascii_digit() {
-        end += 1;
-    }
-    let mut digit_count = end - digits_start;
-    if end < bytes.len() && bytes[end] == b'.' {
-        end += 1;
-        let fraction_start = end;
-        while end < bytes.len() && bytes[end].is_ascii_digit() {
-            end += 1;
-        }
-        digit_count += end - fraction_start;
-    }
-    if digit_count == 0 {
-        return None;
-    }
-    let mantissa = &word[..end];
-
-    // exponent: 'e' must be followed by digits, so "1e" and "1e+" are rejected
-    let mut exponent: i32 = 0;
-    if end < bytes.len() && matches!(bytes[end], b'e' | b'E') {
-        let mut cursor = end + 1;
-        if cursor < bytes.len() && matches!(bytes[cursor], b'+' | b'-') {
-            cursor += 1;
-        }
-        let exponent_digits = cursor;
-        while cursor < bytes.len() && bytes[cursor].is_ascii_digit() {
-            cursor += 1;
-        }
-        if cursor == exponent_digits {
-            return None;
-        }
-        exponent = word[end + 1..cursor].parse().ok()?;
-        end = cursor;
-    }
+    let number = number(word)?;
 
     // scale suffix, then unit letters that carry no value
-    let rest = word[end..].to_ascii_lowercase();
-    if !rest.chars().all(|c| c.is_ascii_alphabetic()) {
+    if !number.rest.chars().all(|c| c.is_ascii_alphabetic()) {
         return None;
     }
-    let (scale, factor) = if rest.starts_with("meg") {
-        (6, 1.0)
-    } else if rest.starts_with("mil") {
-        (-6, 25.4)
-    } else {
-        match rest.chars().next() {
-            Some('t') => (12, 1.0),
-            Some('g') => (9, 1.0),
-            Some('k') => (3, 1.0),
-            Some('m') => (-3, 1.0),
-            Some('u') => (-6, 1.0),
-            Some('n') => (-9, 1.0),
-            Some('p') => (-12, 1.0),
-            Some('f') => (-15, 1.0),
-            _ => (0, 1.0),
-        }
-    };
-
-    // one decimal exponent, so "0.42u" reads exactly as 0.42e-6
-    let value: f64 = format!("{mantissa}e{}", exponent.checked_add(scale)?).parse().ok()?;
-    let value = value * factor;
-    value.is_finite().then_some(value)
+    if number.rest.to_ascii_lowercase().starts_with("mil") {
+        return number.value(-6).map(|value| value * 25.4).filter(|value| value.is_finite());
+    }
+    number.value(scale(number.rest).0)
 }
 
 // STATEMENTS

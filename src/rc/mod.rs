@@ -8,11 +8,12 @@ pub mod ticer;
 
 use anyhow::{bail, Context, Result};
 use std::fmt::Write as _;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 use crate::cell::Cell;
-use crate::config::quantity;
 use crate::netlist::{parse_file, write_netlist, Netlist, Subckt};
+use crate::project;
+use crate::quantity::{check_tau, ps, quantity, tau, Unit};
 pub use elmore::{elmore, ElmoreRow};
 use graph::name_order;
 pub use plus::Short;
@@ -24,9 +25,9 @@ pub struct CrunchArgs {
     /// time threshold t, for example 8ps
     #[arg(long, default_value = "8ps")]
     pub tau: String,
-    /// fill-in limit a of the second TICER pass
-    #[arg(long, default_value_t = 0, allow_negative_numbers = true)]
-    pub fill: i64,
+    /// fill-in limit a of the second TICER pass, a whole number 0 or more
+    #[arg(long, default_value_t = 0, allow_negative_numbers = true, value_parser = fill_limit)]
+    pub fill: u32,
     /// root node of a bare net
     #[arg(long)]
     pub root: Option<String>,
@@ -39,7 +40,7 @@ pub struct CrunchArgs {
     /// TICER alone: TICER+ takes no short
     #[arg(long)]
     pub ticer_only: bool,
-    /// cell description with pin roles; by default cells/SUBCKT.toml when it exists
+    /// cell description with pin roles; by default cells/SUBCKT.toml of the project
     #[arg(long)]
     pub cell: Option<PathBuf>,
     /// crunched netlist
@@ -181,11 +182,12 @@ fn graph_row(step: &str, graph: &graph::Graph, capacitance: f64) -> Row {
 
 /// TICER in two passes, then TICER+ on every net, with the self-checks after each
 pub fn crunch_subckt(subckt: &Subckt, roles: &Roles, settings: &Settings) -> Result<CrunchReport> {
-    if !(settings.tau.is_finite() && settings.tau > 0.0) {
-        bail!("tau must be a positive time, not {}", settings.tau);
+    check_tau(settings.tau)?;
+    if settings.fill < 0 {
+        bail!("the fill-in limit must be a whole number 0 or more, not {}", settings.fill);
     }
     if !(settings.port_load.is_finite() && settings.port_load >= 0.0) {
-        bail!("the port load must be a capacitance of 0 or more, not {}", settings.port_load);
+        bail!("the port load must be a capacitance of 0 or more, not {} fF", settings.port_load * 1e15);
     }
     let mut graph = graph::Graph::build(subckt, roles, settings.port_load)?;
     let capacitance = graph.total_capacitance();
@@ -254,17 +256,16 @@ pub fn crunch_subckt(subckt: &Subckt, roles: &Roles, settings: &Settings) -> Res
     Ok(CrunchReport { subckt: crunched, nets: net_rows, rows, eliminated, next_error, notes: graph.notes.clone() })
 }
 
+/// --fill: clap hands a negative number over as text, so the message can say what is allowed
+fn fill_limit(text: &str) -> std::result::Result<u32, String> {
+    text.trim().parse::<u32>().map_err(|_| format!("'{text}' is not a fill-in limit: it must be a whole number 0 or more"))
+}
+
 pub fn run(args: &CrunchArgs) -> Result<()> {
-    let unit = |text: &str, letter: char, what: &str, example: &str| -> Result<f64> {
-        if !text.trim().to_ascii_lowercase().ends_with(letter) {
-            bail!("{what} '{text}' must carry its unit, for example {example}");
-        }
-        quantity(text)
-    };
     let settings = Settings {
-        tau: unit(&args.tau, 's', "--tau", "8ps")?,
-        fill: args.fill,
-        port_load: unit(&args.port_load, 'f', "--port-load", "0.3pF")?,
+        tau: tau("--tau", &args.tau)?,
+        fill: i64::from(args.fill),
+        port_load: quantity("--port-load", &args.port_load, Unit::Capacitance)?,
         max_shorts: args.ticer_only.then_some(0),
     };
     let netlist = parse_file(&args.input)?;
@@ -274,8 +275,15 @@ pub fn run(args: &CrunchArgs) -> Result<()> {
         many => bail!("{} holds {} subcircuits; crunch takes one", args.input.display(), many.len()),
     };
 
-    let default_cell = Path::new("cells").join(format!("{}.toml", subckt.name));
-    let cell_path = args.cell.clone().or_else(|| default_cell.exists().then_some(default_cell));
+    // CELL DESCRIPTION
+    let cell_path = match &args.cell {
+        Some(path) => Some(path.clone()),
+        None => match project::cell_description(&subckt.name) {
+            Ok(path) => Some(path),
+            Err(_) if args.root.is_some() => None,
+            Err(error) => bail!("{error}, so the nets of {} have no root: give --cell, or --root for a bare net", subckt.name),
+        },
+    };
     let mut roles = match cell_path {
         Some(path) => {
             let cell = Cell::load(&path)?;
@@ -289,6 +297,7 @@ pub fn run(args: &CrunchArgs) -> Result<()> {
     roles.root = args.root.clone();
 
     let report = crunch_subckt(subckt, &roles, &settings)?;
+    println!("crunch at tau {} ps, fill {}, port load {:.3} fF", ps(settings.tau), settings.fill, settings.port_load * 1e15);
     print!("{}", report.table(args.trace));
     print!("{}", report.net_table());
     for note in &report.notes {

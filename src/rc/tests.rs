@@ -58,6 +58,11 @@ fn bad_settings_fail() {
         let settings = Settings { tau, fill: 0, port_load: load, max_shorts: None };
         assert!(crunch_subckt(&star(), &roles, &settings).is_err());
     }
+    let error = crunch_subckt(&star(), &roles, &Settings { tau: -1e-12, fill: 0, port_load: 0.0, max_shorts: None }).unwrap_err().to_string();
+    assert!(error.contains("not -1 ps"), "{error}");
+    let error = crunch_subckt(&star(), &roles, &Settings { tau: 1e-12, fill: -1, port_load: 0.0, max_shorts: None }).unwrap_err().to_string();
+    assert!(error.contains("whole number 0 or more"), "{error}");
+    assert!(crunch_subckt(&star(), &roles, &Settings { tau: 1e-12, fill: 0, port_load: 0.0, max_shorts: None }).is_ok());
 }
 
 // SELF-CHECK LIMITS

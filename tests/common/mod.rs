@@ -19,6 +19,11 @@ pub fn necrun(args: &[&str]) -> Output {
     Command::new(env!("CARGO_BIN_EXE_necrun")).current_dir(root()).args(args).output().unwrap()
 }
 
+/// The built necrun, run from the given folder
+pub fn necrun_in(folder: &Path, args: &[&str]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_necrun")).current_dir(folder).args(args).output().unwrap()
+}
+
 /// Standard output of a run that must pass
 pub fn passes(args: &[&str]) -> String {
     let output = necrun(args);
