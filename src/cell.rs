@@ -1,5 +1,6 @@
 //! Cell descriptions in cells/CELL.toml: pins, roles, function, ff or latch group.
 
+use crate::kit::Kit;
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -55,13 +56,18 @@ impl Cell {
         Ok(cell)
     }
 
-    /// cells/NAME.toml below the project root
+    /// cells/NAME.toml below the project root, for a cell that the kit names
     pub fn by_name(root: &Path, name: &str) -> Result<Cell> {
-        let path = root.join("cells").join(format!("{name}.toml"));
-        if !path.exists() {
-            bail!("no cell description {} for cell {name}", path.display());
+        let spelled = Kit::from_env()?.cell_name(name)?;
+        let path = root.join("cells").join(format!("{spelled}.toml"));
+        if !path.is_file() {
+            bail!("{spelled} is a cell of the kit, but it has no description in cells/ (looked for {})", path.display());
         }
-        Cell::load(&path)
+        let cell = Cell::load(&path)?;
+        if cell.name != spelled {
+            bail!("{} describes {}, not {spelled}", path.display(), cell.name);
+        }
+        Ok(cell)
     }
 
     fn check(&self) -> Result<()> {
@@ -141,6 +147,23 @@ mod tests {
     fn missing_cell_fails() {
         let err = Cell::by_name(root(), "nokit_dff_1").unwrap_err().to_string();
         assert!(err.contains("nokit_dff_1"), "{err}");
+        assert!(err.contains("not a cell of the kit"), "{err}");
+    }
+
+    #[test]
+    fn kit_cell_without_description_fails() {
+        let err = Cell::by_name(root(), "sg13g2_inv_1").unwrap_err().to_string();
+        assert!(err.contains("sg13g2_inv_1 is a cell of the kit, but it has no description in cells/"), "{err}");
+        assert!(err.contains("cells/sg13g2_inv_1.toml"), "{err}");
+    }
+
+    #[test]
+    fn description_of_another_cell_fails() {
+        let folder = root().join("build/test-cell/renamed");
+        std::fs::create_dir_all(folder.join("cells")).unwrap();
+        std::fs::copy(root().join("cells/sg13g2_dlhq_1.toml"), folder.join("cells/sg13g2_dfrbp_1.toml")).unwrap();
+        let err = Cell::by_name(&folder, "sg13g2_dfrbp_1").unwrap_err().to_string();
+        assert!(err.contains("describes sg13g2_dlhq_1, not sg13g2_dfrbp_1"), "{err}");
     }
 
     #[test]

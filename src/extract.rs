@@ -90,7 +90,7 @@ pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path) -> Result<Summ
     }
     let kit_netlist = netlist::parse_file(&kit.spice())?;
     let Some(kit_cell) = kit_netlist.subckt(cell) else {
-        bail!("cell {cell} not found in the kit netlist {}", kit.spice().display());
+        bail!("cell {cell} not found in the kit netlist {}, so it is not a cell of the kit", kit.spice().display());
     };
     let cell = kit_cell.name.as_str();
     if !cell.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {

@@ -1,6 +1,7 @@
 //! Paths into the IHP sg13g2 kit under $PDK_ROOT.
 
 use anyhow::{bail, Context, Result};
+use std::ffi::OsStr;
 use std::path::{Path, PathBuf};
 
 pub const KIT: &str = "ihp-sg13g2";
@@ -11,8 +12,10 @@ pub struct Kit {
 }
 
 impl Kit {
-    /// The kit below $PDK_ROOT; fails when the variable or the folder is missing.
+    /// The kit below $PDK_ROOT; fails when the variable or the folder is missing, or when PDK
+    /// names another kit.
     pub fn from_env() -> Result<Kit> {
+        check_pdk(std::env::var_os("PDK").as_deref())?;
         let pdk_root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?;
         Kit::at(Path::new(&pdk_root))
     }
@@ -23,6 +26,22 @@ impl Kit {
             bail!("kit {} not found under {}", KIT, pdk_root.display());
         }
         Ok(Kit { root })
+    }
+
+    /// The kit's own spelling of a cell that its SPICE netlist names
+    pub fn cell_name(&self, name: &str) -> Result<String> {
+        let path = self.spice();
+        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read the kit SPICE netlist {}", path.display()))?;
+        let found = text.lines().find_map(|line| {
+            let mut words = line.split_whitespace();
+            let keyword = words.next()?;
+            let subckt = words.next()?;
+            (keyword.eq_ignore_ascii_case(".subckt") && subckt.eq_ignore_ascii_case(name)).then(|| subckt.to_string())
+        });
+        match found {
+            Some(spelled) => Ok(spelled),
+            None => bail!("{name} is not a cell of the kit {KIT}: its SPICE netlist {} has no subcircuit of that name", path.display()),
+        }
     }
 
     pub fn stdcell(&self) -> PathBuf {
@@ -69,5 +88,47 @@ impl Kit {
 
     pub fn osdi(&self) -> PathBuf {
         self.root.join("libs.tech/ngspice/osdi")
+    }
+}
+
+/// PDK, when set, must name this kit, because a flow that sets it to another kit expects that
+/// kit's results
+pub fn check_pdk(value: Option<&OsStr>) -> Result<()> {
+    match value {
+        None => Ok(()),
+        Some(named) if named == KIT => Ok(()),
+        Some(named) => bail!("PDK is set to '{}', but necrun works with {KIT} only: unset PDK or set it to {KIT}", named.to_string_lossy()),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn pdk_unset_or_this_kit() {
+        assert!(check_pdk(None).is_ok());
+        assert!(check_pdk(Some(OsStr::new(KIT))).is_ok());
+        for other in ["nokit", "", "IHP-SG13G2", "ihp-sg13g2 "] {
+            let error = check_pdk(Some(OsStr::new(other))).unwrap_err().to_string();
+            assert!(error.contains(&format!("PDK is set to '{other}'")), "{error}");
+        }
+    }
+
+    #[test]
+    fn cells_of_the_kit() {
+        let kit = Kit::from_env().expect("the kit is needed for this test");
+        assert_eq!(kit.cell_name("sg13g2_dfrbp_1").unwrap(), "sg13g2_dfrbp_1");
+        assert_eq!(kit.cell_name("SG13G2_DLHQ_1").unwrap(), "sg13g2_dlhq_1");
+        let error = kit.cell_name("sg13g2_nokit_1").unwrap_err().to_string();
+        assert!(error.contains("sg13g2_nokit_1 is not a cell of the kit"), "{error}");
+        assert!(kit.cell_name("sg13g2_dfrbp").is_err());
+    }
+
+    #[test]
+    fn missing_kit_netlist_fails() {
+        let kit = Kit { root: PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/nokit") };
+        let error = kit.cell_name("sg13g2_dfrbp_1").unwrap_err().to_string();
+        assert!(error.contains("cannot read the kit SPICE netlist"), "{error}");
     }
 }

@@ -71,3 +71,10 @@ fn tau_and_sweep_follow_the_quantity_rule() {
     assert!(message.contains("--tau '8xs'"), "{message}");
     assert!(!folder.join("build/compare").exists());
 }
+
+#[test]
+fn cell_outside_the_kit_fails() {
+    let folder = with_netlist("nokit_cell");
+    let message = fails_in(&folder, &["compare", "sg13g2_nokit_1", "--tau", "8ps"]);
+    assert!(message.contains("sg13g2_nokit_1 is not a cell of the kit"), "{message}");
+}

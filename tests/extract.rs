@@ -450,6 +450,29 @@ fn unknown_cell_fails() {
 }
 
 #[test]
+fn pdk_is_unset_or_this_kit() {
+    let run = |folder: &Path, pdk: Option<&str>| {
+        let mut command = Command::new(env!("CARGO_BIN_EXE_necrun"));
+        command.arg("extract").arg("sg13g2_dllrq_1").arg("--out").arg(folder.join("out")).arg("--run-dir").arg(folder.join("run"));
+        match pdk {
+            Some(name) => command.env("PDK", name),
+            None => command.env_remove("PDK"),
+        };
+        command.output().unwrap()
+    };
+    for (name, pdk) in [("pdk_nokit", "nokit"), ("pdk_empty", "")] {
+        let folder = scratch(name);
+        let output = run(&folder, Some(pdk));
+        fails_with(&output, &format!("PDK is set to '{pdk}'"));
+        assert!(!folder.join("out").exists() && !folder.join("run").exists());
+    }
+    let folder = scratch("pdk_unset");
+    let output = run(&folder, None);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(folder.join("out/sg13g2_dllrq_1.spice").exists());
+}
+
+#[test]
 fn missing_magic_fails() {
     let folder = scratch("no_magic");
     let empty_bin = folder.join("bin");

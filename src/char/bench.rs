@@ -123,16 +123,13 @@ pub fn node(pin: &str) -> String {
     pin.to_ascii_lowercase()
 }
 
-/// The first .subckt line of a netlist file: name and ports
+/// Ports of one subcircuit of a netlist file, read with the project's SPICE reader
 pub fn subckt_ports(netlist: &Path, cell: &str) -> anyhow::Result<Vec<String>> {
-    let text = std::fs::read_to_string(netlist).map_err(|e| anyhow::anyhow!("cannot read {}: {e}", netlist.display()))?;
-    for line in text.lines() {
-        let mut words = line.split_whitespace();
-        if words.next().is_some_and(|w| w.eq_ignore_ascii_case(".subckt")) && words.next().is_some_and(|w| w.eq_ignore_ascii_case(cell)) {
-            return Ok(words.map(str::to_string).collect());
-        }
+    let parsed = crate::netlist::parse_file(netlist)?;
+    match parsed.subckt(cell) {
+        Some(subckt) => Ok(subckt.ports.clone()),
+        None => anyhow::bail!("{} has no subcircuit {cell}", netlist.display()),
     }
-    anyhow::bail!("{} has no subcircuit {cell}", netlist.display())
 }
 
 #[cfg(test)]

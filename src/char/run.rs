@@ -60,12 +60,15 @@ impl Context {
         if !netlist_path.exists() {
             bail!("netlist {} is missing", netlist_path.display());
         }
+
+        // a garbled netlist fails here with its line, before ngspice reads it at every point
+        let ports = bench::subckt_ports(netlist_path, &cell.name)?;
+
         let header = liberty::read_header(&kit.liberty(&corner.liberty))?;
         if (header.nom_voltage - corner.vdd).abs() > 1e-9 || (header.nom_temperature - corner.temperature).abs() > 1e-9 {
             bail!("corner {} ({} V, {} C) differs from its kit Liberty header ({} V, {} C)", corner.name, corner.vdd, corner.temperature, header.nom_voltage, header.nom_temperature);
         }
         let thresholds = Thresholds::from_header(&header);
-        let ports = bench::subckt_ports(netlist_path, &cell.name)?;
         for pin in &cell.pins {
             if !ports.iter().any(|p| p.eq_ignore_ascii_case(&pin.name)) {
                 bail!("{} has no port {} of cell {}", netlist_path.display(), pin.name, cell.name);
@@ -120,7 +123,9 @@ impl Context {
     }
 }
 
+/// The full or crunched netlist of a cell that the kit names and cells/ describes
 pub fn netlist_path(root: &Path, cell: &str, kind: &str) -> Result<PathBuf> {
+    let cell = Cell::by_name(root, cell)?.name;
     let path = match kind {
         "full" => root.join("build/extract").join(format!("{cell}.spice")),
         "crunched" => root.join("build/crunched").join(format!("{cell}.spice")),
@@ -658,10 +663,7 @@ pub fn record_count_as(root: &Path, ctx: &Context, name: &str, count: u64) -> Re
 }
 
 pub fn run(args: &CharArgs) -> Result<()> {
-    let root = std::env::current_dir()?;
-    if !root.join("necrun.toml").exists() {
-        bail!("run necrun char from the project root (no necrun.toml in {})", root.display());
-    }
+    let root = crate::project::working_root("char")?;
     let ctx = Context::new(&root, &args.cell, &args.corner, &args.netlist, args.workers, args.retry_failed)?;
     let result = characterise(&ctx, args.constraints);
     let count = ctx.engine.transient_count();
