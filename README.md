@@ -16,7 +16,8 @@ On a fresh machine of this project's kind two commands do all the set-up:
 | `make run` | builds necrun and runs the main job: sg13g2_dfrbp_1 at tt, extracted, crunched at 8 ps and characterised, into `build/lib/tt/sg13g2_dfrbp_1.lib` |
 | `make test` | builds, runs the unit and integration tests, the CI sample (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, each characterised crunched at 8 ps and compared with its full extraction, and the setup-hold contour of sg13g2_dfrbp_1), the transient budget and `signoff run signoff/necrun.toml` |
 
-`PDK_ROOT` must name the folder that holds `ihp-sg13g2`. The Rust toolchain is the machine's
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2`. `PDK` may be unset or `ihp-sg13g2`, and
+every command that reads the kit fails on any other value. The Rust toolchain is the machine's
 (`RUSTUP_HOME=/root/.rustup`). Crates are fetched into `build/cargo`, and every build is `--locked`.
 CI runs `.ci/run`, which installs what is missing, calls `make test` and prints `signoff/pending`.
 
@@ -60,6 +61,35 @@ hold tables for the cells of `LIBRARY_CONSTRAINTS`. The tables of one flop take 
 transients, more than the CI budget holds with the rest of the sample, so they are not in it. The kit's setup and hold agree with its plain netlist and
 not with the extraction, so the extracted tables stay out of the written library while their median
 error against the kit is over 10 % (see the report Setup-hold contours at tt in `doc/results/`).
+
+## Inputs
+
+The project is the nearest folder upward from the current one that holds `necrun.toml`, else the
+nearest one upward from the necrun executable, which is built inside the project. `necrun crunch`
+reads the description `cells/SUBCKT.toml` of the netlist's subcircuit from there, so it can be run
+from any folder. Without a description it needs `--root`, because the nets of a cell have no root
+otherwise, and its message gives the path it looked for. The commands that write into `build/`
+(char, compare, contour, library, study and elmore with `--spice`) run from the project root.
+
+A cell given to char, compare or contour must be a cell of the kit, that is, a subcircuit of the
+kit's SPICE netlist, and it must have a description in `cells/`. Both are checked before any
+netlist is looked for. Every netlist that is simulated is read first by necrun's own SPICE reader,
+so a garbled line fails with its file and line before ngspice starts.
+
+Times, capacitances and resistances on the command line and in `necrun.toml` (τ, `--sweep`,
+`--port-load`, `--slew`, `--rd`, the port load and the contour load) follow one rule. A value is a
+number with an optional exponent, then an optional SPICE scale factor (T, G, MEG, K, M, U, N, P or
+F, in any case), then an optional unit, which is s for a time and F for a capacitance. A resistance
+is in ohms and takes no unit. A time or capacitance needs a scale factor or its unit, because a
+bare 8 would be 8 s. Anything else fails, and the message quotes the text. As in SPICE, M is milli,
+so `8Ms` is 8 ms and `1F` is 1 fF. τ must be positive and finite, and its errors give it in ps. The
+fill-in limit (`--fill`, `fill` in `necrun.toml`) is a whole number 0 or more. Netlists are read by
+SPICE's own rule, which ignores letters after the scale factor.
+
+We set no upper limit on τ. A τ far above the node time constants of a cell shorts every net to
+one node (sg13g2_dfrbp_1 at 8 ms ends with 22 nodes for its 22 nets). That is the end point of the
+crunch and passes its self-checks, and a bound short of it would have no basis in the method. To
+make a value like `8Ms` visible, `necrun crunch` prints the τ it read, in ps, on its first line.
 
 Method settings (solver options, off-grid bound, pushout, rays and brackets) are in `necrun.toml`, corners in
 `corners.toml` and cells in `cells/`. `make samples CELL=...` copies a built library to `lib/`, where

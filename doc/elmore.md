@@ -15,7 +15,7 @@ The command fails with a message on:
 - a floating node, which is any node with no resistive path to the root (a node reached only through a capacitor counts as floating),
 - a net with no sink,
 - a device line in a net file without `--net`,
-- a negative or non-finite `--rd`, or a `--slew` without its unit or without `--spice`.
+- an `--rd` or `--slew` that breaks the rule for quantities (necrun, section Inputs), a negative or non-finite `--rd`, or a `--slew` without `--spice`.
 
 ## Figures
 
