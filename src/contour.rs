@@ -205,10 +205,7 @@ fn netlist_file(root: &Path, cell: &str, kind: &str) -> Result<PathBuf> {
 }
 
 pub fn run(args: &ContourArgs) -> Result<()> {
-    let root = std::env::current_dir()?;
-    if !root.join("necrun.toml").exists() {
-        bail!("run necrun contour from the project root (no necrun.toml in {})", root.display());
-    }
+    let root = crate::project::working_root("contour")?;
     check_name("cell", &args.cell)?;
     check_name("corner", &args.corner)?;
     let cell = Cell::by_name(&root, &args.cell)?;

@@ -12,6 +12,8 @@ pub mod library;
 pub mod measure;
 pub mod netlist;
 pub mod outputs;
+pub mod project;
+pub mod quantity;
 pub mod rc;
 pub mod report;
 pub mod spice;

@@ -8,12 +8,13 @@ pub mod ticer;
 
 use anyhow::{bail, Context, Result};
 use std::fmt::Write as _;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 use crate::cell::Cell;
-use crate::config::quantity;
 use crate::netlist::{parse_file, write_netlist, Netlist, Subckt};
 use crate::outputs::Outputs;
+use crate::project;
+use crate::quantity::{check_tau, ps, quantity, tau, Unit};
 pub use elmore::{elmore, ElmoreRow};
 use graph::name_order;
 pub use plus::Short;
@@ -25,9 +26,9 @@ pub struct CrunchArgs {
     /// time threshold t, for example 8ps
     #[arg(long, default_value = "8ps")]
     pub tau: String,
-    /// fill-in limit a of the second TICER pass
-    #[arg(long, default_value_t = 0, allow_negative_numbers = true)]
-    pub fill: i64,
+    /// fill-in limit a of the second TICER pass, a whole number 0 or more
+    #[arg(long, default_value_t = 0, allow_negative_numbers = true, value_parser = fill_limit)]
+    pub fill: u32,
     /// root node of a bare net
     #[arg(long)]
     pub root: Option<String>,
@@ -40,7 +41,7 @@ pub struct CrunchArgs {
     /// TICER alone: TICER+ takes no short
     #[arg(long)]
     pub ticer_only: bool,
-    /// cell description with pin roles; by default cells/SUBCKT.toml when it exists
+    /// cell description with pin roles; by default cells/SUBCKT.toml of the project
     #[arg(long)]
     pub cell: Option<PathBuf>,
     /// crunched netlist
@@ -182,11 +183,12 @@ fn graph_row(step: &str, graph: &graph::Graph, capacitance: f64) -> Row {
 
 /// TICER in two passes, then TICER+ on every net, with the self-checks after each
 pub fn crunch_subckt(subckt: &Subckt, roles: &Roles, settings: &Settings) -> Result<CrunchReport> {
-    if !(settings.tau.is_finite() && settings.tau > 0.0) {
-        bail!("tau must be a positive time, not {}", settings.tau);
+    check_tau(settings.tau)?;
+    if settings.fill < 0 {
+        bail!("the fill-in limit must be a whole number 0 or more, not {}", settings.fill);
     }
     if !(settings.port_load.is_finite() && settings.port_load >= 0.0) {
-        bail!("the port load must be a capacitance of 0 or more, not {}", settings.port_load);
+        bail!("the port load must be a capacitance of 0 or more, not {} fF", settings.port_load * 1e15);
     }
     let mut graph = graph::Graph::build(subckt, roles, settings.port_load)?;
     let capacitance = graph.total_capacitance();
@@ -255,6 +257,11 @@ pub fn crunch_subckt(subckt: &Subckt, roles: &Roles, settings: &Settings) -> Res
     Ok(CrunchReport { subckt: crunched, nets: net_rows, rows, eliminated, next_error, notes: graph.notes.clone() })
 }
 
+/// --fill: clap hands a negative number over as text, so the message can say what is allowed
+fn fill_limit(text: &str) -> std::result::Result<u32, String> {
+    text.trim().parse::<u32>().map_err(|_| format!("'{text}' is not a fill-in limit: it must be a whole number 0 or more"))
+}
+
 pub fn run(args: &CrunchArgs) -> Result<()> {
     let mut outputs = Outputs::file(&args.output)?;
     let result = crunch_into(args, &mut outputs);
@@ -262,16 +269,10 @@ pub fn run(args: &CrunchArgs) -> Result<()> {
 }
 
 fn crunch_into(args: &CrunchArgs, outputs: &mut Outputs) -> Result<()> {
-    let unit = |text: &str, letter: char, what: &str, example: &str| -> Result<f64> {
-        if !text.trim().to_ascii_lowercase().ends_with(letter) {
-            bail!("{what} '{text}' must carry its unit, for example {example}");
-        }
-        quantity(text)
-    };
     let settings = Settings {
-        tau: unit(&args.tau, 's', "--tau", "8ps")?,
-        fill: args.fill,
-        port_load: unit(&args.port_load, 'f', "--port-load", "0.3pF")?,
+        tau: tau("--tau", &args.tau)?,
+        fill: i64::from(args.fill),
+        port_load: quantity("--port-load", &args.port_load, Unit::Capacitance)?,
         max_shorts: args.ticer_only.then_some(0),
     };
     let netlist = parse_file(&args.input)?;
@@ -281,8 +282,15 @@ fn crunch_into(args: &CrunchArgs, outputs: &mut Outputs) -> Result<()> {
         many => bail!("{} holds {} subcircuits; crunch takes one", args.input.display(), many.len()),
     };
 
-    let default_cell = Path::new("cells").join(format!("{}.toml", subckt.name));
-    let cell_path = args.cell.clone().or_else(|| default_cell.exists().then_some(default_cell));
+    // CELL DESCRIPTION
+    let cell_path = match &args.cell {
+        Some(path) => Some(path.clone()),
+        None => match project::cell_description(&subckt.name) {
+            Ok(path) => Some(path),
+            Err(_) if args.root.is_some() => None,
+            Err(error) => bail!("{error}, so the nets of {} have no root: give --cell, or --root for a bare net", subckt.name),
+        },
+    };
     let mut roles = match cell_path {
         Some(path) => {
             let cell = Cell::load(&path)?;
@@ -296,6 +304,7 @@ fn crunch_into(args: &CrunchArgs, outputs: &mut Outputs) -> Result<()> {
     roles.root = args.root.clone();
 
     let report = crunch_subckt(subckt, &roles, &settings)?;
+    println!("crunch at tau {} ps, fill {}, port load {:.3} fF", ps(settings.tau), settings.fill, settings.port_load * 1e15);
     print!("{}", report.table(args.trace));
     print!("{}", report.net_table());
     for note in &report.notes {
@@ -308,13 +317,13 @@ fn crunch_into(args: &CrunchArgs, outputs: &mut Outputs) -> Result<()> {
     Ok(())
 }
 
-/// Comment lines at the top of a crunched netlist. The first is the title that ngspice and our
-/// reader take, so it carries the settings and the necrun version.
 /// The title of a crunched netlist: the settings of the crunch and the necrun version
 pub fn crunched_title(subckt: &str, tau: &str, fill: impl std::fmt::Display, port_load: &str) -> String {
     format!("{subckt} crunched by necrun {}: tau {}, fill {fill}, port load {}", env!("CARGO_PKG_VERSION"), tau.trim(), port_load.trim())
 }
 
+/// Comment lines at the top of a crunched netlist. The first is the title that ngspice and our
+/// reader take, so it carries the settings and the necrun version.
 fn header(args: &CrunchArgs, subckt: &str, source_title: Option<&str>) -> String {
     let mut title = crunched_title(subckt, &args.tau, args.fill, &args.port_load);
     if let Some(root) = &args.root {
