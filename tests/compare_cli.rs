@@ -69,7 +69,12 @@ fn tau_and_sweep_follow_the_quantity_rule() {
     assert!(message.contains("--sweep '-1ps'") && message.contains("not -1 ps"), "{message}");
     let message = fails_in(&folder, &["compare", "sg13g2_dfrbp_1", "--tau", "8ps,8xs"]);
     assert!(message.contains("--tau '8xs'"), "{message}");
-    assert!(!folder.join("build/compare").exists());
+
+    // the failed run leaves its reason and no netlist
+    let out = folder.join("build/compare/sg13g2_dfrbp_1/tt");
+    let written: Vec<String> = std::fs::read_dir(&out).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).filter(|n| n != ".partial").collect();
+    assert_eq!(written, ["FAILED"]);
+    assert!(std::fs::read_to_string(out.join("FAILED")).unwrap().contains("--tau '8xs'"));
 }
 
 #[test]

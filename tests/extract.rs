@@ -464,7 +464,9 @@ fn pdk_is_unset_or_this_kit() {
         let folder = scratch(name);
         let output = run(&folder, Some(pdk));
         fails_with(&output, &format!("PDK is set to '{pdk}'"));
-        assert!(!folder.join("out").exists() && !folder.join("run").exists());
+        assert!(!folder.join("out/sg13g2_dllrq_1.spice").exists() && !folder.join("run").exists());
+        let marker = std::fs::read_to_string(folder.join("out/sg13g2_dllrq_1.spice.FAILED")).unwrap();
+        assert!(marker.contains(&format!("PDK is set to '{pdk}'")), "{marker}");
     }
     let folder = scratch("pdk_unset");
     let output = run(&folder, None);
