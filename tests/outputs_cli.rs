@@ -87,6 +87,27 @@ fn compare_without_kit_leaves_only_the_reason() {
 }
 
 #[test]
+fn contour_on_a_garbled_netlist_clears_its_folder() {
+    let folder = project("contour_garbled", &["sg13g2_dfrbp_1"]);
+    put_case(&folder, "build/extract/sg13g2_dfrbp_1.spice", "crunch_garbled.spice");
+    put_case(&folder, "build/crunched/sg13g2_dfrbp_1.spice", "crunch_garbled.spice");
+    let out = folder.join("build/contour/sg13g2_dfrbp_1/tt/D-CLK");
+    for file in ["summary.txt", "contour.csv", "unseen.csv", "contour.png"] {
+        put(&out, file, "earlier run\n");
+    }
+    put(&out.join("crunched"), "sg13g2_dfrbp_1.lib", "library (earlier) {}\n");
+
+    let stderr = fails(necrun(&folder, &["contour", "sg13g2_dfrbp_1", "--workers", "2"], None));
+    assert_eq!(names(&out), ["FAILED", "crunched"]);
+    marked(&out.join("FAILED"), &stderr);
+
+    // the folder of one netlist belongs to its own run
+    let stderr = fails(necrun(&folder, &["contour", "sg13g2_dfrbp_1", "--netlist", "crunched", "--workers", "2"], None));
+    assert_eq!(names(&out.join("crunched")), ["FAILED"]);
+    marked(&out.join("crunched/FAILED"), &stderr);
+}
+
+#[test]
 fn char_on_a_garbled_netlist_clears_the_liberty() {
     let folder = project("char_garbled", &["sg13g2_dfrbp_1"]);
     put_case(&folder, "build/crunched/sg13g2_dfrbp_1.spice", "crunch_garbled.spice");
