@@ -254,3 +254,66 @@ Rows 20 and 22 come from the second round of the plan's review.
      - ``necrun contour`` in CI. At the nominal slews of sg13g2_dfrbp_1 the boundary bisected on the
        halfway ray at 52.5° lies 38 ps (D rising) and 30 ps (D falling) along the ray beyond the
        chord of its two neighbours (report of setup-hold contours at tt).
+
+
+Repair of the first run
+-----------------------
+
+A first run of the landed project on a clean clone, made as a new user would make it, and a draw of
+one-operator mutants over ``src/rc/``, the ray and setup-hold code and ``src/compare/`` found the
+cases below. Rows 25 to 29 belong to the third round of the plan's review and enter this table with
+the work that covers them, so these rows start at 30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - ``necrun contour sg13g2_sdfbbp_1 --data D --clock CLK --netlist full``, the command as the
+       users type it, exits 2: the command takes no pins and no netlist and writes no Liberty.
+     - high
+     - ``--data`` and ``--clock`` name the pins, checked against the cell's roles. The pin is
+       traced in every side state in which it moves Q, from ``next_state``, and each state is
+       printed and written as a column a pin. ``--netlist`` traces one netlist with its constraint
+       tables (the worst state at every point) and writes ``CELL.lib`` with the pin's setup and hold
+       groups beside the CSV.
+     - ``tests/contour_cli.rs`` (pins refused with their message, states printed, the Liberty of a
+       flop and of a GATE latch read back table by table and read by OpenSTA without a warning),
+       ``setup_states_of_each_synchronous_pin`` and ``setup_states_refuse_other_pins`` in
+       ``src/char/states.rs``, ``pins_of_the_command`` in ``src/contour.rs``.
+   * - 31
+     - A failed run leaves results that look good: empty logs of ``make crunch`` and ``make char``,
+       new crunched netlists beside an old compare summary, an old Liberty after a char that failed.
+     - high
+     - Every command writes into a ``.partial`` folder and moves its files into place only when it
+       passes. A failed run removes the earlier outputs of its folder and writes its reason to
+       ``FAILED``. A teed log is kept only for a command that passed, else as ``FILE.FAILED``.
+     - ``tests/outputs_cli.rs`` (the three cases of the first run, contour, crunch, extract and
+       library) and the unit tests of ``src/outputs.rs``.
+   * - 32
+     - Inputs that are accepted: ``--fill -1``, ``PDK=nokit``, a netlist crunched from another
+       folder, a garbled netlist that reaches ngspice, a cell that is not of the kit, ``--tau 8Ms``
+       and an error that prints τ as -0.000000000001.
+     - medium
+     - One quantity rule (SPICE scale factors with an optional unit), τ positive and reported in ps,
+       ``--fill`` a whole number, ``PDK`` unset or ihp-sg13g2, the project found upward from the
+       current folder or the binary, the netlist parsed before any run, and the kit asked first.
+     - ``tests/crunch_cli.rs``, ``tests/char_cli.rs``, ``tests/compare_cli.rs``,
+       ``tests/extract.rs`` and the unit tests of ``src/quantity.rs``, ``src/project.rs`` and
+       ``src/kit.rs``, each failing on the code before the fix.
+   * - 33
+     - Four mutants survive every test: the hold of the rising capture read from its setup, a
+       spanning-tree tie divided by the resistance, a wrong neighbour or slope in the bracket
+       prediction, and a second measurement of compare that panics.
+     - medium
+     - Tests on unequal values that only the right operator passes.
+     - ``solved_keeps_the_four_figures_apart``, ``predictions_on_unequal_spacing`` and
+       ``nearest_in_order_on_unequal_spacing`` in ``src/char/constraint.rs``,
+       ``ticer_plus_tree_ties_relative_to_the_resistance`` on
+       ``tests/cases/ticer_plus_triangle.spice``, ``crosscheck_of_stage_and_sink_at_the_first_point``
+       in ``src/compare/mod.rs``. Each failed with its mutant applied.
