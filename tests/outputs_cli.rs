@@ -150,8 +150,8 @@ fn char_of_an_unknown_cell_clears_its_run_folder() {
     let out = folder.join("build/char/sg13g2_nokit_1/tt/crunched");
     put(&out, "summary.txt", "earlier run\n");
 
-    let stderr = fails(necrun(&folder, &["char", "sg13g2_nokit_1", "--workers", "2"], Some(&no_kit(&folder))));
-    assert!(stderr.contains("sg13g2_nokit_1"), "{stderr}");
+    let stderr = fails(necrun(&folder, &["char", "sg13g2_nokit_1", "--workers", "2"], None));
+    assert!(stderr.contains("sg13g2_nokit_1 is not a cell of the kit"), "{stderr}");
     assert!(!folder.join("build/lib/tt/sg13g2_nokit_1.lib").exists());
     assert_eq!(names(&out), ["FAILED"]);
     marked(&out.join("FAILED"), &stderr);
