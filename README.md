@@ -70,9 +70,9 @@ the stage delays of every inner net (50 % crossings at the net's root, timed fro
 edge before them) must agree within 5 % or 2 ps, whichever is larger. A point beyond that bound,
 a failed run, or a crossing that only one netlist has fails the command. The text histograms of
 each τ are fitted to its errors. Their bin width is the smallest of the 1, 2, 2.5, 5 series (at
-least 0.001 ps) that covers the errors in at most 20 bins, which gives 10 to 20 bins where they spread over
-0.2 ps or more. A τ whose
-crunched netlist equals that of an earlier τ is printed as one line instead. τ values given with
+least 0.001 ps) that covers the errors in at most 20 bins, which gives 10 to 20 bins where they
+spread over 0.2 ps or more. A τ whose crunched netlist equals that of an earlier τ is printed as one
+line in place of its histograms and its rows of the summary. τ values given with
 `--sweep` are run at the nominal point (slew 0.0966 ns, 0.0234 pF) and reported only, with the τ at
 which each figure first leaves its bound. The summary also gives the ngspice time of both
 netlists and the Elmore rank fidelity of each net's sinks. `make compare-all` runs all six cells at
