@@ -317,3 +317,18 @@ the work that covers them, so these rows start at 30.
        ``ticer_plus_tree_ties_relative_to_the_resistance`` on
        ``tests/cases/ticer_plus_triangle.spice``, ``crosscheck_of_stage_and_sink_at_the_first_point``
        in ``src/compare/mod.rs``. Each failed with its mutant applied.
+   * - 35
+     - Smaller faults of the first run: a crunched netlist that keeps Magic's title, compare
+       printing each title twice, repeating an equal netlist and binning errors of -6 to 0 ps at
+       ±10 ps, a circle of imports between char, compare and contour, reports without the commit
+       of their runs, and a README silent on where the binary is and on the order of the steps.
+     - low
+     - The title line of every crunched netlist gives τ, fill-in, port load and the version. Compare
+       prints a title once, an equal netlist as one line, and bins from the 1, 2, 2.5, 5 series
+       fitted to the errors. The kit comparison helpers live in the kit comparison module and the
+       nominal point in char. Reports name their commit, and every PNG carries a caption with the
+       commit and the command that wrote it.
+     - ``title_records_the_settings`` and ``ngspice_reads_the_crunched_netlist`` in
+       ``tests/crunch_cli.rs``, the fitted-bin and caption tests of ``src/report/``, and the
+       same-netlist tests of ``src/compare/mod.rs``. The PNG files committed in ``doc/results``
+       before the caption existed name their run in the text beside them.
