@@ -338,17 +338,7 @@ fn both(root: &Path, args: &ContourArgs, targets: &[Target], outputs: &mut Outpu
 
     let counts = (full_ctx.engine.transient_count(), crunched_ctx.engine.transient_count());
     let mut summary = summary(&full_ctx, &settings, nominal, targets, &references, &all, &judged, counts);
-    let _ = writeln!(
-        summary,
-        "second measurement, setup of the rise capture on the crunched netlist: at {} ps necrun {} ps, ngspice meas {} ps; at {} ps meas {} against the limit of {} ps{}",
-        ps(second.setup_pass),
-        ps(second.necrun_delay),
-        ps(second.meas_pass),
-        ps(second.setup_fail),
-        second.meas_fail.map(|d| format!("{} ps", ps(d))).unwrap_or_else(|| "no Q edge".into()),
-        ps(second.limit),
-        if second.passes() { "" } else { "  MISS" }
-    );
+    let _ = writeln!(summary, "{}", second.line("on the crunched netlist"));
     outputs.write("summary.txt", &summary)?;
     outputs.note(summary.clone());
     print!("{summary}");
@@ -443,17 +433,7 @@ fn alone(root: &Path, args: &ContourArgs, kind: &str, targets: &[Target], output
         }
         _ => {}
     }
-    let _ = writeln!(
-        text,
-        "second measurement, setup of the rise capture in state 1: at {} ps necrun {} ps, ngspice meas {} ps; at {} ps meas {} against the limit of {} ps{}",
-        ps(second.setup_pass),
-        ps(second.necrun_delay),
-        ps(second.meas_pass),
-        ps(second.setup_fail),
-        second.meas_fail.map(|d| format!("{} ps", ps(d))).unwrap_or_else(|| "no Q edge".into()),
-        ps(second.limit),
-        if second.passes() { "" } else { "  MISS" }
-    );
+    let _ = writeln!(text, "{}", second.line("in state 1"));
     let _ = writeln!(text, "transients: {count}");
     outputs.write("summary.txt", &text)?;
     outputs.note(text.clone());
@@ -563,6 +543,20 @@ pub struct SecondMeasurement {
 impl SecondMeasurement {
     pub fn passes(&self) -> bool {
         (self.necrun_delay - self.meas_pass).abs() <= crosscheck::LIMIT && self.meas_pass <= self.limit && self.meas_fail.is_none_or(|d| d > self.limit)
+    }
+
+    /// The summary line, `which` naming the netlist or state
+    pub fn line(&self, which: &str) -> String {
+        format!(
+            "second measurement, setup of the rise capture {which}: at {} ps necrun {} ps, ngspice meas {} ps; at {} ps meas {} against the limit of {} ps{}",
+            ps(self.setup_pass),
+            ps(self.necrun_delay),
+            ps(self.meas_pass),
+            ps(self.setup_fail),
+            self.meas_fail.map(|d| format!("{} ps", ps(d))).unwrap_or_else(|| "no Q edge".into()),
+            ps(self.limit),
+            if self.passes() { "" } else { "  MISS" }
+        )
     }
 }
 
