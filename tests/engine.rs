@@ -10,7 +10,7 @@ fn root() -> PathBuf {
 }
 
 fn solver(itl4: u32) -> SolverOptions {
-    SolverOptions { itl1: 100, itl2: 50, itl4, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15 }
+    SolverOptions { itl1: 100, itl2: 50, itl4, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step: 10e-12 }
 }
 
 /// An engine on plain decks, with its own run and cache folders. The cache starts empty
@@ -401,6 +401,37 @@ fn itl4_below_100_is_raised_to_100() {
     assert!(log.contains("solver itl4 set 10 effective 100"), "{log}");
     let log = std::fs::read_to_string(three_hundred.worker_log(0)).unwrap();
     assert!(log.contains("solver itl4 set 300 effective 300\n"), "{log}");
+}
+
+// LARGEST STEP
+
+/// Longest interval between two time points of one run of the RC deck
+fn longest_interval(engine: &Engine) -> f64 {
+    let points = [point("1k", &[], 10e-12, 6e-9, &["time"])];
+    let outcomes = engine.run(&bench("engine_rc.cir", "rc"), &points, "longest-interval", |_, waves| {
+        let time = waves.get("time").ok_or_else(|| MeasureError::Error("no time".into()))?;
+        Ok(time.windows(2).map(|pair| pair[1] - pair[0]).fold(0.0, f64::max))
+    });
+    pass(outcomes.into_iter().next().unwrap())
+}
+
+#[test]
+fn max_step_caps_the_time_step() {
+    let mut capped = solver(10);
+    capped.max_step = 2e-12;
+    let print_step = longest_interval(&plain_engine("max-step-10ps", 1, solver(10), false, false));
+    let two = plain_engine("max-step-2ps", 1, capped, false, false);
+    let short = longest_interval(&two);
+    assert!(print_step > 5e-12 && print_step <= 10e-12 * (1.0 + 1e-9), "longest interval {print_step:e} s at the print step");
+    assert!(short <= 2e-12 * (1.0 + 1e-9), "longest interval {short:e} s with max_step 2 ps");
+    let log = std::fs::read_to_string(two.worker_log(0)).unwrap();
+    assert!(log.contains("`tran 1e-11 6e-9 0 2e-12`"), "{log}");
+    assert!(log.contains("solver max_step set 2e-12 effective 2e-12"), "{log}");
+
+    // one worker: the thread's CPU time lies within the wall time of its transient
+    let wall = two.transient_seconds();
+    let cpu = two.transient_cpu_seconds().expect("Linux gives the CPU time of a thread");
+    assert!(cpu > 0.0 && cpu <= wall * 1.01 + 1e-3, "CPU {cpu} s against wall {wall} s");
 }
 
 #[test]

@@ -133,10 +133,9 @@ pub fn meas_between(ctx: &Context, bench: &Bench, tstep: f64, tstop: f64, trigge
     std::fs::create_dir_all(&folder)?;
     std::fs::copy(ctx.kit.spiceinit(), folder.join(".spiceinit")).context("cannot copy the kit's .spiceinit")?;
     let body = bench.deck.trim_end().strip_suffix(".end").ok_or_else(|| anyhow!("bench deck has no .end"))?;
+    let tran = crate::spice::tran_line(tstep, tstop, &ctx.engine.config.solver).map_err(|reason| anyhow!(reason))?;
     let text = format!(
-        "{body}.tran {} {}\n.meas tran delay trig {} targ {}\n.end\n",
-        bench::g(tstep),
-        bench::g(tstop),
+        "{body}.{tran}\n.meas tran delay trig {} targ {}\n.end\n",
         trigger.spice(trigger_level(ctx, &trigger.node) * vdd),
         target.spice(ctx.thresholds.output * vdd),
     );

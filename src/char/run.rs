@@ -17,7 +17,7 @@ use std::path::{Path, PathBuf};
 /// Rounds of index refinement after the first off-grid check
 const REFINE_ROUNDS: usize = 2;
 
-/// A point stopped by timestep too small is run once more at this share of its print step
+/// A point stopped by timestep too small is run once more at this share of its largest step
 const RETRY_STEP: f64 = 0.9;
 pub const RETRY_SUFFIX: &str = "-retry";
 
@@ -54,6 +54,16 @@ impl Context {
     #[allow(clippy::too_many_arguments)]
     pub fn at_netlist(root: &Path, cell: &str, corner: &str, label: &str, netlist_path: &Path, job: &str, workers: Option<usize>, retry_failed: bool) -> Result<Context> {
         let method = Method::load(root)?;
+        let workers = workers.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+        let mut engine_config = EngineConfig::for_job(root, job, workers, method.solver.clone())?;
+        engine_config.retry_failed = retry_failed;
+        Context::on_engine(root, method, cell, corner, label, netlist_path, engine_config)
+    }
+
+    /// A context on any netlist file with the given method settings and engine; the engine's
+    /// solver options are those of the method
+    pub fn on_engine(root: &Path, mut method: Method, cell: &str, corner: &str, label: &str, netlist_path: &Path, engine_config: EngineConfig) -> Result<Context> {
+        method.solver = engine_config.solver.clone();
         let corner = config::corner(root, corner)?;
         let kit = Kit::from_env()?;
         let cell = Cell::by_name(root, cell)?;
@@ -71,9 +81,6 @@ impl Context {
                 bail!("{} has no port {} of cell {}", netlist_path.display(), pin.name, cell.name);
             }
         }
-        let workers = workers.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
-        let mut engine_config = EngineConfig::for_job(root, job, workers, method.solver.clone())?;
-        engine_config.retry_failed = retry_failed;
         let engine = Engine::new(engine_config)?;
         Ok(Context {
             root: root.to_path_buf(),
@@ -314,8 +321,8 @@ pub fn slower(a: &OutputEdges, b: &OutputEdges) -> OutputEdges {
 }
 
 /// Runs the points of one bench. ngspice in control mode can stop a few 1e-22 s short of a source
-/// breakpoint with timestep too small, so such a point is run once more at a shorter print step;
-/// the retry is a run of its own. Gives every outcome and the retried points with their new outcome.
+/// breakpoint with timestep too small, so such a point is run once more at a shorter print step and
+/// largest step; the retry is a run of its own. Gives every outcome and the retried points with their new outcome.
 pub fn run_with_retry<R, M>(ctx: &Context, bench: &Bench, spice_points: &[Point], measurement: &str, measure: &M) -> (Vec<Outcome<R>>, Vec<(usize, &'static str)>)
 where
     R: serde::Serialize + serde::de::DeserializeOwned + Send,
@@ -330,7 +337,7 @@ where
             .map(|&k| {
                 let mut point = spice_points[k].clone();
                 point.label.push_str(RETRY_SUFFIX);
-                point.tstep *= RETRY_STEP;
+                point.tstep = retry_step(point.tstep, ctx.engine.config.solver.max_step);
                 point
             })
             .collect();
@@ -341,6 +348,12 @@ where
         }
     }
     (outcomes, retried)
+}
+
+/// Print step of a retry. With TMAX given, ngspice takes little more than its first step from the
+/// print step, so the retry sets it below `max_step` and the largest step shortens with it.
+pub fn retry_step(tstep: f64, max_step: f64) -> f64 {
+    tstep.min(max_step) * RETRY_STEP
 }
 
 /// Runs the points of one bench, retries those that stopped at a breakpoint and fails on any point that did not pass
@@ -802,6 +815,16 @@ mod tests {
         assert!(within_kit_bound(Some(10.0)));
         assert!(!within_kit_bound(Some(10.0001)));
         assert!(!within_kit_bound(None), "tables without a comparison are not written");
+    }
+
+    #[test]
+    fn retry_shortens_the_largest_step() {
+        let tran = |tstep: f64| crate::spice::tran_line(tstep, 3e-9, &Method::load(Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap().solver).unwrap();
+        assert!((retry_step(9.47e-12, 1e-12) - 0.9e-12).abs() < 1e-24);
+        assert!((retry_step(0.5e-12, 1e-12) - 0.45e-12).abs() < 1e-24);
+        assert!((retry_step(1e-12, 1e-12) - 0.9e-12).abs() < 1e-24);
+        let retried = retry_step(9.47e-12, 1e-12);
+        assert_eq!(tran(retried), format!("tran {retried:e} 3e-9 0 {retried:e}"));
     }
 
     #[test]

@@ -30,6 +30,13 @@ pub struct SolverOptions {
     pub method: String,
     /// least spacing of breakpoints, in seconds
     pub minbreak: f64,
+    /// cap on ngspice's largest time step (TMAX), in seconds
+    pub max_step: f64,
+}
+
+/// The transient command of a point as the engine sends it, for decks that ngspice runs by itself
+pub fn tran_line(tstep: f64, tstop: f64, solver: &SolverOptions) -> Result<String, String> {
+    deck::tran_line(tstep, tstop, solver.max_step)
 }
 
 #[derive(Debug, Clone)]
@@ -98,6 +105,10 @@ pub struct Engine {
     /// digest of the init file, compiled models and model folders, part of every cache key
     models: String,
     transients: AtomicU64,
+    /// wall time of all transient commands, in nanoseconds
+    tran_nanos: AtomicU64,
+    /// CPU time of the worker threads over all transient commands, in nanoseconds
+    tran_cpu_nanos: AtomicU64,
 }
 
 // CONFIGURATION
@@ -230,7 +241,7 @@ impl Engine {
         }
 
         let cache = Cache::new(&config.cache_dir);
-        Ok(Engine { config, pool, slots, cache, version, models, transients: AtomicU64::new(0) })
+        Ok(Engine { config, pool, slots, cache, version, models, transients: AtomicU64::new(0), tran_nanos: AtomicU64::new(0), tran_cpu_nanos: AtomicU64::new(0) })
     }
 
     /// Runs every point of a bench on the pool and measures each finished run.
@@ -263,6 +274,18 @@ impl Engine {
         self.transients.load(Ordering::SeqCst)
     }
 
+    /// Wall time of the transient commands counted by `transient_count`, in seconds, summed over workers
+    pub fn transient_seconds(&self) -> f64 {
+        self.tran_nanos.load(Ordering::SeqCst) as f64 * 1e-9
+    }
+
+    /// CPU time of the worker threads over the transient commands, in seconds. It does not move
+    /// with the load of the machine as the wall time does. None where the kernel does not give
+    /// the time of a thread.
+    pub fn transient_cpu_seconds(&self) -> Option<f64> {
+        thread_cpu_nanos().map(|_| self.tran_cpu_nanos.load(Ordering::SeqCst) as f64 * 1e-9)
+    }
+
     /// ngspice version of the loaded library, for example "ngspice-45"
     pub fn version(&self) -> &str {
         &self.version
@@ -289,7 +312,7 @@ impl Engine {
             Ok((lines, included)) => (lines, included),
             Err(reason) => return Outcome::Error(reason.clone()),
         };
-        let tran = match deck::tran_line(point.tstep, point.tstop) {
+        let tran = match deck::tran_line(point.tstep, point.tstop, self.config.solver.max_step) {
             Ok(line) => line,
             Err(reason) => return Outcome::Error(reason),
         };
@@ -327,7 +350,7 @@ impl Engine {
                     if let Some(note) = &note {
                         worker.log(&format!("point {} {}", point.label, note));
                     }
-                    worker.run_point(bench, deck, digest, point, &tran, &self.transients)
+                    worker.run_point(bench, deck, digest, point, &tran, &self.transients, [&self.tran_nanos, &self.tran_cpu_nanos])
                 }
                 None => Err(Failure::uncached(format!("worker {index} has no ngspice instance"))),
             }
@@ -584,10 +607,11 @@ impl Worker {
         point: &Point,
         tran: &str,
         transients: &AtomicU64,
+        times: [&AtomicU64; 2],
     ) -> Result<Waves, Failure> {
         let targets: BTreeSet<String> = point.alters.iter().map(|alter| deck::target(alter)).collect();
         self.ensure_bench(bench, deck, digest, &targets)?;
-        let result = self.simulate(point, tran, &targets, transients);
+        let result = self.simulate(point, tran, &targets, transients, times);
         if result.is_err() {
             if let Some(loaded) = self.bench.as_mut() {
                 loaded.dirty = true;
@@ -596,7 +620,8 @@ impl Worker {
         result
     }
 
-    fn simulate(&mut self, point: &Point, tran: &str, targets: &BTreeSet<String>, transients: &AtomicU64) -> Result<Waves, Failure> {
+    /// Runs one point; `times` gathers the wall and CPU time of its transient command
+    fn simulate(&mut self, point: &Point, tran: &str, targets: &BTreeSet<String>, transients: &AtomicU64, times: [&AtomicU64; 2]) -> Result<Waves, Failure> {
         self.instance()?.take_lines();
 
         for alter in &point.alters {
@@ -624,8 +649,14 @@ impl Worker {
         instance.take_progress();
         transients.fetch_add(1, Ordering::SeqCst);
         let started = std::time::Instant::now();
+        let cpu_started = thread_cpu_nanos();
         let finished = instance.command(tran).map_err(|error| Failure::deck(format!("{error:#}")))?;
-        let elapsed = started.elapsed().as_secs_f64();
+        let duration = started.elapsed();
+        let elapsed = duration.as_secs_f64();
+        times[0].fetch_add(duration.as_nanos() as u64, Ordering::SeqCst);
+        if let (Some(start), Some(end)) = (cpu_started, thread_cpu_nanos()) {
+            times[1].fetch_add(end.saturating_sub(start), Ordering::SeqCst);
+        }
         let lines = instance.take_lines();
         let progress = instance.take_progress();
         self.log(&format!("point {} `{tran}` reached {:e} s in {} points", point.label, progress.scale, progress.points));
@@ -707,6 +738,13 @@ impl Worker {
     }
 }
 
+/// CPU time of the calling thread, in nanoseconds, from the first field of Linux's schedstat.
+/// ngspice runs every command on the thread that sends it, so this is ngspice's own time.
+fn thread_cpu_nanos() -> Option<u64> {
+    let text = std::fs::read_to_string("/proc/thread-self/schedstat").ok()?;
+    text.split_whitespace().next()?.parse().ok()
+}
+
 /// A bench key as a file name
 fn file_name(key: &str) -> String {
     key.chars().map(|c| if c.is_ascii_alphanumeric() || matches!(c, '-' | '_' | '.') { c } else { '_' }).collect()
@@ -752,7 +790,7 @@ mod tests {
 
     #[test]
     fn job_names() {
-        let solver = SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15 };
+        let solver = SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step: 10e-12 };
         assert!(EngineConfig::for_job(Path::new("."), "../up", 1, solver.clone()).is_err());
         assert!(EngineConfig::for_job(Path::new("."), "", 1, solver.clone()).is_err());
         assert!(EngineConfig::for_job(Path::new("."), "job", 0, solver).is_err());
