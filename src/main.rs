@@ -27,6 +27,8 @@ enum Command {
     Contour(necrun::contour::ContourArgs),
     /// Histograms of setup and hold against the kit, from signoff's comparison
     KitCompare(necrun::kitcompare::KitCompareArgs),
+    /// Delays, transitions and pin capacitance of one cell at several largest time steps
+    Timestep(necrun::char::timestep::TimestepArgs),
 }
 
 fn main() {
@@ -41,6 +43,7 @@ fn main() {
         Command::Compare(args) => necrun::compare::run(args),
         Command::Contour(args) => necrun::contour::run(args),
         Command::KitCompare(args) => necrun::kitcompare::run(args),
+        Command::Timestep(args) => necrun::char::timestep::run(args),
     };
     if let Err(error) = result {
         eprintln!("necrun: {error:#}");

@@ -12,6 +12,7 @@ pub mod report;
 pub mod run;
 pub mod setuphold;
 pub mod states;
+pub mod timestep;
 pub mod wave;
 
 #[derive(Debug, Clone, clap::Args)]
