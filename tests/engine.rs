@@ -10,7 +10,7 @@ fn root() -> PathBuf {
 }
 
 fn solver(itl4: u32) -> SolverOptions {
-    SolverOptions { itl1: 100, itl2: 50, itl4, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step: 10e-12 }
+    SolverOptions { itl1: 100, itl2: 50, itl4, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step_ratio: 1.0 }
 }
 
 /// An engine on plain decks, with its own run and cache folders. The cache starts empty
@@ -416,17 +416,17 @@ fn longest_interval(engine: &Engine) -> f64 {
 }
 
 #[test]
-fn max_step_caps_the_time_step() {
+fn max_step_ratio_caps_the_time_step() {
     let mut capped = solver(10);
-    capped.max_step = 2e-12;
-    let print_step = longest_interval(&plain_engine("max-step-10ps", 1, solver(10), false, false));
-    let two = plain_engine("max-step-2ps", 1, capped, false, false);
+    capped.max_step_ratio = 0.2;
+    let print_step = longest_interval(&plain_engine("max-step-whole", 1, solver(10), false, false));
+    let two = plain_engine("max-step-fifth", 1, capped, false, false);
     let short = longest_interval(&two);
     assert!(print_step > 5e-12 && print_step <= 10e-12 * (1.0 + 1e-9), "longest interval {print_step:e} s at the print step");
-    assert!(short <= 2e-12 * (1.0 + 1e-9), "longest interval {short:e} s with max_step 2 ps");
+    assert!(short <= 2e-12 * (1.0 + 1e-9), "longest interval {short:e} s at a fifth of the print step");
     let log = std::fs::read_to_string(two.worker_log(0)).unwrap();
     assert!(log.contains("`tran 1e-11 6e-9 0 2e-12`"), "{log}");
-    assert!(log.contains("solver max_step set 2e-12 effective 2e-12"), "{log}");
+    assert!(log.contains("solver max_step_ratio set 0.2 effective 0.2"), "{log}");
 
     // one worker: the thread's CPU time lies within the wall time of its transient
     let wall = two.transient_seconds();

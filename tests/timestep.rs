@@ -14,9 +14,9 @@ fn scratch(cell: &str) -> PathBuf {
     folder
 }
 
-fn figures(cell: &str, max_step: f64, folder: &Path) -> Vec<Figure> {
+fn figures(cell: &str, ratio: f64, folder: &Path) -> Vec<Figure> {
     let netlist = timestep::netlist(root(), cell, "plain").unwrap();
-    let ctx = timestep::context(root(), cell, "plain", &netlist, max_step, None, &folder.join("run"), &folder.join("cache"), 1).unwrap();
+    let ctx = timestep::context(root(), cell, "plain", &netlist, ratio, None, &folder.join("run"), &folder.join("cache"), 1).unwrap();
     let (figures, times) = timestep::figures(&ctx).unwrap();
     for time in times {
         assert!(time.transients > 0, "{cell} {}: no transient was run", time.bench);
@@ -26,10 +26,10 @@ fn figures(cell: &str, max_step: f64, folder: &Path) -> Vec<Figure> {
 
 /// The kit's plain netlist at necrun.toml's largest step and at half of it: no figure may move beyond its limit
 fn holds_at_half_the_step(cell: &str, benches: &[(&str, usize)]) {
-    let max_step = Method::load(root()).unwrap().solver.max_step;
+    let ratio = Method::load(root()).unwrap().solver.max_step_ratio;
     let folder = scratch(cell);
-    let coarse = figures(cell, max_step, &folder);
-    let fine = figures(cell, max_step / 2.0, &folder);
+    let coarse = figures(cell, ratio, &folder);
+    let fine = figures(cell, ratio / 2.0, &folder);
     for &(bench, count) in benches {
         let found = coarse.iter().filter(|f| f.bench == bench).count();
         assert_eq!(found, count, "{cell}: {found} figures of the {bench} bench");
@@ -41,7 +41,7 @@ fn holds_at_half_the_step(cell: &str, benches: &[(&str, usize)]) {
         println!("{cell} {}: {:e} against {:e}, moved {}", shift.name, shift.coarse, shift.fine, shift.quantity.show(shift.moved));
     }
     let misses: Vec<String> = shifts.iter().filter(|s| !s.passes()).map(|s| format!("{} moved {}", s.name, s.quantity.show(s.moved))).collect();
-    assert!(misses.is_empty(), "{cell} at {max_step:e} s against half of it:\n  {}", misses.join("\n  "));
+    assert!(misses.is_empty(), "{cell} at max_step_ratio {ratio} against half of it:\n  {}", misses.join("\n  "));
 }
 
 #[test]

@@ -17,7 +17,7 @@ use std::path::{Path, PathBuf};
 /// Rounds of index refinement after the first off-grid check
 const REFINE_ROUNDS: usize = 2;
 
-/// A point stopped by timestep too small is run once more at this share of its largest step
+/// A point stopped by timestep too small is run once more at this share of its print step, and so of its largest step
 const RETRY_STEP: f64 = 0.9;
 pub const RETRY_SUFFIX: &str = "-retry";
 
@@ -321,8 +321,8 @@ pub fn slower(a: &OutputEdges, b: &OutputEdges) -> OutputEdges {
 }
 
 /// Runs the points of one bench. ngspice in control mode can stop a few 1e-22 s short of a source
-/// breakpoint with timestep too small, so such a point is run once more at a shorter print step and
-/// largest step; the retry is a run of its own. Gives every outcome and the retried points with their new outcome.
+/// breakpoint with timestep too small, so such a point is run once more at a shorter print step;
+/// the retry is a run of its own. Gives every outcome and the retried points with their new outcome.
 pub fn run_with_retry<R, M>(ctx: &Context, bench: &Bench, spice_points: &[Point], measurement: &str, measure: &M) -> (Vec<Outcome<R>>, Vec<(usize, &'static str)>)
 where
     R: serde::Serialize + serde::de::DeserializeOwned + Send,
@@ -337,7 +337,7 @@ where
             .map(|&k| {
                 let mut point = spice_points[k].clone();
                 point.label.push_str(RETRY_SUFFIX);
-                point.tstep = retry_step(point.tstep, ctx.engine.config.solver.max_step);
+                point.tstep *= RETRY_STEP;
                 point
             })
             .collect();
@@ -348,12 +348,6 @@ where
         }
     }
     (outcomes, retried)
-}
-
-/// Print step of a retry. With TMAX given, ngspice takes little more than its first step from the
-/// print step, so the retry sets it below `max_step` and the largest step shortens with it.
-pub fn retry_step(tstep: f64, max_step: f64) -> f64 {
-    tstep.min(max_step) * RETRY_STEP
 }
 
 /// Runs the points of one bench, retries those that stopped at a breakpoint and fails on any point that did not pass
@@ -815,16 +809,6 @@ mod tests {
         assert!(within_kit_bound(Some(10.0)));
         assert!(!within_kit_bound(Some(10.0001)));
         assert!(!within_kit_bound(None), "tables without a comparison are not written");
-    }
-
-    #[test]
-    fn retry_shortens_the_largest_step() {
-        let tran = |tstep: f64| crate::spice::tran_line(tstep, 3e-9, &Method::load(Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap().solver).unwrap();
-        assert!((retry_step(9.47e-12, 1e-12) - 0.9e-12).abs() < 1e-24);
-        assert!((retry_step(0.5e-12, 1e-12) - 0.45e-12).abs() < 1e-24);
-        assert!((retry_step(1e-12, 1e-12) - 0.9e-12).abs() < 1e-24);
-        let retried = retry_step(9.47e-12, 1e-12);
-        assert_eq!(tran(retried), format!("tran {retried:e} 3e-9 0 {retried:e}"));
     }
 
     #[test]

@@ -2,7 +2,7 @@ use super::constraint::Tracer;
 use super::latch::LatchArc;
 use super::run::{self, ArcKind, Context};
 use super::NOMINAL;
-use crate::config::{self, Method};
+use crate::config::Method;
 use crate::spice::EngineConfig;
 use anyhow::{anyhow, bail, Result};
 use std::collections::BTreeMap;
@@ -209,18 +209,19 @@ pub fn worst(shifts: &[Shift]) -> Option<&Shift> {
 
 // CONTEXTS
 
-/// A context on the given netlist whose engine caps the step at `max_step`, with its own run
-/// folder below `run_root` and the cache in `cache_dir`
+/// A context on the given netlist whose engine caps the step at `ratio` times the print step, with
+/// its own run folder below `run_root` and the cache in `cache_dir`. `integration` replaces the
+/// method and reltol of necrun.toml.
 #[allow(clippy::too_many_arguments)]
-pub fn context(root: &Path, cell: &str, label: &str, netlist: &Path, max_step: f64, integration: Option<(&str, f64)>, run_root: &Path, cache_dir: &Path, workers: usize) -> Result<Context> {
+pub fn context(root: &Path, cell: &str, label: &str, netlist: &Path, ratio: f64, integration: Option<(&str, f64)>, run_root: &Path, cache_dir: &Path, workers: usize) -> Result<Context> {
     let method = Method::load(root)?;
     let mut solver = method.solver.clone();
-    solver.max_step = max_step;
+    solver.max_step_ratio = ratio;
     if let Some((integration, reltol)) = integration {
         solver.method = integration.to_string();
         solver.reltol = reltol;
     }
-    let job = format!("timestep-{cell}-{label}-{}-{}-{}fs", solver.method, solver.reltol, (max_step * 1e15).round());
+    let job = format!("timestep-{cell}-{label}-{}-{:e}-ratio{ratio}", solver.method, solver.reltol);
     let mut engine = EngineConfig::for_job(root, &job, workers, solver)?;
     engine.run_dir = run_root.join(&job);
     engine.cache_dir = cache_dir.to_path_buf();
@@ -243,9 +244,9 @@ pub struct TimestepArgs {
     /// plain (the kit's netlist), full or crunched
     #[arg(long, default_value = "plain")]
     pub netlist: String,
-    /// largest steps, longest first, such as 10ps,4ps,2ps
+    /// largest steps as shares of the print step, longest first, such as 1,0.5,0.25
     #[arg(long, value_delimiter = ',', required = true)]
-    pub steps: Vec<String>,
+    pub ratios: Vec<f64>,
     /// integration method instead of necrun.toml's
     #[arg(long)]
     pub method: Option<String>,
@@ -259,13 +260,13 @@ pub struct TimestepArgs {
     pub fresh: bool,
 }
 
-/// Figures of one cell at each step, and how far each moved from the step before
+/// Figures of one cell at each largest step, and how far each moved from the step before
 pub fn run(args: &TimestepArgs) -> Result<()> {
     let root = std::env::current_dir()?;
     if !root.join("necrun.toml").exists() {
         bail!("run necrun timestep from the project root (no necrun.toml in {})", root.display());
     }
-    let steps: Vec<f64> = args.steps.iter().map(|text| config::quantity(text)).collect::<Result<_>>()?;
+    let ratios = &args.ratios;
     let integration = match (&args.method, args.reltol) {
         (Some(method), Some(reltol)) => Some((method.as_str(), reltol)),
         (Some(method), None) => Some((method.as_str(), Method::load(&root)?.solver.reltol)),
@@ -290,21 +291,21 @@ pub fn run(args: &TimestepArgs) -> Result<()> {
 
     let mut runs = Vec::new();
     let mut text = String::new();
-    for &step in &steps {
-        let ctx = context(&root, &args.cell, &args.netlist, &netlist, step, integration, &root.join("build/run"), &cache_dir, args.workers)?;
+    for &ratio in ratios {
+        let ctx = context(&root, &args.cell, &args.netlist, &netlist, ratio, integration, &root.join("build/run"), &cache_dir, args.workers)?;
         let (figures, times) = figures(&ctx)?;
-        let _ = writeln!(text, "max_step {:.3} ps, {} {}", step * 1e12, ctx.method.solver.method, ctx.method.solver.reltol);
+        let _ = writeln!(text, "max_step_ratio {ratio}, {} {}", ctx.method.solver.method, ctx.method.solver.reltol);
         for time in &times {
             let cpu = time.cpu_seconds.map(|s| format!("{s:.3} s")).unwrap_or_else(|| "unknown".into());
             let _ = writeln!(text, "  {}: {} transients, wall {:.3} s, CPU {cpu}", time.bench, time.transients, time.seconds);
         }
-        runs.push((step, figures));
+        runs.push((ratio, figures));
     }
 
     // FIGURES BY STEP
     let mut csv = csv::Writer::from_path(out.join("figures.csv"))?;
     let mut header = vec!["bench".to_string(), "figure".to_string(), "unit".to_string()];
-    header.extend(steps.iter().map(|step| format!("{:.3}ps", step * 1e12)));
+    header.extend(ratios.iter().map(|ratio| format!("ratio {ratio}")));
     csv.write_record(&header)?;
     for (k, figure) in runs[0].1.iter().enumerate() {
         let (unit, scale) = match figure.quantity {
@@ -322,10 +323,10 @@ pub fn run(args: &TimestepArgs) -> Result<()> {
 
     // SHIFTS BETWEEN NEIGHBOURING STEPS
     for pair in runs.windows(2) {
-        let ((coarse_step, coarse), (fine_step, fine)) = (&pair[0], &pair[1]);
+        let ((coarse_ratio, coarse), (fine_ratio, fine)) = (&pair[0], &pair[1]);
         let shifts = compare(coarse, fine).map_err(|reason| anyhow!(reason))?;
         let misses = shifts.iter().filter(|s| !s.passes()).count();
-        let _ = writeln!(text, "{:.3} ps against {:.3} ps: {} of {} figures beyond the limit", coarse_step * 1e12, fine_step * 1e12, misses, shifts.len());
+        let _ = writeln!(text, "ratio {coarse_ratio} against {fine_ratio}: {misses} of {} figures beyond the limit", shifts.len());
         let mut benches: Vec<&str> = coarse.iter().map(|f| f.bench.as_str()).collect();
         benches.dedup();
         for bench in benches {

@@ -53,29 +53,29 @@ pub fn check_solver(solver: &SolverOptions) -> Result<()> {
     if !(solver.minbreak.is_finite() && solver.minbreak > 0.0 && solver.minbreak <= 1e-12) {
         bail!("solver option minbreak must lie between 0 and 1 ps, not {:e}", solver.minbreak);
     }
-    if !(solver.max_step.is_finite() && solver.max_step > solver.minbreak && solver.max_step <= 1e-9) {
-        bail!("solver option max_step must lie above minbreak and at most 1 ns, not {:e}", solver.max_step);
+    if !(solver.max_step_ratio.is_finite() && solver.max_step_ratio > 0.0 && solver.max_step_ratio <= 1.0) {
+        bail!("solver option max_step_ratio must lie above 0 and at most 1, not {}", solver.max_step_ratio);
     }
     Ok(())
 }
 
 /// The transient command of a point, formatted so that the cache key is stable. TMAX is always
 /// written: the step ngspice would take as its largest (the print step, or a fiftieth of the run
-/// when that is shorter), capped at `max_step`.
-pub fn tran_line(tstep: f64, tstop: f64, max_step: f64) -> Result<String, String> {
+/// when that is shorter), capped at `ratio` times the print step.
+pub fn tran_line(tstep: f64, tstop: f64, ratio: f64) -> Result<String, String> {
     if !(tstep.is_finite() && tstop.is_finite() && tstep > 0.0 && tstop > tstep) {
         return Err(format!("point needs 0 < tstep < tstop, not tstep {tstep:e} tstop {tstop:e}"));
     }
-    if !(max_step.is_finite() && max_step > 0.0) {
-        return Err(format!("largest step must be positive, not {max_step:e}"));
+    if !(ratio.is_finite() && ratio > 0.0) {
+        return Err(format!("largest step ratio must be positive, not {ratio}"));
     }
-    Ok(format!("tran {tstep:e} {tstop:e} 0 {:e}", largest_step(tstep, tstop, max_step)))
+    Ok(format!("tran {tstep:e} {tstop:e} 0 {:e}", largest_step(tstep, tstop, ratio)))
 }
 
-/// The largest step ngspice takes when TMAX is not given, capped at `max_step`
-pub fn largest_step(tstep: f64, tstop: f64, max_step: f64) -> f64 {
+/// The largest step ngspice takes when TMAX is not given, capped at `ratio` times the print step
+pub fn largest_step(tstep: f64, tstop: f64, ratio: f64) -> f64 {
     let own = if tstep < tstop / 50.0 { tstep } else { tstop / 50.0 };
-    own.min(max_step)
+    own.min(ratio * tstep)
 }
 
 /// True when the last time point lies at tstop, allowing for the rounding of the
@@ -107,7 +107,7 @@ pub fn solver_report(version: &str, solver: &SolverOptions) -> Vec<String> {
     lines.push(format!("solver reltol set {} effective {}", solver.reltol, solver.reltol));
     lines.push(format!("solver method set {} effective {}", solver.method, solver.method));
     lines.push(format!("solver minbreak set {:e} effective {:e}", solver.minbreak, solver.minbreak));
-    lines.push(format!("solver max_step set {:e} effective {:e} (tran TMAX, or the print step where that is shorter)", solver.max_step, solver.max_step));
+    lines.push(format!("solver max_step_ratio set {} effective {} (tran TMAX over the print step)", solver.max_step_ratio, solver.max_step_ratio));
     lines
 }
 
@@ -342,7 +342,7 @@ mod tests {
     }
 
     fn solver() -> SolverOptions {
-        SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step: 2e-12 }
+        SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step_ratio: 0.25 }
     }
 
     #[test]
@@ -372,34 +372,35 @@ mod tests {
         let mut bad = solver();
         bad.method = "euler".into();
         assert!(check_solver(&bad).is_err());
-        for max_step in [0.0, 1e-15, 1.1e-9, f64::NAN, f64::INFINITY] {
+        for ratio in [0.0, -0.25, 1.0001, f64::NAN, f64::INFINITY] {
             let mut bad = solver();
-            bad.max_step = max_step;
-            assert!(check_solver(&bad).is_err(), "max_step {max_step:e}");
+            bad.max_step_ratio = ratio;
+            assert!(check_solver(&bad).is_err(), "max_step_ratio {ratio}");
         }
-        let mut wide = solver();
-        wide.max_step = 1e-9;
-        assert!(check_solver(&wide).is_ok());
+        let mut whole = solver();
+        whole.max_step_ratio = 1.0;
+        assert!(check_solver(&whole).is_ok());
         assert!(check_solver(&solver()).is_ok());
     }
 
     #[test]
     fn tran_line_limits() {
-        assert_eq!(tran_line(1e-12, 3e-9, 10e-12).unwrap(), "tran 1e-12 3e-9 0 1e-12");
-        assert!(tran_line(1e-12, 1e-12, 10e-12).is_err());
-        assert!(tran_line(0.0, 1e-9, 10e-12).is_err());
-        assert!(tran_line(1e-12, f64::NAN, 10e-12).is_err());
+        assert_eq!(tran_line(1e-12, 3e-9, 1.0).unwrap(), "tran 1e-12 3e-9 0 1e-12");
+        assert!(tran_line(1e-12, 1e-12, 1.0).is_err());
+        assert!(tran_line(0.0, 1e-9, 1.0).is_err());
+        assert!(tran_line(1e-12, f64::NAN, 1.0).is_err());
         assert!(tran_line(1e-12, 3e-9, 0.0).is_err());
         assert!(tran_line(1e-12, 3e-9, f64::NAN).is_err());
     }
 
     #[test]
-    fn largest_step_is_capped() {
-        // print step above the cap, below it, and a run shorter than 50 print steps
-        assert_eq!(tran_line(9.47e-12, 3e-9, 2e-12).unwrap(), "tran 9.47e-12 3e-9 0 2e-12");
-        assert_eq!(tran_line(1e-12, 3e-9, 2e-12).unwrap(), "tran 1e-12 3e-9 0 1e-12");
-        assert_eq!(largest_step(1e-12, 40e-12, 2e-12), 40e-12 / 50.0);
-        assert_eq!(largest_step(2e-12, 1e-10, 10e-12), 2e-12);
+    fn largest_step_is_a_share_of_the_print_step() {
+        assert_eq!(tran_line(8e-12, 3e-9, 0.25).unwrap(), "tran 8e-12 3e-9 0 2e-12");
+        assert_eq!(tran_line(8e-12, 3e-9, 1.0).unwrap(), "tran 8e-12 3e-9 0 8e-12");
+        assert_eq!(largest_step(9.47e-12, 3e-9, 0.25), 0.25 * 9.47e-12);
+        // a run shorter than 50 print steps keeps ngspice's own fiftieth where that is shorter
+        assert_eq!(largest_step(1e-12, 40e-12, 1.0), 40e-12 / 50.0);
+        assert_eq!(largest_step(1e-12, 40e-12, 0.5), 0.5e-12);
     }
 
     #[test]
@@ -425,7 +426,7 @@ mod tests {
         let report = solver_report("ngspice-45", &solver());
         assert!(report.contains(&"solver itl4 set 10 effective 100 (ngspice-45 raises iteration limits below 100 to 100)".to_string()));
         assert!(report.contains(&"solver itl1 set 100 effective 100".to_string()));
-        assert!(report.iter().any(|line| line.starts_with("solver max_step set 2e-12 effective 2e-12")));
+        assert!(report.iter().any(|line| line.starts_with("solver max_step_ratio set 0.25 effective 0.25")));
     }
 
     #[test]

@@ -30,13 +30,13 @@ pub struct SolverOptions {
     pub method: String,
     /// least spacing of breakpoints, in seconds
     pub minbreak: f64,
-    /// cap on ngspice's largest time step (TMAX), in seconds
-    pub max_step: f64,
+    /// ngspice's largest time step (TMAX) as a share of each point's print step
+    pub max_step_ratio: f64,
 }
 
 /// The transient command of a point as the engine sends it, for decks that ngspice runs by itself
 pub fn tran_line(tstep: f64, tstop: f64, solver: &SolverOptions) -> Result<String, String> {
-    deck::tran_line(tstep, tstop, solver.max_step)
+    deck::tran_line(tstep, tstop, solver.max_step_ratio)
 }
 
 #[derive(Debug, Clone)]
@@ -312,7 +312,7 @@ impl Engine {
             Ok((lines, included)) => (lines, included),
             Err(reason) => return Outcome::Error(reason.clone()),
         };
-        let tran = match deck::tran_line(point.tstep, point.tstop, self.config.solver.max_step) {
+        let tran = match deck::tran_line(point.tstep, point.tstop, self.config.solver.max_step_ratio) {
             Ok(line) => line,
             Err(reason) => return Outcome::Error(reason),
         };
@@ -790,7 +790,7 @@ mod tests {
 
     #[test]
     fn job_names() {
-        let solver = SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step: 10e-12 };
+        let solver = SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step_ratio: 1.0 };
         assert!(EngineConfig::for_job(Path::new("."), "../up", 1, solver.clone()).is_err());
         assert!(EngineConfig::for_job(Path::new("."), "", 1, solver.clone()).is_err());
         assert!(EngineConfig::for_job(Path::new("."), "job", 0, solver).is_err());

@@ -40,7 +40,7 @@ last line decides: only `SIGNOFF PASS` is signed off. What is not met or not bui
 | kit comparison | `necrun kit-compare build/signoff/NAME/models/reference.tt.csv` | histograms of our setup and hold against the kit's, read from signoff's comparison |
 | Elmore delay | `necrun elmore NET --root S --rd 100 [--spice]` | per-sink tree formula, path sum and first moment, and ngspice's 50 % delays |
 | fidelity study | `necrun study --seed 1 --nets 100 --pins 4,5,7,9,17` | SPICE-to-Elmore ratios and rank differences of random spanning-tree nets |
-| step convergence | `necrun timestep CELL --steps 2ps,1ps,0.5ps [--netlist full]` | delays, transitions and pin capacitance of every bench kind at the fastest and nominal points at each largest step, how far each moved from the step before, and ngspice's time, in `build/timestep/CELL/NETLIST/` |
+| step convergence | `necrun timestep CELL --ratios 0.5,0.25,0.125 [--netlist full]` | delays, transitions and pin capacitance of every bench kind at the fastest and nominal points with the largest step at each share of the print step, how far each moved from the share before, and ngspice's time, in `build/timestep/CELL/NETLIST/` |
 
 `necrun compare` crunches the full extraction at each τ and runs clock-to-Q of every arc on the
 kit's 7 × 7 grid, in every side state, on the full and each crunched netlist. Delay, transition and

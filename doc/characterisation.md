@@ -19,7 +19,7 @@ The clock is a straight ramp whose 20 to 80 % time is the table's slew (full ram
 
 Delay runs from the clock's 50 % crossing to the output's 50 % crossing, and transition from 20 % to 80 % (thresholds from the kit header), divided by the slew derate. The measurement fails the point as an error when the output does not start at its reset level, crosses 50 % other than exactly once after each clock edge, or misses a threshold.
 
-The print step is a twelfth of the faster of the clock ramp and a rough output edge (20 ps + 4 ns/pF × load), kept between 1 and 10 ps. ngspice's largest time step is the shorter of the print step and `max_step` of `necrun.toml` (1 ps), so every point of the delay benches runs at a largest step of 1 ps. The ngspice engine notes give the convergence test behind that value (section Largest time step).
+The print step is a twelfth of the faster of the clock ramp and a rough output edge (20 ps + 4 ns/pF × load), kept between 1 and 10 ps. ngspice's largest time step (TMAX) is `max_step_ratio` of `necrun.toml` times the print step, a quarter, so it lies between 0.25 and 2.5 ps and follows the fastest edge of the point. The convergence test behind that share is in the ngspice engine notes (section Largest time step).
 
 ### Side states
 
@@ -35,7 +35,7 @@ The written arc has no `when`, so it must be the slowest of all four states. The
 
 ### ngspice stops at a breakpoint
 
-In control mode (`alter` then `tran`, as the engine runs every point), ngspice 45 can reach a source breakpoint a few 1e-22 s short and then stop with `Timestep too small` (seen at slew 1.263 ns and 1 fF, at the end of the falling clock edge). The same deck run with `.tran` in batch mode finishes once `minbreak` is set. `necrun.toml` therefore sets `minbreak = 1e-15`. A point that still stops is run once more with 0.9 times the shorter of its print step and `max_step` as both its print step and its largest step. The retry is a run of its own with its own cache entry. `necrun char` prints each retry and its outcome, and a retry that fails again fails the characterisation.
+In control mode (`alter` then `tran`, as the engine runs every point), ngspice 45 can reach a source breakpoint a few 1e-22 s short and then stop with `Timestep too small` (seen at slew 1.263 ns and 1 fF, at the end of the falling clock edge). The same deck run with `.tran` in batch mode finishes once `minbreak` is set. `necrun.toml` therefore sets `minbreak = 1e-15`. A point that still stops is run once more at 0.9 times its print step, and so at 0.9 times its largest step. The retry is a run of its own with its own cache entry. `necrun char` prints each retry and its outcome, and a retry that fails again fails the characterisation.
 
 ## Latches
 
