@@ -18,7 +18,7 @@ use std::path::{Path, PathBuf};
 /// Rounds of index refinement after the first off-grid check
 const REFINE_ROUNDS: usize = 2;
 
-/// A point stopped by timestep too small is run once more at this share of its print step
+/// A point stopped by timestep too small is run once more at this share of its print step, and so of its largest step
 const RETRY_STEP: f64 = 0.9;
 pub const RETRY_SUFFIX: &str = "-retry";
 
@@ -55,6 +55,16 @@ impl Context {
     #[allow(clippy::too_many_arguments)]
     pub fn at_netlist(root: &Path, cell: &str, corner: &str, label: &str, netlist_path: &Path, job: &str, workers: Option<usize>, retry_failed: bool) -> Result<Context> {
         let method = Method::load(root)?;
+        let workers = workers.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+        let mut engine_config = EngineConfig::for_job(root, job, workers, method.solver.clone())?;
+        engine_config.retry_failed = retry_failed;
+        Context::on_engine(root, method, cell, corner, label, netlist_path, engine_config)
+    }
+
+    /// A context on any netlist file with the given method settings and engine; the engine's
+    /// solver options are those of the method
+    pub fn on_engine(root: &Path, mut method: Method, cell: &str, corner: &str, label: &str, netlist_path: &Path, engine_config: EngineConfig) -> Result<Context> {
+        method.solver = engine_config.solver.clone();
         let corner = config::corner(root, corner)?;
         let kit = Kit::from_env()?;
         let cell = Cell::by_name(root, cell)?;
@@ -75,9 +85,6 @@ impl Context {
                 bail!("{} has no port {} of cell {}", netlist_path.display(), pin.name, cell.name);
             }
         }
-        let workers = workers.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
-        let mut engine_config = EngineConfig::for_job(root, job, workers, method.solver.clone())?;
-        engine_config.retry_failed = retry_failed;
         let engine = Engine::new(engine_config)?;
         Ok(Context {
             root: root.to_path_buf(),

@@ -45,6 +45,7 @@ last line decides: only `SIGNOFF PASS` is signed off. What is not met or not bui
 | kit comparison | `necrun kit-compare build/signoff/NAME/models/reference.tt.csv` | histograms of our setup and hold against the kit's, read from signoff's comparison |
 | Elmore delay | `necrun elmore NET --root S --rd 100 [--spice]` | per-sink tree formula, path sum and first moment, and ngspice's 50 % delays |
 | fidelity study | `necrun study --seed 1 --nets 100 --pins 4,5,7,9,17` | SPICE-to-Elmore ratios and rank differences of random spanning-tree nets |
+| step convergence | `necrun timestep CELL --ratios 0.5,0.25,0.125 [--netlist full]` | delays, transitions and pin capacitance of every bench kind at the fastest and nominal points with the largest step at each share of the print step, how far each moved from the share before, and ngspice's time, in `build/timestep/CELL/NETLIST/` |
 
 The steps read each other's files, and `compare` and `contour` do not run the earlier steps
 themselves. `necrun compare CELL` reads the full extraction `build/extract/CELL.spice`, so
@@ -132,7 +133,7 @@ one node (sg13g2_dfrbp_1 at 8 ms ends with 22 nodes for its 22 nets). That is th
 crunch and passes its self-checks, and a bound short of it would have no basis in the method. To
 make a value like `8Ms` visible, `necrun crunch` prints the τ it read, in ps, on its first line.
 
-Method settings (solver options, off-grid bound, pushout, rays and brackets) are in `necrun.toml`, corners in
+Method settings (solver options with the largest time step, off-grid bound, pushout, rays and brackets) are in `necrun.toml`, corners in
 `corners.toml` and cells in `cells/`. `make samples CELL=...` copies a built library to `lib/`, where
 the committed samples are compared with every rebuild. `signoff run signoff/library.toml` judges
 every cell that `necrun library` has built; it runs outside CI, and its reports are in
