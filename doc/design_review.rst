@@ -317,6 +317,19 @@ the work that covers them, so these rows start at 30.
        ``ticer_plus_tree_ties_relative_to_the_resistance`` on
        ``tests/cases/ticer_plus_triangle.spice``, ``crosscheck_of_stage_and_sink_at_the_first_point``
        in ``src/compare/mod.rs``. Each failed with its mutant applied.
+   * - 34
+     - The largest time step of every bench is its print step (up to 10 ps, 9.47 ps at the nominal
+       point of sg13g2_dllrq_1), which puts the reported delays 1.14 ps (rise) and 0.61 ps (fall)
+       above a converged solve.
+     - medium
+     - ``max_step_ratio`` in ``necrun.toml`` sets TMAX on every tran line as a share of the print
+       step, and ``necrun timestep`` measures every bench kind at the fastest and the nominal slew
+       with the share halved step by step. A share of 0.2 passes the convergence rule (halving moves
+       no delay or transition by more than 0.1 ps and no pin capacitance by more than 0.1 %).
+     - Open. At 0.2 the compare of sg13g2_dfrbp_1 fails on extra 50 % crossings of a_1489_191 on
+       the full netlist at clock slew 1.263 ns, so the share stays 1 (ngspice's own step) and
+       ``tests/timestep.rs`` holds its two convergence tests as known misses
+       (``spec:part:time-step`` in ``signoff/pending``).
    * - 35
      - Smaller faults of the first run: a crunched netlist that keeps Magic's title, compare
        printing each title twice, repeating an equal netlist and binning errors of -6 to 0 ps at
