@@ -72,6 +72,39 @@ serde_json is built with `float_roundtrip`, because its default parser can read 
 - The ngspice source installs its own SIGINT handler in `ngSpice_Init` (in builds with threads) and around each command. The engine puts the host handler back after each call, so Ctrl-C ends the program between runs, and `tests/engine_signal.rs` checks that SIGINT is not caught after a run and a reload. When ngspice catches the interrupt inside a run, the engine ends the process with SIGINT and nothing of that run is cached.
 - The environment of the machine may name another kit in `PDK`. The engine sets `PDK` and `PDK_ROOT` inside each instance and never reads them from the environment for the kit paths.
 
+## Largest time step
+
+ngspice takes no step longer than TMAX, and without one it takes the print step (or a fiftieth of
+the run where that is shorter). Our print steps follow the fastest edge of a point and lie between
+1 and 10 ps, so at the nominal point of sg13g2_dllrq_1 (GATE_N slew 0.0966 ns, 23.4 fF) the largest
+step is 9.47 ps. There the reported delays lie 1.14 ps (rise) and 0.61 ps (fall) above a converged
+solve (342.707 and 271.511 ps, the same to 0.0001 ps with gear, trap and reltol 1e-6 at a 0.05 ps
+step), and a 1 ps largest step brings the gap to 0.015 ps.
+
+Every tran line now carries TMAX as `max_step_ratio` of `necrun.toml` times the print step, and
+the retry of a point stopped by timestep too small shortens both. `necrun timestep CELL` runs every
+bench kind (flop clock-to-Q, latch enable-to-Q and D-to-Q, the setup-hold bench's delay to Q, pin
+capacitance) at the fastest and the nominal slew with the share halved step by step, and prints how
+far each figure moved from the share before, with ngspice's time. The rule is that halving the
+share moves no delay or transition by more than 0.1 ps and no pin capacitance by more than 0.1 %.
+
+| share of the print step | result on the kit's plain netlists of sg13g2_dfrbp_1 and sg13g2_dllrq_1 |
+|---|---|
+| 1 (ngspice's default) | delays move by up to about 1 ps when halved |
+| a fixed 1 ps | passes, but the slowest points of the grid take six times the time points |
+| 0.25 | a delay of sg13g2_dlhq_1 moved by 0.1009 ps when halved |
+| 0.2 | passes |
+
+The share stays at 1 for now. With 0.2 the sample flow of sg13g2_dfrbp_1 changes in two ways. The
+off-grid check of its delay tables adds one load (Q_N fall_transition missed by 5.4 ps at 12.2 fF),
+and `necrun compare` at τ = 8 ps fails, because at clock slew 1.263 ns and loads of 23.4 to 108 fF
+the full netlist shows two more 50 % crossings of the inner net a_1489_191 after the second CLK
+rise than the crunched netlist. We have not yet found whether these are a real ripple of that net
+around mid-rail, which the finer step resolves, or a fault of the stage matching. Until then the
+convergence tests of `tests/timestep.rs` are known misses and the item stands on the pending list.
+These figures come from runs of commit e6398f1 on 2026-12-20 (the sample flow with `make test`,
+seven workers, and the steps of `necrun timestep` on one worker).
+
 ## Configuration
 
 `EngineConfig::for_job(root, job, workers, solver)` gives the run folder `root/build/run/JOB`, the cache `root/build/cache`, the kit's `.spiceinit` from `$PDK_ROOT`, and the library from `NGSPICE_LIBRARY` or else from `../lib/libngspice.so` beside the first `ngspice` program on PATH. Each missing item fails with a message that names it. Only one engine may use a job name at a time.
