@@ -90,8 +90,8 @@ share moves no delay or transition by more than 0.1 ps and no pin capacitance by
 
 | share of the print step | result on the kit's plain netlists of sg13g2_dfrbp_1 and sg13g2_dllrq_1 |
 |---|---|
-| 1 (ngspice's default) | delays move by up to about 1 ps when halved |
-| a fixed 1 ps | passes, but the slowest points of the grid take six times the time points |
+| 1 (ngspice's default) | delays lie up to 1.14 ps above the converged solve (sg13g2_dllrq_1, above) |
+| a fixed 1 ps | 0.015 ps from the converged solve at that point, but the slowest points of the grid take six times the time points |
 | 0.25 | a delay of sg13g2_dlhq_1 moved by 0.1009 ps when halved |
 | 0.2 | passes |
 
