@@ -10,11 +10,38 @@ use crate::spice::SolverOptions;
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Method {
+    pub netlist: NetlistSettings,
     pub crunch: CrunchSettings,
     pub solver: SolverOptions,
     pub char: CharSettings,
     pub offgrid: OffGridSettings,
     pub contour: ContourSettings,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct NetlistSettings {
+    pub pre_layout: PreLayout,
+}
+
+/// The device model's layout allowance written on every device line of each netlist kind
+#[derive(Debug, Clone, Copy, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PreLayout {
+    pub plain: u8,
+    pub full: u8,
+    pub crunched: u8,
+}
+
+impl PreLayout {
+    pub fn of(&self, kind: &str) -> Result<u8> {
+        match kind {
+            "plain" => Ok(self.plain),
+            "full" => Ok(self.full),
+            "crunched" => Ok(self.crunched),
+            other => bail!("netlist kind must be plain, full or crunched, not {other}"),
+        }
+    }
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -104,6 +131,14 @@ impl Method {
 
     /// The quantities of the file, read by the same rule as those of the command line
     fn check(&self) -> Result<()> {
+        let allowance = &self.netlist.pre_layout;
+        for (kind, value) in [("plain", allowance.plain), ("full", allowance.full), ("crunched", allowance.crunched)] {
+            crate::netlist::check_pre_layout(value).with_context(|| format!("[netlist] pre_layout.{kind}"))?;
+        }
+        // the crunch proof compares these two, so the allowance must not differ between them
+        if allowance.full != allowance.crunched {
+            bail!("[netlist] pre_layout of full ({}) and crunched ({}) netlists must be the same", allowance.full, allowance.crunched);
+        }
         tau("[crunch] tau", &self.crunch.tau)?;
         self.fill()?;
         for (name, text) in [("[crunch] port_load", &self.crunch.port_load), ("[contour] load", &self.contour.load)] {
@@ -164,6 +199,9 @@ mod tests {
             ("port_load = \"0.3pF\"", "port_load = \"0.3ps\"", "[crunch] port_load '0.3ps'"),
             ("port_load = \"0.3pF\"", "port_load = \"-1fF\"", "[crunch] port_load '-1fF'"),
             ("load = \"23.4fF\"", "load = \"23.4fs\"", "[contour] load '23.4fs'"),
+            ("plain = 1", "plain = 2", "pre_layout.plain"),
+            ("crunched = 1", "crunched = 0", "full (1) and crunched (0)"),
+            ("full = 1", "full = 0", "full (0) and crunched (1)"),
         ] {
             let error = format!("{:#}", method_with(from, to).unwrap_err());
             assert!(error.contains(named), "{to}: {error}");

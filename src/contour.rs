@@ -30,6 +30,17 @@ pub struct ContourArgs {
     /// and crunched netlists are traced and judged against each other
     #[arg(long, value_parser = ["full", "crunched", "plain"])]
     pub netlist: Option<String>,
+    /// trace this netlist file alone, as --netlist does a kind; its devices must carry pre_layout
+    #[arg(long, conflicts_with = "netlist")]
+    pub file: Option<PathBuf>,
+    /// with --netlist or --file: trace the contour at the nominal slews only, with no constraint
+    /// tables and no Liberty
+    #[arg(long)]
+    pub nominal: bool,
+    /// rays of the nominal contour with --nominal, 0 and 90 degrees included (2 traces those two
+    /// alone); [contour] rays of necrun.toml when left out
+    #[arg(long, requires = "nominal")]
+    pub rays: Option<usize>,
     #[arg(long)]
     pub workers: Option<usize>,
     /// run points that the cache holds as failed
@@ -197,11 +208,14 @@ pub fn out_dir(root: &Path, cell: &str, corner: &str, data: &str, clock: &str) -
     root.join("build/contour").join(cell).join(corner).join(format!("{data}-{clock}"))
 }
 
-fn netlist_file(root: &Path, cell: &str, kind: &str) -> Result<PathBuf> {
-    match kind {
-        "plain" => Ok(crate::kit::Kit::from_env()?.spice()),
-        other => run::netlist_path(root, cell, other),
+/// The label of a netlist file traced with --file: file- and its stem, which names its folder
+/// and its bench keys
+fn file_label(file: &Path) -> Result<String> {
+    let stem = file.file_stem().and_then(|s| s.to_str()).unwrap_or("");
+    if stem.is_empty() || !stem.chars().all(|c| c.is_ascii_alphanumeric() || matches!(c, '_' | '-' | '.')) {
+        bail!("--file {} must have a plain file name (letters, digits, _ - .)", file.display());
     }
+    Ok(format!("file-{stem}"))
 }
 
 pub fn run(args: &ContourArgs) -> Result<()> {
@@ -214,15 +228,28 @@ pub fn run(args: &ContourArgs) -> Result<()> {
     for (k, target) in targets.iter().enumerate() {
         println!("side state {} of {}: {}", k + 1, targets.len(), describe_state(&cell, target));
     }
-    match args.netlist.as_deref() {
+    let alone_on = match (&args.netlist, &args.file) {
+        (Some(kind), _) => Some((kind.clone(), run::netlist_path(&root, &args.cell, kind))),
+        (None, Some(file)) => Some((file_label(file)?, Ok(file.clone()))),
+        (None, None) => None,
+    };
+    if args.nominal && alone_on.is_none() {
+        bail!("--nominal traces one netlist: give --netlist or --file");
+    }
+    if let Some(rays) = args.rays {
+        if rays < 2 {
+            bail!("--rays must be 2 or more (0 and 90 degrees), not {rays}");
+        }
+    }
+    match alone_on {
         None => {
             let mut outputs = Outputs::folder(&out)?;
             let result = both(&root, args, &targets, &mut outputs);
             outputs.finish(result)?;
         }
-        Some(kind) => {
-            let mut outputs = Outputs::folder(out.join(kind))?;
-            let result = alone(&root, args, kind, &targets, &mut outputs);
+        Some((label, path)) => {
+            let mut outputs = Outputs::folder(out.join(&label))?;
+            let result = path.and_then(|path| alone(&root, args, &label, &path, &targets, &mut outputs));
             outputs.finish(result)?;
         }
     }
@@ -364,8 +391,11 @@ fn both(root: &Path, args: &ContourArgs, targets: &[Target], outputs: &mut Outpu
 
 /// One netlist traced in every side state at the nominal slews, its constraint tables (the worst
 /// state at every point) with their off-grid check, and the Liberty of that pin
-fn alone(root: &Path, args: &ContourArgs, kind: &str, targets: &[Target], outputs: &mut Outputs) -> Result<()> {
-    let ctx = context(root, args, kind, &netlist_file(root, &args.cell, kind)?)?;
+fn alone(root: &Path, args: &ContourArgs, kind: &str, path: &Path, targets: &[Target], outputs: &mut Outputs) -> Result<()> {
+    let mut ctx = context(root, args, kind, path)?;
+    if let Some(rays) = args.rays {
+        ctx.method.contour.rays = rays;
+    }
     let nominal = ctx.header.delay_index_1[NOMINAL.0];
     let tracers: Vec<Tracer> = targets.iter().map(|t| Tracer::for_target(&ctx, t.clone())).collect::<Result<_>>()?;
     let settings = tracers[0].settings;
@@ -388,6 +418,9 @@ fn alone(root: &Path, args: &ContourArgs, kind: &str, targets: &[Target], output
         let list: Vec<String> = open.iter().map(|r| format!("{} {} at {:.2} degrees: {}", r.netlist, CAPTURES[r.capture], r.angle, r.status)).collect();
         bail!("{} rays have no boundary:\n  {}", open.len(), list.join("\n  "));
     }
+    if args.nominal {
+        return nominal_only(root, &ctx, kind, targets, &references, &all, &second, outputs);
+    }
 
     // CONSTRAINT TABLES
     let tables = constraint::characterise(&tracers)?;
@@ -401,7 +434,7 @@ fn alone(root: &Path, args: &ContourArgs, kind: &str, targets: &[Target], output
     crate::char::report::write_constraints(&outputs.path("constraints.csv")?, tracers[0].kind, data, &tables)?;
     let count = ctx.engine.transient_count();
     let mut text = String::new();
-    let _ = writeln!(text, "cell {} corner {}: setup and hold of {data} against {clock} on the {kind} netlist, load {} fF, pushout {}", cell.name, ctx.corner.name, settings.load * 1e15, settings.pushout);
+    let _ = writeln!(text, "cell {} corner {}: setup and hold of {data} against {clock} on the {kind} netlist with pre_layout={}, load {} fF, pushout {}", cell.name, ctx.corner.name, ctx.pre_layout, settings.load * 1e15, settings.pushout);
     for (k, target) in targets.iter().enumerate() {
         let _ = writeln!(text, "side state {} of {}: {}", k + 1, targets.len(), describe_state(cell, target));
     }
@@ -461,6 +494,39 @@ fn liberty_kit_tables(ctx: &Context, data: &str, clock: &str) -> Result<[Table; 
     crate::kitcompare::kit_tables(&ctx.kit.liberty(&ctx.corner.liberty), &ctx.cell.name, data, clock, types)
 }
 
+/// The outputs of a nominal contour traced alone: its rays, clock-to-Q at the reference and the
+/// second measurement, without tables
+#[allow(clippy::too_many_arguments)]
+fn nominal_only(root: &Path, ctx: &Context, kind: &str, targets: &[Target], references: &[(Pair, Pair)], all: &[Row], second: &SecondMeasurement, outputs: &mut Outputs) -> Result<()> {
+    let cell = &ctx.cell;
+    let settings = Settings::of(ctx)?;
+    let nominal = ctx.header.delay_index_1[NOMINAL.0];
+    let data = targets[0].data();
+    write_rows(&outputs.path("contour.csv")?, cell, targets, all)?;
+    let count = ctx.engine.transient_count();
+    let mut text = String::new();
+    let _ = writeln!(text, "cell {} corner {}: nominal contour of {data} against {} on the {kind} netlist ({}) with pre_layout={}, load {} fF, pushout {}", cell.name, ctx.corner.name, targets[0].clock, ctx.netlist.strip_prefix(root).unwrap_or(&ctx.netlist).display(), ctx.pre_layout, settings.load * 1e15, settings.pushout);
+    let _ = writeln!(text, "{} rays from 0 to 90 degrees at data and clock slew {nominal} ns, bisected to {} ps", settings.rays, settings.contour_precision * 1e12);
+    for (state, (pair, _)) in references.iter().enumerate() {
+        let _ = writeln!(text, "state {} ({}): clock-to-Q at the reference: rise capture {} ps, fall capture {} ps", state + 1, describe_state(cell, &targets[state]), ps(pair.reference[0]), ps(pair.reference[1]));
+    }
+    let _ = writeln!(text, "{:<6} {:<8} {:>7} {:>10} {:>10} {:>7}", "state", "capture", "angle", "setup_ps", "hold_ps", "probes");
+    for row in all {
+        let (setup, hold) = row.skews.map(|s| (ps(s.setup), ps(s.hold))).unwrap_or_default();
+        let _ = writeln!(text, "{:<6} {:<8} {:>7.2} {:>10} {:>10} {:>7}", row.state + 1, CAPTURES[row.capture], row.angle, setup, hold, row.probes);
+    }
+    let _ = writeln!(text, "{}", second.line("in state 1"));
+    let _ = writeln!(text, "transients: {count}");
+    outputs.write("summary.txt", &text)?;
+    outputs.note(text.clone());
+    print!("{text}");
+    run::record_count_as(root, ctx, &format!("contour-{kind}"), count)?;
+    if !second.passes() {
+        bail!("the second measurement of a setup point disagrees with necrun (see the summary)");
+    }
+    Ok(())
+}
+
 /// A library of one cell holding only the setup and hold groups of one pin
 pub fn constraint_library(ctx: &Context, clock: &str, tables: &Tables, command: &str) -> Result<String> {
     let data = tables.pin.as_str();
@@ -476,7 +542,7 @@ pub fn constraint_library(ctx: &Context, clock: &str, tables: &Tables, command: 
 #[allow(clippy::too_many_arguments)]
 fn summary(ctx: &Context, settings: &Settings, nominal: f64, targets: &[Target], references: &[(Pair, Pair)], rows: &[Row], unseen: &[Unseen], (full_count, crunched_count): (u64, u64)) -> String {
     let mut text = String::new();
-    let _ = writeln!(text, "cell {} corner {}: setup-hold contour at data and clock slew {nominal} ns, load {} fF, pushout {}", ctx.cell.name, ctx.corner.name, settings.load * 1e15, settings.pushout);
+    let _ = writeln!(text, "cell {} corner {}: setup-hold contour at data and clock slew {nominal} ns, load {} fF, pushout {}, pre_layout={} on full and crunched netlists", ctx.cell.name, ctx.corner.name, settings.load * 1e15, settings.pushout, ctx.pre_layout);
     if let Some((pair, _)) = references.first() {
         let _ = writeln!(text, "rays {} from 0 to 90 degrees, bisected to {} ps; anchor {} ps each", settings.rays, settings.contour_precision * 1e12, ps(pair.frame.anchor));
     }
@@ -659,8 +725,7 @@ fn crunched_on(ctx: &Context, root: &Path, data: &str, kit: &[Table; 4]) -> Resu
 
 /// The plain netlist on the kit's constraint index, against the kit, with the extraction's shift beside it
 fn plain(root: &Path, args: &ContourArgs, targets: &[Target], outputs: &mut Outputs) -> Result<()> {
-    let kit = crate::kit::Kit::from_env()?;
-    let ctx = context(root, args, "plain", &kit.spice())?;
+    let ctx = context(root, args, "plain", &run::netlist_path(root, &args.cell, "plain")?)?;
     let tracers: Vec<Tracer> = targets.iter().map(|t| Tracer::for_target(&ctx, t.clone())).collect::<Result<_>>()?;
     let (data_pin, clock_pin) = (targets[0].data(), targets[0].clock.as_str());
     let reference = liberty_kit_tables(&ctx, data_pin, clock_pin)?;

@@ -42,6 +42,7 @@ pub struct Summary {
     pub capacitors: usize,
     pub bytes: usize,
     pub nets: NetCounts,
+    pub pre_layout: u8,
 }
 
 /// One net summary of Magic's resistance extraction
@@ -61,13 +62,17 @@ impl std::fmt::Display for NetCounts {
 pub fn run(args: &ExtractArgs) -> Result<()> {
     crate::outputs::check_name("cell", &args.cell)?;
     let mut outputs = Outputs::file(args.out.join(format!("{}.spice", args.cell)))?;
-    let result = Kit::from_env().and_then(|kit| extract(&kit, &args.cell, &args.out, &args.run_dir, &mut outputs));
+    let result = Kit::from_env().and_then(|kit| {
+        let method = crate::config::Method::load(&crate::project::root()?)?;
+        extract(&kit, &args.cell, &args.out, &args.run_dir, method.netlist.pre_layout.full, &mut outputs)
+    });
     let summary = outputs.finish(result)?;
     println!(
-        "{}: {} devices ({} fingers, as the kit), {} resistors, {} capacitors, {}, {:.1} KB in {}",
+        "{}: {} devices ({} fingers, as the kit) with pre_layout={}, {} resistors, {} capacitors, {}, {:.1} KB in {}",
         summary.cell,
         summary.devices,
         summary.fingers,
+        summary.pre_layout,
         summary.resistors,
         summary.capacitors,
         summary.nets,
@@ -78,8 +83,9 @@ pub fn run(args: &ExtractArgs) -> Result<()> {
 }
 
 /// Extracts one cell into OUT/CELL.spice, CELL as given, and checks it against the kit netlist.
-/// The netlist is claimed in `outputs` and stays there until they are committed.
-pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path, outputs: &mut Outputs) -> Result<Summary> {
+/// Every device line carries `pre_layout`. The netlist is claimed in `outputs` and stays there
+/// until they are committed.
+pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path, pre_layout: u8, outputs: &mut Outputs) -> Result<Summary> {
     let path = out.join(format!("{cell}.spice"));
 
     // PREFLIGHT
@@ -162,6 +168,7 @@ pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path, outputs: &mut 
     let subckt = &mut extracted.subckts[index];
     order_ports(subckt, &kit_cell.ports).with_context(|| format!("{}", raw_path.display()))?;
     sort_capacitors(subckt);
+    subckt.set_pre_layout(pre_layout).with_context(|| format!("{}", raw_path.display()))?;
 
     // WRITE
     let text = netlist::write_netlist(&extracted);
@@ -174,6 +181,9 @@ pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path, outputs: &mut 
     let written = reread.as_ref().map_err(|e| anyhow::anyhow!("{e:#}")).and_then(|n| {
         let subckt = check_extracted(kit_cell, n)?;
         check_resistance(subckt)?;
+        if subckt.pre_layout()? != pre_layout {
+            bail!("the written netlist does not carry pre_layout={pre_layout}");
+        }
         Ok(subckt)
     });
     let written = written.map_err(|error| error.context(format!("{cell}: extracted netlist removed, Magic's output is {}", raw_path.display())))?;
@@ -188,6 +198,7 @@ pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path, outputs: &mut 
         capacitors: count(|e| matches!(e, Element::Capacitor { .. })),
         bytes: text.len(),
         nets,
+        pre_layout,
     })
 }
 

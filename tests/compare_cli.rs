@@ -24,7 +24,7 @@ fn fails_in(folder: &Path, args: &[&str]) -> String {
 fn with_netlist(name: &str) -> PathBuf {
     let folder = project(name);
     std::fs::create_dir_all(folder.join("build/extract")).unwrap();
-    std::fs::copy(root().join("tests/cases/crunch_dfrbp_1_magic.spice"), folder.join("build/extract/sg13g2_dfrbp_1.spice")).unwrap();
+    std::fs::write(folder.join("build/extract/sg13g2_dfrbp_1.spice"), common::with_allowance("crunch_dfrbp_1_magic.spice")).unwrap();
     folder
 }
 

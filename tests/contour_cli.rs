@@ -3,7 +3,6 @@ mod common;
 use common::{fails, root, scratch};
 use necrun::char::constraint::Tables;
 use necrun::char::run::Context;
-use necrun::kit::Kit;
 use necrun::liberty::{read_pin_timing, Table};
 use std::process::Command;
 
@@ -58,8 +57,8 @@ fn tables(pin: &str) -> Tables {
 
 /// A context on the kit's plain netlist; each test takes a run folder of its own
 fn context(cell: &str, job: &str) -> Context {
-    let kit = Kit::from_env().unwrap();
-    Context::at_netlist(root(), cell, "tt", "plain", &kit.spice(), &format!("test-contour-{job}"), Some(1), false).unwrap()
+    let plain = necrun::char::run::netlist_path(root(), cell, "plain").unwrap();
+    Context::at_netlist(root(), cell, "tt", "plain", &plain, &format!("test-contour-{job}"), Some(1), false).unwrap()
 }
 
 fn same(a: &Option<Table>, b: &Table, what: &str) {

@@ -65,7 +65,32 @@ fn cell_netlist_keeps_ports_and_devices() {
             .collect()
     };
     assert_eq!(devices(&full).len(), 34);
-    assert_eq!(devices(&full), devices(&crunched));
+    let mut allowed = full.clone();
+    allowed.set_pre_layout(1).unwrap();
+    assert_eq!(devices(&allowed), devices(&crunched), "the devices with the pre_layout of necrun.toml");
+    assert!(table.contains("pre_layout=1 on every device"), "{table}");
+}
+
+#[test]
+fn input_with_another_layout_allowance_fails() {
+    let folder = scratch("allowance");
+    std::fs::create_dir_all(&folder).unwrap();
+    let mut full = parse_file(&root().join("tests/cases/crunch_dfrbp_1_magic.spice")).unwrap();
+    for (value, passes_crunch) in [(0, false), (1, true)] {
+        full.subckts[0].set_pre_layout(value).unwrap();
+        let input = folder.join(format!("sg13g2_dfrbp_1_{value}.spice"));
+        std::fs::write(&input, necrun::netlist::write_netlist(&full)).unwrap();
+        let out = folder.join(format!("crunched_{value}.spice"));
+        let args = ["crunch", input.to_str().unwrap(), "--tau", "8ps", "-o", out.to_str().unwrap()];
+        if passes_crunch {
+            passes(&args);
+            assert_eq!(parse_file(&out).unwrap().subckts[0].pre_layout().unwrap(), 1);
+        } else {
+            let message = fails(&args);
+            assert!(message.contains("the devices carry pre_layout=0, and necrun.toml sets 1 for crunched netlists"), "{message}");
+            assert!(!out.exists());
+        }
+    }
 }
 
 #[test]

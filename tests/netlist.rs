@@ -243,3 +243,49 @@ fn missing_file_fails() {
     let message = format!("{:#}", netlist::parse_file(&path).unwrap_err());
     assert!(message.contains("netlist_no_such_file.spice"), "{message}");
 }
+
+// LAYOUT ALLOWANCE
+
+fn inverter(extra_p: &str, extra_n: &str) -> netlist::Subckt {
+    let text = format!(
+        ".subckt inv A Y VDD VSS\nXP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u{extra_p}\nXN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u{extra_n}\nC1 Y 0 1f\n.ends\n"
+    );
+    parse(&text).unwrap().subckts.remove(0)
+}
+
+fn allowance_fails(subckt: &netlist::Subckt, reason: &str) {
+    let message = format!("{:#}", subckt.pre_layout().unwrap_err());
+    assert!(message.contains(reason), "'{message}' does not name '{reason}'");
+}
+
+#[test]
+fn pre_layout_is_written_on_every_device_line() {
+    for value in [0, 1] {
+        let mut subckt = inverter("", " pre_layout=1");
+        assert_eq!(subckt.set_pre_layout(value).unwrap(), 2);
+        assert_eq!(subckt.pre_layout().unwrap(), value);
+        let text = netlist::write_subckt(&subckt);
+        assert_eq!(text.matches("pre_layout=").count(), 2, "{text}");
+        assert_eq!(text.matches(&format!("pre_layout={value}")).count(), 2, "{text}");
+        assert!(text.contains("C1 Y 0 1e-15\n"), "{text}");
+    }
+    assert!(inverter("", "").set_pre_layout(2).is_err());
+}
+
+#[test]
+fn pre_layout_must_be_one_value_on_every_device() {
+    assert_eq!(inverter(" pre_layout=0", " PRE_LAYOUT=0").pre_layout().unwrap(), 0);
+    allowance_fails(&inverter("", " pre_layout=1"), "device XP of inv has no pre_layout");
+    allowance_fails(&inverter(" pre_layout=1", ""), "device XN of inv has no pre_layout");
+    allowance_fails(&inverter(" pre_layout=0", " pre_layout=1"), "mixes pre_layout=0 (XP) and pre_layout=1 (XN)");
+    allowance_fails(&inverter(" pre_layout=1", " pre_layout=0"), "mixes pre_layout=1 (XP) and pre_layout=0 (XN)");
+    allowance_fails(&inverter(" pre_layout=0.5", " pre_layout=0.5"), "has pre_layout=0.5, not 0 or 1");
+    allowance_fails(&inverter(" pre_layout=2", " pre_layout=2"), "not 0 or 1");
+
+    let bare = parse(".subckt rc A B\nR1 A B 10\nC1 B 0 1f\n.ends\n").unwrap().subckts.remove(0);
+    allowance_fails(&bare, "rc has no transistor");
+
+    let mut other = parse(".subckt hv A Y VDD VSS\nXN Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n").unwrap().subckts.remove(0);
+    allowance_fails(&other, "is a sg13_hv_nmos, which takes no pre_layout");
+    assert!(format!("{:#}", other.set_pre_layout(1).unwrap_err()).contains("takes no pre_layout"));
+}

@@ -35,7 +35,7 @@ fn put(folder: &Path, file: &str, text: &str) {
 }
 
 fn put_case(folder: &Path, file: &str, case: &str) {
-    put(folder, file, &std::fs::read_to_string(root().join("tests/cases").join(case)).unwrap());
+    put(folder, file, &common::with_allowance(case));
 }
 
 fn necrun(folder: &Path, args: &[&str], pdk_root: Option<&Path>) -> Output {

@@ -159,4 +159,16 @@ mod tests {
         let v = p.values();
         assert!(v[3] > 0.0 && v[4] > 0.0 && v[5] > 0.0 && v[6] > 0.0);
     }
+
+    #[test]
+    fn deck_leaves_the_layout_allowance_to_the_netlist() {
+        let kit = Kit::from_env().unwrap();
+        let corner = Corner { name: "tt".into(), section: "mos_tt".into(), vdd: 1.2, temperature: 25.0, liberty: String::new() };
+        let solver = crate::config::Method::load(Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap().solver;
+        let mut deck = Deck::new("title", &kit, &corner, Path::new("cell.spice"), &solver);
+        deck.line(&instance("sg13g2_dfrbp_1", &["Q".into(), "CLK".into()]));
+        let text = deck.finish();
+        assert!(text.contains(".include cell.spice\n") && text.contains("xdut q clk sg13g2_dfrbp_1\n"), "{text}");
+        assert!(!text.to_ascii_lowercase().contains("pre_layout"), "{text}");
+    }
 }

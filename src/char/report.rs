@@ -85,7 +85,7 @@ pub fn write_constraints(path: &std::path::Path, kind: super::setuphold::Kind, d
 pub fn summary(ctx: &Context, result: &Characterised) -> String {
     let unit_ps = ctx.header.time_unit_s * 1e12;
     let mut text = String::new();
-    let _ = writeln!(text, "cell {} corner {} netlist {}", ctx.cell.name, ctx.corner.name, ctx.netlist_kind);
+    let _ = writeln!(text, "cell {} corner {} netlist {} with pre_layout={}", ctx.cell.name, ctx.corner.name, ctx.netlist_kind, ctx.pre_layout);
     let _ = writeln!(text, "index_1 (slew) {:?}", result.slews);
     let _ = writeln!(text, "index_2 (load) {:?}", result.loads);
     let constraint_misses = result.constraints.as_ref().map(|c| c.offgrid.as_slice()).unwrap_or(&[]);

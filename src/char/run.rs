@@ -38,6 +38,8 @@ pub struct Context {
     pub cell: Cell,
     pub netlist_kind: String,
     pub netlist: PathBuf,
+    /// the layout allowance that the netlist's device lines carry
+    pub pre_layout: u8,
     pub header: Header,
     pub thresholds: Thresholds,
     pub ports: Vec<String>,
@@ -74,6 +76,7 @@ impl Context {
 
         // a garbled netlist fails here with its line, before ngspice reads it at every point
         let ports = bench::subckt_ports(netlist_path, &cell.name)?;
+        let pre_layout = layout_allowance(netlist_path, &cell.name)?;
 
         let header = liberty::read_header(&kit.liberty(&corner.liberty))?;
         if (header.nom_voltage - corner.vdd).abs() > 1e-9 || (header.nom_temperature - corner.temperature).abs() > 1e-9 {
@@ -94,6 +97,7 @@ impl Context {
             cell,
             netlist_kind: label.to_string(),
             netlist: netlist_path.to_path_buf(),
+            pre_layout,
             header,
             thresholds,
             ports,
@@ -135,14 +139,51 @@ impl Context {
 pub fn netlist_path(root: &Path, cell: &str, kind: &str) -> Result<PathBuf> {
     let cell = Cell::by_name(root, cell)?.name;
     let path = match kind {
+        "plain" => return plain_netlist(root, &cell),
         "full" => root.join("build/extract").join(format!("{cell}.spice")),
         "crunched" => root.join("build/crunched").join(format!("{cell}.spice")),
-        other => bail!("netlist must be full or crunched, not {other}"),
+        other => bail!("netlist must be plain, full or crunched, not {other}"),
     };
     if !path.exists() {
         bail!("netlist {} is missing; run the {} step first", path.display(), if kind == "full" { "extract" } else { "crunch" });
     }
     Ok(path)
+}
+
+/// The kit's cell, written to build/plain/CELL.spice with the plain setting of `pre_layout` on
+/// every device line, because the deck never adds it and the model's default is not a setting
+pub fn plain_netlist(root: &Path, cell: &str) -> Result<PathBuf> {
+    let kit = Kit::from_env()?;
+    let value = Method::load(root)?.netlist.pre_layout.plain;
+    let netlist = crate::netlist::parse_file(&kit.spice())?;
+    let Some(subckt) = netlist.subckt(cell) else {
+        bail!("cell {cell} is not in the kit netlist {}", kit.spice().display());
+    };
+    let mut subckt = subckt.clone();
+    subckt.set_pre_layout(value)?;
+    let text = format!(
+        "* {cell} of the kit's SPICE netlist with pre_layout={value} on every device, written by necrun from necrun.toml\n{}",
+        crate::netlist::write_subckt(&subckt)
+    );
+    let folder = root.join("build/plain");
+    std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
+    let path = folder.join(format!("{cell}.spice"));
+    if std::fs::read_to_string(&path).ok().as_deref() != Some(text.as_str()) {
+        // another run may read the file at the same time, so it is replaced whole
+        let partial = folder.join(format!("{cell}.spice.{}", std::process::id()));
+        std::fs::write(&partial, &text).with_context(|| format!("writing {}", partial.display()))?;
+        std::fs::rename(&partial, &path).with_context(|| format!("writing {}", path.display()))?;
+    }
+    Ok(path)
+}
+
+/// The one `pre_layout` of the cell's devices in a netlist file
+pub fn layout_allowance(netlist: &Path, cell: &str) -> Result<u8> {
+    let parsed = crate::netlist::parse_file(netlist)?;
+    let Some(subckt) = parsed.subckt(cell) else {
+        bail!("{} has no subcircuit {cell}", netlist.display());
+    };
+    subckt.pre_layout().with_context(|| format!("{}", netlist.display()))
 }
 
 /// One delay arc: an output and the pin whose edge it follows

@@ -230,10 +230,7 @@ pub fn context(root: &Path, cell: &str, label: &str, netlist: &Path, ratio: f64,
 
 /// The netlist of a label: the kit's plain netlist, or the full or crunched extraction
 pub fn netlist(root: &Path, cell: &str, label: &str) -> Result<PathBuf> {
-    match label {
-        "plain" => Ok(crate::kit::Kit::from_env()?.spice()),
-        other => run::netlist_path(root, cell, other),
-    }
+    run::netlist_path(root, cell, label)
 }
 
 // COMMAND

@@ -521,7 +521,7 @@ fn run_into(root: &Path, args: &CompareArgs, outputs: &mut Outputs) -> Result<()
     let probes = probes(&full, &roles)?;
     let mut netlists = vec![Target { label: "full".into(), tau: None, path: full_path.clone() }];
     let mut summary = String::new();
-    let _ = writeln!(summary, "cell {} corner {}", cell.name, args.corner);
+    let _ = writeln!(summary, "cell {} corner {}, pre_layout={} on every netlist", cell.name, args.corner, full.pre_layout().with_context(|| format!("{}", full_path.display()))?);
     let _ = writeln!(summary, "{:<8} {:>6} {:>10} {:>6} {:>14}", "tau", "nodes", "resistors", "links", "booked_fs");
     let mut crunched_subckts: Vec<(String, Subckt)> = Vec::new();
     let mut same_as: BTreeMap<String, String> = BTreeMap::new();

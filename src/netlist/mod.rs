@@ -59,8 +59,64 @@ impl Element {
     }
 }
 
+/// Transistor models of the kit that take the layout allowance `pre_layout`
+pub const ALLOWANCE_MODELS: [&str; 2] = ["sg13_lv_nmos", "sg13_lv_pmos"];
+
+/// The instance parameter of the layout allowance
+pub const PRE_LAYOUT: &str = "pre_layout";
+
 impl Subckt {
     pub fn devices(&self) -> impl Iterator<Item = &Element> {
         self.elements.iter().filter(|e| matches!(e, Element::Device { .. }))
     }
+
+    /// Writes `pre_layout` on every transistor, replacing any value it had, and returns the
+    /// count. A device of another model fails, since its allowance is unknown.
+    pub fn set_pre_layout(&mut self, value: u8) -> anyhow::Result<usize> {
+        check_pre_layout(value)?;
+        let mut count = 0;
+        for element in &mut self.elements {
+            let Element::Device { name, model, params, .. } = element else { continue };
+            if !ALLOWANCE_MODELS.iter().any(|m| m.eq_ignore_ascii_case(model)) {
+                anyhow::bail!("device {name} of {} is a {model}, which takes no {PRE_LAYOUT}", self.name);
+            }
+            params.retain(|(key, _)| !key.eq_ignore_ascii_case(PRE_LAYOUT));
+            params.push((PRE_LAYOUT.to_string(), f64::from(value)));
+            count += 1;
+        }
+        Ok(count)
+    }
+
+    /// The one `pre_layout` that every transistor carries. A transistor without it, two values,
+    /// a value other than 0 or 1, or no transistor at all fails.
+    pub fn pre_layout(&self) -> anyhow::Result<u8> {
+        let mut found: Option<(u8, &str)> = None;
+        for element in self.devices() {
+            let Element::Device { name, model, .. } = element else { continue };
+            if !ALLOWANCE_MODELS.iter().any(|m| m.eq_ignore_ascii_case(model)) {
+                anyhow::bail!("device {name} of {} is a {model}, which takes no {PRE_LAYOUT}", self.name);
+            }
+            let value = match element.param(PRE_LAYOUT) {
+                Some(v) if v == 0.0 => 0,
+                Some(v) if v == 1.0 => 1,
+                Some(v) => anyhow::bail!("device {name} of {} has {PRE_LAYOUT}={v}, not 0 or 1", self.name),
+                None => anyhow::bail!("device {name} of {} has no {PRE_LAYOUT}; the netlist file must carry the layout allowance on every device line", self.name),
+            };
+            match found {
+                Some((first, first_name)) if first != value => {
+                    anyhow::bail!("{} mixes {PRE_LAYOUT}={first} ({first_name}) and {PRE_LAYOUT}={value} ({name})", self.name)
+                }
+                None => found = Some((value, name)),
+                _ => {}
+            }
+        }
+        found.map(|(value, _)| value).ok_or_else(|| anyhow::anyhow!("{} has no transistor", self.name))
+    }
+}
+
+pub fn check_pre_layout(value: u8) -> anyhow::Result<()> {
+    if value > 1 {
+        anyhow::bail!("{PRE_LAYOUT} must be 0 or 1, not {value}");
+    }
+    Ok(())
 }

@@ -303,8 +303,16 @@ fn crunch_into(args: &CrunchArgs, outputs: &mut Outputs) -> Result<()> {
     };
     roles.root = args.root.clone();
 
-    let report = crunch_subckt(subckt, &roles, &settings)?;
-    println!("crunch at tau {} ps, fill {}, port load {:.3} fF", ps(settings.tau), settings.fill, settings.port_load * 1e15);
+    let mut report = crunch_subckt(subckt, &roles, &settings)?;
+    let mut allowance = String::new();
+    if report.subckt.devices().next().is_some() {
+        let method = crate::config::Method::load(&project::root()?)?;
+        let value = method.netlist.pre_layout.crunched;
+        allowance_of_input(subckt, value).with_context(|| format!("{}", args.input.display()))?;
+        report.subckt.set_pre_layout(value)?;
+        allowance = format!(", pre_layout={value} on every device");
+    }
+    println!("crunch at tau {} ps, fill {}, port load {:.3} fF{allowance}", ps(settings.tau), settings.fill, settings.port_load * 1e15);
     print!("{}", report.table(args.trace));
     print!("{}", report.net_table());
     for note in &report.notes {
@@ -314,6 +322,20 @@ fn crunch_into(args: &CrunchArgs, outputs: &mut Outputs) -> Result<()> {
     let crunched = Netlist { title: None, subckts: vec![report.subckt], top: netlist.top.clone() };
     let partial = outputs.claim(&args.output)?;
     std::fs::write(&partial, format!("{head}\n{}", write_netlist(&crunched))).with_context(|| format!("cannot write {}", partial.display()))?;
+    Ok(())
+}
+
+/// The input's devices carry the crunched netlist's `pre_layout`, or none at all (a netlist that
+/// necrun did not extract)
+fn allowance_of_input(input: &Subckt, value: u8) -> Result<()> {
+    let carried = input.devices().filter(|d| d.param(crate::netlist::PRE_LAYOUT).is_some()).count();
+    if carried == 0 {
+        return Ok(());
+    }
+    let found = input.pre_layout()?;
+    if found != value {
+        bail!("the devices carry pre_layout={found}, and necrun.toml sets {value} for crunched netlists; extract again");
+    }
     Ok(())
 }
 

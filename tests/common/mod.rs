@@ -38,3 +38,17 @@ pub fn fails(args: &[&str]) -> String {
     assert!(!output.status.success(), "necrun {args:?} passed");
     String::from_utf8(output.stderr).unwrap()
 }
+
+/// A netlist case with pre_layout=1 on every transistor line, as `necrun extract` writes it
+pub fn with_allowance(case: &str) -> String {
+    let text = std::fs::read_to_string(root().join("tests/cases").join(case)).unwrap();
+    let mut out = String::new();
+    for line in text.lines() {
+        out.push_str(line);
+        if line.starts_with(['X', 'x']) && line.contains("sg13_lv_") {
+            out.push_str(" pre_layout=1");
+        }
+        out.push('\n');
+    }
+    out
+}
