@@ -1,3 +1,4 @@
+pub mod allowance;
 pub mod cell;
 pub mod char;
 pub mod compare;
