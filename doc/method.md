@@ -111,3 +111,65 @@ Each patch in `tests/faults/` applies with `patch -p1` at the project root. With
 | `ticer_conductance_sum.patch` | g_i + g_j in place of g_i g_j / G | `ticer_degree3_with_coupling_by_hand`: first moment at P2 moved from 5.000000 fs to 0.879819 fs |
 | `ticer_plus_update_sign.patch` | child resistors lowered by R C_B / C_J | `nonleaf_short_updates_the_children`: Elmore delay at X moved by 0.4200 fs (from 10.2100 fs to 9.7900 fs) |
 | `ticer_plus_no_accumulation.patch` | no error booked for a non-leaf short | `nonleaf_short_updates_the_children`: Elmore delay at B moved by 0.2100 fs, more than its accumulated error of 0.0000 fs |
+
+## Layout allowance of the device model
+
+The kit's sg13_lv_nmos and sg13_lv_pmos take the instance parameter `pre_layout`, which is 1 unless the netlist sets it. At 1 the PSP card lengthens the charge length offset `dlq` and the overlap length `lov`. This is a layout allowance that stands for parasitics near the gate which a schematic does not show. An extracted netlist that carries Magic's capacitance may count part of them twice. We measure what the allowance adds to every device of a cell and set it beside what Magic extracts between each gate net and its source and drain nets. The figures below were made at tt with
+
+```
+necrun extract CELL
+necrun allowance CELL --workers 2
+```
+
+for each of the six cells. The command writes `devices.csv`, `curves.csv`, `magic.csv`, `cell.csv` and `summary.txt` into `build/allowance/CELL/CORNER/`.
+
+| model | toxo | dlq added at 1 | lov added at 1, each side |
+|---|---|---|---|
+| sg13_lv_nmos | 2.2404 nm | 20 nm | 9 nm |
+| sg13_lv_pmos | 1.9704 nm | 30 nm | 8.85 nm |
+
+### Gate charge
+
+- Every distinct geometry (model, w, l, ng, m) of the cell in the kit's SPICE netlist gets one deck, filled from `templates/spice/gate_charge.spice`. It holds four instances of the device: pre_layout 1 and 0, each at two biases.
+- At the bias "own", source, drain and bulk sit at the device's own rail (0 V for nmos, VDD for pmos). At the bias "other", the drain sits at the other rail.
+- Each gate has a source of its own, ramped from 0 to VDD in 1 ns after 0.5 ns, with a print step of 2 ps. The charge into the gate is integrated from the start of the ramp to 0.5 ns after its end. The switched gate capacitance is that charge over VDD, and the allowance is the capacitance at 1 less the one at 0.
+- The cards of rfmode 0 are quasi-static. A 20 ns ramp moved the charge of a 1 um nmos by 2e-5 of its value.
+- Area and perimeter of source and drain are left to the model, because the junctions carry no gate current.
+- The filled decks are kept in `build/run/allowance-CELL-CORNER/decks/` beside the kit's `.spiceinit`, and `ngspice -b` reruns each there. Its meas lines print the charges with the sign of the source current.
+- `curves.csv` holds the charge against gate voltage at 13 points of every geometry, bias and setting.
+
+The test checks the allowance of a 0.42 um nmos and pmos at the bias "own" against a hand figure, the oxide capacitance (`epsroxo` 3.9 over `toxo`) times w times dlq plus twice lov. That figure assumes full oxide capacitance over the whole swing, so it bounds the allowance from above. The model gives 0.72 (nmos) and 0.59 (pmos) of it, and the test takes 0.5 to 1.
+
+### Magic near each gate
+
+`necrun allowance` reads the `.ext` of the extraction (`build/run/extract/CELL/CELL.ext`, or `--ext`). It reads the `scale`, `node`, `substrate`, `cap` and `device msubckt` lines and fails on any other kind of line, on a garbled line, and on a gate, terminal or cap line that names a net without a node line.
+
+- For every device, the coupling between its gate net and its source and drain nets is summed from the cap lines, each net once. These lines cover the whole cell, so the sum bounds from above what lies near the gate.
+- The substrate capacitance of the gate net is read from its node line.
+- The cell sum counts every pair of nets once, because an inverter's nmos and pmos share the gate-to-output coupling. The substrate sum counts every gate net once.
+- VSS is the substrate node of these cells. Magic books a coupling to VSS in the substrate capacitance of the other net, so no cap line names VSS. The gate-to-source coupling of an nmos whose source is VSS therefore lies in the substrate column.
+
+The extract section of the kit's Magic tech file (style ngspice, nominal variant) has these rules for the parasitics that the allowance stands for. Area values are in aF/um² and edge values in aF/um.
+
+| parasitic | rules |
+|---|---|
+| poly edge to diffusion | none. The poly rules are `defaultsidewall allpoly active 11.722 -0.023` (poly to poly), `defaultperimeter allpoly active 44.537`, and `defaultoverlap` and `defaultsideoverlap allpoly active pwell well` and `nwell well` (87.433 and 44.537). None of them pairs allpoly with a diffusion type. |
+| contact to gate | none between a diffusion contact and the gate. alldiffcont appears only in `contact alldiffcont 17000`, a resistance. The metal1 of a contact belongs to allm1, so its edges reach the gate through the metal1 rules below. |
+| metal1 over gate | `defaultoverlap allm1 metal1 allpoly active 78.653`, `defaultsideoverlap allm1 metal1 allpoly active 49.378` and `defaultsideoverlap allpoly active allm1 metal1 23.229`. allpoly holds the fet types (allfets), so these apply over a gate. |
+
+### Results at tt
+
+Capacitances are in fF, and the ratio is the allowance over Magic's gate-to-source/drain sum. sg13g2_dfrbp_2 has 34 kit devices and 38 Magic devices because Magic gives each finger of its output devices as a device.
+
+| cell | kit devices | allowance, own | allowance, other | Magic gate-to-source/drain | ratio, own | ratio, other | gate nets to substrate |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 34 | 9.850 | 8.361 | 6.379 | 1.544 | 1.311 | 3.936 |
+| sg13g2_dfrbp_2 | 34 | 11.499 | 9.761 | 6.887 | 1.670 | 1.417 | 4.051 |
+| sg13g2_dfrbpq_1 | 32 | 8.974 | 7.618 | 6.420 | 1.398 | 1.186 | 3.749 |
+| sg13g2_dlhq_1 | 18 | 6.265 | 5.320 | 3.919 | 1.599 | 1.357 | 1.852 |
+| sg13g2_dllrq_1 | 20 | 6.936 | 5.888 | 4.062 | 1.708 | 1.450 | 1.806 |
+| sg13g2_sdfbbp_1 | 48 | 14.891 | 12.634 | 9.471 | 1.572 | 1.334 | 4.015 |
+
+Per um of gate width the allowance is 0.415 to 0.416 fF (own) and 0.354 fF (other) for sg13_lv_nmos, and 0.504 to 0.506 fF (own) and 0.427 to 0.429 fF (other) for sg13_lv_pmos, in every cell.
+
+Note that the netlist which ext2spice writes with `extresist` on gives the couplings of inner nets as capacitance to VSS at their resistor nodes. In sg13g2_dfrbp_1 only seven C lines join two nets other than VSS, all of them port nets, and the 476 aF between a_843_236 and a_741_93 of the `.ext` has no C line between the two nets.
