@@ -1,4 +1,5 @@
 pub mod allowance;
+pub mod attribution;
 pub mod cell;
 pub mod char;
 pub mod compare;

@@ -31,6 +31,8 @@ enum Command {
     Timestep(necrun::char::timestep::TimestepArgs),
     /// Gate capacitance that the models' layout allowance adds, against Magic's extraction near each gate
     Allowance(necrun::allowance::AllowanceArgs),
+    /// Netlists of an extracted cell with its capacitance or resistance taken apart, for the attribution of setup
+    Attribute(necrun::attribution::AttributeArgs),
 }
 
 fn main() {
@@ -47,6 +49,7 @@ fn main() {
         Command::KitCompare(args) => necrun::kitcompare::run(args),
         Command::Timestep(args) => necrun::char::timestep::run(args),
         Command::Allowance(args) => necrun::allowance::run(args),
+        Command::Attribute(args) => necrun::attribution::run(args),
     };
     if let Err(error) = result {
         eprintln!("necrun: {error:#}");
