@@ -30,6 +30,9 @@ pub struct ExtractArgs {
     /// Magic runs in RUN_DIR/CELL, which keeps its .ext and .sim files
     #[arg(long, default_value = "build/run/extract")]
     pub run_dir: PathBuf,
+    /// sensitivity runs only: the kit's metal1 sidewall coupling rule multiplied by FACTOR; needs --out
+    #[arg(long, value_name = "FACTOR", requires = "out")]
+    pub metal1_sidewall_scale: Option<f64>,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -61,10 +64,11 @@ impl std::fmt::Display for NetCounts {
 pub fn run(args: &ExtractArgs) -> Result<()> {
     crate::outputs::check_name("cell", &args.cell)?;
     let mut outputs = Outputs::file(args.out.join(format!("{}.spice", args.cell)))?;
-    let result = Kit::from_env().and_then(|kit| extract(&kit, &args.cell, &args.out, &args.run_dir, &mut outputs));
+    let result = Kit::from_env().and_then(|kit| extract(&kit, &args.cell, &args.out, &args.run_dir, args.metal1_sidewall_scale, &mut outputs));
     let summary = outputs.finish(result)?;
+    let scale = args.metal1_sidewall_scale.map(|f| format!(", metal1 sidewall coupling scaled by {f} for a sensitivity run")).unwrap_or_default();
     println!(
-        "{}: {} devices ({} fingers, as the kit), {} resistors, {} capacitors, {}, {:.1} KB in {}",
+        "{}: {} devices ({} fingers, as the kit), {} resistors, {} capacitors, {}, {:.1} KB in {}{scale}",
         summary.cell,
         summary.devices,
         summary.fingers,
@@ -79,7 +83,7 @@ pub fn run(args: &ExtractArgs) -> Result<()> {
 
 /// Extracts one cell into OUT/CELL.spice, CELL as given, and checks it against the kit netlist.
 /// The netlist is claimed in `outputs` and stays there until they are committed.
-pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path, outputs: &mut Outputs) -> Result<Summary> {
+pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path, metal1_sidewall_scale: Option<f64>, outputs: &mut Outputs) -> Result<Summary> {
     let path = out.join(format!("{cell}.spice"));
 
     // PREFLIGHT
@@ -114,7 +118,7 @@ pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path, outputs: &mut 
     std::fs::write(folder.join("extract.tcl"), script)?;
 
     let log_path = folder.join("magic.log");
-    let magicrc = std::path::absolute(kit.magicrc())?;
+    let magicrc = std::path::absolute(crate::coupling::magicrc(kit, metal1_sidewall_scale, &folder.join("tech"))?)?;
     let start = |fixed_layout: bool| -> Result<std::process::ExitStatus> {
         let log = std::fs::File::create(&log_path)?;
         let mut command = Command::new(&magic);

@@ -3,6 +3,7 @@ pub mod char;
 pub mod compare;
 pub mod config;
 pub mod contour;
+pub mod coupling;
 pub mod elmore;
 pub mod extract;
 pub mod kit;

@@ -55,7 +55,7 @@ fn build(root: &Path, cell: &str, args: &LibraryArgs, method: &crate::config::Me
         }
     };
 
-    let extract = crate::extract::ExtractArgs { cell: cell.to_string(), out: root.join("build/extract"), run_dir: root.join("build/run/extract") };
+    let extract = crate::extract::ExtractArgs { cell: cell.to_string(), out: root.join("build/extract"), run_dir: root.join("build/run/extract"), metal1_sidewall_scale: None };
     crate::extract::run(&extract).map_err(|e| later("extraction", e, true))?;
 
     let crunch = crate::rc::CrunchArgs {

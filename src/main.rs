@@ -29,6 +29,8 @@ enum Command {
     KitCompare(necrun::kitcompare::KitCompareArgs),
     /// Delays, transitions and pin capacitance of one cell at several largest time steps
     Timestep(necrun::char::timestep::TimestepArgs),
+    /// Metal1 coupling per um from Magic, OpenRCX and a closed form
+    Coupling(necrun::coupling::CouplingArgs),
 }
 
 fn main() {
@@ -44,6 +46,7 @@ fn main() {
         Command::Contour(args) => necrun::contour::run(args),
         Command::KitCompare(args) => necrun::kitcompare::run(args),
         Command::Timestep(args) => necrun::char::timestep::run(args),
+        Command::Coupling(args) => necrun::coupling::run(args),
     };
     if let Err(error) = result {
         eprintln!("necrun: {error:#}");

@@ -1,0 +1,742 @@
+//! Metal1 coupling per um from Magic, OpenRCX and a closed form, and a tech copy with the metal1
+//! sidewall rule scaled.
+
+use crate::extract::{find_program, LOG_FAILURES};
+use crate::kit::Kit;
+use crate::netlist::{self, Element};
+use crate::outputs::Outputs;
+use anyhow::{anyhow, bail, Context, Result};
+use std::fmt::Write as _;
+use std::ops::Range;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+
+const SCRIPT: &str = include_str!("../templates/magic/coupling.tcl");
+
+/// Spacings of the table, um
+pub const SPACINGS: [f64; 3] = [0.18, 0.36, 1.0];
+
+/// Length of both lines, um
+pub const LENGTH: f64 = 20.0;
+
+/// Vacuum permittivity, aF/um
+pub const EPSILON_0: f64 = 8.854_187_8128;
+
+/// The extract section of the kit's Magic tech
+pub const EXTRACT_TECH: &str = "ihp-sg13g2-extract.tech";
+
+/// Variant sets of the extract style that carry capacitance, each with its own metal1 sidewall rule
+pub const SIDEWALL_VARIANTS: [&str; 3] = ["()", "(hrhc),(lrhc)", "(hrlc),(lrlc)"];
+
+/// The OpenRCX pattern read: metal1 over substrate with no layer above
+pub const RCX_PATTERN: &str = "Metal 1 OVER 0";
+
+/// The kit's rc file as the copy of the tech loads it; the copy relies on this line
+const TECH_LOAD: &str = "tech load [file dirname [file normalize [info script]]]/ihp-sg13g2.tech";
+
+#[derive(Debug, Clone, clap::Args)]
+pub struct CouplingArgs {
+    /// output folder of the table
+    #[arg(long, default_value = "build/coupling")]
+    pub out: PathBuf,
+    /// Magic runs in this folder and keeps its netlists and log there
+    #[arg(long, default_value = "build/run/coupling")]
+    pub run_dir: PathBuf,
+    /// OpenRCX rules; by default rcx_patterns.rules of the ihp-sg13g2 platform under $FLOW_HOME
+    #[arg(long)]
+    pub rules: Option<PathBuf>,
+}
+
+// LAYER STACK
+
+/// Metal1 in the layer stack, lengths in um
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Stack {
+    pub width: f64,
+    pub thickness: f64,
+    pub height: f64, // bottom of metal1 over the substrate
+    pub permittivity: f64,
+}
+
+/// Width, thickness and permittivity from the kit's ITF stack, height from its 2.5D view
+pub const METAL1: Stack = Stack { width: 0.16, thickness: 0.42, height: 1.04, permittivity: 4.1 };
+
+impl Stack {
+    /// Coupling of the facing sidewalls alone, aF/um
+    pub fn parallel_plate(&self, spacing: f64) -> f64 {
+        EPSILON_0 * self.permittivity * self.thickness / spacing
+    }
+
+    /// Sakurai and Tamaru, coupling between two lines over a ground plane, aF/um
+    pub fn sakurai_tamaru(&self, spacing: f64) -> f64 {
+        let w = self.width / self.height;
+        let t = self.thickness / self.height;
+        let s = spacing / self.height;
+        EPSILON_0 * self.permittivity * (0.03 * w + 0.83 * t - 0.07 * t.powf(0.222)) * s.powf(-1.34)
+    }
+}
+
+// SIDEWALL RULE
+
+/// A `defaultsidewall allm1 metal1 A B` rule: coupling per um is A / (spacing + B)
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Sidewall {
+    pub coefficient: f64, // aF/um
+    pub offset: f64,      // um
+}
+
+impl Sidewall {
+    /// Coupling per um as the rule is written, aF/um
+    pub fn coupling(&self, spacing: f64) -> f64 {
+        self.coefficient / (spacing + self.offset)
+    }
+
+    /// Coupling per um with the offset cut toward zero to whole lambda (0.01 um), aF/um.
+    /// Magic 8.3 extracts every variant of the kit as if -0.056 to -0.058 were -0.05.
+    pub fn coupling_in_lambda(&self, spacing: f64) -> f64 {
+        self.coefficient / (spacing + (self.offset * 100.0).trunc() / 100.0)
+    }
+}
+
+struct RuleLine {
+    variants: String,
+    sidewall: Sidewall,
+    coefficient: Range<usize>, // bytes of A in the text
+}
+
+/// The metal1 sidewall rules of the extract tech, one for each of [`SIDEWALL_VARIANTS`] in that
+/// order. A rule line that does not read as `defaultsidewall allm1 metal1 A B`, a missing or
+/// repeated rule, or a rule in another variant set fails.
+pub fn sidewall_rules(text: &str) -> Result<Vec<(String, Sidewall)>> {
+    Ok(rule_lines(text)?.into_iter().map(|line| (line.variants, line.sidewall)).collect())
+}
+
+fn rule_lines(text: &str) -> Result<Vec<RuleLine>> {
+    let mut found: Vec<RuleLine> = Vec::new();
+    let mut variants = String::from("*");
+    let mut start = 0;
+    for (number, line) in text.split_inclusive('\n').enumerate() {
+        let here = start;
+        start += line.len();
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.first() {
+            Some(&"variants") => variants = words[1..].join(""),
+            Some(&"defaultsidewall") if words.get(1) == Some(&"allm1") || words.get(2) == Some(&"metal1") => {
+                let [_, "allm1", "metal1", coefficient, offset] = words[..] else {
+                    bail!("line {}: the metal1 sidewall rule does not read as `defaultsidewall allm1 metal1 A B`: {}", number + 1, line.trim());
+                };
+                let (Some(a), Some(b)) = (parse_number(coefficient), parse_number(offset)) else {
+                    bail!("line {}: the metal1 sidewall rule has no numbers A and B: {}", number + 1, line.trim());
+                };
+                if a <= 0.0 {
+                    bail!("line {}: the metal1 sidewall coefficient {coefficient} is not positive", number + 1);
+                }
+                let coefficient = word_ranges(line)[3].clone();
+                found.push(RuleLine { variants: variants.clone(), sidewall: Sidewall { coefficient: a, offset: b }, coefficient: here + coefficient.start..here + coefficient.end });
+            }
+            _ => {}
+        }
+    }
+
+    let mut ordered = Vec::new();
+    for expected in SIDEWALL_VARIANTS {
+        let mut matching: Vec<RuleLine> = Vec::new();
+        let mut rest = Vec::new();
+        for line in found {
+            if line.variants == expected {
+                matching.push(line);
+            } else {
+                rest.push(line);
+            }
+        }
+        found = rest;
+        match matching.len() {
+            1 => ordered.push(matching.remove(0)),
+            0 => bail!("no metal1 sidewall rule in the variants {expected}"),
+            count => bail!("{count} metal1 sidewall rules in the variants {expected}, one was expected"),
+        }
+    }
+    if let Some(stray) = found.first() {
+        bail!("a metal1 sidewall rule in the variants {}, which is not one of {}", stray.variants, SIDEWALL_VARIANTS.join(" "));
+    }
+    Ok(ordered)
+}
+
+/// The extract tech with the coefficient A of every metal1 sidewall rule multiplied by `factor`;
+/// every other byte stays
+pub fn scale_sidewall(text: &str, factor: f64) -> Result<String> {
+    check_factor(factor)?;
+    let mut lines = rule_lines(text)?;
+    lines.sort_by_key(|line| line.coefficient.start);
+    let mut scaled = String::with_capacity(text.len());
+    let mut done = 0;
+    for line in &lines {
+        let value = line.sidewall.coefficient * factor;
+        let written = format_coefficient(value);
+        if (written.parse::<f64>()? - value).abs() > 1e-6 * value {
+            bail!("the scaled coefficient {value} does not fit in six decimals");
+        }
+        scaled.push_str(&text[done..line.coefficient.start]);
+        scaled.push_str(&written);
+        done = line.coefficient.end;
+    }
+    scaled.push_str(&text[done..]);
+    if lines.len() != SIDEWALL_VARIANTS.len() {
+        bail!("{} metal1 sidewall rules were scaled, {} were expected", lines.len(), SIDEWALL_VARIANTS.len());
+    }
+    Ok(scaled)
+}
+
+fn check_factor(factor: f64) -> Result<()> {
+    if !factor.is_finite() || factor <= 0.0 {
+        bail!("the metal1 sidewall scale must be a positive number, not {factor}");
+    }
+    Ok(())
+}
+
+/// Six decimals at most, without trailing zeros
+fn format_coefficient(value: f64) -> String {
+    let text = format!("{value:.6}");
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+/// Byte ranges of the words of a line
+fn word_ranges(line: &str) -> Vec<Range<usize>> {
+    let mut ranges = Vec::new();
+    let mut start = None;
+    for (index, c) in line.char_indices() {
+        match (c.is_whitespace(), start) {
+            (true, Some(begin)) => {
+                ranges.push(begin..index);
+                start = None;
+            }
+            (false, None) => start = Some(index),
+            _ => {}
+        }
+    }
+    if let Some(begin) = start {
+        ranges.push(begin..line.len());
+    }
+    ranges
+}
+
+fn parse_number(word: &str) -> Option<f64> {
+    word.parse::<f64>().ok().filter(|v| v.is_finite())
+}
+
+// TECH COPY
+
+/// The rc file for an extraction: the kit's own, or with `scale` a copy of the kit's Magic
+/// tech in `folder` whose metal1 sidewall rules are scaled
+pub fn magicrc(kit: &Kit, scale: Option<f64>, folder: &Path) -> Result<PathBuf> {
+    match scale {
+        None => Ok(kit.magicrc()),
+        Some(factor) => write_scaled_tech(kit, factor, folder),
+    }
+}
+
+/// Copies the kit's Magic tech folder into `folder`, scales the metal1 sidewall rules of the
+/// extract tech by `factor` and returns an rc file that prints the factor into Magic's log and
+/// then reads the copied rc file of the kit
+pub fn write_scaled_tech(kit: &Kit, factor: f64, folder: &Path) -> Result<PathBuf> {
+    check_factor(factor)?;
+    let kit_rc = kit.magicrc();
+    let source = kit_rc.parent().ok_or_else(|| anyhow!("{} has no folder", kit_rc.display()))?;
+    let rc_text = std::fs::read_to_string(&kit_rc).with_context(|| format!("cannot read the kit's Magic rc file {}", kit_rc.display()))?;
+    if !rc_text.lines().any(|line| line.trim() == TECH_LOAD) {
+        bail!("the kit's Magic rc file {} has no line `{TECH_LOAD}`, so a copy would not load the copied tech", kit_rc.display());
+    }
+    let extract_path = source.join(EXTRACT_TECH);
+    let extract_text = std::fs::read_to_string(&extract_path).with_context(|| format!("cannot read {}", extract_path.display()))?;
+    let scaled = scale_sidewall(&extract_text, factor).with_context(|| format!("{}", extract_path.display()))?;
+
+    if folder.exists() {
+        std::fs::remove_dir_all(folder).with_context(|| format!("clearing {}", folder.display()))?;
+    }
+    copy_folder(source, folder)?;
+    std::fs::write(folder.join(EXTRACT_TECH), scaled).with_context(|| format!("writing {}", folder.join(EXTRACT_TECH).display()))?;
+
+    let rc_name = kit_rc.file_name().expect("the rc file has a name").to_string_lossy();
+    let rc = folder.join("necrun.magicrc");
+    let text = format!(
+        "puts stdout \"necrun: metal1 sidewall coupling of the kit scaled by {factor} for a sensitivity run\"\n\
+         source [file join [file dirname [file normalize [info script]]] {rc_name}]\n"
+    );
+    std::fs::write(&rc, text).with_context(|| format!("writing {}", rc.display()))?;
+    Ok(rc)
+}
+
+fn copy_folder(from: &Path, to: &Path) -> Result<()> {
+    std::fs::create_dir_all(to).with_context(|| format!("creating {}", to.display()))?;
+    let mut entries: Vec<_> = std::fs::read_dir(from)
+        .with_context(|| format!("cannot read {}", from.display()))?
+        .collect::<std::io::Result<_>>()
+        .with_context(|| format!("cannot read {}", from.display()))?;
+    entries.sort_by_key(|entry| entry.file_name());
+    for entry in entries {
+        let path = entry.path();
+        let target = to.join(entry.file_name());
+        if path.is_dir() {
+            copy_folder(&path, &target)?;
+        } else {
+            std::fs::copy(&path, &target).with_context(|| format!("copying {}", path.display()))?;
+        }
+    }
+    Ok(())
+}
+
+// MAGIC
+
+/// Coupling of two labelled lines in Magic's netlist
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct MagicPair {
+    pub spacing: f64, // um
+    pub farads: f64,
+}
+
+impl MagicPair {
+    pub fn per_um(&self) -> f64 {
+        self.farads * 1e18 / LENGTH
+    }
+}
+
+/// Draws two parallel metal1 lines of the kit's minimum width at each spacing, extracts them
+/// with Magic in `folder` and reads the coupling capacitor between A and B
+pub fn magic_coupling(magicrc: &Path, spacings: &[f64], folder: &Path) -> Result<Vec<MagicPair>> {
+    let magic = find_program("magic").context("magic not found on PATH")?;
+    if !magicrc.is_file() {
+        bail!("Magic rc file {} not found", magicrc.display());
+    }
+    let magicrc = std::path::absolute(magicrc)?;
+    let names: Vec<String> = spacings.iter().map(|&s| pair_name(s)).collect::<Result<_>>()?;
+
+    if folder.exists() {
+        std::fs::remove_dir_all(folder).with_context(|| format!("clearing {}", folder.display()))?;
+    }
+    std::fs::create_dir_all(folder).with_context(|| format!("creating {}", folder.display()))?;
+    let mut pairs = String::new();
+    for (name, spacing) in names.iter().zip(spacings) {
+        let (a_right, b_left, b_right) = pair_edges(*spacing);
+        let _ = writeln!(pairs, "pair {name} {a_right:.3} {b_left:.3} {b_right:.3} {LENGTH:.3}");
+    }
+    std::fs::write(folder.join("coupling.tcl"), SCRIPT.replace("@PAIRS@", pairs.trim_end()))?;
+
+    let log_path = folder.join("magic.log");
+    let log = std::fs::File::create(&log_path)?;
+    let status = Command::new(&magic)
+        .arg("-dnull")
+        .arg("-noconsole")
+        .arg("-rcfile")
+        .arg(&magicrc)
+        .arg("coupling.tcl")
+        .current_dir(folder)
+        .stdin(Stdio::null())
+        .stdout(log.try_clone()?)
+        .stderr(log)
+        .status()
+        .with_context(|| format!("starting {}", magic.display()))?;
+    if !status.success() {
+        bail!("magic failed ({status}); its log is {}", log_path.display());
+    }
+    let log = std::fs::read_to_string(&log_path).with_context(|| format!("reading {}", log_path.display()))?;
+    check_coupling_log(&log, &names, spacings).with_context(|| format!("Magic's log {}", log_path.display()))?;
+
+    let mut measured = Vec::new();
+    for (name, &spacing) in names.iter().zip(spacings) {
+        let ext = folder.join(format!("{name}.ext"));
+        let style = std::fs::read_to_string(&ext).with_context(|| format!("magic wrote no {}", ext.display()))?;
+        if !style.lines().any(|line| line.trim() == "style ngspice()") {
+            bail!("{} was not extracted in the style ngspice(), whose rule the table quotes", ext.display());
+        }
+        let spice = folder.join(format!("{name}.spice"));
+        if !spice.is_file() {
+            bail!("magic wrote no {}; its log is {}", spice.display(), log_path.display());
+        }
+        let farads = coupling_between(&netlist::parse_file(&spice)?, "A", "B").with_context(|| format!("{}", spice.display()))?;
+        measured.push(MagicPair { spacing, farads });
+    }
+    Ok(measured)
+}
+
+/// pair_180 for 0.18 um; a spacing off the 5 nm grid would be moved by Magic, so it fails
+fn pair_name(spacing: f64) -> Result<String> {
+    let nanometres = spacing * 1000.0;
+    if !spacing.is_finite() || spacing <= 0.0 || (nanometres / 5.0 - (nanometres / 5.0).round()).abs() > 1e-6 {
+        bail!("spacing {spacing} um is not a positive multiple of 0.005 um");
+    }
+    Ok(format!("pair_{}", nanometres.round() as u64))
+}
+
+/// Right edge of A, left and right edge of B, um
+fn pair_edges(spacing: f64) -> (f64, f64, f64) {
+    let width = METAL1.width;
+    (width, width + spacing, 2.0 * width + spacing)
+}
+
+/// A failure line fails, and so does a log without the threshold or without the drawn lines
+pub fn check_coupling_log(text: &str, names: &[String], spacings: &[f64]) -> Result<()> {
+    for (number, line) in text.lines().enumerate() {
+        let lower = line.to_ascii_lowercase();
+        if LOG_FAILURES.iter().any(|failure| lower.contains(failure)) {
+            bail!("line {} reports a failure: {}", number + 1, line.trim());
+        }
+    }
+
+    let threshold = text.lines().find_map(|line| line.trim().strip_prefix("ext2spice cthresh "));
+    match threshold.map(|value| value.trim().parse::<f64>()) {
+        Some(Ok(value)) if value == 0.0 => {}
+        Some(_) => bail!("ext2spice cthresh is not 0: {}", threshold.unwrap_or_default()),
+        None => bail!("no line gives ext2spice cthresh"),
+    }
+
+    for (name, &spacing) in names.iter().zip(spacings) {
+        let prefix = format!("drawn {name} ");
+        let Some(line) = text.lines().find(|line| line.starts_with(&prefix)) else {
+            bail!("no line gives the drawn lines of {name}");
+        };
+        let words: Vec<&str> = line[prefix.len()..].split_whitespace().collect();
+        let numbers: Vec<Option<f64>> = words.iter().map(|w| parse_number(w)).collect();
+        let (a_right, b_left, b_right) = pair_edges(spacing);
+        let expected = [0.0, 0.0, a_right, LENGTH, b_left, 0.0, b_right, LENGTH];
+        let drawn: Option<Vec<f64>> = match words.as_slice() {
+            ["A", _, _, _, _, "B", _, _, _, _] => [1, 2, 3, 4, 6, 7, 8, 9].iter().map(|&k| numbers[k]).collect(),
+            _ => None,
+        };
+        let Some(drawn) = drawn else {
+            bail!("the drawn lines of {name} do not parse: {line}");
+        };
+        if drawn.iter().zip(expected).any(|(d, e)| (d - e).abs() > 1e-6) {
+            bail!("{name} was drawn as {line}, not as A 0 0 {a_right} {LENGTH} B {b_left} 0 {b_right} {LENGTH} in microns");
+        }
+    }
+    Ok(())
+}
+
+/// Sum of the capacitors between two nodes of the top level, which must hold at least one
+pub fn coupling_between(netlist: &netlist::Netlist, a: &str, b: &str) -> Result<f64> {
+    let joins = |x: &str, y: &str| (x.eq_ignore_ascii_case(a) && y.eq_ignore_ascii_case(b)) || (x.eq_ignore_ascii_case(b) && y.eq_ignore_ascii_case(a));
+    let values: Vec<f64> = netlist
+        .top
+        .iter()
+        .filter_map(|e| match e {
+            Element::Capacitor { a: x, b: y, farads, .. } if joins(x, y) => Some(*farads),
+            _ => None,
+        })
+        .collect();
+    if values.is_empty() {
+        bail!("no capacitor between {a} and {b}");
+    }
+    Ok(values.iter().sum())
+}
+
+// OPENRCX RULES
+
+/// One row of a DIST table, with the spacing in um and the rest in the file's units (fF/nm, ohm/nm)
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct RcxRow {
+    pub spacing: f64,
+    pub coupling: f64,
+    pub ground: f64,
+    pub resistance: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct RcxTable {
+    pub width: f64,
+    pub rows: Vec<RcxRow>,
+}
+
+/// The DIST tables of one pattern, such as "Metal 1 OVER 0", in the first density model.
+///
+/// Every DIST table of the file must hold its count of rows of four numbers, and every line
+/// outside the tables must begin with a keyword of the format, so a garbled file fails. A pattern
+/// that is missing or has no rows fails too, and so do rows of the pattern whose spacing does
+/// not rise or whose values are negative.
+pub fn rcx_tables(text: &str, pattern: &str) -> Result<Vec<RcxTable>> {
+    let pattern: Vec<&str> = pattern.split_whitespace().collect();
+    let mut model: i64 = 0;
+    let mut header: Option<Vec<&str>> = None;
+    let mut table: Option<(usize, usize, RcxTable)> = None; // first line, count, rows
+    let mut in_vias = false;
+    let mut found = Vec::new();
+
+    for (index, line) in text.lines().enumerate() {
+        let number = index + 1;
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.is_empty() {
+            continue;
+        }
+
+        // table rows
+        if let Some((first, count, current)) = &mut table {
+            if words == ["END", "DIST"] {
+                if current.rows.len() != *count {
+                    bail!("line {number}: the DIST table from line {first} holds {} rows, its count is {count}", current.rows.len());
+                }
+                let (_, _, done) = table.take().expect("a table is open");
+                if header.as_deref() == Some(pattern.as_slice()) && model == 0 {
+                    found.push(done);
+                }
+                continue;
+            }
+            let numbers: Vec<f64> = words.iter().filter_map(|w| parse_number(w)).collect();
+            if words.len() != 4 || numbers.len() != 4 {
+                bail!("line {number}: not a DIST row of four numbers: {}", line.trim());
+            }
+            current.rows.push(RcxRow { spacing: numbers[0], coupling: numbers[1], ground: numbers[2], resistance: numbers[3] });
+            continue;
+        }
+        if in_vias {
+            in_vias = !(words.len() >= 2 && words[0] == "END" && words[1] == "VIARES");
+            continue;
+        }
+
+        // keywords
+        match words[0] {
+            "Extraction" | "DIAGMODEL" | "LayerCount" | "DensityRate" | "COMMENT" | "Corners" | "Version" => {}
+            "DensityModel" => {
+                model = words.get(1).and_then(|w| w.parse().ok()).ok_or_else(|| anyhow!("line {number}: DensityModel without an index: {}", line.trim()))?;
+            }
+            "Metal" => {
+                if words.len() < 3 || words[1].parse::<u32>().is_err() {
+                    bail!("line {number}: not a pattern line: {}", line.trim());
+                }
+                header = Some(words.clone());
+            }
+            "WIDTH" => {
+                let count = match words.as_slice() {
+                    ["WIDTH", "Table", count, "entries:", ..] => count.parse::<usize>().ok(),
+                    _ => None,
+                };
+                let widths = words.iter().skip(4).map(|w| parse_number(w)).collect::<Option<Vec<f64>>>();
+                match (count, widths) {
+                    (Some(count), Some(widths)) if widths.len() == count => {}
+                    _ => bail!("line {number}: the width table does not parse: {}", line.trim()),
+                }
+            }
+            "DIST" => {
+                let parsed = match words.as_slice() {
+                    ["DIST", "count", count, "width", width, ..] => count.parse::<usize>().ok().zip(parse_number(width)),
+                    _ => None,
+                };
+                let Some((count, width)) = parsed else {
+                    bail!("line {number}: the DIST line does not parse: {}", line.trim());
+                };
+                if header.is_none() {
+                    bail!("line {number}: a DIST table before any Metal pattern line");
+                }
+                table = Some((number, count, RcxTable { width, rows: Vec::new() }));
+            }
+            "VIARES" => in_vias = true,
+            "END" if words.get(1) == Some(&"DensityModel") => {}
+            _ => bail!("line {number}: not a line of OpenRCX rules: {}", line.trim()),
+        }
+    }
+    if let Some((first, _, _)) = table {
+        bail!("the DIST table from line {first} has no END DIST");
+    }
+
+    let name = pattern.join(" ");
+    if found.is_empty() {
+        bail!("no pattern {name} in density model 0");
+    }
+    for table in &found {
+        if table.rows.is_empty() {
+            bail!("the {name} table of width {} has no rows", table.width);
+        }
+        for pair in table.rows.windows(2) {
+            if pair[1].spacing <= pair[0].spacing {
+                bail!("the {name} table of width {} does not rise in spacing at {}", table.width, pair[1].spacing);
+            }
+        }
+        if let Some(row) = table.rows.iter().find(|r| r.coupling < 0.0 || r.ground < 0.0 || r.resistance < 0.0) {
+            bail!("the {name} table of width {} has a negative value at spacing {}", table.width, row.spacing);
+        }
+    }
+    Ok(found)
+}
+
+/// The table whose width is nearest to `width`; of two equally near the narrower. Two tables of
+/// one width fail.
+pub fn nearest_width(tables: &[RcxTable], width: f64) -> Result<&RcxTable> {
+    let mut best: Option<&RcxTable> = None;
+    for table in tables {
+        if tables.iter().filter(|other| other.width == table.width).count() > 1 {
+            bail!("two tables of width {}", table.width);
+        }
+        let nearer = match best {
+            None => true,
+            Some(b) => {
+                let (d, db) = ((table.width - width).abs(), (b.width - width).abs());
+                d < db || (d == db && table.width < b.width)
+            }
+        };
+        if nearer {
+            best = Some(table);
+        }
+    }
+    best.ok_or_else(|| anyhow!("no table to choose a width from"))
+}
+
+/// A column of the table at `spacing`, linear between rows; outside the table fails
+pub fn interpolate(table: &RcxTable, spacing: f64, column: fn(&RcxRow) -> f64) -> Result<f64> {
+    let (first, last) = match (table.rows.first(), table.rows.last()) {
+        (Some(first), Some(last)) => (first, last),
+        _ => bail!("the table of width {} has no rows", table.width),
+    };
+    if !(spacing >= first.spacing && spacing <= last.spacing) {
+        bail!("spacing {spacing} um lies outside the table of width {} ({} to {} um)", table.width, first.spacing, last.spacing);
+    }
+    for pair in table.rows.windows(2) {
+        let (low, high) = (&pair[0], &pair[1]);
+        if spacing >= low.spacing && spacing <= high.spacing {
+            let share = (spacing - low.spacing) / (high.spacing - low.spacing);
+            return Ok(column(low) + share * (column(high) - column(low)));
+        }
+    }
+    Ok(column(first))
+}
+
+/// fF/nm to aF/um
+pub fn rcx_to_af_per_um(value: f64) -> f64 {
+    value * 1e6
+}
+
+// TABLE
+
+/// "Magic rule 28.735 / (s - 0.057)"
+fn rule_name(rule: &Sidewall) -> String {
+    let sign = if rule.offset < 0.0 { '-' } else { '+' };
+    format!("Magic rule {} / (s {sign} {})", rule.coefficient, rule.offset.abs())
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Row {
+    pub source: String,
+    pub values: Vec<f64>, // aF/um at SPACINGS
+}
+
+pub fn table_text(spacings: &[f64], rows: &[Row]) -> String {
+    let width = rows.iter().map(|r| r.source.chars().count()).max().unwrap_or(0).max("source".len());
+    let mut text = format!("{:<width$}", "source");
+    for spacing in spacings {
+        let _ = write!(text, "  {:>9}", format!("{spacing:.2} um"));
+    }
+    text.push('\n');
+    for row in rows {
+        let _ = write!(text, "{:<width$}", row.source);
+        for value in &row.values {
+            let _ = write!(text, "  {value:>9.1}");
+        }
+        text.push('\n');
+    }
+    text
+}
+
+pub fn table_csv(spacings: &[f64], rows: &[Row]) -> Result<String> {
+    let mut writer = csv::Writer::from_writer(Vec::new());
+    writer.write_record(["source", "spacing_um", "coupling_af_per_um"])?;
+    for row in rows {
+        for (spacing, value) in spacings.iter().zip(&row.values) {
+            writer.write_record([row.source.clone(), format!("{spacing}"), format!("{value:.3}")])?;
+        }
+    }
+    Ok(String::from_utf8(writer.into_inner()?)?)
+}
+
+/// The rules of the flow's ihp-sg13g2 platform
+pub fn flow_rules() -> Result<PathBuf> {
+    let flow = std::env::var_os("FLOW_HOME").ok_or_else(|| anyhow!("FLOW_HOME is not set; set it to the flow folder of OpenROAD-flow-scripts or give --rules"))?;
+    Ok(Path::new(&flow).join("platforms/ihp-sg13g2/rcx_patterns.rules"))
+}
+
+pub fn run(args: &CouplingArgs) -> Result<()> {
+    let mut outputs = Outputs::folder(&args.out)?;
+    let result = measure(args).and_then(|text_and_csv| {
+        outputs.write("coupling.txt", &text_and_csv.0)?;
+        outputs.write("coupling.csv", &text_and_csv.1)?;
+        Ok(text_and_csv.0)
+    });
+    let text = outputs.finish(result)?;
+    print!("{text}");
+    println!("written to {}", args.out.join("coupling.csv").display());
+    Ok(())
+}
+
+fn measure(args: &CouplingArgs) -> Result<(String, String)> {
+    let kit = Kit::from_env()?;
+    let rules_path = match &args.rules {
+        Some(path) => path.clone(),
+        None => flow_rules()?,
+    };
+
+    // MAGIC RULE
+    let tech_path = kit.magicrc().with_file_name(EXTRACT_TECH);
+    let tech = std::fs::read_to_string(&tech_path).with_context(|| format!("cannot read {}", tech_path.display()))?;
+    let (_, rule) = sidewall_rules(&tech).with_context(|| format!("{}", tech_path.display()))?[0];
+
+    // OPENRCX
+    let rules = std::fs::read_to_string(&rules_path).with_context(|| format!("cannot read the OpenRCX rules {}", rules_path.display()))?;
+    let tables = rcx_tables(&rules, RCX_PATTERN).with_context(|| format!("OpenRCX rules {}", rules_path.display()))?;
+    let table = nearest_width(&tables, METAL1.width)?;
+    let column = |pick: fn(&RcxRow) -> f64| -> Result<Vec<f64>> { SPACINGS.iter().map(|&s| interpolate(table, s, pick).map(rcx_to_af_per_um)).collect() };
+    let rcx_coupling = column(|r| r.coupling)?;
+    let rcx_ground = column(|r| r.ground)?;
+
+    // MAGIC EXTRACTION
+    let magic = magic_coupling(&kit.magicrc(), &SPACINGS, &args.run_dir)?;
+
+    let rows = vec![
+        Row { source: "Magic extraction, kit tech".into(), values: magic.iter().map(MagicPair::per_um).collect() },
+        Row { source: rule_name(&rule), values: SPACINGS.iter().map(|&s| rule.coupling(s)).collect() },
+        Row { source: format!("OpenRCX {RCX_PATTERN} w {}, coupling", table.width), values: rcx_coupling },
+        Row { source: format!("OpenRCX {RCX_PATTERN} w {}, ground", table.width), values: rcx_ground },
+        Row { source: "parallel plate".into(), values: SPACINGS.iter().map(|&s| METAL1.parallel_plate(s)).collect() },
+        Row { source: "Sakurai-Tamaru".into(), values: SPACINGS.iter().map(|&s| METAL1.sakurai_tamaru(s)).collect() },
+    ];
+
+    let mut text = format!(
+        "metal1 coupling per um (aF/um) of two lines {} um wide and {LENGTH} um long over substrate\n",
+        METAL1.width
+    );
+    text.push_str(&table_text(&SPACINGS, &rows));
+    let _ = writeln!(text, "Magic ran in {} (ext2spice cthresh 0)", args.run_dir.display());
+    let _ = writeln!(text, "OpenRCX rules {}", rules_path.display());
+    let _ = writeln!(
+        text,
+        "closed forms: w {} um, t {} um, h {} um, er {}",
+        METAL1.width, METAL1.thickness, METAL1.height, METAL1.permittivity
+    );
+    Ok((text, table_csv(&SPACINGS, &rows)?))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn coefficient_format() {
+        assert_eq!(format_coefficient(14.3675), "14.3675");
+        assert_eq!(format_coefficient(28.735 * 1.1), "31.6085");
+        assert_eq!(format_coefficient(57.47), "57.47");
+        assert_eq!(format_coefficient(2.0), "2");
+    }
+
+    #[test]
+    fn pair_names_on_the_grid() {
+        assert_eq!(pair_name(0.18).unwrap(), "pair_180");
+        assert_eq!(pair_name(1.0).unwrap(), "pair_1000");
+        assert_eq!(pair_name(0.365).unwrap(), "pair_365");
+        for spacing in [0.181, 0.0, -0.18, f64::NAN] {
+            assert!(pair_name(spacing).is_err(), "{spacing}");
+        }
+    }
+
+    #[test]
+    fn factor_must_be_positive() {
+        for factor in [0.0, -0.5, f64::NAN, f64::INFINITY] {
+            assert!(check_factor(factor).is_err(), "{factor}");
+        }
+        assert!(check_factor(1e-3).is_ok());
+    }
+}
