@@ -46,6 +46,7 @@ last line decides: only `SIGNOFF PASS` is signed off. What is not met or not bui
 | Elmore delay | `necrun elmore NET --root S --rd 100 [--spice]` | per-sink tree formula, path sum and first moment, and ngspice's 50 % delays |
 | fidelity study | `necrun study --seed 1 --nets 100 --pins 4,5,7,9,17` | SPICE-to-Elmore ratios and rank differences of random spanning-tree nets |
 | step convergence | `necrun timestep CELL --ratios 0.5,0.25,0.125 [--netlist full]` | delays, transitions and pin capacitance of every bench kind at the fastest and nominal points with the largest step at each share of the print step, how far each moved from the share before, and ngspice's time, in `build/timestep/CELL/NETLIST/` |
+| metal1 coupling | `necrun coupling [--rules FILE]` | metal1 coupling per um at 0.18, 0.36 and 1 um spacing from Magic, the flow's OpenRCX rules and two closed forms, in `build/coupling/` (see Metal1 coupling rule in the method notes) |
 
 The steps read each other's files, and `compare` and `contour` do not run the earlier steps
 themselves. `necrun compare CELL` reads the full extraction `build/extract/CELL.spice`, so
@@ -173,6 +174,10 @@ cells of `cells/` extract as follows.
 | sg13g2_dlhq_1 | 14 | 114 | 66 | 1 | 7.4 KB |
 | sg13g2_dllrq_1 | 16 | 92 | 62 | 5 | 6.9 KB |
 | sg13g2_sdfbbp_1 | 34 | 268 | 165 | 11 | 18.6 KB |
+
+`--metal1-sidewall-scale FACTOR` extracts with a copy of the kit's tech whose metal1 sidewall rule is
+multiplied by FACTOR. It is meant for sensitivity runs only, needs `--out`, and its summary line and
+Magic's log state the factor.
 
 ## Crates
 

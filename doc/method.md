@@ -111,3 +111,68 @@ Each patch in `tests/faults/` applies with `patch -p1` at the project root. With
 | `ticer_conductance_sum.patch` | g_i + g_j in place of g_i g_j / G | `ticer_degree3_with_coupling_by_hand`: first moment at P2 moved from 5.000000 fs to 0.879819 fs |
 | `ticer_plus_update_sign.patch` | child resistors lowered by R C_B / C_J | `nonleaf_short_updates_the_children`: Elmore delay at X moved by 0.4200 fs (from 10.2100 fs to 9.7900 fs) |
 | `ticer_plus_no_accumulation.patch` | no error booked for a non-leaf short | `nonleaf_short_updates_the_children`: Elmore delay at B moved by 0.2100 fs, more than its accumulated error of 0.0000 fs |
+
+## Metal1 coupling rule
+
+The kit's Magic tech gives metal1 the sidewall rule `defaultsidewall allm1 metal1 28.735 -0.057`, so two metal1 lines at spacing s couple by 28.735 / (s − 0.057) aF per um. That rule carries a large part of the setup shift of the extracted sg13g2_dfrbp_1. `necrun coupling` puts it beside an OpenRCX table and two closed forms, and `necrun extract --metal1-sidewall-scale` extracts a cell with the rule scaled. Every product netlist is extracted with the kit's tech as shipped.
+
+### Table
+
+`necrun coupling` printed this table and wrote it to `build/coupling/coupling.csv`. All figures are in aF per um of line length.
+
+| source | s = 0.18 um | s = 0.36 um | s = 1.00 um |
+|---|---|---|---|
+| Magic extraction, kit tech | 221.0 | 92.7 | 30.2 |
+| Magic rule 28.735 / (s − 0.057) | 233.6 | 94.8 | 30.5 |
+| OpenRCX, Metal 1 OVER 0, width 0.16, coupling | 0.0 | 0.0 | 0.0 |
+| OpenRCX, Metal 1 OVER 0, width 0.16, ground | 133.3 | 84.4 | 52.0 |
+| parallel plate | 84.7 | 42.4 | 15.2 |
+| Sakurai-Tamaru | 107.6 | 42.5 | 10.8 |
+
+Magic gives 2.0 to 2.8 times the Sakurai-Tamaru estimate and 2.0 to 2.6 times the parallel plate. The OpenRCX rules of the flow hold no metal1 coupling at all, so they cannot confirm or refute the value.
+
+### Sources
+
+**Magic.** The script draws two metal1 lines 0.16 um wide (the minimum width, rule M1.a) and 20 um long over bare substrate, one cell for each spacing, and labels them A and B. It runs `extract all` and `ext2spice` with `cthresh 0`, which it sets and prints into Magic's log. The coupling capacitor between A and B is divided by the length. Magic runs in `build/run/coupling`, and the command fails on a failure line in the log (the words of `necrun extract`), a missing threshold line, lines drawn other than asked, a style other than ngspice(), or a missing netlist or capacitor.
+
+Magic's figures match 28.735 / (s − 0.050) within 0.1 %, not 28.735 / (s − 0.057). The other two capacitance variants hold `31.919 -0.056` (hrhc, lrhc) and `25.605 -0.058` (hrlc, lrlc). Extracted the same way in the styles ngspice(hrhc) and ngspice(hrlc), they gave 245.5 and 197.0 aF/um at 0.18 um, which fit an offset of −0.05 too. Magic 8.3 thus acts as if the offset were kept in whole lambda (0.01 um) and cut toward zero. At 0.18 um this gives 5 % less coupling than the rule as written. The table uses the nominal variant, which is the one Magic extracts with by default.
+
+**OpenRCX.** The command reads the OpenRCX rules of the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME/platforms/ihp-sg13g2/`, or the file given with `--rules`. The pattern is `Metal 1 OVER 0`, a metal1 line over substrate with no layer above, and its only width is 0.16 um. A DIST row gives the spacing, the coupling, the capacitance to ground (both in fF per nm) and the resistance. Figures between rows are interpolated linearly, as OpenRCX does. A file that is missing, a DIST table whose row count or numbers are off, or a line that is no keyword of the format fails the command.
+
+Every metal1 row of these rules (136 rows over all metal1 patterns) has a coupling of 0, and Metal2 to Metal5 carry coupling only in their first row. The lateral capacitance of metal1 appears in the ground column, falling from 133 aF/um at 0.18 um to 43 aF/um at 1.8 um. A flow that extracts with these rules therefore grounds the whole metal1 neighbour capacitance. The test `flow_rules_carry_no_metal1_coupling` holds this finding.
+
+**Closed forms.** Both take metal1 as a line of width w and thickness t at height h over a ground plane, in one dielectric of relative permittivity εr. The values come from the kit:
+
+| quantity | value | source in the kit |
+|---|---|---|
+| w | 0.16 um | ITF stack for typical parasitics, conductor Metal1 (WMIN), and layout rule M1.a |
+| t | 0.42 um | ITF stack, conductor Metal1 (THICKNESS), and the KLayout BEOL 2.5D view, z entry of Metal1 |
+| h | 1.04 um | KLayout BEOL 2.5D view, z entry of Metal1 (zstart) |
+| εr | 4.1 | ITF stack, dielectrics dummyOx and ox1 (ER) |
+
+Note that the ITF stack puts nitride (0.04 um, εr 6.5), field oxide (0.4 um, εr 3.95) and a trench layer below dummyOx, which a single dielectric cannot hold. We took the height of the 2.5D view. Magic's metal1 area rule to substrate, 35.015 aF/um², corresponds to 1.04 um at εr 4.1 as well.
+
+The parallel plate counts the facing sidewalls alone:
+
+C = ε0 εr t / s
+
+The Sakurai-Tamaru formula for the coupling between two lines over a ground plane (T. Sakurai and K. Tamaru, "Simple Formulas for Two- and Three-Dimensional Capacitances", IEEE Transactions on Electron Devices, vol. 30, no. 2, 1983) adds the fringe:
+
+C = ε0 εr [0.03 (w/h) + 0.83 (t/h) − 0.07 (t/h)^0.222] (s/h)^−1.34
+
+It was fitted for 0.3 < w/h < 10, 0.3 < t/h < 10 and 0.5 < s/h < 10. Here w/h is 0.15 and s/h is 0.17, 0.35 and 0.96, so only the point at 1 um lies inside the fit for s/h, and none for w/h.
+
+### Sensitivity runs
+
+`necrun extract CELL --metal1-sidewall-scale FACTOR --out FOLDER` extracts with a copy of the kit's Magic tech in which the coefficient A of every `defaultsidewall allm1 metal1 A B` line is multiplied by FACTOR. The copy is written into `RUN_DIR/CELL/tech`. Every file is the kit's byte for byte except the three rule lines of the extract tech, one for each capacitance variant. A small rc file there prints the factor into Magic's log and then sources the copied rc file of the kit, which loads the tech from its own folder. The copy fails when the three rules are not found exactly as `defaultsidewall allm1 metal1 A B`, one in each variant, or when the kit's rc file does not load the tech from its own folder. The summary line of the command states the factor. The option needs `--out`, so that a sensitivity run is not written over the product netlist in `build/extract` by accident.
+
+With a factor of 0.5, Magic gives 110.5, 46.3 and 15.1 aF/um at 0.18, 0.36 and 1 um, exactly half of the kit's tech. For sg13g2_dfrbp_1 the three nets named below lose about 40 % of their capacitance, all of which is to VSS in the extracted netlist.
+
+| net or total | kit's rule (fF) | factor 0.5 (fF) |
+|---|---|---|
+| a_38_114 | 2.736 | 1.540 |
+| a_298_337 | 1.491 | 0.886 |
+| a_324_432 | 2.893 | 1.701 |
+| all capacitors of the cell | 26.216 | 17.693 |
+
+The setup runs on the scaled extraction have not been made yet.
