@@ -33,6 +33,8 @@ enum Command {
     Allowance(necrun::allowance::AllowanceArgs),
     /// Netlists of an extracted cell with its capacitance or resistance taken apart, for the attribution of setup
     Attribute(necrun::attribution::AttributeArgs),
+    /// Metal1 coupling per um from Magic, OpenRCX and a closed form
+    Coupling(necrun::coupling::CouplingArgs),
 }
 
 fn main() {
@@ -50,6 +52,7 @@ fn main() {
         Command::Timestep(args) => necrun::char::timestep::run(args),
         Command::Allowance(args) => necrun::allowance::run(args),
         Command::Attribute(args) => necrun::attribution::run(args),
+        Command::Coupling(args) => necrun::coupling::run(args),
     };
     if let Err(error) = result {
         eprintln!("necrun: {error:#}");

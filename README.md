@@ -47,6 +47,7 @@ last line decides: only `SIGNOFF PASS` is signed off. What is not met or not bui
 | fidelity study | `necrun study --seed 1 --nets 100 --pins 4,5,7,9,17` | SPICE-to-Elmore ratios and rank differences of random spanning-tree nets |
 | layout allowance | `necrun allowance CELL [--workers N]` | gate capacitance that pre_layout 1 adds to every device of the cell, against Magic's gate-to-source/drain coupling from `build/run/extract/CELL/CELL.ext`, in `build/allowance/CELL/CORNER/` (see Method, section Layout allowance of the device model) |
 | step convergence | `necrun timestep CELL --ratios 0.5,0.25,0.125 [--netlist full]` | delays, transitions and pin capacitance of every bench kind at the fastest and nominal points with the largest step at each share of the print step, how far each moved from the share before, and ngspice's time, in `build/timestep/CELL/NETLIST/` |
+| metal1 coupling | `necrun coupling [--rules FILE]` | metal1 coupling per um at 0.18, 0.36 and 1 um spacing from Magic, the flow's OpenRCX rules and two closed forms, in `build/coupling/` (see Metal1 coupling rule in the method notes) |
 
 The steps read each other's files, and `compare` and `contour` do not run the earlier steps
 themselves. `necrun compare CELL` reads the full extraction `build/extract/CELL.spice`, so
@@ -174,6 +175,10 @@ cells of `cells/` extract as follows.
 | sg13g2_dlhq_1 | 14 | 114 | 66 | 1 | 7.4 KB |
 | sg13g2_dllrq_1 | 16 | 92 | 62 | 5 | 6.9 KB |
 | sg13g2_sdfbbp_1 | 34 | 268 | 165 | 11 | 18.6 KB |
+
+`--metal1-sidewall-scale FACTOR` extracts with a copy of the kit's tech whose metal1 sidewall rule is
+multiplied by FACTOR. It is meant for sensitivity runs only, needs `--out`, and its summary line and
+Magic's log state the factor.
 
 ## Crates
 
