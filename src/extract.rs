@@ -42,6 +42,8 @@ pub struct Summary {
     pub capacitors: usize,
     pub bytes: usize,
     pub nets: NetCounts,
+    pub repair: crate::capacitance::Repair,
+    pub capacitance: crate::capacitance::Totals,
 }
 
 /// One net summary of Magic's resistance extraction
@@ -74,6 +76,8 @@ pub fn run(args: &ExtractArgs) -> Result<()> {
         summary.bytes as f64 / 1000.0,
         summary.path.display()
     );
+    println!("{}: {}", summary.cell, summary.repair);
+    println!("{} capacitance: {}", summary.cell, summary.capacitance);
     Ok(())
 }
 
@@ -176,7 +180,10 @@ pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path, outputs: &mut 
         check_resistance(subckt)?;
         Ok(subckt)
     });
-    let written = written.map_err(|error| error.context(format!("{cell}: extracted netlist removed, Magic's output is {}", raw_path.display())))?;
+    written.map_err(|error| error.context(format!("{cell}: extracted netlist removed, Magic's output is {}", raw_path.display())))?;
+    let repaired = crate::capacitance::repair_written(&magic, kit, cell, &folder, &partial)
+        .map_err(|error| error.context(format!("{cell}: extracted netlist removed, Magic's output is {}", raw_path.display())))?;
+    let written = repaired.netlist.subckt(cell).context("repaired netlist")?;
 
     let count = |f: fn(&Element) -> bool| written.elements.iter().filter(|e| f(e)).count();
     Ok(Summary {
@@ -186,8 +193,10 @@ pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path, outputs: &mut 
         fingers: finger_count(written)?,
         resistors: count(|e| matches!(e, Element::Resistor { .. })),
         capacitors: count(|e| matches!(e, Element::Capacitor { .. })),
-        bytes: text.len(),
+        bytes: repaired.bytes,
         nets,
+        repair: repaired.repair.clone(),
+        capacitance: repaired.totals.clone(),
     })
 }
 
@@ -195,7 +204,7 @@ pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path, outputs: &mut 
 ///
 /// Magic sums coupling capacitance in an order taken from pointer hashes, so with
 /// randomised addresses the last digit of a node's capacitance changes from run to run.
-fn fix_address_layout(command: &mut Command) {
+pub(crate) fn fix_address_layout(command: &mut Command) {
     use std::ffi::{c_int, c_ulong};
     use std::os::unix::process::CommandExt;
 
@@ -218,7 +227,7 @@ fn fix_address_layout(command: &mut Command) {
 }
 
 /// A container may forbid the personality call (EPERM) or not know the flag (EINVAL).
-fn refused_by_kernel(error: &anyhow::Error) -> bool {
+pub(crate) fn refused_by_kernel(error: &anyhow::Error) -> bool {
     let code = error.downcast_ref::<std::io::Error>().and_then(|e| e.raw_os_error());
     matches!(code, Some(1 | 22))
 }

@@ -1,3 +1,4 @@
+pub mod capacitance;
 pub mod cell;
 pub mod char;
 pub mod compare;
