@@ -157,7 +157,10 @@ The command fails, and leaves no netlist, when:
 - the netlist is 50,000 bytes or more,
 - the ports differ from the kit's, or the devices differ in ng × m or in total width (to 1e-3) for
   a model and gate net,
-- a net without resistors holds a gate or bulk pin, or pins of more than two devices.
+- a net without resistors holds a gate or bulk pin, or pins of more than two devices,
+- the capacitance of the repaired netlist differs from a second Magic session without resistance
+  (see Extraction in `doc/method.md`) by more than 1 % or 0.05 fF, whichever is smaller, on a net
+  or a pair of nets.
 
 The first summary in the log comes from `extract all` and covers the labelled nets only, so the last
 one is judged. Magic still leaves a few nets as a single node. These are the shared diffusion

@@ -111,3 +111,46 @@ Each patch in `tests/faults/` applies with `patch -p1` at the project root. With
 | `ticer_conductance_sum.patch` | g_i + g_j in place of g_i g_j / G | `ticer_degree3_with_coupling_by_hand`: first moment at P2 moved from 5.000000 fs to 0.879819 fs |
 | `ticer_plus_update_sign.patch` | child resistors lowered by R C_B / C_J | `nonleaf_short_updates_the_children`: Elmore delay at X moved by 0.4200 fs (from 10.2100 fs to 9.7900 fs) |
 | `ticer_plus_no_accumulation.patch` | no error booked for a non-leaf short | `nonleaf_short_updates_the_children`: Elmore delay at B moved by 0.2100 fs, more than its accumulated error of 0.0000 fs |
+
+## Extraction
+
+`necrun extract` runs Magic twice on the kit's GDS. The first session extracts with wire resistance and writes the netlist with `extresist`. The second session, in `build/run/extract/CELL/capacitance/`, runs `extract all` without resistance and `ext2spice` with cthresh 0 and extresist off. It is the reference for capacitance. `ext2spice lvs` raises cthresh to infinite and the settings persist within a session, so the second session sets both values after it and prints them into its log. A log without that line, or with other values, fails the command, as does a failure line.
+
+### What extresist loses
+
+We compared the `.ext`, the `.res.ext` and the netlist of the first session on the six cells of `cells/`.
+
+- Each `rnode` of the `.res.ext` carries a share of its net's coupling capacitance, and the shares of a net add up to the sum of its couplings in the `.ext`. The substrate capacitance of the `.ext` is in none of them.
+- A net that extresist splits (`killnode`) is written with its shares as capacitors to VSS, the substrate net, so its substrate capacitance is lost. On sg13g2_dfrbp_1 that is 1.52173 fF on a_324_432 and 3.548 fF over 11 nets.
+- A net that keeps its own node name (every port) has its substrate capacitance at that node, added to the node's share. Couplings between two such nets are also written as coupling capacitors, so they are counted twice.
+- A port node can carry negative shares. VDD of sg13g2_sdfbbp_1 is written with -0.08955 fF to VSS, and CLK of the same cell and VDD of sg13g2_dllrq_1 also have negative `rnode` lines.
+
+### Repair
+
+The netlist is repaired from the `.ext` and `.res.ext` of the same run before it is checked. The written capacitance must first be what the two files explain. On every net the sum of its capacitors must equal its node shares, plus its substrate capacitance where it keeps its own node name, plus the couplings written as such. A capacitor printed as 0 may hide up to 1 aF and any other up to 0.005 aF. Otherwise the command fails, and so does a net or coupling of one file that the netlist lacks.
+
+Every capacitor is then written afresh:
+
+- The substrate capacitance of a net is one capacitor to VSS. It stays at the node of the net's own name where ext2spice put it. Where extresist lost it, it goes to the driver-side node, which is the node on a transistor drain or source with the greatest summed w, ties by name. This is the root rule of the crunch for a net without an input or supply port. A lost net without a drain or source node fails.
+- Each coupling of the `.ext` is written between its two nets. On each net the couplings are spread over the nodes in proportion to their shares by the north-west corner rule (neighbours and nodes in name order), and the pieces of the two nets are paired by the same rule. Every node therefore keeps exactly the capacitance that extresist gave it, now as coupling, and a pair needs at most one capacitor more than it has pieces. Which neighbour sits at which node the files do not say.
+- A node whose shares add up to a negative value gets no coupling, and the net's couplings are spread over its other nodes.
+- Values are written as ext2spice prints them, in fF to five decimals and 0 below 1 aF. A capacitor of 0 is left out.
+
+### Check
+
+The repaired file is read back and compared with the reference. Grounded capacitance (to node 0 or to the substrate net) is compared net by net and coupling pair by pair, where a net of the written netlist is a connected component of its resistors named by its nodes (NET, NET.tK, NET.nK). A net or pair fails when the two differ by more than 1 % of the larger value or by more than 0.05 fF, whichever is smaller, and when it has capacitance on one side only. A capacitor of 0 F counts as absent. The command prints the totals of both sides, the counts and the largest difference.
+
+Magic prints capacitance to 0.00001 fF and prints a value below 1 aF as 0. The `.ext` holds 6 to 41 such couplings per cell (sg13g2_sdfbbp_1 has 41, together 17 aF). Written from the `.ext` as they are, each of them would fail the 1 % bound against the reference through the printing alone, which is why the repair writes values as Magic prints them.
+
+The two sessions do not extract the same substrate capacitance. With `extract do resistance`, a few nets have 0.5 aF more (1.0 aF on a_279_129 of sg13g2_dlhq_1). On a_613_127 of sg13g2_dfrbp_2 this is 38.09 aF against 37.59 aF, 1.3 %, so sg13g2_dfrbp_2 fails the check and has no netlist.
+
+| cell | nets | grounded before | coupling before | largest difference before | grounded after | coupling after | reference | check |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 22 | 24.508 fF | 1.708 fF | 3.708 fF (VDD) | 5.140 fF | 11.455 fF | 5.139 + 11.455 fF | pass, 0.00051 fF |
+| sg13g2_dfrbp_2 | 22 | | | | 5.384 fF | 12.339 fF | 5.382 + 12.339 fF | fail, a_613_127 |
+| sg13g2_dfrbpq_1 | 21 | 23.750 fF | 1.563 fF | 3.591 fF (VDD) | 4.834 fF | 11.135 fF | 4.833 + 11.135 fF | pass, 0.00051 fF |
+| sg13g2_dlhq_1 | 14 | 14.217 fF | 0.406 fF | 2.129 fF (a_600_157) | 2.606 fF | 6.752 fF | 2.604 + 6.752 fF | pass, 0.00098 fF |
+| sg13g2_dllrq_1 | 16 | 11.260 fF | 0.457 fF | 1.838 fF (VDD) | 2.334 fF | 5.247 fF | 2.334 + 5.247 fF | pass, 0.00001 fF |
+| sg13g2_sdfbbp_1 | 34 | 32.871 fF | 1.948 fF | 5.119 fF (VDD) | 6.243 fF | 15.487 fF | 6.243 + 15.487 fF | pass, 0.00001 fF |
+
+The crunch needs no change, since its RC graph keeps a capacitor between two signal nets. The five repaired netlists crunch at 8 ps with fill-in 0.
