@@ -46,6 +46,8 @@ pub struct Summary {
     pub bytes: usize,
     pub nets: NetCounts,
     pub pre_layout: u8,
+    pub repair: crate::capacitance::Repair,
+    pub capacitance: crate::capacitance::Totals,
 }
 
 /// One net summary of Magic's resistance extraction
@@ -83,6 +85,8 @@ pub fn run(args: &ExtractArgs) -> Result<()> {
         summary.bytes as f64 / 1000.0,
         summary.path.display()
     );
+    println!("{}: {}", summary.cell, summary.repair);
+    println!("{} capacitance: {}", summary.cell, summary.capacitance);
     Ok(())
 }
 
@@ -191,7 +195,13 @@ pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path, pre_layout: u8
         }
         Ok(subckt)
     });
-    let written = written.map_err(|error| error.context(format!("{cell}: extracted netlist removed, Magic's output is {}", raw_path.display())))?;
+    written.map_err(|error| error.context(format!("{cell}: extracted netlist removed, Magic's output is {}", raw_path.display())))?;
+    let repaired = crate::capacitance::repair_written(&magic, kit, cell, &folder, &partial)
+        .map_err(|error| error.context(format!("{cell}: extracted netlist removed, Magic's output is {}", raw_path.display())))?;
+    let written = repaired.netlist.subckt(cell).context("repaired netlist")?;
+    if written.pre_layout()? != pre_layout {
+        bail!("{cell}: the repaired netlist does not carry pre_layout={pre_layout}");
+    }
 
     let count = |f: fn(&Element) -> bool| written.elements.iter().filter(|e| f(e)).count();
     Ok(Summary {
@@ -201,9 +211,11 @@ pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path, pre_layout: u8
         fingers: finger_count(written)?,
         resistors: count(|e| matches!(e, Element::Resistor { .. })),
         capacitors: count(|e| matches!(e, Element::Capacitor { .. })),
-        bytes: text.len(),
+        bytes: repaired.bytes,
         nets,
         pre_layout,
+        repair: repaired.repair.clone(),
+        capacitance: repaired.totals.clone(),
     })
 }
 
@@ -211,7 +223,7 @@ pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path, pre_layout: u8
 ///
 /// Magic sums coupling capacitance in an order taken from pointer hashes, so with
 /// randomised addresses the last digit of a node's capacitance changes from run to run.
-fn fix_address_layout(command: &mut Command) {
+pub(crate) fn fix_address_layout(command: &mut Command) {
     use std::ffi::{c_int, c_ulong};
     use std::os::unix::process::CommandExt;
 
@@ -234,7 +246,7 @@ fn fix_address_layout(command: &mut Command) {
 }
 
 /// A container may forbid the personality call (EPERM) or not know the flag (EINVAL).
-fn refused_by_kernel(error: &anyhow::Error) -> bool {
+pub(crate) fn refused_by_kernel(error: &anyhow::Error) -> bool {
     let code = error.downcast_ref::<std::io::Error>().and_then(|e| e.raw_os_error());
     matches!(code, Some(1 | 22))
 }

@@ -1,5 +1,6 @@
 pub mod allowance;
 pub mod attribution;
+pub mod capacitance;
 pub mod cell;
 pub mod char;
 pub mod compare;
