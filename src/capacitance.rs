@@ -33,8 +33,9 @@ pub struct Reference {
 }
 
 /// Runs Magic a second time in RUN_FOLDER/capacitance: `extract all` without resistance and
-/// `ext2spice` with cthresh 0 and extresist off.
-pub fn reference(magic: &Path, kit: &Kit, cell: &str, run_folder: &Path) -> Result<Reference> {
+/// `ext2spice` with cthresh 0 and extresist off, on the tech that MAGICRC loads (the kit's, or the
+/// scaled copy of a sensitivity run, so that both sessions share one rule set).
+pub fn reference(magic: &Path, magicrc: &Path, kit: &Kit, cell: &str, run_folder: &Path) -> Result<Reference> {
     let folder = run_folder.join(FOLDER);
     if folder.exists() {
         std::fs::remove_dir_all(&folder).with_context(|| format!("clearing {}", folder.display()))?;
@@ -45,7 +46,7 @@ pub fn reference(magic: &Path, kit: &Kit, cell: &str, run_folder: &Path) -> Resu
     std::fs::write(folder.join("capacitance.tcl"), script)?;
 
     let log_path = folder.join("magic.log");
-    let magicrc = std::path::absolute(kit.magicrc())?;
+    let magicrc = std::path::absolute(magicrc)?;
     let start = |fixed_layout: bool| -> Result<std::process::ExitStatus> {
         let log = std::fs::File::create(&log_path)?;
         let mut command = Command::new(magic);
@@ -544,8 +545,8 @@ pub struct Repaired {
 
 /// Runs the reference session, repairs the netlist written at PATH in place from the .ext and
 /// .res.ext in FOLDER, and checks the file as rewritten against the reference.
-pub fn repair_written(magic: &Path, kit: &Kit, cell: &str, folder: &Path, path: &Path) -> Result<Repaired> {
-    let reference = reference(magic, kit, cell, folder)?;
+pub fn repair_written(magic: &Path, magicrc: &Path, kit: &Kit, cell: &str, folder: &Path, path: &Path) -> Result<Repaired> {
+    let reference = reference(magic, magicrc, kit, cell, folder)?;
     let mut netlist = netlist::parse_file(path)?;
     let Some(subckt) = netlist.subckts.iter_mut().find(|s| s.name.eq_ignore_ascii_case(cell)) else {
         bail!("{}: no subckt {cell}", path.display());

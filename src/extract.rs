@@ -196,7 +196,7 @@ pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path, pre_layout: u8
         Ok(subckt)
     });
     written.map_err(|error| error.context(format!("{cell}: extracted netlist removed, Magic's output is {}", raw_path.display())))?;
-    let repaired = crate::capacitance::repair_written(&magic, kit, cell, &folder, &partial)
+    let repaired = crate::capacitance::repair_written(&magic, &magicrc, kit, cell, &folder, &partial)
         .map_err(|error| error.context(format!("{cell}: extracted netlist removed, Magic's output is {}", raw_path.display())))?;
     let written = repaired.netlist.subckt(cell).context("repaired netlist")?;
     if written.pre_layout()? != pre_layout {
