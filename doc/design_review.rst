@@ -345,3 +345,53 @@ the work that covers them, so these rows start at 30.
        ``tests/crunch_cli.rs``, the fitted-bin and caption tests of ``src/report/``, and the
        same-netlist tests of ``src/compare/mod.rs``. The PNG files committed in ``doc/results``
        before the caption existed name their run in the text beside them.
+
+Third review: the reference netlist
+-----------------------------------
+
+A third review of the plan, made against the plan's numbers, the kit's files and OpenSTA's source,
+found five more cases, numbered 25 to 29. Rows 27 and 28 concern the netlist that every figure rests
+on and enter with the work that covers them. Rows 25, 26 (routed nets and SPEF) and 29 (the CI
+sample's constraint tables against the budget, with the corners) enter with their parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The layout allowance set in our deck but not in the netlist that signoff simulates. signoff
+       includes ``build/crunched/CELL.spice`` as it is, so its devices take the model default
+       ``pre_layout = 1``; with 0 in our deck alone, our clock-to-Q of sg13g2_dfrbp_1 and signoff's
+       would be about 16 % apart.
+     - high
+     - ``[netlist] pre_layout`` of ``necrun.toml`` names the setting of each netlist kind. Extract,
+       crunch and the plain copy write it on every device line, the deck never adds it, and every
+       run reads it back from its netlist and fails on a device without it or on two values. Full
+       and crunched netlists must share one setting. The setting stays 1 for every kind, from the
+       device-by-device measurement of Method, section Layout allowance of the device model.
+     - ``pre_layout_is_written_on_every_device_line`` and ``pre_layout_must_be_one_value_on_every_device``
+       in ``tests/netlist.rs``, ``input_with_another_layout_allowance_fails`` in
+       ``tests/crunch_cli.rs``, ``deck_leaves_the_layout_allowance_to_the_netlist`` in
+       ``src/char/bench.rs``, ``file_without_the_layout_allowance_fails_before_ngspice`` in
+       ``tests/contour_cli.rs``, and signoff's direct runs against our tables at both settings in
+       the report on the reference netlist at tt.
+   * - 28
+     - The capacitance check of the extraction cannot see grounded couplings. A net whose 2 fF is all
+       coupling to one neighbour keeps its total when extresist writes 2 fF to ground on both nets,
+       and a reference written in the same Magic session after ``extresist on`` is compared with
+       itself, while a fresh session's default cthresh drops most cell capacitors.
+     - medium
+     - ``necrun extract`` runs a second Magic session of its own with ``extresist off`` and
+       ``cthresh 0`` set after ``ext2spice lvs`` and printed into its log, repairs the written
+       netlist from the ``.ext`` and ``.res.ext`` of the same run (lost substrate capacitance
+       restored, couplings written as couplings), and compares grounded capacitance net by net and
+       coupling pair by pair, within 1 % or 0.05 fF, whichever is larger.
+     - ``tests/capacitance.rs`` (sg13g2_dfrbp_1 through Magic with a_324_432 before and after the
+       repair, the all-coupling case ``tests/cases/capcheck_coupling.*``, both bounds in both
+       orders, the reference log), ``reference_session_fails`` in ``tests/extract.rs``, and the six
+       cells, which all pass the check.

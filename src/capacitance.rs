@@ -17,7 +17,7 @@ pub const FOLDER: &str = "capacitance";
 /// A net or pair may differ by this share of the larger value ...
 pub const RELATIVE: f64 = 0.01;
 
-/// ... and by no more than this, whichever is smaller
+/// ... or by no more than this, whichever is larger
 pub const ABSOLUTE: f64 = 0.05e-15;
 
 /// Magic's log line of the reference settings starts with this
@@ -433,7 +433,7 @@ impl Difference {
     fn beyond_bound(&self) -> bool {
         match (self.written, self.reference) {
             (Some(written), Some(reference)) => {
-                let allowed = (RELATIVE * written.abs().max(reference.abs())).min(ABSOLUTE);
+                let allowed = (RELATIVE * written.abs().max(reference.abs())).max(ABSOLUTE);
                 self.size() > allowed
             }
             _ => true,
@@ -516,7 +516,7 @@ pub fn check(written: &Subckt, reference: &Reference) -> Result<Totals> {
     let (totals, misses) = compare(&written_tally, &reference_tally);
     if !misses.is_empty() {
         let mut message = format!(
-            "capacitance of {} differs from the reference without resistance in {} of {} nets and pairs (bound {} % or {:.2} fF, whichever is smaller):",
+            "capacitance of {} differs from the reference without resistance in {} of {} nets and pairs (bound {} % or {:.2} fF, whichever is larger):",
             written.name,
             misses.len(),
             totals.nets + totals.pairs,

@@ -230,7 +230,8 @@ pub fn run(args: &ContourArgs) -> Result<()> {
     }
     let alone_on = match (&args.netlist, &args.file) {
         (Some(kind), _) => Some((kind.clone(), run::netlist_path(&root, &args.cell, kind))),
-        (None, Some(file)) => Some((file_label(file)?, Ok(file.clone()))),
+        // the second measurement runs ngspice in a folder of its own, so the deck names the file whole
+        (None, Some(file)) => Some((file_label(file)?, std::path::absolute(file).map_err(anyhow::Error::from))),
         (None, None) => None,
     };
     if args.nominal && alone_on.is_none() {

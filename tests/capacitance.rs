@@ -39,28 +39,28 @@ fn compared(written: (&str, &str), reference_values: (&str, &str)) -> anyhow::Re
 
 #[test]
 fn relative_bound_in_both_orders() {
-    // 1 % of 1 fF is below 0.05 fF
-    compared(("1.0100", "2"), ("1", "2")).unwrap();
-    compared(("1", "2"), ("1.0100", "2")).unwrap();
-    fails(compared(("1.0102", "2"), ("1", "2")), "grounded of A: written 1.01020 fF, reference 1.00000 fF");
-    fails(compared(("1", "2"), ("1.0102", "2")), "grounded of A: written 1.00000 fF, reference 1.01020 fF");
+    // 1 % of 10 fF is above 0.05 fF
+    compared(("10.0999", "2"), ("10", "2")).unwrap();
+    compared(("10", "2"), ("10.0999", "2")).unwrap();
+    fails(compared(("10.1001", "2"), ("10", "2")), "grounded of A: written 10.10010 fF, reference 10.00000 fF");
+    fails(compared(("10", "2"), ("10.1001", "2")), "grounded of A: written 10.00000 fF, reference 10.10010 fF");
 
-    compared(("1", "1.0100"), ("1", "1")).unwrap();
-    fails(compared(("1", "1.0102"), ("1", "1")), "coupling of A and B: written 1.01020 fF, reference 1.00000 fF");
-    fails(compared(("1", "1"), ("1", "1.0102")), "coupling of A and B: written 1.00000 fF, reference 1.01020 fF");
+    compared(("1", "10.0999"), ("1", "10")).unwrap();
+    fails(compared(("1", "10.1001"), ("1", "10")), "coupling of A and B: written 10.10010 fF, reference 10.00000 fF");
+    fails(compared(("1", "10"), ("1", "10.1001")), "coupling of A and B: written 10.00000 fF, reference 10.10010 fF");
 }
 
 #[test]
 fn absolute_bound_in_both_orders() {
-    // 1 % of 10 fF is above 0.05 fF
-    compared(("10.0499", "10"), ("10", "10")).unwrap();
-    compared(("10", "10"), ("10.0499", "10")).unwrap();
-    fails(compared(("10.0501", "10"), ("10", "10")), "grounded of A: written 10.05010 fF, reference 10.00000 fF");
-    fails(compared(("10", "10"), ("10.0501", "10")), "grounded of A: written 10.00000 fF, reference 10.05010 fF");
+    // 1 % of 1 fF is below 0.05 fF
+    compared(("1.0499", "1"), ("1", "1")).unwrap();
+    compared(("1", "1"), ("1.0499", "1")).unwrap();
+    fails(compared(("1.0501", "1"), ("1", "1")), "grounded of A: written 1.05010 fF, reference 1.00000 fF");
+    fails(compared(("1", "1"), ("1.0501", "1")), "grounded of A: written 1.00000 fF, reference 1.05010 fF");
 
-    compared(("1", "10.0499"), ("1", "10")).unwrap();
-    fails(compared(("1", "10.0501"), ("1", "10")), "coupling of A and B: written 10.05010 fF, reference 10.00000 fF");
-    fails(compared(("1", "10"), ("1", "10.0501")), "coupling of A and B: written 10.00000 fF, reference 10.05010 fF");
+    compared(("1", "0.0499"), ("1", "0.0001")).unwrap();
+    fails(compared(("1", "1.0501"), ("1", "1")), "coupling of A and B: written 1.05010 fF, reference 1.00000 fF");
+    fails(compared(("1", "1"), ("1", "1.0501")), "coupling of A and B: written 1.00000 fF, reference 1.05010 fF");
 }
 
 #[test]

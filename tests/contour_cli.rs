@@ -34,6 +34,26 @@ fn netlist_must_be_full_crunched_or_plain() {
 }
 
 #[test]
+fn single_netlist_options_fail_when_misused() {
+    for (args, says) in [
+        (&["contour", "sg13g2_dfrbp_1", "--nominal"][..], "--nominal traces one netlist: give --netlist or --file"),
+        (&["contour", "sg13g2_dfrbp_1", "--netlist", "full", "--nominal", "--rays", "1"][..], "--rays must be 2 or more"),
+        (&["contour", "sg13g2_dfrbp_1", "--netlist", "full", "--rays", "2"][..], "--nominal"),
+        (&["contour", "sg13g2_dfrbp_1", "--netlist", "full", "--file", "x.spice"][..], "cannot be used with"),
+        (&["contour", "sg13g2_dfrbp_1", "--file", "build/a b.spice", "--nominal"][..], "must have a plain file name"),
+    ] {
+        let stderr = fails(args);
+        assert!(stderr.contains(says), "{args:?}: {stderr}");
+    }
+}
+
+#[test]
+fn file_without_the_layout_allowance_fails_before_ngspice() {
+    let stderr = fails(&["contour", "sg13g2_dfrbp_1", "--file", "tests/cases/crunch_dfrbp_1_magic.spice", "--nominal", "--rays", "2"]);
+    assert!(stderr.contains("has no pre_layout; the netlist file must carry the layout allowance on every device line"), "{stderr}");
+}
+
+#[test]
 fn side_states_are_printed_before_any_netlist_is_read() {
     // no extraction of the scan flop exists in the test's project, so the run fails after the states
     let output = common::necrun(&["contour", "sg13g2_sdfbbp_1", "--data", "SCE", "--netlist", "crunched", "--corner", "nokit"]);

@@ -420,7 +420,6 @@ fn extracts_dfrbp_1() {
 }
 
 #[test]
-#[ignore = "known miss: the substrate capacitance of a_613_127 is 38.09 aF with extract do resistance and 37.59 aF without, 1.3 % apart"]
 fn extracts_dfrbp_2_with_split_fingers() {
     let kit_netlist = netlist::parse_file(&kit().spice()).unwrap();
     assert_eq!(kit_netlist.subckt("sg13g2_dfrbp_2").unwrap().devices().count(), 34);

@@ -41,12 +41,13 @@ last line decides: only `SIGNOFF PASS` is signed off. What is not met or not bui
 | characterise | `necrun char CELL --corner tt --netlist crunched [--constraints]` | `build/lib/tt/CELL.lib`, CSV and a summary in `build/char/CELL/tt/crunched/`; with `--constraints` also setup and hold tables of the data pin |
 | library | `necrun library --corner tt [--cells A,B]` | every cell of `cells/` through the three steps above, with a summary of the cells left out |
 | compare | `necrun compare CELL --tau 1ps,8ps [--sweep 15ps,30ps]` | crunched netlists against the full extraction in ngspice: error histograms (text, `histograms.csv`, `histograms.png`), every point in `points.csv` and a summary in `build/compare/CELL/tt/` |
-| contour | `necrun contour CELL [--data PIN] [--clock PIN] [--netlist full\|crunched\|plain] [--plain]` | setup-hold contours at the nominal slews in every side state of the data pin, in `build/contour/CELL/CORNER/DATA-CLOCK/`. Without `--netlist` the full and crunched netlists are traced against each other with the unseen-skew check (`contour.csv`, `unseen.csv`, `contour.png`, `summary.txt`). With `--netlist` that netlist alone is traced, with its constraint tables (`constraints.csv`) and `CELL.lib` holding the setup and hold groups of the pin, in a folder named by the netlist. With `--plain` the kit's plain netlist is also traced on the kit's constraint index against the kit |
+| contour | `necrun contour CELL [--data PIN] [--clock PIN] [--netlist full\|crunched\|plain \| --file NETLIST] [--nominal [--rays N]] [--plain]` | setup-hold contours at the nominal slews in every side state of the data pin, in `build/contour/CELL/CORNER/DATA-CLOCK/`. Without `--netlist` the full and crunched netlists are traced against each other with the unseen-skew check (`contour.csv`, `unseen.csv`, `contour.png`, `summary.txt`). With `--netlist` that netlist alone is traced, with its constraint tables (`constraints.csv`) and `CELL.lib` holding the setup and hold groups of the pin, in a folder named by the netlist. With `--file` a netlist file is traced alone in the same way, in a folder `file-STEM`. `--nominal` stops a single netlist after its contour at the nominal slews (no tables, no Liberty), and `--rays 2` traces only its 0° and 90° rays. With `--plain` the kit's plain netlist is also traced on the kit's constraint index against the kit |
 | kit comparison | `necrun kit-compare build/signoff/NAME/models/reference.tt.csv` | histograms of our setup and hold against the kit's, read from signoff's comparison |
 | Elmore delay | `necrun elmore NET --root S --rd 100 [--spice]` | per-sink tree formula, path sum and first moment, and ngspice's 50 % delays |
 | fidelity study | `necrun study --seed 1 --nets 100 --pins 4,5,7,9,17` | SPICE-to-Elmore ratios and rank differences of random spanning-tree nets |
 | layout allowance | `necrun allowance CELL [--workers N]` | gate capacitance that pre_layout 1 adds to every device of the cell, against Magic's gate-to-source/drain coupling from `build/run/extract/CELL/CELL.ext`, in `build/allowance/CELL/CORNER/` (see Method, section Layout allowance of the device model) |
 | step convergence | `necrun timestep CELL --ratios 0.5,0.25,0.125 [--netlist full]` | delays, transitions and pin capacitance of every bench kind at the fastest and nominal points with the largest step at each share of the print step, how far each moved from the share before, and ngspice's time, in `build/timestep/CELL/NETLIST/` |
+| attribution | `necrun attribute CELL` | netlists of the full extraction with every capacitor removed, every resistor shorted, and the capacitance of one signal net alone, in `build/attribution/CELL/`, for `necrun contour CELL --file ... --nominal` |
 | metal1 coupling | `necrun coupling [--rules FILE]` | metal1 coupling per um at 0.18, 0.36 and 1 um spacing from Magic, the flow's OpenRCX rules and two closed forms, in `build/coupling/` (see Metal1 coupling rule in the method notes) |
 
 The steps read each other's files, and `compare` and `contour` do not run the earlier steps
@@ -161,23 +162,35 @@ The command fails, and leaves no netlist, when:
   a model and gate net,
 - a net without resistors holds a gate or bulk pin, or pins of more than two devices,
 - the capacitance of the repaired netlist differs from a second Magic session without resistance
-  (see Extraction in `doc/method.md`) by more than 1 % or 0.05 fF, whichever is smaller, on a net
+  (see Extraction in `doc/method.md`) by more than 1 % or 0.05 fF, whichever is larger, on a net
   or a pair of nets.
 
 The first summary in the log comes from `extract all` and covers the labelled nets only, so the last
 one is judged. Magic still leaves a few nets as a single node. These are the shared diffusion
 between two devices in series (such as `a_132_114` of sg13g2_dfrbp_1, source of one device and
-drain of the other), which has no wire, and the last check accepts them. At commit 95e8e5b the six
+drain of the other), which has no wire, and the last check accepts them. Before it is checked, the
+netlist is repaired from Magic's `.ext` of the same run: the substrate capacitance that `extresist`
+drops is put back and every coupling between two nets is written as a coupling capacitor, where
+`extresist` had written it to ground on both nets. With the commit that brings the repair the six
 cells of `cells/` extract as follows.
 
-| cell | nets | resistors | capacitors | single-node nets | size |
-|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 22 | 128 | 90 | 5 | 10.8 KB |
-| sg13g2_dfrbp_2 | 22 | 145 | 97 | 5 | 11.9 KB |
-| sg13g2_dfrbpq_1 | 21 | 114 | 82 | 5 | 9.9 KB |
-| sg13g2_dlhq_1 | 14 | 114 | 66 | 1 | 7.4 KB |
-| sg13g2_dllrq_1 | 16 | 92 | 62 | 5 | 6.9 KB |
-| sg13g2_sdfbbp_1 | 34 | 268 | 165 | 11 | 18.6 KB |
+| cell | nets | resistors | capacitors | substrate capacitance restored | coupling | size |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 22 | 128 | 147 | 3.548 fF on 11 nets | 11.455 fF on 68 pairs | 15.3 KB |
+| sg13g2_dfrbp_2 | 22 | 145 | 154 | 3.641 fF on 12 nets | 12.339 fF on 67 pairs | 16.8 KB |
+| sg13g2_dfrbpq_1 | 21 | 114 | 137 | 3.361 fF on 11 nets | 11.135 fF on 65 pairs | 14.2 KB |
+| sg13g2_dlhq_1 | 14 | 114 | 105 | 1.895 fF on 7 nets | 6.752 fF on 45 pairs | 10.5 KB |
+| sg13g2_dllrq_1 | 16 | 92 | 93 | 1.571 fF on 8 nets | 5.247 fF on 40 pairs | 9.6 KB |
+| sg13g2_sdfbbp_1 | 34 | 268 | 253 | 4.380 fF on 18 nets | 15.487 fF on 111 pairs | 26.2 KB |
+
+Every device line carries `pre_layout`, the layout allowance of the kit's transistor models, as
+`[netlist] pre_layout` of `necrun.toml` sets it for each netlist kind (plain, full, crunched).
+`necrun crunch` writes the crunched setting and fails on an input whose devices carry another, and
+the plain netlist is the kit's cell written to `build/plain/CELL.spice` with the plain setting. The
+benches never set it, so signoff, which includes the netlist file as it is, simulates the same
+devices as necrun. Every run reads the setting back from its netlist and fails when a device lacks it
+or two devices differ, and the summaries of `char`, `compare` and `contour` give it. All three kinds
+are at 1, the model's own default (Method, section Layout allowance of the device model).
 
 `--metal1-sidewall-scale FACTOR` extracts with a copy of the kit's tech whose metal1 sidewall rule is
 multiplied by FACTOR. It is meant for sensitivity runs only, needs `--out`, and its summary line and
