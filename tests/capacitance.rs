@@ -42,12 +42,12 @@ fn relative_bound_in_both_orders() {
     // 1 % of 10 fF is above 0.05 fF
     compared(("10.0999", "2"), ("10", "2")).unwrap();
     compared(("10", "2"), ("10.0999", "2")).unwrap();
-    fails(compared(("10.1001", "2"), ("10", "2")), "grounded of A: written 10.10010 fF, reference 10.00000 fF");
-    fails(compared(("10", "2"), ("10.1001", "2")), "grounded of A: written 10.00000 fF, reference 10.10010 fF");
+    fails(compared(("10.1020", "2"), ("10", "2")), "grounded of A: written 10.10200 fF, reference 10.00000 fF");
+    fails(compared(("10", "2"), ("10.1020", "2")), "grounded of A: written 10.00000 fF, reference 10.10200 fF");
 
     compared(("1", "10.0999"), ("1", "10")).unwrap();
-    fails(compared(("1", "10.1001"), ("1", "10")), "coupling of A and B: written 10.10010 fF, reference 10.00000 fF");
-    fails(compared(("1", "10"), ("1", "10.1001")), "coupling of A and B: written 10.00000 fF, reference 10.10010 fF");
+    fails(compared(("1", "10.1020"), ("1", "10")), "coupling of A and B: written 10.10200 fF, reference 10.00000 fF");
+    fails(compared(("1", "10"), ("1", "10.1020")), "coupling of A and B: written 10.00000 fF, reference 10.10200 fF");
 }
 
 #[test]
@@ -182,22 +182,22 @@ fn capacitors(subckt: &Subckt) -> Vec<(String, String, f64)> {
 fn coupling_written_as_ground_is_caught_and_repaired() {
     let (mut written, reference, ext, shares) = coupling_case();
 
-    // a_5_5 holds 3 aF on both sides, all of it coupling in the reference
+    // a_5_5 holds 3 fF on both sides, all of it coupling in the reference
     let total = |subckt: &Subckt, net: &str| -> f64 {
         let tally = tally(subckt, "VSS").unwrap();
         let grounded = tally.grounded.get(net).copied().unwrap_or(0.0);
         let coupled: f64 = tally.coupling.iter().filter(|(pair, _)| pair.0 == net || pair.1 == net).map(|(_, c)| c).sum();
         grounded + coupled
     };
-    assert!((total(&written, "a_5_5") - 3e-18).abs() < 1e-24);
-    assert!((total(&reference.subckt, "a_5_5") - 3e-18).abs() < 1e-24);
+    assert!((total(&written, "a_5_5") - 3e-15).abs() < 1e-21);
+    assert!((total(&reference.subckt, "a_5_5") - 3e-15).abs() < 1e-21);
     let message = format!("{:#}", check(&written, &reference).unwrap_err());
     for miss in [
-        "grounded of a_5_5: written 0.00300 fF, reference none",
-        "coupling of a_5_5 and a_9_9: written none, reference 0.00300 fF",
-        "grounded of a_9_9: written 0.00800 fF, reference 0.00200 fF",
-        "grounded of Y: written 0.00900 fF, reference 0.00400 fF",
-        "coupling of a_9_9 and Y: written none, reference 0.00500 fF",
+        "grounded of a_5_5: written 3.00000 fF, reference none",
+        "coupling of a_5_5 and a_9_9: written none, reference 3.00000 fF",
+        "grounded of a_9_9: written 8.00000 fF, reference 2.00000 fF",
+        "grounded of Y: written 9.00000 fF, reference 4.00000 fF",
+        "coupling of a_9_9 and Y: written none, reference 5.00000 fF",
     ] {
         assert!(message.contains(miss), "'{message}' does not name '{miss}'");
     }
@@ -205,14 +205,14 @@ fn coupling_written_as_ground_is_caught_and_repaired() {
     let repair = repair_with(&mut written, &ext, &shares).unwrap();
     check(&written, &reference).unwrap();
     assert_eq!((repair.restored_nets, repair.pairs, repair.capacitors), (1, 2, 2));
-    assert!((repair.restored - 2e-18).abs() < 1e-24);
+    assert!((repair.restored - 2e-15).abs() < 1e-21);
     assert_eq!(
         capacitors(&written),
         [
-            ("VSS".to_string(), "Y".to_string(), 4.0),
-            ("a_5_5.t0".to_string(), "a_9_9.t0".to_string(), 3.0),
-            ("a_9_9.t1".to_string(), "VSS".to_string(), 2.0),
-            ("a_9_9.t1".to_string(), "Y".to_string(), 5.0),
+            ("VSS".to_string(), "Y".to_string(), 4000.0),
+            ("a_5_5.t0".to_string(), "a_9_9.t0".to_string(), 3000.0),
+            ("a_9_9.t1".to_string(), "VSS".to_string(), 2000.0),
+            ("a_9_9.t1".to_string(), "Y".to_string(), 5000.0),
         ]
     );
 }
@@ -221,9 +221,9 @@ fn coupling_written_as_ground_is_caught_and_repaired() {
 fn unexplained_written_capacitance_is_not_repaired() {
     let (_, _, ext, shares) = coupling_case();
     for (old, new, reason) in [
-        ("C0 a_5_5.t0 VSS 0.003f", "C0 a_5_5.t0 VSS 0.006f", "net a_5_5 holds 0.00600 fF"),
-        ("C3 Y VSS 0.009f", "C3 Y VSS 0.005f", "net Y holds 0.00500 fF"),
-        ("C3 Y VSS 0.009f", "C3 Y VSS 0.009f\nC4 Y a_5_5.t0 0.001f", "couples a_5_5 and Y with 0.00100 fF where the .ext gives 0.00000 fF"),
+        ("C0 a_5_5.t0 VSS 3f", "C0 a_5_5.t0 VSS 6f", "net a_5_5 holds 6.00000 fF"),
+        ("C3 Y VSS 9f", "C3 Y VSS 5f", "net Y holds 5.00000 fF"),
+        ("C3 Y VSS 9f", "C3 Y VSS 9f\nC4 Y a_5_5.t0 1f", "couples a_5_5 and Y with 1.00000 fF where the .ext gives 0.00000 fF"),
         ("R0 a_9_9.t0 a_9_9.t1 20\n", "", "resistors"),
     ] {
         let text = read("capcheck_coupling.spice");

@@ -443,7 +443,7 @@ fn extract_states_the_scale() {
     let (stdout, log, kit_total) = run(None, "kit");
     assert!(!stdout.contains("sidewall") && !log.contains("necrun: metal1 sidewall"), "{stdout}");
     let (stdout, log, half_total) = run(Some("0.5"), "half");
-    assert!(stdout.trim_end().ends_with(", metal1 sidewall coupling scaled by 0.5 for a sensitivity run"), "{stdout}");
+    assert!(stdout.lines().next().is_some_and(|l| l.ends_with(", metal1 sidewall coupling scaled by 0.5 for a sensitivity run")), "{stdout}");
     assert!(log.contains("necrun: metal1 sidewall coupling of the kit scaled by 0.5 for a sensitivity run"), "{log}");
     assert!(half_total < 0.9 * kit_total, "{half_total} against {kit_total}");
 

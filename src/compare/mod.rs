@@ -950,7 +950,13 @@ mod tests {
     #[test]
     fn crosscheck_of_stage_and_sink_at_the_first_point() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let netlist = root.join("tests/cases/crunch_dfrbp_1_magic.spice");
+        // the extracted case as necrun extract writes it, with the layout allowance on every device
+        let mut case = parse_file(&root.join("tests/cases/crunch_dfrbp_1_magic.spice")).unwrap();
+        case.subckts[0].set_pre_layout(1).unwrap();
+        let folder = root.join("build/test-compare");
+        std::fs::create_dir_all(&folder).unwrap();
+        let netlist = folder.join("sg13g2_dfrbp_1.spice");
+        std::fs::write(&netlist, crate::netlist::write_netlist(&case)).unwrap();
         let ctx = Context::at_netlist(root, "sg13g2_dfrbp_1", "tt", "test-compare", &netlist, "test-compare-crosscheck", Some(1), false).unwrap();
         let subckt = parse_file(&netlist).unwrap().subckts[0].clone();
         let probes = probes(&subckt, &Roles::from_cell(&ctx.cell)).unwrap();
