@@ -378,8 +378,11 @@ sample's constraint tables against the budget, with the corners) enter with thei
        in ``tests/netlist.rs``, ``input_with_another_layout_allowance_fails`` in
        ``tests/crunch_cli.rs``, ``deck_leaves_the_layout_allowance_to_the_netlist`` in
        ``src/char/bench.rs``, ``file_without_the_layout_allowance_fails_before_ngspice`` in
-       ``tests/contour_cli.rs``, and signoff's direct runs against our tables at both settings in
-       the report on the reference netlist at tt.
+       ``tests/contour_cli.rs``, ``the_setting_travels_in_the_netlist_file`` in
+       ``tests/layout_allowance.rs`` (clock-to-Q of sg13g2_dfrbp_1 by necrun and by the ngspice
+       program on a deck that includes the file as it is, 303.5 ps at 1 and 255.7 ps at 0), and
+       signoff's direct runs against our tables at both settings in the report on the reference
+       netlist at tt.
    * - 28
      - The capacitance check of the extraction cannot see grounded couplings. A net whose 2 fF is all
        coupling to one neighbour keeps its total when extresist writes 2 fF to ground on both nets,

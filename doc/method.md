@@ -87,20 +87,20 @@ Example 2 (slides 18 to 29) is drawn only as a picture, so we could not rebuild 
 
 ### sg13g2_dfrbp_1 at t = 8 ps, a = 0
 
-The roles come from `cells/sg13g2_dfrbp_1.toml`. We crunched the output of `necrun extract` at commit 856eb07 (`necrun library` of 2026-12-20, every net extracted) and `tests/cases/crunch_dfrbp_1_magic.spice`, an earlier Magic run that also gives every net its resistors and that the tests use. The two differ only in the last digits of some capacitors, which is enough to change which nodes TICER takes.
+The roles come from `cells/sg13g2_dfrbp_1.toml`. We crunched the output of `necrun extract` with the capacitance repaired (`necrun library` on the code of commit 5c212f9) and `tests/cases/crunch_dfrbp_1_magic.spice`, an earlier Magic run that the tests use, which gives every net its resistors but carries extresist's capacitance, every coupling between nets grounded on both of them.
 
 | step | nodes | resistors | links | worst error (fs) |
 |---|---|---|---|---|
 | `necrun extract`, input | 130 | 128 | 20 | 0 |
 | TICER pass 1 | 130 | 128 | 20 | 0 |
 | TICER pass 2 | 93 | 113 | 42 | 0 |
-| TICER+ | 26 | 5 | 1 | 65.456 |
+| TICER+ | 26 | 5 | 1 | 120.770 |
 | `crunch_dfrbp_1_magic.spice`, input | 130 | 128 | 20 | 0 |
 | TICER pass 1 | 130 | 128 | 20 | 0 |
 | TICER pass 2 | 94 | 110 | 38 | 0 |
 | TICER+ | 26 | 5 | 1 | 65.456 |
 
-In both, one more short would have cost 1732.047 fs, the 5.7597 Ω from the Q drain to port Q with the 0.3 pF port load. The 22 nets end as one node each except Q and Q_N, which keep both drain resistors (Q_N also keeps a link), because seen from the NMOS drain its 9.03 Ω (Q) carries the port load as well. The total capacitance of 26.216 fF is unchanged. Before the extraction covered every net, `necrun extract` gave 90 resistors and 24.479 fF.
+In the repaired netlist one more short would have cost 1730.755 fs, and in the test case 1732.047 fs, the 5.7597 Ω from the Q drain to port Q with the 0.3 pF port load. The 22 nets end as one node each except Q and Q_N, which keep both drain resistors (Q_N also keeps a link), because seen from the NMOS drain its 9.03 Ω (Q) carries the port load as well. The total capacitance is unchanged by the crunch, 16.595 fF in the repaired netlist and 26.216 fF in the test case, which counts each coupling on both of its nets.
 
 ### Faults
 
