@@ -1,66 +1,60 @@
 # Setup-hold contours at tt
 
-We traced the setup-hold contours of sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt (mos_tt, 1.20 V, 25 °C) on the full extraction and on the netlist crunched at τ = 8 ps, built their setup and hold tables on the crunched netlist, and traced the kit's plain netlist on the kit's 4 × 4 constraint index as the check of the bench against the kit. Q carries 23.4 fF, and p = 0.10 for every netlist. The runs were made on 2026-12-20 with the code of commit edb8e7c, which adds this report, on six workers, the cache holding earlier runs of the same code where a deck was the same.
+We traced the setup-hold contours of sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt (mos_tt, 1.20 V, 25 °C) on the full extraction and on the netlist crunched at τ = 8 ps, built their setup and hold tables on the crunched netlist, and traced the kit's plain netlist on the kit's 4 × 4 constraint index as the check of the bench against the kit. Q carries 23.4 fF, p = 0.10 for every netlist, and every netlist carries `pre_layout=1`. The extraction is the one with its capacitance repaired from Magic's `.ext` (method notes, section Extraction). The runs were made on 2026-12-20 with the code of commit aca75b7, TABLE_WORKERS.
 
-| run | command | transients | wall time |
-|---|---|---|---|
-| constraint tables of sg13g2_dfrbp_1 | `necrun char sg13g2_dfrbp_1 --constraints --workers 6` | 1,995 | 793 s |
-| contours and plain netlist of sg13g2_dfrbp_1 | `necrun contour sg13g2_dfrbp_1 --plain --workers 6` | 118 full, 127 crunched, 409 plain | 373 s |
-| constraint tables of sg13g2_dlhq_1 | `necrun char sg13g2_dlhq_1 --constraints --workers 6` | 3,849 | 726 s |
-| contours and plain netlist of sg13g2_dlhq_1 | `necrun contour sg13g2_dlhq_1 --plain --workers 6` | 118 full, 126 crunched, 401 plain | 222 s |
-| kit comparison | `make kit-compare` | none, signoff reads the tables | |
+RUNS_TABLE
 
-Clock-to-Q came from the cache. Every setup-hold deck of these runs differs from those of earlier runs on other code (another anchor or window), so the counts are those of a cold run.
+Clock-to-Q came from the cache of the library run of the same extraction. The figures before the capacitance repair (commit edb8e7c) are set beside these in the report on the reference netlist at tt.
 
 ## Contours of the full and crunched netlists
 
 Seven rays run from 0° (setup alone, hold at the anchor of 580.5 ps) to 90° (hold alone) at data and clock slew 0.0966 ns, each bracketed to 0.1 ps. The figures below are the passing ends of the brackets. The shift is the distance along the ray from the full netlist's boundary to the crunched one's, negative toward the anchor. The rising capture is D rising (setup rise_constraint, and the hold of its falling trailing edge), the falling capture D falling.
 
-sg13g2_dfrbp_1, reference clock-to-Q 303.441 ps (full) and 301.196 ps (crunched) rising, 278.983 ps and 276.607 ps falling:
+sg13g2_dfrbp_1, reference clock-to-Q 308.435 ps (full) and 306.077 ps (crunched) rising, 290.840 ps and 288.367 ps falling:
 
 | capture | angle | full setup, hold (ps) | crunched setup, hold (ps) | shift (ps) |
 |---|---|---|---|---|
-| rise | 0° | 177.604, 580.5 | 176.854, 580.5 | −0.750 |
-| rise | 45° | 177.452, 177.452 | 176.657, 176.657 | −1.125 |
-| rise | 60° (knee) | 240.766, −7.936 | 240.673, −8.098 | −0.187 |
-| rise | 90° | 580.5, −61.012 | 580.5, −60.356 | +0.656 |
-| fall | 0° | 174.724, 580.5 | 173.880, 580.5 | −0.844 |
-| fall | 45° | 174.686, 174.686 | 173.824, 173.824 | −1.219 |
-| fall | 60° (knee) | 243.401, −3.372 | 243.214, −3.697 | −0.375 |
-| fall | 90° | 580.5, −92.535 | 580.5, −91.879 | +0.656 |
+| rise | 0° | 176.770, 580.5 | 176.020, 580.5 | −0.750 |
+| rise | 45° | 175.709, 175.709 | 174.847, 174.847 | −1.219 |
+| rise | 60° (knee) | 244.927, −0.730 | 244.786, −0.974 | −0.281 |
+| rise | 90° | 580.5, −48.434 | 580.5, −47.777 | +0.656 |
+| fall | 0° | 170.178, 580.5 | 169.334, 580.5 | −0.844 |
+| fall | 45° | 169.647, 169.647 | 168.719, 168.719 | −1.312 |
+| fall | 60° (knee) | 253.968, 14.931 | 253.922, 14.850 | −0.094 |
+| fall | 90° | 580.5, −52.071 | 580.5, −50.852 | +1.219 |
 
-The largest shift of the fourteen traced rays is −1.219 ps. The crunched netlist has a setup about 0.8 ps shorter and a hold about 0.7 ps shorter, close to its clock-to-Q being 2.2 ps faster.
+The largest shift of the fourteen traced rays is −1.312 ps. The crunched netlist has a setup about 0.8 ps shorter and a hold about 0.7 to 1.2 ps longer, close to its clock-to-Q being 2.4 ps faster.
 
-sg13g2_dlhq_1, reference D-to-Q 304.758 ps (full) and 303.076 ps (crunched) rising, 265.403 ps and 263.387 ps falling:
+sg13g2_dlhq_1, reference D-to-Q 315.688 ps (full) and 313.957 ps (crunched) rising, 278.281 ps and 276.178 ps falling:
 
 | capture | angle | full setup, hold (ps) | crunched setup, hold (ps) | shift (ps) |
 |---|---|---|---|---|
-| rise | 0° | 136.003, 580.5 | 135.347, 580.5 | −0.656 |
-| rise | 45° | 135.814, 135.814 | 135.217, 135.217 | −0.844 |
-| rise | 60° (knee) | 227.731, −30.515 | 227.824, −30.352 | +0.187 |
-| rise | 90° | 580.5, −38.280 | 580.5, −37.436 | +0.844 |
-| fall | 0° | 49.771, 580.5 | 48.833, 580.5 | −0.938 |
-| fall | 45° (knee) | 61.099, 61.099 | 60.834, 60.834 | −0.375 |
-| fall | 60° | 202.020, −75.047 | 201.738, −75.534 | −0.562 |
-| fall | 90° | 580.5, −125.118 | 580.5, −124.462 | +0.656 |
+| rise | 0° | 139.868, 580.5 | 139.211, 580.5 | −0.656 |
+| rise | 45° | 139.830, 139.830 | 139.167, 139.167 | −0.937 |
+| rise | 60° (knee) | 229.506, −27.440 | 229.552, −27.359 | +0.094 |
+| rise | 90° | 580.5, −36.764 | 580.5, −35.921 | +0.844 |
+| fall | 0° | 48.104, 580.5 | 47.166, 580.5 | −0.937 |
+| fall | 45° (knee) | 62.653, 62.653 | 62.387, 62.387 | −0.375 |
+| fall | 60° | 204.100, −71.444 | 203.819, −71.931 | −0.563 |
+| fall | 90° | 580.5, −129.665 | 580.5, −129.102 | +0.563 |
 
 The largest shift of the latch is −1.125 ps (falling capture at 30°). Every traced ray of both cells took 15 transients on the full netlist (the far end and 14 steps of a whole ray) and 8 on the crunched one, whose brackets started from the full netlist's boundary.
 
 ![Contours of sg13g2_dfrbp_1](contour-sg13g2_dfrbp_1-tt.png)
 
-This picture is the `contour.png` written by `necrun contour sg13g2_dfrbp_1 --plain --workers 6` of the table above, on the code of commit edb8e7c.
+This picture is the `contour.png` written by `necrun contour sg13g2_dfrbp_1 --corner tt --plain --workers 4` of the table above, on the code of commit aca75b7, as its caption says.
 
 ![Contours of sg13g2_dlhq_1](contour-sg13g2_dlhq_1-tt.png)
 
-This picture is the `contour.png` written by `necrun contour sg13g2_dlhq_1 --plain --workers 6` of the table above, on the code of commit edb8e7c. Both pictures predate the caption that the PNG writers now put under every picture.
+This picture is the `contour.png` written by `necrun contour sg13g2_dlhq_1 --corner tt --plain --workers 4` of the table above, on the code of commit aca75b7, as its caption says.
 
 ### Unseen skews
 
-On the six rays halfway between the traced ones the crunched boundary was bisected on the ray, and the full netlist run 2 ps to either side of the middle of that bracket. All 12 points of each cell pass: the full netlist passes 2 ps toward the anchor and fails 2 ps beyond. Every fail of sg13g2_dfrbp_1 there is a pushout past (1 + p) times the reference (for example 337.080 ps against 333.785 ps at 7.5°), not a missing capture. On the latch the four points past 60° fail because Q crosses back before the sample time, the hold criterion. On sg13g2_dfrbp_1 the boundary on the ray at 52.5° lies 38 ps (rising capture) and 30 ps (falling) along the ray beyond the chord of its two traced neighbours, so an interpolated boundary at the knee would miss the 2 ps gate on its own.
+On the six rays halfway between the traced ones the crunched boundary was bisected on the ray, and the full netlist run 2 ps to either side of the middle of that bracket. All 12 points of each cell pass: the full netlist passes 2 ps toward the anchor and fails 2 ps beyond. Every fail of sg13g2_dfrbp_1 there is a pushout past (1 + p) times the reference (for example 341.661 ps against 339.278 ps at 7.5°), not a missing capture. On the latch the four points past 60° fail because Q crosses back before the sample time, the hold criterion. On sg13g2_dfrbp_1 the boundary on the ray at 52.5° lies 37 ps (rising capture) and 29 ps (falling) along the ray beyond the chord of its two traced neighbours, so an interpolated boundary at the knee would miss the 2 ps gate on its own.
 
 ### Second measurement
 
-The 0° ray of the rising capture on the crunched netlist was written at both ends of its bracket and run by the ngspice program with `.meas`. sg13g2_dfrbp_1: at 176.854 ps necrun and ngspice's `meas` both read 331.254 ps, and at 176.760 ps `meas` reads 331.351 ps against the limit of 331.315 ps. sg13g2_dlhq_1, timed from D's crossing: at 135.347 ps both read 333.116 ps, and at 135.253 ps `meas` reads 333.530 ps against 333.384 ps.
+The 0° ray of the rising capture on the crunched netlist was written at both ends of its bracket and run by the ngspice program with `.meas`. sg13g2_dfrbp_1: at 176.020 ps necrun and ngspice's `meas` both read 336.669 ps, and at 175.926 ps `meas` reads 336.747 ps against the limit of 336.685 ps. sg13g2_dlhq_1, timed from D's crossing: at 139.211 ps both read 345.174 ps, and at 139.118 ps `meas` reads 345.607 ps against 345.353 ps.
 
 ## Constraint tables
 
