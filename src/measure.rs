@@ -67,6 +67,55 @@ pub fn crossings(time: &[f64], values: &[f64], level: f64, after: f64) -> Vec<(f
     found
 }
 
+/// The `level` crossing of every full swing: a rise counts once the wave has been at or below `low`
+/// and then reaches `high`, timed at its last upward crossing of `level` before that, and a fall the
+/// other way round. A bump that crosses `level` and turns back before the far threshold is no swing.
+pub fn swings(time: &[f64], values: &[f64], low: f64, level: f64, high: f64) -> Vec<(f64, Edge)> {
+    #[derive(PartialEq)]
+    enum Side {
+        Low,
+        High,
+        Between,
+    }
+    let mut found = Vec::new();
+    let Some(&first) = values.first() else { return found };
+    let mut side = if first <= low {
+        Side::Low
+    } else if first >= high {
+        Side::High
+    } else {
+        Side::Between
+    };
+    let (mut rise, mut fall): (Option<f64>, Option<f64>) = (None, None);
+    for k in 1..time.len().min(values.len()) {
+        let (v0, v1) = (values[k - 1], values[k]);
+        let at = |v0: f64, v1: f64| time[k - 1] + (level - v0) * (time[k] - time[k - 1]) / (v1 - v0);
+        if v0 < level && v1 >= level {
+            rise = Some(at(v0, v1));
+        } else if v0 > level && v1 <= level {
+            fall = Some(at(v0, v1));
+        }
+        if v1 >= high && side != Side::High {
+            if side == Side::Low {
+                if let Some(t) = rise {
+                    found.push((t, Edge::Rise));
+                }
+            }
+            side = Side::High;
+            (rise, fall) = (None, None);
+        } else if v1 <= low && side != Side::Low {
+            if side == Side::High {
+                if let Some(t) = fall {
+                    found.push((t, Edge::Fall));
+                }
+            }
+            side = Side::Low;
+            (rise, fall) = (None, None);
+        }
+    }
+    found
+}
+
 /// Time between the lower and upper slew thresholds of one output edge, starting at `after`.
 /// Levels are fractions of the swing from `low` to `high`.
 pub fn transition(time: &[f64], values: &[f64], edge: Edge, low: f64, high: f64, lower: f64, upper: f64, after: f64) -> Option<f64> {

@@ -191,6 +191,7 @@ fn simulate(ctx: &Context, arcs: &[TimingArc], points: &[(f64, f64)], probes: &P
     let vdd = ctx.corner.vdd;
     let level_in = ctx.thresholds.input * vdd;
     let level_out = ctx.thresholds.output * vdd;
+    let swing = (ctx.thresholds.slew_lower * vdd, level_out, ctx.thresholds.slew_upper * vdd);
     let inputs: Vec<String> = ctx.cell.inputs().map(|p| p.name.clone()).collect();
     let mut runs = Runs::new();
     for arc in arcs {
@@ -224,7 +225,7 @@ fn simulate(ctx: &Context, arcs: &[TimingArc], points: &[(f64, f64)], probes: &P
                 point.vectors.push("rusage:trantime".into());
                 point.vectors.push(crate::spice::ELAPSED.into());
             }
-            let measurement = ctx.measurement(&format!("compare-{}", plan.bench_name));
+            let measurement = ctx.measurement(&format!("compare-swings-{}", plan.bench_name));
             let first_related = |point: &Point, waves: &Waves| -> Option<f64> {
                 let time = waves.get("time")?;
                 let related = waves.get(&format!("v({})", crate::char::bench::node(&plan.arc.related)))?;
@@ -245,7 +246,7 @@ fn simulate(ctx: &Context, arcs: &[TimingArc], points: &[(f64, f64)], probes: &P
                 let events = stages::events(time, &input_waves, level_in);
                 let mut found = Vec::new();
                 for (net, root) in &probes.roots {
-                    found.extend(stages::stages(net, time, vector(&inner_vector(root))?, level_out, &events)?);
+                    found.extend(stages::stages(net, time, vector(&inner_vector(root))?, swing, &events)?);
                 }
                 let mut sinks = Vec::new();
                 let mut sinks_from = None;
@@ -303,7 +304,7 @@ fn stage_crosscheck(ctx: &Context, arc: &TimingArc, runs: &Runs, probes: &Probes
     let timing = plan.timing(&plan.points[0]);
     let tstep = plan.points[0].tstep;
     let trigger = crosscheck::Crossing { node: arc.related.clone(), edge, count, after: None };
-    let target = crosscheck::Crossing { node: format!("xdut.{root}"), edge: target_edge, count: 1, after: Some(stage.at) };
+    let target = crosscheck::Crossing { node: format!("xdut.{root}"), edge: target_edge, count: stage.crossing, after: Some(stage.at) };
     let meas = crosscheck::meas_between(ctx, &plan.bench, tstep, timing.tstop(), &trigger, &target)?;
     let mut lines = vec![agree(&format!("stage {}", stage.key()), &label, stage.delay, meas)?];
 
@@ -864,7 +865,7 @@ mod tests {
     fn measured(stages: &[(&str, &str, f64)]) -> Measured {
         Measured {
             edges: OutputEdges { rise_delay: 300e-12, fall_delay: 280e-12, rise_transition: 50e-12, fall_transition: 40e-12 },
-            stages: stages.iter().map(|&(net, edge, delay)| Stage { net: net.into(), event: "CLK rise 1".into(), count: 1, edge: edge.into(), at: 1e-9, delay }).collect(),
+            stages: stages.iter().map(|&(net, edge, delay)| Stage { net: net.into(), event: "CLK rise 1".into(), count: 1, edge: edge.into(), at: 1e-9, delay, crossing: 1 }).collect(),
             sinks: Vec::new(),
             sinks_from: None,
             seconds: 1.0,

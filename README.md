@@ -71,9 +71,13 @@ when the command passes, otherwise in `FILE.FAILED`. Caches and run folders (`bu
 
 `necrun compare` crunches the full extraction at each τ and runs clock-to-Q of every arc on the
 kit's 7 × 7 grid, in every side state, on the full and each crunched netlist. Delay, transition and
-the stage delays of every inner net (50 % crossings at the net's root, timed from the last input
-edge before them) must agree within 5 % or 2 ps, whichever is larger. A point beyond that bound,
-a failed run, or a crossing that only one netlist has fails the command. The text histograms of
+the stage delays of every inner net (the 50 % crossing of each full swing at the net's root, timed
+from the last input edge before it) must agree within 5 % or 2 ps, whichever is larger. A swing
+counts once the root has gone from below the lower slew threshold to above the upper one, or back,
+and is timed at its last 50 % crossing on the way. Coupling between nets puts bumps across 50 % on
+some inner nets (a_449_436 and a_279_129 of sg13g2_dlhq_1) that one netlist has and the other
+lacks, and a bump that turns back is no stage. A point beyond that bound, a failed run, or a swing
+that only one netlist has fails the command. The text histograms of
 each τ are fitted to its errors. Their bin width is the smallest of the 1, 2, 2.5, 5 series (at
 least 0.001 ps) that covers the errors in at most 20 bins, which gives 10 to 20 bins where they
 spread over 0.2 ps or more. A τ whose crunched netlist equals that of an earlier τ is printed as one

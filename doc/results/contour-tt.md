@@ -1,10 +1,16 @@
 # Setup-hold contours at tt
 
-We traced the setup-hold contours of sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt (mos_tt, 1.20 V, 25 °C) on the full extraction and on the netlist crunched at τ = 8 ps, built their setup and hold tables on the crunched netlist, and traced the kit's plain netlist on the kit's 4 × 4 constraint index as the check of the bench against the kit. Q carries 23.4 fF, p = 0.10 for every netlist, and every netlist carries `pre_layout=1`. The extraction is the one with its capacitance repaired from Magic's `.ext` (method notes, section Extraction). The runs were made on 2026-12-20 with the code of commit aca75b7, TABLE_WORKERS.
+We traced the setup-hold contours of sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt (mos_tt, 1.20 V, 25 °C) on the full extraction and on the netlist crunched at τ = 8 ps, built their setup and hold tables on the crunched netlist, and traced the kit's plain netlist on the kit's 4 × 4 constraint index as the check of the bench against the kit. Q carries 23.4 fF, p = 0.10 for every netlist, and every netlist carries `pre_layout=1`. The extraction is the one with its capacitance repaired from Magic's `.ext` (method notes, section Extraction). The runs were made on 2026-12-20 with the code of commit aca75b7, with the workers of the table below, the cache holding the clock-to-Q runs of the library of the same extraction.
 
-RUNS_TABLE
+| run | command | transients |
+|---|---|---|
+| contours and plain netlist of sg13g2_dfrbp_1 | `make contour-plain CELL=sg13g2_dfrbp_1 WORKERS=4` | 118 full, 127 crunched, 409 plain |
+| contours and plain netlist of sg13g2_dlhq_1 | `make contour-plain CELL=sg13g2_dlhq_1 WORKERS=4` | 118 full, 126 crunched, 401 plain |
+| constraint tables of sg13g2_dfrbp_1 | `make char CELL=sg13g2_dfrbp_1 CONSTRAINT_CELLS=sg13g2_dfrbp_1 WORKERS=4` | 2,961 |
+| constraint tables of sg13g2_dlhq_1 | `make char CELL=sg13g2_dlhq_1 CONSTRAINT_CELLS=sg13g2_dlhq_1 WORKERS=3` | 3,833 |
+| kit comparison | `make kit-compare` | none, signoff reads the tables |
 
-Clock-to-Q came from the cache of the library run of the same extraction. The figures before the capacitance repair (commit edb8e7c) are set beside these in the report on the reference netlist at tt.
+The two constraint runs shared the machine with each other and with other runs, so their wall times are not given. The figures before the capacitance repair (commit edb8e7c) are set beside these in the report on the reference netlist at tt.
 
 ## Contours of the full and crunched netlists
 
@@ -60,29 +66,32 @@ The 0° ray of the rising capture on the crunched netlist was written at both en
 
 | cell | index (data × clock slew) | refinement | pairs | transients a pair | off-grid check |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 9 × 9 | one round added data slew 0.70302 ns and clock slew 2.1963 ns | 157 (81 on the grid) | 12.7 | all 64 midpoints inside the interpolation ± bound |
-| sg13g2_dlhq_1 | 13 × 12 | three rounds added data slews 0.0497, 0.08082, 0.11193 and 0.45414 ns and clock slews 0.39192, 0.70302, 1.5741 and 2.1963 ns | 341 (156 on the grid) | 11.3 | 17 points miss, worst hold rise_constraint −85.2 ps against 11.8 ps at data slew 0.0342 ns, clock slew 1.4186 ns |
+| sg13g2_dfrbp_1 | 12 × 10 | three rounds added data slews 0.08082, 0.11193, 0.14304 and 0.70302 ns and clock slews 0.08082 and 0.70302 ns | 257 (120 on the grid) | 11.5 | 1 point misses after the last round, hold rising fall_constraint −3.40 ps against 2.00 ps at data slew 0.1275 ns, clock slew 0.3919 ns |
+| sg13g2_dlhq_1 | 13 × 12 | three rounds, the index of the run before the repair | 341 (156 on the grid) | 11.2 | 2 points miss, worst hold rise_constraint −71.0 ps against 12.8 ps at data slew 0.0342 ns, clock slew 1.7296 ns |
 
-The index started from the kit's 4 × 4 with the data slews 0.26748, 0.39192, 0.88968 and 1.8852 ns and the clock slews 0.14304, 0.26748, 0.88968 and 1.8852 ns of `necrun.toml`. A slew pair took 12.7 transients on average: one anchor and two rays, each ray with its two bracket ends and about four bisection steps, both captures sharing every transient. A bisection of a whole ray to 0.5 ps would take 12 to 15 steps a ray.
+The index started from the kit's 4 × 4 with the data slews 0.26748, 0.39192, 0.88968 and 1.8852 ns and the clock slews 0.14304, 0.26748, 0.88968 and 1.8852 ns of `necrun.toml`. A slew pair took 11.2 to 11.5 transients on average: one anchor and two rays, each ray with its two bracket ends and about four bisection steps, both captures sharing every transient. A bisection of a whole ray to 0.5 ps would take 12 to 15 steps a ray. On the extraction before the repair the tables of sg13g2_dfrbp_1 passed the off-grid check on a 9 × 9 index after one round. On the repaired one three rounds left one point of its hold at the first clock-slew interval 1.4 ps outside its bound, so its tables stay out of the written library for that as well.
 
-The misses of sg13g2_dlhq_1 lie in the first interval of data slew, where the hold of its falling capture changes shape. At data slew 0.0186 ns it follows the enable's ramp, from −0.129 ns at clock slew 0.0186 ns to −0.626 ns at 2.5074 ns, and at 0.0497 ns it stays between −0.096 and −0.145 ns. We did not find out whether that bend is the latch's or the bench's. Its setup and hold stand in `signoff/pending` with these errors.
+The misses of sg13g2_dlhq_1 lie in the first interval of data slew, where the hold of its falling capture changes shape, as on the extraction before the repair. We did not find out whether that bend is the latch's or the bench's. Its setup and hold stand in `signoff/pending` with these errors.
 
 ## Against the kit
 
 | netlist | sg13g2_dfrbp_1 | sg13g2_dlhq_1 | where |
 |---|---|---|---|
 | kit's plain netlist, on the kit's 4 × 4 | 3.01 % | 3.77 % | `necrun contour --plain` |
-| crunched extraction, on the kit's 4 × 4 | 43.77 % | 12.28 % | `necrun contour --plain`, from the tables of `necrun char` |
-| crunched extraction, on our index | 46.01 % | 15.65 % | `necrun char --constraints` |
-| crunched extraction, signoff's comparison on our index | 46.01 % | 15.65 % | `make kit-compare`: signoff's `reference.tt.csv`, 24 % over both cells in its note |
+| crunched extraction, on the kit's 4 × 4 | 28.76 % | 18.01 % | `necrun contour --plain`, from the tables of `necrun char` |
+| crunched extraction, on our index | 29.70 % | 23.07 % | `necrun char --constraints` |
+| crunched extraction, signoff's comparison on our index | 29.70 % | 23.07 % | `make kit-compare`: signoff's `reference.tt.csv`, 26 % over both cells in its note |
+| the same before the capacitance repair (commit edb8e7c) | 46.01 % | 15.65 % | `necrun char --constraints` |
 
 Our bench reproduces the kit's setup and hold on the kit's plain netlist within 4 % at the median, well inside the 25 % that the specification allows a plain netlist. The extraction moves them far more than it moves clock-to-Q. So the kit's constraints look characterised on the plain netlist, and the extracted tables are over the 10 % bound for an extracted netlist. They stay out of the written library and stand in `signoff/pending` with their median error. The whole cells with the tables are in `build/char/CELL/tt/crunched/CELL.constraints.lib`, where signoff's comparison below reads them.
 
-necrun's own median on our index and the median that `necrun kit-compare` takes of signoff's comparison agree to the last digit on both cells. Signoff's comparison of sg13g2_dfrbp_1 puts our setup 86.5 ps above the kit's at the median (27.7 to 194.6 ps) and our hold 42.8 ps below it. On sg13g2_dlhq_1 setup is 12.6 ps above at the median and hold 1.6 ps, with a tail down to −606 ps from the first data-slew interval above.
+The capacitance repair brought the flop closer to the kit and the latch further from it. Much of the flop's shift rides on Magic's metal1 sidewall rule: with the rule halved, its setup at the nominal slews falls from 176.8 and 170.2 ps to 148.0 and 144.1 ps (plain netlist 117.9 and 115.4 ps), and the latch's from 139.9 and 48.1 ps to 130.8 and 47.0 ps (plain 116.5 and 44.3 ps). The tables were not rebuilt on the halved extraction. The report on the reference netlist at tt gives these runs and the attribution of the shift to single nets.
+
+necrun's own median on our index and the median that `necrun kit-compare` takes of signoff's comparison agree to the last digit on both cells. Signoff's comparison of sg13g2_dfrbp_1 puts our setup 61.9 ps above the kit's at the median (7.7 to 187.3 ps) and our hold 3.9 ps below it. On sg13g2_dlhq_1 setup is 18.4 ps above at the median and hold 7.6 ps below, with a tail down to −518 ps from the first data-slew interval above.
 
 ![Setup and hold against the kit](kit-constraints-tt.png)
 
-This picture is the `histograms.png` written by `make kit-compare` (`necrun kit-compare build/signoff/necrun-constraints/models/reference.tt.csv --out build/kit-compare`) on the code of commit edb8e7c.
+This picture is the `histograms.png` written by `make kit-compare` (`necrun kit-compare build/signoff/necrun-constraints/models/reference.tt.csv --out build/kit-compare`) on the code of commit aca75b7, as its caption says.
 
 The shift is not the wire resistance. We crunched the full extraction at τ = 10 ns (`necrun crunch --tau 10ns`), which leaves no resistor at all, and ran `necrun contour` on it in a scratch copy of the project. It gives the same setup at 0° on sg13g2_dfrbp_1 as the netlist crunched at 8 ps (176.854 ps both, against 177.604 ps on the full netlist), and clock-to-Q within 0.04 ps (301.164 ps against 301.196 ps). So the shift comes from what that netlist keeps of the extraction: the wiring capacitance and the devices as drawn, with their own junction areas and perimeters.
 
