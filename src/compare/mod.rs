@@ -379,17 +379,24 @@ pub fn pair_up(tau: &str, full: &Runs, crunched: &Runs, grid: &HashMap<String, (
             pairs.push(pair("slew", "rise_transition".into(), a.rise_transition, b.rise_transition));
             pairs.push(pair("slew", "fall_transition".into(), a.fall_transition, b.fall_transition));
 
-            let full_stages: HashMap<String, &Stage> = before.stages.iter().map(|s| (s.key(), s)).collect();
-            let crunched_stages: HashMap<String, &Stage> = after.stages.iter().map(|s| (s.key(), s)).collect();
-            for stage in &before.stages {
-                match crunched_stages.get(&stage.key()) {
-                    Some(other) if other.edge == stage.edge => pairs.push(pair("stage", stage.key(), stage.delay, other.delay)),
-                    Some(other) => missing.push(format!("{arc} {label}: {} is a {} on the full netlist and a {} crunched", stage.key(), stage.edge, other.edge)),
-                    None => missing.push(format!("{arc} {label}: {} on the full netlist only", stage.key())),
+            // the n-th swing of a net meets the n-th of the same net, both timed from the full
+            // netlist's input edge, so a swing that lands just before an edge on one netlist and just
+            // after it on the other still pairs
+            let full_nets = stages_by_net(&before.stages);
+            let crunched_nets = stages_by_net(&after.stages);
+            for (net, full) in &full_nets {
+                let crunched = crunched_nets.get(net).map(Vec::as_slice).unwrap_or_default();
+                for (k, stage) in full.iter().enumerate() {
+                    match crunched.get(k) {
+                        Some(other) if other.edge == stage.edge => pairs.push(pair("stage", stage.key(), stage.delay, other.at + other.delay - stage.at)),
+                        Some(other) => missing.push(format!("{arc} {label}: {} is a {} on the full netlist and a {} crunched", stage.key(), stage.edge, other.edge)),
+                        None => missing.push(format!("{arc} {label}: {} on the full netlist only", stage.key())),
+                    }
                 }
             }
-            for stage in &after.stages {
-                if !full_stages.contains_key(&stage.key()) {
+            for (net, crunched) in &crunched_nets {
+                let known = full_nets.get(net).map_or(0, Vec::len);
+                for stage in crunched.iter().skip(known) {
                     missing.push(format!("{arc} {label}: {} on the crunched netlist only", stage.key()));
                 }
             }
@@ -404,6 +411,18 @@ pub fn pair_up(tau: &str, full: &Runs, crunched: &Runs, grid: &HashMap<String, (
         );
     }
     Ok(pairs)
+}
+
+/// The stages of each net in time order
+fn stages_by_net(stages: &[Stage]) -> BTreeMap<&str, Vec<&Stage>> {
+    let mut nets: BTreeMap<&str, Vec<&Stage>> = BTreeMap::new();
+    for stage in stages {
+        nets.entry(stage.net.as_str()).or_default().push(stage);
+    }
+    for list in nets.values_mut() {
+        list.sort_by(|a, b| (a.at + a.delay).total_cmp(&(b.at + b.delay)));
+    }
+    nets
 }
 
 // ELMORE RANK FIDELITY
@@ -900,6 +919,28 @@ mod tests {
         assert!(pair_up("8ps", &full, &lost, &grid, 5.0, 2e-12).unwrap_err().to_string().contains("on the full netlist only"));
         let turned = runs(measured(&[("n1", "fall", 39e-12)]));
         assert!(pair_up("8ps", &full, &turned, &grid, 5.0, 2e-12).is_err());
+    }
+
+    #[test]
+    fn a_swing_on_the_other_side_of_an_input_edge_still_pairs() {
+        let grid: HashMap<String, (f64, f64)> = [("p".to_string(), (0.1, 0.01))].into();
+        let at = |event: &str, at: f64, delay: f64| Stage { net: "n1".into(), event: event.into(), count: 1, edge: "rise".into(), at, delay, crossing: 1 };
+
+        // the full netlist swings 1 ps after D rises at 1.1 ns, the crunched one 1 ps before
+        let mut full = runs(measured(&[]));
+        full.get_mut("Q").unwrap().get_mut("p").unwrap().stages = vec![at("D rise 1", 1.1e-9, 1e-12)];
+        let mut crunched = runs(measured(&[]));
+        crunched.get_mut("Q").unwrap().get_mut("p").unwrap().stages = vec![at("CLK rise 1", 1e-9, 99e-12)];
+        let pairs = pair_up("8ps", &full, &crunched, &grid, 5.0, 2e-12).unwrap();
+        let stage = pairs.iter().find(|p| p.figure == "stage").unwrap();
+        assert_eq!(stage.table, "n1 after D rise 1 #1");
+        assert!((stage.full - 1e-12).abs() < 1e-18 && (stage.crunched + 1e-12).abs() < 1e-18, "{stage:?}");
+        assert!((stage.error() + 2e-12).abs() < 1e-18);
+
+        // a second swing on one side only
+        crunched.get_mut("Q").unwrap().get_mut("p").unwrap().stages.push(at("D rise 1", 1.1e-9, 50e-12));
+        let message = pair_up("8ps", &full, &crunched, &grid, 5.0, 2e-12).unwrap_err().to_string();
+        assert!(message.contains("n1 after D rise 1 #1 on the crunched netlist only"), "{message}");
     }
 
     #[test]

@@ -76,8 +76,11 @@ from the last input edge before it) must agree within 5 % or 2 ps, whichever is 
 counts once the root has gone from below the lower slew threshold to above the upper one, or back,
 and is timed at its last 50 % crossing on the way. Coupling between nets puts bumps across 50 % on
 some inner nets (a_449_436 and a_279_129 of sg13g2_dlhq_1) that one netlist has and the other
-lacks, and a bump that turns back is no stage. A point beyond that bound, a failed run, or a swing
-that only one netlist has fails the command. The text histograms of
+lacks, and a bump that turns back is no stage. The n-th swing of a net on the full netlist is paired
+with the n-th swing of the same net on the crunched one, and both are timed from the full
+netlist's input edge, so a swing that lands just before an input edge on one netlist and just after
+it on the other still pairs. A point beyond that bound, a failed run, or a swing that only one
+netlist has fails the command. The text histograms of
 each τ are fitted to its errors. Their bin width is the smallest of the 1, 2, 2.5, 5 series (at
 least 0.001 ps) that covers the errors in at most 20 bins, which gives 10 to 20 bins where they
 spread over 0.2 ps or more. A τ whose crunched netlist equals that of an earlier τ is printed as one

@@ -1,5 +1,22 @@
 # Crunched against full netlists at tt
 
+## On the repaired extraction
+
+The runs below predate the capacitance repair of the extraction (report on the reference netlist at tt). On the repaired extraction `necrun compare CELL --tau 8ps --workers 6` passed on all six cells on 2026-12-21, on the code of the commit that adds this section. Every point of delay, transition and stage delay is within its bound, and the crunched netlist is faster at the median of every figure:
+
+| cell | delay, median and least error (ps) | transition, median and least (ps) | stage, median and least (ps) | largest error over its bound |
+|---|---|---|---|---|
+| sg13g2_dfrbp_1 | −3.442, −12.065 | −2.013, −12.892 | −0.647, −2.320 | 0.306 |
+| sg13g2_dfrbp_2 | −3.773, −8.411 | −1.646, −7.398 | −0.623, −2.848 | 0.373 |
+| sg13g2_dfrbpq_1 | −2.639, −7.007 | −1.453, −7.252 | −0.578, −2.082 | 0.203 |
+| sg13g2_dlhq_1 | −2.110, −6.630 | −0.637, −7.102 | −0.356, −1.618 | 0.234 |
+| sg13g2_dllrq_1 | −1.983, −5.903 | −1.488, −6.508 | −0.185, −1.023 | 0.173 |
+| sg13g2_sdfbbp_1 | −3.416, −11.798 | −2.269, −13.067 | −0.541, −2.084 | 0.312 |
+
+Two rules of the stage comparison changed with the repair, because coupling capacitors now move inner nets that do not switch. A stage is a full swing of the net's root between the slew thresholds, timed at its last 50 % crossing, so a bump across 50 % that turns back is no stage (a_449_436 and a_279_129 of sg13g2_dlhq_1 have such bumps on one netlist only). And the n-th swing of a net on the full netlist is paired with the n-th of the same net on the crunched one, both timed from the full netlist's input edge. Paired by input edge and count, a_260_159 of sg13g2_sdfbbp_1 swings just after RESET_B rises on the full netlist and just before on the crunched one, in 72 points of the side state with SCE high. The sweep at 20, 30 and 100 ps and the τ of 1 ps were not run again.
+
+## The runs before the repair
+
 `make compare-all WORKERS=6` ran `necrun compare CELL --tau 1ps,8ps --sweep 20ps,30ps,100ps` on all six cells on 2026-12-20, on the tree of commit d331eab, which adds this report, at tt (mos_tt, 1.20 V, 25 °C). Each cell was extracted again, and its full extraction was crunched at every τ with a = 0 and a 0.3 pF port load. Clock-to-Q of every arc, in every side state, was simulated on the kit's 7 × 7 grid on the full netlist and on each crunched netlist of `--tau`. The runs of an earlier `make compare-all` and of two single-cell runs on the same code were taken from the result cache, so the summaries of this run report few transients of their own (4 to 16 a cell). Every figure below is in `build/compare/CELL/tt/summary.txt` of that run.
 
 A point passes when the crunched figure is within 5 % of the full one or 2 ps, whichever is larger. The figures are delay and transition (cell_rise, cell_fall, rise_transition, fall_transition) and the stage delays. A stage delay is a 50 % crossing of an inner net at its root node, timed from the last input edge before it, and it is paired with the crossing of the same net, after the same input edge and with the same count on the other netlist. Every point of all six cells passed at 1 ps and at 8 ps.
