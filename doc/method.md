@@ -112,6 +112,51 @@ Each patch in `tests/faults/` applies with `patch -p1` at the project root. With
 | `ticer_plus_update_sign.patch` | child resistors lowered by R C_B / C_J | `nonleaf_short_updates_the_children`: Elmore delay at X moved by 0.4200 fs (from 10.2100 fs to 9.7900 fs) |
 | `ticer_plus_no_accumulation.patch` | no error booked for a non-leaf short | `nonleaf_short_updates_the_children`: Elmore delay at B moved by 0.2100 fs, more than its accumulated error of 0.0000 fs |
 
+## Extraction
+
+`necrun extract` runs Magic twice on the kit's GDS. The first session extracts with wire resistance and writes the netlist with `extresist`. The second session, in `build/run/extract/CELL/capacitance/`, runs `extract all` without resistance and `ext2spice` with cthresh 0 and extresist off. It is the reference for capacitance. `ext2spice lvs` raises cthresh to infinite and the settings persist within a session, so the second session sets both values after it and prints them into its log. A log without that line, or with other values, fails the command, as does a failure line.
+
+### What extresist loses
+
+We compared the `.ext`, the `.res.ext` and the netlist of the first session on the six cells of `cells/`.
+
+- Each `rnode` of the `.res.ext` carries a share of its net's coupling capacitance, and the shares of a net add up to the sum of its couplings in the `.ext`. The substrate capacitance of the `.ext` is in none of them.
+- A net that extresist splits (`killnode`) is written with its shares as capacitors to VSS, the substrate net, so its substrate capacitance is lost. On sg13g2_dfrbp_1 that is 1.52173 fF on a_324_432 and 3.548 fF over 11 nets.
+- A net that keeps its own node name (every port) has its substrate capacitance at that node, added to the node's share. Couplings between two such nets are also written as coupling capacitors, so they are counted twice.
+- A port node can carry negative shares. VDD of sg13g2_sdfbbp_1 is written with -0.08955 fF to VSS, and CLK of the same cell and VDD of sg13g2_dllrq_1 also have negative `rnode` lines.
+
+### Repair
+
+The netlist is repaired from the `.ext` and `.res.ext` of the same run before it is checked. The written capacitance must first be what the two files explain. On every net the sum of its capacitors must equal its node shares, plus its substrate capacitance where it keeps its own node name, plus the couplings written as such. A capacitor printed as 0 may hide up to 1 aF and any other up to 0.005 aF. Otherwise the command fails, and so does a net or coupling of one file that the netlist lacks.
+
+Every capacitor is then written afresh:
+
+- The substrate capacitance of a net is one capacitor to VSS. It stays at the node of the net's own name where ext2spice put it. Where extresist lost it, it goes to the driver-side node, which is the node on a transistor drain or source with the greatest summed w, ties by name. This is the root rule of the crunch for a net without an input or supply port. A lost net without a drain or source node fails.
+- Each coupling of the `.ext` is written between its two nets. On each net the couplings are spread over the nodes in proportion to their shares by the north-west corner rule (neighbours and nodes in name order), and the pieces of the two nets are paired by the same rule. Every node therefore keeps exactly the capacitance that extresist gave it, now as coupling, and a pair needs at most one capacitor more than it has pieces. Which neighbour sits at which node the files do not say.
+- A node whose shares add up to a negative value gets no coupling, and the net's couplings are spread over its other nodes.
+- Values are written as ext2spice prints them, in fF to five decimals and 0 below 1 aF. A capacitor of 0 is left out.
+
+### Check
+
+The repaired file is read back and compared with the reference. Grounded capacitance (to node 0 or to the substrate net) is compared net by net and coupling pair by pair, where a net of the written netlist is a connected component of its resistors named by its nodes (NET, NET.tK, NET.nK). A net or pair fails when the two differ by more than 1 % of the larger value or 0.05 fF, whichever is larger, and when it has capacitance on one side only. A capacitor of 0 F counts as absent. The command prints the totals of both sides, the counts and the largest difference.
+
+The bound reads "1 % or 0.05 fF" as the project reads every bound of that form (5 % or 2 ps on delays), so 0.05 fF is the floor for small nets. Read as the smaller of the two, the 0.05 fF term would bind only on nets above 5 fF, and no signal net of the six cells holds that much (RESET_B of sg13g2_dfrbp_1 is the largest at 4.2 fF). A first version took the smaller, and sg13g2_dfrbp_2 failed it on 0.5 aF (below).
+
+Magic prints capacitance to 0.00001 fF and prints a value below 1 aF as 0. The `.ext` holds 6 to 41 couplings per cell below 1 aF (sg13g2_sdfbbp_1 has 41, together 17 aF). The repair writes every value as ext2spice prints it, so the written netlist and the reference agree to the printed digit, and those couplings are left out of both.
+
+The two sessions do not extract the same substrate capacitance. With `extract do resistance`, a few nets have 0.5 aF more (1.0 aF on a_279_129 of sg13g2_dlhq_1). On a_613_127 of sg13g2_dfrbp_2 this is 38.09 aF against 37.59 aF, 1.3 % and 0.0005 fF, within the bound.
+
+| cell | nets | grounded before | coupling before | largest difference before | grounded after | coupling after | reference | check |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 22 | 24.508 fF | 1.708 fF | 3.708 fF (VDD) | 5.140 fF | 11.455 fF | 5.139 + 11.455 fF | pass, 0.00051 fF |
+| sg13g2_dfrbp_2 | 22 | 26.428 fF | 2.140 fF | 4.398 fF (VDD) | 5.384 fF | 12.339 fF | 5.382 + 12.339 fF | pass, 0.00050 fF |
+| sg13g2_dfrbpq_1 | 21 | 23.750 fF | 1.563 fF | 3.591 fF (VDD) | 4.834 fF | 11.135 fF | 4.833 + 11.135 fF | pass, 0.00051 fF |
+| sg13g2_dlhq_1 | 14 | 14.217 fF | 0.406 fF | 2.129 fF (a_600_157) | 2.606 fF | 6.752 fF | 2.604 + 6.752 fF | pass, 0.00098 fF |
+| sg13g2_dllrq_1 | 16 | 11.260 fF | 0.457 fF | 1.838 fF (VDD) | 2.334 fF | 5.247 fF | 2.334 + 5.247 fF | pass, 0.00001 fF |
+| sg13g2_sdfbbp_1 | 34 | 32.871 fF | 1.948 fF | 5.119 fF (VDD) | 6.243 fF | 15.487 fF | 6.243 + 15.487 fF | pass, 0.00001 fF |
+
+The crunch needs no change, since its RC graph keeps a capacitor between two signal nets. The five repaired netlists crunch at 8 ps with fill-in 0.
+
 ## Layout allowance of the device model
 
 The kit's sg13_lv_nmos and sg13_lv_pmos take the instance parameter `pre_layout`, which is 1 unless the netlist sets it. At 1 the PSP card lengthens the charge length offset `dlq` and the overlap length `lov`. This is a layout allowance that stands for parasitics near the gate which a schematic does not show. An extracted netlist that carries Magic's capacitance may count part of them twice. We measure what the allowance adds to every device of a cell and set it beside what Magic extracts between each gate net and its source and drain nets. The figures below were made at tt with
@@ -172,7 +217,7 @@ Capacitances are in fF, and the ratio is the allowance over Magic's gate-to-sour
 
 Per um of gate width the allowance is 0.415 to 0.416 fF (own) and 0.354 fF (other) for sg13_lv_nmos, and 0.504 to 0.506 fF (own) and 0.427 to 0.429 fF (other) for sg13_lv_pmos, in every cell.
 
-Note that the netlist which ext2spice writes with `extresist` on gives the couplings of inner nets as capacitance to VSS at their resistor nodes. In sg13g2_dfrbp_1 only seven C lines join two nets other than VSS, all of them port nets, and the 476 aF between a_843_236 and a_741_93 of the `.ext` has no C line between the two nets.
+Note that the netlist which ext2spice writes with `extresist` on gives the couplings of inner nets as capacitance to VSS at their resistor nodes. In sg13g2_dfrbp_1 only seven C lines join two nets other than VSS, all of them port nets, and the 476 aF between a_843_236 and a_741_93 of the `.ext` has no C line between the two nets. The repair of the section Extraction writes these couplings back as coupling capacitors, and the figures above, read from the `.ext`, do not depend on it.
 
 ### Choice
 
@@ -226,64 +271,19 @@ The Sakurai-Tamaru formula for the coupling between two lines over a ground plan
 
 C = ε0 εr [0.03 (w/h) + 0.83 (t/h) − 0.07 (t/h)^0.222] (s/h)^−1.34
 
-It was fitted for 0.3 < w/h < 10, 0.3 < t/h < 10 and 0.5 < s/h < 10. Here w/h is 0.15 and s/h is 0.17, 0.35 and 0.96, so only the point at 1 um lies inside the fit for s/h, and none for w/h.
+The fit range usually quoted for it, which we did not read in the paper itself, is 0.3 < w/h < 10, 0.3 < t/h < 10 and 0.5 < s/h < 10. Here w/h is 0.15 and s/h is 0.17, 0.35 and 0.96, so only the point at 1 um lies inside the fit for s/h, and none for w/h.
 
 ### Sensitivity runs
 
 `necrun extract CELL --metal1-sidewall-scale FACTOR --out FOLDER` extracts with a copy of the kit's Magic tech in which the coefficient A of every `defaultsidewall allm1 metal1 A B` line is multiplied by FACTOR. The copy is written into `RUN_DIR/CELL/tech`. Every file is the kit's byte for byte except the three rule lines of the extract tech, one for each capacitance variant. A small rc file there prints the factor into Magic's log and then sources the copied rc file of the kit, which loads the tech from its own folder. The copy fails when the three rules are not found exactly as `defaultsidewall allm1 metal1 A B`, one in each variant, or when the kit's rc file does not load the tech from its own folder. The summary line of the command states the factor. The option needs `--out`, so that a sensitivity run is not written over the product netlist in `build/extract` by accident.
 
-With a factor of 0.5, Magic gives 110.5, 46.3 and 15.1 aF/um at 0.18, 0.36 and 1 um, exactly half of the kit's tech. For sg13g2_dfrbp_1 the three nets named below lose about 40 % of their capacitance, all of which is to VSS in the extracted netlist.
+With a factor of 0.5, Magic gives 110.5, 46.3 and 15.1 aF/um at 0.18, 0.36 and 1 um, exactly half of the kit's tech. On the repaired extraction of sg13g2_dfrbp_1 the three nets that carry most of its setup shift lose 38 to 43 % of their capacitance (each net's grounded capacitance and couplings, from `necrun attribute`), and the cell 5.0 fF of its 16.6 fF.
 
 | net or total | kit's rule (fF) | factor 0.5 (fF) |
 |---|---|---|
-| a_38_114 | 2.736 | 1.540 |
-| a_298_337 | 1.491 | 0.886 |
-| a_324_432 | 2.893 | 1.701 |
-| all capacitors of the cell | 26.216 | 17.693 |
+| a_38_114 | 2.929 | 1.672 |
+| a_298_337 | 1.578 | 0.974 |
+| a_324_432 | 4.415 | 2.601 |
+| all capacitors of the cell | 16.595 | 11.634 |
 
-The setup runs on the scaled extraction have not been made yet.
-
-## Extraction
-
-`necrun extract` runs Magic twice on the kit's GDS. The first session extracts with wire resistance and writes the netlist with `extresist`. The second session, in `build/run/extract/CELL/capacitance/`, runs `extract all` without resistance and `ext2spice` with cthresh 0 and extresist off. It is the reference for capacitance. `ext2spice lvs` raises cthresh to infinite and the settings persist within a session, so the second session sets both values after it and prints them into its log. A log without that line, or with other values, fails the command, as does a failure line.
-
-### What extresist loses
-
-We compared the `.ext`, the `.res.ext` and the netlist of the first session on the six cells of `cells/`.
-
-- Each `rnode` of the `.res.ext` carries a share of its net's coupling capacitance, and the shares of a net add up to the sum of its couplings in the `.ext`. The substrate capacitance of the `.ext` is in none of them.
-- A net that extresist splits (`killnode`) is written with its shares as capacitors to VSS, the substrate net, so its substrate capacitance is lost. On sg13g2_dfrbp_1 that is 1.52173 fF on a_324_432 and 3.548 fF over 11 nets.
-- A net that keeps its own node name (every port) has its substrate capacitance at that node, added to the node's share. Couplings between two such nets are also written as coupling capacitors, so they are counted twice.
-- A port node can carry negative shares. VDD of sg13g2_sdfbbp_1 is written with -0.08955 fF to VSS, and CLK of the same cell and VDD of sg13g2_dllrq_1 also have negative `rnode` lines.
-
-### Repair
-
-The netlist is repaired from the `.ext` and `.res.ext` of the same run before it is checked. The written capacitance must first be what the two files explain. On every net the sum of its capacitors must equal its node shares, plus its substrate capacitance where it keeps its own node name, plus the couplings written as such. A capacitor printed as 0 may hide up to 1 aF and any other up to 0.005 aF. Otherwise the command fails, and so does a net or coupling of one file that the netlist lacks.
-
-Every capacitor is then written afresh:
-
-- The substrate capacitance of a net is one capacitor to VSS. It stays at the node of the net's own name where ext2spice put it. Where extresist lost it, it goes to the driver-side node, which is the node on a transistor drain or source with the greatest summed w, ties by name. This is the root rule of the crunch for a net without an input or supply port. A lost net without a drain or source node fails.
-- Each coupling of the `.ext` is written between its two nets. On each net the couplings are spread over the nodes in proportion to their shares by the north-west corner rule (neighbours and nodes in name order), and the pieces of the two nets are paired by the same rule. Every node therefore keeps exactly the capacitance that extresist gave it, now as coupling, and a pair needs at most one capacitor more than it has pieces. Which neighbour sits at which node the files do not say.
-- A node whose shares add up to a negative value gets no coupling, and the net's couplings are spread over its other nodes.
-- Values are written as ext2spice prints them, in fF to five decimals and 0 below 1 aF. A capacitor of 0 is left out.
-
-### Check
-
-The repaired file is read back and compared with the reference. Grounded capacitance (to node 0 or to the substrate net) is compared net by net and coupling pair by pair, where a net of the written netlist is a connected component of its resistors named by its nodes (NET, NET.tK, NET.nK). A net or pair fails when the two differ by more than 1 % of the larger value or 0.05 fF, whichever is larger, and when it has capacitance on one side only. A capacitor of 0 F counts as absent. The command prints the totals of both sides, the counts and the largest difference.
-
-The bound reads "1 % or 0.05 fF" as the project reads every bound of that form (5 % or 2 ps on delays), so 0.05 fF is the floor for small nets. Read as the smaller of the two, the 0.05 fF term would bind only on nets above 5 fF, and no signal net of the six cells holds that much (RESET_B of sg13g2_dfrbp_1 is the largest at 4.2 fF). A first version took the smaller, and sg13g2_dfrbp_2 failed it on 0.5 aF (below).
-
-Magic prints capacitance to 0.00001 fF and prints a value below 1 aF as 0. The `.ext` holds 6 to 41 couplings per cell below 1 aF (sg13g2_sdfbbp_1 has 41, together 17 aF). The repair writes every value as ext2spice prints it, so the written netlist and the reference agree to the printed digit, and those couplings are left out of both.
-
-The two sessions do not extract the same substrate capacitance. With `extract do resistance`, a few nets have 0.5 aF more (1.0 aF on a_279_129 of sg13g2_dlhq_1). On a_613_127 of sg13g2_dfrbp_2 this is 38.09 aF against 37.59 aF, 1.3 % and 0.0005 fF, within the bound.
-
-| cell | nets | grounded before | coupling before | largest difference before | grounded after | coupling after | reference | check |
-|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 22 | 24.508 fF | 1.708 fF | 3.708 fF (VDD) | 5.140 fF | 11.455 fF | 5.139 + 11.455 fF | pass, 0.00051 fF |
-| sg13g2_dfrbp_2 | 22 | 26.428 fF | 2.140 fF | 4.398 fF (VDD) | 5.384 fF | 12.339 fF | 5.382 + 12.339 fF | pass, 0.00050 fF |
-| sg13g2_dfrbpq_1 | 21 | 23.750 fF | 1.563 fF | 3.591 fF (VDD) | 4.834 fF | 11.135 fF | 4.833 + 11.135 fF | pass, 0.00051 fF |
-| sg13g2_dlhq_1 | 14 | 14.217 fF | 0.406 fF | 2.129 fF (a_600_157) | 2.606 fF | 6.752 fF | 2.604 + 6.752 fF | pass, 0.00098 fF |
-| sg13g2_dllrq_1 | 16 | 11.260 fF | 0.457 fF | 1.838 fF (VDD) | 2.334 fF | 5.247 fF | 2.334 + 5.247 fF | pass, 0.00001 fF |
-| sg13g2_sdfbbp_1 | 34 | 32.871 fF | 1.948 fF | 5.119 fF (VDD) | 6.243 fF | 15.487 fF | 6.243 + 15.487 fF | pass, 0.00001 fF |
-
-The crunch needs no change, since its RC graph keeps a capacitor between two signal nets. The five repaired netlists crunch at 8 ps with fill-in 0.
+Setup, hold and clock-to-Q of sg13g2_dfrbp_1 and sg13g2_dlhq_1 on both extractions are in the report on the reference netlist at tt. Halving the rule takes 28.8 and 26.1 ps off the flop's setup at the nominal slews, about half of its shift from the plain netlist.
