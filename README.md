@@ -179,7 +179,7 @@ between two devices in series (such as `a_132_114` of sg13g2_dfrbp_1, source of 
 drain of the other), which has no wire, and the last check accepts them. Before it is checked, the
 netlist is repaired from Magic's `.ext` of the same run: the substrate capacitance that `extresist`
 drops is put back and every coupling between two nets is written as a coupling capacitor, where
-`extresist` had written it to ground on both nets. With the commit that brings the repair the six
+`extresist` had written it to ground on both nets. On the code of commit 5c212f9 (sg13g2_dfrbp_2 on aca75b7) the six
 cells of `cells/` extract as follows.
 
 | cell | nets | resistors | capacitors | substrate capacitance restored | coupling | size |
