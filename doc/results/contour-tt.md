@@ -97,6 +97,6 @@ The shift is not the wire resistance. We crunched the full extraction at τ = 10
 
 ## CI sample
 
-CI runs the clock-to-Q sample and the contour of sg13g2_dfrbp_1 (`make contour`), so the unseen-skew gate and the second measurement are in CI. The constraint tables are not: the 1,995 transients of sg13g2_dfrbp_1 alone come to 4,760 s of one core (793 s on six workers), which the budget of 2,400 transients does not hold beside the 1,026 of the sample, and which would take about 40 minutes on two cores. They run with `make library`, and design review row 20 stays open in `signoff/pending`.
+CI runs the clock-to-Q sample and the contour of sg13g2_dfrbp_1 (`make contour`), so the unseen-skew gate and the second measurement are in CI. The constraint tables are not: the 2,961 transients of sg13g2_dfrbp_1 alone exceed the budget of 2,400 transients beside the 1,029 of the sample. They run with `make library`, and design review row 20 stays open in `signoff/pending`.
 
-`bash .ci/run` on a clean clone of commit edb8e7c, with an empty HOME and two cores, ended in 968 s with `SIGNOFF PASS`. Its transients were 212 and 173 for clock-to-Q of sg13g2_dfrbp_1 and sg13g2_dlhq_1, 199 and 197 for their comparisons with the full netlists, and 118 and 127 for the contour of sg13g2_dfrbp_1 on the full and crunched netlists, 1,026 of the 2,400 allowed. Its contour gave the same figures as the run above to the digit printed.
+`bash .ci/run` on a clean clone of commit 9f0b23f, with an empty HOME and two cores, ended in 1,695 s with `SIGNOFF PASS`. Its transients were 212 and 173 for clock-to-Q of sg13g2_dfrbp_1 and sg13g2_dlhq_1, 200 and 199 for their comparisons with the full netlists, and 118 and 127 for the contour of sg13g2_dfrbp_1 on the full and crunched netlists, 1,029 of the 2,400 allowed. Its contour gave the same figures as the run above to the digit printed.

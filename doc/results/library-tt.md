@@ -68,7 +68,7 @@ Charge over swing at a 31 ps ramp, in fF:
 
 ## CI sample
 
-`bash .ci/run` on a clean clone of commit d331eab, with an empty HOME and restricted to two cores (`taskset -c 2,3`), passed in 1,074 s on 2026-12-20. It rebuilt sg13g2_dfrbp_1 and sg13g2_dlhq_1 from extraction in 385 transients, compared each with its full extraction at 8 ps in 396 more (781 in all, bound 2,400) and ended in `SIGNOFF PASS`: the rebuilt libraries match the committed samples, the kit median error is 3.31 % over 840 entries (sg13g2_dlhq_1 furthest at 4.11 %), arcs 37 of 37, and the three specification faults each fail `make crunch-cases` with their message (417 s for the three builds).
+`bash .ci/run` on a clean clone of commit 9f0b23f, with an empty HOME and restricted to two cores (`taskset -c 0,1`), passed in 1,695 s on 2026-12-21. It rebuilt sg13g2_dfrbp_1 and sg13g2_dlhq_1 from extraction, with the capacitance repair, in 385 transients, compared each with its full extraction at 8 ps in 399 more, traced the contour of sg13g2_dfrbp_1 in 245 (1,029 in all, bound 2,400) and ended in `SIGNOFF PASS`: the rebuilt libraries match the committed samples, the kit median error is 4.97 % over 840 entries (sg13g2_dlhq_1 furthest at 6.14 %), arcs 37 of 37, and the three specification faults each fail `make crunch-cases` with their message (494 s for the three builds).
 
 ## Not covered
 
