@@ -7,7 +7,6 @@ use anyhow::{anyhow, bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet, HashMap};
 use std::fmt::Write;
 use std::path::Path;
-use std::process::{Command, Stdio};
 
 const SCRIPT: &str = include_str!("../templates/magic/capacitance.tcl");
 
@@ -45,36 +44,8 @@ pub fn reference(magic: &Path, magicrc: &Path, kit: &Kit, cell: &str, run_folder
     let script = SCRIPT.replace("@GDS@", &gds.display().to_string()).replace("@CELL@", cell);
     std::fs::write(folder.join("capacitance.tcl"), script)?;
 
-    let log_path = folder.join("magic.log");
     let magicrc = std::path::absolute(magicrc)?;
-    let start = |fixed_layout: bool| -> Result<std::process::ExitStatus> {
-        let log = std::fs::File::create(&log_path)?;
-        let mut command = Command::new(magic);
-        command
-            .arg("-dnull")
-            .arg("-noconsole")
-            .arg("-rcfile")
-            .arg(&magicrc)
-            .arg("capacitance.tcl")
-            .current_dir(&folder)
-            .stdin(Stdio::null())
-            .stdout(log.try_clone()?)
-            .stderr(log);
-        if fixed_layout {
-            crate::extract::fix_address_layout(&mut command);
-        }
-        Ok(command.status()?)
-    };
-    let status = match start(true) {
-        Ok(status) => status,
-        Err(error) if crate::extract::refused_by_kernel(&error) => {
-            start(false).with_context(|| format!("starting {}", magic.display()))?
-        }
-        Err(error) => return Err(error.context(format!("starting {}", magic.display()))),
-    };
-    if !status.success() {
-        bail!("magic failed ({status}) on the reference of {cell}; its log is {}", log_path.display());
-    }
+    let log_path = crate::extract::run_magic(magic, &magicrc, &folder, "capacitance.tcl", &format!("the reference of {cell}"))?;
     let log = std::fs::read_to_string(&log_path).with_context(|| format!("reading {}", log_path.display()))?;
     check_reference_log(&log).with_context(|| format!("{cell}: Magic's log of the reference {}", log_path.display()))?;
 

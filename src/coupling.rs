@@ -9,7 +9,6 @@ use anyhow::{anyhow, bail, Context, Result};
 use std::fmt::Write as _;
 use std::ops::Range;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
 
 const SCRIPT: &str = include_str!("../templates/magic/coupling.tcl");
 
@@ -321,23 +320,7 @@ pub fn magic_coupling(magicrc: &Path, spacings: &[f64], folder: &Path) -> Result
     }
     std::fs::write(folder.join("coupling.tcl"), SCRIPT.replace("@PAIRS@", pairs.trim_end()))?;
 
-    let log_path = folder.join("magic.log");
-    let log = std::fs::File::create(&log_path)?;
-    let status = Command::new(&magic)
-        .arg("-dnull")
-        .arg("-noconsole")
-        .arg("-rcfile")
-        .arg(&magicrc)
-        .arg("coupling.tcl")
-        .current_dir(folder)
-        .stdin(Stdio::null())
-        .stdout(log.try_clone()?)
-        .stderr(log)
-        .status()
-        .with_context(|| format!("starting {}", magic.display()))?;
-    if !status.success() {
-        bail!("magic failed ({status}); its log is {}", log_path.display());
-    }
+    let log_path = crate::extract::run_magic(&magic, &magicrc, folder, "coupling.tcl", "the metal1 line pairs")?;
     let log = std::fs::read_to_string(&log_path).with_context(|| format!("reading {}", log_path.display()))?;
     check_coupling_log(&log, &names, spacings).with_context(|| format!("Magic's log {}", log_path.display()))?;
 

@@ -128,40 +128,8 @@ pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path, pre_layout: u8
     let script = SCRIPT.replace("@GDS@", &gds.display().to_string()).replace("@CELL@", cell);
     std::fs::write(folder.join("extract.tcl"), script)?;
 
-    let log_path = folder.join("magic.log");
     let magicrc = std::path::absolute(crate::coupling::magicrc(kit, metal1_sidewall_scale, &folder.join("tech"))?)?;
-    let start = |fixed_layout: bool| -> Result<std::process::ExitStatus> {
-        let log = std::fs::File::create(&log_path)?;
-        let mut command = Command::new(&magic);
-        command
-            .arg("-dnull")
-            .arg("-noconsole")
-            .arg("-rcfile")
-            .arg(&magicrc)
-            .arg("extract.tcl")
-            .current_dir(&folder)
-            .stdin(Stdio::null())
-            .stdout(log.try_clone()?)
-            .stderr(log);
-        if fixed_layout {
-            fix_address_layout(&mut command);
-        }
-        Ok(command.status()?)
-    };
-    let status = match start(true) {
-        Ok(status) => status,
-        Err(error) if refused_by_kernel(&error) => {
-            eprintln!(
-                "necrun: magic cannot run without address randomisation ({error:#}), so capacitor \
-                 values may differ in the last digit from run to run"
-            );
-            start(false).with_context(|| format!("starting {}", magic.display()))?
-        }
-        Err(error) => return Err(error.context(format!("starting {}", magic.display()))),
-    };
-    if !status.success() {
-        bail!("magic failed ({status}) on {cell}; its log is {}", log_path.display());
-    }
+    let log_path = run_magic(&magic, &magicrc, &folder, "extract.tcl", cell)?;
     let log = std::fs::read_to_string(&log_path).with_context(|| format!("reading {}", log_path.display()))?;
     let nets = check_magic_log(&log).with_context(|| format!("{cell}: Magic's log {}", log_path.display()))?;
     let raw_path = folder.join(format!("{cell}.spice"));
@@ -219,11 +187,50 @@ pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path, pre_layout: u8
     })
 }
 
+/// Runs Magic on SCRIPT in FOLDER with MAGICRC and its output in FOLDER/magic.log, whose path it
+/// returns; WHAT names the run in the message of a failed one.
+pub(crate) fn run_magic(magic: &Path, magicrc: &Path, folder: &Path, script: &str, what: &str) -> Result<PathBuf> {
+    let log_path = folder.join("magic.log");
+    let start = |fixed_layout: bool| -> Result<std::process::ExitStatus> {
+        let log = std::fs::File::create(&log_path)?;
+        let mut command = Command::new(magic);
+        command
+            .arg("-dnull")
+            .arg("-noconsole")
+            .arg("-rcfile")
+            .arg(magicrc)
+            .arg(script)
+            .current_dir(folder)
+            .stdin(Stdio::null())
+            .stdout(log.try_clone()?)
+            .stderr(log);
+        if fixed_layout {
+            fix_address_layout(&mut command);
+        }
+        Ok(command.status()?)
+    };
+    let status = match start(true) {
+        Ok(status) => status,
+        Err(error) if refused_by_kernel(&error) => {
+            eprintln!(
+                "necrun: magic cannot run without address randomisation ({error:#}), so capacitor \
+                 values may differ in the last digit from run to run"
+            );
+            start(false).with_context(|| format!("starting {}", magic.display()))?
+        }
+        Err(error) => return Err(error.context(format!("starting {}", magic.display()))),
+    };
+    if !status.success() {
+        bail!("magic failed ({status}) on {what}; its log is {}", log_path.display());
+    }
+    Ok(log_path)
+}
+
 /// Starts the program with address randomisation off.
 ///
 /// Magic sums coupling capacitance in an order taken from pointer hashes, so with
 /// randomised addresses the last digit of a node's capacitance changes from run to run.
-pub(crate) fn fix_address_layout(command: &mut Command) {
+fn fix_address_layout(command: &mut Command) {
     use std::ffi::{c_int, c_ulong};
     use std::os::unix::process::CommandExt;
 
@@ -246,7 +253,7 @@ pub(crate) fn fix_address_layout(command: &mut Command) {
 }
 
 /// A container may forbid the personality call (EPERM) or not know the flag (EINVAL).
-pub(crate) fn refused_by_kernel(error: &anyhow::Error) -> bool {
+fn refused_by_kernel(error: &anyhow::Error) -> bool {
     let code = error.downcast_ref::<std::io::Error>().and_then(|e| e.raw_os_error());
     matches!(code, Some(1 | 22))
 }
