@@ -22,7 +22,8 @@ names.
 
 `PDK_ROOT` must name the folder that holds `ihp-sg13g2`. `PDK` may be unset or `ihp-sg13g2`, and
 every command that reads the kit fails on any other value. `FLOW_HOME` names the flow folder of
-OpenROAD-flow-scripts, whose ihp-sg13g2 OpenRCX rules `necrun coupling` and its tests read. The Rust toolchain is the machine's
+OpenROAD-flow-scripts, whose ihp-sg13g2 OpenRCX rules `necrun coupling` and its tests read; `.ci/run`
+takes the machine's flow folder where it is unset. The Rust toolchain is the machine's
 (`RUSTUP_HOME=/root/.rustup`). Crates are fetched into `build/cargo`, and every build is `--locked`.
 CI runs `.ci/run`, which installs what is missing, calls `make test` and prints `signoff/pending`.
 
