@@ -65,6 +65,39 @@ pub struct Row {
     pub delay: Option<f64>,
     pub status: String,
     pub probes: usize,
+    /// probes that a bisection of the whole ray would take
+    pub cold: usize,
+}
+
+/// Transients spent on the traced rays of one netlist, beside a bisection of each whole ray
+#[derive(Debug, Clone, Copy, Default, PartialEq)]
+pub struct Spend {
+    pub rays: usize,
+    pub transients: usize,
+    pub cold: usize,
+}
+
+impl Spend {
+    pub fn add(&mut self, traced: &[Traced]) {
+        for t in traced {
+            self.rays += 1;
+            self.transients += t.transients;
+            self.cold += t.cold_transients();
+        }
+    }
+
+    /// Both captures share every transient, so a ray carries two contour points
+    pub fn line(&self, name: &str) -> String {
+        let per = |count: usize| count as f64 / self.rays.max(1) as f64;
+        format!(
+            "{name}: {} rays, {} transients, {:.1} a ray and {:.1} a contour point; a bisection of each whole ray from the anchor would take {:.1} a ray",
+            self.rays,
+            self.transients,
+            per(self.transients),
+            0.5 * per(self.transients),
+            per(self.cold)
+        )
+    }
 }
 
 fn rows(netlist: &str, state: usize, pairs: &[Pair], traced: &[Traced]) -> Vec<Row> {
@@ -88,6 +121,7 @@ fn rows(netlist: &str, state: usize, pairs: &[Pair], traced: &[Traced]) -> Vec<R
                 delay: ray.boundary().and(ray.pass_delay),
                 status,
                 probes: ray.probes,
+                cold: ray.cold_probes(),
             });
         }
     }
@@ -172,7 +206,7 @@ fn write_rows(path: &Path, cell: &Cell, targets: &[Target], rows: &[Row]) -> Res
     let mut csv = csv::Writer::from_path(path)?;
     let mut header = vec!["netlist".to_string(), "data".into(), "clock".into()];
     header.extend(state_columns(cell, targets));
-    header.extend(["capture", "data_edge", "angle", "setup_ps", "hold_ps", "setup_fail_ps", "hold_fail_ps", "delay_ps", "status", "probes"].map(String::from));
+    header.extend(["capture", "data_edge", "angle", "setup_ps", "hold_ps", "setup_fail_ps", "hold_fail_ps", "delay_ps", "status", "probes", "cold_probes"].map(String::from));
     csv.write_record(&header)?;
     for r in rows {
         let target = &targets[r.state];
@@ -191,6 +225,7 @@ fn write_rows(path: &Path, cell: &Cell, targets: &[Target], rows: &[Row]) -> Res
             r.delay.map(ps).unwrap_or_default(),
             r.status.clone(),
             r.probes.to_string(),
+            r.cold.to_string(),
         ]);
         csv.write_record(&record)?;
     }
@@ -292,6 +327,7 @@ fn both(root: &Path, args: &ContourArgs, targets: &[Target], outputs: &mut Outpu
     let mut second = None;
     let mut settings = None;
     let mut references = Vec::new();
+    let mut spends = [Spend::default(); 3];
     for (state, target) in targets.iter().enumerate() {
         let full = Tracer::for_target(&full_ctx, target.clone())?;
         let crunched = Tracer::for_target(&crunched_ctx, target.clone())?;
@@ -316,6 +352,9 @@ fn both(root: &Path, args: &ContourArgs, targets: &[Target], outputs: &mut Outpu
             })
             .collect();
         crunched.trace(&crunched_pairs, &mut halfway)?;
+        spends[0].add(&full_rays);
+        spends[1].add(&crunched_rays);
+        spends[2].add(&halfway);
         let frame = &full_pairs[0].frame;
         let mut probes = Vec::new();
         let mut unseen = Vec::new();
@@ -366,6 +405,9 @@ fn both(root: &Path, args: &ContourArgs, targets: &[Target], outputs: &mut Outpu
 
     let counts = (full_ctx.engine.transient_count(), crunched_ctx.engine.transient_count());
     let mut summary = summary(&full_ctx, &settings, nominal, targets, &references, &all, &judged, counts);
+    for (spend, name) in spends.iter().zip(["traced rays of the full netlist", "traced rays of the crunched netlist, from brackets around the full boundary", "halfway rays of the crunched netlist"]) {
+        let _ = writeln!(summary, "{}", spend.line(name));
+    }
     let _ = writeln!(summary, "{}", second.line("on the crunched netlist"));
     outputs.write("summary.txt", &summary)?;
     outputs.note(summary.clone());
@@ -405,8 +447,10 @@ fn alone(root: &Path, args: &ContourArgs, kind: &str, path: &Path, targets: &[Ta
     let mut all = Vec::new();
     let mut references = Vec::new();
     let mut second = None;
+    let mut spend = Spend::default();
     for (state, tracer) in tracers.iter().enumerate() {
         let (pairs, rays) = trace_nominal(tracer, nominal, None)?;
+        spend.add(&rays);
         references.push((pairs[0], pairs[0]));
         if state == 0 {
             second = Some(second_measurement(tracer, &pairs[0], &rays[0])?);
@@ -420,7 +464,7 @@ fn alone(root: &Path, args: &ContourArgs, kind: &str, path: &Path, targets: &[Ta
         bail!("{} rays have no boundary:\n  {}", open.len(), list.join("\n  "));
     }
     if args.nominal {
-        return nominal_only(root, &ctx, kind, targets, &references, &all, &second, outputs);
+        return nominal_only(root, &ctx, kind, targets, &references, &all, &second, spend, outputs);
     }
 
     // CONSTRAINT TABLES
@@ -447,7 +491,9 @@ fn alone(root: &Path, args: &ContourArgs, kind: &str, path: &Path, targets: &[Ta
             }
         }
     }
+    let _ = writeln!(text, "{}", spend.line("traced rays of the nominal contour"));
     let _ = writeln!(text, "constraint tables on {} data x {} clock slews, the worst side state at every point", tables.data_slews.len(), tables.clock_slews.len());
+    let _ = writeln!(text, "{}", pair_spend_line(&tables.solved, targets.len()));
     let worst = offgrid::worst(&tables.offgrid).cloned();
     let offgrid_pass = tables.offgrid.iter().all(Miss::passes);
     let unit_ps = ctx.time_unit() * 1e12;
@@ -489,6 +535,19 @@ fn alone(root: &Path, args: &ContourArgs, kind: &str, path: &Path, targets: &[Ta
     Ok(())
 }
 
+/// Transients of the constraint tables a slew pair, beside the anchor and a bisection of both whole rays
+pub fn pair_spend_line(solved: &[constraint::Solved], states: usize) -> String {
+    let transients: usize = solved.iter().map(|s| s.transients).sum();
+    let cold: usize = solved.iter().map(|s| s.cold).sum();
+    let per = |count: usize| count as f64 / solved.len().max(1) as f64;
+    format!(
+        "constraint slew pairs {} in {states} side states: {transients} transients, {:.1} a pair; the anchor and a bisection of both whole rays would take {:.1} a pair",
+        solved.len(),
+        per(transients),
+        per(cold)
+    )
+}
+
 /// The kit's four tables of a data pin against a clock
 fn liberty_kit_tables(ctx: &Context, data: &str, clock: &str) -> Result<[Table; 4]> {
     let types = Kind::of(&ctx.cell)?.timing_types();
@@ -498,7 +557,7 @@ fn liberty_kit_tables(ctx: &Context, data: &str, clock: &str) -> Result<[Table; 
 /// The outputs of a nominal contour traced alone: its rays, clock-to-Q at the reference and the
 /// second measurement, without tables
 #[allow(clippy::too_many_arguments)]
-fn nominal_only(root: &Path, ctx: &Context, kind: &str, targets: &[Target], references: &[(Pair, Pair)], all: &[Row], second: &SecondMeasurement, outputs: &mut Outputs) -> Result<()> {
+fn nominal_only(root: &Path, ctx: &Context, kind: &str, targets: &[Target], references: &[(Pair, Pair)], all: &[Row], second: &SecondMeasurement, spend: Spend, outputs: &mut Outputs) -> Result<()> {
     let cell = &ctx.cell;
     let settings = Settings::of(ctx)?;
     let nominal = ctx.header.delay_index_1[NOMINAL.0];
@@ -516,6 +575,7 @@ fn nominal_only(root: &Path, ctx: &Context, kind: &str, targets: &[Target], refe
         let (setup, hold) = row.skews.map(|s| (ps(s.setup), ps(s.hold))).unwrap_or_default();
         let _ = writeln!(text, "{:<6} {:<8} {:>7.2} {:>10} {:>10} {:>7}", row.state + 1, CAPTURES[row.capture], row.angle, setup, hold, row.probes);
     }
+    let _ = writeln!(text, "{}", spend.line("traced rays"));
     let _ = writeln!(text, "{}", second.line("in state 1"));
     let _ = writeln!(text, "transients: {count}");
     outputs.write("summary.txt", &text)?;
@@ -792,7 +852,16 @@ mod tests {
     use super::*;
 
     fn row(netlist: &str, capture: usize, angle: f64, setup: f64, hold: f64) -> Row {
-        Row { netlist: netlist.into(), state: 0, capture, angle, skews: Some(Skews { setup, hold }), beyond: None, delay: None, status: "bracketed".into(), probes: 1 }
+        Row { netlist: netlist.into(), state: 0, capture, angle, skews: Some(Skews { setup, hold }), beyond: None, delay: None, status: "bracketed".into(), probes: 1, cold: 15 }
+    }
+
+    #[test]
+    fn spend_per_ray_and_point_beside_the_whole_ray() {
+        let spend = Spend { rays: 4, transients: 30, cold: 60 };
+        let line = spend.line("full");
+        assert!(line.contains("4 rays, 30 transients, 7.5 a ray and 3.8 a contour point"), "{line}");
+        assert!(line.ends_with("would take 15.0 a ray"), "{line}");
+        assert!(Spend::default().line("none").contains("0.0 a ray"));
     }
 
     fn second(necrun: f64, pass: f64, fail: Option<f64>) -> SecondMeasurement {

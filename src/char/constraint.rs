@@ -121,6 +121,11 @@ impl Traced {
         Traced { pair, angle, rays: [rays[0].clone(), rays[1].clone()], transients: 0 }
     }
 
+    /// Transients that a bisection of both whole rays would take, both captures sharing each
+    pub fn cold_transients(&self) -> usize {
+        self.rays[0].cold_probes().max(self.rays[1].cold_probes())
+    }
+
     /// Setup and hold at the passing end of a capture's bracket
     pub fn boundary(&self, pairs: &[Pair], capture: usize) -> Option<Skews> {
         self.rays[capture].boundary().map(|r| skews(&pairs[self.pair].frame, self.angle, r))
@@ -350,6 +355,8 @@ pub struct Solved {
     pub beyond: [f64; 4],
     /// transients of this pair, its anchor included
     pub transients: usize,
+    /// transients that the anchor and a bisection of both whole rays would take
+    pub cold: usize,
 }
 
 impl Solved {
@@ -384,6 +391,7 @@ impl Solved {
             hold: max(self.hold, other.hold),
             beyond,
             transients: self.transients + other.transients,
+            cold: self.cold + other.cold,
         }
     }
 }
@@ -533,6 +541,7 @@ fn assemble(cell: &str, pairs: &[Pair], traced: &[Traced], unit: f64) -> Result<
             hold: [figures[2], figures[3]],
             beyond,
             transients: 1 + setup.transients + hold.transients,
+            cold: 1 + setup.cold_transients() + hold.cold_transients(),
         });
     }
     Ok(out)

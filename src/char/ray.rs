@@ -174,6 +174,17 @@ impl Ray {
     pub fn boundary(&self) -> Option<f64> {
         (self.status == Some(Status::Bracketed)).then_some(self.pass)
     }
+
+    /// Probes that a bisection of this whole ray from the anchor would take, with no prediction
+    pub fn cold_probes(&self) -> usize {
+        cold_probes(self.length, self.precision)
+    }
+}
+
+/// The far end and the bisection steps of a whole ray of `length` bisected to `precision`
+pub fn cold_probes(length: f64, precision: f64) -> usize {
+    let steps = if length <= precision { 0 } else { (length / precision).log2().ceil() as usize };
+    1 + steps
 }
 
 #[cfg(test)]
@@ -215,6 +226,16 @@ mod tests {
         assert!(ray.fail.unwrap() - boundary <= 0.1e-12);
         assert_eq!(ray.steps, Some(14), "1.3 ns to 0.1 ps is 13 000, under 2^14");
         assert_eq!(ray.probes, 15, "the far end and 14 steps");
+        assert_eq!(ray.cold_probes(), 15);
+    }
+
+    #[test]
+    fn cold_count_matches_a_whole_ray_just_past_each_power_of_two() {
+        for (length, probes) in [(0.8e-12, 4), (0.80001e-12, 5), (0.1e-12, 1), (0.05e-12, 1), (1.6e-12, 5), (1.60001e-12, 6)] {
+            assert_eq!(cold_probes(length, 0.1e-12), probes, "{length:e}");
+            let traced = trace(Ray::new(length, 0.1e-12, 1.0, None), 0.43 * length, None);
+            assert_eq!(traced.probes, probes, "{length:e}");
+        }
     }
 
     #[test]
