@@ -87,7 +87,52 @@ impl Target {
         if !data_pins.contains(&data) {
             bail!("{data} is not a data pin of {} (its data pins are {})", cell.name, data_pins.join(", "));
         }
-        Ok(states::data_states(cell, data)?.into_iter().map(|state| Target { clock: clock.to_string(), state }).collect())
+        Target::sensitised(cell, data, clock, None)
+    }
+
+    /// The side states of a data pin in which it moves Q with every asynchronous pin deasserted,
+    /// narrowed by an arc's `when`. States with a clear or preset asserted, or that the `when`
+    /// excludes at either level of the data pin, are dropped; a pin left with no state fails.
+    pub fn sensitised(cell: &Cell, data: &str, clock: &str, when: Option<&str>) -> Result<Vec<Target>> {
+        let when = when.map(states::Expr::parse).transpose()?;
+        if let Some(expr) = &when {
+            if expr.pins().iter().any(|p| p == clock) {
+                bail!("a when of a setup-hold arc of {} names its clock {clock}", cell.name);
+            }
+        }
+        let asynchronous: Vec<states::Expr> = [&cell.state.clear, &cell.state.preset].into_iter().flatten().map(|f| states::Expr::parse(f)).collect::<Result<_>>()?;
+        let mut targets = Vec::new();
+        for state in states::data_states(cell, data)? {
+            let target = Target { clock: clock.to_string(), state };
+            if !target.holds(cell, &asynchronous, false)? {
+                continue;
+            }
+            if let Some(expr) = &when {
+                if !target.holds(cell, std::slice::from_ref(expr), true)? {
+                    continue;
+                }
+            }
+            targets.push(target);
+        }
+        if targets.is_empty() {
+            let allowed = if when.is_some() { " that the when allows" } else { "" };
+            bail!("{data} of {} has no side state{allowed} with its clear and preset deasserted", cell.name);
+        }
+        Ok(targets)
+    }
+
+    /// Whether every function takes `value` at the side levels, with the data pin at either level
+    fn holds(&self, cell: &Cell, functions: &[states::Expr], value: bool) -> Result<bool> {
+        let mut levels: std::collections::BTreeMap<String, bool> = self.side_levels(cell).into_iter().collect();
+        for expr in functions {
+            for moving in [false, true] {
+                levels.insert(self.data().to_string(), moving);
+                if expr.eval(&levels)? != value {
+                    return Ok(false);
+                }
+            }
+        }
+        Ok(true)
     }
 
     /// The cell's data pin against its clock or enable, which must have exactly one side state
@@ -375,6 +420,63 @@ pub fn measure(waves: &Waves, target: &Target, output: &str, frame: &Frame, thre
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn cell(name: &str) -> Cell {
+        Cell::by_name(std::path::Path::new(env!("CARGO_MANIFEST_DIR")), name).unwrap()
+    }
+
+    #[test]
+    fn sensitised_states_keep_clear_and_preset_deasserted() {
+        let scan = cell("sg13g2_sdfbbp_1");
+        for (pin, count) in [("D", 2), ("SCD", 2), ("SCE", 2)] {
+            let targets = Target::all(&scan, pin, "CLK").unwrap();
+            assert_eq!(targets.len(), count, "{pin}");
+            for target in &targets {
+                let levels = target.side_levels(&scan);
+                assert!(levels.contains(&("RESET_B".to_string(), true)) && levels.contains(&("SET_B".to_string(), true)), "{pin}: {levels:?}");
+            }
+        }
+        let latch = cell("sg13g2_dllrq_1");
+        let targets = Target::all(&latch, "D", "GATE_N").unwrap();
+        assert_eq!(targets.len(), 1);
+        assert_eq!(targets[0].side_levels(&latch), [("RESET_B".to_string(), true)]);
+
+        // a preset held asserted leaves the scan flop's pins with no state to trace
+        let mut preset = scan.clone();
+        preset.held.insert("SET_B".into(), 0);
+        assert!(Target::all(&preset, "D", "CLK").unwrap_err().to_string().contains("clear and preset deasserted"));
+
+        // a clear the bench does not release stays at its held level
+        let mut clear = latch.clone();
+        clear.state.clear = Some("(!RESET_B)".into());
+        assert_eq!(Target::all(&clear, "D", "GATE_N").unwrap().len(), 1);
+        clear.held.insert("RESET_B".into(), 0);
+        assert!(Target::all(&clear, "D", "GATE_N").is_err());
+
+        let mut garbled = latch.clone();
+        garbled.state.clear = Some("!RESET_B&".into());
+        assert!(Target::all(&garbled, "D", "GATE_N").is_err());
+    }
+
+    #[test]
+    fn when_narrows_the_sensitised_states() {
+        let scan = cell("sg13g2_sdfbbp_1");
+        let labels = |pin: &str, when: &str| Target::sensitised(&scan, pin, "CLK", Some(when)).map(|targets| targets.iter().map(Target::label).collect::<Vec<_>>());
+        assert_eq!(labels("D", "RESET_B * !SCE * SET_B").unwrap(), ["D@SCD=0,SCE=0", "D@SCD=1,SCE=0"]);
+        assert_eq!(labels("D", "!SCE&SCD").unwrap(), ["D@SCD=1,SCE=0"]);
+        assert_eq!(labels("SCE", "D").unwrap(), ["!SCE@D=1,SCD=0"]);
+
+        // D with SCE selecting SCD, and SCE with D equal to SCD, never move Q
+        assert!(labels("D", "SCE").unwrap_err().to_string().contains("that the when allows"));
+        assert!(labels("SCE", "D&SCD").is_err());
+        assert!(labels("D", "!RESET_B").is_err());
+        assert!(labels("D", "SCE+").is_err());
+        assert!(labels("D", "!CLK * !SCE").unwrap_err().to_string().contains("names its clock"));
+
+        let latch = cell("sg13g2_dllrq_1");
+        assert_eq!(Target::sensitised(&latch, "D", "GATE_N", Some("RESET_B")).unwrap().len(), 1);
+        assert!(Target::sensitised(&latch, "D", "GATE_N", Some("!RESET_B")).is_err());
+    }
 
     const VDD: f64 = 1.2;
     const P: f64 = 0.10;
