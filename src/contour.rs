@@ -233,8 +233,10 @@ fn write_rows(path: &Path, cell: &Cell, targets: &[Target], rows: &[Row]) -> Res
     Ok(())
 }
 
-fn context(root: &Path, args: &ContourArgs, label: &str, path: &Path) -> Result<Context> {
-    let job = format!("contour-{}-{}-{label}", args.cell, args.corner);
+/// One run folder a command and pin: the pair of netlists, a netlist alone and the kit's plain
+/// netlist on the kit's index each have their own, so that two of them can run at once
+fn context(root: &Path, args: &ContourArgs, data: &str, label: &str, mode: &str, path: &Path) -> Result<Context> {
+    let job = format!("contour-{}-{}-{data}-{label}-{mode}", args.cell, args.corner);
     Context::at_netlist(root, &args.cell, &args.corner, label, path, &job, args.workers, args.retry_failed)
 }
 
@@ -319,8 +321,9 @@ fn trace_nominal(tracer: &Tracer, nominal: f64, around: Option<&[Traced]>) -> Re
 /// The full and crunched netlists traced in every side state, and the full netlist judged on
 /// either side of the crunched boundary on the halfway rays
 fn both(root: &Path, args: &ContourArgs, targets: &[Target], outputs: &mut Outputs) -> Result<()> {
-    let full_ctx = context(root, args, "full", &run::netlist_path(root, &args.cell, "full")?)?;
-    let crunched_ctx = context(root, args, "crunched", &run::netlist_path(root, &args.cell, "crunched")?)?;
+    let data = targets[0].data();
+    let full_ctx = context(root, args, data, "full", "pair", &run::netlist_path(root, &args.cell, "full")?)?;
+    let crunched_ctx = context(root, args, data, "crunched", "pair", &run::netlist_path(root, &args.cell, "crunched")?)?;
     let nominal = full_ctx.header.delay_index_1[NOMINAL.0];
     let mut all = Vec::new();
     let mut judged = Vec::new();
@@ -435,7 +438,7 @@ fn both(root: &Path, args: &ContourArgs, targets: &[Target], outputs: &mut Outpu
 /// One netlist traced in every side state at the nominal slews, its constraint tables (the worst
 /// state at every point) with their off-grid check, and the Liberty of that pin
 fn alone(root: &Path, args: &ContourArgs, kind: &str, path: &Path, targets: &[Target], outputs: &mut Outputs) -> Result<()> {
-    let mut ctx = context(root, args, kind, path)?;
+    let mut ctx = context(root, args, targets[0].data(), kind, if args.nominal { "nominal" } else { "tables" }, path)?;
     if let Some(rays) = args.rays {
         ctx.method.contour.rays = rays;
     }
@@ -786,7 +789,7 @@ fn crunched_on(ctx: &Context, root: &Path, data: &str, kit: &[Table; 4]) -> Resu
 
 /// The plain netlist on the kit's constraint index, against the kit, with the extraction's shift beside it
 fn plain(root: &Path, args: &ContourArgs, targets: &[Target], outputs: &mut Outputs) -> Result<()> {
-    let ctx = context(root, args, "plain", &run::netlist_path(root, &args.cell, "plain")?)?;
+    let ctx = context(root, args, targets[0].data(), "plain", "kit", &run::netlist_path(root, &args.cell, "plain")?)?;
     let tracers: Vec<Tracer> = targets.iter().map(|t| Tracer::for_target(&ctx, t.clone())).collect::<Result<_>>()?;
     let (data_pin, clock_pin) = (targets[0].data(), targets[0].clock.as_str());
     let reference = liberty_kit_tables(&ctx, data_pin, clock_pin)?;
