@@ -375,6 +375,10 @@ pub fn measure(waves: &Waves, target: &Target, output: &str, frame: &Frame, thre
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::config::Corner;
+    use crate::kit::Kit;
+    use crate::spice::SolverOptions;
+    use std::path::{Path, PathBuf};
 
     const VDD: f64 = 1.2;
     const P: f64 = 0.10;
@@ -550,6 +554,67 @@ mod tests {
         let early = Skews { setup: f.anchor, hold: -100e-12 };
         let (rise, _) = judge(early, f.anchor_skews());
         assert!(matches!(rise, Verdict::Fail(ref r) if r.contains("back")), "{rise:?}");
+    }
+
+
+    // DECK CASES
+
+    /// Setup-hold decks of the committed cases: the plain flop at its anchor and at other skews,
+    /// both latches, and every side state of the scan flop's data pins
+    fn deck_cases() -> Vec<(String, String)> {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let kit = Kit { root: PathBuf::from("pdk/ihp-sg13g2") };
+        let corner = Corner { name: "tt".into(), section: "mos_tt".into(), vdd: VDD, temperature: 25.0, liberty: String::new() };
+        let solver = SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step_ratio: 1.0 };
+        let ports = |list: &str| list.split_whitespace().map(str::to_string).collect::<Vec<_>>();
+        let cells = [
+            ("sg13g2_dfrbp_1", ports("Q Q_N CLK D RESET_B VDD VSS"), vec!["D"]),
+            ("sg13g2_dlhq_1", ports("Q D GATE VDD VSS"), vec!["D"]),
+            ("sg13g2_dllrq_1", ports("Q D GATE_N RESET_B VDD VSS"), vec!["D"]),
+            ("sg13g2_sdfbbp_1", ports("Q Q_N CLK D RESET_B SCD SCE SET_B VDD VSS"), vec!["D", "SCD", "SCE"]),
+        ];
+        let mut out = Vec::new();
+        for (name, ports, data_pins) in cells {
+            let cell = Cell::by_name(root, name).unwrap();
+            let kind = Kind::of(&cell).unwrap();
+            let clock = cell.clock_pin().unwrap().name.clone();
+            let netlist = PathBuf::from(format!("netlist/{name}.spice"));
+            let frame = frame(kind, &thresholds(), VDD, 18.6e-12, 96.6e-12, 23.4e-15, 0.5e-9, P);
+            for data in data_pins {
+                let targets = Target::all(&cell, data, &clock).unwrap();
+                let several = targets.len() > 1;
+                for (index, target) in targets.iter().enumerate() {
+                    let title = match target.label() {
+                        label if label.is_empty() => format!("setup and hold of {name} at {data}, observed at Q"),
+                        label => format!("setup and hold of {name} at {data} in {label}, observed at Q"),
+                    };
+                    let deck = Deck::new(&title, &kit, &corner, &netlist, &solver);
+                    let bench = bench(&cell, &ports, deck, "key".into(), "tt", VDD, "Q", target, &frame, 23.4e-15).unwrap();
+                    let short = name.trim_start_matches("sg13g2_");
+                    let file = if several { format!("setuphold_{short}_{data}_{}.cir", index + 1) } else { format!("setuphold_{short}.cir") };
+                    out.push((file, bench.deck));
+                }
+            }
+            if name == "sg13g2_dfrbp_1" {
+                let target = Target::of_cell(&cell).unwrap();
+                let deck = Deck::new("setup of sg13g2_dfrbp_1 at D, measured twice", &kit, &corner, &netlist, &solver);
+                let rise = Skews { setup: 41.2e-12, hold: -13.5e-12 };
+                let bench = bench_at(&cell, &ports, deck, "key".into(), "tt", VDD, "Q", &target, &frame, 23.4e-15, rise, frame.anchor_skews()).unwrap();
+                out.push(("setuphold_dfrbp_1_skewed.cir".into(), bench.deck));
+            }
+        }
+        out
+    }
+
+    #[test]
+    fn decks_match_the_committed_cases() {
+        let cases = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases");
+        let built = deck_cases();
+        assert_eq!(built.len(), 10);
+        for (file, text) in built {
+            let committed = std::fs::read_to_string(cases.join(&file)).unwrap();
+            assert_eq!(text, committed, "{file}");
+        }
     }
 
     #[test]

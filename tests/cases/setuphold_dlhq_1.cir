@@ -1,0 +1,12 @@
+setup and hold of sg13g2_dlhq_1 at D, observed at Q
+.lib pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include netlist/sg13g2_dlhq_1.spice
+.options itl1=100 itl2=50 itl4=10 reltol=0.001 method=gear minbreak=1e-15
+.temp 25
+vvdd vdd 0 1.2e0
+vvss vss 0 0e0
+vgate gate 0 pulse(1.2e0 0e0 1.1985e-9 1.61e-10 1.61e-10 1.30116e-9 2.40216e-9)
+vd d 0 pwl(0e0 0e0 7.155e-10 0e0 7.465e-10 1.2e0 1.8115e-9 1.2e0 1.8425e-9 0e0 2.92166e-9 0e0 2.95266e-9 1.2e0 5.51982e-9 1.2e0 5.55082e-9 0e0 6.61582e-9 0e0 6.64682e-9 1.2e0 7.54548e-9 1.2e0)
+xdut q d gate vdd vss sg13g2_dlhq_1
+cload q 0 2.34e-14
+.end
