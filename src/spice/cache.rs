@@ -25,7 +25,8 @@ pub struct KeyParts<'a> {
 /// SHA-256 of the deck after alteration (deck lines, the text of the files it includes, alter
 /// commands, tran line), the
 /// vectors read, the corner, the measurement name and the ngspice version. Every part
-/// is length-prefixed, so no two different inputs hash the same text.
+/// is length-prefixed, so no two different inputs hash the same text. Comment lines of the deck
+/// are left out, its title is not.
 pub fn key(parts: &KeyParts) -> String {
     let mut hasher = Sha256::new();
     let mut field = |label: &str, text: &str| {
@@ -33,7 +34,7 @@ pub fn key(parts: &KeyParts) -> String {
         hasher.update(text.as_bytes());
         hasher.update(b"\n");
     };
-    for line in parts.deck {
+    for line in counted(parts.deck) {
         field("deck", line);
     }
     field("included", parts.included);
@@ -74,14 +75,19 @@ pub fn included_digest(lines: &[String]) -> Result<String, String> {
     Ok(hasher.finalize().iter().map(|byte| format!("{byte:02x}")).collect())
 }
 
-/// SHA-256 of deck lines alone, which tells one loaded bench from another
+/// SHA-256 of deck lines alone, comments left out, which tells one loaded bench from another
 pub fn digest(lines: &[String]) -> String {
     let mut hasher = Sha256::new();
-    for line in lines {
+    for line in counted(lines) {
         hasher.update(line.as_bytes());
         hasher.update(b"\n");
     }
     hasher.finalize().iter().map(|byte| format!("{byte:02x}")).collect()
+}
+
+/// The deck lines that decide a result: the title, then every line that is no comment
+fn counted(lines: &[String]) -> impl Iterator<Item = &String> {
+    lines.iter().enumerate().filter(|(index, line)| *index == 0 || !line.trim_start().starts_with('*')).map(|(_, line)| line)
 }
 
 pub enum Lookup<R> {
@@ -172,6 +178,46 @@ mod tests {
         let mut changed = parts(&deck, &alters, &vectors);
         changed.models = "1m";
         assert_ne!(base, key(&changed));
+    }
+
+    #[test]
+    fn comment_lines_leave_the_key_and_digest_alone() {
+        let lines = |list: &[&str]| list.iter().map(|line| line.to_string()).collect::<Vec<_>>();
+        let none: Vec<String> = Vec::new();
+        let deck = lines(&["title", "r1 a 0 1k", "c1 a 0 1p"]);
+        let base = key(&parts(&deck, &none, &none));
+        for commented in [
+            lines(&["title", "* LOAD", "r1 a 0 1k", "c1 a 0 1p"]),
+            lines(&["title", "r1 a 0 1k", "   * indented note", "c1 a 0 1p"]),
+            lines(&["title", "r1 a 0 1k", "c1 a 0 1p", "*"]),
+        ] {
+            assert_eq!(key(&parts(&commented, &none, &none)), base, "{commented:?}");
+            assert_eq!(digest(&commented), digest(&deck), "{commented:?}");
+        }
+
+        // a changed title, element, blank line or inline star is no comment line
+        for changed in [
+            lines(&["* title", "r1 a 0 1k", "c1 a 0 1p"]),
+            lines(&["title", "r1 a 0 2k", "c1 a 0 1p"]),
+            lines(&["title", "r1 a 0 1k", "", "c1 a 0 1p"]),
+            lines(&["title", "r1 a 0 1k", "c1 a 0 1p *"]),
+            lines(&["title", "c1 a 0 1p", "r1 a 0 1k"]),
+        ] {
+            assert_ne!(key(&parts(&changed, &none, &none)), base, "{changed:?}");
+            assert_ne!(digest(&changed), digest(&deck), "{changed:?}");
+        }
+    }
+
+    #[test]
+    fn key_keeps_its_format() {
+        // SHA-256 of the length-prefixed fields as hashed before comment lines were left out
+        let alters = vec!["alter r1 2k".to_string()];
+        let vectors = vec!["v(a)".to_string()];
+        let expected = "20a5ea37ff063dd3adec82200edac86e517c457bbf0738806b7fd97991fecf58";
+        let plain = vec!["title".to_string(), "r1 a 0 1k".to_string()];
+        assert_eq!(key(&parts(&plain, &alters, &vectors)), expected);
+        let commented = vec!["title".to_string(), "* LOAD".to_string(), "r1 a 0 1k".to_string()];
+        assert_eq!(key(&parts(&commented, &alters, &vectors)), expected);
     }
 
     #[test]
