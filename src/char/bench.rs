@@ -2,8 +2,10 @@
 
 use crate::config::Corner;
 use crate::kit::Kit;
+use crate::spice::SolverOptions;
+use anyhow::{bail, Result};
 use std::fmt::Write as _;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 /// Thresholds of the library header, as fractions of the supply
 #[derive(Debug, Clone, Copy)]
@@ -82,35 +84,86 @@ pub fn g(value: f64) -> String {
     format!("{value:e}")
 }
 
-/// The top of every bench: title, models, netlist, options, temperature, supplies and the cell instance.
+/// The top of every bench (title, models, netlist, options and temperature), then the lines the bench adds
 pub struct Deck {
-    pub text: String,
+    pub title: String,
+    pub models: PathBuf,
+    pub section: String,
+    pub netlist: PathBuf,
+    pub solver: SolverOptions,
+    pub temperature: f64,
+    body: String,
 }
 
 impl Deck {
-    pub fn new(title: &str, kit: &Kit, corner: &Corner, netlist: &Path, solver: &crate::spice::SolverOptions) -> Deck {
+    pub fn new(title: &str, kit: &Kit, corner: &Corner, netlist: &Path, solver: &SolverOptions) -> Deck {
+        Deck {
+            title: title.to_string(),
+            models: kit.mos_corner_lib(),
+            section: corner.section.clone(),
+            netlist: netlist.to_path_buf(),
+            solver: solver.clone(),
+            temperature: corner.temperature,
+            body: String::new(),
+        }
+    }
+
+    pub fn line(&mut self, line: &str) {
+        self.body.push_str(line);
+        self.body.push('\n');
+    }
+
+    /// True while no bench line has been added
+    pub fn is_bare(&self) -> bool {
+        self.body.is_empty()
+    }
+
+    pub fn finish(self) -> String {
+        let solver = &self.solver;
         let mut text = String::new();
-        let _ = writeln!(text, "{title}");
-        let _ = writeln!(text, ".lib {} {}", kit.mos_corner_lib().display(), corner.section);
-        let _ = writeln!(text, ".include {}", netlist.display());
+        let _ = writeln!(text, "{}", self.title);
+        let _ = writeln!(text, ".lib {} {}", self.models.display(), self.section);
+        let _ = writeln!(text, ".include {}", self.netlist.display());
         let _ = writeln!(
             text,
             ".options itl1={} itl2={} itl4={} reltol={} method={} minbreak={:e}",
             solver.itl1, solver.itl2, solver.itl4, solver.reltol, solver.method, solver.minbreak
         );
-        let _ = writeln!(text, ".temp {}", corner.temperature);
-        Deck { text }
+        let _ = writeln!(text, ".temp {}", self.temperature);
+        text.push_str(&self.body);
+        text.push_str(".end\n");
+        text
     }
+}
 
-    pub fn line(&mut self, line: &str) {
-        self.text.push_str(line);
-        self.text.push('\n');
+/// A template with every @NAME@ field replaced in one pass, so that a filled value is never read
+/// as a field. A field without a value, a value without a field and an unclosed field all fail.
+pub fn fill(template: &str, values: &[(&str, String)]) -> Result<String> {
+    let mut text = String::with_capacity(template.len());
+    let mut used = vec![false; values.len()];
+    let mut rest = template;
+    while let Some(open) = rest.find('@') {
+        text.push_str(&rest[..open]);
+        let after = &rest[open + 1..];
+        let Some(close) = after.find('@') else {
+            bail!("unclosed field in the template: {}", rest[open..].lines().next().unwrap_or(""));
+        };
+        let name = &after[..close];
+        if name.is_empty() || !name.chars().all(|c| c.is_ascii_uppercase() || c.is_ascii_digit() || c == '_') {
+            bail!("template field @{name}@ is not an upper-case name");
+        }
+        let Some(index) = values.iter().position(|(field, _)| *field == name) else {
+            bail!("template field @{name}@ has no value");
+        };
+        text.push_str(&values[index].1);
+        used[index] = true;
+        rest = &after[close + 1..];
     }
-
-    pub fn finish(mut self) -> String {
-        self.text.push_str(".end\n");
-        self.text
+    text.push_str(rest);
+    if let Some(((field, _), _)) = values.iter().zip(&used).find(|(_, used)| !**used) {
+        bail!("the template has no field @{field}@");
     }
+    Ok(text)
 }
 
 /// The instance line of a cell whose ports are `ports`, each port on the node of its lower-case name
@@ -124,11 +177,11 @@ pub fn node(pin: &str) -> String {
 }
 
 /// Ports of one subcircuit of a netlist file, read with the project's SPICE reader
-pub fn subckt_ports(netlist: &Path, cell: &str) -> anyhow::Result<Vec<String>> {
+pub fn subckt_ports(netlist: &Path, cell: &str) -> Result<Vec<String>> {
     let parsed = crate::netlist::parse_file(netlist)?;
     match parsed.subckt(cell) {
         Some(subckt) => Ok(subckt.ports.clone()),
-        None => anyhow::bail!("{} has no subcircuit {cell}", netlist.display()),
+        None => bail!("{} has no subcircuit {cell}", netlist.display()),
     }
 }
 
@@ -158,6 +211,23 @@ mod tests {
         let p = Pulse { low: 0.0, high: 1.0, delay: 0.0, rise: 0.0, fall: 0.0, width: 0.0, period: 0.0 };
         let v = p.values();
         assert!(v[3] > 0.0 && v[4] > 0.0 && v[5] > 0.0 && v[6] > 0.0);
+    }
+
+    #[test]
+    fn fill_replaces_every_field_once() {
+        let values = [("TITLE", "a @NETLIST@ title".to_string()), ("NETLIST", "cell.spice".to_string())];
+        assert_eq!(fill("@TITLE@\n.include @NETLIST@\n", &values).unwrap(), "a @NETLIST@ title\n.include cell.spice\n");
+        assert_eq!(fill("@A@@A@", &[("A", "x".to_string())]).unwrap(), "xx");
+    }
+
+    #[test]
+    fn fill_fails_on_missing_unused_or_garbled_fields() {
+        let one = [("TITLE", "t".to_string())];
+        assert!(format!("{:#}", fill("@TITLE@ @LOAD@", &one).unwrap_err()).contains("@LOAD@ has no value"));
+        assert!(format!("{:#}", fill("@TITLE@", &[("TITLE", "t".to_string()), ("LOAD", "1".to_string())]).unwrap_err()).contains("no field @LOAD@"));
+        assert!(format!("{:#}", fill("@TITLE@ @LOAD", &one).unwrap_err()).contains("unclosed"));
+        assert!(fill("@TITLE@ @load@", &one).is_err());
+        assert!(fill("@TITLE@ @@", &one).is_err());
     }
 
     #[test]

@@ -10,6 +10,8 @@ use crate::spice::{Bench, MeasureError, Point, Waves};
 use anyhow::{anyhow, bail, Result};
 use serde::{Deserialize, Serialize};
 
+const TEMPLATE: &str = include_str!("../../templates/spice/setup_hold.spice");
+
 /// Time after the clear is released before the first data edge may start
 const START: f64 = 0.5e-9;
 const MARGIN: f64 = 0.2e-9;
@@ -290,31 +292,69 @@ pub fn bench(cell: &Cell, ports: &[String], deck: Deck, key: String, corner: &st
 
 /// The bench with its data source at given skews, for a deck that ngspice runs by itself
 #[allow(clippy::too_many_arguments)]
-pub fn bench_at(cell: &Cell, ports: &[String], mut deck: Deck, key: String, corner: &str, vdd: f64, output: &str, target: &Target, frame: &Frame, load: f64, rise: Skews, fall: Skews) -> Result<Bench> {
+pub fn bench_at(cell: &Cell, ports: &[String], deck: Deck, key: String, corner: &str, vdd: f64, output: &str, target: &Target, frame: &Frame, load: f64, rise: Skews, fall: Skews) -> Result<Bench> {
+    if !deck.is_bare() {
+        bail!("the setup-hold template takes a deck with its top lines only");
+    }
     let wave = frame.data_of(target, vdd, rise, fall)?;
 
     // SUPPLIES AND INPUTS
-    for pin in cell.supplies() {
-        let level = if pin.direction == "power" { vdd } else { 0.0 };
-        deck.line(&format!("{} {} 0 {}", source_name(&pin.name), bench::node(&pin.name), bench::g(level)));
-    }
-    for pin in cell.inputs() {
-        let source = if pin.name == target.clock {
-            frame.clock.spice()
-        } else if pin.name == target.data() {
-            wave.spice()
-        } else if let Some(high) = target.state.level(&pin.name) {
-            Pulse::level(if high { vdd } else { 0.0 }).spice()
-        } else {
-            side_source(cell, &pin.name, vdd).spice()
-        };
-        deck.line(&format!("{} {} 0 {}", source_name(&pin.name), bench::node(&pin.name), source));
-    }
+    let supplies: Vec<String> = cell
+        .supplies()
+        .map(|pin| {
+            let level = if pin.direction == "power" { vdd } else { 0.0 };
+            format!("{} {} 0 {}", source_name(&pin.name), bench::node(&pin.name), bench::g(level))
+        })
+        .collect();
+    let inputs: Vec<String> = cell
+        .inputs()
+        .map(|pin| {
+            let source = if pin.name == target.clock {
+                frame.clock.spice()
+            } else if pin.name == target.data() {
+                wave.spice()
+            } else if let Some(high) = target.state.level(&pin.name) {
+                Pulse::level(if high { vdd } else { 0.0 }).spice()
+            } else {
+                side_source(cell, &pin.name, vdd).spice()
+            };
+            format!("{} {} 0 {}", source_name(&pin.name), bench::node(&pin.name), source)
+        })
+        .collect();
 
-    // CELL AND LOAD
-    deck.line(&bench::instance(&cell.name, ports));
-    deck.line(&format!("cload {} 0 {}", bench::node(output), bench::g(load)));
-    Ok(Bench { key, corner: corner.to_string(), deck: deck.finish() })
+    // TEMPLATE
+    let solver = &deck.solver;
+    let nodes: Vec<String> = ports.iter().map(|port| bench::node(port)).collect();
+    let values = [
+        ("TITLE", deck.title.clone()),
+        ("MODELS", deck.models.display().to_string()),
+        ("SECTION", deck.section.clone()),
+        ("NETLIST", deck.netlist.display().to_string()),
+        ("ITL1", solver.itl1.to_string()),
+        ("ITL2", solver.itl2.to_string()),
+        ("ITL4", solver.itl4.to_string()),
+        ("RELTOL", solver.reltol.to_string()),
+        ("METHOD", solver.method.clone()),
+        ("MINBREAK", format!("{:e}", solver.minbreak)),
+        ("TEMPERATURE", deck.temperature.to_string()),
+        ("SUPPLIES", supplies.join("\n")),
+        ("INPUTS", inputs.join("\n")),
+        ("PORTS", nodes.join(" ")),
+        ("CELL", cell.name.clone()),
+        ("OUTPUT", bench::node(output)),
+        ("LOAD", bench::g(load)),
+    ];
+    let filled = bench::fill(TEMPLATE, &values)?;
+
+    // Blank lines are dropped, so that the deck sent has the lines of the benches cached before the template.
+    let mut text = String::new();
+    for (index, line) in filled.lines().enumerate() {
+        if index == 0 || !line.trim().is_empty() {
+            text.push_str(line);
+            text.push('\n');
+        }
+    }
+    Ok(Bench { key, corner: corner.to_string(), deck: text })
 }
 
 /// One transient of a frame, the rising data point at `rise` and the falling one at `fall`
@@ -559,13 +599,23 @@ mod tests {
 
     // DECK CASES
 
+    fn kit() -> Kit {
+        Kit { root: PathBuf::from("pdk/ihp-sg13g2") }
+    }
+
+    fn corner() -> Corner {
+        Corner { name: "tt".into(), section: "mos_tt".into(), vdd: VDD, temperature: 25.0, liberty: String::new() }
+    }
+
+    fn solver() -> SolverOptions {
+        SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step_ratio: 1.0 }
+    }
+
     /// Setup-hold decks of the committed cases: the plain flop at its anchor and at other skews,
     /// both latches, and every side state of the scan flop's data pins
     fn deck_cases() -> Vec<(String, String)> {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let kit = Kit { root: PathBuf::from("pdk/ihp-sg13g2") };
-        let corner = Corner { name: "tt".into(), section: "mos_tt".into(), vdd: VDD, temperature: 25.0, liberty: String::new() };
-        let solver = SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step_ratio: 1.0 };
+        let (kit, corner, solver) = (kit(), corner(), solver());
         let ports = |list: &str| list.split_whitespace().map(str::to_string).collect::<Vec<_>>();
         let cells = [
             ("sg13g2_dfrbp_1", ports("Q Q_N CLK D RESET_B VDD VSS"), vec!["D"]),
@@ -606,15 +656,40 @@ mod tests {
         out
     }
 
+    fn without_comments(text: &str) -> String {
+        let mut out = String::new();
+        for (index, line) in text.lines().enumerate() {
+            if index == 0 || !line.trim_start().starts_with('*') {
+                out.push_str(line);
+                out.push('\n');
+            }
+        }
+        out
+    }
+
     #[test]
     fn decks_match_the_committed_cases() {
         let cases = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases");
         let built = deck_cases();
         assert_eq!(built.len(), 10);
         for (file, text) in built {
+            assert!(text.lines().skip(1).any(|line| line.starts_with("* ")), "{file} has no section comments:\n{text}");
             let committed = std::fs::read_to_string(cases.join(&file)).unwrap();
-            assert_eq!(text, committed, "{file}");
+            assert_eq!(without_comments(&text), committed, "{file}");
         }
+    }
+
+    #[test]
+    fn template_needs_a_bare_deck() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let cell = Cell::by_name(root, "sg13g2_dfrbp_1").unwrap();
+        let target = Target::of_cell(&cell).unwrap();
+        let mut deck = Deck::new("title", &kit(), &corner(), Path::new("cell.spice"), &solver());
+        deck.line("rstray q 0 1e6");
+        let f = frames()[0];
+        let ports: Vec<String> = ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"].iter().map(|p| p.to_string()).collect();
+        let error = bench(&cell, &ports, deck, "key".into(), "tt", VDD, "Q", &target, &f, 23.4e-15).unwrap_err();
+        assert!(format!("{error:#}").contains("top lines only"), "{error:#}");
     }
 
     #[test]
