@@ -84,6 +84,31 @@ pub fn reached_stop(reached: f64, tstop: f64) -> bool {
     reached >= tstop * (1.0 - 1e-9)
 }
 
+/// A deck from which `ngspice -b`, started in the worker folder, reruns one point: the bench as
+/// loaded, then a control block with the point's alters and transient that writes its vectors to
+/// `data`. Thread count and the quiet start are set before the circuit is read, as the engine
+/// sets them before it loads a bench.
+pub fn point_deck(deck: &[String], alters: &[String], tran: &str, vectors: &[String], data: &str) -> String {
+    let mut lines: Vec<String> = deck.to_vec();
+    if lines.last().is_some_and(|line| line.trim().eq_ignore_ascii_case(".end")) {
+        lines.pop();
+    }
+    lines.push(".control".into());
+    lines.push("pre_set num_threads=1".into());
+    lines.push("pre_set noinit".into());
+    lines.extend(alters.iter().cloned());
+    lines.push(tran.to_string());
+    let written: Vec<&str> = vectors.iter().map(String::as_str).filter(|name| !name.starts_with("rusage:") && *name != super::ELAPSED).collect();
+    if !written.is_empty() {
+        lines.push("set wr_singlescale".into());
+        lines.push("set wr_vecnames".into());
+        lines.push(format!("wrdata {data} {}", written.join(" ")));
+    }
+    lines.push(".endc".into());
+    lines.push(".end".into());
+    lines.join("\n") + "\n"
+}
+
 // SOLVER LIMITS
 
 /// Iteration limit that NIiter really applies. ngspice up to 47 raises every limit
@@ -312,6 +337,34 @@ pub fn models_digest(spiceinit: &Path, init: &[InitLine]) -> Result<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn point_deck_runs_the_alters_in_order_then_the_transient() {
+        let deck: Vec<String> = ["title", "* SOURCE", "v1 a 0 pulse(0 1 0 1e-12 1e-12 1e-9 2e-9)", "c1 a 0 1p", ".options reltol=0.001", ".end"].iter().map(|l| l.to_string()).collect();
+        let alters = vec!["alter c1 = 2p".to_string(), "alter @v1[pulse] = [ 0 1 1e-10 1e-12 1e-12 1e-9 2e-9 ]".to_string()];
+        let vectors = vec!["time".to_string(), "v(a)".to_string(), "rusage:traniter".to_string(), super::super::ELAPSED.to_string()];
+        let text = point_deck(&deck, &alters, "tran 1e-12 3e-9 0 1e-12", &vectors, "points/rc.p1.data");
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(&lines[..5], ["title", "* SOURCE", "v1 a 0 pulse(0 1 0 1e-12 1e-12 1e-9 2e-9)", "c1 a 0 1p", ".options reltol=0.001"]);
+        let control = &lines[5..];
+        assert_eq!(control[0], ".control");
+        assert_eq!(control.iter().filter(|line| line.eq_ignore_ascii_case(".end")).count(), 1, "{text}");
+        let position = |wanted: &str| control.iter().position(|line| *line == wanted).unwrap_or_else(|| panic!("no `{wanted}` in\n{text}"));
+        assert!(position("pre_set num_threads=1") < position(&alters[0]));
+        assert!(position(&alters[0]) < position(&alters[1]));
+        assert!(position(&alters[1]) < position("tran 1e-12 3e-9 0 1e-12"));
+        assert!(position("tran 1e-12 3e-9 0 1e-12") < position("wrdata points/rc.p1.data time v(a)"));
+        assert_eq!(&control[control.len() - 2..], [".endc", ".end"]);
+        assert!(!text.contains("rusage") && !text.contains("elapsed"), "{text}");
+    }
+
+    #[test]
+    fn point_deck_without_vectors_writes_no_data() {
+        let deck = vec!["title".to_string(), "r1 a 0 1k".to_string()];
+        let text = point_deck(&deck, &[], "tran 1e-12 3e-9 0 1e-12", &["rusage:traniter".to_string()], "points/x.data");
+        assert!(!text.contains("wrdata"), "{text}");
+        assert!(text.ends_with("tran 1e-12 3e-9 0 1e-12\n.endc\n.end\n"), "{text}");
+    }
 
     #[test]
     fn models_enter_the_digest() {

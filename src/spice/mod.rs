@@ -609,6 +609,7 @@ impl Worker {
         transients: &AtomicU64,
         times: [&AtomicU64; 2],
     ) -> Result<Waves, Failure> {
+        self.keep_point_deck(bench, deck, point, tran);
         let targets: BTreeSet<String> = point.alters.iter().map(|alter| deck::target(alter)).collect();
         self.ensure_bench(bench, deck, digest, &targets)?;
         let result = self.simulate(point, tran, &targets, transients, times);
@@ -618,6 +619,18 @@ impl Worker {
             }
         }
         result
+    }
+
+    /// Writes points/BENCH.LABEL.cir, which `ngspice -b` reruns in the worker folder. A deck that
+    /// cannot be written is logged and the point runs all the same.
+    fn keep_point_deck(&mut self, bench: &Bench, deck: &[String], point: &Point, tran: &str) {
+        let name = format!("{}.{}", file_name(&bench.key), file_name(&point.label));
+        let folder = self.folder.join("points");
+        let file = folder.join(format!("{name}.cir"));
+        let text = deck::point_deck(deck, &point.alters, tran, &point.vectors, &format!("points/{name}.data"));
+        if let Err(error) = std::fs::create_dir_all(&folder).and_then(|()| std::fs::write(&file, text)) {
+            self.log(&format!("cannot write {}: {error}", file.display()));
+        }
     }
 
     /// Runs one point; `times` gathers the wall and CPU time of its transient command
