@@ -287,3 +287,26 @@ With a factor of 0.5, Magic gives 110.5, 46.3 and 15.1 aF/um at 0.18, 0.36 and 1
 | all capacitors of the cell | 16.595 | 11.634 |
 
 Setup, hold and clock-to-Q of sg13g2_dfrbp_1 and sg13g2_dlhq_1 on both extractions are in the report on the reference netlist at tt. Halving the rule takes 28.8 and 26.1 ps off the flop's setup at the nominal slews, about half of its shift from the plain netlist.
+
+## Bench decks
+
+The setup-hold bench of `necrun contour` and `necrun char --constraints` is filled from `templates/spice/setup_hold.spice`. The template holds the title, the model library, the netlist, the solver options, the temperature, the supplies, the inputs, the cell and the load on Q, each section under a comment. The code fills in the sources of one target: the clock or enable pulse, the PWL of the data pin and the other inputs at their side levels. The inputs keep the cell's pin order, and blank lines are dropped.
+
+Comment lines (first non-blank character `*`) after the title do not enter the cache key, nor the digest by which a worker tells one loaded bench from another. The title does. With its comments left out, the filled template gives exactly the lines of the decks written before the template, for sg13g2_dfrbp_1 at its anchor and at other skews, both latches and all six side states of the scan flop, so the points cached from those decks stay valid. The unit test of `src/char/setuphold.rs` compares the filled decks with copies of the older decks in `tests/cases/setuphold_*.cir`. Note that nothing that decides a result may therefore be carried in a comment line.
+
+Every job runs in `build/run/JOB/wK`, one folder a worker, which holds:
+
+- the kit's `.spiceinit` and the `worker.log`,
+- every loaded bench as sent, as `KEY.cir`,
+- for every point simulated, `points/KEY.LABEL.cir`. A cache hit writes none.
+
+Key and label are written with every character other than a letter, a digit, `-`, `_` and `.` turned into `_`. The point deck is the bench as loaded, followed by a control block with one thread and the quiet start set before the circuit is read, the point's `alter` commands in order, its `tran` line and a `wrdata` of its vectors into `points/KEY.LABEL.data`. The pseudo-vectors `rusage:` and `elapsed:tran` are left out. A deck that cannot be written is logged in `worker.log`, and the point runs all the same. A point reruns with
+
+```
+cd build/run/JOB/wK
+PDK_ROOT=/folder/of/the/kits PDK=ihp-sg13g2 ngspice -b points/KEY.LABEL.cir
+```
+
+where the two variables are those the kit's `.spiceinit` reads for its OSDI models and sourcepath.
+
+`tests/point_decks.rs` runs one setup-hold point of the extracted sg13g2_dfrbp_1 through the engine and again through `ngspice -b` from its deck. The point moves both data edges off the anchor, sets 1.5 times the bench's load and runs with the largest step at a fifth of the print step. The test takes Q's 50 % crossings from both runs and fails on a difference of 0.1 ps or more. In its run for this change the two runs agreed to within 1e-8 ps. The same deck with its `alter cload` line removed moved Q by 26 and 33 ps, and with TMAX left off its `tran` line by 0.62 and 0.63 ps.
