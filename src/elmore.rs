@@ -408,7 +408,10 @@ fn playback(engine: &Engine, subckt: &Subckt, root: &str, rd: f64, slew: Option<
     }
     let bench = Bench { key: key.to_string(), corner: "rc".into(), deck };
     let point = Point { label: "playback".into(), alters: Vec::new(), tstep: drive.tstep, tstop: drive.tstop, vectors: wanted };
-    let outcome = engine.run(&bench, &[point], "elmore 50 % delay", |_, waves| measure_delays(waves, &source, &pairs));
+    // the sink of each vector is named only in comment lines, which the cache key leaves out
+    let mapping: Vec<String> = pairs.iter().map(|(sink, vector)| format!("{sink}={vector}")).collect();
+    let measurement = format!("elmore 50 % delay of {}", mapping.join(" "));
+    let outcome = engine.run(&bench, &[point], &measurement, |_, waves| measure_delays(waves, &source, &pairs));
     match outcome.into_iter().next() {
         Some(Outcome::Pass(delays)) => Ok((drive, delays)),
         Some(Outcome::Fail(reason)) | Some(Outcome::Error(reason)) => Err(anyhow!("ngspice playback of {}: {reason}", subckt.name)),

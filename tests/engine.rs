@@ -240,6 +240,7 @@ fn cache_hit_leaves_the_count_unchanged() {
     assert_eq!(second.transient_count(), 0);
     second.run(&bench("engine_rc.cir", "rc"), &points, "rc-delay-other", rc_delay);
     assert_eq!(second.transient_count(), 3);
+    drop(second);
 
     // so do other solver options, which are part of the deck
     let third = plain_engine("cache-hit", 1, solver(100), false, true);
@@ -303,6 +304,22 @@ fn cached_fail_is_run_again_only_with_retry_failed() {
     assert_eq!(retry.run(&bench("engine_rc.cir", "rc"), &points, "strict", strict), outcomes);
     assert_eq!(retry.transient_count(), 1);
     assert_eq!(calls.load(Ordering::SeqCst), 2);
+}
+
+#[test]
+fn second_engine_on_a_job_in_use_fails() {
+    let first = plain_engine("run-lock", 1, solver(10), false, false);
+    let mut config = first.config.clone();
+    let error = format!("{:#}", Engine::new(config.clone()).err().expect("a second engine on the same run folder must not start"));
+    assert!(error.contains("in use by another necrun"), "{error}");
+
+    // another job of the same cache starts, and the folder is free once the first engine is gone
+    config.run_dir = config.run_dir.with_file_name("run-other");
+    let other = Engine::new(config).unwrap();
+    drop(other);
+    let config = first.config.clone();
+    drop(first);
+    assert!(Engine::new(config).is_ok());
 }
 
 #[test]

@@ -131,7 +131,9 @@ pub fn meas_between(ctx: &Context, bench: &Bench, tstep: f64, tstop: f64, trigge
     let vdd = ctx.corner.vdd;
     let folder = ctx.engine.config.run_dir.join("meas");
     std::fs::create_dir_all(&folder)?;
-    std::fs::copy(ctx.kit.spiceinit(), folder.join(".spiceinit")).context("cannot copy the kit's .spiceinit")?;
+    // ngspice runs its device loops on two threads unless told otherwise
+    let init = std::fs::read_to_string(ctx.kit.spiceinit()).context("cannot read the kit's .spiceinit")?;
+    std::fs::write(folder.join(".spiceinit"), format!("{}\nset num_threads=1\n", init.trim_end())).context("cannot write the .spiceinit of the second measurement")?;
     let body = bench.deck.trim_end().strip_suffix(".end").ok_or_else(|| anyhow!("bench deck has no .end"))?;
     let tran = crate::spice::tran_line(tstep, tstop, &ctx.engine.config.solver).map_err(|reason| anyhow!(reason))?;
     let text = format!(

@@ -109,6 +109,8 @@ pub struct Engine {
     tran_nanos: AtomicU64,
     /// CPU time of the worker threads over all transient commands, in nanoseconds
     tran_cpu_nanos: AtomicU64,
+    /// held for the engine's life, so a second engine on the same job fails at start
+    _run_lock: std::fs::File,
 }
 
 // CONFIGURATION
@@ -216,6 +218,7 @@ impl Engine {
             .with_context(|| format!("cannot create run folder {}", config.run_dir.display()))?;
         std::fs::create_dir_all(&config.cache_dir)
             .with_context(|| format!("cannot create cache folder {}", config.cache_dir.display()))?;
+        let run_lock = lock_run_folder(&config.run_dir)?;
 
         let models = deck::models_digest(&config.spiceinit, &init)?;
         let setup = Setup { library: config.libngspice.clone(), spiceinit: config.spiceinit.clone(), kit, init, solver: config.solver.clone() };
@@ -241,7 +244,7 @@ impl Engine {
         }
 
         let cache = Cache::new(&config.cache_dir);
-        Ok(Engine { config, pool, slots, cache, version, models, transients: AtomicU64::new(0), tran_nanos: AtomicU64::new(0), tran_cpu_nanos: AtomicU64::new(0) })
+        Ok(Engine { config, pool, slots, cache, version, models, transients: AtomicU64::new(0), tran_nanos: AtomicU64::new(0), tran_cpu_nanos: AtomicU64::new(0), _run_lock: run_lock })
     }
 
     /// Runs every point of a bench on the pool and measures each finished run.
@@ -392,6 +395,17 @@ fn summary<R>(outcome: &Outcome<R>) -> String {
         Outcome::Pass(_) => "pass".into(),
         Outcome::Fail(reason) => format!("fail: {reason}"),
         Outcome::Error(reason) => format!("error: {reason}"),
+    }
+}
+
+/// An exclusive lock on build/run/JOB/lock, released when the process ends
+fn lock_run_folder(run_dir: &Path) -> Result<std::fs::File> {
+    let path = run_dir.join("lock");
+    let file = std::fs::OpenOptions::new().create(true).truncate(false).write(true).open(&path).with_context(|| format!("cannot open {}", path.display()))?;
+    match file.try_lock() {
+        Ok(()) => Ok(file),
+        Err(std::fs::TryLockError::WouldBlock) => bail!("run folder {} is in use by another necrun; one engine a job at a time", run_dir.display()),
+        Err(std::fs::TryLockError::Error(error)) => Err(anyhow!("cannot lock {}: {error}", path.display())),
     }
 }
 
