@@ -432,7 +432,7 @@ fn alone(root: &Path, args: &ContourArgs, kind: &str, path: &Path, targets: &[Ta
 
     // OUTPUTS
     write_rows(&outputs.path("contour.csv")?, cell, targets, &all)?;
-    crate::char::report::write_constraints(&outputs.path("constraints.csv")?, tracers[0].kind, data, &tables)?;
+    crate::char::report::write_constraints(&outputs.path("constraints.csv")?, tracers[0].kind, &[&tables])?;
     let count = ctx.engine.transient_count();
     let mut text = String::new();
     let _ = writeln!(text, "cell {} corner {}: setup and hold of {data} against {clock} on the {kind} netlist with pre_layout={}, load {} fF, pushout {}", cell.name, ctx.corner.name, ctx.pre_layout, settings.load * 1e15, settings.pushout);
@@ -697,14 +697,28 @@ fn write_png(path: &Path, title: &str, cell: &Cell, targets: &[Target], netlists
 /// Our figures on the crunched netlist at the kit's grid points, from the characterisation's CSV
 fn crunched_on(ctx: &Context, root: &Path, data: &str, kit: &[Table; 4]) -> Result<[Table; 4]> {
     let path = root.join("build/char").join(&ctx.cell.name).join(&ctx.corner.name).join("crunched").join("constraints.csv");
-    let mut reader = csv::Reader::from_path(&path).map_err(|e| anyhow!("{}: {e}; run necrun char --constraints first", path.display()))?;
-    let kind = Kind::of(&ctx.cell)?;
+    constraints_at(&path, Kind::of(&ctx.cell)?, data, kit).map_err(|e| anyhow!("{e:#}; run necrun char --constraints first"))
+}
+
+/// The four tables of one pin from a constraints.csv at the kit's grid points. Columns are found
+/// by name, and a line that does not read fails whichever pin it holds.
+pub fn constraints_at(path: &Path, kind: Kind, data: &str, kit: &[Table; 4]) -> Result<[Table; 4]> {
+    let mut reader = csv::Reader::from_path(path).map_err(|e| anyhow!("{}: {e}", path.display()))?;
+    let headers = reader.headers().map_err(|e| anyhow!("{}: {e}", path.display()))?.clone();
+    let column = |name: &str| headers.iter().position(|h| h == name).ok_or_else(|| anyhow!("{}: no column {name}", path.display()));
+    let (pin, table, data_slew, clock_slew, value) = (column("pin")?, column("table")?, column("data_slew")?, column("clock_slew")?, column("value")?);
     let mut values: Vec<(String, f64, f64, f64)> = Vec::new();
-    for record in reader.records() {
-        let record = record?;
-        let field = |k: usize| record.get(k).ok_or_else(|| anyhow!("{}: short line", path.display()));
-        let number = |k: usize| -> Result<f64> { field(k)?.parse::<f64>().map_err(|e| anyhow!("{}: {e}", path.display())) };
-        values.push((field(0)?.to_string(), number(1)?, number(2)?, number(3)?));
+    for (line, record) in reader.records().enumerate() {
+        let record = record.map_err(|e| anyhow!("{}: {e}", path.display()))?;
+        let field = |k: usize| record.get(k).ok_or_else(|| anyhow!("{}: line {} is short", path.display(), line + 2));
+        let number = |k: usize| -> Result<f64> {
+            let text = field(k)?;
+            text.parse::<f64>().ok().filter(|v| v.is_finite()).ok_or_else(|| anyhow!("{}: line {}: '{text}' is not a number", path.display(), line + 2))
+        };
+        let row = (field(table)?.to_string(), number(data_slew)?, number(clock_slew)?, number(value)?);
+        if field(pin)? == data {
+            values.push(row);
+        }
     }
     let near = |a: f64, b: f64| (a - b).abs() <= 1e-9 * a.abs().max(b.abs());
     let mut out = Vec::new();
@@ -871,5 +885,25 @@ mod tests {
         assert!(targets(&latch, Some("D"), Some("CLK")).is_err());
         assert!(targets(&latch, Some("GATE"), Some("GATE")).is_err());
     }
-}
 
+    fn case(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
+    }
+
+    #[test]
+    fn constraints_of_one_pin_from_the_csv() {
+        let grid = Table { index_1: vec![0.1, 0.5], index_2: vec![0.1, 0.5], values: vec![vec![1.0, 1.0], vec![1.0, 1.0]] };
+        let kit = [grid.clone(), grid.clone(), grid.clone(), grid];
+        let scd = constraints_at(&case("constraints_two_pins.csv"), Kind::Flop, "SCD", &kit).unwrap();
+        assert_eq!(scd[2].values, [[1.3, 1.301], [1.31, 1.311]]);
+        let d = constraints_at(&case("constraints_two_pins.csv"), Kind::Flop, "D", &kit).unwrap();
+        assert_eq!(d[0].values, [[0.1, 0.101], [0.11, 0.111]]);
+        assert_eq!(d[3].values, [[0.4, 0.401], [0.41, 0.411]]);
+
+        let message = |file: &str, pin: &str| format!("{:#}", constraints_at(&case(file), Kind::Flop, pin, &kit).unwrap_err());
+        assert!(message("constraints_two_pins.csv", "SCE").contains("no SCE/setup_rising/rise_constraint at data slew 0.1"));
+        assert!(message("constraints_without_pin.csv", "D").contains("no column pin"));
+        assert!(message("constraints_garbled.csv", "D").contains("line 36: '1.3x' is not a number"), "a garbled line of another pin fails too");
+        assert!(!message("nokit.csv", "D").is_empty());
+    }
+}

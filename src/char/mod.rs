@@ -28,7 +28,7 @@ pub struct CharArgs {
     /// run points that the cache holds as failed
     #[arg(long)]
     pub retry_failed: bool,
-    /// setup and hold tables of the data pin
+    /// setup and hold tables of every data pin (D, and SCD and SCE of a scan flop)
     #[arg(long)]
     pub constraints: bool,
 }

@@ -1,5 +1,8 @@
+use super::constraint::Tables;
 use super::offgrid::{self, Miss};
-use super::run::{Characterised, Context, TABLE_NAMES};
+use super::run::{Characterised, Context, PinConstraints, TABLE_NAMES};
+use super::setuphold::Kind;
+use crate::kitcompare::EXTRACTED_MEDIAN_PCT;
 use crate::outputs::Outputs;
 use anyhow::Result;
 use std::fmt::Write as _;
@@ -26,7 +29,7 @@ pub fn write(ctx: &Context, result: &Characterised, outputs: &mut Outputs) -> Re
     // OFF-GRID POINTS
     let mut off = csv::Writer::from_path(outputs.path("offgrid.csv")?)?;
     off.write_record(["table", "index_1", "index_2", "simulated", "interpolated", "error_ps", "bound_ps", "pass"])?;
-    let constraint_misses = result.constraints.as_ref().map(|c| c.offgrid.as_slice()).unwrap_or(&[]);
+    let constraint_misses = result.constraints.iter().flat_map(|p| &p.tables.offgrid);
     for miss in result.offgrid.iter().chain(constraint_misses) {
         off.write_record([
             miss.table.clone(),
@@ -50,31 +53,34 @@ pub fn write(ctx: &Context, result: &Characterised, outputs: &mut Outputs) -> Re
     caps.flush()?;
 
     // SETUP AND HOLD
-    if let Some(constraints) = &result.constraints {
-        let kind = super::setuphold::Kind::of(&ctx.cell)?;
-        let data = ctx.cell.data_pin().map(|p| p.name.clone()).unwrap_or_default();
-        write_constraints(&outputs.path("constraints.csv")?, kind, &data, constraints)?;
+    if !result.constraints.is_empty() {
+        let pins: Vec<&Tables> = result.constraints.iter().map(|p| &p.tables).collect();
+        write_constraints(&outputs.path("constraints.csv")?, Kind::of(&ctx.cell)?, &pins)?;
     }
 
     outputs.write("summary.txt", summary(ctx, result))?;
     Ok(())
 }
 
-/// Every solved pair of the constraint tables, grid and off-grid, one row a figure
-pub fn write_constraints(path: &std::path::Path, kind: super::setuphold::Kind, data: &str, constraints: &super::constraint::Tables) -> Result<()> {
+/// Every solved pair of the constraint tables of each pin, grid and off-grid, one row a figure
+pub fn write_constraints(path: &std::path::Path, kind: Kind, pins: &[&Tables]) -> Result<()> {
     let mut csv = csv::Writer::from_path(path)?;
-    csv.write_record(["table", "data_slew", "clock_slew", "value", "grid", "transients"])?;
-    for solved in &constraints.solved {
-        let on_grid = constraints.data_slews.contains(&solved.data_slew) && constraints.clock_slews.contains(&solved.clock_slew);
-        for (figure, value) in solved.figures().iter().enumerate() {
-            csv.write_record([
-                super::constraint::table_name(kind, data, figure),
-                solved.data_slew.to_string(),
-                solved.clock_slew.to_string(),
-                value.to_string(),
-                on_grid.to_string(),
-                solved.transients.to_string(),
-            ])?;
+    csv.write_record(["pin", "table", "data_slew", "clock_slew", "value", "grid", "transients"])?;
+    for constraints in pins {
+        let data = constraints.pin.as_str();
+        for solved in &constraints.solved {
+            let on_grid = constraints.data_slews.contains(&solved.data_slew) && constraints.clock_slews.contains(&solved.clock_slew);
+            for (figure, value) in solved.figures().iter().enumerate() {
+                csv.write_record([
+                    data.to_string(),
+                    super::constraint::table_name(kind, data, figure),
+                    solved.data_slew.to_string(),
+                    solved.clock_slew.to_string(),
+                    value.to_string(),
+                    on_grid.to_string(),
+                    solved.transients.to_string(),
+                ])?;
+            }
         }
     }
     csv.flush()?;
@@ -88,7 +94,7 @@ pub fn summary(ctx: &Context, result: &Characterised) -> String {
     let _ = writeln!(text, "cell {} corner {} netlist {} with pre_layout={}", ctx.cell.name, ctx.corner.name, ctx.netlist_kind, ctx.pre_layout);
     let _ = writeln!(text, "index_1 (slew) {:?}", result.slews);
     let _ = writeln!(text, "index_2 (load) {:?}", result.loads);
-    let constraint_misses = result.constraints.as_ref().map(|c| c.offgrid.as_slice()).unwrap_or(&[]);
+    let constraint_misses = result.constraints.iter().flat_map(|p| &p.tables.offgrid);
     let all: Vec<Miss> = result.offgrid.iter().chain(constraint_misses).cloned().collect();
     let mut names: Vec<&str> = all.iter().map(|m| m.table.as_str()).collect();
     names.dedup();
@@ -108,15 +114,15 @@ pub fn summary(ctx: &Context, result: &Characterised) -> String {
             None => {}
         }
     }
-    if let Some(c) = &result.constraints {
+    for pin in &result.constraints {
+        let c = &pin.tables;
         let transients: usize = c.solved.iter().map(|s| s.transients).sum();
-        let _ = writeln!(text, "constraint index_1 (data slew) {:?}", c.data_slews);
-        let _ = writeln!(text, "constraint index_2 (clock slew) {:?}", c.clock_slews);
-        let _ = writeln!(text, "constraint pairs {} ({} on the grid), transients {transients}, {:.1} a pair", c.solved.len(), c.data_slews.len() * c.clock_slews.len(), transients as f64 / c.solved.len().max(1) as f64);
-        if let Some(median) = result.constraint_kit_median {
-            let written = if super::run::constraints_written(result) { "written" } else { "left out of the written library" };
-            let _ = writeln!(text, "setup and hold against the kit: {median:.2} % at the median over the kit's index, {written}");
-        }
+        let _ = writeln!(text, "constraint index_1 (data slew) of {} {:?}", c.pin, c.data_slews);
+        let _ = writeln!(text, "constraint index_2 (clock slew) of {} {:?}", c.pin, c.clock_slews);
+        let _ = writeln!(text, "constraint pairs of {} {} ({} on the grid), transients {transients}, {:.1} a pair", c.pin, c.solved.len(), c.data_slews.len() * c.clock_slews.len(), transients as f64 / c.solved.len().max(1) as f64);
+    }
+    for line in constraint_verdicts(&result.constraints, unit_ps) {
+        let _ = writeln!(text, "{line}");
     }
     for (pin, cap) in &result.caps {
         let _ = writeln!(text, "capacitance {pin}: rise {:.4} fF, fall {:.4} fF", cap.rise * 1e15, cap.fall * 1e15);
@@ -134,4 +140,79 @@ pub fn summary(ctx: &Context, result: &Characterised) -> String {
     );
     let _ = writeln!(text, "transients {}", ctx.engine.transient_count());
     text
+}
+
+/// One line for each data pin (written or left out, its median against the kit and its off-grid
+/// check) and one for the whole cell; nothing when setup and hold were not asked for
+pub fn constraint_verdicts(pins: &[PinConstraints], unit_ps: f64) -> Vec<String> {
+    let mut lines = Vec::new();
+    if pins.is_empty() {
+        return lines;
+    }
+    for pin in pins {
+        let verdict = if pin.written() { "written" } else { "left out" };
+        let median = match pin.kit_median() {
+            Ok(m) if m <= EXTRACTED_MEDIAN_PCT => format!("{m:.2} % from the kit's tables at the median (bound {EXTRACTED_MEDIAN_PCT} %)"),
+            Ok(m) => format!("{m:.2} % from the kit's tables at the median, over the bound of {EXTRACTED_MEDIAN_PCT} %"),
+            Err(reason) => format!("not compared with the kit: {reason}"),
+        };
+        // a constraint point that passes is known only to lie inside the interpolation plus or minus its bound
+        let misses = &pin.tables.offgrid;
+        let offgrid = match offgrid::worst(misses) {
+            None => "no off-grid point".to_string(),
+            Some(_) if pin.passes_offgrid() => format!("all {} off-grid points inside the interpolation plus or minus their bound", misses.len()),
+            Some(worst) => format!("off-grid worst {}, MISS", super::run::describe_miss(worst, unit_ps)),
+        };
+        lines.push(format!("setup and hold of {} against {}: {verdict}, {median}, {offgrid}", pin.pin(), pin.clock));
+    }
+    let written: Vec<&str> = pins.iter().filter(|p| p.written()).map(PinConstraints::pin).collect();
+    let left_out: Vec<&str> = pins.iter().filter(|p| !p.written()).map(PinConstraints::pin).collect();
+    let list = |names: &[&str]| if names.is_empty() { "none".to_string() } else { names.join(", ") };
+    let cell = match super::run::cell_kit_median(pins) {
+        Ok(m) if pins.len() == 1 => format!("{m:.2} % from the kit's tables at the median over every entry of its one pin"),
+        Ok(m) => format!("{m:.2} % from the kit's tables at the median over every entry of its {} pins", pins.len()),
+        Err(reason) => format!("not compared with the kit ({reason})"),
+    };
+    lines.push(format!("setup and hold of the cell: {cell}; written {}, left out {}", list(&written), list(&left_out)));
+    lines
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::char::constraint::Solved;
+    use crate::liberty::Table;
+
+    fn tables(pin: &str, offset: f64) -> Tables {
+        let index = vec![0.1, 0.5];
+        let solved: Vec<Solved> = [(0.1, 0.1), (0.1, 0.5), (0.5, 0.1), (0.5, 0.5), (0.3, 0.3)]
+            .iter()
+            .map(|&(d, c)| Solved { data_slew: d, clock_slew: c, setup: [offset + d, offset + c], hold: [offset - d, offset - c], beyond: [0.0; 4], transients: 7 })
+            .collect();
+        let table = Table { index_1: index.clone(), index_2: index.clone(), values: vec![vec![0.0; 2]; 2] };
+        Tables { pin: pin.into(), data_slews: index.clone(), clock_slews: index, tables: [table.clone(), table.clone(), table.clone(), table], offgrid: Vec::new(), solved }
+    }
+
+    #[test]
+    fn constraints_csv_names_the_pin_of_every_row() {
+        let folder = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("build/test-report");
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("constraints.csv");
+        write_constraints(&path, Kind::Flop, &[&tables("D", 0.0), &tables("SCE", 1.0)]).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines[0], "pin,table,data_slew,clock_slew,value,grid,transients");
+        assert_eq!(lines.len(), 1 + 2 * 5 * 4);
+        assert_eq!(lines[1], "D,D/setup_rising/rise_constraint,0.1,0.1,0.1,true,7");
+        assert_eq!(lines[20], "D,D/hold_rising/rise_constraint,0.3,0.3,-0.3,false,7");
+        assert_eq!(lines[21], "SCE,SCE/setup_rising/rise_constraint,0.1,0.1,1.1,true,7");
+
+        // read back as necrun contour --plain reads it
+        let grid = Table { index_1: vec![0.1, 0.5], index_2: vec![0.1, 0.5], values: vec![vec![1.0; 2]; 2] };
+        let kit = [grid.clone(), grid.clone(), grid.clone(), grid];
+        let sce = crate::contour::constraints_at(&path, Kind::Flop, "SCE", &kit).unwrap();
+        assert_eq!(sce[1].values, [[1.1, 1.5], [1.1, 1.5]]);
+        let d = crate::contour::constraints_at(&path, Kind::Flop, "D", &kit).unwrap();
+        assert_eq!(d[2].values, [[-0.1, -0.1], [-0.5, -0.5]]);
+    }
 }

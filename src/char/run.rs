@@ -1,8 +1,10 @@
 use super::bench::{self, Deck, Thresholds};
+use super::constraint::{Tables, Tracer};
 use super::ctoq::{self, GridPoint, OutputEdges, Timing};
 use super::latch::{self, LatchArc};
 use super::offgrid::{self, Miss};
 use super::pincap::{self, PinCap};
+use super::setuphold::{Kind, Target};
 use super::states::{self, SideState};
 use super::CharArgs;
 use crate::cell::Cell;
@@ -444,10 +446,8 @@ pub struct Characterised {
     pub offgrid: Vec<Miss>,
     pub caps: Vec<(String, PinCap)>,
     pub crosscheck: super::crosscheck::Crosscheck,
-    /// setup and hold tables of the data pin, when they were asked for
-    pub constraints: Option<super::constraint::Tables>,
-    /// their median error against the kit's tables in percent
-    pub constraint_kit_median: Option<f64>,
+    /// setup and hold of every data pin, empty when they were not asked for
+    pub constraints: Vec<PinConstraints>,
 }
 
 pub fn characterise(ctx: &Context, constraints: bool) -> Result<Characterised> {
@@ -493,51 +493,140 @@ pub fn characterise(ctx: &Context, constraints: bool) -> Result<Characterised> {
 
     let caps = capacitance(ctx, &slews)?;
     let crosscheck = super::crosscheck::run(ctx, &arcs[0], slews[slews.len() / 2], loads[loads.len() / 2])?;
-    let constraints = if constraints { Some(super::constraint::characterise(&[super::constraint::Tracer::new(ctx)?])?) } else { None };
-    let constraint_kit_median = match &constraints {
-        Some(tables) => Some(kit_median(ctx, tables)?),
-        None => None,
-    };
-    Ok(Characterised { slews, loads, tables, offgrid: misses, caps, crosscheck, constraints, constraint_kit_median })
+    let constraints = if constraints { characterise_constraints(ctx)? } else { Vec::new() };
+    Ok(Characterised { slews, loads, tables, offgrid: misses, caps, crosscheck, constraints })
 }
 
-/// The kit's four constraint tables of the cell's data pin
-pub fn kit_tables(ctx: &Context) -> Result<[Table; 4]> {
-    let data = ctx.cell.data_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("{} has no data pin", ctx.cell.name))?;
-    let clock = ctx.cell.clock_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("{} has no clock or enable", ctx.cell.name))?;
-    let types = super::setuphold::Kind::of(&ctx.cell)?.timing_types();
-    crate::kitcompare::kit_tables(&ctx.kit.liberty(&ctx.corner.liberty), &ctx.cell.name, &data, &clock, types)
+// SETUP AND HOLD OF THE DATA PINS
+
+/// Setup and hold of one data pin, the worst of its side states at every point
+pub struct PinConstraints {
+    pub clock: String,
+    pub tables: Tables,
+    /// errors in percent against the kit's tables of the pin, or the reason they could not be taken
+    pub kit_errors: Result<Vec<f64>, String>,
+}
+
+impl PinConstraints {
+    pub fn pin(&self) -> &str {
+        &self.tables.pin
+    }
+
+    /// Every off-grid point within its bound; a check with no point does not pass
+    pub fn passes_offgrid(&self) -> bool {
+        !self.tables.offgrid.is_empty() && self.tables.offgrid.iter().all(Miss::passes)
+    }
+
+    pub fn kit_median(&self) -> Result<f64, String> {
+        let errors = self.kit_errors.clone()?;
+        median(errors).map_err(|error| format!("{error:#}"))
+    }
+
+    /// Written into the library only when its off-grid check passes and its median against the
+    /// kit is within the bound of an extracted netlist; the tables stay in the CSV either way
+    pub fn written(&self) -> bool {
+        self.passes_offgrid() && within_kit_bound(self.kit_median().ok())
+    }
+}
+
+/// The inputs with setup and hold: data, scan data and scan enable of a flop, data of a latch
+pub fn constrained_pins(cell: &Cell) -> Result<Vec<String>> {
+    let roles: &[&str] = match Kind::of(cell)? {
+        Kind::Flop => &["data", "scan_data", "scan_enable"],
+        Kind::Latch { .. } => &["data"],
+    };
+    let pins: Vec<String> = cell.inputs().filter(|p| p.role.as_deref().is_some_and(|r| roles.contains(&r))).map(|p| p.name.clone()).collect();
+    if pins.is_empty() {
+        bail!("{} has no data pin", cell.name);
+    }
+    Ok(pins)
+}
+
+/// Every side state of every constrained pin against the cell's clock or enable, the states that
+/// `necrun contour --data PIN` traces, so that both commands share their cached runs
+pub fn constraint_targets(cell: &Cell) -> Result<Vec<(String, Vec<Target>)>> {
+    let mut out = Vec::new();
+    for pin in constrained_pins(cell)? {
+        let targets = crate::contour::targets(cell, Some(&pin), None)?;
+        if targets.is_empty() {
+            bail!("{pin} of {} moves Q in no side state", cell.name);
+        }
+        out.push((pin, targets));
+    }
+    Ok(out)
+}
+
+/// The constraint tables of every data pin, each with its off-grid check and its comparison with the kit
+pub fn characterise_constraints(ctx: &Context) -> Result<Vec<PinConstraints>> {
+    let liberty = ctx.kit.liberty(&ctx.corner.liberty);
+    let mut out = Vec::new();
+    for (pin, targets) in constraint_targets(&ctx.cell)? {
+        let states = if targets.len() == 1 { "one side state".to_string() } else { format!("{} side states", targets.len()) };
+        println!("setup and hold of {pin} against {} in {states}", targets[0].clock);
+        let tracers: Vec<Tracer> = targets.iter().map(|t| Tracer::for_target(ctx, t.clone())).collect::<Result<_>>()?;
+        let tables = super::constraint::characterise(&tracers)?;
+        let clock = targets[0].clock.clone();
+        let kit_errors = pin_kit_errors(&liberty, &ctx.cell, &clock, &tables);
+        out.push(PinConstraints { clock, tables, kit_errors });
+    }
+    Ok(out)
+}
+
+/// Errors of one pin's tables against the kit's tables of that pin. A kit table that is missing or
+/// does not read is an error of this pin alone.
+pub fn pin_kit_errors(liberty: &Path, cell: &Cell, clock: &str, tables: &Tables) -> Result<Vec<f64>, String> {
+    let types = Kind::of(cell).map_err(|error| format!("{error:#}"))?.timing_types();
+    crate::kitcompare::kit_tables(liberty, &cell.name, &tables.pin, clock, types)
+        .and_then(|kit| kit_errors_against(tables, &kit))
+        .map_err(|error| format!("{error:#}"))
 }
 
 /// Median error of the four constraint tables against the kit's, at our index points with the
 /// kit's tables interpolated there, as signoff's reference check compares them
-pub fn kit_median(ctx: &Context, tables: &super::constraint::Tables) -> Result<f64> {
-    kit_median_against(tables, &kit_tables(ctx)?)
+pub fn kit_median_against(tables: &Tables, kit: &[Table; 4]) -> Result<f64> {
+    median(kit_errors_against(tables, kit)?)
 }
 
-/// The same against given kit tables, for any data pin
-pub fn kit_median_against(tables: &super::constraint::Tables, kit: &[Table; 4]) -> Result<f64> {
-    let mut at_ours = Vec::new();
+/// |ours - kit| / |kit| in percent at every entry of the four tables
+pub fn kit_errors_against(tables: &Tables, kit: &[Table; 4]) -> Result<Vec<f64>> {
+    let mut errors = Vec::new();
     for (table, reference) in tables.tables.iter().zip(kit) {
-        let mut values = Vec::new();
-        for &d in &table.index_1 {
-            let row: Result<Vec<f64>> = table.index_2.iter().map(|&c| reference.interpolate(d, c).ok_or_else(|| anyhow!("our point ({d}, {c}) lies outside the kit's constraint table"))).collect();
-            values.push(row?);
+        for (i, &d) in table.index_1.iter().enumerate() {
+            for (j, &c) in table.index_2.iter().enumerate() {
+                let theirs = reference.interpolate(d, c).ok_or_else(|| anyhow!("our point ({d}, {c}) lies outside the kit's constraint table"))?;
+                if theirs == 0.0 {
+                    bail!("a kit entry of 0 has no relative error");
+                }
+                let ours = table.values.get(i).and_then(|row| row.get(j)).ok_or_else(|| anyhow!("our table has no entry at ({d}, {c})"))?;
+                errors.push(((ours - theirs) / theirs).abs() * 100.0);
+            }
         }
-        at_ours.push(Table { index_1: table.index_1.clone(), index_2: table.index_2.clone(), values });
     }
-    crate::kitcompare::median_error_pct(&tables.tables, &[at_ours[0].clone(), at_ours[1].clone(), at_ours[2].clone(), at_ours[3].clone()])
+    Ok(errors)
 }
 
-/// Setup and hold are written only when their median error against the kit is within the
-/// specification's bound for an extracted netlist; the tables stay in the CSV either way
-pub fn constraints_written(result: &Characterised) -> bool {
-    constraints_pass_offgrid(result) && within_kit_bound(result.constraint_kit_median)
+/// Median of the errors of every pin together; a pin without a comparison leaves the cell without one
+pub fn cell_kit_median(pins: &[PinConstraints]) -> Result<f64, String> {
+    let mut all = Vec::new();
+    for pin in pins {
+        match &pin.kit_errors {
+            Ok(errors) => all.extend_from_slice(errors),
+            Err(reason) => return Err(format!("{} is not compared: {reason}", pin.pin())),
+        }
+    }
+    median(all).map_err(|error| format!("{error:#}"))
 }
 
-/// Every off-grid point of the constraint tables within its bound; false without tables
-pub fn constraints_pass_offgrid(result: &Characterised) -> bool {
-    result.constraints.as_ref().is_some_and(|c| c.offgrid.iter().all(Miss::passes))
+fn median(mut values: Vec<f64>) -> Result<f64> {
+    if values.is_empty() {
+        bail!("no entries to compare");
+    }
+    if let Some(bad) = values.iter().find(|v| !v.is_finite()) {
+        bail!("an error of {bad} is not a number");
+    }
+    values.sort_by(f64::total_cmp);
+    let n = values.len();
+    Ok(if n % 2 == 1 { values[n / 2] } else { 0.5 * (values[n / 2 - 1] + values[n / 2]) })
 }
 
 pub fn within_kit_bound(median_pct: Option<f64>) -> bool {
@@ -562,24 +651,18 @@ pub fn capacitance(ctx: &Context, slews: &[f64]) -> Result<Vec<(String, PinCap)>
     }
 }
 
-/// The Liberty cell from the characterised tables and the cell description
+/// The Liberty cell from the characterised tables and the cell description, with the setup and
+/// hold of the pins that are written
 pub fn cell_model(ctx: &Context, result: &Characterised) -> Result<CellModel> {
-    cell_model_with(ctx, result, constraints_written(result))
+    cell_model_with(ctx, result, false)
 }
 
-/// The Liberty cell, with the setup and hold groups or without them
-pub fn cell_model_with(ctx: &Context, result: &Characterised, with_constraints: bool) -> Result<CellModel> {
+/// The Liberty cell, with the setup and hold of every pin or only of those that are written
+pub fn cell_model_with(ctx: &Context, result: &Characterised, every_pin: bool) -> Result<CellModel> {
     let cell = &ctx.cell;
     let mut model = cell_shell(ctx)?;
-    let data_pin = cell.data_pin().map(|p| p.name.clone());
-    let clock = cell.clock_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("{} has no clock or enable", cell.name))?;
     for pin in model.pins.iter_mut() {
         if pin.direction == "input" {
-            if let (Some(tables), Some(data)) = (&result.constraints, &data_pin) {
-                if *data == pin.name && with_constraints {
-                    pin.timing = constraint_groups(cell, &clock, tables)?;
-                }
-            }
             let cap = result.caps.iter().find(|(p, _)| *p == pin.name).map(|(_, c)| *c).ok_or_else(|| anyhow!("no capacitance for {}", pin.name))?;
             pin.rise_capacitance = Some(cap.rise / ctx.cap_unit());
             pin.fall_capacitance = Some(cap.fall / ctx.cap_unit());
@@ -591,14 +674,29 @@ pub fn cell_model_with(ctx: &Context, result: &Characterised, with_constraints: 
             pin.max_capacitance = result.loads.last().copied();
         }
     }
+    add_constraints(&mut model, cell, &result.constraints, every_pin)?;
     Ok(model)
+}
+
+/// The setup and hold groups of each pin on that input, of every pin or only of those that are written
+pub fn add_constraints(model: &mut CellModel, cell: &Cell, pins: &[PinConstraints], every_pin: bool) -> Result<()> {
+    for constraints in pins.iter().filter(|p| every_pin || p.written()) {
+        let name = constraints.pin();
+        let pin = model.pins.iter_mut().find(|p| p.direction == "input" && p.name == name).ok_or_else(|| anyhow!("{} has no input {name}", model.name))?;
+        pin.timing = constraint_groups(cell, &constraints.clock, &constraints.tables)?;
+    }
+    Ok(())
 }
 
 /// The Liberty cell from its description alone: area, pins with their functions, the ff or latch
 /// group and the supplies, with no capacitance and no timing
 pub fn cell_shell(ctx: &Context) -> Result<CellModel> {
-    let cell = &ctx.cell;
-    let area = liberty::lef_area(&ctx.kit.lef(), &cell.name)?;
+    let area = liberty::lef_area(&ctx.kit.lef(), &ctx.cell.name)?;
+    Ok(shell_of(&ctx.cell, area))
+}
+
+/// The same for a given area
+pub fn shell_of(cell: &Cell, area: f64) -> CellModel {
     let mut pins = Vec::new();
     for pin in cell.inputs() {
         pins.push(PinModel {
@@ -644,13 +742,13 @@ pub fn cell_shell(ctx: &Context) -> Result<CellModel> {
         .supplies()
         .map(|p| (p.name.clone(), if p.direction == "power" { "primary_power" } else { "primary_ground" }.to_string()))
         .collect();
-    Ok(CellModel {
+    CellModel {
         name: cell.name.clone(),
         area,
         pins,
         state: Some(StateGroup { kind: state.kind.clone(), state: (state.variables[0].clone(), state.variables[1].clone()), attributes }),
         power_pins,
-    })
+    }
 }
 
 /// The timing group of one arc. A latch's enable arc is the opening edge: rising for GATE, falling for GATE_N.
@@ -678,8 +776,8 @@ fn timing_group(cell: &Cell, arc: &TimingArc, tables: &[Table; 4]) -> TimingGrou
 }
 
 /// Setup and hold groups of a data pin against the clock or enable, named by its closing edge
-pub fn constraint_groups(cell: &Cell, clock: &str, tables: &super::constraint::Tables) -> Result<Vec<TimingGroup>> {
-    let kind = super::setuphold::Kind::of(cell)?;
+pub fn constraint_groups(cell: &Cell, clock: &str, tables: &Tables) -> Result<Vec<TimingGroup>> {
+    let kind = Kind::of(cell)?;
     let (setup, hold) = kind.timing_types();
     let [a, b, c, d] = tables.tables.clone();
     let mut groups = Vec::new();
@@ -713,7 +811,11 @@ pub fn constraint_groups(cell: &Cell, clock: &str, tables: &super::constraint::T
 
 /// One off-grid point in words, errors in ps
 fn describe(ctx: &Context, miss: &Miss) -> String {
-    let ps = ctx.time_unit() * 1e12;
+    describe_miss(miss, ctx.time_unit() * 1e12)
+}
+
+/// The same with the library's time unit in ps
+pub fn describe_miss(miss: &Miss, ps: f64) -> String {
     let (x, y) = if miss.table.ends_with("_constraint") { ("data slew", "clock slew") } else { ("slew", "load") };
     format!("{} at {x} {:.4} {y} {:.4}: {:+.3} ps against a bound of {:.3} ps", miss.table, miss.x, miss.y, miss.error * ps, miss.bound * ps)
 }
@@ -749,13 +851,18 @@ pub fn outputs(root: &Path, cell: &str, corner: &str, netlist: &str) -> Result<(
 }
 
 pub fn run(args: &CharArgs) -> Result<()> {
+    run_cell(args).map(|_| ())
+}
+
+/// The same, giving every data pin whose setup and hold were asked for and whether they were written
+pub fn run_cell(args: &CharArgs) -> Result<Vec<(String, bool)>> {
     let root = crate::project::working_root("char")?;
     let (mut outputs, lib_path) = outputs(&root, &args.cell, &args.corner, &args.netlist)?;
     let result = run_into(&root, args, &mut outputs, &lib_path);
     outputs.finish(result)
 }
 
-fn run_into(root: &Path, args: &CharArgs, outputs: &mut Outputs, lib_path: &Path) -> Result<()> {
+fn run_into(root: &Path, args: &CharArgs, outputs: &mut Outputs, lib_path: &Path) -> Result<Vec<(String, bool)>> {
     let ctx = Context::new(root, &args.cell, &args.corner, &args.netlist, args.workers, args.retry_failed)?;
     let result = characterise(&ctx, args.constraints);
     let count = ctx.engine.transient_count();
@@ -771,12 +878,10 @@ fn run_into(root: &Path, args: &CharArgs, outputs: &mut Outputs, lib_path: &Path
     outputs.note(super::report::summary(&ctx, &result));
 
     let lib_dir = lib_path.parent().unwrap_or(root);
-    let constraint_misses: &[Miss] = result.constraints.as_ref().map(|c| c.offgrid.as_slice()).unwrap_or(&[]);
     let worst = offgrid::worst(&result.offgrid).cloned();
-    let constraint_worst = offgrid::worst(constraint_misses).cloned();
     let offgrid_pass = result.offgrid.iter().all(Miss::passes);
-    let constraint_offgrid_pass = constraint_misses.iter().all(Miss::passes);
     let crosscheck_pass = result.crosscheck.passes();
+    let left_out = result.constraints.iter().any(|p| !p.written());
     let mut study = None;
     if offgrid_pass && crosscheck_pass {
         let model = cell_model(&ctx, &result)?;
@@ -785,8 +890,8 @@ fn run_into(root: &Path, args: &CharArgs, outputs: &mut Outputs, lib_path: &Path
         let command = format!("necrun char {} --corner {} --netlist {}{}", ctx.cell.name, ctx.corner.name, ctx.netlist_kind, if args.constraints { " --constraints" } else { "" });
         let partial = outputs.claim(lib_path)?;
         std::fs::write(&partial, liberty::write_library_made_by(&command, &ctx.header, &library, &[model])).with_context(|| format!("cannot write {}", partial.display()))?;
-        if result.constraints.is_some() && !constraints_written(&result) {
-            // the whole cell with the setup and hold left out, for the kit comparison of signoff/necrun-constraints.toml
+        if left_out {
+            // the whole cell with every pin's setup and hold, for the kit comparison of signoff/necrun-constraints.toml
             let model = cell_model_with(&ctx, &result, true)?;
             liberty::check_cell(&model)?;
             let name = format!("{}.constraints.lib", ctx.cell.name);
@@ -805,25 +910,13 @@ fn run_into(root: &Path, args: &CharArgs, outputs: &mut Outputs, lib_path: &Path
     if let Some(worst) = worst {
         println!("off-grid worst: {}", describe(&ctx, &worst));
     }
-    // a constraint point that passes is known only to lie inside the interpolation plus or minus its bound
-    match constraint_worst {
-        // a missed constraint arc is left out like one over the kit bound, and the cell is written without it
-        Some(worst) if !worst.passes() => println!(
-            "off-grid worst of the constraint tables: {}; setup and hold of {} are left out of the written library, tables in {}",
-            describe(&ctx, &worst),
-            ctx.cell.name,
-            ctx.out_dir().join("constraints.csv").display()
-        ),
-        Some(_) => println!("off-grid check of the constraint tables: all {} points inside the interpolation plus or minus their bound", constraint_misses.len()),
-        None => {}
+
+    // a pin that misses its off-grid check or its kit bound is left out alone, and the cell is written without it
+    for line in super::report::constraint_verdicts(&result.constraints, ctx.time_unit() * 1e12) {
+        println!("{line}");
     }
-    if let Some(median) = result.constraint_kit_median.filter(|_| constraint_offgrid_pass) {
-        let bound = crate::kitcompare::EXTRACTED_MEDIAN_PCT;
-        if constraints_written(&result) {
-            println!("setup and hold: {median:.2} % from the kit's tables at the median (bound {bound} %), written");
-        } else {
-            println!("setup and hold: {median:.2} % from the kit's tables at the median, over the bound of {bound} %; left out of the written library, tables in {}", ctx.out_dir().join("constraints.csv").display());
-        }
+    if left_out {
+        println!("the tables of the pins left out are in {}", ctx.out_dir().join("constraints.csv").display());
     }
     if !offgrid_pass {
         bail!("off-grid check missed; {} is left out of {}", ctx.cell.name, lib_dir.display());
@@ -833,9 +926,9 @@ fn run_into(root: &Path, args: &CharArgs, outputs: &mut Outputs, lib_path: &Path
     }
     println!("wrote {}", lib_path.display());
     if let Some(study) = study {
-        println!("wrote {} with setup and hold, outside the written library", study.display());
+        println!("wrote {} with the setup and hold of every pin, outside the written library", study.display());
     }
-    Ok(())
+    Ok(result.constraints.iter().map(|p| (p.pin().to_string(), p.written())).collect())
 }
 
 #[cfg(test)]
@@ -908,5 +1001,198 @@ mod tests {
         let mut cell = cell("sg13g2_dlhq_1");
         cell.pins.retain(|p| p.role.as_deref() != Some("data"));
         assert!(arcs(&cell).is_err());
+    }
+
+    // SETUP AND HOLD OF THE DATA PINS
+
+    #[test]
+    fn scan_flop_traces_three_pins_in_six_states_and_a_latch_one() {
+        let scan = cell("sg13g2_sdfbbp_1");
+        let targets = constraint_targets(&scan).unwrap();
+        assert_eq!(targets.iter().map(|(pin, _)| pin.as_str()).collect::<Vec<_>>(), ["D", "SCD", "SCE"]);
+        assert_eq!(targets.iter().map(|(_, t)| t.len()).sum::<usize>(), 6);
+        for (pin, states) in &targets {
+            assert_eq!(states.len(), 2, "{pin}");
+            assert!(states.iter().all(|t| t.data() == pin && t.clock == "CLK"));
+            // the states of necrun contour --data PIN, so the decks and their cache keys are the same
+            assert_eq!(states, &crate::contour::targets(&scan, Some(pin), None).unwrap());
+        }
+
+        for (name, enable) in [("sg13g2_dlhq_1", "GATE"), ("sg13g2_dllrq_1", "GATE_N")] {
+            let targets = constraint_targets(&cell(name)).unwrap();
+            assert_eq!(targets.len(), 1, "{name}");
+            assert_eq!((targets[0].0.as_str(), targets[0].1.len(), targets[0].1[0].clock.as_str()), ("D", 1, enable));
+        }
+        let plain = constraint_targets(&cell("sg13g2_dfrbp_1")).unwrap();
+        assert_eq!((plain.len(), plain[0].0.as_str(), plain[0].1.len()), (1, "D", 1));
+        assert_eq!(plain[0].1[0], Target::of_cell(&cell("sg13g2_dfrbp_1")).unwrap(), "the one state that the single-pin tracer took");
+    }
+
+    #[test]
+    fn flop_without_a_data_pin_has_no_constraints() {
+        let mut scan = cell("sg13g2_sdfbbp_1");
+        scan.pins.retain(|p| !matches!(p.role.as_deref(), Some("data" | "scan_data" | "scan_enable")));
+        assert!(format!("{:#}", constraint_targets(&scan).unwrap_err()).contains("has no data pin"));
+    }
+
+    /// The kit case's tables of D, in the order of the figures
+    const KIT_D: [[[f64; 2]; 2]; 4] = [[[0.1, 0.08], [0.2, 0.18]], [[0.12, 0.1], [0.24, 0.22]], [[-0.02, -0.01], [-0.08, -0.07]], [[-0.04, -0.03], [-0.06, -0.05]]];
+
+    fn passing(pin: &str) -> Miss {
+        Miss { table: format!("{pin}/setup_rising/rise_constraint"), x: 0.3, y: 0.3, simulated: 0.141, interpolated: 0.14, error: -0.001, bound: 0.002 }
+    }
+
+    fn tables_of_pin(pin: &str, scale: f64, offgrid: Vec<Miss>) -> Tables {
+        let table = |values: [[f64; 2]; 2]| Table { index_1: vec![0.1, 0.5], index_2: vec![0.1, 0.5], values: values.iter().map(|row| row.iter().map(|v| v * scale).collect()).collect() };
+        Tables { pin: pin.into(), data_slews: vec![0.1, 0.5], clock_slews: vec![0.1, 0.5], tables: KIT_D.map(table), offgrid, solved: Vec::new() }
+    }
+
+    fn pin_with(pin: &str, kit_errors: Result<Vec<f64>, String>, offgrid: Vec<Miss>) -> PinConstraints {
+        PinConstraints { clock: "CLK".into(), tables: tables_of_pin(pin, 1.0, offgrid), kit_errors }
+    }
+
+    fn copy(pin: &PinConstraints) -> PinConstraints {
+        let t = &pin.tables;
+        let tables = Tables { pin: t.pin.clone(), data_slews: t.data_slews.clone(), clock_slews: t.clock_slews.clone(), tables: t.tables.clone(), offgrid: t.offgrid.clone(), solved: t.solved.clone() };
+        PinConstraints { clock: pin.clock.clone(), tables, kit_errors: pin.kit_errors.clone() }
+    }
+
+    fn groups(model: &CellModel, pin: &str) -> Vec<(String, String, bool)> {
+        let pin = model.pins.iter().find(|p| p.name == pin).unwrap();
+        pin.timing.iter().map(|g| (g.related_pin.clone(), g.timing_type.clone(), g.when.is_none() && g.rise_constraint.is_some() && g.fall_constraint.is_some())).collect()
+    }
+
+    #[test]
+    fn pin_over_its_kit_bound_is_left_out_alone() {
+        let scan = cell("sg13g2_sdfbbp_1");
+        let d = pin_with("D", Ok(vec![10.0, 2.0, 3.0]), vec![passing("D")]);
+        let scd = pin_with("SCD", Ok(vec![10.0001, 12.0, 4.0]), vec![passing("SCD")]);
+        let sce = pin_with("SCE", Ok(vec![9.0, 10.0, 11.0]), vec![passing("SCE")]);
+        assert_eq!((d.kit_median(), scd.kit_median(), sce.kit_median()), (Ok(3.0), Ok(10.0001), Ok(10.0)));
+        assert_eq!((d.written(), scd.written(), sce.written()), (true, false, true), "10 % is within the bound, 10.0001 % is over it");
+
+        let both = [("D", true), ("SCD", false), ("SCE", true)];
+        let order = [d, scd, sce];
+        let reversed: Vec<PinConstraints> = order.iter().rev().map(copy).collect();
+        for pins in [&order[..], &reversed[..]] {
+            let mut model = shell_of(&scan, 50.0);
+            add_constraints(&mut model, &scan, pins, false).unwrap();
+            for (pin, written) in both {
+                let expected = if written { vec![("CLK".to_string(), "setup_rising".to_string(), true), ("CLK".to_string(), "hold_rising".to_string(), true)] } else { Vec::new() };
+                assert_eq!(groups(&model, pin), expected, "{pin}");
+            }
+            assert!(groups(&model, "CLK").is_empty() && groups(&model, "RESET_B").is_empty());
+            liberty::check_cell(&model).unwrap();
+
+            // the cell with every pin's tables, for the kit comparison
+            let mut every = shell_of(&scan, 50.0);
+            add_constraints(&mut every, &scan, pins, true).unwrap();
+            assert!(["D", "SCD", "SCE"].iter().all(|pin| groups(&every, pin).len() == 2));
+        }
+
+        let lines = super::super::report::constraint_verdicts(&order, 1000.0);
+        assert_eq!(lines.len(), 4);
+        assert!(lines[0].starts_with("setup and hold of D against CLK: written, 3.00 % from the kit's tables at the median (bound 10 %)"), "{}", lines[0]);
+        assert!(lines[1].starts_with("setup and hold of SCD against CLK: left out, 10.00 % from the kit's tables at the median, over the bound of 10 %"), "{}", lines[1]);
+        assert!(lines[1].ends_with("all 1 off-grid points inside the interpolation plus or minus their bound"), "{}", lines[1]);
+        assert!(lines[3].starts_with("setup and hold of the cell: 10.00 % from the kit's tables at the median over every entry of its 3 pins"), "{}", lines[3]);
+        assert!(lines[3].ends_with("written D, SCE, left out SCD"), "{}", lines[3]);
+    }
+
+    #[test]
+    fn offgrid_miss_or_no_offgrid_point_leaves_a_pin_out() {
+        let just_past = Miss { error: 0.0020001, ..passing("SCE") };
+        let missed = pin_with("SCE", Ok(vec![1.0]), vec![passing("SCE"), just_past.clone()]);
+        assert!(!missed.passes_offgrid() && !missed.written());
+        let at_bound = pin_with("SCE", Ok(vec![1.0]), vec![Miss { error: -0.002, ..passing("SCE") }, passing("SCE")]);
+        assert!(at_bound.written());
+        let unchecked = pin_with("D", Ok(vec![1.0]), Vec::new());
+        assert!(!unchecked.passes_offgrid() && !unchecked.written(), "an off-grid check with no point is no pass");
+
+        let lines = super::super::report::constraint_verdicts(&[unchecked, missed], 1000.0);
+        assert!(lines[0].contains("D against CLK: left out") && lines[0].ends_with("no off-grid point"), "{}", lines[0]);
+        assert!(lines[1].contains("SCE against CLK: left out, 1.00 % from the kit's tables"), "{}", lines[1]);
+        assert!(lines[1].contains("off-grid worst SCE/setup_rising/rise_constraint at data slew 0.3000 clock slew 0.3000: +2.000 ps against a bound of 2.000 ps, MISS"), "{}", lines[1]);
+        assert!(lines[2].ends_with("written none, left out D, SCE"), "{}", lines[2]);
+    }
+
+    fn case(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
+    }
+
+    #[test]
+    fn garbled_or_missing_kit_table_fails_that_pin_alone() {
+        let scan = cell("sg13g2_sdfbbp_1");
+        let kit = case("kit_sdfbbp_1_pins.lib");
+        let errors = pin_kit_errors(&kit, &scan, "CLK", &tables_of_pin("D", 1.05, Vec::new())).unwrap();
+        assert_eq!(errors.len(), 16);
+        assert!(errors.iter().all(|e| (e - 5.0).abs() < 1e-9), "{errors:?}");
+
+        let garbled = pin_kit_errors(&kit, &scan, "CLK", &tables_of_pin("SCD", 1.0, Vec::new())).unwrap_err();
+        assert!(garbled.contains("pin SCD") && garbled.contains("3 values for a 2x2 index"), "{garbled}");
+        let missing = pin_kit_errors(&kit, &scan, "CLK", &tables_of_pin("SCE", 1.0, Vec::new())).unwrap_err();
+        assert!(missing.contains("0 hold_rising groups of SCE against CLK"), "{missing}");
+        let no_file = pin_kit_errors(&case("nokit.lib"), &scan, "CLK", &tables_of_pin("D", 1.0, Vec::new())).unwrap_err();
+        assert!(no_file.contains("cannot read"), "{no_file}");
+
+        let d = PinConstraints { clock: "CLK".into(), tables: tables_of_pin("D", 1.05, vec![passing("D")]), kit_errors: Ok(errors) };
+        let scd = pin_with("SCD", Err(garbled), vec![passing("SCD")]);
+        assert!(d.written());
+        assert!(scd.kit_median().is_err() && !scd.written(), "a pin without a comparison is never written");
+        assert_eq!(cell_kit_median(std::slice::from_ref(&d)).map(|m| (m - 5.0).abs() < 1e-9), Ok(true));
+        for pins in [[copy(&d), copy(&scd)], [copy(&scd), copy(&d)]] {
+            let cell_median = cell_kit_median(&pins).unwrap_err();
+            assert!(cell_median.starts_with("SCD is not compared"), "{cell_median}");
+            let lines = super::super::report::constraint_verdicts(&pins, 1000.0);
+            let scd_line = lines.iter().find(|l| l.starts_with("setup and hold of SCD")).unwrap();
+            assert!(scd_line.contains("left out, not compared with the kit: ") && scd_line.contains("3 values for a 2x2 index"), "{scd_line}");
+            assert!(lines.last().unwrap().contains("the cell: not compared with the kit (SCD is not compared"), "{lines:?}");
+        }
+    }
+
+    #[test]
+    fn cell_median_pools_every_entry_in_either_order() {
+        let a = pin_with("D", Ok(vec![1.0, 3.0, 2.0]), vec![passing("D")]);
+        let b = pin_with("SCD", Ok(vec![20.0, 10.0]), vec![passing("SCD")]);
+        assert_eq!((a.kit_median(), b.kit_median()), (Ok(2.0), Ok(15.0)));
+        assert_eq!(cell_kit_median(&[copy(&a), copy(&b)]), Ok(3.0), "the median of all five entries, not of the two medians");
+        assert_eq!(cell_kit_median(&[b, a]), Ok(3.0));
+
+        let empty = pin_with("D", Ok(Vec::new()), vec![passing("D")]);
+        assert!(empty.kit_median().is_err() && !empty.written());
+        let garbled = pin_with("D", Ok(vec![1.0, f64::NAN, 2.0]), vec![passing("D")]);
+        assert!(garbled.kit_median().is_err() && !garbled.written(), "an error that is not a number is no pass");
+        assert!(cell_kit_median(&[]).is_err());
+    }
+
+    #[test]
+    fn kit_median_against_tables_read_at_our_points() {
+        let kit = tables_of_pin("D", 1.0, Vec::new()).tables;
+        let ours = tables_of_pin("D", 1.2, Vec::new());
+        assert!((kit_median_against(&ours, &kit).unwrap() - 20.0).abs() < 1e-9);
+
+        // our index past the kit's
+        let mut outside = tables_of_pin("D", 1.0, Vec::new());
+        outside.tables[2].index_1 = vec![0.1, 0.6];
+        assert!(kit_median_against(&outside, &kit).unwrap_err().to_string().contains("outside the kit's constraint table"));
+        let mut zero = kit.clone();
+        zero[3].values[1][1] = 0.0;
+        assert!(kit_median_against(&ours, &zero).is_err());
+    }
+
+    #[test]
+    fn latch_groups_name_the_closing_edge_of_their_enable() {
+        for (name, enable, setup, hold) in [("sg13g2_dlhq_1", "GATE", "setup_falling", "hold_falling"), ("sg13g2_dllrq_1", "GATE_N", "setup_rising", "hold_rising")] {
+            let latch = cell(name);
+            let pins = [PinConstraints { clock: enable.into(), tables: tables_of_pin("D", 1.0, vec![passing("D")]), kit_errors: Ok(vec![1.0]) }];
+            let mut model = shell_of(&latch, 20.0);
+            add_constraints(&mut model, &latch, &pins, false).unwrap();
+            assert_eq!(groups(&model, "D"), [(enable.to_string(), setup.to_string(), true), (enable.to_string(), hold.to_string(), true)]);
+        }
+
+        // a pin that the cell does not have fails
+        let latch = cell("sg13g2_dlhq_1");
+        let stray = [PinConstraints { clock: "GATE".into(), tables: tables_of_pin("SCD", 1.0, vec![passing("SCD")]), kit_errors: Ok(vec![1.0]) }];
+        assert!(add_constraints(&mut shell_of(&latch, 20.0), &latch, &stray, true).is_err());
     }
 }
