@@ -35,7 +35,8 @@ pub fn cell_names(root: &Path) -> Result<Vec<String>> {
 
 /// One cell through the three steps. The first failing step ends it, and the outputs of the
 /// steps after it fail with it, so that no earlier crunched netlist or Liberty stays behind.
-fn build(root: &Path, cell: &str, args: &LibraryArgs, method: &crate::config::Method) -> Result<()> {
+/// Gives each data pin whose setup and hold were asked for and whether they were written.
+fn build(root: &Path, cell: &str, args: &LibraryArgs, method: &crate::config::Method) -> Result<Vec<(String, bool)>> {
     let crunched = root.join("build/crunched").join(format!("{cell}.spice"));
     let later = |step: &str, error: anyhow::Error, crunch: bool| -> anyhow::Error {
         let reason = format!("{step} of {cell} failed: {error:#}");
@@ -72,7 +73,18 @@ fn build(root: &Path, cell: &str, args: &LibraryArgs, method: &crate::config::Me
     crate::rc::run(&crunch).map_err(|e| later("crunch", e, false))?;
 
     let char = crate::char::CharArgs { cell: cell.to_string(), corner: args.corner.clone(), netlist: "crunched".into(), workers: args.workers, retry_failed: false, constraints: args.constraints.iter().any(|c| c == cell) };
-    crate::char::run(&char)
+    crate::char::run::run_cell(&char)
+}
+
+/// The result column of a written cell
+fn written_line(cell: &str, corner: &str, pins: &[(String, bool)]) -> String {
+    let mut line = format!("written to build/lib/{corner}/{cell}.lib");
+    if !pins.is_empty() {
+        let names = |written: bool| pins.iter().filter(|(_, w)| *w == written).map(|(p, _)| p.as_str()).collect::<Vec<_>>();
+        let list = |names: Vec<&str>| if names.is_empty() { "none".to_string() } else { names.join(", ") };
+        line.push_str(&format!(", setup and hold written for {}, left out for {}", list(names(true)), list(names(false))));
+    }
+    line
 }
 
 pub fn run(args: &LibraryArgs) -> Result<()> {
@@ -99,7 +111,7 @@ pub fn run(args: &LibraryArgs) -> Result<()> {
     println!("{:<20} {}", "cell", "result");
     for (cell, result) in &results {
         match result {
-            Ok(()) => println!("{cell:<20} written to build/lib/{}/{cell}.lib", args.corner),
+            Ok(pins) => println!("{cell:<20} {}", written_line(cell, &args.corner, pins)),
             Err(error) => println!("{cell:<20} left out: {}", format!("{error:#}").lines().next().unwrap_or("")),
         }
     }
@@ -118,6 +130,15 @@ mod tests {
     fn every_cell_of_the_specification_is_described() {
         let names = cell_names(Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
         assert_eq!(names, ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_sdfbbp_1"]);
+    }
+
+    #[test]
+    fn result_names_the_pins_written_and_left_out() {
+        assert_eq!(written_line("sg13g2_dfrbp_1", "tt", &[]), "written to build/lib/tt/sg13g2_dfrbp_1.lib");
+        let pins = [("D".to_string(), true), ("SCD".to_string(), false), ("SCE".to_string(), true)];
+        assert_eq!(written_line("sg13g2_sdfbbp_1", "tt", &pins), "written to build/lib/tt/sg13g2_sdfbbp_1.lib, setup and hold written for D, SCE, left out for SCD");
+        let none = [("D".to_string(), false)];
+        assert_eq!(written_line("sg13g2_dlhq_1", "tt", &none), "written to build/lib/tt/sg13g2_dlhq_1.lib, setup and hold written for none, left out for D");
     }
 
     #[test]
