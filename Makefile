@@ -44,10 +44,10 @@ crunch:
 	mkdir -p build/crunched
 	$(call logged,$(NECRUN) crunch build/extract/$(CELL).spice --tau $(TAU) --fill $(FILL) -o build/crunched/$(CELL).spice,build/crunched/$(CELL).table)
 
-# cells whose char also traces setup and hold tables, none by default; make library traces those of
-# LIBRARY_CONSTRAINTS, and the other cells wait for their own contour benches
+# cells whose char also traces the setup and hold tables of every data pin, none by default; make
+# library traces those of LIBRARY_CONSTRAINTS
 CONSTRAINT_CELLS ?=
-LIBRARY_CONSTRAINTS := sg13g2_dfrbp_1 sg13g2_dlhq_1
+LIBRARY_CONSTRAINTS := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_sdfbbp_1
 
 char:
 	mkdir -p build/char

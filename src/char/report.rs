@@ -117,9 +117,10 @@ pub fn summary(ctx: &Context, result: &Characterised) -> String {
     for pin in &result.constraints {
         let c = &pin.tables;
         let transients: usize = c.solved.iter().map(|s| s.transients).sum();
+        let cold: usize = c.solved.iter().map(|s| s.cold).sum();
         let _ = writeln!(text, "constraint index_1 (data slew) of {} {:?}", c.pin, c.data_slews);
         let _ = writeln!(text, "constraint index_2 (clock slew) of {} {:?}", c.pin, c.clock_slews);
-        let _ = writeln!(text, "constraint pairs of {} {} ({} on the grid), transients {transients}, {:.1} a pair", c.pin, c.solved.len(), c.data_slews.len() * c.clock_slews.len(), transients as f64 / c.solved.len().max(1) as f64);
+        let _ = writeln!(text, "constraint pairs of {} {} ({} on the grid), transients {transients}, {:.1} a pair; the anchor and a bisection of both whole rays would take {:.1} a pair", c.pin, c.solved.len(), c.data_slews.len() * c.clock_slews.len(), transients as f64 / c.solved.len().max(1) as f64, cold as f64 / c.solved.len().max(1) as f64);
     }
     for line in constraint_verdicts(&result.constraints, unit_ps) {
         let _ = writeln!(text, "{line}");
@@ -187,7 +188,7 @@ mod tests {
         let index = vec![0.1, 0.5];
         let solved: Vec<Solved> = [(0.1, 0.1), (0.1, 0.5), (0.5, 0.1), (0.5, 0.5), (0.3, 0.3)]
             .iter()
-            .map(|&(d, c)| Solved { data_slew: d, clock_slew: c, setup: [offset + d, offset + c], hold: [offset - d, offset - c], beyond: [0.0; 4], transients: 7 })
+            .map(|&(d, c)| Solved { data_slew: d, clock_slew: c, setup: [offset + d, offset + c], hold: [offset - d, offset - c], beyond: [0.0; 4], transients: 7, cold: 29 })
             .collect();
         let table = Table { index_1: index.clone(), index_2: index.clone(), values: vec![vec![0.0; 2]; 2] };
         Tables { pin: pin.into(), data_slews: index.clone(), clock_slews: index, tables: [table.clone(), table.clone(), table.clone(), table], offgrid: Vec::new(), solved }

@@ -890,8 +890,8 @@ fn run_into(root: &Path, args: &CharArgs, outputs: &mut Outputs, lib_path: &Path
         let command = format!("necrun char {} --corner {} --netlist {}{}", ctx.cell.name, ctx.corner.name, ctx.netlist_kind, if args.constraints { " --constraints" } else { "" });
         let partial = outputs.claim(lib_path)?;
         std::fs::write(&partial, liberty::write_library_made_by(&command, &ctx.header, &library, &[model])).with_context(|| format!("cannot write {}", partial.display()))?;
-        if left_out {
-            // the whole cell with every pin's setup and hold, for the kit comparison of signoff/necrun-constraints.toml
+        if !result.constraints.is_empty() {
+            // the whole cell with every pin's setup and hold, written or not, for the kit comparison of signoff/necrun-constraints.toml
             let model = cell_model_with(&ctx, &result, true)?;
             liberty::check_cell(&model)?;
             let name = format!("{}.constraints.lib", ctx.cell.name);
@@ -926,7 +926,7 @@ fn run_into(root: &Path, args: &CharArgs, outputs: &mut Outputs, lib_path: &Path
     }
     println!("wrote {}", lib_path.display());
     if let Some(study) = study {
-        println!("wrote {} with the setup and hold of every pin, outside the written library", study.display());
+        println!("wrote {} with the setup and hold of every pin, for the comparison with the kit", study.display());
     }
     Ok(result.constraints.iter().map(|p| (p.pin().to_string(), p.written())).collect())
 }
