@@ -279,24 +279,27 @@ pub fn run(args: &ContourArgs) -> Result<()> {
             bail!("--rays must be 2 or more (0 and 90 degrees), not {rays}");
         }
     }
-    match alone_on {
-        None => {
-            let mut outputs = Outputs::folder(&out)?;
+    let traced = match alone_on {
+        None => Outputs::folder(&out).and_then(|mut outputs| {
             let result = both(&root, args, &targets, &mut outputs);
-            outputs.finish(result)?;
-        }
-        Some((label, path)) => {
-            let mut outputs = Outputs::folder(out.join(&label))?;
+            outputs.finish(result)
+        }),
+        Some((label, path)) => Outputs::folder(out.join(&label)).and_then(|mut outputs| {
             let result = path.and_then(|path| alone(&root, args, &label, &path, &targets, &mut outputs));
-            outputs.finish(result)?;
-        }
-    }
+            outputs.finish(result)
+        }),
+    };
+
+    // the plain netlist on the kit's index is a check of the bench, so it runs whatever the
+    // traced netlists gave, and the command fails on the first failure
     if args.plain {
         let mut outputs = Outputs::folder(out.join("kit"))?;
         let result = plain(&root, args, &targets, &mut outputs);
-        outputs.finish(result)?;
+        let checked = outputs.finish(result);
+        traced?;
+        return checked;
     }
-    Ok(())
+    traced
 }
 
 /// The rays of one netlist at the nominal slews, each bisected from the whole ray or from
