@@ -74,7 +74,7 @@ Both latch benches go through the breakpoint retry described above.
 
 ## Setup and hold
 
-`necrun char CELL --constraints` adds setup and hold tables of the data pin, and `necrun contour CELL` traces the whole setup-hold contour at the nominal slews on the full and the crunched netlists (`src/char/setuphold.rs`, `src/char/ray.rs`, `src/char/constraint.rs`).
+`necrun char CELL --constraints` adds setup and hold tables of every data pin (D of each cell, and D, SCD and SCE of the scan flop), each over every side state of the pin, and `necrun contour CELL` traces the whole setup-hold contour at the nominal slews on the full and the crunched netlists (`src/char/setuphold.rs`, `src/char/ray.rs`, `src/char/constraint.rs`).
 
 ### Bench
 
@@ -127,15 +127,15 @@ The 0° ray gives setup and the 90° ray hold, each written at the passing end o
 
 The index starts from the kit's 4 × 4 with the points in `[contour] extra_data_slew` and `extra_clock_slew`, which the off-grid check added on sg13g2_dfrbp_1. The off-grid check then probes every interval midpoint, the last intervals included, at the table's interpolation plus and minus its bound (5 % of the interpolated value over 1.05, or 2 ps, whichever is larger, so that a boundary inside it is inside 5 % of itself). A point passes when it passes at the near end and fails at the far end. A point outside is bisected at that width and reported at its bracket's middle. Where points miss, the index gains lines as for the delay tables, at most three times. A table that still misses fails the command, so the cell is left out of `build/lib` and its outputs are removed, as for a delay table.
 
-Setup and hold are written into the library only when their median error against the kit's tables is within 10 %, the specification's bound for an extracted netlist. The median is taken as signoff's reference check takes it, at our index points with the kit's tables interpolated there. Tables that are left out by this rule stay in `constraints.csv`, the whole cell with them is written to `build/char/CELL/CORNER/NETLIST/CELL.constraints.lib` for signoff's comparison with the kit (`signoff/necrun-constraints.toml`, `make kit-compare`), and the arcs stand in `signoff/pending` with their measured error.
+The setup and hold of a pin are written into the library only when the pin's tables pass their off-grid check and their median error against the kit's tables is within 10 %, the specification's bound for an extracted netlist. Each pin is judged on its own, so one pin of a cell can be written while another is left out. `constraints.csv` holds every pin, with the pin in its first column. The median is taken as signoff's reference check takes it, at our index points with the kit's tables interpolated there. Tables that are left out by this rule stay in `constraints.csv`, the whole cell with them is written to `build/char/CELL/CORNER/NETLIST/CELL.constraints.lib` for signoff's comparison with the kit (`signoff/necrun-constraints.toml`, `make kit-compare`), and the arcs stand in `signoff/pending` with their measured error.
 
 ### Contour and unseen skews
 
-`necrun contour CELL` traces the rays of `[contour] rays` (7, every 15°) at data and clock slew 0.0966 ns, on the full extraction and on `build/crunched/CELL.spice`. On the rays halfway between, the crunched boundary is bisected on the ray itself, and the full netlist is run 2 ps to either side of the middle of that bracket along the ray. It must pass 2 ps toward the anchor and fail 2 ps beyond, and a miss fails the command. The knee is the traced point of least s + h. The command writes `contour.csv` (netlist, pins, the level of every other input, capture, data edge, angle, both ends of the bracket, delay at the boundary, status, probes), `unseen.csv`, `contour.png` and `summary.txt` to `build/contour/CELL/CORNER/DATA-CLOCK/`.
+`necrun contour CELL` traces the rays of `[contour] rays` (7, every 15°) at data and clock slew 0.0966 ns, on the full extraction and on `build/crunched/CELL.spice`. On the rays halfway between, the crunched boundary is bisected on the ray itself, and the full netlist is run 2 ps to either side of the middle of that bracket along the ray. It must pass 2 ps toward the anchor and fail 2 ps beyond, and a miss fails the command. The knee is the traced point of least s + h. The command writes `contour.csv` (netlist, pins, the level of every other input, capture, data edge, angle, both ends of the bracket, delay at the boundary, status, probes, and the probes that a bisection of the whole ray would take), `unseen.csv`, `contour.png` and `summary.txt` to `build/contour/CELL/CORNER/DATA-CLOCK/`.
 
 ### Side states of the data pin
 
-`--data` and `--clock` choose the pins (D, SCD or SCE against CLK on a flop, D against GATE or GATE_N on a latch). The pin is traced in every side state in which it moves Q, as the clock-to-Q states are found: every level of the other synchronous inputs at which `next_state` differs between the pin's two levels. Asynchronous pins are released, as in every other bench.
+`--data` and `--clock` choose the pins (D, SCD or SCE against CLK on a flop, D against GATE or GATE_N on a latch). The pin is traced in every side state in which it moves Q, as the clock-to-Q states are found: every level of the other synchronous inputs at which `next_state` differs between the pin's two levels. Asynchronous pins are released, as in every other bench, and a state in which the cell's clear or preset function would still be true at the side levels is dropped when the run is planned; a pin left with no state fails. An arc's `when` narrows the states further (`Target::sensitised`); the kit gives its setup and hold groups none, and ours carry none, because each table is already the worst over the states that move Q.
 
 | cell, pin | side states |
 |---|---|

@@ -55,7 +55,7 @@ The runs with and without the 2 V step take the same 308 time points and differ 
 
 ## Cache
 
-Outcomes are stored as JSON in `build/cache/XX/KEY.json`. The key is the SHA-256 of the deck as sent (with its `.options` line), the text of every file named by a `.include` line (so an edited netlist at the same path is simulated again), a digest of the kit's `.spiceinit`, of every compiled model it loads and of every file in the folders on its sourcepath (the model libraries), the alter commands in order, the `tran` line, the vectors asked for, the corner, the measurement name and the ngspice version printed by the library (`ngspice-45`). Each part is length-prefixed before hashing.
+Outcomes are stored as JSON in `build/cache/XX/KEY.json`. The key is the SHA-256 of the deck as sent (with its `.options` line, and without the comment lines after its title), the text of every file named by a `.include` line (so an edited netlist at the same path is simulated again), a digest of the kit's `.spiceinit`, of every compiled model it loads and of every file in the folders on its sourcepath (the model libraries), the alter commands in order, the `tran` line, the vectors asked for, the corner, the measurement name and the ngspice version printed by the library (`ngspice-45`). Each part is length-prefixed before hashing.
 
 - A cached Pass is always returned. A cached Fail or Error is returned unless `retry_failed` is set, in which case the point is run again and the entry replaced.
 - An entry that does not parse is logged and the point is run again.
@@ -158,7 +158,7 @@ We keep the share at 1, where the sample and its committed Liberty are as before
 
 ## Configuration
 
-`EngineConfig::for_job(root, job, workers, solver)` gives the run folder `root/build/run/JOB`, the cache `root/build/cache`, the kit's `.spiceinit` from `$PDK_ROOT`, and the library from `NGSPICE_LIBRARY` or else from `../lib/libngspice.so` beside the first `ngspice` program on PATH. Each missing item fails with a message that names it. Only one engine may use a job name at a time.
+`EngineConfig::for_job(root, job, workers, solver)` gives the run folder `root/build/run/JOB`, the cache `root/build/cache`, the kit's `.spiceinit` from `$PDK_ROOT`, and the library from `NGSPICE_LIBRARY` or else from `../lib/libngspice.so` beside the first `ngspice` program on PATH. Each missing item fails with a message that names it. Only one engine may use a job name at a time. The engine holds an exclusive lock on `build/run/JOB/lock` for its life, and a second engine on the same job fails at start with the folder's name. `necrun contour` names its jobs by cell, corner, pin, netlist and mode (the pair of netlists, a netlist alone with its tables or its nominal contour, and the kit's plain netlist on the kit's index), so any two of its runs can go at once.
 
 ## Measured figures
 
