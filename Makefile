@@ -93,11 +93,11 @@ samples:
 unit: build
 	$(CARGO) test --release --locked
 
-# The CI sample: one flop and one latch at tt, and the setup-hold contour of the flop. The flop's
-# constraint tables took 1,995 transients and 793 s on six workers, which the budget below does not
-# hold with the rest of the sample, so they run with make library.
+# The CI sample: one flop and one latch at tt, and the setup-hold contours of that flop and of the
+# GATE_N latch. A flop's constraint tables take about 3,000 transients, which the budget below does
+# not hold with the rest of the sample, so they run with make library.
 SAMPLE := sg13g2_dfrbp_1 sg13g2_dlhq_1
-SAMPLE_CONTOUR := sg13g2_dfrbp_1
+SAMPLE_CONTOUR := sg13g2_dfrbp_1 sg13g2_dllrq_1
 
 # Transients allowed in CI, tighter than the 3,000 of the specification. Build, tests, the fault
 # builds and sign-off took about 17 of the 19 minutes of the 2-core CI run of commit 137963c, so
@@ -107,7 +107,8 @@ TRANSIENT_BUDGET := 2400
 test: unit
 	rm -rf build/transients.txt build/lib
 	for cell in $(SAMPLE); do $(MAKE) flow compare CELL=$$cell CORNER=tt COMPARE_TAU=8ps SWEEP= || exit 1; done
-	$(MAKE) contour CELL=$(SAMPLE_CONTOUR) CORNER=tt
+	for cell in $(filter-out $(SAMPLE),$(SAMPLE_CONTOUR)); do $(MAKE) extract crunch CELL=$$cell || exit 1; done
+	for cell in $(SAMPLE_CONTOUR); do $(MAKE) contour CELL=$$cell CORNER=tt || exit 1; done
 	tests/transient_budget.sh build/transients.txt $(TRANSIENT_BUDGET)
 	$(MAKE) signoff
 

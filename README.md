@@ -14,7 +14,7 @@ On a fresh machine of this project's kind two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make run` | builds necrun and runs the main job: sg13g2_dfrbp_1 at tt, extracted, crunched at 8 ps and characterised, into `build/lib/tt/sg13g2_dfrbp_1.lib` |
-| `make test` | builds, runs the unit and integration tests, the CI sample (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, each characterised crunched at 8 ps and compared with its full extraction, and the setup-hold contour of sg13g2_dfrbp_1), the transient budget and `signoff run signoff/necrun.toml` |
+| `make test` | builds, runs the unit and integration tests, the CI sample (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, each characterised crunched at 8 ps and compared with its full extraction, and the setup-hold contours of sg13g2_dfrbp_1 and sg13g2_dllrq_1), the transient budget and `signoff run signoff/necrun.toml` |
 
 `make build` and `make run` leave the binary at `build/target/release/necrun`. The commands
 below are run from the project root with that binary, or through the make targets of the same
