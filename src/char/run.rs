@@ -531,10 +531,7 @@ impl PinConstraints {
 
 /// The inputs with setup and hold: data, scan data and scan enable of a flop, data of a latch
 pub fn constrained_pins(cell: &Cell) -> Result<Vec<String>> {
-    let roles: &[&str] = match Kind::of(cell)? {
-        Kind::Flop => &["data", "scan_data", "scan_enable"],
-        Kind::Latch { .. } => &["data"],
-    };
+    let roles = Kind::of(cell)?.data_roles();
     let pins: Vec<String> = cell.inputs().filter(|p| p.role.as_deref().is_some_and(|r| roles.contains(&r))).map(|p| p.name.clone()).collect();
     if pins.is_empty() {
         bail!("{} has no data pin", cell.name);

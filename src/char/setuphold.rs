@@ -42,6 +42,14 @@ impl Kind {
     }
 
     /// Direction of the closing edge
+    /// Roles of the inputs that have setup and hold against the clock or enable
+    pub fn data_roles(self) -> &'static [&'static str] {
+        match self {
+            Kind::Flop => &["data", "scan_data", "scan_enable"],
+            Kind::Latch { .. } => &["data"],
+        }
+    }
+
     pub fn closing(self) -> Edge {
         match self {
             Kind::Flop | Kind::Latch { active_low: true } => Edge::Rise,
@@ -73,10 +81,7 @@ impl Target {
         let kind = Kind::of(cell)?;
         let inputs: Vec<&str> = cell.inputs().map(|p| p.name.as_str()).collect();
         let own = cell.clock_pin().ok_or_else(|| anyhow!("{} has no clock or enable", cell.name))?;
-        let data_roles: &[&str] = match kind {
-            Kind::Flop => &["data", "scan_data", "scan_enable"],
-            Kind::Latch { .. } => &["data"],
-        };
+        let data_roles = kind.data_roles();
         let data_pins: Vec<&str> = cell.inputs().filter(|p| p.role.as_deref().is_some_and(|r| data_roles.contains(&r))).map(|p| p.name.as_str()).collect();
         for pin in [clock, data] {
             if !inputs.contains(&pin) {
