@@ -14,21 +14,7 @@ use std::process::Command;
 // HELPERS
 
 fn plain_engine(name: &str) -> Engine {
-    let base = root().join("build/test/point_decks").join(name);
-    let _ = std::fs::remove_dir_all(&base);
-    std::fs::create_dir_all(&base).unwrap();
-    let spiceinit = base.join("plain.spiceinit");
-    std::fs::write(&spiceinit, "* no kit: plain R, C and source decks\n").unwrap();
-    let config = EngineConfig {
-        workers: 1,
-        run_dir: base.join("run"),
-        cache_dir: base.join("cache"),
-        retry_failed: false,
-        solver: SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step_ratio: 1.0 },
-        spiceinit,
-        libngspice: necrun::spice::libngspice().unwrap(),
-    };
-    Engine::new(config).unwrap()
+    common::plain_engine("point_decks", name)
 }
 
 fn rc_bench() -> Bench {

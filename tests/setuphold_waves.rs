@@ -1,5 +1,7 @@
+mod common;
+
 use necrun::char::wave::Pwl;
-use necrun::spice::{Bench, Engine, EngineConfig, MeasureError, Outcome, Point, SolverOptions, Waves};
+use necrun::spice::{Bench, Engine, MeasureError, Outcome, Point, Waves};
 use std::path::PathBuf;
 
 const VDD: f64 = 1.2;
@@ -13,21 +15,7 @@ fn root() -> PathBuf {
 }
 
 fn plain_engine(name: &str) -> Engine {
-    let base = root().join("build/test/setuphold_waves").join(name);
-    let _ = std::fs::remove_dir_all(&base);
-    std::fs::create_dir_all(&base).unwrap();
-    let spiceinit = base.join("plain.spiceinit");
-    std::fs::write(&spiceinit, "* no kit: plain R and source decks\n").unwrap();
-    let config = EngineConfig {
-        workers: 1,
-        run_dir: base.join("run"),
-        cache_dir: base.join("cache"),
-        retry_failed: false,
-        solver: SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step_ratio: 1.0 },
-        spiceinit,
-        libngspice: necrun::spice::libngspice().unwrap(),
-    };
-    Engine::new(config).unwrap()
+    common::plain_engine("setuphold_waves", name)
 }
 
 fn bench(name: &str, key: &str) -> Bench {

@@ -52,3 +52,23 @@ pub fn with_allowance(case: &str) -> String {
     }
     out
 }
+
+/// An engine on decks without the kit, with its own run and cache folders under build/test/SUITE/NAME,
+/// both emptied first
+pub fn plain_engine(suite: &str, name: &str) -> necrun::spice::Engine {
+    let base = root().join("build/test").join(suite).join(name);
+    let _ = std::fs::remove_dir_all(&base);
+    std::fs::create_dir_all(&base).unwrap();
+    let spiceinit = base.join("plain.spiceinit");
+    std::fs::write(&spiceinit, "* no kit: plain R, C and source decks\n").unwrap();
+    let config = necrun::spice::EngineConfig {
+        workers: 1,
+        run_dir: base.join("run"),
+        cache_dir: base.join("cache"),
+        retry_failed: false,
+        solver: necrun::spice::SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step_ratio: 1.0 },
+        spiceinit,
+        libngspice: necrun::spice::libngspice().unwrap(),
+    };
+    necrun::spice::Engine::new(config).unwrap()
+}
