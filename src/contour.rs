@@ -394,8 +394,8 @@ fn both(root: &Path, args: &ContourArgs, targets: &[Target], outputs: &mut Outpu
 
     // OUTPUTS
     let cell = &full_ctx.cell;
-    write_rows(&outputs.path("contour.csv")?, cell, targets, &all)?;
-    let mut csv = csv::Writer::from_path(outputs.path("unseen.csv")?)?;
+    write_rows(&outputs.keep_on_failure("contour.csv")?, cell, targets, &all)?;
+    let mut csv = csv::Writer::from_path(outputs.keep_on_failure("unseen.csv")?)?;
     let mut header = vec!["data".to_string(), "clock".into()];
     header.extend(state_columns(cell, targets));
     header.extend(["angle", "capture", "crunched_setup_ps", "crunched_hold_ps", "full_inside", "full_outside", "pass"].map(String::from));
@@ -419,7 +419,7 @@ fn both(root: &Path, args: &ContourArgs, targets: &[Target], outputs: &mut Outpu
     outputs.note(summary.clone());
     print!("{summary}");
     let title = format!("{} at {}: setup-hold contours of {} at data and clock slew {nominal} ns", args.cell, args.corner, targets[0].data());
-    write_png(&outputs.path("contour.png")?, &title, cell, targets, &["full", "crunched", "crunched-halfway"], &all)?;
+    write_png(&outputs.keep_on_failure("contour.png")?, &title, cell, targets, &["full", "crunched", "crunched-halfway"], &all)?;
     run::record_count_as(root, &full_ctx, "contour-full", counts.0)?;
     run::record_count_as(root, &crunched_ctx, "contour-crunched", counts.1)?;
 
@@ -481,8 +481,8 @@ fn alone(root: &Path, args: &ContourArgs, kind: &str, path: &Path, targets: &[Ta
     let median = kit.as_ref().ok().map(|k| run::kit_median_against(&tables, k)).transpose();
 
     // OUTPUTS
-    write_rows(&outputs.path("contour.csv")?, cell, targets, &all)?;
-    crate::char::report::write_constraints(&outputs.path("constraints.csv")?, tracers[0].kind, &[&tables])?;
+    write_rows(&outputs.keep_on_failure("contour.csv")?, cell, targets, &all)?;
+    crate::char::report::write_constraints(&outputs.keep_on_failure("constraints.csv")?, tracers[0].kind, &[&tables])?;
     let count = ctx.engine.transient_count();
     let mut text = String::new();
     let _ = writeln!(text, "cell {} corner {}: setup and hold of {data} against {clock} on the {kind} netlist with pre_layout={}, load {} fF, pushout {}", cell.name, ctx.corner.name, ctx.pre_layout, settings.load * 1e15, settings.pushout);
@@ -525,7 +525,7 @@ fn alone(root: &Path, args: &ContourArgs, kind: &str, path: &Path, targets: &[Ta
     outputs.note(text.clone());
     print!("{text}");
     let title = format!("{} at {}: setup-hold contours of {data} on the {kind} netlist at data and clock slew {nominal} ns", args.cell, args.corner);
-    write_png(&outputs.path("contour.png")?, &title, cell, targets, &[kind], &all)?;
+    write_png(&outputs.keep_on_failure("contour.png")?, &title, cell, targets, &[kind], &all)?;
     run::record_count_as(root, &ctx, &format!("contour-{kind}"), count)?;
 
     if !second.passes() {
@@ -568,7 +568,7 @@ fn nominal_only(root: &Path, ctx: &Context, kind: &str, targets: &[Target], refe
     let settings = Settings::of(ctx)?;
     let nominal = ctx.header.delay_index_1[NOMINAL.0];
     let data = targets[0].data();
-    write_rows(&outputs.path("contour.csv")?, cell, targets, all)?;
+    write_rows(&outputs.keep_on_failure("contour.csv")?, cell, targets, all)?;
     let count = ctx.engine.transient_count();
     let mut text = String::new();
     let _ = writeln!(text, "cell {} corner {}: nominal contour of {data} against {} on the {kind} netlist ({}) with pre_layout={}, load {} fF, pushout {}", cell.name, ctx.corner.name, targets[0].clock, ctx.netlist.strip_prefix(root).unwrap_or(&ctx.netlist).display(), ctx.pre_layout, settings.load * 1e15, settings.pushout);

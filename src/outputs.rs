@@ -48,6 +48,8 @@ pub struct Outputs {
     folder: Option<PathBuf>, // output folder of its own
     marker: PathBuf,
     claimed: Vec<PathBuf>,
+    /// claimed outputs that a failed run keeps beside its marker as FAILED.NAME
+    evidence: Vec<PathBuf>,
     notes: Vec<String>,
     done: bool,
 }
@@ -63,7 +65,7 @@ impl Outputs {
         if !folder.is_dir() {
             bail!("output folder {} is no folder", folder.display());
         }
-        Ok(Outputs { marker: folder.join(FAILED), folder: Some(folder), claimed: Vec::new(), notes: Vec::new(), done: false })
+        Ok(Outputs { marker: folder.join(FAILED), folder: Some(folder), claimed: Vec::new(), evidence: Vec::new(), notes: Vec::new(), done: false })
     }
 
     /// One output file in a shared folder, claimed at once; its marker is NAME.FAILED beside it
@@ -71,7 +73,7 @@ impl Outputs {
         let path = path.into();
         let name = path.file_name().ok_or_else(|| anyhow!("{} names no file", path.display()))?;
         let marker = path.with_file_name(format!("{}.{FAILED}", name.to_string_lossy()));
-        Ok(Outputs { folder: None, marker, claimed: vec![path], notes: Vec::new(), done: false })
+        Ok(Outputs { folder: None, marker, claimed: vec![path], evidence: Vec::new(), notes: Vec::new(), done: false })
     }
 
     /// The file that holds the reason when the run fails
@@ -114,6 +116,17 @@ impl Outputs {
     pub fn write(&mut self, name: &str, contents: impl AsRef<[u8]>) -> Result<PathBuf> {
         let partial = self.path(name)?;
         std::fs::write(&partial, contents).with_context(|| format!("cannot write {}", partial.display()))?;
+        Ok(partial)
+    }
+
+    /// Claims NAME as with [`Outputs::path`]; when the run fails, the file is kept beside the
+    /// marker as FAILED.NAME (the plot of a gate that missed, say), never in its own place
+    pub fn keep_on_failure(&mut self, name: &str) -> Result<PathBuf> {
+        let partial = self.path(name)?;
+        let path = self.claimed.last().cloned().expect("a path was just claimed");
+        if !self.evidence.contains(&path) {
+            self.evidence.push(path);
+        }
         Ok(partial)
     }
 
@@ -189,6 +202,18 @@ impl Outputs {
 
     fn clear(&self, reason: &str) -> Result<()> {
         let mut problems = Vec::new();
+        let mut kept = Vec::new();
+        for path in &self.evidence {
+            let (Ok(partial), Some(name)) = (partial_path(path), path.file_name()) else { continue };
+            if !partial.is_file() {
+                continue;
+            }
+            let target = self.marker.with_file_name(format!("{FAILED}.{}", name.to_string_lossy()));
+            match std::fs::rename(&partial, &target) {
+                Ok(()) => kept.push(target),
+                Err(error) => problems.push(format!("cannot keep {}: {error}", partial.display())),
+            }
+        }
         for path in &self.claimed {
             for file in partial_path(path).into_iter().chain([path.clone()]) {
                 if let Err(error) = remove(&file) {
@@ -199,7 +224,7 @@ impl Outputs {
         if let Some(folder) = &self.folder {
             match self.earlier_files(folder) {
                 Ok(files) => {
-                    for file in files.iter().filter(|f| **f != self.marker) {
+                    for file in files.iter().filter(|f| **f != self.marker && !kept.contains(f)) {
                         if let Err(error) = remove(file) {
                             problems.push(format!("{error:#}"));
                         }
@@ -323,6 +348,32 @@ mod tests {
         assert_eq!(read(&base.join("lib/tt/cell.lib")), "library (x) {}\n");
         assert_eq!(names(&base.join("lib/tt")), [".partial", "cell.lib"], "the shared folder keeps its .partial folder");
         assert!(names(&base.join("lib/tt/.partial")).is_empty());
+    }
+
+    #[test]
+    fn failed_run_keeps_its_evidence_beside_the_marker() {
+        let run = scratch("evidence").join("run");
+        let mut outputs = Outputs::folder(&run).unwrap();
+        std::fs::write(outputs.keep_on_failure("contour.png").unwrap(), "png\n").unwrap();
+        outputs.write("summary.txt", "new\n").unwrap();
+        outputs.fail("4 unseen points miss").unwrap();
+        assert_eq!(names(&run), ["FAILED", "FAILED.contour.png"]);
+        assert_eq!(read(&run.join("FAILED.contour.png")), "png\n");
+
+        // a passing run puts the file in its place and clears the evidence of the earlier one
+        let mut outputs = Outputs::folder(&run).unwrap();
+        std::fs::write(outputs.keep_on_failure("contour.png").unwrap(), "good\n").unwrap();
+        outputs.commit().unwrap();
+        assert_eq!(names(&run), ["contour.png"]);
+
+        // a failed run that never wrote its evidence keeps none, and none of an earlier run
+        let mut outputs = Outputs::folder(&run).unwrap();
+        std::fs::write(outputs.keep_on_failure("contour.png").unwrap(), "png\n").unwrap();
+        outputs.fail("first").unwrap();
+        let mut outputs = Outputs::folder(&run).unwrap();
+        outputs.keep_on_failure("contour.png").unwrap();
+        outputs.fail("second").unwrap();
+        assert_eq!(names(&run), ["FAILED"]);
     }
 
     #[test]

@@ -64,8 +64,10 @@ they pass. Each file is written in a folder `.partial` beside its place and move
 of a passing run. A failed run removes the
 earlier results of its output folder (`build/char/CELL/CORNER/NETLIST` with
 `build/lib/CORNER/CELL.lib`, `build/compare/CELL/CORNER`, or the folder of a contour run) and writes its reason to `FAILED`
-there, or to `NAME.FAILED` beside the netlist of `necrun extract` and `necrun crunch -o`. A later
-run that passes removes the marker. `necrun library` also clears the later steps of a cell whose
+there, or to `NAME.FAILED` beside the netlist of `necrun extract` and `necrun crunch -o`. A failed
+contour run keeps its plot and CSV files as the evidence of the miss, named `FAILED.contour.png`
+and so on beside the marker, never under their own names. A later run that passes removes the
+marker and that evidence. `necrun library` also clears the later steps of a cell whose
 extraction or crunch failed, and a Makefile recipe keeps what the command prints in its log only
 when the command passes, otherwise in `FILE.FAILED`. Caches and run folders (`build/cache`,
 `build/run`) are left alone.
