@@ -98,8 +98,8 @@ a rising and a falling data point in one transient. `--data` names D, SCD or SCE
 latch, and `--clock` the clock or enable (both default to the cell's own). A pin that the cell lacks,
 or one that is not of these kinds, fails with a message. The pin is traced in every side state in
 which it moves Q, taken from the cell's `next_state` (SCD with SCE high and D at either level, SCE
-with D and SCD apart), and each state is printed and written as one column per other input in the
-CSV. In a state where the pin falls as Q rises (SCE with D high and SCD low) the data edge of each
+with D and SCD apart) with the clear and preset deasserted, and each state is printed and written as
+one column per other input in the CSV. In a state where the pin falls as Q rises (SCE with D high and SCD low) the data edge of each
 capture is written beside it. Both netlists read the pushout p = 0.10 of `necrun.toml`.
 
 Without `--netlist` the command is the check of crunching. On the rays halfway between the traced
@@ -110,10 +110,13 @@ constraint tables of that netlist, as `necrun char --constraints` does, taking a
 largest setup and the largest hold of the side states, and writes them as `setup_rising` and
 `hold_rising` (`setup_falling` and `hold_falling` for a GATE latch) into `CELL.lib` beside the CSV.
 That file is the command's own output. It is written only when the off-grid check of the tables
-passes, and it never enters `build/lib/`, where setup and hold are written only by `necrun char`
-for a cell that passes its gates. `make contour CELL=...` runs the check of crunching, and
+passes, and it never enters `build/lib/`, where setup and hold are written only by `necrun char`,
+pin by pin, for the pins that pass their gates. `necrun char --constraints` traces every data pin
+(D, SCD and SCE of the scan flop) with the same benches, so the runs of one command are cache hits
+for the other. Each summary gives the transients a traced ray and a constraint slew pair beside the
+transients that a bisection of the whole ray from the anchor would take. `make contour CELL=...` runs the check of crunching, and
 `make library` builds every cell with setup and hold tables for the cells of `LIBRARY_CONSTRAINTS`.
-The tables of one flop take about 2,000 transients, more than the CI budget holds with the rest of
+The tables of one flop take about 3,000 transients, more than the CI budget holds with the rest of
 the sample, so they are not in it. The kit's setup and hold agree with its plain netlist and not
 with the extraction, so the extracted tables stay out of the written library while their median
 error against the kit is over 10 % (see the report Setup-hold contours at tt in `doc/results/`).
