@@ -40,7 +40,7 @@ last line decides: only `SIGNOFF PASS` is signed off. What is not met or not bui
 |---|---|---|
 | extract | `necrun extract CELL` | `build/extract/CELL.spice` |
 | crunch | `necrun crunch IN --tau 8ps --fill 0 -o OUT` | crunched netlist whose title line gives τ, fill-in, port load and the necrun version, step table on stdout |
-| characterise | `necrun char CELL --corner tt --netlist crunched [--constraints]` | `build/lib/tt/CELL.lib`, CSV and a summary in `build/char/CELL/tt/crunched/`; with `--constraints` also setup and hold tables of the data pin |
+| characterise | `necrun char CELL --corner tt --netlist crunched [--constraints]` | `build/lib/tt/CELL.lib`, CSV and a summary in `build/char/CELL/tt/crunched/`; with `--constraints` also setup and hold tables of every data pin, each written only where it passes |
 | library | `necrun library --corner tt [--cells A,B]` | every cell of `cells/` through the three steps above, with a summary of the cells left out |
 | compare | `necrun compare CELL --tau 1ps,8ps [--sweep 15ps,30ps]` | crunched netlists against the full extraction in ngspice: error histograms (text, `histograms.csv`, `histograms.png`), every point in `points.csv` and a summary in `build/compare/CELL/tt/` |
 | contour | `necrun contour CELL [--data PIN] [--clock PIN] [--netlist full\|crunched\|plain \| --file NETLIST] [--nominal [--rays N]] [--plain]` | setup-hold contours at the nominal slews in every side state of the data pin, in `build/contour/CELL/CORNER/DATA-CLOCK/`. Without `--netlist` the full and crunched netlists are traced against each other with the unseen-skew check (`contour.csv`, `unseen.csv`, `contour.png`, `summary.txt`). With `--netlist` that netlist alone is traced, with its constraint tables (`constraints.csv`) and `CELL.lib` holding the setup and hold groups of the pin, in a folder named by the netlist. With `--file` a netlist file is traced alone in the same way, in a folder `file-STEM`. `--nominal` stops a single netlist after its contour at the nominal slews (no tables, no Liberty), and `--rays 2` traces only its 0° and 90° rays. With `--plain` the kit's plain netlist is also traced on the kit's constraint index against the kit |
