@@ -217,9 +217,14 @@ Row 18 comes from the second round of the plan's review.
      - The states come from next_state: each data or scan-data pin toggles in turn, and only the
        levels of the other synchronous inputs at which next_state follows it are kept, intersected
        with ``when``. The rest are dropped when the run is planned.
-     - ``scan_flop_states_follow_the_function`` and ``when_narrows_the_states`` in
-       ``src/char/states.rs``. The part of sg13g2_dllrq_1's RESET_B arc stays open until the
-       asynchronous arcs are built.
+     - ``scan_flop_states_follow_the_function``, ``when_narrows_the_states`` and
+       ``setup_states_of_each_synchronous_pin`` in ``src/char/states.rs``, and for setup and hold
+       ``sensitised_states_keep_clear_and_preset_deasserted`` and
+       ``when_narrows_the_sensitised_states`` in ``src/char/setuphold.rs`` (sg13g2_sdfbbp_1 and
+       sg13g2_dllrq_1: a state with the clear or preset asserted, D with SCE selecting SCD and SCE
+       with D equal to SCD are never planned). The contours of D, SCD and SCE of sg13g2_sdfbbp_1
+       ran in the two states of each pin (report of setup-hold contours of the other cells at tt).
+       The part of sg13g2_dllrq_1's RESET_B arc stays open until the asynchronous arcs are built.
 
 
 Setup-hold contours
@@ -251,9 +256,13 @@ Rows 20 and 22 come from the second round of the plan's review.
      - medium
      - The crunched netlist is bisected on each halfway ray, and the full netlist is run 2 ps to
        either side of that boundary.
-     - ``necrun contour`` in CI. At the nominal slews of sg13g2_dfrbp_1 the boundary bisected on the
-       halfway ray at 52.5° lies 38 ps (D rising) and 30 ps (D falling) along the ray beyond the
-       chord of its two neighbours (report of setup-hold contours at tt).
+     - ``necrun contour`` in CI, on sg13g2_dfrbp_1 and sg13g2_dllrq_1. At the nominal slews of
+       sg13g2_dfrbp_1 the boundary bisected on the halfway ray at 52.5° lies 38 ps (D rising) and
+       30 ps (D falling) along the ray beyond the chord of its two neighbours (report of setup-hold
+       contours at tt). On the four other cells the gate passes for D of every cell and misses for
+       SCD and SCE of sg13g2_sdfbbp_1 on their falling capture, where the crunched boundary lies
+       1.7 to 3.7 ps from the full one (report of setup-hold contours of the other cells at tt);
+       those pins stand in ``signoff/pending``.
 
 
 Repair of the first run
