@@ -268,7 +268,7 @@ impl<'a> Tracer<'a> {
             let captures = result.map_err(|reason| anyhow!("{where_}: {reason}"))?;
             let mut reference = [0.0; 2];
             for (k, capture) in [&captures.rise, &captures.fall].into_iter().enumerate() {
-                match capture.verdict(None, self.settings.pushout) {
+                match capture.verdict(None, self.settings.pushout, frame.held_until(capture)) {
                     Ok(Verdict::Pass(delay)) => reference[k] = delay,
                     Ok(Verdict::Fail(reason)) => bail!("{where_}: the {} capture fails: {reason}", CAPTURES[k]),
                     Err(reason) => bail!("{where_}: the {} capture: {reason}", CAPTURES[k]),
@@ -287,8 +287,11 @@ impl<'a> Tracer<'a> {
             .zip(points)
             .map(|(result, &(pair, _, _))| {
                 let captures = result?;
-                let reference = pairs[pair].reference;
-                Ok([captures.rise.verdict(Some(reference[0]), self.settings.pushout)?, captures.fall.verdict(Some(reference[1]), self.settings.pushout)?])
+                let (reference, frame) = (pairs[pair].reference, &pairs[pair].frame);
+                Ok([
+                    captures.rise.verdict(Some(reference[0]), self.settings.pushout, frame.held_until(&captures.rise))?,
+                    captures.fall.verdict(Some(reference[1]), self.settings.pushout, frame.held_until(&captures.fall))?,
+                ])
             })
             .collect()
     }

@@ -233,6 +233,12 @@ pub fn frame(kind: Kind, thresholds: &Thresholds, vdd: f64, data_slew: f64, cloc
 }
 
 impl Frame {
+    /// When the clock or enable starts its next edge after a capture: until then Q must keep the
+    /// captured value, whatever the sample time
+    pub fn held_until(&self, capture: &Capture) -> f64 {
+        capture.end - self.clock_ramp / 2.0
+    }
+
     /// The data pin of a target, mirrored where its state rests high
     pub fn data_of(&self, target: &Target, vdd: f64, up: Skews, down: Skews) -> Result<Pwl> {
         let wave = self.data(vdd, up, down)?;
@@ -295,8 +301,9 @@ pub struct Capture {
 
 impl Capture {
     /// The pass test at a reference delay; without one the capture is the anchor and its own
-    /// reference. An error is a bench that cannot judge the capture.
-    pub fn verdict(&self, reference: Option<f64>, pushout: f64) -> Result<Verdict, String> {
+    /// reference. Q must keep its new value until `held_until`, when the clock or enable starts its
+    /// next edge. An error is a bench that cannot judge the capture.
+    pub fn verdict(&self, reference: Option<f64>, pushout: f64, held_until: f64) -> Result<Verdict, String> {
         let Some(start) = self.start else {
             return Ok(Verdict::Fail("D's pulse never crosses the input threshold".into()));
         };
@@ -313,11 +320,13 @@ impl Capture {
         }
         let limit = (1.0 + pushout) * reference;
         let sample = (start + limit).max(self.trailing + limit);
-        if sample > self.end {
-            return Err(format!("sample time {sample:.4e} s lies past the capture window ending {:.4e} s", self.end));
+        if sample > self.end.min(held_until) {
+            return Err(format!("sample time {sample:.4e} s lies past the capture window ending {:.4e} s", self.end.min(held_until)));
         }
-        if let Some(&(back, _)) = self.hits.iter().skip(1).find(|(t, _)| *t <= sample) {
-            return Ok(Verdict::Fail(format!("Q crosses back at {back:.4e} s, before the sample at {sample:.4e} s")));
+
+        // a latch whose enable closes slowly passes the returning data late, after the sample
+        if let Some(&(back, _)) = self.hits.iter().skip(1).find(|(t, _)| *t <= held_until) {
+            return Ok(Verdict::Fail(format!("Q crosses back at {back:.4e} s, before the clock or enable moves again at {held_until:.4e} s (sample at {sample:.4e} s)")));
         }
         if delay > limit {
             return Ok(Verdict::Fail(format!("delay {:.3} ps exceeds {:.3} ps", delay * 1e12, limit * 1e12)));
@@ -586,6 +595,9 @@ mod tests {
         assert!(f.data(VDD, Skews { setup: -f.anchor - f.data_ramp * 1.001, hold: f.anchor }, f.anchor_skews()).is_err());
     }
 
+    /// when the clock or enable of the synthetic captures starts its next edge
+    const HELD: f64 = 2.8e-9;
+
     fn capture(start: f64, hits: &[(f64, Edge)], trailing: f64) -> Capture {
         Capture { edge: Edge::Rise, start: Some(start), trailing, end: 3e-9, hits: hits.to_vec() }
     }
@@ -594,9 +606,9 @@ mod tests {
     fn pushout_just_past_the_limit_fails() {
         let reference = 300e-12;
         let inside = capture(1e-9, &[(1e-9 + 330e-12 - 1e-15, Edge::Rise)], 1.2e-9);
-        assert!(matches!(inside.verdict(Some(reference), P), Ok(Verdict::Pass(d)) if (d - 330e-12).abs() < 2e-15));
+        assert!(matches!(inside.verdict(Some(reference), P, HELD), Ok(Verdict::Pass(d)) if (d - 330e-12).abs() < 2e-15));
         let past = capture(1e-9, &[(1e-9 + 330e-12 + 1e-15, Edge::Rise)], 1.2e-9);
-        assert!(matches!(past.verdict(Some(reference), P), Ok(Verdict::Fail(_))));
+        assert!(matches!(past.verdict(Some(reference), P, HELD), Ok(Verdict::Fail(_))));
     }
 
     #[test]
@@ -604,29 +616,36 @@ mod tests {
         // Q rises in time, then the returning data undoes it before the sample
         let reference = 300e-12;
         let back = capture(1e-9, &[(1.3e-9, Edge::Rise), (1.5e-9, Edge::Fall)], 1.2e-9);
-        assert!(matches!(back.verdict(Some(reference), P), Ok(Verdict::Fail(ref r)) if r.contains("back")));
+        assert!(matches!(back.verdict(Some(reference), P, HELD), Ok(Verdict::Fail(ref r)) if r.contains("back")));
         // the sample waits for the trailing ramp plus the delay: a fall 0.3 ns after it still counts
         let late = capture(1e-9, &[(1.3e-9, Edge::Rise), (2.0e-9 + 0.3e-9, Edge::Fall)], 2.0e-9);
-        assert!(matches!(late.verdict(Some(reference), P), Ok(Verdict::Fail(_))));
-        // a fall after the sample is the next event of the bench
+        assert!(matches!(late.verdict(Some(reference), P, HELD), Ok(Verdict::Fail(_))));
+        // the returning data that a slowly closing latch lets through after the sample still fails
         let after = capture(1e-9, &[(1.3e-9, Edge::Rise), (2.0e-9 + 0.34e-9, Edge::Fall)], 2.0e-9);
-        assert!(matches!(after.verdict(Some(reference), P), Ok(Verdict::Pass(_))));
+        assert!(matches!(after.verdict(Some(reference), P, HELD), Ok(Verdict::Fail(ref r)) if r.contains("back")));
+        // until the clock or enable moves again: a fall just after that is the next event of the bench
+        let reopened = capture(1e-9, &[(1.3e-9, Edge::Rise), (HELD + 1e-15, Edge::Fall)], 2.0e-9);
+        assert!(matches!(reopened.verdict(Some(reference), P, HELD), Ok(Verdict::Pass(_))));
+        let just_before = capture(1e-9, &[(1.3e-9, Edge::Rise), (HELD - 1e-15, Edge::Fall)], 2.0e-9);
+        assert!(matches!(just_before.verdict(Some(reference), P, HELD), Ok(Verdict::Fail(_))));
+        // a sample past the time the enable moves again cannot be judged
+        assert!(capture(1e-9, &[(1.3e-9, Edge::Rise)], 2.0e-9).verdict(Some(reference), P, 2.2e-9).is_err());
     }
 
     #[test]
     fn no_capture_fails_and_broken_benches_are_errors() {
-        assert!(matches!(capture(1e-9, &[], 1.2e-9).verdict(Some(300e-12), P), Ok(Verdict::Fail(_))));
+        assert!(matches!(capture(1e-9, &[], 1.2e-9).verdict(Some(300e-12), P, HELD), Ok(Verdict::Fail(_))));
         let no_pulse = Capture { start: None, ..capture(1e-9, &[], 1.2e-9) };
-        assert!(matches!(no_pulse.verdict(Some(300e-12), P), Ok(Verdict::Fail(_))));
-        assert!(capture(1e-9, &[(1.3e-9, Edge::Fall)], 1.2e-9).verdict(Some(300e-12), P).is_err());
-        assert!(capture(1e-9, &[(1.3e-9, Edge::Rise)], 2.8e-9).verdict(Some(300e-12), P).is_err(), "sample past the window");
-        assert!(capture(1e-9, &[(1.3e-9, Edge::Rise)], 1.2e-9).verdict(Some(0.0), P).is_err());
+        assert!(matches!(no_pulse.verdict(Some(300e-12), P, HELD), Ok(Verdict::Fail(_))));
+        assert!(capture(1e-9, &[(1.3e-9, Edge::Fall)], 1.2e-9).verdict(Some(300e-12), P, HELD).is_err());
+        assert!(capture(1e-9, &[(1.3e-9, Edge::Rise)], 2.8e-9).verdict(Some(300e-12), P, HELD).is_err(), "sample past the window");
+        assert!(capture(1e-9, &[(1.3e-9, Edge::Rise)], 1.2e-9).verdict(Some(0.0), P, HELD).is_err());
     }
 
     #[test]
     fn anchor_is_its_own_reference() {
         let anchor = capture(1e-9, &[(1.25e-9, Edge::Rise)], 1.5e-9);
-        assert!(matches!(anchor.verdict(None, P), Ok(Verdict::Pass(d)) if (d - 0.25e-9).abs() < 1e-18));
+        assert!(matches!(anchor.verdict(None, P, HELD), Ok(Verdict::Pass(d)) if (d - 0.25e-9).abs() < 1e-18));
     }
 
     /// A latch by its function: Q follows D while open, with a fixed delay, and holds once shut.
@@ -684,7 +703,7 @@ mod tests {
             let waves = latch_waves(&f, rise, fall, delay, 40e-12);
             let captures = measure(&waves, &gate_target(), "Q", &f, &thresholds(), VDD, rise, fall).unwrap();
             let reference = Some([delay, delay]);
-            (captures.rise.verdict(reference.map(|r| r[0]), P).unwrap(), captures.fall.verdict(reference.map(|r| r[1]), P).unwrap())
+            (captures.rise.verdict(reference.map(|r| r[0]), P, f.held_until(&captures.rise)).unwrap(), captures.fall.verdict(reference.map(|r| r[1]), P, f.held_until(&captures.fall)).unwrap())
         };
 
         // the anchor passes at the transparent delay, measured from D
