@@ -301,8 +301,9 @@ pub struct Capture {
 
 impl Capture {
     /// The pass test at a reference delay; without one the capture is the anchor and its own
-    /// reference. Q must keep its new value until `held_until`, when the clock or enable starts its
-    /// next edge. An error is a bench that cannot judge the capture.
+    /// reference. Q must keep its new value until the sample and until `held_until`, when the clock
+    /// or enable starts its next edge, within the window. An error is a bench that cannot judge the
+    /// capture.
     pub fn verdict(&self, reference: Option<f64>, pushout: f64, held_until: f64) -> Result<Verdict, String> {
         let Some(start) = self.start else {
             return Ok(Verdict::Fail("D's pulse never crosses the input threshold".into()));
@@ -320,13 +321,14 @@ impl Capture {
         }
         let limit = (1.0 + pushout) * reference;
         let sample = (start + limit).max(self.trailing + limit);
-        if sample > self.end.min(held_until) {
-            return Err(format!("sample time {sample:.4e} s lies past the capture window ending {:.4e} s", self.end.min(held_until)));
+        if sample > self.end {
+            return Err(format!("sample time {sample:.4e} s lies past the capture window ending {:.4e} s", self.end));
         }
 
         // a latch whose enable closes slowly passes the returning data late, after the sample
-        if let Some(&(back, _)) = self.hits.iter().skip(1).find(|(t, _)| *t <= held_until) {
-            return Ok(Verdict::Fail(format!("Q crosses back at {back:.4e} s, before the clock or enable moves again at {held_until:.4e} s (sample at {sample:.4e} s)")));
+        let until = sample.max(held_until.min(self.end));
+        if let Some(&(back, _)) = self.hits.iter().skip(1).find(|(t, _)| *t <= until) {
+            return Ok(Verdict::Fail(format!("Q crosses back at {back:.4e} s, before {until:.4e} s (sample at {sample:.4e} s)")));
         }
         if delay > limit {
             return Ok(Verdict::Fail(format!("delay {:.3} ps exceeds {:.3} ps", delay * 1e12, limit * 1e12)));
@@ -628,8 +630,11 @@ mod tests {
         assert!(matches!(reopened.verdict(Some(reference), P, HELD), Ok(Verdict::Pass(_))));
         let just_before = capture(1e-9, &[(1.3e-9, Edge::Rise), (HELD - 1e-15, Edge::Fall)], 2.0e-9);
         assert!(matches!(just_before.verdict(Some(reference), P, HELD), Ok(Verdict::Fail(_))));
-        // a sample past the time the enable moves again cannot be judged
-        assert!(capture(1e-9, &[(1.3e-9, Edge::Rise)], 2.0e-9).verdict(Some(reference), P, 2.2e-9).is_err());
+        // where the clock or enable moves again before the sample, the sample decides as before
+        let early = capture(1e-9, &[(1.3e-9, Edge::Rise), (2.32e-9, Edge::Fall)], 2.0e-9);
+        assert!(matches!(early.verdict(Some(reference), P, 2.2e-9), Ok(Verdict::Fail(_))));
+        let past_sample = capture(1e-9, &[(1.3e-9, Edge::Rise), (2.34e-9, Edge::Fall)], 2.0e-9);
+        assert!(matches!(past_sample.verdict(Some(reference), P, 2.2e-9), Ok(Verdict::Pass(_))));
     }
 
     #[test]
