@@ -111,9 +111,14 @@ Four more cases came from a second reading of the plan and the specification.
        so a latch that loses the value after the sample passes and a late but valid flop capture fails.
      - high
      - Sample only after (1 + p) times the reference and the returning data's ramp plus its delay to
-       Q, and look for a second crossing until then.
+       Q, and look for a second crossing until then, or until the clock or enable starts its next
+       edge where that is later. The second limit came with the contours of the other cells: at a
+       clock slew of 0.70 ns the closing GATE_N edge of sg13g2_dllrq_1 let the returning data
+       through about 280 ps after its 50 % crossing, after the sample, so a capture that Q lost
+       passed and the hold ray had a pass beyond a fail.
      - ``capture_that_falls_back_fails`` in ``src/char/setuphold.rs`` (a fall 0.3 ps before the
-       sample counts, one after it does not).
+       sample counts, and a fall after the sample counts until 1 fs before the clock or enable
+       moves again, not 1 fs after it).
    * - 14
      - TICER+ charges each short from one root, so the series resistance of a second driver of an
        output net is shorted nearly free (20 Ω booked at 2 fs against about 6 ps at 0.3 pF).
@@ -248,9 +253,12 @@ Rows 20 and 22 come from the second round of the plan's review.
      - Both data edges share one transient, table points are bisected to 0.5 ps from predicted
        brackets checked at their ends, and the off-grid check probes each midpoint only at the
        interpolation plus and minus its bound.
-     - Open: the tables of sg13g2_dfrbp_1 still took 1,995 transients (793 s on six workers, 12.7
-       a slew pair over 157 pairs), so they run outside CI and the row stands in
-       ``signoff/pending`` (report of setup-hold contours at tt).
+     - Open: a flop's tables take 10.4 to 11.5 transients a slew pair (sg13g2_dfrbp_1 2,961 on the
+       repaired extraction, sg13g2_dfrbp_2 3,657 over 342 pairs and sg13g2_dfrbpq_1 3,603 over 345,
+       where the anchor and a bisection of both whole rays would take 23.5 a pair), so they run
+       outside CI and the row stands in ``signoff/pending`` with row 29 (reports of setup-hold
+       contours at tt and of the other cells at tt). Every summary prints the transients a pair
+       beside the whole-ray count.
    * - 22
      - An interpolated boundary at the knee can fail the unseen-skew gate on its own.
      - medium

@@ -95,7 +95,7 @@ Q carries 23.4 fF, Q_N is open. D comes from one waveform builder (`src/char/wav
 Each capture is judged on Q's 50 % crossings from the start of the capture to the end of its window.
 
 - The reference is the delay of the anchor run of the same slew pair and netlist: clock-to-Q for a flop, and for a latch D-to-Q from D's crossing, which is the transparent delay.
-- The capture passes when Q crosses once in the new direction within (1 + p) times the reference, and does not cross back before the sample time. The sample time is the later of that limit after the start and the end of D's trailing ramp plus the limit, so a capture that the returning data undoes fails.
+- The capture passes when Q crosses once in the new direction within (1 + p) times the reference, and does not cross back before the sample time, nor before the clock or enable starts its next edge (half its ramp before the end of the window) where that is later. The sample time is the later of that limit after the start and the end of D's trailing ramp plus the limit, so a capture that the returning data undoes fails. The second limit catches a latch whose enable closes slowly: at a GATE_N slew of 0.70 ns sg13g2_dllrq_1 passed the returning data to Q about 280 ps after the enable's 50 % crossing, after the sample, and Q stayed at the returned value.
 - No crossing, a late crossing or a crossing back is a fail. A missing vector, Q at the wrong level before a capture, a run that stops early, any ngspice error and a sample time past the window are errors, which have no value.
 
 The cache keeps the crossings, not the verdict, so a reference from another run judges the same transient again.
