@@ -119,7 +119,8 @@ transients that a bisection of the whole ray from the anchor would take. `make c
 The tables of one flop take about 3,000 transients, more than the CI budget holds with the rest of
 the sample, so they are not in it. The kit's setup and hold agree with its plain netlist and not
 with the extraction, so the extracted tables stay out of the written library while their median
-error against the kit is over 10 % (see the report Setup-hold contours at tt in `doc/results/`).
+error against the kit is over 10 % (see the reports Setup-hold contours at tt and Setup-hold contours
+of the other four cells at tt in `doc/results/`).
 
 ## Inputs
 

@@ -44,7 +44,7 @@ sg13g2_dlhq_1, reference D-to-Q 315.688 ps (full) and 313.957 ps (crunched) risi
 | fall | 60° | 204.100, −71.444 | 203.819, −71.931 | −0.563 |
 | fall | 90° | 580.5, −129.665 | 580.5, −129.102 | +0.563 |
 
-The largest shift of the latch is −1.125 ps (falling capture at 30°). These figures of the latch were taken under the earlier pass test, which looked for Q crossing back only until the sample time. The test now looks until the enable starts its next edge where that is later (design review row 13), and `necrun contour sg13g2_dlhq_1 --workers 2` on commit 989a4ce moved the hold end of the latch: at 90° from −36.764 to −35.931 ps (rising capture, full netlist) and from −129.665 to −124.664 ps (falling), and the rising knee from 229.506, −27.440 ps to 229.728, −27.056 ps, with all 12 unseen-skew points passing (report of setup-hold contours of the other cells at tt). The setup end is unchanged (139.868 and 48.104 ps at 0°). Every traced ray of both cells took 15 transients on the full netlist (the far end and 14 steps of a whole ray) and 8 on the crunched one, whose brackets started from the full netlist's boundary.
+The largest shift of the latch is −1.125 ps (falling capture at 30°). These figures of the latch were taken under the earlier pass test, which looked for Q crossing back only until the sample time. The test now looks until the enable starts its next edge where that is later (design review row 13), and `necrun contour sg13g2_dlhq_1 --workers 2` on commit 0c5b575 moved the hold end of the latch: at 90° from −36.764 to −35.931 ps (rising capture, full netlist) and from −129.665 to −124.664 ps (falling), and the rising knee from 229.506, −27.440 ps to 229.728, −27.056 ps, with all 12 unseen-skew points passing (report of setup-hold contours of the other cells at tt). The setup end is unchanged (139.868 and 48.104 ps at 0°). Every traced ray of both cells took 15 transients on the full netlist (the far end and 14 steps of a whole ray) and 8 on the crunched one, whose brackets started from the full netlist's boundary.
 
 ![Contours of sg13g2_dfrbp_1](contour-sg13g2_dfrbp_1-tt.png)
 
@@ -82,6 +82,8 @@ The misses of sg13g2_dlhq_1 lie in the first interval of data slew, where the ho
 | crunched extraction, on our index | 29.70 % | 23.07 % | `necrun char --constraints` |
 | crunched extraction, signoff's comparison on our index | 29.70 % | 23.07 % | `make kit-compare`: signoff's `reference.tt.csv`, 26 % over both cells in its note |
 | the same before the capacitance repair (commit edb8e7c) | 46.01 % | 15.65 % | `necrun char --constraints` |
+
+Under the pass test of design review row 13 as it now stands, the tables of sg13g2_dlhq_1 pass the off-grid check after two rounds on an 11 × 10 index and are 18.01 % from the kit's at the median (report of setup-hold contours of the other cells at tt); the figures of the latch in this section are those of the earlier test.
 
 Our bench reproduces the kit's setup and hold on the kit's plain netlist within 4 % at the median, well inside the 25 % that the specification allows a plain netlist. The extraction moves them far more than it moves clock-to-Q. So the kit's constraints look characterised on the plain netlist, and the extracted tables are over the 10 % bound for an extracted netlist. They stay out of the written library and stand in `signoff/pending` with their median error. The whole cells with the tables are in `build/char/CELL/tt/crunched/CELL.constraints.lib`, where signoff's comparison below reads them.
 
