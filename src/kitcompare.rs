@@ -58,12 +58,20 @@ pub fn median_pct(entries: &[&Entry]) -> Result<f64> {
         }
         errors.push(((e.own_ps - e.kit_ps) / e.kit_ps).abs() * 100.0);
     }
-    if errors.is_empty() {
-        bail!("no entries");
+    median(errors)
+}
+
+/// Median of relative errors in percent; an empty list or an error that is not a number fails
+pub fn median(mut values: Vec<f64>) -> Result<f64> {
+    if values.is_empty() {
+        bail!("no entries to compare");
     }
-    errors.sort_by(f64::total_cmp);
-    let n = errors.len();
-    Ok(if n % 2 == 1 { errors[n / 2] } else { 0.5 * (errors[n / 2 - 1] + errors[n / 2]) })
+    if let Some(bad) = values.iter().find(|v| !v.is_finite()) {
+        bail!("an error of {bad} is not a number");
+    }
+    values.sort_by(f64::total_cmp);
+    let n = values.len();
+    Ok(if n % 2 == 1 { values[n / 2] } else { 0.5 * (values[n / 2 - 1] + values[n / 2]) })
 }
 
 pub fn run(args: &KitCompareArgs) -> Result<()> {
@@ -157,12 +165,7 @@ pub fn median_error_pct(ours: &[Table; 4], kit: &[Table; 4]) -> Result<f64> {
             }
         }
     }
-    if errors.is_empty() {
-        bail!("no entries to compare");
-    }
-    errors.sort_by(f64::total_cmp);
-    let n = errors.len();
-    Ok(if n % 2 == 1 { errors[n / 2] } else { 0.5 * (errors[n / 2 - 1] + errors[n / 2]) })
+    median(errors)
 }
 
 #[cfg(test)]
@@ -171,6 +174,16 @@ mod tests {
 
     fn table(values: [[f64; 2]; 2]) -> Table {
         Table { index_1: vec![0.1, 0.5], index_2: vec![0.1, 0.5], values: values.iter().map(|r| r.to_vec()).collect() }
+    }
+
+    #[test]
+    fn median_in_both_orders_and_of_garbled_lists() {
+        assert_eq!(median(vec![3.0, 1.0, 2.0]).unwrap(), 2.0);
+        assert_eq!(median(vec![1.0, 2.0, 3.0, 10.0]).unwrap(), 2.5);
+        assert_eq!(median(vec![10.0, 3.0, 2.0, 1.0]).unwrap(), 2.5);
+        assert!(median(Vec::new()).is_err());
+        assert!(median(vec![1.0, f64::NAN]).unwrap_err().to_string().contains("not a number"));
+        assert!(median(vec![f64::INFINITY]).is_err());
     }
 
     #[test]

@@ -519,7 +519,7 @@ impl PinConstraints {
 
     pub fn kit_median(&self) -> Result<f64, String> {
         let errors = self.kit_errors.clone()?;
-        median(errors).map_err(|error| format!("{error:#}"))
+        crate::kitcompare::median(errors).map_err(|error| format!("{error:#}"))
     }
 
     /// Written into the library only when its off-grid check passes and its median against the
@@ -581,7 +581,7 @@ pub fn pin_kit_errors(liberty: &Path, cell: &Cell, clock: &str, tables: &Tables)
 /// Median error of the four constraint tables against the kit's, at our index points with the
 /// kit's tables interpolated there, as signoff's reference check compares them
 pub fn kit_median_against(tables: &Tables, kit: &[Table; 4]) -> Result<f64> {
-    median(kit_errors_against(tables, kit)?)
+    crate::kitcompare::median(kit_errors_against(tables, kit)?)
 }
 
 /// |ours - kit| / |kit| in percent at every entry of the four tables
@@ -611,19 +611,7 @@ pub fn cell_kit_median(pins: &[PinConstraints]) -> Result<f64, String> {
             Err(reason) => return Err(format!("{} is not compared: {reason}", pin.pin())),
         }
     }
-    median(all).map_err(|error| format!("{error:#}"))
-}
-
-fn median(mut values: Vec<f64>) -> Result<f64> {
-    if values.is_empty() {
-        bail!("no entries to compare");
-    }
-    if let Some(bad) = values.iter().find(|v| !v.is_finite()) {
-        bail!("an error of {bad} is not a number");
-    }
-    values.sort_by(f64::total_cmp);
-    let n = values.len();
-    Ok(if n % 2 == 1 { values[n / 2] } else { 0.5 * (values[n / 2 - 1] + values[n / 2]) })
+    crate::kitcompare::median(all).map_err(|error| format!("{error:#}"))
 }
 
 pub fn within_kit_bound(median_pct: Option<f64>) -> bool {
