@@ -151,6 +151,11 @@ pub fn kit_tables(liberty_path: &Path, cell: &str, data: &str, clock: &str, (set
 
 /// Median of |ours - kit| / |kit| in percent over every entry
 pub fn median_error_pct(ours: &[Table; 4], kit: &[Table; 4]) -> Result<f64> {
+    median(relative_errors_pct(ours, kit)?)
+}
+
+/// |ours - kit| / |kit| in percent at every entry of four pairs of tables on the same index
+pub fn relative_errors_pct(ours: &[Table; 4], kit: &[Table; 4]) -> Result<Vec<f64>> {
     let mut errors = Vec::new();
     for (a, b) in ours.iter().zip(kit) {
         if a.index_1 != b.index_1 || a.index_2 != b.index_2 {
@@ -165,7 +170,7 @@ pub fn median_error_pct(ours: &[Table; 4], kit: &[Table; 4]) -> Result<f64> {
             }
         }
     }
-    median(errors)
+    Ok(errors)
 }
 
 #[cfg(test)]

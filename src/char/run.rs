@@ -545,9 +545,6 @@ pub fn constraint_targets(cell: &Cell) -> Result<Vec<(String, Vec<Target>)>> {
     let mut out = Vec::new();
     for pin in constrained_pins(cell)? {
         let targets = crate::contour::targets(cell, Some(&pin), None)?;
-        if targets.is_empty() {
-            bail!("{pin} of {} moves Q in no side state", cell.name);
-        }
         out.push((pin, targets));
     }
     Ok(out)
@@ -584,22 +581,20 @@ pub fn kit_median_against(tables: &Tables, kit: &[Table; 4]) -> Result<f64> {
     crate::kitcompare::median(kit_errors_against(tables, kit)?)
 }
 
-/// |ours - kit| / |kit| in percent at every entry of the four tables
+/// |ours - kit| / |kit| in percent at every entry of the four tables, the kit's tables
+/// interpolated at our index points
 pub fn kit_errors_against(tables: &Tables, kit: &[Table; 4]) -> Result<Vec<f64>> {
-    let mut errors = Vec::new();
+    let mut at_ours = Vec::new();
     for (table, reference) in tables.tables.iter().zip(kit) {
-        for (i, &d) in table.index_1.iter().enumerate() {
-            for (j, &c) in table.index_2.iter().enumerate() {
-                let theirs = reference.interpolate(d, c).ok_or_else(|| anyhow!("our point ({d}, {c}) lies outside the kit's constraint table"))?;
-                if theirs == 0.0 {
-                    bail!("a kit entry of 0 has no relative error");
-                }
-                let ours = table.values.get(i).and_then(|row| row.get(j)).ok_or_else(|| anyhow!("our table has no entry at ({d}, {c})"))?;
-                errors.push(((ours - theirs) / theirs).abs() * 100.0);
-            }
+        let mut values = Vec::new();
+        for &d in &table.index_1 {
+            let row: Result<Vec<f64>> = table.index_2.iter().map(|&c| reference.interpolate(d, c).ok_or_else(|| anyhow!("our point ({d}, {c}) lies outside the kit's constraint table"))).collect();
+            values.push(row?);
         }
+        at_ours.push(Table { index_1: table.index_1.clone(), index_2: table.index_2.clone(), values });
     }
-    Ok(errors)
+    let at_ours: [Table; 4] = at_ours.try_into().map_err(|_| anyhow!("four kit tables expected"))?;
+    crate::kitcompare::relative_errors_pct(&tables.tables, &at_ours)
 }
 
 /// Median of the errors of every pin together; a pin without a comparison leaves the cell without one

@@ -98,7 +98,8 @@ pub fn point_deck(deck: &[String], alters: &[String], tran: &str, vectors: &[Str
     lines.push("pre_set noinit".into());
     lines.extend(alters.iter().cloned());
     lines.push(tran.to_string());
-    let written: Vec<&str> = vectors.iter().map(String::as_str).filter(|name| !name.starts_with("rusage:") && *name != super::ELAPSED).collect();
+    // wrdata writes the time scale itself in the first column
+    let written: Vec<&str> = vectors.iter().map(String::as_str).filter(|name| !name.starts_with("rusage:") && *name != super::ELAPSED && *name != "time").collect();
     if !written.is_empty() {
         lines.push("set wr_singlescale".into());
         lines.push("set wr_vecnames".into());
@@ -353,7 +354,7 @@ mod tests {
         assert!(position("pre_set num_threads=1") < position(&alters[0]));
         assert!(position(&alters[0]) < position(&alters[1]));
         assert!(position(&alters[1]) < position("tran 1e-12 3e-9 0 1e-12"));
-        assert!(position("tran 1e-12 3e-9 0 1e-12") < position("wrdata points/rc.p1.data time v(a)"));
+        assert!(position("tran 1e-12 3e-9 0 1e-12") < position("wrdata points/rc.p1.data v(a)"));
         assert_eq!(&control[control.len() - 2..], [".endc", ".end"]);
         assert!(!text.contains("rusage") && !text.contains("elapsed"), "{text}");
     }
