@@ -10,7 +10,7 @@ fn root() -> PathBuf {
 }
 
 fn solver(itl4: u32) -> SolverOptions {
-    SolverOptions { itl1: 100, itl2: 50, itl4, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step_ratio: 1.0 }
+    SolverOptions { itl1: 100, itl2: 50, itl4, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step_ratio: 1.0, trtol: None, chgtol: None }
 }
 
 /// An engine on plain decks, with its own run and cache folders. The cache starts empty

@@ -23,7 +23,7 @@ fn interrupt_stays_with_the_host() {
         run_dir: base.join("run"),
         cache_dir: base.join("cache"),
         retry_failed: false,
-        solver: SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step_ratio: 1.0 },
+        solver: SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step_ratio: 1.0, trtol: None, chgtol: None },
         spiceinit: base.join("plain.spiceinit"),
         libngspice: necrun::spice::libngspice().unwrap(),
     };

@@ -16,7 +16,7 @@ fn scratch(cell: &str) -> PathBuf {
 
 fn figures(cell: &str, ratio: f64, folder: &Path) -> Vec<Figure> {
     let netlist = timestep::netlist(root(), cell, "plain").unwrap();
-    let ctx = timestep::context(root(), cell, "plain", &netlist, ratio, None, &folder.join("run"), &folder.join("cache"), 1).unwrap();
+    let ctx = timestep::context(root(), cell, "plain", &netlist, ratio, &Default::default(), &folder.join("run"), &folder.join("cache"), 1).unwrap();
     let (figures, times) = timestep::figures(&ctx).unwrap();
     for time in times {
         assert!(time.transients > 0, "{cell} {}: no transient was run", time.bench);

@@ -391,12 +391,7 @@ pub fn bench_at(cell: &Cell, ports: &[String], deck: Deck, key: String, corner: 
         ("MODELS", deck.models.display().to_string()),
         ("SECTION", deck.section.clone()),
         ("NETLIST", deck.netlist.display().to_string()),
-        ("ITL1", solver.itl1.to_string()),
-        ("ITL2", solver.itl2.to_string()),
-        ("ITL4", solver.itl4.to_string()),
-        ("RELTOL", solver.reltol.to_string()),
-        ("METHOD", solver.method.clone()),
-        ("MINBREAK", format!("{:e}", solver.minbreak)),
+        ("OPTIONS", crate::spice::options_line(solver)),
         ("TEMPERATURE", deck.temperature.to_string()),
         ("SUPPLIES", supplies.join("\n")),
         ("INPUTS", inputs.join("\n")),
@@ -739,7 +734,7 @@ mod tests {
     }
 
     fn solver() -> SolverOptions {
-        SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step_ratio: 1.0 }
+        SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step_ratio: 1.0, trtol: None, chgtol: None }
     }
 
     /// Setup-hold decks of the committed cases: the plain flop at its anchor and at other skews,

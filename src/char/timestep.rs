@@ -209,19 +209,59 @@ pub fn worst(shifts: &[Shift]) -> Option<&Shift> {
 
 // CONTEXTS
 
+/// Solver settings that a timestep run puts in place of those of necrun.toml
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Overrides {
+    pub method: Option<String>,
+    pub reltol: Option<f64>,
+    pub trtol: Option<f64>,
+    pub chgtol: Option<f64>,
+}
+
+impl Overrides {
+    pub fn apply(&self, solver: &mut crate::spice::SolverOptions) {
+        if let Some(method) = &self.method {
+            solver.method = method.clone();
+        }
+        if let Some(reltol) = self.reltol {
+            solver.reltol = reltol;
+        }
+        if self.trtol.is_some() {
+            solver.trtol = self.trtol;
+        }
+        if self.chgtol.is_some() {
+            solver.chgtol = self.chgtol;
+        }
+    }
+
+    /// Folder suffix naming every setting that was replaced, empty when none was
+    pub fn label(&self) -> String {
+        let mut label = String::new();
+        if let Some(method) = &self.method {
+            label.push_str(&format!("-{method}"));
+        }
+        if let Some(reltol) = self.reltol {
+            label.push_str(&format!("-reltol{reltol:e}"));
+        }
+        if let Some(trtol) = self.trtol {
+            label.push_str(&format!("-trtol{trtol}"));
+        }
+        if let Some(chgtol) = self.chgtol {
+            label.push_str(&format!("-chgtol{chgtol:e}"));
+        }
+        label
+    }
+}
+
 /// A context on the given netlist whose engine caps the step at `ratio` times the print step, with
-/// its own run folder below `run_root` and the cache in `cache_dir`. `integration` replaces the
-/// method and reltol of necrun.toml.
+/// its own run folder below `run_root` and the cache in `cache_dir`.
 #[allow(clippy::too_many_arguments)]
-pub fn context(root: &Path, cell: &str, label: &str, netlist: &Path, ratio: f64, integration: Option<(&str, f64)>, run_root: &Path, cache_dir: &Path, workers: usize) -> Result<Context> {
+pub fn context(root: &Path, cell: &str, label: &str, netlist: &Path, ratio: f64, overrides: &Overrides, run_root: &Path, cache_dir: &Path, workers: usize) -> Result<Context> {
     let method = Method::load(root)?;
     let mut solver = method.solver.clone();
     solver.max_step_ratio = ratio;
-    if let Some((integration, reltol)) = integration {
-        solver.method = integration.to_string();
-        solver.reltol = reltol;
-    }
-    let job = format!("timestep-{cell}-{label}-{}-{:e}-ratio{ratio}", solver.method, solver.reltol);
+    overrides.apply(&mut solver);
+    let job = format!("timestep-{cell}-{label}-{}-{:e}{}-ratio{ratio}", solver.method, solver.reltol, overrides.label());
     let mut engine = EngineConfig::for_job(root, &job, workers, solver)?;
     engine.run_dir = run_root.join(&job);
     engine.cache_dir = cache_dir.to_path_buf();
@@ -247,9 +287,15 @@ pub struct TimestepArgs {
     /// integration method instead of necrun.toml's
     #[arg(long)]
     pub method: Option<String>,
-    /// relative tolerance instead of necrun.toml's, with --method
-    #[arg(long, requires = "method")]
+    /// relative tolerance instead of necrun.toml's
+    #[arg(long)]
     pub reltol: Option<f64>,
+    /// truncation-error factor of the step control instead of necrun.toml's
+    #[arg(long)]
+    pub trtol: Option<f64>,
+    /// least charge of the step control instead of necrun.toml's, in coulombs
+    #[arg(long)]
+    pub chgtol: Option<f64>,
     #[arg(long, default_value_t = 1)]
     pub workers: usize,
     /// run every transient again in an emptied cache of the command's own
@@ -264,16 +310,9 @@ pub fn run(args: &TimestepArgs) -> Result<()> {
         bail!("run necrun timestep from the project root (no necrun.toml in {})", root.display());
     }
     let ratios = &args.ratios;
-    let integration = match (&args.method, args.reltol) {
-        (Some(method), Some(reltol)) => Some((method.as_str(), reltol)),
-        (Some(method), None) => Some((method.as_str(), Method::load(&root)?.solver.reltol)),
-        _ => None,
-    };
+    let overrides = Overrides { method: args.method.clone(), reltol: args.reltol, trtol: args.trtol, chgtol: args.chgtol };
     let netlist = netlist(&root, &args.cell, &args.netlist)?;
-    let folder = match integration {
-        Some((method, reltol)) => format!("{}-{method}-{reltol:e}", args.netlist),
-        None => args.netlist.clone(),
-    };
+    let folder = format!("{}{}", args.netlist, overrides.label());
     let out = root.join("build/timestep").join(&args.cell).join(folder);
     std::fs::create_dir_all(&out)?;
     let cache_dir = if args.fresh {
@@ -289,9 +328,10 @@ pub fn run(args: &TimestepArgs) -> Result<()> {
     let mut runs = Vec::new();
     let mut text = String::new();
     for &ratio in ratios {
-        let ctx = context(&root, &args.cell, &args.netlist, &netlist, ratio, integration, &root.join("build/run"), &cache_dir, args.workers)?;
+        let ctx = context(&root, &args.cell, &args.netlist, &netlist, ratio, &overrides, &root.join("build/run"), &cache_dir, args.workers)?;
         let (figures, times) = figures(&ctx)?;
-        let _ = writeln!(text, "max_step_ratio {ratio}, {} {}", ctx.method.solver.method, ctx.method.solver.reltol);
+        let solver = &ctx.method.solver;
+        let _ = writeln!(text, "max_step_ratio {ratio}, {} reltol {} trtol {} chgtol {}", solver.method, solver.reltol, solver.trtol.map_or("unset".into(), |v| v.to_string()), solver.chgtol.map_or("unset".into(), |v| format!("{v:e}")));
         for time in &times {
             let cpu = time.cpu_seconds.map(|s| format!("{s:.3} s")).unwrap_or_else(|| "unknown".into());
             let _ = writeln!(text, "  {}: {} transients, wall {:.3} s, CPU {cpu}", time.bench, time.transients, time.seconds);

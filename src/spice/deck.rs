@@ -31,11 +31,19 @@ pub fn prepare(deck: &str, solver: &SolverOptions) -> Result<Vec<String>, String
     Ok(lines)
 }
 
+/// Options left unset are not written, so that a deck without them keeps its cache key
 pub fn options_line(solver: &SolverOptions) -> String {
-    format!(
+    let mut line = format!(
         ".options itl1={} itl2={} itl4={} reltol={} method={} minbreak={:e}",
         solver.itl1, solver.itl2, solver.itl4, solver.reltol, solver.method, solver.minbreak
-    )
+    );
+    if let Some(trtol) = solver.trtol {
+        line.push_str(&format!(" trtol={trtol}"));
+    }
+    if let Some(chgtol) = solver.chgtol {
+        line.push_str(&format!(" chgtol={chgtol:e}"));
+    }
+    line
 }
 
 pub fn check_solver(solver: &SolverOptions) -> Result<()> {
@@ -55,6 +63,16 @@ pub fn check_solver(solver: &SolverOptions) -> Result<()> {
     }
     if !(solver.max_step_ratio.is_finite() && solver.max_step_ratio > 0.0 && solver.max_step_ratio <= 1.0) {
         bail!("solver option max_step_ratio must lie above 0 and at most 1, not {}", solver.max_step_ratio);
+    }
+    if let Some(trtol) = solver.trtol {
+        if !(trtol.is_finite() && trtol > 0.0 && trtol <= 7.0) {
+            bail!("solver option trtol must lie above 0 and at most ngspice's default 7, not {trtol}");
+        }
+    }
+    if let Some(chgtol) = solver.chgtol {
+        if !(chgtol.is_finite() && chgtol > 0.0 && chgtol <= 1e-14) {
+            bail!("solver option chgtol must lie above 0 and at most ngspice's default 1e-14, not {chgtol:e}");
+        }
     }
     Ok(())
 }
@@ -134,6 +152,14 @@ pub fn solver_report(version: &str, solver: &SolverOptions) -> Vec<String> {
     lines.push(format!("solver method set {} effective {}", solver.method, solver.method));
     lines.push(format!("solver minbreak set {:e} effective {:e}", solver.minbreak, solver.minbreak));
     lines.push(format!("solver max_step_ratio set {} effective {} (tran TMAX over the print step)", solver.max_step_ratio, solver.max_step_ratio));
+    match solver.trtol {
+        Some(trtol) => lines.push(format!("solver trtol set {trtol} effective {trtol}")),
+        None => lines.push("solver trtol unset effective 7 (ngspice's default)".into()),
+    }
+    match solver.chgtol {
+        Some(chgtol) => lines.push(format!("solver chgtol set {chgtol:e} effective {chgtol:e}")),
+        None => lines.push("solver chgtol unset effective 1e-14 (ngspice's default)".into()),
+    }
     lines
 }
 
@@ -396,7 +422,7 @@ mod tests {
     }
 
     fn solver() -> SolverOptions {
-        SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step_ratio: 0.25 }
+        SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step_ratio: 0.25, trtol: None, chgtol: None }
     }
 
     #[test]
@@ -406,6 +432,38 @@ mod tests {
         assert_eq!(lines[2], ".options itl1=100 itl2=50 itl4=10 reltol=0.001 method=gear minbreak=1e-15");
         assert_eq!(lines[3], ".end");
         assert_eq!(lines.len(), 4);
+    }
+
+    #[test]
+    fn step_control_written_only_when_set() {
+        let mut set = solver();
+        set.trtol = Some(1.0);
+        set.chgtol = Some(1e-16);
+        assert_eq!(options_line(&set), ".options itl1=100 itl2=50 itl4=10 reltol=0.001 method=gear minbreak=1e-15 trtol=1 chgtol=1e-16");
+        set.chgtol = None;
+        assert_eq!(options_line(&set), ".options itl1=100 itl2=50 itl4=10 reltol=0.001 method=gear minbreak=1e-15 trtol=1");
+        assert!(check_solver(&set).is_ok());
+        let report = solver_report("ngspice-45", &set);
+        assert!(report.iter().any(|line| line == "solver trtol set 1 effective 1"));
+        assert!(report.iter().any(|line| line.starts_with("solver chgtol unset effective 1e-14")));
+    }
+
+    #[test]
+    fn step_control_limits() {
+        for trtol in [0.0, -1.0, 7.001, f64::NAN, f64::INFINITY] {
+            let mut bad = solver();
+            bad.trtol = Some(trtol);
+            assert!(check_solver(&bad).is_err(), "trtol {trtol}");
+        }
+        for chgtol in [0.0, -1e-16, 1.001e-14, f64::NAN] {
+            let mut bad = solver();
+            bad.chgtol = Some(chgtol);
+            assert!(check_solver(&bad).is_err(), "chgtol {chgtol}");
+        }
+        let mut edge = solver();
+        edge.trtol = Some(7.0);
+        edge.chgtol = Some(1e-14);
+        assert!(check_solver(&edge).is_ok());
     }
 
     #[test]

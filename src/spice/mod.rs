@@ -2,6 +2,7 @@
 
 mod cache;
 mod deck;
+pub use deck::options_line;
 mod ngspice;
 
 use anyhow::{anyhow, bail, Context, Result};
@@ -32,6 +33,12 @@ pub struct SolverOptions {
     pub minbreak: f64,
     /// ngspice's largest time step (TMAX) as a share of each point's print step
     pub max_step_ratio: f64,
+    /// truncation-error factor of the step control, ngspice's 7 when unset
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub trtol: Option<f64>,
+    /// least charge of the step control in coulombs, ngspice's 1e-14 when unset
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub chgtol: Option<f64>,
 }
 
 /// The transient command of a point as the engine sends it, for decks that ngspice runs by itself
@@ -817,7 +824,7 @@ mod tests {
 
     #[test]
     fn job_names() {
-        let solver = SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step_ratio: 1.0 };
+        let solver = SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step_ratio: 1.0, trtol: None, chgtol: None };
         assert!(EngineConfig::for_job(Path::new("."), "../up", 1, solver.clone()).is_err());
         assert!(EngineConfig::for_job(Path::new("."), "", 1, solver.clone()).is_err());
         assert!(EngineConfig::for_job(Path::new("."), "job", 0, solver).is_err());

@@ -1,7 +1,7 @@
 @TITLE@
 .lib @MODELS@ @SECTION@
 .include @NETLIST@
-.options itl1=@ITL1@ itl2=@ITL2@ itl4=@ITL4@ reltol=@RELTOL@ method=@METHOD@ minbreak=@MINBREAK@
+@OPTIONS@
 .temp @TEMPERATURE@
 
 * SUPPLIES

@@ -66,7 +66,7 @@ pub fn plain_engine(suite: &str, name: &str) -> necrun::spice::Engine {
         run_dir: base.join("run"),
         cache_dir: base.join("cache"),
         retry_failed: false,
-        solver: necrun::spice::SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step_ratio: 1.0 },
+        solver: necrun::spice::SolverOptions { itl1: 100, itl2: 50, itl4: 10, reltol: 1e-3, method: "gear".into(), minbreak: 1e-15, max_step_ratio: 1.0, trtol: None, chgtol: None },
         spiceinit,
         libngspice: necrun::spice::libngspice().unwrap(),
     };
