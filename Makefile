@@ -9,7 +9,10 @@ COMPARE_TAU ?= 1ps,8ps
 SWEEP   ?= 20ps,30ps,100ps
 
 export RUSTUP_HOME      ?= /root/.rustup
-export CARGO_HOME       := $(CURDIR)/build/cargo
+# The crates of the first make are kept for the copies that signoff plants faults in. Their registry
+# path enters cargo's fingerprints, so a copy with a registry of its own rebuilds every crate.
+export NECRUN_CARGO_HOME ?= $(CURDIR)/build/cargo
+export CARGO_HOME       := $(NECRUN_CARGO_HOME)
 export CARGO_TARGET_DIR := $(CURDIR)/build/target
 export PDK              := ihp-sg13g2
 
@@ -110,6 +113,7 @@ test: unit
 	for cell in $(filter-out $(SAMPLE),$(SAMPLE_CONTOUR)); do $(MAKE) extract crunch CELL=$$cell || exit 1; done
 	for cell in $(SAMPLE_CONTOUR); do $(MAKE) contour CELL=$$cell CORNER=tt || exit 1; done
 	tests/transient_budget.sh build/transients.txt $(TRANSIENT_BUDGET)
+	$(MAKE) crunch-cases
 	$(MAKE) signoff
 
 signoff:
