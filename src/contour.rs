@@ -237,7 +237,9 @@ fn write_rows(path: &Path, cell: &Cell, targets: &[Target], rows: &[Row]) -> Res
 /// netlist on the kit's index each have their own, so that two of them can run at once
 fn context(root: &Path, args: &ContourArgs, data: &str, label: &str, mode: &str, path: &Path) -> Result<Context> {
     let job = format!("contour-{}-{}-{data}-{label}-{mode}", args.cell, args.corner);
-    Context::at_netlist(root, &args.cell, &args.corner, label, path, &job, args.workers, args.retry_failed)
+    let ctx = Context::at_netlist(root, &args.cell, &args.corner, label, path, &job, args.workers, args.retry_failed)?;
+    ctx.engine.show_progress()?;
+    Ok(ctx)
 }
 
 /// build/contour/CELL/CORNER/DATA-CLOCK, with a folder for each netlist traced alone

@@ -844,6 +844,7 @@ pub fn run_cell(args: &CharArgs) -> Result<Vec<(String, bool)>> {
 
 fn run_into(root: &Path, args: &CharArgs, outputs: &mut Outputs, lib_path: &Path) -> Result<Vec<(String, bool)>> {
     let ctx = Context::new(root, &args.cell, &args.corner, &args.netlist, args.workers, args.retry_failed)?;
+    ctx.engine.show_progress()?;
     let result = characterise(&ctx, args.constraints);
     let count = ctx.engine.transient_count();
     record_count(root, &ctx, count)?;

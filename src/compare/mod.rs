@@ -581,6 +581,7 @@ fn run_into(root: &Path, args: &CompareArgs, outputs: &mut Outputs) -> Result<()
     for netlist in &netlists {
         let job = format!("compare-{}-{}-{}", cell.name, args.corner, netlist.label);
         let ctx = Context::at_netlist(&root, &cell.name, &args.corner, &format!("compare-{}", netlist.label), &netlist.path, &job, args.workers, false)?;
+        ctx.engine.show_progress()?;
         let slews = ctx.header.delay_index_1.clone();
         let loads = ctx.header.delay_index_2.clone();
         let nominal = (slews[NOMINAL.0], loads[NOMINAL.1]);

@@ -3,18 +3,21 @@
 mod cache;
 mod deck;
 mod ngspice;
+mod progress;
 
 use anyhow::{anyhow, bail, Context, Result};
 use cache::{Cache, KeyParts, Lookup};
 use deck::InitLine;
 use ngspice::Instance;
+use progress::Progress;
 use serde::{de::DeserializeOwned, Deserialize, Serialize};
 use std::collections::{BTreeSet, HashMap};
 use std::ffi::OsString;
 use std::io::Write;
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicU64, Ordering};
-use std::sync::Mutex;
+use std::sync::{Mutex, OnceLock};
+use std::time::Instant;
 
 pub use deck::effective_iterations;
 
@@ -109,6 +112,8 @@ pub struct Engine {
     tran_nanos: AtomicU64,
     /// CPU time of the worker threads over all transient commands, in nanoseconds
     tran_cpu_nanos: AtomicU64,
+    started: Instant,
+    progress: OnceLock<Progress>, // set by the commands that report progress
     /// held for the engine's life, so a second engine on the same job fails at start
     _run_lock: std::fs::File,
 }
@@ -189,6 +194,7 @@ struct Setup {
 
 impl Engine {
     pub fn new(config: EngineConfig) -> Result<Engine> {
+        let start = Instant::now();
         if config.workers == 0 {
             bail!("the engine needs at least one worker");
         }
@@ -244,7 +250,18 @@ impl Engine {
         }
 
         let cache = Cache::new(&config.cache_dir);
-        Ok(Engine { config, pool, slots, cache, version, models, transients: AtomicU64::new(0), tran_nanos: AtomicU64::new(0), tran_cpu_nanos: AtomicU64::new(0), _run_lock: run_lock })
+        Ok(Engine { config, pool, slots, cache, version, models, transients: AtomicU64::new(0), tran_nanos: AtomicU64::new(0), tran_cpu_nanos: AtomicU64::new(0), started: start, progress: OnceLock::new(), _run_lock: run_lock })
+    }
+
+    /// Reports the points done of those planned so far, the transients and the time since the
+    /// engine started on stderr, unless NECRUN_PROGRESS is off. An engine is quiet without it.
+    pub fn show_progress(&self) -> Result<()> {
+        let value = std::env::var_os(progress::VARIABLE).map(|value| value.to_string_lossy().into_owned());
+        if progress::wanted(value.as_deref())? {
+            let label = self.config.run_dir.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default();
+            let _ = self.progress.set(Progress::stderr(&label));
+        }
+        Ok(())
     }
 
     /// Runs every point of a bench on the pool and measures each finished run.
@@ -264,12 +281,26 @@ impl Engine {
             Ok((lines, included)) => cache::digest(&[cache::digest(lines), included.clone()]),
             Err(_) => String::new(),
         };
-        self.pool.install(|| {
+        let progress = self.progress.get();
+        if let Some(progress) = progress {
+            progress.plan(points.len(), self.transient_count(), self.started.elapsed());
+        }
+        let outcomes = self.pool.install(|| {
             points
                 .par_iter()
-                .map(|point| self.point(bench, &deck, &digest, point, measurement, &measure))
+                .map(|point| {
+                    let outcome = self.point(bench, &deck, &digest, point, measurement, &measure);
+                    if let Some(progress) = progress {
+                        progress.point_done(self.transient_count(), self.started.elapsed());
+                    }
+                    outcome
+                })
                 .collect()
-        })
+        });
+        if let Some(progress) = progress {
+            progress.pause();
+        }
+        outcomes
     }
 
     /// Transients run by this engine so far, cache hits not counted
@@ -386,6 +417,14 @@ impl Engine {
     fn log(&self, index: usize, line: &str) {
         if let Some(worker) = lock(&self.slots[index]).as_mut() {
             worker.log(line);
+        }
+    }
+}
+
+impl Drop for Engine {
+    fn drop(&mut self) {
+        if let Some(progress) = self.progress.get() {
+            progress.close(self.transient_count(), self.started.elapsed());
         }
     }
 }

@@ -59,6 +59,11 @@ netlist `build/crunched/CELL.spice`, which `make crunch CELL=CELL` writes with `
 missing netlist fails the command with the step to run, and `make extract crunch contour CELL=CELL`
 runs all three in order.
 
+`necrun char`, `contour`, `compare` and `library` report on stderr the points done of those planned
+so far, the transients run and the elapsed time of each engine, as one bar redrawn in place on a
+terminal and otherwise as a line every 50 points, with a last line when the engine ends. Stdout is
+the same as without the report, and `NECRUN_PROGRESS=off` turns it off.
+
 `necrun extract`, `crunch`, `char`, `compare`, `contour` and `library` put their results in place only when
 they pass. Each file is written in a folder `.partial` beside its place and moved there at the end
 of a passing run. A failed run removes the

@@ -65,6 +65,23 @@ serde_json is built with `float_roundtrip`, because its default parser can read 
 
 `transient_count()` counts every `tran` command sent, including those that end in an error. Cache hits are not counted. No limit in the engine depends on wall time.
 
+## Progress
+
+An engine is quiet unless `Engine::show_progress` is called. `necrun char`, `contour` and `compare` call it for every engine they start, and `library` through its char step, while the tests and the other commands leave it off. The report goes to stderr, labelled with the job name, and it changes no result, cache key, transient count or line of stdout.
+
+| figure | counts |
+|---|---|
+| points done | points that `run` has returned, cache hits and errors included |
+| points planned | points handed to `run` so far |
+| transients | `transient_count()` |
+| elapsed | time since `Engine::new` was called |
+
+A bisection does not know its total ahead, so the planned count grows batch by batch and the bar moves back when a batch starts.
+
+When stderr is a terminal, one line is redrawn with a carriage return at the start of every batch and at every finished point. It is kept below 80 columns, because a wrapped line cannot be redrawn in place, and a job name that does not fit loses its start. The bar is blanked at the end of every `run`, so that what the command prints between batches starts on a clean line. Otherwise a plain line such as `char-sg13g2_dlhq_1-tt-crunched: 50 of 212 points done, 48 transients, 1:05 elapsed` is written each time the points done reach a multiple of 50, and never more often. When the engine is dropped, a last line in the same form gives the final counts, unless nothing was planned or a plain line gave the same count already.
+
+`NECRUN_PROGRESS=off` keeps every engine quiet, and `on` or no value leaves it to the command. Any other value fails the command as its first engine starts. Errors in writing to stderr are ignored, so that a closed stderr does not stop a run.
+
 ## Hazards of the shared library
 
 - `ngSpice_nospinit` and `ngSpice_nospiceinit` crash in ngspice 45 when called before `ngSpice_Init`, as their documentation asks. ngspice then reads `.spiceinit` from the working folder, or else from the home folder of the user, in every instance. The engine refuses to start when either file exists, because such a file would change results outside the cache key.
