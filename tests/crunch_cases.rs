@@ -421,6 +421,139 @@ fn spanning_tree_follows_resistance_not_names() {
     assert_eq!(links, [("a".to_string(), "b".to_string())]);
 }
 
+// LOOP MESHES
+
+/// The largest first-moment move from S over the sinks P0 to P4, each netlist solved on its own
+/// text, as (sink, move, larger of the two moments)
+fn worst_sink_move(input: &Subckt, crunched: &Subckt) -> (String, f64, f64) {
+    let before = hand_moments(input, "S", &[]);
+    let after = hand_moments(crunched, "S", &[]);
+    let mut worst = (String::new(), -1.0, 0.0);
+    for sink in ["p0", "p1", "p2", "p3", "p4"] {
+        let (Some(&was), Some(&now)) = (before.get(sink), after.get(sink)) else {
+            panic!("{sink} is cut off from S in {}", crunched.name);
+        };
+        if (now - was).abs() > worst.1 {
+            worst = (sink.to_uppercase(), (now - was).abs(), was.abs().max(now.abs()));
+        }
+    }
+    worst
+}
+
+/// The error of the ticer+ row and of the net's row as the tables print them, in seconds
+fn printed_errors(report: &CrunchReport) -> (f64, f64) {
+    let last_field = |line: &str| -> f64 { line.split_whitespace().last().unwrap().parse::<f64>().unwrap() * FS };
+    let table = report.table(false);
+    let total = table.lines().find(|l| l.starts_with("ticer+")).unwrap_or_else(|| panic!("no ticer+ row in\n{table}"));
+    let nets = report.net_table();
+    let net = nets.lines().find(|l| l.split_whitespace().next() == Some("S")).unwrap_or_else(|| panic!("no row of S in\n{nets}"));
+    (last_field(total), last_field(net))
+}
+
+/// The booked and printed errors must cover the worst sink move, to the 1e-9 relative of the self-checks
+fn assert_covered(what: &str, input: &Subckt, report: &CrunchReport) -> f64 {
+    let (sink, moved, scale) = worst_sink_move(input, &report.subckt);
+    let (total, net) = printed_errors(report);
+    let slack = 1e-9 * scale;
+    for (name, error) in [("booked", report.nets[0].error), ("printed ticer+", total), ("printed net", net)] {
+        assert!(moved <= error + slack, "{what}: {sink} moved {:.6} fs, {name} error {:.6} fs", moved / FS, error / FS);
+    }
+    moved
+}
+
+/// rnd117: TICER takes the loop through n0, n6, n10 and P2 in its first pass, and TICER+ shorts
+/// P1 into P2 last with 12.628 ohm times 6.723 fF. AGG has no resistor, so it is a net of one
+/// node and its couplings count as grounded on the net of S, in the crunch and in the solve here.
+#[test]
+fn loop_mesh_error_covers_every_sink() {
+    let mesh = case("rnd117.spice");
+    let report = crunch("rnd117.spice", "S", 8.0 * PS, 0, None);
+    assert_eq!(report.nets.len(), 1, "AGG has no resistor and so no row");
+    let (sink, moved, _) = worst_sink_move(&mesh, &report.subckt);
+    assert_eq!(sink, "P1");
+    assert!((moved - 84.9032 * FS).abs() < 0.0001 * FS, "P1 moved {:.6} fs", moved / FS);
+    assert!((report.nets[0].error - 84.9032 * FS).abs() < 0.0001 * FS, "booked {:.6} fs", report.nets[0].error / FS);
+    assert_eq!(printed_errors(&report), (84.904 * FS, 84.904 * FS));
+    assert_covered("rnd117", &mesh, &report);
+    for port in ["S", "P0", "P2"] {
+        assert!(capacitance(&report.subckt, port, "AGG") > 0.0, "coupling of {port} to AGG");
+    }
+}
+
+/// xorshift64, so that every machine draws the same meshes
+struct Draw(u64);
+
+impl Draw {
+    fn unit(&mut self) -> f64 {
+        self.0 ^= self.0 << 13;
+        self.0 ^= self.0 >> 7;
+        self.0 ^= self.0 << 17;
+        (self.0 >> 11) as f64 / (1u64 << 53) as f64
+    }
+
+    fn below(&mut self, n: usize) -> usize {
+        ((self.unit() * n as f64) as usize).min(n - 1)
+    }
+
+    fn decades(&mut self, low: f64, high: f64) -> f64 {
+        10f64.powf(low + (high - low) * self.unit())
+    }
+}
+
+/// A mesh like rnd117: a random tree over S, P0 to P4 and 6 to 14 inner nodes, one to four
+/// resistors more that close loops, a capacitor to ground at every node and a coupling to AGG at
+/// about a third of them
+fn loop_mesh(seed: u64) -> Subckt {
+    let mut draw = Draw(0x9e37_79b9_7f4a_7c15 ^ seed.wrapping_mul(0x2545_f491_4f6c_dd1d));
+    let ports: Vec<String> = (0..5).map(|k| format!("P{k}")).collect();
+    let mut nodes: Vec<String> = ports.clone();
+    nodes.extend((0..6 + draw.below(9)).map(|k| format!("n{k}")));
+    for k in (1..nodes.len()).rev() {
+        nodes.swap(k, draw.below(k + 1));
+    }
+    nodes.insert(0, "S".into());
+
+    let mut pairs: Vec<(usize, usize)> = (1..nodes.len()).map(|k| (draw.below(k), k)).collect();
+    for _ in 0..1 + draw.below(4) {
+        let (a, b) = (draw.below(nodes.len()), draw.below(nodes.len()));
+        if a != b && !pairs.contains(&(a.min(b), a.max(b))) {
+            pairs.push((a.min(b), a.max(b)));
+        }
+    }
+    let mut elements = Vec::new();
+    for (k, &(a, b)) in pairs.iter().enumerate() {
+        elements.push(Element::Resistor { name: format!("R{k}"), a: nodes[a].clone(), b: nodes[b].clone(), ohms: draw.decades(-1.3, 1.6) });
+    }
+    for (k, node) in nodes.iter().enumerate() {
+        elements.push(Element::Capacitor { name: format!("C{k}"), a: node.clone(), b: "0".into(), farads: draw.decades(-2.0, 0.6) * FS });
+        if draw.unit() < 0.3 {
+            elements.push(Element::Capacitor { name: format!("CC{k}"), a: node.clone(), b: "AGG".into(), farads: draw.decades(-2.0, 0.0) * FS });
+        }
+    }
+    let mut all_ports = vec!["S".to_string()];
+    all_ports.extend(ports);
+    all_ports.push("AGG".into());
+    Subckt { name: format!("loop_mesh_{seed}"), ports: all_ports, elements }
+}
+
+#[test]
+fn loop_meshes_error_covers_every_sink() {
+    let roles = Roles { root: Some("S".into()), ..Roles::default() };
+    let mut with_links = 0;
+    for seed in 1..=40 {
+        let mesh = loop_mesh(seed);
+        for tau in [1.0, 4.0, 8.0] {
+            let settings = Settings { tau: tau * PS, fill: 0, port_load: 0.0, max_shorts: None };
+            let report = crunch_subckt(&mesh, &roles, &settings).unwrap_or_else(|e| panic!("{}: {e:#}", mesh.name));
+            let moved = assert_covered(&format!("{} at {tau} ps", mesh.name), &mesh, &report);
+            if step(&report, "ticer 2").links > 0 && report.shorts().count() > 0 && moved > 0.0 {
+                with_links += 1;
+            }
+        }
+    }
+    assert!(with_links >= 30, "only {with_links} of 120 crunches shorted a net that kept a loop through TICER");
+}
+
 // SEPARATE SOLVE
 
 /// First moments of the net of `source` by Gaussian elimination on the netlist text as read:

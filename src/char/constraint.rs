@@ -4,6 +4,7 @@ use super::offgrid::{self, Miss};
 use super::ray::{Probe, Ray};
 use super::run::{run_with_retry, Context, RETRY_SUFFIX};
 use super::setuphold::{self, Captures, Frame, Kind, Skews, Target, Verdict};
+use crate::config::ContourSettings;
 use crate::liberty::{self, Table};
 use crate::quantity::{quantity, Unit};
 use crate::spice::{Bench, Outcome};
@@ -37,7 +38,11 @@ pub struct Settings {
 
 impl Settings {
     pub fn of(ctx: &Context) -> Result<Settings> {
-        let c = &ctx.method.contour;
+        Settings::from_contour(&ctx.method.contour)
+    }
+
+    /// The settings of the [contour] table of necrun.toml
+    pub fn from_contour(c: &ContourSettings) -> Result<Settings> {
         if c.rays < 2 {
             bail!("a contour needs at least 2 rays, not {}", c.rays);
         }
@@ -570,6 +575,13 @@ pub fn check_half_width(interpolated: f64, pct: f64, floor: f64) -> f64 {
     (interpolated.abs() * pct / 100.0 / (1.0 + pct / 100.0)).max(floor)
 }
 
+/// The bracket of an off-grid point: the check's half width in seconds on either side of the
+/// interpolated value (library units), bisected no finer than that
+pub fn offgrid_guess(value: f64, pct: f64, floor: f64, unit: f64) -> Guess {
+    let half = check_half_width(value, pct, floor) * unit;
+    Guess { brackets: vec![(value, half)], precision: 2.0 * half * (1.0 + 1e-9) }
+}
+
 /// One off-grid point from its bracket. A bracket that lies inside the interpolated value plus
 /// or minus the half width passes, and is reported at its passing end; one outside is a miss,
 /// reported at its middle, which lies outside as well.
@@ -615,11 +627,41 @@ pub fn solve_grid(tracers: &[Tracer], data: &[f64], clock: &[f64], solved: &mut 
     solve_waves(tracers, data, clock, solved)
 }
 
+/// An open pair of a grid: its indices and the prediction of each figure with its rank
+pub type Open = (usize, usize, [Option<(f64, usize)>; 4]);
+
+/// Worst rank of the four predictions of a pair; a figure without one ranks 4
+pub fn rank(predictions: &[Option<(f64, usize)>; 4]) -> usize {
+    predictions.iter().map(|x| x.map(|(_, r)| r).unwrap_or(4)).max().unwrap_or(4)
+}
+
+/// The pairs of the next wave: every open pair of the best rank, or the first alone when none has a prediction
+pub fn next_wave(open: Vec<Open>) -> Vec<Open> {
+    let best = open.iter().map(|(_, _, p)| rank(p)).min().unwrap_or(4);
+    if best == 4 {
+        open.into_iter().take(1).collect()
+    } else {
+        open.into_iter().filter(|(_, _, p)| rank(p) == best).collect()
+    }
+}
+
+/// Brackets of one figure of a wave: the prediction by its rank, the nearest neighbour, then
+/// wider brackets around the prediction before the whole ray, each four times the last
+pub fn wave_guess(settings: &Settings, value: f64, rank: usize, neighbour: Option<f64>) -> Guess {
+    let mut brackets = vec![(value, half_width(settings, rank))];
+    if let Some(neighbour) = neighbour.filter(|_| rank < 3) {
+        brackets.push((neighbour, settings.predict));
+    }
+    brackets.push((value, 4.0 * settings.predict));
+    brackets.push((value, 16.0 * settings.predict));
+    Guess { brackets, precision: settings.table_precision }
+}
+
 /// The waves of one grid
 fn solve_waves(tracers: &[Tracer], data: &[f64], clock: &[f64], solved: &mut Vec<Solved>) -> Result<()> {
     let tracer = tracers.first().ok_or_else(|| anyhow!("no side state to solve"))?;
         loop {
-            let mut open: Vec<(usize, usize, [Option<(f64, usize)>; 4])> = Vec::new();
+            let mut open: Vec<Open> = Vec::new();
             for i in 0..data.len() {
                 for j in 0..clock.len() {
                     if solved.iter().any(|s| near(s.data_slew, data[i]) && near(s.clock_slew, clock[j])) {
@@ -635,9 +677,7 @@ fn solve_waves(tracers: &[Tracer], data: &[f64], clock: &[f64], solved: &mut Vec
             if open.is_empty() {
                 break;
             }
-            let rank = |p: &[Option<(f64, usize)>; 4]| p.iter().map(|x| x.map(|(_, r)| r).unwrap_or(4)).max().unwrap_or(4);
-            let best = open.iter().map(|(_, _, p)| rank(p)).min().unwrap_or(4);
-            let chosen: Vec<_> = if best == 4 { open.into_iter().take(1).collect() } else { open.into_iter().filter(|(_, _, p)| rank(p) == best).collect() };
+            let chosen = next_wave(open);
             let slews: Vec<(f64, f64)> = chosen.iter().map(|&(i, j, _)| (data[i], clock[j])).collect();
             let s = tracer.settings;
             let guesses: Vec<[Option<Guess>; 4]> = chosen
@@ -646,14 +686,7 @@ fn solve_waves(tracers: &[Tracer], data: &[f64], clock: &[f64], solved: &mut Vec
                     [0, 1, 2, 3].map(|figure| {
                         let (value, rank) = p[figure]?;
                         let known = |a: usize, b: usize| solved.iter().find(|s| near(s.data_slew, data[a]) && near(s.clock_slew, clock[b])).map(|s| s.figures()[figure]);
-                        let mut brackets = vec![(value, half_width(&s, rank))];
-                        if let Some(neighbour) = nearest(data, clock, &known, i, j).filter(|_| rank < 3) {
-                            brackets.push((neighbour, s.predict));
-                        }
-                        // wider brackets around the prediction before the whole ray, each four times the last
-                        brackets.push((value, 4.0 * s.predict));
-                        brackets.push((value, 16.0 * s.predict));
-                        Some(Guess { brackets, precision: s.table_precision })
+                        Some(wave_guess(&s, value, rank, nearest(data, clock, &known, i, j)))
                     })
                 })
                 .collect();
@@ -685,10 +718,7 @@ pub fn characterise(tracers: &[Tracer]) -> Result<Tables> {
             .iter()
             .map(|&(d, c)| {
                 [0, 1, 2, 3].map(|figure| {
-                    tables[figure].interpolate(d, c).map(|value| {
-                        let half = check_half_width(value, pct, floor) * unit;
-                        Guess { brackets: vec![(value, half)], precision: 2.0 * half * (1.0 + 1e-9) }
-                    })
+                    tables[figure].interpolate(d, c).map(|value| offgrid_guess(value, pct, floor, unit))
                 })
             })
             .collect();
@@ -907,6 +937,127 @@ mod tests {
             let miss = check_point("t", 0.3, 0.3, 0.01, pass, fail, 5.0, 0.002);
             assert!(!miss.passes(), "{miss:?}");
             assert!((miss.simulated - 0.5 * (pass + fail)).abs() < 1e-15);
+        }
+    }
+
+    // WAVES OF A GRID
+
+    fn project_settings() -> Settings {
+        let method = crate::config::Method::load(std::path::Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
+        Settings::from_contour(&method.contour).unwrap()
+    }
+
+    #[test]
+    fn contour_settings_are_in_seconds() {
+        // interpolate_ps 3, predict_ps 25, table_bracket_ps 0.5, unseen_ps 2
+        let s = project_settings();
+        for (name, got, want) in [("interpolate", s.interpolate, 3e-12), ("predict", s.predict, 25e-12), ("table bracket", s.table_precision, 0.5e-12), ("unseen", s.unseen, 2e-12)] {
+            assert!((got - want).abs() < 1e-9 * want, "{name}: {got:e} s");
+        }
+
+        let method = crate::config::Method::load(std::path::Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
+        for bad in [0.0, -25.0, f64::NAN, f64::INFINITY] {
+            let mut contour = method.contour.clone();
+            contour.predict_ps = bad;
+            let error = Settings::from_contour(&contour).unwrap_err().to_string();
+            assert!(error.contains("predict_ps must be positive"), "{error}");
+        }
+        let mut contour = method.contour.clone();
+        contour.rays = 1;
+        assert!(Settings::from_contour(&contour).is_err());
+    }
+
+    #[test]
+    fn wave_brackets_of_a_recorded_grid() {
+        let s = project_settings();
+
+        // (1, 2) lies between (0, 2) and (2, 2) on the data axis, and (0, 2) is its nearest
+        let known = only(&[(0, 2), (2, 2), (1, 1)]);
+        let (value, rank) = predict(&DATA, &CLOCK, &known, 1, 2).unwrap();
+        assert_eq!(rank, 0);
+        let guess = wave_guess(&s, value, rank, nearest(&DATA, &CLOCK, &known, 1, 2));
+        let want = [(value, 3e-12), (exact(0, 2), 25e-12), (value, 100e-12), (value, 400e-12)];
+        assert_eq!(guess.brackets.len(), want.len(), "{guess:?}");
+        for ((got, half), (centre, width)) in guess.brackets.iter().zip(want) {
+            assert!((got - centre).abs() < 1e-12, "{guess:?}");
+            assert!((half - width).abs() < 1e-9 * width, "half width {half:e} s against {width:e} s");
+        }
+        assert!((guess.precision - 0.5e-12).abs() < 1e-24);
+
+        // from the nearest alone the neighbour is the prediction, so it adds no bracket
+        let known = only(&[(0, 0)]);
+        let (value, rank) = predict(&DATA, &CLOCK, &known, 1, 0).unwrap();
+        let guess = wave_guess(&s, value, rank, nearest(&DATA, &CLOCK, &known, 1, 0));
+        let halves: Vec<f64> = guess.brackets.iter().map(|b| b.1).collect();
+        assert_eq!(halves.len(), 3, "{guess:?}");
+        for (half, width) in halves.iter().zip([24e-12, 100e-12, 400e-12]) {
+            assert!((half - width).abs() < 1e-9 * width, "half width {half:e} s against {width:e} s");
+        }
+    }
+
+    #[test]
+    fn a_wave_takes_the_pairs_whose_worst_figure_ranks_best() {
+        let ranked = |ranks: [usize; 4]| ranks.map(|r| (r < 4).then_some((0.1, r)));
+        assert_eq!(rank(&ranked([0, 0, 0, 3])), 3);
+        assert_eq!(rank(&ranked([3, 0, 0, 0])), 3);
+        assert_eq!(rank(&ranked([1, 4, 1, 1])), 4);
+
+        // one figure from the nearest neighbour alone makes a pair wait for one predicted by planes
+        let mixed: Open = (1, 1, ranked([0, 0, 0, 3]));
+        let planes: Open = (2, 2, ranked([1, 1, 1, 1]));
+        for open in [vec![mixed, planes], vec![planes, mixed]] {
+            let chosen: Vec<(usize, usize)> = next_wave(open).iter().map(|&(i, j, _)| (i, j)).collect();
+            assert_eq!(chosen, [(2, 2)]);
+        }
+        let chosen: Vec<(usize, usize)> = next_wave(vec![(0, 3, ranked([4; 4])), (1, 3, ranked([4; 4]))]).iter().map(|&(i, j, _)| (i, j)).collect();
+        assert_eq!(chosen, [(0, 3)], "with nothing predicted the first pair goes alone");
+    }
+
+    // OFF-GRID POINT
+
+    /// Bisects the setup ray of an off-grid point from its guess against a cell that passes for a
+    /// setup of at least `edge`, and checks the point. Values are in ns.
+    fn offgrid_verdict(interpolated: f64, edge: f64) -> Miss {
+        let (unit, pct, floor) = (1e-9, 5.0, 0.002);
+        let thresholds = super::super::bench::Thresholds { input: 0.5, output: 0.5, slew_lower: 0.2, slew_upper: 0.8, slew_derate: 1.0 };
+        let frame = setuphold::frame(Kind::Flop, &thresholds, 1.2, 0.3e-9, 0.3e-9, 23.4e-15, 0.5e-9, 0.1);
+        let pairs = [Pair { data_slew: 0.3, clock_slew: 0.3, frame, reference: [150e-12, 160e-12] }];
+        let guess = offgrid_guess(interpolated, pct, floor, unit);
+        let brackets = guess.brackets.iter().map(|&(value, half)| (distance_of(&frame, value * unit), half)).collect();
+        let mut traced = Traced::with(&pairs, 0, 0.0, [(brackets, guess.precision), (Vec::new(), 1e-12)]);
+        let limit = distance_of(&frame, edge * unit);
+        for _ in 0..100 {
+            let probes = traced.rays[0].next();
+            if probes.is_empty() {
+                break;
+            }
+            let results: Vec<(f64, Probe)> = probes.into_iter().map(|r| (r, if r <= limit { Probe::Pass(200e-12) } else { Probe::Fail })).collect();
+            traced.rays[0].update(&results);
+        }
+        let pass = traced.boundary(&pairs, 0).expect("the setup ray is bracketed").setup / unit;
+        let fail = skews(&frame, 0.0, traced.rays[0].fail.expect("a failing end")).setup / unit;
+        check_point("D/setup_rising/rise_constraint", 0.3, 0.3, interpolated, pass, fail, pct, floor)
+    }
+
+    #[test]
+    fn off_grid_point_of_recorded_figures_just_inside_and_just_past_its_bound() {
+        let solved: Vec<Solved> = [(0.1, 0.1, 0.08), (0.1, 0.5, 0.11), (0.5, 0.1, 0.09), (0.5, 0.5, 0.14)]
+            .into_iter()
+            .map(|(data_slew, clock_slew, setup)| Solved { data_slew, clock_slew, setup: [setup, 0.0], hold: [0.0; 2], beyond: [0.0; 4], transients: 0, cold: 0 })
+            .collect();
+        let table = table_of(&[0.1, 0.5], &[0.1, 0.5], &solved, 0).unwrap();
+        let interpolated = table.interpolate(0.3, 0.3).unwrap();
+        assert!((interpolated - 0.105).abs() < 1e-12);
+
+        // 5 % of 0.105 ns over 1.05 is 5 ps, above the 2 ps floor
+        let half = check_half_width(interpolated, 5.0, 0.002);
+        assert!((half - 0.005).abs() < 1e-12);
+        for side in [1.0, -1.0] {
+            let inside = offgrid_verdict(interpolated, interpolated + side * 0.999 * half);
+            assert!(inside.passes(), "{side}: {inside:?}");
+            let past = offgrid_verdict(interpolated, interpolated + side * 1.001 * half);
+            assert!(!past.passes(), "{side}: {past:?}");
+            assert!(past.error.abs() > half, "{side}: {past:?}");
         }
     }
 

@@ -559,7 +559,7 @@ fn run_into(root: &Path, args: &CompareArgs, outputs: &mut Outputs) -> Result<()
             path = same.path.clone();
         }
         let last = report.last();
-        let _ = writeln!(summary, "{:<8} {:>6} {:>10} {:>6} {:>14.3}", tau, last.nodes, last.resistors, last.links, last.error * 1e15);
+        let _ = writeln!(summary, "{:<8} {:>6} {:>10} {:>6} {:>14.3}", tau, last.nodes, last.resistors, last.links, rc::bound_fs(last.error));
         let names = node_names(&report.subckt);
         for (net, node) in &probes.roots {
             if !names.contains(&node.to_ascii_lowercase()) {

@@ -138,7 +138,7 @@ impl CrunchReport {
                 row.resistors,
                 row.links,
                 row.capacitance * 1e15,
-                row.error * 1e15
+                bound_fs(row.error)
             )
             .unwrap();
             if let Some(short) = &row.short {
@@ -151,7 +151,7 @@ impl CrunchReport {
                     short.ohms,
                     short.below * 1e15,
                     short.delta * 1e15,
-                    short.error * 1e15
+                    bound_fs(short.error)
                 )
                 .unwrap();
             }
@@ -170,10 +170,17 @@ impl CrunchReport {
         writeln!(text, "{:<14} {:>11} {:>11} {:>11} {:>11}", "net", "input", "ticer", "ticer+", "error (fs)").unwrap();
         let pair = |p: (usize, usize)| format!("{}n {}r", p.0, p.1);
         for row in &self.nets {
-            writeln!(text, "{:<14} {:>11} {:>11} {:>11} {:>11.3}", row.net, pair(row.input), pair(row.ticer), pair(row.plus), row.error * 1e15).unwrap();
+            writeln!(text, "{:<14} {:>11} {:>11} {:>11} {:>11.3}", row.net, pair(row.input), pair(row.ticer), pair(row.plus), bound_fs(row.error)).unwrap();
         }
         text
     }
+}
+
+/// An error bound in fs for the tables, rounded up to the printed 0.001 fs so that the printed
+/// figure still bounds every move. A value within 1e-9 relative of a step, the tolerance of the
+/// self-checks, prints as that step, so 41 fs does not print as 41.001.
+pub fn bound_fs(seconds: f64) -> f64 {
+    (seconds * 1e18 * (1.0 - 1e-9)).ceil() / 1e3
 }
 
 fn graph_row(step: &str, graph: &graph::Graph, capacitance: f64) -> Row {

@@ -567,3 +567,41 @@ impl Forest {
         Subckt { name: original.name.clone(), ports: original.ports.clone(), elements }
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::rc::Roles;
+
+    /// S, 1 ohm to A, and 1 ohm from A to each of the leaves L and B (2 fF)
+    fn fork(leaf: f64) -> (Graph, Forest, usize) {
+        let r = |name: &str, a: &str, b: &str| Element::Resistor { name: name.into(), a: a.into(), b: b.into(), ohms: 1.0 };
+        let c = |name: &str, a: &str, farads: f64| Element::Capacitor { name: name.into(), a: a.into(), b: "0".into(), farads };
+        let subckt = Subckt {
+            name: "nokit_fork".into(),
+            ports: vec!["S".into(), "A".into(), "L".into(), "B".into()],
+            elements: vec![r("R1", "S", "A"), r("R2", "A", "L"), r("R3", "A", "B"), c("C1", "A", 0.1e-15), c("C2", "L", leaf), c("C3", "B", 2e-15)],
+        };
+        let roles = Roles { root: Some("S".into()), ..Roles::default() };
+        let graph = Graph::build(&subckt, &roles, 0.0).unwrap();
+        let forest = Forest::grow(&graph).unwrap();
+        let net = graph.nodes[graph.at("S")].net;
+        (graph, forest, net)
+    }
+
+    #[test]
+    fn tree_key_takes_the_larger_of_parent_and_child() {
+        // L into A books 1 ohm times the leaf on A; B then costs 1 ohm x 2 fF = 2 fs on top of its own 0
+        for (leaf, key) in [(10e-15, 10e-15), (1e-15, 2e-15)] {
+            let (graph, mut forest, net) = fork(leaf);
+            let l = forest.slot_of[graph.at("L")];
+            forest.short(&graph, net, l).unwrap();
+            let a = forest.slot_of[graph.at("A")];
+            assert!((forest.slots[a].error - leaf).abs() < 1e-9 * leaf);
+
+            let b = forest.slot_of[graph.at("B")];
+            let got = forest.tree_key(net, b, &forest.below(net), &forest.holds_driver(net));
+            assert!((got - key).abs() < 1e-9 * key, "leaf {leaf:e}: key {got:e}, want {key:e}");
+        }
+    }
+}

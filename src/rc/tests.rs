@@ -106,6 +106,51 @@ fn ticer_check_just_past_its_limit() {
     assert!(check::compare_ticer(&graph, &before, &leaked).is_err());
 }
 
+#[test]
+fn ticer_check_messages_in_fs() {
+    let roles = Roles { root: Some("P1".into()), ..Roles::default() };
+    let graph = Graph::build(&star(), &roles, 0.0).unwrap();
+    let (before, after) = snapshot_pair(&graph);
+
+    // P2 sees 10/13 ohm to the 4 fF of N
+    let mut moved = after.clone();
+    *moved.moments.get_mut(&graph.at("P2")).unwrap() *= 1.5;
+    let error = check::compare_ticer(&graph, &before, &moved).unwrap_err().to_string();
+    assert_eq!(error, "self-check after TICER: first moment at P2 moved from 3.076923 fs to 4.615385 fs (3.3e-1 relative)");
+
+    let mut leaked = after.clone();
+    let key = (graph.nodes[graph.at("P1")].net, graph.nodes[graph.at("Z")].net);
+    *leaked.capacitance.get_mut(&key).unwrap() *= 1.5;
+    let error = check::compare_ticer(&graph, &before, &leaked).unwrap_err().to_string();
+    assert_eq!(error, "self-check after TICER: capacitance from net P1 to Z moved from 1.000000 fF to 1.500000 fF");
+}
+
+/// 1 ohm and 1 ohm to an inner node of 2^-50 F, so its time constant of 2^-51 s is exact
+fn exact_tau() -> Subckt {
+    Subckt {
+        name: "nokit_exact".into(),
+        ports: vec!["P1".into(), "P2".into()],
+        elements: vec![r("R1", "P1", "n1", 1.0), r("R2", "n1", "P2", 1.0), c("C1", "n1", "0", 2f64.powi(-50)), c("C2", "P2", "0", 1e-15)],
+    }
+}
+
+#[test]
+fn ticer_keeps_a_node_at_exactly_tau() {
+    let roles = Roles { root: Some("P1".into()), ..Roles::default() };
+    let graph = Graph::build(&exact_tau(), &roles, 0.0).unwrap();
+    let tau = ticer::time_constant(&graph, graph.at("n1"));
+    assert_eq!(tau, 2f64.powi(-51));
+
+    let mut kept = graph.clone();
+    assert!(ticer::run_pass(&mut kept, tau, ticer::Pass::Chain).is_empty());
+    assert!(ticer::run_pass(&mut kept, tau, ticer::Pass::FillIn(0)).is_empty());
+    assert!(kept.nodes[kept.at("n1")].alive);
+
+    let mut taken = graph.clone();
+    let above = f64::from_bits(tau.to_bits() + 1);
+    assert_eq!(ticer::run_pass(&mut taken, above, ticer::Pass::Chain), ["n1"]);
+}
+
 fn nonleaf() -> Subckt {
     Subckt {
         name: "nonleaf".into(),
@@ -284,4 +329,33 @@ fn whole_net_check_just_past_its_limit() {
     untied.elements.retain(|e| !matches!(e, Element::VSource { plus, .. } if plus == "P0"));
     let error = check::compare_plus(&graph, &reference, &forest, &untied, &roles, 0.0).unwrap_err().to_string();
     assert!(error.contains("P0 is cut off from S"), "{error}");
+}
+
+#[test]
+fn whole_net_check_message_in_fs() {
+    let roles = Roles { root: Some("S".into()), ..Roles::default() };
+    let graph = Graph::build(&nonleaf(), &roles, 0.0).unwrap();
+    let reference = check::plus_reference(&graph).unwrap();
+    let mut forest = plus::Forest::grow(&graph).unwrap();
+    let net = graph.nodes[graph.at("S")].net;
+    let b = forest.slot_of[graph.at("B")];
+    forest.short(&graph, net, b).unwrap();
+    let mut crunched = forest.to_subckt(&graph, &nonleaf());
+    assert!(check::compare_plus(&graph, &reference, &forest, &crunched, &roles, 0.0).is_ok());
+
+    // X keeps 10.21 fs on 1.021 ohm; half as much again gives 15.315 fs against 1 fs booked
+    for element in &mut crunched.elements {
+        if let Element::Resistor { b, ohms, .. } = element {
+            if b == "X" {
+                *ohms *= 1.5;
+            }
+        }
+    }
+    let x = forest.slot_of[graph.at("X")];
+    forest.slots[x].error = 1e-15;
+    let error = check::compare_plus(&graph, &reference, &forest, &crunched, &roles, 0.0).unwrap_err().to_string();
+    assert_eq!(
+        error,
+        "self-check after TICER+: first moment at X driven from S moved by 5.1050 fs (from 10.2100 fs to 15.3150 fs), more than its booked error of 1.0000 fs"
+    );
 }
