@@ -359,3 +359,13 @@ fn whole_net_check_message_in_fs() {
         "self-check after TICER+: first moment at X driven from S moved by 5.1050 fs (from 10.2100 fs to 15.3150 fs), more than its booked error of 1.0000 fs"
     );
 }
+
+#[test]
+fn printed_errors_round_up_to_the_step() {
+    assert_eq!(bound_fs(84.9032e-15), 84.904);
+    assert_eq!(bound_fs(41e-15), 41.0);
+    assert_eq!(bound_fs(41e-15 * (1.0 + 0.5e-9)), 41.0);
+    assert_eq!(bound_fs(41e-15 * (1.0 + 2e-9)), 41.001);
+    assert_eq!(bound_fs(41e-15 * (1.0 - 2e-9)), 41.0);
+    assert_eq!(format!("{:.3}", bound_fs(0.0)), "0.000");
+}

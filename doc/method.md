@@ -59,6 +59,8 @@ On the random mesh of `ticer_plus_links.spice` (25 resistors, 3 links after TICE
 - After every TICER+ short, the tree Elmore delay (port load included) is recomputed for the net. Every original node may move by no more than the tree error of the node it was merged into, plus 1e-9 relative. A node that has not been merged carries no error, so below an updated B the delay must stay within 1e-9. The net capacitance must match to 1e-9 relative as well.
 - After TICER+, the crunched netlist is read back as written and the first moment of every net is solved from each of its drivers, links and port loads included. At every node that TICER left, it may move against the net before TICER+ by no more than the error booked for the node, plus 1e-9 relative.
 
+The tables print errors rounded up to the next 0.001 fs. Rounded to the nearest step, the printed figure of `rnd117.spice` would read 84.903 fs where P1 moves by 84.9032 fs. A value within 1e-9 relative of a step prints as that step.
+
 The tree check runs after every short because a later short can raise a node's error enough to hide an earlier miss. In `ticer_plus_nonleaf.spice` a short of S to B that books no error is covered once X merges into S with 10.21 fs. The tree check reads the tree error alone, so a wrong tree update is caught even where the whole-net booking would have covered it.
 
 ### Hand cases
@@ -80,6 +82,9 @@ The cases are in `tests/cases/` and run by `tests/crunch_cases.rs` and `tests/cr
 | `crunch_output_bar.spice` (tP, 1 Ω, Q, 1.2 Ω, tN) | t = 8 ps, 0.3 pF | the 1 Ω goes first at 301.5 fs, the 1.2 Ω is not raised, one node at 362.3 fs |
 | `ticer_plus_links.spice` (random mesh) | `--root S`, t = 8 ps | one node, booked at 93.868 fs where the tree alone gives 93.589 fs |
 | `ticer_plus_loop_names.spice` (10, 2 and 3 Ω loop) | none | the 10 Ω between the two names that sort first is the link |
+| `rnd117.spice` (random mesh, loop through n0, n6, n10 and P2, couplings to AGG) | `--root S`, t = 8 ps, no port load | P1 into P2 last, P1 moves by 84.9032 fs, booked 84.9032 fs, printed 84.904 fs |
+
+The first moments of the mesh cases are also solved apart from the crunch, by Gaussian elimination on the text of the input and of the crunched netlist. The same test crunches 40 random loop meshes of the kind of `rnd117.spice` (fixed seed) at t = 1, 4 and 8 ps, and 108 of the 120 runs keep a link through TICER. At every sink the move stays within the booked and the printed error. AGG has no resistor, so it is a net of one node, and its couplings count as grounded on the net of S, in the crunch and in that solve alike.
 
 Elmore on the crunched Example 1 gives 94 fs at every sink against 135 fs on the full net. The 41 fs difference is the worst error of the table, and ports B to I hang on their 0 V ties.
 
