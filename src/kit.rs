@@ -73,6 +73,11 @@ impl Kit {
         self.root.join("libs.tech/magic/ihp-sg13g2.tech")
     }
 
+    /// The ITF stack for typical parasitics
+    pub fn itf_typical(&self) -> PathBuf {
+        self.root.join("libs.tech/parasitics/itf/sg13g2_typ.itf")
+    }
+
     pub fn spiceinit(&self) -> PathBuf {
         self.root.join("libs.tech/ngspice/.spiceinit")
     }

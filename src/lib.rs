@@ -9,6 +9,7 @@ pub mod contour;
 pub mod coupling;
 pub mod elmore;
 pub mod extract;
+pub mod field;
 pub mod kit;
 pub mod kitcompare;
 pub mod liberty;
