@@ -2,6 +2,7 @@
 //! sidewall rule scaled.
 
 use crate::extract::{find_program, LOG_FAILURES};
+use crate::field::{self, Boundary, GridOptions};
 use crate::kit::Kit;
 use crate::netlist::{self, Element};
 use crate::outputs::Outputs;
@@ -108,6 +109,35 @@ struct RuleLine {
 /// repeated rule, or a rule in another variant set fails.
 pub fn sidewall_rules(text: &str) -> Result<Vec<(String, Sidewall)>> {
     Ok(rule_lines(text)?.into_iter().map(|line| (line.variants, line.sidewall)).collect())
+}
+
+/// The nominal poly sidewall rule, `defaultsidewall allpoly active A B` under `variants ()`. A rule
+/// line that reads otherwise, or no rule or two, fails.
+pub fn poly_sidewall_rule(text: &str) -> Result<Sidewall> {
+    let mut variants = String::from("*");
+    let mut found = Vec::new();
+    for (number, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.first() {
+            Some(&"variants") => variants = words[1..].join(""),
+            Some(&"defaultsidewall") if variants == "()" && words.get(1) == Some(&"allpoly") => {
+                let rule = match words[..] {
+                    [_, "allpoly", "active", a, b] => parse_number(a).zip(parse_number(b)).filter(|(a, _)| *a > 0.0),
+                    _ => None,
+                };
+                let Some((coefficient, offset)) = rule else {
+                    bail!("line {}: the poly sidewall rule does not read as `defaultsidewall allpoly active A B` with A positive: {}", number + 1, line.trim());
+                };
+                found.push(Sidewall { coefficient, offset });
+            }
+            _ => {}
+        }
+    }
+    match found[..] {
+        [rule] => Ok(rule),
+        [] => bail!("no poly sidewall rule in the variants ()"),
+        _ => bail!("{} poly sidewall rules in the variants (), one was expected", found.len()),
+    }
 }
 
 fn rule_lines(text: &str) -> Result<Vec<RuleLine>> {
@@ -593,10 +623,14 @@ fn rule_name(rule: &Sidewall) -> String {
     format!("Magic rule {} / (s {sign} {})", rule.coefficient, rule.offset.abs())
 }
 
+pub const AF_PER_UM: &str = "aF/um";
+pub const RATIO: &str = "ratio";
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Row {
     pub source: String,
-    pub values: Vec<f64>, // aF/um at SPACINGS
+    pub values: Vec<f64>, // at SPACINGS
+    pub unit: &'static str,
 }
 
 pub fn table_text(spacings: &[f64], rows: &[Row]) -> String {
@@ -609,7 +643,10 @@ pub fn table_text(spacings: &[f64], rows: &[Row]) -> String {
     for row in rows {
         let _ = write!(text, "{:<width$}", row.source);
         for value in &row.values {
-            let _ = write!(text, "  {value:>9.1}");
+            let _ = match row.unit {
+                RATIO => write!(text, "  {value:>9.3}"),
+                _ => write!(text, "  {value:>9.1}"),
+            };
         }
         text.push('\n');
     }
@@ -618,14 +655,18 @@ pub fn table_text(spacings: &[f64], rows: &[Row]) -> String {
 
 pub fn table_csv(spacings: &[f64], rows: &[Row]) -> Result<String> {
     let mut writer = csv::Writer::from_writer(Vec::new());
-    writer.write_record(["source", "spacing_um", "coupling_af_per_um"])?;
+    writer.write_record(["source", "spacing_um", "value", "unit"])?;
     for row in rows {
         for (spacing, value) in spacings.iter().zip(&row.values) {
-            writer.write_record([row.source.clone(), format!("{spacing}"), format!("{value:.3}")])?;
+            let value = if row.unit == RATIO { format!("{value:.4}") } else { format!("{value:.3}") };
+            writer.write_record([row.source.clone(), format!("{spacing}"), value, row.unit.to_string()])?;
         }
     }
     Ok(String::from_utf8(writer.into_inner()?)?)
 }
+
+/// The field solve's ground plane lies under this dielectric of the ITF; the layers below it are dropped
+pub const FIELD_GROUND: &str = "fox";
 
 /// The rules of the flow's ihp-sg13g2 platform
 pub fn flow_rules() -> Result<PathBuf> {
@@ -657,6 +698,7 @@ fn measure(args: &CouplingArgs) -> Result<(String, String)> {
     let tech_path = kit.magicrc().with_file_name(EXTRACT_TECH);
     let tech = std::fs::read_to_string(&tech_path).with_context(|| format!("cannot read {}", tech_path.display()))?;
     let (_, rule) = sidewall_rules(&tech).with_context(|| format!("{}", tech_path.display()))?[0];
+    let poly_rule = poly_sidewall_rule(&tech).with_context(|| format!("{}", tech_path.display()))?;
 
     // OPENRCX
     let rules = std::fs::read_to_string(&rules_path).with_context(|| format!("cannot read the OpenRCX rules {}", rules_path.display()))?;
@@ -668,18 +710,37 @@ fn measure(args: &CouplingArgs) -> Result<(String, String)> {
 
     // MAGIC EXTRACTION
     let magic = magic_coupling(&kit.magicrc(), &SPACINGS, &args.run_dir)?;
+    let magic: Vec<f64> = magic.iter().map(MagicPair::per_um).collect();
+
+    // FIELD SOLVE
+    let itf = field::read_itf(&kit.itf_typical())?;
+    let mut process = itf.process(FIELD_GROUND)?;
+    let trim = process.fit("Metal1", METAL1.height)?;
+    let poly_width = process.conductor("GatPoly")?.conductor.width_min;
+    let solve = |conductor: &str, width: f64| -> Result<Vec<field::Pair>> {
+        SPACINGS.iter().map(|&s| field::line_pair(&process, conductor, width, s, Boundary::ZeroNormalField, GridOptions::STANDARD)).collect()
+    };
+    let metal1_field = solve("Metal1", METAL1.width)?;
+    let poly_field = solve("GatPoly", poly_width)?;
+    let poly_rule_values: Vec<f64> = SPACINGS.iter().map(|&s| poly_rule.coupling(s)).collect();
 
     let rows = vec![
-        Row { source: "Magic extraction, kit tech".into(), values: magic.iter().map(MagicPair::per_um).collect() },
-        Row { source: rule_name(&rule), values: SPACINGS.iter().map(|&s| rule.coupling(s)).collect() },
-        Row { source: format!("OpenRCX {RCX_PATTERN} w {}, coupling", table.width), values: rcx_coupling },
-        Row { source: format!("OpenRCX {RCX_PATTERN} w {}, ground", table.width), values: rcx_ground },
-        Row { source: "parallel plate".into(), values: SPACINGS.iter().map(|&s| METAL1.parallel_plate(s)).collect() },
-        Row { source: "Sakurai-Tamaru".into(), values: SPACINGS.iter().map(|&s| METAL1.sakurai_tamaru(s)).collect() },
+        Row { source: "Magic extraction, kit tech".into(), values: magic.clone(), unit: AF_PER_UM },
+        Row { source: rule_name(&rule), values: SPACINGS.iter().map(|&s| rule.coupling(s)).collect(), unit: AF_PER_UM },
+        Row { source: format!("OpenRCX {RCX_PATTERN} w {}, coupling", table.width), values: rcx_coupling, unit: AF_PER_UM },
+        Row { source: format!("OpenRCX {RCX_PATTERN} w {}, ground", table.width), values: rcx_ground, unit: AF_PER_UM },
+        Row { source: "parallel plate".into(), values: SPACINGS.iter().map(|&s| METAL1.parallel_plate(s)).collect(), unit: AF_PER_UM },
+        Row { source: "Sakurai-Tamaru".into(), values: SPACINGS.iter().map(|&s| METAL1.sakurai_tamaru(s)).collect(), unit: AF_PER_UM },
+        Row { source: "field solve, coupling".into(), values: metal1_field.iter().map(|p| p.coupling).collect(), unit: AF_PER_UM },
+        Row { source: "field solve, ground".into(), values: metal1_field.iter().map(|p| p.ground).collect(), unit: AF_PER_UM },
+        Row { source: "field solve / Magic extraction".into(), values: metal1_field.iter().zip(&magic).map(|(p, m)| p.coupling / m).collect(), unit: RATIO },
+        Row { source: rule_name(&poly_rule).replacen("Magic rule", "Magic poly rule", 1), values: poly_rule_values.clone(), unit: AF_PER_UM },
+        Row { source: format!("poly field solve w {poly_width}, coupling"), values: poly_field.iter().map(|p| p.coupling).collect(), unit: AF_PER_UM },
+        Row { source: "poly field solve / poly rule".into(), values: poly_field.iter().zip(&poly_rule_values).map(|(p, r)| p.coupling / r).collect(), unit: RATIO },
     ];
 
     let mut text = format!(
-        "metal1 coupling per um (aF/um) of two lines {} um wide and {LENGTH} um long over substrate\n",
+        "coupling per um (aF/um, ratios bare) of two metal1 lines {} um wide and {LENGTH} um long over substrate, and of two GatPoly lines in the poly rows\n",
         METAL1.width
     );
     text.push_str(&table_text(&SPACINGS, &rows));
@@ -689,6 +750,20 @@ fn measure(args: &CouplingArgs) -> Result<(String, String)> {
         text,
         "closed forms: w {} um, t {} um, h {} um, er {}",
         METAL1.width, METAL1.thickness, METAL1.height, METAL1.permittivity
+    );
+    let nodes = metal1_field.iter().chain(&poly_field).map(|p| p.nodes);
+    let _ = writeln!(
+        text,
+        "field solve: ITF {}, ground plane under {FIELD_GROUND}, {} {} -> {:.2} um to put Metal1 at {} um, sides {} um from the pair and top {:.2} um with zero normal field, {} to {} nodes",
+        itf.path.display(),
+        trim.layer,
+        trim.from,
+        trim.to,
+        METAL1.height,
+        field::MARGIN,
+        process.stack.top(),
+        nodes.clone().min().unwrap_or(0),
+        nodes.max().unwrap_or(0)
     );
     Ok((text, table_csv(&SPACINGS, &rows)?))
 }

@@ -1,6 +1,6 @@
 use necrun::coupling::{
-    check_coupling_log, coupling_between, interpolate, magic_coupling, nearest_width, rcx_tables, rcx_to_af_per_um, scale_sidewall,
-    sidewall_rules, write_scaled_tech, RcxRow, RcxTable, Sidewall, EXTRACT_TECH, METAL1, RCX_PATTERN, SPACINGS,
+    check_coupling_log, coupling_between, interpolate, magic_coupling, nearest_width, poly_sidewall_rule, rcx_tables, rcx_to_af_per_um,
+    scale_sidewall, sidewall_rules, write_scaled_tech, RcxRow, RcxTable, Sidewall, EXTRACT_TECH, METAL1, RCX_PATTERN, SPACINGS,
 };
 use necrun::kit::Kit;
 use necrun::netlist;
@@ -168,6 +168,34 @@ fn kit_sidewall_rules() {
     let nominal = rules[0].1;
     assert!(close(nominal.coupling(0.18), 28.735 / 0.123, 1e-12));
     assert!(close(nominal.coupling_in_lambda(0.18), 28.735 / 0.13, 1e-12));
+}
+
+#[test]
+fn poly_rule_of_the_kit() {
+    let rule = poly_sidewall_rule(&kit_extract_tech()).unwrap();
+    assert_eq!(rule, Sidewall { coefficient: 11.722, offset: -0.023 });
+}
+
+#[test]
+fn poly_rule_not_as_expected_fails() {
+    let text = kit_extract_tech();
+    let rule = " defaultsidewall    allpoly active 11.722 -0.023\n";
+    assert!(text.contains(rule));
+    for (new, reason) in [
+        (" defaultsidewall    allpoly active 11.722\n", "does not read as `defaultsidewall allpoly active A B`"),
+        (" defaultsidewall    allpoly active 11.722 -0.023 0\n", "does not read as"),
+        (" defaultsidewall    allpoly metal1 11.722 -0.023\n", "does not read as"),
+        (" defaultsidewall    allpoly active 11,722 -0.023\n", "does not read as"),
+        (" defaultsidewall    allpoly active 0 -0.023\n", "with A positive"),
+        (" # defaultsidewall    allpoly active 11.722 -0.023\n", "no poly sidewall rule in the variants ()"),
+        (&format!("{rule}{rule}"), "2 poly sidewall rules in the variants ()"),
+    ] {
+        fails(poly_sidewall_rule(&text.replacen(rule, new, 1)), reason);
+    }
+    // the rules of the other variants are not read
+    assert!(text.contains(" defaultsidewall    allpoly active 12.642 -0.013\n"));
+    let other = text.replacen(" defaultsidewall    allpoly active 12.642 -0.013\n", " defaultsidewall allpoly active x\n", 1);
+    assert_eq!(poly_sidewall_rule(&other).unwrap().coefficient, 11.722);
 }
 
 #[test]
@@ -383,16 +411,47 @@ fn command_writes_the_table() {
     let output = necrun(&["coupling", "--out", "out", "--run-dir", "run", "--rules", rules.to_str().unwrap()], &folder).output().unwrap();
     let stdout = String::from_utf8_lossy(&output.stdout);
     assert!(output.status.success(), "{stdout}{}", String::from_utf8_lossy(&output.stderr));
-    for source in ["Magic extraction, kit tech", "Magic rule 28.735 / (s - 0.057)", "OpenRCX Metal 1 OVER 0 w 0.16, coupling", "parallel plate", "Sakurai-Tamaru"] {
-        assert!(stdout.contains(source), "{stdout}");
+    for source in [
+        "Magic extraction, kit tech",
+        "Magic rule 28.735 / (s - 0.057)",
+        "OpenRCX Metal 1 OVER 0 w 0.16, coupling",
+        "parallel plate",
+        "Sakurai-Tamaru",
+        "field solve, coupling",
+        "field solve, ground",
+        "field solve / Magic extraction",
+        "Magic poly rule 11.722 / (s - 0.023)",
+        "poly field solve w 0.13, coupling",
+        "poly field solve / poly rule",
+        "ground plane under fox, dummyOx 0.64 -> 0.60 um to put Metal1 at 1.04 um",
+    ] {
+        assert!(stdout.contains(source), "{source}: {stdout}");
     }
+
     let line = stdout.lines().find(|l| l.starts_with("OpenRCX Metal 1 OVER 0 w 0.16, coupling")).unwrap();
     assert_eq!(line.split_whitespace().rev().take(3).collect::<Vec<_>>(), ["24.4", "60.0", "120.0"], "{stdout}");
 
     let csv = std::fs::read_to_string(folder.join("out/coupling.csv")).unwrap();
-    assert_eq!(csv.lines().count(), 1 + 6 * 3, "{csv}");
-    assert!(csv.contains("Sakurai-Tamaru,0.36,42.505\n"), "{csv}");
-    assert!(csv.contains("parallel plate,0.36,42.353\n"), "{csv}");
+    assert_eq!(csv.lines().count(), 1 + 12 * 3, "{csv}");
+    assert!(csv.starts_with("source,spacing_um,value,unit\n"), "{csv}");
+    assert!(csv.contains("Sakurai-Tamaru,0.36,42.505,aF/um\n"), "{csv}");
+    assert!(csv.contains("parallel plate,0.36,42.353,aF/um\n"), "{csv}");
+    assert!(csv.contains("Magic poly rule 11.722 / (s - 0.023),1,11.998,aF/um\n"), "{csv}");
+    assert_eq!(csv.lines().filter(|l| l.ends_with(",ratio")).count(), 2 * 3, "{csv}");
+
+    // each ratio row is its coupling row over the row it is taken against
+    let records: Vec<csv::StringRecord> = csv::Reader::from_reader(csv.as_bytes()).records().collect::<Result<_, _>>().unwrap();
+    let values = |source: &str| -> Vec<f64> { records.iter().filter(|r| &r[0] == source).map(|r| r[2].parse().unwrap()).collect() };
+    for (ratio, over, under) in [
+        ("field solve / Magic extraction", "field solve, coupling", "Magic extraction, kit tech"),
+        ("poly field solve / poly rule", "poly field solve w 0.13, coupling", "Magic poly rule 11.722 / (s - 0.023)"),
+    ] {
+        let (ratios, overs, unders) = (values(ratio), values(over), values(under));
+        assert_eq!((ratios.len(), overs.len(), unders.len()), (3, 3, 3), "{csv}");
+        for ((r, o), u) in ratios.iter().zip(overs).zip(unders) {
+            assert!((r - o / u).abs() < 1e-3, "{ratio}: {r} against {o} / {u}");
+        }
+    }
     assert_eq!(std::fs::read_to_string(folder.join("out/coupling.txt")).unwrap(), stdout.lines().take_while(|l| !l.starts_with("written to")).map(|l| format!("{l}\n")).collect::<String>());
 }
 

@@ -225,11 +225,11 @@ Plain, full and crunched netlists all carry `pre_layout=1` (`[netlist] pre_layou
 
 ## Metal1 coupling rule
 
-The kit's Magic tech gives metal1 the sidewall rule `defaultsidewall allm1 metal1 28.735 -0.057`, so two metal1 lines at spacing s couple by 28.735 / (s − 0.057) aF per um. That rule carries a large part of the setup shift of the extracted sg13g2_dfrbp_1. `necrun coupling` puts it beside an OpenRCX table and two closed forms, and `necrun extract --metal1-sidewall-scale` extracts a cell with the rule scaled. Every product netlist is extracted with the kit's tech as shipped.
+The kit's Magic tech gives metal1 the sidewall rule `defaultsidewall allm1 metal1 28.735 -0.057`, so two metal1 lines at spacing s couple by 28.735 / (s − 0.057) aF per um. That rule carries a large part of the setup shift of the extracted sg13g2_dfrbp_1. `necrun coupling` puts it beside an OpenRCX table, two closed forms and a 2-D field solve of the kit's stack, and `necrun extract --metal1-sidewall-scale` extracts a cell with the rule scaled. Every product netlist is extracted with the kit's tech as shipped.
 
 ### Table
 
-`necrun coupling` printed this table and wrote it to `build/coupling/coupling.csv`. All figures are in aF per um of line length.
+`build/target/release/necrun coupling`, run from the project root with `PDK=ihp-sg13g2` and `FLOW_HOME` set, printed this table and wrote it to `build/coupling/coupling.csv`. Figures are in aF per um of line length, and the ratios have no unit. The poly rows hold two GatPoly lines, every other row two metal1 lines. The field solve's ground capacitance is that of each line.
 
 | source | s = 0.18 um | s = 0.36 um | s = 1.00 um |
 |---|---|---|---|
@@ -239,8 +239,16 @@ The kit's Magic tech gives metal1 the sidewall rule `defaultsidewall allm1 metal
 | OpenRCX, Metal 1 OVER 0, width 0.16, ground | 133.3 | 84.4 | 52.0 |
 | parallel plate | 84.7 | 42.4 | 15.2 |
 | Sakurai-Tamaru | 107.6 | 42.5 | 10.8 |
+| field solve, coupling | 128.6 | 73.3 | 29.7 |
+| field solve, ground | 51.4 | 55.0 | 64.9 |
+| field solve / Magic extraction | 0.582 | 0.791 | 0.983 |
+| Magic poly rule 11.722 / (s − 0.023) | 74.7 | 34.8 | 12.0 |
+| poly field solve, width 0.13, coupling | 68.2 | 37.1 | 11.4 |
+| poly field solve / poly rule | 0.914 | 1.067 | 0.949 |
 
 Magic gives 2.0 to 2.8 times the Sakurai-Tamaru estimate and 2.0 to 2.6 times the parallel plate. The OpenRCX rules of the flow hold no metal1 coupling at all, so they cannot confirm or refute the value.
+
+The field solve agrees with Magic at 1 um but gives 0.79 of its coupling at 0.36 um and 0.58 at 0.18 um. The offset of −0.057 um (−0.050 as Magic extracts it) makes the rule rise too steeply toward the minimum spacing. On the same stack and grid, the field solve lies within 9 % of the kit's poly sidewall rule at all three spacings, a rule whose offset is much smaller. Note that the factor 0.582 brings Magic's metal1 coupling to the field solve at 0.18 um only. Because the rule is scaled as a whole, the scaled rule gives 17.6 aF/um at 1 um, against 29.7 from the field solve.
 
 ### Sources
 
@@ -272,6 +280,38 @@ The Sakurai-Tamaru formula for the coupling between two lines over a ground plan
 C = ε0 εr [0.03 (w/h) + 0.83 (t/h) − 0.07 (t/h)^0.222] (s/h)^−1.34
 
 The fit range usually quoted for it, which we did not read in the paper itself, is 0.3 < w/h < 10, 0.3 < t/h < 10 and 0.5 < s/h < 10. Here w/h is 0.15 and s/h is 0.17, 0.35 and 0.96, so only the point at 1 um lies inside the fit for s/h, and none for w/h.
+
+**Field solve.** The field solve takes its layers from the kit's ITF stack for typical parasitics. The ground plane is placed at the bottom of the field oxide fox, and the Trench layer below it is dropped, because the 2.5D view starts at the same level (Activ from 0 to 0.40 um). As in the ITF format, a conductor's bottom lies at the bottom of the dielectric listed directly above it, so GatPoly lies on fox at 0.40 um and metal1 at 1.08 um. To put metal1 at the 1.04 um of the 2.5D view, dummyOx, the dielectric directly below metal1, is trimmed from 0.64 to 0.60 um. Everything above it moves down by 0.04 um, and every permittivity is kept. Between metal1 and the substrate these layers give 34.9 aF/um², against 35.015 in Magic's area rule. The ITF lists oxTopMetal2 twice, and both layers are kept, because TopMetal2 (3.0 um) fills exactly the two. No conductor other than the two lines is placed.
+
+| dielectric | z (um) | εr |
+|---|---|---|
+| fox | 0 to 0.40 | 3.95 |
+| nitride | 0.40 to 0.44 | 6.5 |
+| dummyOx, trimmed | 0.44 to 1.04 | 4.1 |
+| ox1 to ox5, oxTopMetal1, oxTopMetal2 (twice) | 1.04 to 14.19 | 4.1 |
+| nitTop | 14.19 to 14.59 | 6.6 |
+| air | 14.59 to 19.59 | 1.0 |
+
+The metal1 lines are 0.16 um wide and 0.42 um thick, from 1.04 um up. The poly lines take the ITF's minimum width of GatPoly, 0.13 um, and are 0.16 um thick, from 0.40 um up through the nitride into dummyOx. The ITF is read strictly. A line that is not a TECHNOLOGY, DIELECTRIC, CONDUCTOR or VIA line on one line, a key the solve does not read, or a missing or non-positive THICKNESS, ER, WMIN or SMIN fails with the file and the line. A missing file, a missing Metal1 or GatPoly entry, and a fit that would leave dummyOx without a positive thickness fail as well.
+
+Laplace's equation div(ε grad φ) = 0 is solved by finite volumes on a tensor grid of nodes, with the permittivity constant in every cell. Every conductor edge and dielectric interface lies on a grid line. Cells are 0.01 um at a conductor edge and grow by 0.2 um per um of distance from the nearest edge, up to 1 um, which gives 7,020 to 9,348 nodes for a pair. Nodes on and inside a line are held at its potential, and the bottom row is the ground plane. Each line is set to 1 V in turn, and conjugate gradients with a Jacobi preconditioner solve for the other nodes to a relative residual of 10⁻¹⁰. The charge of a conductor is the flux leaving its nodes. The coupling is the mean of the two off-diagonal terms of the capacitance matrix, and a line's ground capacitance is its row sum.
+
+The sides lie 20 um from the pair and the top is the top of the ITF's air at 19.59 um, all with zero normal field. With a grounded box instead, the metal1 coupling changes by −0.08 % at 0.18 um and −0.51 % at 1 um, and the ground capacitance by +0.39 and +0.47 %. With every cell halved, the coupling moves by −0.42 %, −0.40 % and −0.45 % at the three spacings, and the poly coupling by −0.70 % to −0.88 %.
+
+The solver is checked by these tests:
+
+| case | result | limit |
+|---|---|---|
+| plate 50 um wide, 0.1 um over the ground plane, εr 3.9 | +0.89 % over ε A / d | 1 % |
+| the same plate over 0.05 um at εr 2 and 0.05 um at εr 6, in both orders, εr 4 above | +1.15 % and +1.07 % over the series plate | 1 %, fails |
+| the same with a plate 200 um wide | +0.29 % and +0.27 % | 1 % |
+| single line over a ground plane, w/h and t/h of 1 and 1, 2 and 0.5, 0.5 and 2, against Sakurai-Tamaru's C/ε = 1.15 (w/h) + 2.80 (t/h)^0.222 | +0.35 %, +2.19 %, −0.01 % | 6 % |
+| metal1 pair at 0.18 um with every cell halved | −0.42 % coupling, −0.29 % ground | 1 % |
+| metal1 pair at 0.18 and 1 um in a grounded box | as given above | 1 % |
+
+The excess of the two-dielectric plate falls to a quarter when the plate is four times as wide, so it is the fringe field at the plate's edges, which runs in the εr 4 layer above. The case is kept as it was written and fails its 1 % limit. The unit tests solve a 3 by 3 system and a chain of 40 nodes against nalgebra's Cholesky factorization, and check that the solver fails on a wrong length, a diagonal entry that is not positive, a tolerance outside 0 to 1, an indefinite matrix and too few iterations.
+
+**Poly rule.** The rule comes from the kit's Magic tech, extract section, nominal variant `()`, under the comment `# gatpoly`: `defaultsidewall allpoly active 11.722 -0.023`. The table quotes it as written. No poly pair was extracted with Magic, so it is not known whether Magic also cuts this offset to whole lambda. With an offset of −0.02 the rule would give 73.3 aF/um at 0.18 um.
 
 ### Sensitivity runs
 
