@@ -83,16 +83,20 @@ Delays grow by 5 to 13 ps, because a coupling to a net that switches the other w
 
 ## Metal1 coupling rule
 
-The method notes give Magic's metal1 coupling against the flow's OpenRCX rules and two closed forms: 221.0, 92.7 and 30.2 aF/µm at 0.18, 0.36 and 1 µm spacing from Magic, 107.6, 42.5 and 10.8 aF/µm from the Sakurai-Tamaru estimate, and no metal1 coupling at all in the OpenRCX rules, which put the lateral capacitance into the ground column (133.3, 84.4 and 52.0 aF/µm). `necrun extract CELL --metal1-sidewall-scale 0.5` extracted the two CI cells with the rule halved, and their full netlists gave:
+The method notes give Magic's metal1 coupling against the flow's OpenRCX rules, two closed forms and a 2-D field solve of the kit's stack: 221.0, 92.7 and 30.2 aF/µm at 0.18, 0.36 and 1 µm spacing from Magic, 107.6, 42.5 and 10.8 aF/µm from the Sakurai-Tamaru estimate, no metal1 coupling at all in the OpenRCX rules, which put the lateral capacitance into the ground column (133.3, 84.4 and 52.0 aF/µm), and 128.6, 73.3 and 29.7 aF/µm from the field solve. The field solve agrees with Magic at 1 µm (ratio 0.983) and gives 0.582 of Magic's coupling at 0.18 µm. `necrun extract CELL --metal1-sidewall-scale F` extracted the two CI cells with the rule halved (F = 0.5) and scaled to the field solve's ratio at 0.18 µm (F = 0.582), and their full netlists gave:
 
 | cell | metal1 sidewall rule | clock-to-Q rise, fall (ps) | setup at 0°, rise, fall (ps) | hold at 90°, rise, fall (ps) |
 |---|---|---|---|---|
 | sg13g2_dfrbp_1 | as shipped | 308.4, 290.8 | 176.8, 170.2 | −48.4, −52.1 |
 | sg13g2_dfrbp_1 | halved | 303.1, 279.7 | 148.0, 144.1 | −41.2, −66.3 |
+| sg13g2_dfrbp_1 | times 0.582 | 304.0, 281.5 | 152.4, 148.4 | −42.3, −65.7 |
 | sg13g2_dlhq_1 | as shipped | 315.7, 278.3 | 139.9, 48.1 | −36.8, −129.7 |
 | sg13g2_dlhq_1 | halved | 296.8, 261.4 | 130.8, 47.0 | −36.5, −121.0 |
+| sg13g2_dlhq_1 | times 0.582 | 299.9, 264.2 | 132.3, 47.2 | −35.8, −118.4 |
 
-Halving the rule takes 28.8 and 26.1 ps off the flop's setup, 49 % and 48 % of the way from the full netlist to the plain one (58.9 and 54.8 ps), and 9.1 ps off the latch's rising setup. Every constraint figure against the kit is reported with this sensitivity beside it.
+Halving the rule takes 28.8 and 26.1 ps off the flop's setup, 49 % and 48 % of the way from the full netlist to the plain one (58.9 and 54.8 ps), and 9.1 ps off the latch's rising setup. The rule scaled to the field solve takes 24.4 and 21.8 ps off the flop's setup and 7.6 ps off the latch's rising setup. One factor matches the field solve at 0.18 µm only, and at 1 µm the scaled rule gives 17.6 aF/µm against the solve's 29.7, so these rows bound the effect of the rule rather than replace the kit's tech, which stays the reference of every product netlist. Every constraint figure against the kit is reported with this sensitivity beside it.
+
+The rows at 0.582 were made on the code of commit 5beeeef with `necrun extract CELL --metal1-sidewall-scale 0.582 --out build/metal1-0.582` and `necrun contour CELL --file build/metal1-0.582/CELL.spice --nominal --rays 2`, with the same solver settings as the other rows (largest step equal to the print step), 31 transients a cell.
 
 ## Attribution of setup
 
