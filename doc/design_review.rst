@@ -415,3 +415,63 @@ sample's constraint tables against the budget, with the corners) enter with thei
        repair, the all-coupling case ``tests/cases/capcheck_coupling.*``, both bounds in both
        orders, the reference log), ``reference_session_fails`` in ``tests/extract.rs``, and the six
        cells, which all pass the check.
+
+Fourth review: main on 2026-12-21
+---------------------------------
+
+A review of landed main (random nets held back from the tests, two draws of one-operator changes, a
+field solve and the time step) found rows 36 to 40, and a reading of the revised plan rows 41 to 45.
+Rows 36 to 38 and 44 enter with the repair that covers them. Rows 39 to 43 and 45 enter with the
+crunch study and the constraint cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - TICER+ books less than the net moves. On the loop mesh rnd117 at 8 ps the crunch prints a
+       worst error of 84.903 fs while the first moment of a sink moves by more in a nodal solve of
+       both netlists.
+     - medium
+     - The booked error was exact. A nodal solve of the SPICE text of input and output gives a
+       move of 84.9032 fs at P1, the sink of the only short, and the booking holds the same figure.
+       The shortfall was the printout, which rounded to the nearest 0.001 fs. Every printed error
+       is now rounded up, so rnd117 prints 84.904 fs. The 84.907 fs of the review did not come out
+       of any counting of the coupling capacitors that was tried (to ground, dropped, doubled).
+     - ``loop_mesh_error_covers_every_sink`` (rnd117 in ``tests/cases/``) and
+       ``loop_meshes_error_covers_every_sink`` (40 random loop meshes at 1, 4 and 8 ps, fixed
+       seed) in ``tests/crunch_cases.rs``, each against a nodal solve of its own.
+   * - 37
+     - Checks that cannot miss. ``check_half_width(...) * unit`` written ``/ unit`` in the
+       off-grid check of the constraint tables passed every test, and so did the error key of
+       ``tree_key``, the τ boundary of ``eligible``, the figures of the self-check messages and
+       two changes of the bracket prediction.
+     - high
+     - Tests on recorded figures and on hand cases, each made to fail under its change.
+     - ``off_grid_point_of_recorded_figures_just_inside_and_just_past_its_bound``,
+       ``contour_settings_are_in_seconds``, ``wave_brackets_of_a_recorded_grid`` and
+       ``a_wave_takes_the_pairs_whose_worst_figure_ranks_best`` in ``src/char/constraint.rs``,
+       ``tree_key_takes_the_larger_of_parent_and_child`` in ``src/rc/plus.rs``,
+       ``ticer_keeps_a_node_at_exactly_tau``, ``ticer_check_messages_in_fs`` and
+       ``whole_net_check_message_in_fs`` in ``src/rc/tests.rs``. Each of the thirteen changes was
+       applied alone and failed at least one of them.
+   * - 38
+     - The metal1 coupling figure has no second simulation that can decide. Magic's 221 aF/µm at
+       0.18 µm stood beside closed forms outside their fit range and OpenRCX rules without metal1
+       coupling.
+     - high
+     - A 2-D finite-difference field solve of the kit's ITF stack for typical parasitics, with
+       conjugate gradients, gives 128.6, 73.3 and 29.7 aF/µm at 0.18, 0.36 and 1 µm, 0.582 to
+       0.983 of Magic's figure, and the poly rule within 9 %. Setup and hold of the two CI cells
+       with the rule scaled by 0.582 stand beside the halved rule. The kit's tech stays the
+       reference.
+     - ``tests/field.rs`` (a plate within 1 %, single lines inside Sakurai-Tamaru's fit range
+       within 6 %, the grid halved within 1 %, garbled and missing ITF files), the table of
+       ``necrun coupling`` in the method notes (section Metal1 coupling rule) and the report on
+       the reference netlist at tt. The plate over two dielectrics at 50 µm misses its 1 % by
+       0.15 % and is listed as a known miss.

@@ -45,14 +45,12 @@ fn holds_at_half_the_step(cell: &str, benches: &[(&str, usize)]) {
 }
 
 #[test]
-#[ignore = "known miss: at max_step_ratio 1 halving the largest step moves delays by up to about 1 ps; the converged share 0.2 waits on the pending list (spec:part:time-step)"]
 fn flop_figures_hold_at_half_the_step() {
     // Q and Q_N at two points, four figures each; two captures at two points; three pins, two edges, two slews
     holds_at_half_the_step("sg13g2_dfrbp_1", &[(CLOCK_TO_Q, 16), (SETUP_HOLD, 4), (PIN_CAPACITANCE, 12)]);
 }
 
 #[test]
-#[ignore = "known miss: at max_step_ratio 1 halving the largest step moves delays by up to about 1 ps; the converged share 0.2 waits on the pending list (spec:part:time-step)"]
 fn latch_figures_hold_at_half_the_step() {
     holds_at_half_the_step("sg13g2_dllrq_1", &[(ENABLE_TO_Q, 8), (DATA_TO_Q, 8), (SETUP_HOLD, 4), (PIN_CAPACITANCE, 12)]);
 }

@@ -48,7 +48,7 @@ last line decides: only `SIGNOFF PASS` is signed off. What is not met or not bui
 | Elmore delay | `necrun elmore NET --root S --rd 100 [--spice]` | per-sink tree formula, path sum and first moment, and ngspice's 50 % delays |
 | fidelity study | `necrun study --seed 1 --nets 100 --pins 4,5,7,9,17` | SPICE-to-Elmore ratios and rank differences of random spanning-tree nets |
 | layout allowance | `necrun allowance CELL [--workers N]` | gate capacitance that pre_layout 1 adds to every device of the cell, against Magic's gate-to-source/drain coupling from `build/run/extract/CELL/CELL.ext`, in `build/allowance/CELL/CORNER/` (see Method, section Layout allowance of the device model) |
-| step convergence | `necrun timestep CELL --ratios 0.5,0.25,0.125 [--netlist full]` | delays, transitions and pin capacitance of every bench kind at the fastest and nominal points with the largest step at each share of the print step, how far each moved from the share before, and ngspice's time, in `build/timestep/CELL/NETLIST/` |
+| step convergence | `necrun timestep CELL --ratios 0.5,0.25,0.125 [--netlist full] [--trtol X] [--chgtol Y] [--reltol Z]` | delays, transitions and pin capacitance of every bench kind at the fastest and nominal points with the largest step at each share of the print step, how far each moved from the share before, and ngspice's time, in `build/timestep/CELL/NETLIST/` |
 | attribution | `necrun attribute CELL` | netlists of the full extraction with every capacitor removed, every resistor shorted, and the capacitance of one signal net alone, in `build/attribution/CELL/`, for `necrun contour CELL --file ... --nominal` |
 | metal1 coupling | `necrun coupling [--rules FILE]` | metal1 coupling per um at 0.18, 0.36 and 1 um spacing from Magic, the flow's OpenRCX rules, two closed forms and a 2-D field solve of the kit's ITF stack, and the kit's poly sidewall rule against the field solve, in `build/coupling/` (see Metal1 coupling rule in the method notes) |
 

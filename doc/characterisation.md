@@ -19,7 +19,7 @@ The clock is a straight ramp whose 20 to 80 % time is the table's slew (full ram
 
 Delay runs from the clock's 50 % crossing to the output's 50 % crossing, and transition from 20 % to 80 % (thresholds from the kit header), divided by the slew derate. The measurement fails the point as an error when the output does not start at its reset level, crosses 50 % other than exactly once after each clock edge, or misses a threshold.
 
-The print step is a twelfth of the faster of the clock ramp and a rough output edge (20 ps + 4 ns/pF × load), kept between 1 and 10 ps. ngspice's largest time step (TMAX) is `max_step_ratio` of `necrun.toml` times the print step. The share is 1 today, which is ngspice's own default, because the converged share of 0.2 fails the compare of sg13g2_dfrbp_1 (ngspice engine notes, section Largest time step).
+The print step is a twelfth of the faster of the clock ramp and a rough output edge (20 ps + 4 ns/pF × load), kept between 1 and 10 ps. ngspice's largest time step (TMAX) is `max_step_ratio` of `necrun.toml` times the print step, half of it today, and the truncation-error test of the step control runs with `trtol = 1` and `chgtol = 1e-19`, so that it acts on the charges of cell nodes. This is the cheapest setting that meets the convergence rule (ngspice engine notes, section Largest time step).
 
 ### Side states
 
