@@ -177,7 +177,7 @@ and 24 are the two faults found in the full extraction and in the printed crunch
      - The last summary is read, ``Nets output`` must equal ``Total Nets``, an error line in the log
        fails, and after writing a net without resistors may only be the shared diffusion of two
        devices.
-     - Log-text tests in ``src/extract.rs``, the bare-net tests and ``extracts_dfrbp_1`` (22 of 22
+     - Log-text tests in ``src/extract/mod.rs``, the bare-net tests and ``extracts_dfrbp_1`` (22 of 22
        nets, 128 resistors, resistors between the terminals of ``a_298_337``) in ``tests/extract.rs``.
    * - 23
      - ``extresist all`` without a box treats only the 7 labelled nets of sg13g2_dfrbp_1, so every

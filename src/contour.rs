@@ -1,10 +1,12 @@
 use crate::cell::Cell;
 use crate::char::constraint::{self, Pair, Settings, Tables, Traced, Tracer, CAPTURES};
+use crate::char::context::{netlist_path, Context};
 use crate::char::crosscheck::{self, Crossing};
 use crate::char::offgrid::{self, Miss};
 use crate::char::ray::Status;
-use crate::char::run::{self, Context};
-use crate::char::setuphold::{self, Kind, Skews, Target, Verdict};
+use crate::char::report::constraints_at;
+use crate::char::run::{self, record_count_as};
+use crate::char::setuphold::{self, targets, Kind, Skews, Target, Verdict};
 use crate::char::NOMINAL;
 use crate::kitcompare::{median_error_pct, EXTRACTED_MEDIAN_PCT, PLAIN_MEDIAN_PCT};
 use crate::liberty::{self, Table};
@@ -169,19 +171,6 @@ fn ps(seconds: f64) -> String {
 
 // PINS AND SIDE STATES
 
-/// The side states of the pin pair that the command names, the cell's own pins by default
-pub fn targets(cell: &Cell, data: Option<&str>, clock: Option<&str>) -> Result<Vec<Target>> {
-    let data = match data {
-        Some(pin) => pin.to_string(),
-        None => cell.data_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("{} has no data pin; name one with --data", cell.name))?,
-    };
-    let clock = match clock {
-        Some(pin) => pin.to_string(),
-        None => cell.clock_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("{} has no clock or enable", cell.name))?,
-    };
-    Target::all(cell, &data, &clock)
-}
-
 /// The side state in words: the moving pin's sense and every other input's level
 pub fn describe_state(cell: &Cell, target: &Target) -> String {
     let levels: Vec<String> = target.side_levels(cell).iter().map(|(pin, high)| format!("{pin}={}", u8::from(*high))).collect();
@@ -266,7 +255,7 @@ pub fn run(args: &ContourArgs) -> Result<()> {
         println!("side state {} of {}: {}", k + 1, targets.len(), describe_state(&cell, target));
     }
     let alone_on = match (&args.netlist, &args.file) {
-        (Some(kind), _) => Some((kind.clone(), run::netlist_path(&root, &args.cell, kind))),
+        (Some(kind), _) => Some((kind.clone(), netlist_path(&root, &args.cell, kind))),
         // the second measurement runs ngspice in a folder of its own, so the deck names the file whole
         (None, Some(file)) => Some((file_label(file)?, std::path::absolute(file).map_err(anyhow::Error::from))),
         (None, None) => None,
@@ -325,8 +314,8 @@ fn trace_nominal(tracer: &Tracer, nominal: f64, around: Option<&[Traced]>) -> Re
 /// either side of the crunched boundary on the halfway rays
 fn both(root: &Path, args: &ContourArgs, targets: &[Target], outputs: &mut Outputs) -> Result<()> {
     let data = targets[0].data();
-    let full_ctx = context(root, args, data, "full", "pair", &run::netlist_path(root, &args.cell, "full")?)?;
-    let crunched_ctx = context(root, args, data, "crunched", "pair", &run::netlist_path(root, &args.cell, "crunched")?)?;
+    let full_ctx = context(root, args, data, "full", "pair", &netlist_path(root, &args.cell, "full")?)?;
+    let crunched_ctx = context(root, args, data, "crunched", "pair", &netlist_path(root, &args.cell, "crunched")?)?;
     let nominal = full_ctx.header.delay_index_1[NOMINAL.0];
     let mut all = Vec::new();
     let mut judged = Vec::new();
@@ -420,8 +409,8 @@ fn both(root: &Path, args: &ContourArgs, targets: &[Target], outputs: &mut Outpu
     print!("{summary}");
     let title = format!("{} at {}: setup-hold contours of {} at data and clock slew {nominal} ns", args.cell, args.corner, targets[0].data());
     write_png(&outputs.keep_on_failure("contour.png")?, &title, cell, targets, &["full", "crunched", "crunched-halfway"], &all)?;
-    run::record_count_as(root, &full_ctx, "contour-full", counts.0)?;
-    run::record_count_as(root, &crunched_ctx, "contour-crunched", counts.1)?;
+    record_count_as(root, &full_ctx, "contour-full", counts.0)?;
+    record_count_as(root, &crunched_ctx, "contour-crunched", counts.1)?;
 
     let open: Vec<&Row> = all.iter().filter(|r| r.skews.is_none()).collect();
     if !open.is_empty() {
@@ -526,7 +515,7 @@ fn alone(root: &Path, args: &ContourArgs, kind: &str, path: &Path, targets: &[Ta
     print!("{text}");
     let title = format!("{} at {}: setup-hold contours of {data} on the {kind} netlist at data and clock slew {nominal} ns", args.cell, args.corner);
     write_png(&outputs.keep_on_failure("contour.png")?, &title, cell, targets, &[kind], &all)?;
-    run::record_count_as(root, &ctx, &format!("contour-{kind}"), count)?;
+    record_count_as(root, &ctx, &format!("contour-{kind}"), count)?;
 
     if !second.passes() {
         bail!("the second measurement of a setup point disagrees with necrun (see the summary)");
@@ -587,7 +576,7 @@ fn nominal_only(root: &Path, ctx: &Context, kind: &str, targets: &[Target], refe
     outputs.write("summary.txt", &text)?;
     outputs.note(text.clone());
     print!("{text}");
-    run::record_count_as(root, ctx, &format!("contour-{kind}"), count)?;
+    record_count_as(root, ctx, &format!("contour-{kind}"), count)?;
     if !second.passes() {
         bail!("the second measurement of a setup point disagrees with necrun (see the summary)");
     }
@@ -766,47 +755,9 @@ fn crunched_on(ctx: &Context, root: &Path, data: &str, kit: &[Table; 4]) -> Resu
     constraints_at(&path, Kind::of(&ctx.cell)?, data, kit).map_err(|e| anyhow!("{e:#}; run necrun char --constraints first"))
 }
 
-/// The four tables of one pin from a constraints.csv at the kit's grid points. Columns are found
-/// by name, and a line that does not read fails whichever pin it holds.
-pub fn constraints_at(path: &Path, kind: Kind, data: &str, kit: &[Table; 4]) -> Result<[Table; 4]> {
-    let mut reader = csv::Reader::from_path(path).map_err(|e| anyhow!("{}: {e}", path.display()))?;
-    let headers = reader.headers().map_err(|e| anyhow!("{}: {e}", path.display()))?.clone();
-    let column = |name: &str| headers.iter().position(|h| h == name).ok_or_else(|| anyhow!("{}: no column {name}", path.display()));
-    let (pin, table, data_slew, clock_slew, value) = (column("pin")?, column("table")?, column("data_slew")?, column("clock_slew")?, column("value")?);
-    let mut values: Vec<(String, f64, f64, f64)> = Vec::new();
-    for (line, record) in reader.records().enumerate() {
-        let record = record.map_err(|e| anyhow!("{}: {e}", path.display()))?;
-        let field = |k: usize| record.get(k).ok_or_else(|| anyhow!("{}: line {} is short", path.display(), line + 2));
-        let number = |k: usize| -> Result<f64> {
-            let text = field(k)?;
-            text.parse::<f64>().ok().filter(|v| v.is_finite()).ok_or_else(|| anyhow!("{}: line {}: '{text}' is not a number", path.display(), line + 2))
-        };
-        let row = (field(table)?.to_string(), number(data_slew)?, number(clock_slew)?, number(value)?);
-        if field(pin)? == data {
-            values.push(row);
-        }
-    }
-    let near = |a: f64, b: f64| (a - b).abs() <= 1e-9 * a.abs().max(b.abs());
-    let mut out = Vec::new();
-    for (figure, k) in kit.iter().enumerate() {
-        let name = constraint::table_name(kind, data, figure);
-        let mut rows = Vec::new();
-        for &d in &k.index_1 {
-            let mut row = Vec::new();
-            for &c in &k.index_2 {
-                let v = values.iter().find(|v| v.0 == name && near(v.1, d) && near(v.2, c)).ok_or_else(|| anyhow!("{}: no {name} at data slew {d} and clock slew {c}", path.display()))?;
-                row.push(v.3);
-            }
-            rows.push(row);
-        }
-        out.push(Table { index_1: k.index_1.clone(), index_2: k.index_2.clone(), values: rows });
-    }
-    Ok([out[0].clone(), out[1].clone(), out[2].clone(), out[3].clone()])
-}
-
 /// The plain netlist on the kit's constraint index, against the kit, with the extraction's shift beside it
 fn plain(root: &Path, args: &ContourArgs, targets: &[Target], outputs: &mut Outputs) -> Result<()> {
-    let ctx = context(root, args, targets[0].data(), "plain", "kit", &run::netlist_path(root, &args.cell, "plain")?)?;
+    let ctx = context(root, args, targets[0].data(), "plain", "kit", &netlist_path(root, &args.cell, "plain")?)?;
     let tracers: Vec<Tracer> = targets.iter().map(|t| Tracer::for_target(&ctx, t.clone())).collect::<Result<_>>()?;
     let (data_pin, clock_pin) = (targets[0].data(), targets[0].clock.as_str());
     let reference = liberty_kit_tables(&ctx, data_pin, clock_pin)?;
@@ -860,7 +811,7 @@ fn plain(root: &Path, args: &ContourArgs, targets: &[Target], outputs: &mut Outp
     outputs.write("plain.txt", &text)?;
     outputs.note(text.clone());
     print!("{text}");
-    run::record_count_as(root, &ctx, "contour-plain", ctx.engine.transient_count())?;
+    record_count_as(root, &ctx, "contour-plain", ctx.engine.transient_count())?;
     if plain_median > PLAIN_MEDIAN_PCT {
         bail!("the plain netlist's median error against the kit is {plain_median:.2} %, over the bound of {PLAIN_MEDIAN_PCT} %");
     }
@@ -959,26 +910,5 @@ mod tests {
         let latch = cell("sg13g2_dlhq_1");
         assert!(targets(&latch, Some("D"), Some("CLK")).is_err());
         assert!(targets(&latch, Some("GATE"), Some("GATE")).is_err());
-    }
-
-    fn case(name: &str) -> PathBuf {
-        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
-    }
-
-    #[test]
-    fn constraints_of_one_pin_from_the_csv() {
-        let grid = Table { index_1: vec![0.1, 0.5], index_2: vec![0.1, 0.5], values: vec![vec![1.0, 1.0], vec![1.0, 1.0]] };
-        let kit = [grid.clone(), grid.clone(), grid.clone(), grid];
-        let scd = constraints_at(&case("constraints_two_pins.csv"), Kind::Flop, "SCD", &kit).unwrap();
-        assert_eq!(scd[2].values, [[1.3, 1.301], [1.31, 1.311]]);
-        let d = constraints_at(&case("constraints_two_pins.csv"), Kind::Flop, "D", &kit).unwrap();
-        assert_eq!(d[0].values, [[0.1, 0.101], [0.11, 0.111]]);
-        assert_eq!(d[3].values, [[0.4, 0.401], [0.41, 0.411]]);
-
-        let message = |file: &str, pin: &str| format!("{:#}", constraints_at(&case(file), Kind::Flop, pin, &kit).unwrap_err());
-        assert!(message("constraints_two_pins.csv", "SCE").contains("no SCE/setup_rising/rise_constraint at data slew 0.1"));
-        assert!(message("constraints_without_pin.csv", "D").contains("no column pin"));
-        assert!(message("constraints_garbled.csv", "D").contains("line 36: '1.3x' is not a number"), "a garbled line of another pin fails too");
-        assert!(!message("nokit.csv", "D").is_empty());
     }
 }

@@ -1,12 +1,8 @@
-pub mod allowance;
-pub mod attribution;
-pub mod capacitance;
 pub mod cell;
 pub mod char;
 pub mod compare;
 pub mod config;
 pub mod contour;
-pub mod coupling;
 pub mod elmore;
 pub mod extract;
 pub mod kit;

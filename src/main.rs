@@ -30,11 +30,11 @@ enum Command {
     /// Delays, transitions and pin capacitance of one cell at several largest time steps
     Timestep(necrun::char::timestep::TimestepArgs),
     /// Gate capacitance that the models' layout allowance adds, against Magic's extraction near each gate
-    Allowance(necrun::allowance::AllowanceArgs),
+    Allowance(necrun::extract::allowance::AllowanceArgs),
     /// Netlists of an extracted cell with its capacitance or resistance taken apart, for the attribution of setup
-    Attribute(necrun::attribution::AttributeArgs),
+    Attribute(necrun::extract::attribution::AttributeArgs),
     /// Metal1 coupling per um from Magic, OpenRCX and a closed form
-    Coupling(necrun::coupling::CouplingArgs),
+    Coupling(necrun::extract::coupling::CouplingArgs),
 }
 
 fn main() {
@@ -50,9 +50,9 @@ fn main() {
         Command::Contour(args) => necrun::contour::run(args),
         Command::KitCompare(args) => necrun::kitcompare::run(args),
         Command::Timestep(args) => necrun::char::timestep::run(args),
-        Command::Allowance(args) => necrun::allowance::run(args),
-        Command::Attribute(args) => necrun::attribution::run(args),
-        Command::Coupling(args) => necrun::coupling::run(args),
+        Command::Allowance(args) => necrun::extract::allowance::run(args),
+        Command::Attribute(args) => necrun::extract::attribution::run(args),
+        Command::Coupling(args) => necrun::extract::coupling::run(args),
     };
     if let Err(error) = result {
         eprintln!("necrun: {error:#}");

@@ -1,7 +1,7 @@
 mod common;
 
 use common::{fails, root};
-use necrun::allowance::{self, Bias, Geometry, Model};
+use necrun::extract::allowance::{self, Bias, Geometry, Model};
 use necrun::config::{self, Method};
 use necrun::kit::Kit;
 use necrun::spice::{Engine, EngineConfig};

@@ -1,4 +1,5 @@
-use necrun::capacitance::{self, check, check_reference_log, driver_node, parse_ext, parse_res_ext, repair_with, tally, Reference};
+use necrun::extract::capacitance::{self, check, check_reference_log, driver_node, parse_ext, repair_with, tally, Reference};
+use necrun::extract::ext::parse_res_ext;
 use necrun::netlist::{self, Element, Subckt};
 use std::path::{Path, PathBuf};
 use std::process::Command;

@@ -1,7 +1,8 @@
-use necrun::coupling::{
-    check_coupling_log, coupling_between, interpolate, magic_coupling, nearest_width, rcx_tables, rcx_to_af_per_um, scale_sidewall,
-    sidewall_rules, write_scaled_tech, RcxRow, RcxTable, Sidewall, EXTRACT_TECH, METAL1, RCX_PATTERN, SPACINGS,
+use necrun::extract::coupling::{
+    check_coupling_log, coupling_between, interpolate, magic_coupling, nearest_width, rcx_tables, rcx_to_af_per_um, RcxRow, RcxTable, METAL1,
+    RCX_PATTERN, SPACINGS,
 };
+use necrun::extract::tech::{scale_sidewall, sidewall_rules, write_scaled_tech, Sidewall, EXTRACT_TECH};
 use necrun::kit::Kit;
 use necrun::netlist;
 use std::path::{Path, PathBuf};

@@ -1,8 +1,9 @@
 //! Setup and hold: rays of the setup-hold plane bisected on the bench of both data edges, and the constraint tables built from them.
 
+use super::context::Context;
 use super::offgrid::{self, Miss};
 use super::ray::{Probe, Ray};
-use super::run::{run_with_retry, Context, RETRY_SUFFIX};
+use super::run::{run_with_retry, RETRY_SUFFIX};
 use super::setuphold::{self, Captures, Frame, Kind, Skews, Target, Verdict};
 use crate::liberty::{self, Table};
 use crate::quantity::{quantity, Unit};

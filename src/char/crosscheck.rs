@@ -2,9 +2,10 @@
 //! rerun with the ngspice program.
 
 use super::bench;
+use super::context::Context;
 use super::ctoq::{self, GridPoint};
 use super::latch::{self, LatchArc};
-use super::run::{ArcKind, Context, TimingArc};
+use super::run::{ArcKind, TimingArc};
 use crate::measure::Edge;
 use crate::spice::{Bench, Outcome};
 use anyhow::{anyhow, bail, Context as _, Result};

@@ -2,6 +2,7 @@
 
 pub mod bench;
 pub mod constraint;
+pub mod context;
 pub mod crosscheck;
 pub mod ctoq;
 pub mod latch;

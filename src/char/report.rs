@@ -1,11 +1,14 @@
-use super::constraint::Tables;
+use super::constraint::{self, Tables};
+use super::context::Context;
 use super::offgrid::{self, Miss};
-use super::run::{Characterised, Context, PinConstraints, TABLE_NAMES};
+use super::run::{Characterised, PinConstraints, TABLE_NAMES};
 use super::setuphold::Kind;
 use crate::kitcompare::EXTRACTED_MEDIAN_PCT;
+use crate::liberty::Table;
 use crate::outputs::Outputs;
-use anyhow::Result;
+use anyhow::{anyhow, Result};
 use std::fmt::Write as _;
+use std::path::Path;
 
 /// CSV files and a summary of one characterisation, claimed in its output folder build/char/CELL/CORNER/NETLIST
 pub fn write(ctx: &Context, result: &Characterised, outputs: &mut Outputs) -> Result<()> {
@@ -85,6 +88,44 @@ pub fn write_constraints(path: &std::path::Path, kind: Kind, pins: &[&Tables]) -
     }
     csv.flush()?;
     Ok(())
+}
+
+/// The four tables of one pin from a constraints.csv at the kit's grid points. Columns are found
+/// by name, and a line that does not read fails whichever pin it holds.
+pub fn constraints_at(path: &Path, kind: Kind, data: &str, kit: &[Table; 4]) -> Result<[Table; 4]> {
+    let mut reader = csv::Reader::from_path(path).map_err(|e| anyhow!("{}: {e}", path.display()))?;
+    let headers = reader.headers().map_err(|e| anyhow!("{}: {e}", path.display()))?.clone();
+    let column = |name: &str| headers.iter().position(|h| h == name).ok_or_else(|| anyhow!("{}: no column {name}", path.display()));
+    let (pin, table, data_slew, clock_slew, value) = (column("pin")?, column("table")?, column("data_slew")?, column("clock_slew")?, column("value")?);
+    let mut values: Vec<(String, f64, f64, f64)> = Vec::new();
+    for (line, record) in reader.records().enumerate() {
+        let record = record.map_err(|e| anyhow!("{}: {e}", path.display()))?;
+        let field = |k: usize| record.get(k).ok_or_else(|| anyhow!("{}: line {} is short", path.display(), line + 2));
+        let number = |k: usize| -> Result<f64> {
+            let text = field(k)?;
+            text.parse::<f64>().ok().filter(|v| v.is_finite()).ok_or_else(|| anyhow!("{}: line {}: '{text}' is not a number", path.display(), line + 2))
+        };
+        let row = (field(table)?.to_string(), number(data_slew)?, number(clock_slew)?, number(value)?);
+        if field(pin)? == data {
+            values.push(row);
+        }
+    }
+    let near = |a: f64, b: f64| (a - b).abs() <= 1e-9 * a.abs().max(b.abs());
+    let mut out = Vec::new();
+    for (figure, k) in kit.iter().enumerate() {
+        let name = constraint::table_name(kind, data, figure);
+        let mut rows = Vec::new();
+        for &d in &k.index_1 {
+            let mut row = Vec::new();
+            for &c in &k.index_2 {
+                let v = values.iter().find(|v| v.0 == name && near(v.1, d) && near(v.2, c)).ok_or_else(|| anyhow!("{}: no {name} at data slew {d} and clock slew {c}", path.display()))?;
+                row.push(v.3);
+            }
+            rows.push(row);
+        }
+        out.push(Table { index_1: k.index_1.clone(), index_2: k.index_2.clone(), values: rows });
+    }
+    Ok([out[0].clone(), out[1].clone(), out[2].clone(), out[3].clone()])
 }
 
 /// Worst off-grid point of each table, with its bound
@@ -182,7 +223,7 @@ pub fn constraint_verdicts(pins: &[PinConstraints], unit_ps: f64) -> Vec<String>
 mod tests {
     use super::*;
     use crate::char::constraint::Solved;
-    use crate::liberty::Table;
+    use std::path::PathBuf;
 
     fn tables(pin: &str, offset: f64) -> Tables {
         let index = vec![0.1, 0.5];
@@ -211,9 +252,30 @@ mod tests {
         // read back as necrun contour --plain reads it
         let grid = Table { index_1: vec![0.1, 0.5], index_2: vec![0.1, 0.5], values: vec![vec![1.0; 2]; 2] };
         let kit = [grid.clone(), grid.clone(), grid.clone(), grid];
-        let sce = crate::contour::constraints_at(&path, Kind::Flop, "SCE", &kit).unwrap();
+        let sce = constraints_at(&path, Kind::Flop, "SCE", &kit).unwrap();
         assert_eq!(sce[1].values, [[1.1, 1.5], [1.1, 1.5]]);
-        let d = crate::contour::constraints_at(&path, Kind::Flop, "D", &kit).unwrap();
+        let d = constraints_at(&path, Kind::Flop, "D", &kit).unwrap();
         assert_eq!(d[2].values, [[-0.1, -0.1], [-0.5, -0.5]]);
+    }
+
+    fn case(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
+    }
+
+    #[test]
+    fn constraints_of_one_pin_from_the_csv() {
+        let grid = Table { index_1: vec![0.1, 0.5], index_2: vec![0.1, 0.5], values: vec![vec![1.0, 1.0], vec![1.0, 1.0]] };
+        let kit = [grid.clone(), grid.clone(), grid.clone(), grid];
+        let scd = constraints_at(&case("constraints_two_pins.csv"), Kind::Flop, "SCD", &kit).unwrap();
+        assert_eq!(scd[2].values, [[1.3, 1.301], [1.31, 1.311]]);
+        let d = constraints_at(&case("constraints_two_pins.csv"), Kind::Flop, "D", &kit).unwrap();
+        assert_eq!(d[0].values, [[0.1, 0.101], [0.11, 0.111]]);
+        assert_eq!(d[3].values, [[0.4, 0.401], [0.41, 0.411]]);
+
+        let message = |file: &str, pin: &str| format!("{:#}", constraints_at(&case(file), Kind::Flop, pin, &kit).unwrap_err());
+        assert!(message("constraints_two_pins.csv", "SCE").contains("no SCE/setup_rising/rise_constraint at data slew 0.1"));
+        assert!(message("constraints_without_pin.csv", "D").contains("no column pin"));
+        assert!(message("constraints_garbled.csv", "D").contains("line 36: '1.3x' is not a number"), "a garbled line of another pin fails too");
+        assert!(!message("nokit.csv", "D").is_empty());
     }
 }

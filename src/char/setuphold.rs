@@ -185,6 +185,19 @@ impl Target {
     }
 }
 
+/// The side states of a pin pair, the cell's own data pin and clock or enable where none is named
+pub fn targets(cell: &Cell, data: Option<&str>, clock: Option<&str>) -> Result<Vec<Target>> {
+    let data = match data {
+        Some(pin) => pin.to_string(),
+        None => cell.data_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("{} has no data pin; name one with --data", cell.name))?,
+    };
+    let clock = match clock {
+        Some(pin) => pin.to_string(),
+        None => cell.clock_pin().map(|p| p.name.clone()).ok_or_else(|| anyhow!("{} has no clock or enable", cell.name))?,
+    };
+    Target::all(cell, &data, &clock)
+}
+
 /// Waveform frame of one slew pair. A pulse of D around the first closing edge raises Q, a
 /// restore edge with the anchor's setup brings Q high whatever the first capture did, and a dip
 /// around the third closing edge lowers Q. Every skew lies within the anchor, so one frame serves

@@ -1,6 +1,7 @@
 use super::constraint::Tracer;
+use super::context::{netlist_path, Context};
 use super::latch::LatchArc;
-use super::run::{self, ArcKind, Context};
+use super::run::{self, ArcKind};
 use super::NOMINAL;
 use crate::config::Method;
 use crate::spice::EngineConfig;
@@ -230,7 +231,7 @@ pub fn context(root: &Path, cell: &str, label: &str, netlist: &Path, ratio: f64,
 
 /// The netlist of a label: the kit's plain netlist, or the full or crunched extraction
 pub fn netlist(root: &Path, cell: &str, label: &str) -> Result<PathBuf> {
-    run::netlist_path(root, cell, label)
+    netlist_path(root, cell, label)
 }
 
 // COMMAND

@@ -4,7 +4,8 @@ use crate::cell::Cell;
 use crate::char::ctoq::OutputEdges;
 use crate::char::{crosscheck, offgrid, NOMINAL};
 use crate::measure::Edge;
-use crate::char::run::{self, Context, Plan, TimingArc};
+use crate::char::context::{netlist_path, Context};
+use crate::char::run::{self, Plan, TimingArc};
 use crate::config::Method;
 use crate::netlist::{parse_file, write_netlist, Element, Netlist, Subckt};
 use crate::outputs::Outputs;
@@ -532,7 +533,7 @@ fn run_into(root: &Path, args: &CompareArgs, outputs: &mut Outputs) -> Result<()
     let method = Method::load(&root)?;
     let cell = Cell::by_name(&root, &args.cell)?;
     let roles = Roles::from_cell(&cell);
-    let full_path = run::netlist_path(&root, &cell.name, "full")?;
+    let full_path = netlist_path(&root, &cell.name, "full")?;
     let parsed = parse_file(&full_path)?;
     let full = parsed.subckt(&cell.name).ok_or_else(|| anyhow!("{} has no subcircuit {}", full_path.display(), cell.name))?.clone();
     let out = root.join("build/compare").join(&args.cell).join(&args.corner);

@@ -1,3 +1,4 @@
+use super::ext::{pair, parse_ext, Ext, ExtDevice};
 use crate::char::bench::g;
 use crate::config::{self, Corner, Method};
 use crate::kit::Kit;
@@ -7,11 +8,11 @@ use crate::outputs::{check_name, Outputs};
 use crate::spice::{Bench, Engine, EngineConfig, MeasureError, Outcome, Point, Waves};
 use anyhow::{anyhow, bail, Context as _, Result};
 use serde::{Deserialize, Serialize};
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::BTreeSet;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
-const TEMPLATE: &str = include_str!("../templates/spice/gate_charge.spice");
+const TEMPLATE: &str = include_str!("../../templates/spice/gate_charge.spice");
 
 // GATE RAMP
 pub const DELAY: f64 = 0.5e-9;
@@ -340,212 +341,6 @@ pub fn gate_charges(engine: &Engine, kit: &Kit, corner: &Corner, geometries: &[G
 
 // MAGIC EXTRACTION
 
-#[derive(Debug, Clone, PartialEq)]
-pub struct ExtDevice {
-    pub model: String,
-    /// lower left corner, in the file's units
-    pub at: (i64, i64),
-    pub gate: String,
-    /// source and drain as Magic orders them
-    pub terminals: Vec<String>,
-    pub w: f64,
-    pub l: f64,
-}
-
-/// What necrun reads of a flat Magic .ext file; capacitances in farads, lengths in metres
-#[derive(Debug, Clone, PartialEq)]
-pub struct Ext {
-    pub substrate: Option<String>,
-    /// capacitance of each node to the substrate
-    pub nodes: BTreeMap<String, f64>,
-    /// coupling of each pair of nodes, the pair in name order
-    pub couplings: BTreeMap<(String, String), f64>,
-    pub devices: Vec<ExtDevice>,
-}
-
-const IGNORED: [&str; 6] = ["tech", "timestamp", "version", "style", "parameters", "port"];
-
-/// Words of one line; a quoted name is one word without its quotes
-fn words(line: &str) -> Result<Vec<String>, String> {
-    let mut words = Vec::new();
-    let mut chars = line.chars().peekable();
-    while let Some(&c) = chars.peek() {
-        if c.is_whitespace() {
-            chars.next();
-            continue;
-        }
-        let mut word = String::new();
-        if c == '"' {
-            chars.next();
-            loop {
-                match chars.next() {
-                    Some('"') => break,
-                    Some(inner) => word.push(inner),
-                    None => return Err("a quoted name is not closed".into()),
-                }
-            }
-        } else {
-            while let Some(&inner) = chars.peek() {
-                if inner.is_whitespace() {
-                    break;
-                }
-                word.push(inner);
-                chars.next();
-            }
-        }
-        words.push(word);
-    }
-    Ok(words)
-}
-
-fn number(word: Option<&String>, what: &str) -> Result<f64, String> {
-    let word = word.ok_or_else(|| format!("no {what}"))?;
-    word.parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| format!("{what} '{word}' is no number"))
-}
-
-fn pair(a: &str, b: &str) -> (String, String) {
-    if a <= b {
-        (a.to_string(), b.to_string())
-    } else {
-        (b.to_string(), a.to_string())
-    }
-}
-
-/// Reads `scale`, `node`, `substrate`, `cap` and `msubckt` device lines. Every other kind of line
-/// that the file may hold (such as `use`, `merge` or `equiv`) fails, and so does a name that no
-/// node line gives.
-pub fn parse_ext(text: &str, origin: &str) -> Result<Ext> {
-    let mut scale: Option<(f64, f64)> = None;
-    let mut classes: Option<usize> = None;
-    let mut substrate = None;
-    let mut raw_nodes: Vec<(usize, String, f64)> = Vec::new();
-    let mut raw_caps: Vec<(usize, String, String, f64)> = Vec::new();
-    let mut raw_devices: Vec<(usize, ExtDevice)> = Vec::new();
-
-    for (index, line) in text.lines().enumerate() {
-        let number_of_line = index + 1;
-        let fail = |reason: String| anyhow!("{origin}:{number_of_line}: {reason}");
-        let words = words(line).map_err(fail)?;
-        let Some(keyword) = words.first() else { continue };
-        match keyword.as_str() {
-            "scale" => {
-                let cap_scale = number(words.get(2), "capacitance scale").map_err(fail)?;
-                let length_scale = number(words.get(3), "length scale").map_err(fail)?;
-                if cap_scale <= 0.0 || length_scale <= 0.0 || words.len() != 4 {
-                    return Err(fail(format!("scale line '{line}' is not three positive numbers")));
-                }
-                scale = Some((cap_scale, length_scale));
-            }
-            "node" | "substrate" => {
-                let name = words.get(1).ok_or_else(|| fail("no node name".into()))?;
-                let capacitance = number(words.get(3), "substrate capacitance").map_err(fail)?;
-                let areas = words.len().saturating_sub(7);
-                let counted = classes.is_none_or(|classes| areas == 2 * classes);
-                if words.len() < 7 || capacitance < 0.0 || !counted || words[7..].iter().any(|word| word.parse::<f64>().is_err()) {
-                    return Err(fail(format!("{keyword} line of {name} is garbled")));
-                }
-                if keyword == "substrate" {
-                    substrate = Some(name.clone());
-                }
-                raw_nodes.push((number_of_line, name.clone(), capacitance));
-            }
-            "cap" => {
-                let (Some(a), Some(b)) = (words.get(1), words.get(2)) else {
-                    return Err(fail("cap line names fewer than two nodes".into()));
-                };
-                let value = number(words.get(3), "coupling capacitance").map_err(fail)?;
-                if words.len() != 4 || value < 0.0 {
-                    return Err(fail(format!("cap line '{line}' is garbled")));
-                }
-                raw_caps.push((number_of_line, a.clone(), b.clone(), value));
-            }
-            "resistclasses" => classes = Some(words.len() - 1),
-            "device" => raw_devices.push((number_of_line, device_line(&words).map_err(fail)?)),
-            known if IGNORED.contains(&known) => {}
-            other => return Err(fail(format!("`{other}` lines are not read, so this file cannot be judged"))),
-        }
-    }
-
-    let (cap_scale, length_scale) = scale.ok_or_else(|| anyhow!("{origin}: no scale line"))?;
-    let farads = |value: f64| value * cap_scale * 1e-18;
-    let metres = |value: f64| value * length_scale * 1e-8;
-
-    let mut nodes = BTreeMap::new();
-    for (line, name, capacitance) in raw_nodes {
-        if nodes.insert(name.clone(), farads(capacitance)).is_some() {
-            bail!("{origin}:{line}: node {name} is given twice");
-        }
-    }
-    let mut couplings: BTreeMap<(String, String), f64> = BTreeMap::new();
-    for (line, a, b, value) in raw_caps {
-        for name in [&a, &b] {
-            if !nodes.contains_key(name) {
-                bail!("{origin}:{line}: cap line names {name}, which no node line gives");
-            }
-        }
-        if a == b {
-            bail!("{origin}:{line}: cap line joins {a} to itself");
-        }
-        *couplings.entry(pair(&a, &b)).or_insert(0.0) += farads(value);
-    }
-    let mut devices = Vec::new();
-    for (line, mut device) in raw_devices {
-        if !nodes.contains_key(&device.gate) {
-            bail!("{origin}:{line}: the gate net {} of the {} at {} {} has no node line", device.gate, device.model, device.at.0, device.at.1);
-        }
-        if let Some(missing) = device.terminals.iter().find(|name| !nodes.contains_key(*name)) {
-            bail!("{origin}:{line}: the terminal net {missing} of the {} at {} {} has no node line", device.model, device.at.0, device.at.1);
-        }
-        device.w = metres(device.w);
-        device.l = metres(device.l);
-        devices.push(device);
-    }
-    if devices.is_empty() {
-        bail!("{origin}: no device lines");
-    }
-    Ok(Ext { substrate, nodes, couplings, devices })
-}
-
-/// `device msubckt MODEL X0 Y0 X1 Y1 l=.. w=.. SUBSTRATE GATE LENGTH ATTRS TERM LENGTH ATTRS ...`,
-/// with w and l still in the file's units
-fn device_line(words: &[String]) -> Result<ExtDevice, String> {
-    let class = words.get(1).ok_or("device line without a class")?;
-    if class != "msubckt" {
-        return Err(format!("device class {class} is not read"));
-    }
-    let model = words.get(2).ok_or("device line without a model")?.clone();
-    let mut corner = [0i64; 4];
-    for (k, value) in corner.iter_mut().enumerate() {
-        let word = words.get(3 + k).ok_or("device line without its box")?;
-        *value = word.parse().map_err(|_| format!("device box '{word}' is no whole number"))?;
-    }
-    let mut rest = &words[7.min(words.len())..];
-    let mut w = None;
-    let mut l = None;
-    while let Some((word, after)) = rest.split_first() {
-        let Some((key, value)) = word.split_once('=') else { break };
-        let value: f64 = value.parse().map_err(|_| format!("device parameter '{word}' is no number"))?;
-        match key {
-            "w" => w = Some(value),
-            "l" => l = Some(value),
-            _ => {}
-        }
-        rest = after;
-    }
-    let (Some(w), Some(l)) = (w, l) else {
-        return Err(format!("the {model} at {} {} gives no w and l", corner[0], corner[1]));
-    };
-    if !(w > 0.0 && l > 0.0) {
-        return Err(format!("the {model} at {} {} has w={w} l={l}", corner[0], corner[1]));
-    }
-    let terminals = rest.get(1..).unwrap_or(&[]);
-    if terminals.len() < 9 || terminals.len() % 3 != 0 {
-        return Err(format!("the {model} at {} {} has no substrate, gate, source and drain", corner[0], corner[1]));
-    }
-    let names: Vec<String> = terminals.chunks(3).map(|chunk| chunk[0].clone()).collect();
-    Ok(ExtDevice { model, at: (corner[0], corner[1]), gate: names[0].clone(), terminals: names[1..].to_vec(), w, l })
-}
-
 /// What Magic gives near the gate of one device
 #[derive(Debug, Clone, PartialEq)]
 pub struct NearGate {
@@ -556,10 +351,6 @@ pub struct NearGate {
 }
 
 impl Ext {
-    pub fn coupling(&self, a: &str, b: &str) -> f64 {
-        self.couplings.get(&pair(a, b)).copied().unwrap_or(0.0)
-    }
-
     /// Source and drain nets of a device that are not its gate net, each once
     fn others(device: &ExtDevice) -> BTreeSet<&str> {
         device.terminals.iter().map(String::as_str).filter(|name| *name != device.gate).collect()
@@ -671,6 +462,9 @@ fn report(root: &Path, kit: &Kit, cell: &str, args: &AllowanceArgs, outputs: &mu
     }
     let ext_text = std::fs::read_to_string(&ext_path).with_context(|| format!("cannot read {}", ext_path.display()))?;
     let ext = parse_ext(&ext_text, &ext_path.display().to_string())?;
+    if ext.devices.is_empty() {
+        bail!("{}: no device lines", ext_path.display());
+    }
 
     let method = Method::load(root)?;
     let config = EngineConfig::for_job(root, &format!("allowance-{cell}-{}", corner.name), args.workers, method.solver.clone())?;

@@ -1,5 +1,8 @@
 //! Capacitance of the extracted netlist against a reference extraction without resistance.
 
+use super::check::{check_size, sort_capacitors};
+use super::ext::{self, parse_res_ext};
+use super::magic::{run_magic, LOG_FAILURES};
 use crate::kit::Kit;
 use crate::netlist::{self, Element, Netlist, Subckt};
 use crate::rc::graph::{least, name_order};
@@ -8,7 +11,9 @@ use std::collections::{BTreeMap, BTreeSet, HashMap};
 use std::fmt::Write;
 use std::path::Path;
 
-const SCRIPT: &str = include_str!("../templates/magic/capacitance.tcl");
+pub use super::ext::base_name;
+
+const SCRIPT: &str = include_str!("../../templates/magic/capacitance.tcl");
 
 /// Folder of the reference session inside the run folder of the cell
 pub const FOLDER: &str = "capacitance";
@@ -45,7 +50,7 @@ pub fn reference(magic: &Path, magicrc: &Path, kit: &Kit, cell: &str, run_folder
     std::fs::write(folder.join("capacitance.tcl"), script)?;
 
     let magicrc = std::path::absolute(magicrc)?;
-    let log_path = crate::extract::run_magic(magic, &magicrc, &folder, "capacitance.tcl", &format!("the reference of {cell}"))?;
+    let log_path = run_magic(magic, &magicrc, &folder, "capacitance.tcl", &format!("the reference of {cell}"))?;
     let log = std::fs::read_to_string(&log_path).with_context(|| format!("reading {}", log_path.display()))?;
     check_reference_log(&log).with_context(|| format!("{cell}: Magic's log of the reference {}", log_path.display()))?;
 
@@ -70,7 +75,7 @@ pub fn read_reference(folder: &Path, cell: &str) -> Result<Reference> {
 pub fn check_reference_log(text: &str) -> Result<()> {
     for (number, line) in text.lines().enumerate() {
         let lower = line.to_ascii_lowercase();
-        if crate::extract::LOG_FAILURES.iter().any(|failure| lower.contains(failure)) {
+        if LOG_FAILURES.iter().any(|failure| lower.contains(failure)) {
             bail!("line {} reports a failure: {}", number + 1, line.trim());
         }
     }
@@ -103,118 +108,20 @@ pub struct Ext {
     pub couplings: BTreeMap<(String, String), f64>,
 }
 
-const EXT_KEYWORDS: [&str; 12] =
-    ["timestamp", "version", "tech", "style", "resistclasses", "parameters", "port", "device", "fet", "attr", "equiv", "killnode"];
-
+/// The .ext file by net, as the repair and the reference read it
 pub fn parse_ext(text: &str, origin: &str) -> Result<Ext> {
-    let mut ext = Ext::default();
-    let mut scale = None;
-    let mut ground = None;
-    for (number, line) in text.lines().enumerate() {
-        let fail = |reason: &str| anyhow!("{origin}:{}: {reason}: {}", number + 1, line.trim());
-        let words: Vec<&str> = line.split_whitespace().collect();
-        let Some(&keyword) = words.first() else { continue };
-        match keyword {
-            "scale" => scale = Some(scale_of(&words).ok_or_else(|| fail("scale does not parse"))?),
-            "node" | "substrate" => {
-                let factor = scale.ok_or_else(|| fail("node before the scale line"))?;
-                let (Some(name), Some(value)) = (words.get(1).and_then(|w| quoted(w)), words.get(3).and_then(|w| number_of(w))) else {
-                    return Err(fail("node does not parse"));
-                };
-                if keyword == "substrate" {
-                    if ground.replace(base_name(name)).is_some() {
-                        return Err(fail("second substrate line"));
-                    }
-                    continue;
-                }
-                let farads = value * factor;
-                if farads < 0.0 {
-                    return Err(fail("negative substrate capacitance"));
-                }
-                let key = base_name(name).to_ascii_lowercase();
-                if ext.substrate.insert(key, (base_name(name), farads)).is_some() {
-                    return Err(fail("second node of this name"));
-                }
-            }
-            "cap" => {
-                let factor = scale.ok_or_else(|| fail("cap before the scale line"))?;
-                let (Some(a), Some(b), Some(value), 4) =
-                    (words.get(1).and_then(|w| quoted(w)), words.get(2).and_then(|w| quoted(w)), words.get(3).and_then(|w| number_of(w)), words.len())
-                else {
-                    return Err(fail("cap does not parse"));
-                };
-                let farads = value * factor;
-                if farads < 0.0 {
-                    return Err(fail("negative coupling"));
-                }
-                *ext.couplings.entry(pair_key(&base_name(a), &base_name(b))).or_default() += farads;
-            }
-            "equiv" | "killnode" => return Err(fail("node aliases are not handled")),
-            other if EXT_KEYWORDS.contains(&other) => {}
-            _ => return Err(fail("unknown line")),
+    let file = ext::parse_ext(text, origin)?;
+    let substrate_node = file.substrate.ok_or_else(|| anyhow!("{origin}: no substrate line"))?;
+    let mut by_net = Ext { ground: base_name(&substrate_node), ..Ext::default() };
+    for (node, farads) in file.nodes {
+        if node != substrate_node {
+            by_net.substrate.insert(base_name(&node).to_ascii_lowercase(), (base_name(&node), farads));
         }
     }
-    ext.ground = ground.ok_or_else(|| anyhow!("{origin}: no substrate line"))?;
-    if scale.is_none() {
-        bail!("{origin}: no scale line");
+    for ((a, b), farads) in file.couplings {
+        *by_net.couplings.entry(pair_key(&base_name(&a), &base_name(&b))).or_default() += farads;
     }
-    Ok(ext)
-}
-
-/// The capacitance that extresist gives each node in a .res.ext file, summed by node, in farads,
-/// keyed in lower case
-pub fn parse_res_ext(text: &str, origin: &str) -> Result<BTreeMap<String, (String, f64)>> {
-    let mut shares: BTreeMap<String, (String, f64)> = BTreeMap::new();
-    let mut scale = None;
-    for (number, line) in text.lines().enumerate() {
-        let fail = |reason: &str| anyhow!("{origin}:{}: {reason}: {}", number + 1, line.trim());
-        let words: Vec<&str> = line.split_whitespace().collect();
-        let Some(&keyword) = words.first() else { continue };
-        match keyword {
-            "scale" => scale = Some(scale_of(&words).ok_or_else(|| fail("scale does not parse"))?),
-            "rnode" => {
-                let factor = scale.ok_or_else(|| fail("rnode before the scale line"))?;
-                let (Some(name), Some(value)) = (words.get(1).and_then(|w| quoted(w)), words.get(3).and_then(|w| number_of(w))) else {
-                    return Err(fail("rnode does not parse"));
-                };
-                let entry = shares.entry(name.to_ascii_lowercase()).or_insert_with(|| (name.to_string(), 0.0));
-                entry.1 += value * factor;
-            }
-            "killnode" | "resist" | "device" | "fet" | "attr" => {}
-            _ => return Err(fail("unknown line")),
-        }
-    }
-    if scale.is_none() {
-        bail!("{origin}: no scale line");
-    }
-    Ok(shares)
-}
-
-/// Attofarads per unit of a `scale rscale cscale lscale` line, as farads
-fn scale_of(words: &[&str]) -> Option<f64> {
-    let [_, _, capacitance, _] = words else { return None };
-    let value = number_of(capacitance)?;
-    (value > 0.0).then_some(value * 1e-18)
-}
-
-fn number_of(word: &str) -> Option<f64> {
-    word.parse::<f64>().ok().filter(|v| v.is_finite())
-}
-
-fn quoted(word: &str) -> Option<&str> {
-    word.strip_prefix('"')?.strip_suffix('"').filter(|name| !name.is_empty())
-}
-
-/// The net of a node name in Magic's form: NET, NET#, NET.tK or NET.nK
-pub fn base_name(node: &str) -> String {
-    let node = node.strip_suffix('#').unwrap_or(node);
-    if let Some((net, suffix)) = node.rsplit_once('.') {
-        let mut characters = suffix.chars();
-        if matches!(characters.next(), Some('t' | 'n')) && !characters.as_str().is_empty() && characters.all(|c| c.is_ascii_digit()) {
-            return net.to_string();
-        }
-    }
-    node.to_string()
+    Ok(by_net)
 }
 
 fn pair_key(a: &str, b: &str) -> (String, String) {
@@ -523,9 +430,9 @@ pub fn repair_written(magic: &Path, magicrc: &Path, kit: &Kit, cell: &str, folde
         bail!("{}: no subckt {cell}", path.display());
     };
     let repair = repair(subckt, folder, cell, &reference)?;
-    crate::extract::sort_capacitors(subckt);
+    sort_capacitors(subckt);
     let text = netlist::write_netlist(&netlist);
-    crate::extract::check_size(text.len()).with_context(|| format!("{cell} after the capacitance repair"))?;
+    check_size(text.len()).with_context(|| format!("{cell} after the capacitance repair"))?;
     std::fs::write(path, &text).with_context(|| format!("writing {}", path.display()))?;
 
     let netlist = netlist::parse_file(path)?;
