@@ -631,3 +631,35 @@ fn garbled_magic_output_fails() {
     fails_with(&necrun_extract("sg13g2_dfrbp_1", &folder, Some(Path::new(&path))), "devices of sg13g2_dfrbp_1 differ");
     assert!(!folder.join("out/sg13g2_dfrbp_1.spice").exists());
 }
+
+// SENSITIVITY RUNS
+
+/// A run with the sidewall rule scaled and no magic on PATH, so that it never reaches Magic
+fn sensitivity_run(folder: &Path, out: &str, scratch: &Path) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_necrun"))
+        .args(["extract", "sg13g2_dfrbp_1", "--out", out, "--metal1-sidewall-scale", "0.5", "--run-dir"])
+        .arg(scratch.join("run"))
+        .env("PATH", scratch.join("bin"))
+        .current_dir(folder)
+        .output()
+        .unwrap()
+}
+
+#[test]
+fn sensitivity_run_refuses_the_product_folder() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let build = root.join("build");
+    let folder = scratch("sensitivity");
+    std::fs::create_dir_all(folder.join("bin")).unwrap();
+    let marker = root.join("build/extract/sg13g2_dfrbp_1.spice.FAILED");
+    let before = std::fs::read(&marker).ok();
+    let absolute = root.join("build/extract").display().to_string();
+    for (cwd, out) in [(root, "build/extract"), (root, "./build/extract"), (root, "build/extract/"), (root, absolute.as_str()), (build.as_path(), "extract"), (build.as_path(), "../build/extract")] {
+        fails_with(&sensitivity_run(cwd, out, &folder), "is the product netlist folder");
+    }
+    assert_eq!(std::fs::read(&marker).ok(), before, "a refused run left a marker in build/extract");
+
+    // the same words from another folder name another folder, and the run goes on to look for Magic
+    fails_with(&sensitivity_run(&folder, "build/extract", &folder), "magic not found on PATH");
+    assert!(folder.join("build/extract/sg13g2_dfrbp_1.spice.FAILED").is_file());
+}

@@ -15,7 +15,7 @@ use crate::kit::Kit;
 use crate::netlist::{self, Element};
 use crate::outputs::Outputs;
 use anyhow::{bail, Context, Result};
-use std::path::{Path, PathBuf};
+use std::path::{Component, Path, PathBuf};
 
 pub use self::check::{
     check_extracted, check_resistance, check_size, compare_devices, finger_count, order_ports, sort_capacitors, MAX_BYTES, WIDTH_TOLERANCE,
@@ -69,6 +69,9 @@ impl std::fmt::Display for NetCounts {
 
 pub fn run(args: &ExtractArgs) -> Result<()> {
     crate::outputs::check_name("cell", &args.cell)?;
+    if args.metal1_sidewall_scale.is_some() {
+        check_sensitivity_folder(&args.out, &crate::project::root()?)?;
+    }
     let mut outputs = Outputs::file(args.out.join(format!("{}.spice", args.cell)))?;
     let result = Kit::from_env().and_then(|kit| {
         let method = crate::config::Method::load(&crate::project::root()?)?;
@@ -190,6 +193,60 @@ pub fn extract(kit: &Kit, cell: &str, out: &Path, run_dir: &Path, pre_layout: u8
     })
 }
 
+// SENSITIVITY RUNS
+
+/// Refuses OUT when it is the product netlist folder build/extract of the project at ROOT, in any
+/// spelling: relative or absolute, with `.`, `..`, a trailing slash or a symbolic link on the way.
+pub fn check_sensitivity_folder(out: &Path, root: &Path) -> Result<()> {
+    let product = root.join("build/extract");
+    if resolved(out)? == resolved(&product)? {
+        bail!(
+            "--out {} is the product netlist folder {}, which a run with --metal1-sidewall-scale may not write into",
+            out.display(),
+            product.display()
+        );
+    }
+    Ok(())
+}
+
+/// The absolute path with `.` and `..` taken out and symbolic links followed, as far as the path
+/// exists; the missing rest is taken as written
+fn resolved(path: &Path) -> Result<PathBuf> {
+    let absolute = std::path::absolute(path).with_context(|| format!("cannot make {} absolute", path.display()))?;
+    resolve_links(&absolute, 0)
+}
+
+fn resolve_links(path: &Path, depth: usize) -> Result<PathBuf> {
+    // the kernel gives up after 40 links as well
+    if depth > 40 {
+        bail!("{} goes through more than 40 symbolic links", path.display());
+    }
+    let mut done = PathBuf::new();
+    for component in path.components() {
+        match component {
+            Component::CurDir => {}
+            Component::ParentDir => {
+                done.pop();
+            }
+            Component::Normal(name) => {
+                done.push(name);
+                match std::fs::symlink_metadata(&done) {
+                    Ok(meta) if meta.file_type().is_symlink() => {
+                        let target = std::fs::read_link(&done).with_context(|| format!("cannot read the link {}", done.display()))?;
+                        let folder = done.parent().map(Path::to_path_buf).unwrap_or_default();
+                        done = resolve_links(&folder.join(target), depth + 1)?;
+                    }
+                    Ok(_) => {}
+                    Err(error) if error.kind() == std::io::ErrorKind::NotFound => {}
+                    Err(error) => return Err(error).with_context(|| format!("cannot read {}", done.display())),
+                }
+            }
+            other => done.push(other),
+        }
+    }
+    Ok(done)
+}
+
 // MAGIC'S LOG
 
 /// Checks Magic's log and returns its last net summary.
@@ -265,6 +322,57 @@ fn parse_count(rest: &str, fraction: bool) -> Option<usize> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::os::unix::fs::symlink;
+
+    fn project(name: &str) -> PathBuf {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/test-sensitivity").join(name);
+        if root.exists() {
+            std::fs::remove_dir_all(&root).unwrap();
+        }
+        std::fs::create_dir_all(root.join("build/run")).unwrap();
+        root
+    }
+
+    fn refused(out: &Path, root: &Path) -> String {
+        format!("{:#}", check_sensitivity_folder(out, root).unwrap_err())
+    }
+
+    #[test]
+    fn product_folder_refused_in_every_spelling() {
+        for made in [false, true] {
+            let root = project(if made { "made" } else { "not_made" });
+            if made {
+                std::fs::create_dir_all(root.join("build/extract")).unwrap();
+            }
+            symlink(root.join("build/extract"), root.join("link")).unwrap();
+            symlink("build", root.join("relative")).unwrap();
+            for out in ["build/extract", "build/extract/", "build/./extract", "build//extract", "build/run/../extract", "build/none/../extract", "link", "link/", "relative/extract"] {
+                let message = refused(&root.join(out), &root);
+                assert!(message.contains(&format!("is the product netlist folder {}", root.join("build/extract").display())), "{out}: {message}");
+            }
+            for out in ["build/extrac", "build/extract2", "build/extract/half", "build", "extract", "build/run/extract", "link/half", "relative"] {
+                check_sensitivity_folder(&root.join(out), &root).unwrap_or_else(|error| panic!("{out}: {error:#}"));
+            }
+        }
+    }
+
+    #[test]
+    fn links_past_the_kernel_limit_fail() {
+        let root = project("chain");
+        let chain = |length: usize, name: &str| {
+            for k in 0..length {
+                let target = if k + 1 == length { root.join("build/extract") } else { root.join(format!("{name}{}", k + 1)) };
+                symlink(target, root.join(format!("{name}{k}"))).unwrap();
+            }
+            root.join(format!("{name}0"))
+        };
+        assert!(refused(&chain(40, "short"), &root).contains("is the product netlist folder"));
+        assert!(refused(&chain(41, "long"), &root).contains("more than 40 symbolic links"));
+
+        symlink(root.join("b"), root.join("a")).unwrap();
+        symlink(root.join("a"), root.join("b")).unwrap();
+        assert!(refused(&root.join("a/extract"), &root).contains("more than 40 symbolic links"));
+    }
 
     const LOG: &str = "\
 Magic 8.3 revision 629 - Compiled on Thu Jan  1 00:00:01 UTC 1970.

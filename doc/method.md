@@ -275,7 +275,7 @@ The fit range usually quoted for it, which we did not read in the paper itself, 
 
 ### Sensitivity runs
 
-`necrun extract CELL --metal1-sidewall-scale FACTOR --out FOLDER` extracts with a copy of the kit's Magic tech in which the coefficient A of every `defaultsidewall allm1 metal1 A B` line is multiplied by FACTOR. The copy is written into `RUN_DIR/CELL/tech`. Every file is the kit's byte for byte except the three rule lines of the extract tech, one for each capacitance variant. A small rc file there prints the factor into Magic's log and then sources the copied rc file of the kit, which loads the tech from its own folder. The copy fails when the three rules are not found exactly as `defaultsidewall allm1 metal1 A B`, one in each variant, or when the kit's rc file does not load the tech from its own folder. The summary line of the command states the factor. The option needs `--out`, so that a sensitivity run is not written over the product netlist in `build/extract` by accident.
+`necrun extract CELL --metal1-sidewall-scale FACTOR --out FOLDER` extracts with a copy of the kit's Magic tech in which the coefficient A of every `defaultsidewall allm1 metal1 A B` line is multiplied by FACTOR. The copy is written into `RUN_DIR/CELL/tech`. Every file is the kit's byte for byte except the three rule lines of the extract tech, one for each capacitance variant. A small rc file there prints the factor into Magic's log and then sources the copied rc file of the kit, which loads the tech from its own folder. The copy fails when the three rules are not found exactly as `defaultsidewall allm1 metal1 A B`, one in each variant, or when the kit's rc file does not load the tech from its own folder. The summary line of the command states the factor. The option needs `--out`, and an `--out` that resolves to the product netlist folder `build/extract` of the project (through `.`, `..`, a trailing slash or a symbolic link, for example) is refused before Magic starts, so that a sensitivity run cannot replace a product netlist.
 
 With a factor of 0.5, Magic gives 110.5, 46.3 and 15.1 aF/um at 0.18, 0.36 and 1 um, exactly half of the kit's tech. On the repaired extraction of sg13g2_dfrbp_1 the three nets that carry most of its setup shift lose 38 to 43 % of their capacitance (each net's grounded capacitance and couplings, from `necrun attribute`), and the cell 5.0 fF of its 16.6 fF.
 
