@@ -1,5 +1,5 @@
 use necrun::coupling::METAL1;
-use necrun::field::{capacitance, line_pair, read_itf, Boundary, GridOptions, Itf, Rect, Section, Stack, EPSILON_0};
+use necrun::extract::field::{capacitance, line_pair, read_itf, Boundary, GridOptions, Itf, Rect, Section, Stack, EPSILON_0};
 use necrun::kit::Kit;
 use std::path::{Path, PathBuf};
 
@@ -38,7 +38,7 @@ fn line_of(path: &Path, text: &str) -> usize {
     std::fs::read_to_string(path).unwrap().lines().position(|line| line.contains(text)).unwrap() + 1
 }
 
-fn metal1_process(itf: &Itf) -> necrun::field::Process {
+fn metal1_process(itf: &Itf) -> necrun::extract::field::Process {
     let mut process = itf.process("fox").unwrap();
     process.fit("Metal1", METAL1.height).unwrap();
     process
