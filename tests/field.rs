@@ -1,4 +1,4 @@
-use necrun::coupling::METAL1;
+use necrun::extract::coupling::METAL1;
 use necrun::extract::field::{capacitance, line_pair, read_itf, Boundary, GridOptions, Itf, Rect, Section, Stack, EPSILON_0};
 use necrun::kit::Kit;
 use std::path::{Path, PathBuf};

@@ -124,11 +124,7 @@ impl Deck {
         let _ = writeln!(text, "{}", self.title);
         let _ = writeln!(text, ".lib {} {}", self.models.display(), self.section);
         let _ = writeln!(text, ".include {}", self.netlist.display());
-        let _ = writeln!(
-            text,
-            ".options itl1={} itl2={} itl4={} reltol={} method={} minbreak={:e}",
-            solver.itl1, solver.itl2, solver.itl4, solver.reltol, solver.method, solver.minbreak
-        );
+        let _ = writeln!(text, "{}", crate::spice::options_line(solver));
         let _ = writeln!(text, ".temp {}", self.temperature);
         text.push_str(&self.body);
         text.push_str(".end\n");

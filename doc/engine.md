@@ -91,13 +91,9 @@ When stderr is a terminal, one line is redrawn with a carriage return at the sta
 
 ## Largest time step
 
-Every `tran` line carries TMAX, the largest step ngspice may take. It is `max_step_ratio` of `[solver]` in `necrun.toml` times the print step, or the largest step ngspice would take without TMAX where that is shorter (a fiftieth of a run shorter than 50 print steps). The benches keep their own print steps: a twelfth of the fastest input ramp or rough output edge in the delay and setup-hold benches and a twentieth of the ramp in the capacitance bench, each kept between 1 and 10 ps. At the converged share of 0.2, TMAX would lie between 0.2 and 2 ps and follow the fastest edge of each point. The share is 1 today, ngspice's own largest step, for the reason given at the end of this section. It reaches every bench, the decks that the ngspice program runs for the second measurement and the cache key through the `tran` line, and the worker log gives it as `solver max_step_ratio set 1 effective 1`. A point that stops with `Timestep too small` is run again at 0.9 times its print step, and so at 0.9 times its TMAX.
+Every `tran` line carries TMAX, the largest step ngspice may take. It is `max_step_ratio` of `[solver]` in `necrun.toml` times the print step, or the largest step ngspice would take without TMAX where that is shorter (a fiftieth of a run shorter than 50 print steps). The benches keep their own print steps: a twelfth of the fastest input ramp or rough output edge in the delay and setup-hold benches and a twentieth of the ramp in the capacitance bench, each kept between 1 and 10 ps. The `.options` line also carries `trtol` and `chgtol` of `[solver]`, which set the truncation-error test of ngspice's step control. An option left unset is not written, so decks without it keep their cache keys. Both reach every bench, the decks that the ngspice program runs for the second measurement and the cache key, and the worker log gives them as `solver max_step_ratio set 0.5 effective 0.5` and so on. A point that stops with `Timestep too small` is run again at 0.9 times its print step, and so at 0.9 times its TMAX.
 
-Without TMAX ngspice took the print step as its largest step, and with `reltol = 1e-3` the step stayed at that limit through the output edges. At the nominal point of sg13g2_dllrq_1 (GATE_N slew 0.0966 ns, 0.0234 pF, print step 9.47 ps) enable-to-Q came out 1.145 ps (rise) and 0.606 ps (fall) above a converged solve.
-
-The figures below were made on 2026-12-20, on a machine shared with other jobs, with the code of commit e6398f1. The fixed steps and the converged solve were run with commit 455cfaf, which had a fixed `max_step` in picoseconds in place of the ratio.
-
-We tie TMAX to the print step rather than fixing it in picoseconds because a fixed step costs most where it is least needed. A fixed TMAX of 1 ps passes the test below as well, but the points at slow slews and large loads, whose print step is 10 ps and whose runs are the longest, then take ten times their time points. `necrun compare sg13g2_dlhq_1 --tau 8ps` took 137,438 time points and 157 s of one core at the print step, 823,317 and 856 s at 1 ps, and 675,551 and 615 s at a fifth of the print step.
+The setting is `max_step_ratio = 0.5`, `trtol = 1` and `chgtol = 1e-19`. With ngspice's defaults (`trtol = 7`, `chgtol = 1e-14`) the truncation-error test never acts on a cell, because the charge on a cell node (about 1 fF at 1.2 V, 1.2e-15 C) lies far below `chgtol`. The step then sits at TMAX through every edge, and at TMAX equal to the print step the delays come out up to about 1 ps off a converged solve. `trtol` alone changes nothing in that state: at 1 and at 2 it gave the figures of the default to the last digit.
 
 ### Convergence test
 
@@ -110,68 +106,50 @@ The rule is that halving the largest step moves no delay or transition by more t
 | setup-hold bench at its anchor, data and clock at the point's slew, 23.4 fF on Q | delay to Q of the rising and the falling capture |
 | pin capacitance at the ramp of the point's slew | rise and fall capacitance of every input |
 
-`necrun timestep CELL --ratios A,B,...` runs these points at each ratio and prints the largest move between neighbouring ratios. On the full extractions the largest moves were:
+`necrun timestep CELL --ratios A,B,... [--trtol X] [--chgtol Y] [--reltol Z]` runs these points at each ratio and prints the largest move between neighbouring ratios. The step controls below were run on the full extraction of sg13g2_dfrbp_1 with `--fresh`, on the code of commit 62b0638, each at a share of the print step and at half of it (32 figures):
 
-| largest step | sg13g2_dfrbp_1, ps | sg13g2_dfrbp_1, % | sg13g2_dllrq_1, ps | sg13g2_dllrq_1, % |
-|---|---|---|---|---|
-| print step against a half of it | 0.532 | 0.231 | 0.835 | 0.135 |
-| a half against a quarter | 0.155 | 0.058 | 0.227 | 0.029 |
-| a quarter against an eighth | 0.047 | 0.016 | 0.062 | 0.018 |
-| a fifth against a tenth | 0.033 | 0.014 | 0.039 | 0.015 |
-| an eighth against a sixteenth | 0.015 | 0.012 | 0.017 | 0.014 |
+| step control | share | figures beyond the limit | largest move |
+|---|---|---|---|
+| ngspice's defaults | 1 | 11 | 0.524 ps |
+| `trtol` 1 or 2 | 1 | 11 | 0.524 ps, every figure as with the defaults |
+| `reltol` 1e-4 | 1 | 11 | 0.526 ps |
+| `chgtol` 1e-16, 1e-17, 1e-18, 1e-19 | 1 | 11, 11, 13, 11 | 0.398, 0.285, 0.282, 0.226 ps |
+| `chgtol` 1e-18, `trtol` 2 | 1 | 2 | 0.118 ps |
+| `chgtol` 1e-18, `trtol` 1 | 1 | 1 | 0.120 ps |
+| `chgtol` 1e-20, `trtol` 1 | 1 | 1 | 0.113 ps |
+| `chgtol` 1e-19, `trtol` 1 | 1 | 0 | 0.099 ps |
+| `chgtol` 1e-19, `trtol` 1 | 0.5 | 0 | 0.065 ps |
 
-The largest moves lie at the nominal point, in the delays of Q. On the kit's plain netlists, which have no wire resistance and switch faster, a fifth against a tenth moved at most 0.043 ps on sg13g2_dfrbp_1, 0.045 ps on sg13g2_dllrq_1 and 0.068 ps on sg13g2_dlhq_1, and no capacitance by more than 0.018 %. A quarter passed on the full extractions but moved the enable-to-Q cell_fall of the plain sg13g2_dlhq_1 by 0.1009 ps, so we took a fifth. Its worst move is a third below the limit on sg13g2_dlhq_1 and more than half below it on the two cells of the test.
+At a share of 1 the control with `chgtol` 1e-19 and `trtol` 1 passed on this cell but missed on the others, by up to 0.200 ps (enable-to-Q rise transition of the full sg13g2_dllrq_1), 0.166 ps (D-to-Q of the plain sg13g2_dlhq_1) and 0.142 ps (the plain sg13g2_dfrbp_1). At a share of 0.5 it passed on every cell and netlist that was run:
 
-With TMAX fixed in picoseconds (commit 455cfaf, which had a `max_step` setting in place of the ratio) the same points gave:
+| cell, netlist | largest move, 0.5 against 0.25 | figure | largest capacitance move |
+|---|---|---|---|
+| sg13g2_dfrbp_1, full | 0.065 ps | Q_N nominal fall_transition | 0.029 % |
+| sg13g2_dfrbp_1, plain | 0.069 ps | Q nominal fall_transition | 0.050 % |
+| sg13g2_dllrq_1, full | 0.075 ps | Q/GATE_N nominal rise_transition | 0.037 % |
+| sg13g2_dllrq_1, plain | 0.071 ps | Q/GATE_N nominal rise_transition | 0.042 % |
+| sg13g2_dlhq_1, full | 0.093 ps | Q/GATE nominal fall_transition | 0.035 % |
+| sg13g2_dlhq_1, plain | 0.084 ps | Q/GATE nominal fall_transition | 0.031 % |
 
-| largest step | sg13g2_dfrbp_1, ps | sg13g2_dfrbp_1, % | sg13g2_dllrq_1, ps | sg13g2_dllrq_1, % |
-|---|---|---|---|---|
-| print step against 4 ps | 0.546 | 0.234 | 0.920 | 0.137 |
-| 4 ps against 2 ps | 0.111 | 0.055 | 0.166 | 0.029 |
-| 2 ps against 1 ps | 0.139 | 0.039 | 0.110 | 0.052 |
-| 1.5 ps against 0.75 ps | 0.058 | 0.051 | 0.064 | 0.070 |
-| 1.25 ps against 0.625 ps | 0.057 | 0.043 | 0.044 | 0.057 |
-| 1 ps against 0.5 ps | 0.035 | 0.024 | 0.028 | 0.043 |
-| 0.5 ps against 0.25 ps | 0.010 | 0.020 | 0.016 | 0.015 |
+The margin is smallest on sg13g2_dlhq_1, 7 % of the limit. The ngspice program ran one point against a converged solve (TMAX 0.05 ps, ngspice's defaults otherwise): clock-to-Q of the full sg13g2_dfrbp_1 at Q, nominal point. The setting gave 308.284 ps and 290.114 ps for the rising and falling delay against 308.310 ps and 290.087 ps, within 0.027 ps, where ngspice's defaults at the print step gave 308.444 ps and 290.828 ps (0.740 ps off), and a share of 0.2 with the defaults 0.043 ps off.
 
-A fixed 2 ps fails at the fastest point, whose print step (1.6 to 2.6 ps) stays the largest step there and whose transitions move 0.11 to 0.14 ps when it is halved.
-
-We checked the converged solve on the full sg13g2_dllrq_1 with `--method gear --reltol 1e-6` and `--method trap --reltol 1e-6` at a TMAX of 0.05 ps. The two agree within 0.0001 ps on all 20 delays and transitions and within 0.003 % on the 12 capacitances, and give 342.7074 ps and 271.5107 ps for enable-to-Q at the nominal point. Against that solve no figure lies further off than 1.145 ps (and 0.17 % for a capacitance) at the print step, and 0.052 ps (and 0.022 %) at a fifth of it.
-
-`tests/timestep.rs` runs the points of sg13g2_dfrbp_1 and sg13g2_dllrq_1 on the kit's plain netlists at `max_step_ratio` and at half of it, 32 transients on one worker a cell in a cache that starts empty, and fails when a figure moves beyond its limit, is missing at either step or a bench kind gives fewer figures than it should. The unit tests of `src/char/timestep.rs` cover the rule itself.
+`tests/timestep.rs` runs the points of sg13g2_dfrbp_1 and sg13g2_dllrq_1 on the kit's plain netlists at the setting of `necrun.toml` and at half of its largest step, 32 transients on one worker a cell in a cache that starts empty, and fails when a figure moves beyond its limit, is missing at either step or a bench kind gives fewer figures than it should. The unit tests of `src/char/timestep.rs` cover the rule itself.
 
 ### Transient time
 
-ngspice's CPU time a transient, one worker, on the full extractions at the fastest and nominal points, with every transient run afresh (`necrun timestep CELL --netlist full --ratios 1,0.2 --fresh`):
+ngspice's CPU time on one worker for the fastest and nominal points of each bench kind on the full extractions, every transient run afresh (`necrun timestep CELL --netlist full --ratios R [--trtol 1 --chgtol 1e-19] --fresh`), on a machine shared with other jobs:
 
-| bench | cell | at the print step, s | at a fifth of it, s | factor |
+| bench | cell | defaults, share 1, s | setting, s | defaults, share 0.2, s |
 |---|---|---|---|---|
-| clock-to-Q | sg13g2_dfrbp_1 | 0.85 | 4.09 | 4.8 |
-| setup-hold | sg13g2_dfrbp_1 | 1.80 | 9.13 | 5.1 |
-| pin capacitance | sg13g2_dfrbp_1 | 4.25 | 21.65 | 5.1 |
-| enable-to-Q | sg13g2_dllrq_1 | 0.77 | 2.82 | 3.7 |
-| D-to-Q | sg13g2_dllrq_1 | 0.46 | 1.98 | 4.3 |
-| setup-hold | sg13g2_dllrq_1 | 1.45 | 5.92 | 4.1 |
-| pin capacitance | sg13g2_dllrq_1 | 2.70 | 10.92 | 4.0 |
+| clock-to-Q, 4 transients | sg13g2_dfrbp_1 | 3.67 | 12.42 | 23.97 |
+| setup-hold, 2 transients | sg13g2_dfrbp_1 | 3.69 | 11.69 | 24.90 |
+| pin capacitance, 2 transients | sg13g2_dfrbp_1 | 9.31 | 20.41 | 49.06 |
+| enable-to-Q, 2 transients | sg13g2_dllrq_1 | 1.56 | 3.21 | 4.68 |
+| D-to-Q, 2 transients | sg13g2_dllrq_1 | 0.92 | 1.39 | 3.22 |
+| setup-hold, 2 transients | sg13g2_dllrq_1 | 2.65 | 6.69 | 12.68 |
+| pin capacitance, 2 transients | sg13g2_dllrq_1 | 3.92 | 10.11 | 26.48 |
 
-The CI sample's commands, each run with one worker on the same extraction in a project folder of its own (CPU time of the whole command):
-
-| command | at the print step | at a fifth of it |
-|---|---|---|
-| `necrun char sg13g2_dfrbp_1 --netlist crunched` | 263 s, 212 transients | 1,104 s, 223 transients |
-| `necrun char sg13g2_dlhq_1 --netlist crunched` | 110 s, 173 transients | 323 s, 180 transients |
-| `necrun compare sg13g2_dfrbp_1 --tau 8ps` | 337 s, 199 transients | 1,081 s, 210 transients |
-| `necrun compare sg13g2_dlhq_1 --tau 8ps` | 157 s, 197 transients | 615 s, 206 transients |
-| `necrun contour sg13g2_dfrbp_1` | 185 s, 245 transients | 989 s, 245 transients |
-| sum | 1,052 s, 1,026 transients | 4,112 s, 1,064 transients |
-
-The extra transients are retries after `Timestep too small`, which come more often at the shorter step (26 in the char run of sg13g2_dfrbp_1, every one of which passed). With the print step the char runs of both cells gave the committed samples in `lib/` to the last digit, so TMAX at the print step is the same solve as no TMAX.
-
-The last CI run took 1,119 s on two cores for the same 1,026 transients, about half of it in transients, which agrees with the 1,052 s of one core above. We estimate that the new step adds (4,112 − 1,052) / 2 = 1,530 s on two cores and `tests/timestep.rs` about 150 s more (277 s on one thread for its two tests), so CI should take about 2,800 s, 47 minutes, against the limit of 60. This is an estimate from runs on a shared machine, not a CI run.
-
-Two findings of these runs bear on CI. `necrun compare sg13g2_dfrbp_1 --tau 8ps` fails at a fifth of the print step with 12 crossings of inner nets that have no counterpart (10 at a quarter), all on the Q_N bench at slew 1.263 ns and loads from 23.4 to 180 fF. After the second clock edge the root of a_1489_191 lingers at the 50 % level, and at 39 fF the full netlist dips to 0.59990 V for 3.7 ps while the crunched netlist stays at 0.60011 V. ngspice gives the same dip with gear and with trap at reltol 1e-6 and a TMAX of 0.25 ps, and the 10 ps print step stepped over it. The comparison counts the dip as two crossings that only the full netlist has. The committed samples in `lib/` move as well. Built again at a fifth of the print step, most of their delays and transitions fall, by up to 1.23 ps and 0.66 ps, some rise by up to 0.41 ps (at slew 0.0966 ns and the larger loads), and their pin capacitances change by up to 0.09 %. No entry moves by more than 0.92 %.
-
-We keep the share at 1, where the sample and its committed Liberty are as before, until the stage matching of `necrun compare` copes with such a dip, for example with a hysteresis band that the crossings of both netlists must leave. The item stands in `signoff/pending` (`spec:part:time-step`), and the two tests of `tests/timestep.rs` are kept as known misses, since at a share of 1 halving the step moves the delays by up to 0.8 ps. The CI estimate above is for the day the share becomes 0.2.
+The setting costs 1.5 to 3.4 times the transient time of ngspice's defaults at the print step, and about half of a fifth of the print step with the defaults, which also converges. `necrun compare sg13g2_dfrbp_1 --tau 8ps --workers 6` on the setting (code of commit e7a8b47) passed on all 196 points and 1,862 stages, worst delay −12.064 ps against its bound of 44.228 ps, in 196 transients that took 573 s of ngspice time on the full netlist and 316 s on the crunched one, against 337 s for both at the print step with the defaults.
 
 ## Configuration
 
