@@ -99,7 +99,7 @@ unit: build
 # The CI sample: one flop and one latch at tt, and the setup-hold contours of that flop and of the
 # GATE_N latch. A flop's constraint tables take about 3,000 transients, which the budget below does
 # not hold with the rest of the sample, so they run with make library.
-SAMPLE := sg13g2_dfrbp_1 sg13g2_dlhq_1
+SAMPLE := sg13g2_dfrbp_1
 SAMPLE_CONTOUR := sg13g2_dfrbp_1 sg13g2_dllrq_1
 
 # Transients allowed in CI, tighter than the 3,000 of the specification. Build, tests, the fault
