@@ -96,16 +96,19 @@ samples:
 unit: build
 	$(CARGO) test --release --locked
 
-# The CI sample: one flop and one latch at tt, and the setup-hold contours of that flop and of the
-# GATE_N latch. A flop's constraint tables take about 3,000 transients, which the budget below does
-# not hold with the rest of the sample, so they run with make library.
+# The CI sample: one flop at tt, characterised and compared with its full extraction, and the
+# setup-hold contours of that flop and of the GATE_N latch. On the converged step control the sample
+# with sg13g2_dlhq_1 as well took 46 minutes on two cores, so that latch runs with make library and
+# make compare-all. A flop's constraint tables take about 3,000 transients, which the budget below
+# does not hold, so they run with make library.
 SAMPLE := sg13g2_dfrbp_1
 SAMPLE_CONTOUR := sg13g2_dfrbp_1 sg13g2_dllrq_1
 
-# Transients allowed in CI, tighter than the 3,000 of the specification. Build, tests, the fault
-# builds and sign-off took about 17 of the 19 minutes of the 2-core CI run of commit 137963c, so
-# 40 minutes are left for transients; at 2 s of one core each that is 40 x 60 x 2 / 2 = 2,400.
-TRANSIENT_BUDGET := 2400
+# Transients allowed in CI, tighter than the 3,000 of the specification. In the 2-core CI run of the
+# sample on the converged step control, build, tests, fault builds and sign-off took 19 of its 41.5
+# minutes and the 895 transients 3.0 s of one core each. Keeping CI within 45 minutes leaves 26 for
+# transients, 26 x 60 x 2 / 3.0 = 1,040.
+TRANSIENT_BUDGET := 1040
 
 test: unit
 	rm -rf build/transients.txt build/lib

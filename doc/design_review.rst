@@ -475,3 +475,19 @@ crunch study and the constraint cost.
        ``necrun coupling`` in the method notes (section Metal1 coupling rule) and the report on
        the reference netlist at tt. The plate over two dielectrics at 50 µm misses its 1 % by
        0.15 % and is listed as a known miss.
+   * - 44
+     - The converged time step makes every transient about 3.9 times dearer. At a fifth of the
+       print step ``necrun compare sg13g2_dlhq_1 --tau 8ps`` took 615 s of one core against 157 s,
+       and CI would pass an hour while its transient count stays under its bound.
+     - high
+     - The cheapest step control that meets the convergence rule: the truncation-error test of
+       ngspice made to act on cell nodes (``chgtol`` 1e-19, ``trtol`` 1) with the largest step at
+       half the print step, about half the cost of a fifth of the print step. ``chgtol`` and
+       ``trtol`` alone at the print step, ``reltol`` and the default controls missed. Compare of
+       sg13g2_dfrbp_1 passed on the setting, and the CI sample lost sg13g2_dlhq_1 to stay within
+       45 minutes on two cores. The transient budget is restated at 3.0 s a transient.
+     - ``necrun timestep`` on three cells, full and plain (ngspice engine notes, section Largest
+       time step), ``flop_figures_hold_at_half_the_step`` and
+       ``latch_figures_hold_at_half_the_step`` in ``tests/timestep.rs``, which now run in CI, the
+       step-control tests of ``src/spice/deck.rs``, and the two-core CI runs of the sample with
+       and without sg13g2_dlhq_1 (2,782 s and 2,490 s).

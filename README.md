@@ -14,7 +14,7 @@ On a fresh machine of this project's kind two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make run` | builds necrun and runs the main job: sg13g2_dfrbp_1 at tt, extracted, crunched at 8 ps and characterised, into `build/lib/tt/sg13g2_dfrbp_1.lib` |
-| `make test` | builds, runs the unit and integration tests, the CI sample (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, each characterised crunched at 8 ps and compared with its full extraction, and the setup-hold contours of sg13g2_dfrbp_1 and sg13g2_dllrq_1), the transient budget and `signoff run signoff/necrun.toml` |
+| `make test` | builds, runs the unit and integration tests, the CI sample (sg13g2_dfrbp_1 at tt, characterised crunched at 8 ps and compared with its full extraction, and the setup-hold contours of sg13g2_dfrbp_1 and sg13g2_dllrq_1), the transient budget and `signoff run signoff/necrun.toml` |
 
 `make build` and `make run` leave the binary at `build/target/release/necrun`. The commands
 below are run from the project root with that binary, or through the make targets of the same
@@ -157,8 +157,9 @@ crunch and passes its self-checks, and a bound short of it would have no basis i
 make a value like `8Ms` visible, `necrun crunch` prints the τ it read, in ps, on its first line.
 
 Method settings (solver options with the largest time step, off-grid bound, pushout, rays and brackets) are in `necrun.toml`, corners in
-`corners.toml` and cells in `cells/`. `make samples CELL=...` copies a built library to `lib/`, where
-the committed samples are compared with every rebuild. `signoff run signoff/library.toml` judges
+`corners.toml` and cells in `cells/`. `make samples CELL=...` copies a built library to `lib/`. CI rebuilds
+the sample of sg13g2_dfrbp_1 and compares it with the committed one. The committed sample of sg13g2_dlhq_1 was
+made on the step control of today's `necrun.toml` and is not rebuilt in CI. `signoff run signoff/library.toml` judges
 every cell that `necrun library` has built; it runs outside CI, and its reports are in
 `doc/results/`.
 

@@ -151,6 +151,8 @@ ngspice's CPU time on one worker for the fastest and nominal points of each benc
 
 The setting costs 1.5 to 3.4 times the transient time of ngspice's defaults at the print step, and about half of a fifth of the print step with the defaults, which also converges. `necrun compare sg13g2_dfrbp_1 --tau 8ps --workers 6` on the setting (code of commit e7a8b47) passed on all 196 points and 1,862 stages, worst delay −12.064 ps against its bound of 44.228 ps, in 196 transients that took 573 s of ngspice time on the full netlist and 316 s on the crunched one, against 337 s for both at the print step with the defaults.
 
+Two clean-clone CI runs of commit 442cc4f, each on two cores (`taskset`) while the other ran on two more, gave the cost of the setting in CI. With the sample of the time (sg13g2_dfrbp_1 and sg13g2_dlhq_1 characterised and compared, the contours of sg13g2_dfrbp_1 and sg13g2_dllrq_1, 1,263 transients) `.ci/run` took 2,782 s, over the 45 minutes within which the setting was to be adopted. Without sg13g2_dlhq_1 (895 transients) it took 2,490 s, of which 1,339 s were the transients, 3.0 s of one core each, and 1,151 s the two cargo builds (635 s), the tests, the fault builds and sign-off. sg13g2_dlhq_1 therefore runs with `make library` and `make compare-all`, and the transient budget of the Makefile is restated from these figures.
+
 ## Configuration
 
 `EngineConfig::for_job(root, job, workers, solver)` gives the run folder `root/build/run/JOB`, the cache `root/build/cache`, the kit's `.spiceinit` from `$PDK_ROOT`, and the library from `NGSPICE_LIBRARY` or else from `../lib/libngspice.so` beside the first `ngspice` program on PATH. Each missing item fails with a message that names it. Only one engine may use a job name at a time. The engine holds an exclusive lock on `build/run/JOB/lock` for its life, and a second engine on the same job fails at start with the folder's name. `necrun contour` names its jobs by cell, corner, pin, netlist and mode (the pair of netlists, a netlist alone with its tables or its nominal contour, and the kit's plain netlist on the kit's index), so any two of its runs can go at once.

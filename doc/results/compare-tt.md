@@ -1,5 +1,7 @@
 # Crunched against full netlists at tt
 
+These runs were made with ngspice's step control as it was before the converged setting of the ngspice engine notes (section Largest time step): the largest step equal to the print step and ngspice's own truncation-error defaults, under which delays and transitions lie up to about 1 ps off a converged solve. They have not been made again on the setting of `necrun.toml`. On it, the committed CI samples of sg13g2_dfrbp_1 and sg13g2_dlhq_1 moved by up to 1.36 ps (0.34 %). `necrun compare sg13g2_dfrbp_1 --tau 8ps --workers 6` on the setting passed on all 196 points and 1,862 stages (code of commit e7a8b47), and the CI sample runs it again on every change.
+
 ## On the repaired extraction
 
 The runs below predate the capacitance repair of the extraction (report on the reference netlist at tt). On the repaired extraction `necrun compare CELL --tau 8ps --workers 6` passed on all six cells on 2026-12-21, on the code of the commit that adds this section. Every point of delay, transition and stage delay is within its bound, and the crunched netlist is faster at the median of every figure:

@@ -1,5 +1,7 @@
 # Setup-hold contours of the other four cells at tt
 
+These runs were made with ngspice's step control as it was before the converged setting of the ngspice engine notes (section Largest time step): the largest step equal to the print step and ngspice's own truncation-error defaults, under which delays and transitions lie up to about 1 ps off a converged solve. They have not been made again on the setting of `necrun.toml`. On it, the committed CI samples of sg13g2_dfrbp_1 and sg13g2_dlhq_1 moved by up to 1.36 ps (0.34 %).
+
 We traced the setup-hold contours of sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dllrq_1 and sg13g2_sdfbbp_1 at tt (mos_tt, 1.20 V, 25 °C) on the full extraction and on the netlist crunched at τ = 8 ps, with the bench, the pushout p = 0.10, the load of 23.4 fF on Q and the unseen-skew gate of the first two cells (report of setup-hold contours at tt). Every data pin was traced against its clock or enable in every side state in which it moves Q: D of each cell, and D, SCD and SCE of the scan flop in two states each. The latch sg13g2_dllrq_1 is traced against its closing GATE_N edge (rising) with the latch criterion, D-to-Q from D's crossing. Every netlist carries `pre_layout=1` and the repaired capacitance of the reference netlist.
 
 | cell | pin | side states (other inputs) |

@@ -1,5 +1,7 @@
 # Setup-hold contours at tt
 
+These runs were made with ngspice's step control as it was before the converged setting of the ngspice engine notes (section Largest time step): the largest step equal to the print step and ngspice's own truncation-error defaults, under which delays and transitions lie up to about 1 ps off a converged solve. They have not been made again on the setting of `necrun.toml`. On it, the committed CI samples of sg13g2_dfrbp_1 and sg13g2_dlhq_1 moved by up to 1.36 ps (0.34 %).
+
 We traced the setup-hold contours of sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt (mos_tt, 1.20 V, 25 °C) on the full extraction and on the netlist crunched at τ = 8 ps, built their setup and hold tables on the crunched netlist, and traced the kit's plain netlist on the kit's 4 × 4 constraint index as the check of the bench against the kit. Q carries 23.4 fF, p = 0.10 for every netlist, and every netlist carries `pre_layout=1`. The extraction is the one with its capacitance repaired from Magic's `.ext` (method notes, section Extraction). The runs were made on 2026-12-20 with the code of commit aca75b7, with the workers of the table below, the cache holding the clock-to-Q runs of the library of the same extraction.
 
 | run | command | transients |

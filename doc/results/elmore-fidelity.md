@@ -1,5 +1,7 @@
 # Elmore fidelity on random spanning trees
 
+These runs were made with ngspice's step control as it was before the converged setting of the ngspice engine notes (section Largest time step) and have not been made again on it.
+
 We repeated the accuracy and fidelity experiment of section 3 of "Fidelity and Near-Optimality of Elmore-Based Routing Constructions" (Boese, Kahng, McCoy and Robins) on nets that necrun generates itself. For every sink of every net the Elmore delay is set against the ngspice 50 % delay. The tables below were made by
 
 ```

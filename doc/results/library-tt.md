@@ -1,5 +1,7 @@
 # Flops and latches at tt
 
+These runs were made with ngspice's step control as it was before the converged setting of the ngspice engine notes (section Largest time step): the largest step equal to the print step and ngspice's own truncation-error defaults, under which delays and transitions lie up to about 1 ps off a converged solve. They have not been made again on the setting of `necrun.toml`. On it, the committed CI samples of sg13g2_dfrbp_1 and sg13g2_dlhq_1 moved by up to 1.36 ps (0.34 %).
+
 `necrun library --corner tt --cells sg13g2_dfrbp_1,sg13g2_dfrbpq_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_sdfbbp_1 --workers 6` built five cells on the code of commit 5c212f9 on 2026-12-20: Magic extraction of every net with the capacitance repaired from Magic's `.ext` and checked against a session without resistance, `pre_layout=1` on every device, crunch at t = 8 ps and a = 0 with a 0.3 pF port load, and characterisation of the crunched netlists at tt (mos_tt, 1.20 V, 25 °C). sg13g2_dfrbp_2 was built the same way (`--cells sg13g2_dfrbp_2 --workers 3`) on the code of commit aca75b7, whose capacitance check reads its bound as 1 % or 0.05 fF, whichever is larger. Under the smaller of the two its extraction had failed on 0.5 aF of a_613_127 (method notes, section Extraction). `signoff run signoff/library.toml` then judged the six libraries and ended in `SIGNOFF PASS`.
 
 | check | result |

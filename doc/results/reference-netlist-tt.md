@@ -1,5 +1,7 @@
 # The reference netlist at tt
 
+These runs were made with ngspice's step control as it was before the converged setting of the ngspice engine notes (section Largest time step): the largest step equal to the print step and ngspice's own truncation-error defaults, under which delays and transitions lie up to about 1 ps off a converged solve. They have not been made again on the setting of `necrun.toml`. On it, the committed CI samples of sg13g2_dfrbp_1 and sg13g2_dlhq_1 moved by up to 1.36 ps (0.34 %).
+
 Every extracted figure rests on three choices about the netlist: the device model's layout allowance (`pre_layout`), the capacitance that Magic's `extresist` writes, and Magic's metal1 sidewall rule. We measured each on the six cells at tt (mos_tt, 1.20 V, 25 °C) on 2026-12-20. The method and the choice of setting are in the method notes (sections Extraction, Layout allowance of the device model and Metal1 coupling rule). Every figure below is at data and clock slew 0.0966 ns with 23.4 fF on Q and Q_N open, from one-thread ngspice runs with `necrun contour CELL --netlist KIND --nominal --rays 2` or `--file NETLIST`, which trace the 0° ray (setup, hold at the 580.5 ps anchor) and the 90° ray (hold, setup at the anchor) of both captures to 0.1 ps at 10 % pushout, each confirmed at one point by ngspice's own `meas`. Clock-to-Q is the reference delay of the contour bench.
 
 The runs for the setting 0 were made in a copy of the project whose `necrun.toml` sets `pre_layout = { plain = 0, full = 0, crunched = 0 }`, with its own extraction, crunch and cache. The plain netlists ran on the code of commit 5d3ef50, the full and crunched netlists on the code of commit 5c212f9 (sg13g2_dfrbp_2 on aca75b7, which differs in the bound of the capacitance check only), and the metal1 and attribution runs on the code of commit aca75b7.
