@@ -50,7 +50,9 @@ crunch:
 # cells whose char also traces the setup and hold tables of every data pin, none by default; make
 # library traces those of LIBRARY_CONSTRAINTS
 CONSTRAINT_CELLS ?=
-LIBRARY_CONSTRAINTS := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_sdfbbp_1
+# cells of the written library; sg13g2_sdfbbp_1 is left out while its compare misses (signoff/pending)
+LIBRARY_CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_dlhq_1 sg13g2_dllrq_1
+LIBRARY_CONSTRAINTS := $(LIBRARY_CELLS)
 
 char:
 	mkdir -p build/char
@@ -77,7 +79,7 @@ kit-compare:
 	$(NECRUN) kit-compare build/signoff/necrun-constraints/models/reference.tt.csv --out build/kit-compare
 
 library: build
-	$(call logged,$(NECRUN) library --corner $(CORNER) --constraints $(subst $(space),$(comma),$(strip $(LIBRARY_CONSTRAINTS))) --workers $(WORKERS),build/library-$(CORNER).out)
+	$(call logged,$(NECRUN) library --corner $(CORNER) --cells $(subst $(space),$(comma),$(strip $(LIBRARY_CELLS))) --constraints $(subst $(space),$(comma),$(strip $(LIBRARY_CONSTRAINTS))) --workers $(WORKERS),build/library-$(CORNER).out)
 
 comma := ,
 space := $(subst ,, )

@@ -120,7 +120,7 @@ pin by pin, for the pins that pass their gates. `necrun char --constraints` trac
 (D, SCD and SCE of the scan flop) with the same benches, so the runs of one command are cache hits
 for the other. Each summary gives the transients a traced ray and a constraint slew pair beside the
 transients that a bisection of the whole ray from the anchor would take. `make contour CELL=...` runs the check of crunching, and
-`make library` builds every cell with setup and hold tables for the cells of `LIBRARY_CONSTRAINTS`.
+`make library` builds the cells of `LIBRARY_CELLS`, every cell of `cells/` but sg13g2_sdfbbp_1, whose comparison with its full extraction misses (`signoff/pending`), with setup and hold tables for the cells of `LIBRARY_CONSTRAINTS`.
 The tables of one flop take about 3,000 transients, more than the CI budget holds with the rest of
 the sample, so they are not in it. The kit's setup and hold agree with its plain netlist and not
 with the extraction, so the extracted tables stay out of the written library while their median

@@ -1,6 +1,22 @@
 # Crunched against full netlists at tt
 
-These runs were made with ngspice's step control as it was before the converged setting of the ngspice engine notes (section Largest time step): the largest step equal to the print step and ngspice's own truncation-error defaults, under which delays and transitions lie up to about 1 ps off a converged solve. They have not been made again on the setting of `necrun.toml`. On it, the committed CI samples of sg13g2_dfrbp_1 and sg13g2_dlhq_1 moved by up to 1.36 ps (0.34 %). `necrun compare sg13g2_dfrbp_1 --tau 8ps --workers 6` on the setting passed on all 196 points and 1,862 stages (code of commit e7a8b47), and the CI sample runs it again on every change.
+## On the converged step control
+
+`make compare-all WORKERS=6` ran `necrun compare CELL --tau 1ps,8ps --sweep 20ps,30ps,100ps` on the six cells on 2026-12-21, on the code of commit 57dc724, with the step control of the ngspice engine notes (section Largest time step), every cell extracted again. Five cells passed on every point at 1 ps and at 8 ps:
+
+| cell | crunched at 1 ps (nodes, resistors, links, booked) | at 8 ps | delay at 8 ps, median and least (ps) | transition at 8 ps | stage at 8 ps | largest error over its bound, 1 ps and 8 ps |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 29, 8, 1, 65.451 fs | 26, 5, 1, 120.771 fs | −3.439, −12.064 | −2.001, −12.886 | −0.643, −2.026 | 0.280, 0.290 |
+| sg13g2_dfrbp_2 | 29, 9, 2, 73.670 fs | 26, 6, 2, 123.379 fs | −3.786, −8.415 | −1.633, −7.380 | −0.615, −2.783 | 0.317, 0.361 |
+| sg13g2_dfrbpq_1 | 26, 5, 0, 65.450 fs | 23, 2, 0, 120.772 fs | −2.644, −7.004 | −1.462, −7.251 | −0.594, −1.524 | 0.180, 0.199 |
+| sg13g2_dlhq_1 | 16, 2, 0, 75.402 fs | as at 1 ps | −2.104, −6.639 | −0.643, −7.098 | −0.361, −1.618 | 0.234 |
+| sg13g2_dllrq_1 | 18, 2, 0, 55.620 fs | as at 1 ps | −1.988, −5.902 | −1.476, −6.504 | −0.183, −1.033 | 0.152 |
+
+On the four flops the netlists crunched at 1 ps and at 8 ps now differ, and τ = 1 ps keeps one (sg13g2_sdfbbp_1) to three more nodes than 8 ps. The sweep at the nominal point left every figure within its bound up to 100 ps, where every net is one node.
+
+sg13g2_sdfbbp_1 failed at both τ on stages that only the full netlist has: 16 swings of the inner net a_64_504 at 8 ps and 12 at 1 ps, after RESET_B rises and after SCD falls with SCE high, at slew 0.6408 ns with 0.3 pF and at slew 1.263 ns with 0.18 pF. Rerun with `ngspice -b`, the point at slew 0.6408 ns and 0.3 pF with D = 0 shows the net dipping to 0.23918 V on the full netlist and to 0.24094 V on the netlist crunched at 8 ps, against the lower slew threshold of 0.24 V, so a difference of 1.8 mV decides whether the dip is a stage. The command stops at such a miss, so no delay or transition of this cell was compared on the new step control. The cell is left out of `make library` and stands in `signoff/pending`.
+
+The runs in the sections below were made with ngspice's step control as it was before the converged setting, the largest step equal to the print step and ngspice's own truncation-error defaults.
 
 ## On the repaired extraction
 
