@@ -423,6 +423,7 @@ fn command_writes_the_table() {
         "field solve / Magic extraction",
         "Magic poly rule 11.722 / (s - 0.023)",
         "poly field solve w 0.13, coupling",
+        "poly field solve w 0.13, ground",
         "poly field solve / poly rule",
         "ground plane under fox, dummyOx 0.64 -> 0.60 um to put Metal1 at 1.04 um",
     ] {
@@ -433,7 +434,7 @@ fn command_writes_the_table() {
     assert_eq!(line.split_whitespace().rev().take(3).collect::<Vec<_>>(), ["24.4", "60.0", "120.0"], "{stdout}");
 
     let csv = std::fs::read_to_string(folder.join("out/coupling.csv")).unwrap();
-    assert_eq!(csv.lines().count(), 1 + 12 * 3, "{csv}");
+    assert_eq!(csv.lines().count(), 1 + 13 * 3, "{csv}");
     assert!(csv.starts_with("source,spacing_um,value,unit\n"), "{csv}");
     assert!(csv.contains("Sakurai-Tamaru,0.36,42.505,aF/um\n"), "{csv}");
     assert!(csv.contains("parallel plate,0.36,42.353,aF/um\n"), "{csv}");

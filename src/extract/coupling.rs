@@ -488,6 +488,7 @@ fn measure(args: &CouplingArgs) -> Result<(String, String)> {
         Row { source: "field solve / Magic extraction".into(), values: metal1_field.iter().zip(&magic).map(|(p, m)| p.coupling / m).collect(), unit: RATIO },
         Row { source: rule_name(&poly_rule).replacen("Magic rule", "Magic poly rule", 1), values: poly_rule_values.clone(), unit: AF_PER_UM },
         Row { source: format!("poly field solve w {poly_width}, coupling"), values: poly_field.iter().map(|p| p.coupling).collect(), unit: AF_PER_UM },
+        Row { source: format!("poly field solve w {poly_width}, ground"), values: poly_field.iter().map(|p| p.ground).collect(), unit: AF_PER_UM },
         Row { source: "poly field solve / poly rule".into(), values: poly_field.iter().zip(&poly_rule_values).map(|(p, r)| p.coupling / r).collect(), unit: RATIO },
     ];
 

@@ -249,6 +249,7 @@ The kit's Magic tech gives metal1 the sidewall rule `defaultsidewall allm1 metal
 | field solve / Magic extraction | 0.582 | 0.791 | 0.983 |
 | Magic poly rule 11.722 / (s − 0.023) | 74.7 | 34.8 | 12.0 |
 | poly field solve, width 0.13, coupling | 68.2 | 37.1 | 11.4 |
+| poly field solve, width 0.13, ground | 65.6 | 72.9 | 86.6 |
 | poly field solve / poly rule | 0.914 | 1.067 | 0.949 |
 
 Magic gives 2.0 to 2.8 times the Sakurai-Tamaru estimate and 2.0 to 2.6 times the parallel plate. The OpenRCX rules of the flow hold no metal1 coupling at all, so they cannot confirm or refute the value.
