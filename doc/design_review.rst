@@ -491,3 +491,9 @@ crunch study and the constraint cost.
        ``latch_figures_hold_at_half_the_step`` in ``tests/timestep.rs``, which now run in CI, the
        step-control tests of ``src/spice/deck.rs``, and the two-core CI runs of the sample with
        and without sg13g2_dlhq_1 (2,782 s and 2,490 s).
+   * - 46
+     - Midpoints miss a bend's worst point. Q_N fall_transition of sg13g2_dfrbp_1 read 1.03 of its
+       bound at 4.5 fF.
+     - medium
+     - Bending cells are searched at quarters and a fitted peak, from a 7 × 9 index.
+     - ``tests/sample_points.rs`` and the offgrid unit tests.

@@ -735,7 +735,7 @@ pub fn characterise(tracers: &[Tracer]) -> Result<Tables> {
         if misses.iter().all(Miss::passes) || round == REFINE_ROUNDS {
             return Ok(Tables { pin: data_pin, data_slews: data, clock_slews: clock, tables, offgrid: misses, solved });
         }
-        let (xs, ys) = offgrid::refinement(&misses);
+        let (xs, ys) = offgrid::refinement(&misses, &data, &clock)?;
         println!(
             "constraint off-grid round {}: {} points miss; adding {} data slews and {} clock slews",
             round + 1,

@@ -300,30 +300,25 @@ pub fn characterise(ctx: &Context, constraints: bool) -> Result<Characterised> {
     let (pct, floor) = (ctx.method.offgrid.bound_pct, ctx.method.offgrid.bound_ps * 1e-12 / ctx.time_unit());
 
     let mut round = 0;
+    let unit = ctx.time_unit();
     let (tables, misses) = loop {
         let grid: Vec<(f64, f64)> = slews.iter().flat_map(|&s| loads.iter().map(move |&l| (s, l))).collect();
-        let between = liberty::offgrid_points(&slews, &loads);
         let mut tables = Vec::new();
         let mut misses = Vec::new();
         for arc in &arcs {
             let edges = simulate(ctx, arc, &grid)?;
             let output_tables = tables_of(ctx, &slews, &loads, &edges);
-            let off = simulate(ctx, arc, &between)?;
-            for (k, name) in TABLE_NAMES.iter().enumerate() {
-                let unit = ctx.time_unit();
-                let values: Vec<(f64, f64, f64)> = between
-                    .iter()
-                    .zip(&off)
-                    .map(|(&(x, y), e)| (x, y, [e.rise_delay, e.fall_delay, e.rise_transition, e.fall_transition][k] / unit))
-                    .collect();
-                misses.extend(offgrid::compare(&format!("{}/{name}", arc.label()), &output_tables[k], &values, pct, floor)?);
-            }
+            let names: Vec<String> = TABLE_NAMES.iter().map(|name| format!("{}/{name}", arc.label())).collect();
+            misses.extend(offgrid::check(&names, &output_tables, pct, floor, |points| {
+                let edges = simulate(ctx, arc, points)?;
+                Ok(edges.iter().map(|e| vec![e.rise_delay / unit, e.fall_delay / unit, e.rise_transition / unit, e.fall_transition / unit]).collect())
+            })?);
             tables.push((arc.clone(), output_tables));
         }
         if misses.iter().all(Miss::passes) || round == REFINE_ROUNDS {
             break (tables, misses);
         }
-        let (xs, ys) = offgrid::refinement(&misses);
+        let (xs, ys) = offgrid::refinement(&misses, &slews, &loads)?;
         let failing: Vec<&Miss> = misses.iter().filter(|m| !m.passes()).collect();
         println!("off-grid round {}: {} points miss; adding {} slews and {} loads", round + 1, failing.len(), xs.len(), ys.len());
         for miss in &failing {

@@ -109,7 +109,7 @@ impl Table {
 }
 
 /// Interval start and fraction of `value` on a rising index
-fn locate(index: &[f64], value: f64) -> Option<(usize, f64)> {
+pub fn locate(index: &[f64], value: f64) -> Option<(usize, f64)> {
     let first = *index.first()?;
     let last = *index.last()?;
     if !(value >= first && value <= last) {
