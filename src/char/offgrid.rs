@@ -101,6 +101,11 @@ pub fn along(index_1: &[f64], index_2: &[f64], (i, j): (usize, usize), axis: Axi
     }
 }
 
+/// A fraction far enough from every fraction already probed on its line to be run
+pub fn apart(probed: &[f64], t: f64) -> bool {
+    probed.iter().all(|p| (p - t).abs() >= SPACING)
+}
+
 /// Fraction to probe next on one line of a cell, from its probes at a quarter, the half and three
 /// quarters, each as (interpolated value, error). The error is taken as the parabola through the
 /// three and the interpolation as the straight line through them, and the next probe goes where the
@@ -215,7 +220,7 @@ where
             for &k in bending {
                 let at = |t: f64| probed[&(c, axis, f64::to_bits(t))][k];
                 let t = peak([at(0.25), at(0.5), at(0.75)], pct, floor);
-                if fractions.iter().all(|p| (p - t).abs() >= SPACING) {
+                if apart(&fractions, t) {
                     fractions.push(t);
                     peaks.push((c, axis, t));
                 }
@@ -340,6 +345,42 @@ mod tests {
         assert!((least_bound(&table, (0, 0), 5.0, 2.0) - 4.0).abs() < 1e-12);
         assert!((least_bound(&table, (1, 0), 5.0, 2.0) - 2.0).abs() < 1e-12);
         assert!((least_bound(&table, (1, 0), 5.0, 1.0) - 1.5).abs() < 1e-12);
+    }
+
+    #[test]
+    fn least_bound_at_every_corner() {
+        let index_1 = vec![0.0, 1.0];
+        let index_2 = vec![0.0, 1.0];
+        for corner in 0..4 {
+            let mut values = vec![vec![60.0, 70.0], vec![80.0, 90.0]];
+            values[corner / 2][corner % 2] = -50.0;
+            let table = Table { index_1: index_1.clone(), index_2: index_2.clone(), values };
+            assert!((least_bound(&table, (0, 0), 5.0, 2.0) - 2.5).abs() < 1e-12, "corner {corner}");
+        }
+    }
+
+    #[test]
+    fn probes_along_both_axes_and_in_the_last_intervals() {
+        let index_1 = [0.0, 1.0, 3.0];
+        let index_2 = [0.0, 2.0, 5.0];
+        let close = |a: (f64, f64), b: (f64, f64)| (a.0 - b.0).abs() < 1e-12 && (a.1 - b.1).abs() < 1e-12;
+        assert!(close(along(&index_1, &index_2, (1, 1), Axis::Index1, 0.25), (1.5, 3.5)));
+        assert!(close(along(&index_1, &index_2, (1, 1), Axis::Index2, 0.75), (2.0, 4.25)));
+        assert!(close(along(&index_1, &index_2, (0, 1), Axis::Index2, 0.125), (0.5, 2.375)));
+        assert!(close(along(&index_1, &index_2, (1, 0), Axis::Index1, 0.875), (2.75, 1.0)));
+        assert_eq!(cell_of(&index_1, &index_2, 2.75, 1.0), Some((1, 0)));
+        assert_eq!(cell_of(&index_1, &index_2, 3.0, 5.0), Some((1, 1)));
+        assert_eq!(cell_of(&index_1, &index_2, 3.1, 1.0), None);
+    }
+
+    #[test]
+    fn a_peak_nearer_a_probe_than_the_spacing_is_not_run() {
+        let probed = [0.25, 0.5, 0.75];
+        assert!(apart(&probed, 0.25 + SPACING));
+        assert!(apart(&probed, 0.75 - SPACING));
+        assert!(!apart(&probed, 0.25 + 0.999 * SPACING));
+        assert!(!apart(&probed, 0.5 - 0.999 * SPACING));
+        assert!(apart(&probed, EDGE));
     }
 
     #[test]

@@ -166,7 +166,7 @@ Every delay and transition table is simulated between its grid points and compar
 - A curve that bends one way across an interval lies off its chord by at most twice its distance at the midpoint. A cell is therefore searched where twice a table's midpoint error exceeds the bound of the smallest of the table's values at the cell's four corners.
 - A searched cell is probed at a quarter and three quarters of each axis, on the two lines through its middle. For every table that bends in the cell, the error along each line is taken as the parabola through its three probes, and one more probe goes where that error over its bound peaks, between an eighth and seven eighths of the interval. A peak within 1/32 of the interval of a probe already made on that line is not run again.
 
-The search is needed because the bound follows the value. The fall transition of Q_N of sg13g2_dfrbp_1 rises from 36 ps to 81 ps between 1 fF and 12.2 fF at every clock slew, and its interpolation error stays near −2.7 ps over the middle of that interval. On the index of the midpoint check alone (7 × 8, with 12.2 fF added) the midpoint at 6.6 fF read −2.70 ps against a bound of 3.06 ps, and the point at 4.5 fF and a clock slew of 0.3294 ns reads −2.73 ps against 2.65 ps (`tests/sample_points.rs` on that sample).
+The search is needed because the bound follows the value. The fall transition of Q_N of sg13g2_dfrbp_1 rises from 36 ps to 81 ps between 1 fF and 12.2 fF at every clock slew, and its interpolation error stays near −2.7 ps over the middle of that interval. On the index of the midpoint check alone (7 × 8, with 12.2 fF added) the midpoint at 6.6 fF read −2.70 ps against a bound of 3.06 ps, and the point at 4.5 fF and a clock slew of 0.3294 ns read −2.73 ps against 2.65 ps (`tests/sample_points.rs` on that sample).
 
 Where probes miss, every interval that holds a miss is split at its midpoint and the check runs again, at most twice. Misses in several cells along one axis within a single interval of the other mean that the other axis bends, so only that interval is split. A table that still misses leaves the cell out of `build/lib`, and the command fails. From the kit's 7 × 7 index the check split the first load interval of sg13g2_dfrbp_1 twice (report Flops and latches at tt), so `[char] extra_load` holds 0.0066 and 0.0122 pF and every cell starts from a 7 × 9 index.
 

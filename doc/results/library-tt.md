@@ -70,7 +70,7 @@ Charge over swing at a 31 ps ramp, in fF:
 
 ## CI sample
 
-`bash .ci/run` on a clean clone of commit 9f0b23f, with an empty HOME and restricted to two cores (`taskset -c 0,1`), passed in 1,695 s on 2026-12-21. It rebuilt sg13g2_dfrbp_1 and sg13g2_dlhq_1 from extraction, with the capacitance repair, in 385 transients, compared each with its full extraction at 8 ps in 399 more, traced the contour of sg13g2_dfrbp_1 in 245 (1,029 in all, bound 2,400) and ended in `SIGNOFF PASS`: the rebuilt libraries match the committed samples, the kit median error is 4.97 % over 840 entries (sg13g2_dlhq_1 furthest at 6.14 %), arcs 37 of 37, and the three specification faults each fail `make crunch-cases` with their message (494 s for the three builds).
+`bash .ci/run` on a clean clone of commit 29b0177, with an empty HOME and restricted to two cores (`taskset -c 0,1`), passed in 2,469 s on 2026-12-21 with the rest of the machine idle. It rebuilt sg13g2_dfrbp_1 from extraction in 248 transients, compared it with its full extraction at 8 ps in 196 more and traced the contours of sg13g2_dfrbp_1 and sg13g2_dllrq_1 in 245 and 244 (933 in all, bound 1,040). Sign-off ended in `SIGNOFF PASS`: no entry of the rebuilt library differs from the committed sample, the kit median error is 4.99 % over 504 entries, arcs 19 of 19, and the three specification faults each fail `make crunch-cases` with their message (115 s for the three builds). sg13g2_dlhq_1 left the CI sample with the converged step control (ngspice engine notes, section Largest time step), so its committed sample is rebuilt only by `make library`.
 
 ## Not covered
 
