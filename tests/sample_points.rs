@@ -1,7 +1,5 @@
-//! Points of the committed Liberty samples simulated again on the main job's netlist
-
 use necrun::char::offgrid::{self, Miss};
-use necrun::char::run::{arcs, simulate, Context};
+use necrun::char::run::{arcs, simulate, Context, TABLE_NAMES};
 use necrun::config::Method;
 use necrun::liberty::read_pin_timing;
 use std::path::{Path, PathBuf};
@@ -55,6 +53,7 @@ fn committed_tables_hold_at_the_listed_points() {
     let method = Method::load(root()).unwrap();
     let rows = rows(&root().join("tests/cases/sample_points.csv"));
     let mut cells: Vec<&str> = rows.iter().map(|r| r.cell.as_str()).collect();
+    cells.sort();
     cells.dedup();
 
     let mut misses: Vec<Miss> = Vec::new();
@@ -65,23 +64,13 @@ fn committed_tables_hold_at_the_listed_points() {
         let library = root().join("lib/tt").join(format!("{cell}.lib"));
         for row in rows.iter().filter(|r| r.cell == cell) {
             let arc = arcs(&ctx.cell).unwrap().into_iter().find(|a| a.output == row.output).unwrap_or_else(|| panic!("{cell} has no arc to {}", row.output));
+            let k = TABLE_NAMES.iter().position(|name| *name == row.table).unwrap_or_else(|| panic!("no table {}", row.table));
             let edges = simulate(&ctx, &arc, &[(row.slew, row.load)]).unwrap();
-            let simulated = match row.table.as_str() {
-                "cell_rise" => edges[0].rise_delay,
-                "cell_fall" => edges[0].fall_delay,
-                "rise_transition" => edges[0].rise_transition,
-                "fall_transition" => edges[0].fall_transition,
-                other => panic!("no table {other}"),
-            } / ctx.time_unit();
+            let simulated = [edges[0].rise_delay, edges[0].fall_delay, edges[0].rise_transition, edges[0].fall_transition][k] / ctx.time_unit();
 
             let groups = read_pin_timing(&library, cell, &row.output).unwrap();
             let group = groups.iter().find(|g| g.related_pin == arc.related).unwrap_or_else(|| panic!("{}: no timing of {} from {}", library.display(), row.output, arc.related));
-            let table = match row.table.as_str() {
-                "cell_rise" => &group.cell_rise,
-                "cell_fall" => &group.cell_fall,
-                "rise_transition" => &group.rise_transition,
-                _ => &group.fall_transition,
-            };
+            let table = [&group.cell_rise, &group.cell_fall, &group.rise_transition, &group.fall_transition][k];
             let table = table.as_ref().unwrap_or_else(|| panic!("{}: no {} of {}", library.display(), row.table, row.output));
             let name = format!("{cell} {}/{}", row.output, row.table);
             let point = offgrid::compare(&name, table, &[(row.slew, row.load, simulated)], pct, floor).unwrap().remove(0);

@@ -26,7 +26,7 @@ Every inner net and both supplies end as one node. The outputs keep their drain 
 
 ## Off-grid check and second measurement
 
-| cell | arcs | index (slew × load) | probes a table (midpoints, search) | worst off-grid point against its bound | `meas` check at slew 0.3294 ns, 0.039 pF | transients |
+| cell | arcs | index (slew × load) | probes over its arcs (midpoints, search) | worst off-grid point against its bound | `meas` check at slew 0.3294 ns, 0.039 pF | transients |
 |---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1 | CLK to Q, Q_N | 7 × 9 | 96, 24 | Q_N fall_transition at 0.1353 ns, 3.34 fF: −1.12 ps against 2.39 ps | 423.419 ps both | 248 |
 | sg13g2_dfrbp_2 | CLK to Q, Q_N | 7 × 9 | 96, 0 | Q_N cell_rise at 1.8852 ns, 3.8 fF: −6.76 ps against 24.41 ps | 437.066 ps both | 224 |
@@ -70,7 +70,7 @@ Charge over swing at a 31 ps ramp, in fF:
 
 ## CI sample
 
-`bash .ci/run` on a clean clone of commit 29b0177, with an empty HOME and restricted to two cores (`taskset -c 0,1`), passed in 2,469 s on 2026-12-21 with the rest of the machine idle. It rebuilt sg13g2_dfrbp_1 from extraction in 248 transients, compared it with its full extraction at 8 ps in 196 more and traced the contours of sg13g2_dfrbp_1 and sg13g2_dllrq_1 in 245 and 244 (933 in all, bound 1,040). Sign-off ended in `SIGNOFF PASS`: no entry of the rebuilt library differs from the committed sample, the kit median error is 4.99 % over 504 entries, arcs 19 of 19, and the three specification faults each fail `make crunch-cases` with their message (115 s for the three builds). sg13g2_dlhq_1 left the CI sample with the converged step control (ngspice engine notes, section Largest time step), so its committed sample is rebuilt only by `make library`.
+`bash .ci/run` on a clean clone of commit 2d9ea9b beside the project, with an empty HOME and restricted to two cores (`taskset -c 0,1`), passed in 2,620 s on 2026-12-21. It rebuilt sg13g2_dfrbp_1 from extraction in 248 transients, compared it with its full extraction at 8 ps in 196 more and traced the contours of sg13g2_dfrbp_1 and sg13g2_dllrq_1 in 245 and 244 (933 in all, bound 1,040). Sign-off ended in `SIGNOFF PASS`: the lock matches, no entry of the rebuilt library differs from the committed sample, the kit median error is 4.99 % over 504 entries, arcs 19 of 19, and the three specification faults each fail `make crunch-cases` with their message (138 s for the three builds). sg13g2_dlhq_1 left the CI sample with the converged step control (ngspice engine notes, section Largest time step), so its committed sample is rebuilt only by `make library`.
 
 ## Not covered
 
